@@ -1,0 +1,93 @@
+vco band map, every band at five points of vctrl
+.include ../cells/vco.spice
+
+.param vctrl_set=0.9
+.csparam supply={vdd}
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* BIAS CELL STAND-IN
+IBVCO vdd ibvco 20u
+
+* CONTROL VOLTAGE THROUGH THE FILTER
+VCTRL vctrl_source 0 {vctrl_set}
+RFILTER vctrl_source vctrl 26k $ filter R1
+CFILTER vctrl vss 1.25p $ filter C2
+
+* BAND CODE
+VB0 band0_source 0 0
+VB1 band1_source 0 0
+VB2 band2_source 0 0
+VB3 band3_source 0 0
+RB0 band0_source band0 1k
+RB1 band1_source band1 1k
+RB2 band2_source band2 1k
+RB3 band3_source band3 1k
+
+* OSCILLATOR
+Xvco vdd vss vctrl band0 band1 band2 band3 ibvco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
+
+* LOADS
+CLOAD_PH0 ph0 vss 20f $ fbdiv, booster_fire and outbuf inputs
+CLOAD_PH1 ph1 vss 12f $ dummy
+CLOAD_PH2 ph2 vss 12f $ booster_fire phase mux
+CLOAD_PH3 ph3 vss 12f $ dummy
+CLOAD_PH4 ph4 vss 12f $ booster_fire and outbuf inputs
+CLOAD_PH5 ph5 vss 12f $ dummy
+CLOAD_PH6 ph6 vss 12f $ booster_fire phase mux
+CLOAD_PH7 ph7 vss 12f $ dummy
+
+.option method=trap
+.control
+save v(ph0)
+let vsup = supply
+let half = vsup/2
+let low = 0.35
+let spacing = (vsup - 0.7)/4
+let guess = 300e6
+let band_guess = 300e6
+echo "band vctrl f_mhz" > vco_freq.txt
+
+* BAND LOOP
+let band = 0
+while band < 16
+  let bit0 = vsup*(band % 2)
+  let bit1 = vsup*(floor(band/2) % 2)
+  let bit2 = vsup*(floor(band/4) % 2)
+  let bit3 = vsup*(floor(band/8) % 2)
+  alter VB0 dc = $&bit0
+  alter VB1 dc = $&bit1
+  alter VB2 dc = $&bit2
+  alter VB3 dc = $&bit3
+  let guess = band_guess
+
+  * VCTRL LOOP
+  let point = 0
+  while point < 5
+    let vc = low + point*spacing
+    alter VCTRL dc = $&vc
+
+    * The previous point is slower, so its frequency bounds the run length and the step.
+    let tstep = 1/(60*guess)
+    let tstop = 3e-9 + 9/guess
+    tran $&tstep $&tstop 0 $&tstep
+    let period = -1
+    meas tran period trig v(ph0) val=$&half rise=5 targ v(ph0) val=$&half rise=8 > /dev/null
+    let f_mhz = 0
+    if period > 0
+      let f_mhz = 3/period/1e6
+      let guess = 3/period
+    end
+    if point = 0
+      let band_guess = guess
+    end
+    echo "$&band $&vc $&f_mhz" >> vco_freq.txt
+    destroy all
+    let point = point + 1
+  end
+  let band = band + 1
+end
+.endc
+.end

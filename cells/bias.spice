@@ -1,0 +1,87 @@
+.subckt bias vdd vss en ibn0 ibn1 ibp0 ibvco vpre vlo vhi
+
+* ENABLE
+XMIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PTAT CORE
+* Beta multiplier in moderate inversion, so its current is close to n*Vt*ln(4)/R.
+XMP1 ptat_bias ptat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12 at 5 uA
+XMP2 ptat_gate ptat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 ptat_gate ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 18, near weak inversion
+XMN2 ptat_bias ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
+XRP ptat_source vss vss sky130_fd_pr__res_xhigh_po_1p41 l=11.5 $ sets the PTAT half of the reference
+
+* CTAT CORE
+* Vgs over a resistor. The PTAT and CTAT halves are summed so that the current times
+* an xhigh_po resistor is flat over temperature.
+XMP3 ctat_bias ctat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 ctat_drive ctat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3 ctat_drive ctat_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 22, weak inversion for a steep Vgs slope
+XMN4 ctat_bias ctat_drive ctat_sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT and wide, for headroom above the sense node
+XRC ctat_sense vss vss sky130_fd_pr__res_xhigh_po_0p69 l=25.6 $ about 80 kohm
+XCC ctat_drive vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, damps the local Vgs loop
+
+* START-UP
+* Each core has its own kick, because the two can sit at zero independently. The kick
+* feeds the NMOS side rather than vss, so it cannot clamp the PMOS gate below it.
+XMSP1 ptat_kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 1 uA when the core runs
+XMSS1 ptat_kick ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSK1 ptat_bias ptat_kick ptat_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD1 ptat_kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2 ctat_kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSS2 ctat_kick ctat_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSK2 ctat_bias ctat_kick ctat_sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD2 ctat_kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SUM
+XMPS1 sum ptat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPS2 sum ctat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNS sum sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, gm/ID 10
+
+* OUTPUT MIRRORS
+XMNP ibp0 sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNO out_bias sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO out_bias out_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA diode, gm/ID 10
+XMPA ibn0 out_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPB ibn1 out_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* RING BIAS BRANCH
+* The mirror runs from its own RC-filtered supply node (10 kohm and 4 pF), and the output
+* gate is filtered to that node, so 50 MHz supply ripple reaches neither Vsg nor the
+* output drain capacitance. The diode gets a matched 20 kohm so the 2:1 ratio holds.
+* The gate corner near 500 kHz keeps start-up well inside the 2 us reset.
+XMNV vco_bias sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRVD vdd vco_diode_source vss sky130_fd_pr__res_xhigh_po_1p41 l=14.1 $ 20 kohm, 0.2 V at 10 uA
+XMPV vco_bias vco_bias vco_diode_source vco_diode_source sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRV vco_bias vco_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=40.7 $ about 300 kohm
+XCV vco_gate vco_source sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XRVO vdd vco_source vss sky130_fd_pr__res_xhigh_po_1p41 l=7.0 $ 10 kohm, 0.2 V at 20 uA
+XCVS vco_source vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ about 4 pF, supply filter corner near 4 MHz
+XMPW ibvco vco_gate vco_source vco_source sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA, 2:1
+XCD ibvco vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF on the ring's band bias node
+
+* POWER-DOWN
+XMEP1 ptat_bias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN1 ptat_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP2 ctat_bias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN2 ctat_drive enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN3 sum enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP3 out_bias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP4 vco_bias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP5 vco_gate en vco_source vco_source sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMEN4 ibn0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN5 ibn1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN6 ibvco enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP6 ibp0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PRESET LADDER
+XMLP ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Ron near the NMOS, keeps vpre centred
+XRL1 ladder_top vhi vss sky130_fd_pr__res_high_po_0p69 l=7.4
+XRL2 vhi vpre vss sky130_fd_pr__res_high_po_0p69 l=9.5
+XRL3 vpre vlo vss sky130_fd_pr__res_high_po_0p69 l=9.5
+XRL4 vlo ladder_bottom vss sky130_fd_pr__res_high_po_0p69 l=7.15
+XMLN ladder_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends bias

@@ -1,0 +1,91 @@
+.subckt outbuf vdd vss ph0 ph4 trim0 trim1 trim2 trim3 trim4 chop out dutyc
+
+* INPUT STAGE
+XMAN a ph0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ FO4 into the split drivers
+XMAP a ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDN dummy ph4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ loads ph4 like ph0
+XMDP dummy ph4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CWA a vss 4f $ 20 um of met1
+CWDUMMY dummy vss 4f $ 20 um of met1
+
+* SPLIT DRIVERS
+* The PMOS and NMOS of the next stage get separate gate nodes. The trim load slows the
+* falling edge of pgate only, which delays the falling edge of out, and a fixed load of
+* 18 units on ngate balances the rising edge at code 16. The fast release devices keep
+* the crowbar short so the code moves one edge.
+XMBPN pgate a vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the trimmed edge, about 6 ps per unit
+XMBPP pgate a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast release
+XMBNN ngate a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast release
+XMBNP ngate a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matched to the 3 um pull-down
+CWPGATE pgate vss 4f $ 20 um of met1
+CWNGATE ngate vss 4f $ 20 um of met1
+
+* TRIM LOAD
+* Binary-weighted units of a 9 fF MIM and a 1 um switch to vss, weighted by m.
+XCT0 pgate load0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMT0 load0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT1 pgate load1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+XMT1 load1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT2 pgate load2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
+XMT2 load2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT3 pgate load3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
+XMT3 load3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT4 pgate load4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
+XMT4 load4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCF ngate load_fixed sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=18
+XMF load_fixed vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT STAGES
+XMCP c pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCN c ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDRP out c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 fF in under 50 ps
+XMDRN out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWC c vss 4f $ 20 um of met1
+CWOUT out vss 6f $ 30 um of met2 to the pin driver
+
+* COMPLEMENT
+XMON outb out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOP outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWOUTB outb vss 2f $ 10 um of met1
+
+* AVERAGES
+* Two RC sections of 20 ns each, so the 800 MHz ripple is far below one step of the
+* difference while a code change still settles inside 150 ns.
+XRA1 out avg_out_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5 $ 100 kohm
+XCA1 avg_out_mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
+XRA2 avg_out_mid avg_out vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5
+XCA2 avg_out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XRB1 outb avg_outb_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5
+XCB1 avg_outb_mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XRB2 avg_outb_mid avg_outb vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5
+XCB2 avg_outb vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* CHOPPER
+XMCI chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCJ chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMS1N avg_out chopb plus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1P avg_out chop plus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2N avg_outb chopb minus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2P avg_outb chop minus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3N avg_out chop minus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3P avg_out chopb minus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4N avg_outb chop plus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4P avg_outb chopb plus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMPARATOR BIAS
+XRT vdd tail_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ about 110 kohm, 10 uA
+XMTB tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMPARATOR
+XMIP first_minus plus tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15 at 5 uA, L 0.5 for offset
+XMIM first minus tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLD first_minus first_minus vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLM first first_minus vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGP second first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second gain stage
+XMGN second tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQN dutyc second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQP dutyc second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWDUTYC dutyc vss 4f $ 20 um of met1 to the logic
+
+.ends outbuf

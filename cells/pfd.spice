@@ -1,0 +1,87 @@
+* LOGIC GATES
+.subckt pfd_inv a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for the hole mobility
+.ends pfd_inv
+
+.subckt pfd_drive a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF plus wire in about 30 ps
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends pfd_drive
+
+.subckt pfd_slow a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for reset delay
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends pfd_slow
+
+.subckt pfd_nand2 a b y vdd vss
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pfd_nand2
+
+.subckt pfd_nand3 a b c y vdd vss
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN3 n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pfd_nand3
+
+.subckt pfd_nand4 a b c d y vdd vss
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3 n2 c n3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4 n3 d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4 y d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pfd_nand4
+
+* Transmission gate that stands in for one inverter delay on the complement path
+.subckt pfd_pass a y vdd vss
+XMN y vdd a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP y vss a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pfd_pass
+
+* One side of the detector: falling-edge NAND flip-flop on the inverted clock
+.subckt pfd_side clk rst q qb set mem vdd vss
+XI0 clk clkb vdd vss pfd_inv
+XG1 clkb hold set vdd vss pfd_nand2
+XG2 set latch mem vdd vss pfd_nand2
+XG3 mem rst latch vdd vss pfd_nand2
+XG4 set mem rst hold vdd vss pfd_nand3
+CWH hold vss 1.5f $ wire estimate, 15 um of met1
+CWS set vss 2f $ wire estimate, 20 um of met1 to the reset gate
+CWM mem vss 2f $ wire estimate, 20 um of met1 to the reset gate
+
+* OUTPUTS
+XI1 hold active vdd vss pfd_inv
+XI2 active activeb vdd vss pfd_inv
+XD1 activeb q vdd vss pfd_drive
+XT1 active passed vdd vss pfd_pass
+XD2 passed qb vdd vss pfd_drive
+CWQ q vss 5f $ wire estimate, 50 um of met2 to booster_conv
+CWQB qb vss 5f $ wire estimate, 50 um of met2 to booster_conv
+.ends pfd_side
+
+.subckt pfd vdd vss ref fb en up upb dn dnb
+XUP ref rstd up upb upset upmem vdd vss pfd_side
+XDN fb rstd dn dnb dnset dnmem vdd vss pfd_side
+
+* RESET
+XG9 upset upmem dnset dnmem rst vdd vss pfd_nand4
+
+* RESET DELAY
+XR1 rst r1 vdd vss pfd_inv
+XR2 r1 r2 vdd vss pfd_inv
+XR3 r2 en r3 vdd vss pfd_nand2
+XR4 r3 rstd vdd vss pfd_inv
+CWR1 r1 vss 1f $ wire estimate, 10 um of met1
+CWR2 r2 vss 1f $ wire estimate, 10 um of met1
+CWR3 r3 vss 1f $ wire estimate, 10 um of met1
+CWRD rstd vss 3f $ wire estimate, 30 um of met1 to both sides
+.ends pfd

@@ -1,0 +1,61 @@
+* oshspur analog top
+.subckt pll vdd vss ref en pump_en preset bypass quarter band0 band1 band2 band3 n0 n1 n2 n3 n4
++ tap0_0 tap0_1 tap0_2 tap0_3 tap1_0 tap1_1 tap1_2 tap1_3 tap2_0 tap2_1 tap2_2 tap2_3 tap3_0 tap3_1 tap3_2 tap3_3
++ sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 trim0 trim1 trim2 trim3 trim4 chop clk_out dutyc vctrl fb
+
+* BIAS AND PRESETS
+xbias vdd vss en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias
+
+* DETECTOR
+xpfd vdd vss ref fb pump_en up upb dn dnb pfd
+
+* BOOSTER
+xconv vdd vss up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv
+xfire vdd vss ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3
++ tap0_0 tap0_1 tap0_2 tap0_3 tap1_0 tap1_1 tap1_2 tap1_3 tap2_0 tap2_1 tap2_2 tap2_3 tap3_0 tap3_1 tap3_2 tap3_3
++ sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 fire booster_fire
+
+* PUMP AND FILTER
+xcp vdd vss up4 dn4 pump_en quarter vctrl ibn0 cp
+xlpf vdd vss vctrl vpre preset lpf
+
+* OSCILLATOR AND DIVIDER
+xvco vdd vss vctrl band0 band1 band2 band3 ibvco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
+xdiv vdd vss ph0 n0 n1 n2 n3 n4 en fb cnt0 cnt1 cnt2 cnt3 fbdiv
+
+* OUTPUT
+xout vdd vss ph0 ph4 trim0 trim1 trim2 trim3 trim4 chop clk_out dutyc outbuf
+
+* WIRE LOADS
+* Estimates for a floorplan of about 300 x 250 um with the ring beside the divider and
+* the booster between the detector and the pump, at about 0.2 fF per um of met2.
+CWUP up vss 8f $ 40 um, detector to converters
+CWUPB upb vss 8f $ 40 um
+CWDN dn vss 8f $ 40 um
+CWDNB dnb vss 8f $ 40 um
+CWUP4 up4 vss 10f $ 50 um, converters to pump
+CWDN4 dn4 vss 10f $ 50 um
+CWFIRE fire vss 16f $ 80 um, timing to converters
+CWFB fb vss 20f $ 100 um, divider to detector
+CWCNT0 cnt0 vss 8f $ 40 um, divider to timing
+CWCNT1 cnt1 vss 8f
+CWCNT2 cnt2 vss 8f
+CWCNT3 cnt3 vss 8f
+CWPH0 ph0 vss 12f $ 60 um, ring to divider, timing and output
+CWPH1 ph1 vss 4f $ 20 um, dummy load only
+CWPH2 ph2 vss 8f $ 40 um, ring to timing
+CWPH3 ph3 vss 4f
+CWPH4 ph4 vss 12f $ 60 um, ring to timing and output
+CWPH5 ph5 vss 4f
+CWPH6 ph6 vss 8f $ 40 um, ring to timing
+CWPH7 ph7 vss 4f
+CWVCTRL vctrl vss 20f $ 100 um, pump and filter to ring
+CWIBVCO ibvco vss 20f $ 100 um, bias to ring
+CWIBN0 ibn0 vss 15f $ 75 um, bias to pump
+CWIBN1 ibn1 vss 15f $ 75 um, bias to converters
+CWIBP0 ibp0 vss 15f
+CWVPRE vpre vss 15f $ 75 um, bias to filter
+CWVLO vlo vss 4f
+CWVHI vhi vss 4f
+CWCLK clk_out vss 10f $ 50 um, to the pin
+.ends pll

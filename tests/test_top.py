@@ -1,0 +1,38 @@
+import pytest
+
+from oshspur.top import PORTS, codes, firing_codes
+
+
+@pytest.mark.parametrize("n, taps, selects", [
+    (12, [11, 2, 5, 8], [0, 0, 0]),
+    (13, [12, 2, 5, 8], [1, 2, 3]),
+    (14, [13, 2, 6, 9], [2, 0, 2]),
+    (15, [14, 2, 6, 10], [3, 2, 1]),
+    (16, [15, 3, 7, 11], [0, 0, 0]),
+])
+def test_firing_codes(n, taps, selects):
+    assert firing_codes(n) == (taps, selects)
+
+
+@pytest.mark.parametrize("n", range(12, 17))
+def test_firings_fall_a_quarter_cycle_apart(n):
+    taps, selects = firing_codes(n)
+    times = [1.0] + [tap + 1 + 1 + select / 4 for tap, select in zip(taps[1:], selects)]
+    spacings = [later - earlier for earlier, later in zip(times, times[1:] + [times[0] + n])]
+    assert spacings == [n / 4] * 4
+
+
+def test_codes_bits():
+    levels = codes(13, 6, trim=1)
+    assert [levels[f"n{bit}"] for bit in range(5)] == [1, 0, 1, 1, 0]
+    assert [levels[f"band{bit}"] for bit in range(4)] == [0, 1, 1, 0]
+    assert [levels[f"tap3_{bit}"] for bit in range(4)] == [0, 0, 0, 1]
+    assert [levels[f"sel1_{bit}"] for bit in range(2)] == [1, 0]
+    assert [levels[f"trim{bit}"] for bit in range(5)] == [1, 0, 0, 0, 0]
+    assert set(levels) <= set(PORTS.split())
+
+
+@pytest.mark.parametrize("n, band", [(11, 0), (17, 0), (14, 16), (14, -1)])
+def test_codes_out_of_range(n, band):
+    with pytest.raises(ValueError):
+        codes(n, band)

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Run a bench deck by hand at one corner, with the kit's models and the cells it includes."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 125), "ff": ("ff", 1.89, -40)}
+
+
+def header(corner, vdd=None, temp=None):
+    section, nominal_vdd, nominal_temp = CORNERS[corner]
+    vdd = nominal_vdd if vdd is None else vdd
+    temp = nominal_temp if temp is None else temp
+    return f".lib {LIB} {section}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def wrap(deck_text, corner, vdd=None, temp=None, root=ROOT):
+    """The deck with its title kept, the models and conditions added, and $ROOT resolved."""
+    lines = deck_text.replace("$ROOT", str(root)).split("\n")
+    return lines[0] + "\n" + header(corner, vdd, temp) + "\n".join(lines[1:])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--out", help="run folder (default build/run/DECK_CORNER)")
+    args = parser.parse_args()
+    deck = Path(args.deck).resolve()
+    folder = Path(args.out or ROOT / "build/run" / f"{deck.stem}_{args.corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    text = wrap(deck.read_text(), args.corner, args.vdd, args.temp)
+    text = re.sub(r"(?m)^(\.include\s+)(?![/$])(\S+)", lambda m: m[1] + str((deck.parent / m[2]).resolve()), text)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    sys.stdout.write(done.stdout)
+    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
+        sys.exit(f"ngspice failed; see {folder / 'run.log'}")
+
+
+if __name__ == "__main__":
+    main()
