@@ -3,7 +3,7 @@ booster_conv gain, linearity, offset and bypass delay
 
 .param wu=0.25e-9 wd=0.25e-9 byp=0
 .option method=trap
-.option maxstep=10p
+.option maxstep=20p
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -40,9 +40,15 @@ let upout = vector(count)
 let dnout = vector(count)
 let spread = 0
 let failures = 0
+let offset = 0
+let dnfix = 0
+let bypdelay = 0
+let bypwidth = 0
+let power = 0
 
 * SWEEPS
-* Pass 0 sweeps up with dn fixed, pass 1 the reverse, pass 2 is a single run at equal widths.
+* Pass 0 sweeps up with dn fixed, pass 1 the reverse. Pass 2 is one run at equal
+* widths, which also gives the supply power.
 let pass = 0
 while pass < 3
   let i = 0
@@ -66,7 +72,7 @@ while pass < 3
     end
     alterparam byp = 0
     reset
-    tran 5p 62n
+    tran 10p 42n
     let half = v(vdd)[0] / 2
     let upsum = 0
     let dnsum = 0
@@ -74,7 +80,7 @@ while pass < 3
     let upmax = 0
     let k = 0
     while k < 4
-      let start = 43.2e-9 + k * 5e-9
+      let start = 23.2e-9 + k * 5e-9
       let wup = -1
       let wdn = -1
       meas tran wup trig v(up4) val=$&half rise=1 td=$&start targ v(up4) val=$&half fall=1 td=$&start
@@ -100,7 +106,6 @@ while pass < 3
     let upmean = upsum / 4
     let dnmean = dnsum / 4
     let firespread = upmax - upmin
-    let inup = wu
     echo "run pass=$&pass in=$&wcur up4=$&upmean dn4=$&dnmean"
     if pass = 0
       let const.upout[i] = upmean
@@ -111,6 +116,8 @@ while pass < 3
     end
     if pass = 2
       let const.offset = upmean - dnmean
+      meas tran supply avg i(VDD) from=22e-9 to=42e-9
+      let const.power = -supply * v(vdd)[0]
     end
     if firespread > const.spread
       let const.spread = firespread
@@ -126,14 +133,14 @@ alterparam wu = 0.5e-9
 alterparam wd = 0.25e-9
 alterparam byp = 1
 reset
-tran 5p 42n
+tran 10p 24n
 let half = v(vdd)[0] / 2
 let rise = -1
 let fall = -1
 let wbyp = -1
-meas tran rise trig v(up) val=$&half rise=1 td=39e-9 targ v(up4) val=$&half rise=1 td=39e-9
-meas tran fall trig v(up) val=$&half fall=1 td=39e-9 targ v(up4) val=$&half fall=1 td=39e-9
-meas tran wbyp trig v(up4) val=$&half rise=1 td=39e-9 targ v(up4) val=$&half fall=1 td=39e-9
+meas tran rise trig v(up) val=$&half rise=1 td=19e-9 targ v(up4) val=$&half rise=1 td=19e-9
+meas tran fall trig v(up) val=$&half fall=1 td=19e-9 targ v(up4) val=$&half fall=1 td=19e-9
+meas tran wbyp trig v(up4) val=$&half rise=1 td=19e-9 targ v(up4) val=$&half fall=1 td=19e-9
 let const.bypdelay = (rise + fall) / 2
 let const.bypwidth = wbyp - 0.5e-9
 if rise < 0
@@ -142,14 +149,9 @@ end
 if fall < 0
   let const.failures = const.failures + 1
 end
-
-* POWER
-* Booster mode at equal 0.25 ns inputs, one reference cycle.
-alterparam byp = 0
-reset
-tran 5p 62n
-meas tran supply avg i(VDD) from=42e-9 to=62e-9
-let const.power = -supply * v(vdd)[0]
+if wbyp < 0
+  let const.failures = const.failures + 1
+end
 
 * FIGURES
 setplot const

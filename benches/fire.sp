@@ -101,19 +101,19 @@ foreach ratio 12 13 14 15 16
   alterparam nn=$ratio
   reset
   if $ratio = 12
-    tran 20p 61n
+    tran 28p 40n
   end
   if $ratio = 13
-    tran 20p 65n
+    tran 28p 43n
   end
   if $ratio = 14
-    tran 20p 69n
+    tran 28p 46n
   end
   if $ratio = 15
-    tran 20p 74n
+    tran 28p 49n
   end
   if $ratio = 16
-    tran 20p 78n
+    tran 28p 52n
   end
   let fbn = v(fb)/v(vdd)
   let firen = v(fire)/v(vdd)
@@ -122,8 +122,8 @@ foreach ratio 12 13 14 15 16
   * CYCLE BOUNDS FROM FB
   let t0 = -1
   let t1 = -1
-  meas tran t0 when fbn=0.5 rise=2
-  meas tran t1 when fbn=0.5 rise=3
+  meas tran t0 when fbn=0.5 rise=1
+  meas tran t1 when fbn=0.5 rise=2
   if t0 < 0
     let ok = 0
   end
@@ -132,15 +132,28 @@ foreach ratio 12 13 14 15 16
   end
 
   * FIRE EDGES
+  * Edges are counted first, so that no meas can fail on a missing edge.
+  let high = firen gt 0.5
+  let points = length(high)
+  let last = points - 1
+  let before = points - 2
+  let now = high[1,$&last]
+  let prior = high[0,$&before]
+  let nrise = mean(now*(1 - prior))*length(now)
+  let nfall = mean(prior*(1 - now))*length(now)
   let rises = vector(16)*0 - 1
   let falls = vector(16)*0 - 1
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let tr = -1
-    let tf = -1
-    meas tran tr when firen=0.5 rise=$k
-    meas tran tf when firen=0.5 fall=$k
-    let rises[$k - 1] = tr
-    let falls[$k - 1] = tf
+    if $k < nrise + 0.5
+      let tr = -1
+      meas tran tr when firen=0.5 rise=$k
+      let rises[$k - 1] = tr
+    end
+    if $k < nfall + 0.5
+      let tf = -1
+      meas tran tf when firen=0.5 fall=$k
+      let falls[$k - 1] = tf
+    end
   end
 
   * FIRINGS IN ONE CYCLE AND THEIR SPACING
@@ -193,7 +206,17 @@ foreach ratio 12 13 14 15 16
   end
   if $ratio = 12
     if count = 4
-      let margin = (t1 - falls[first + 3])*1e9
+      let lastfall = -1
+      let index = 15
+      while index >= 0
+        if falls[index] > rises[first + 3]
+          let lastfall = falls[index]
+        end
+        let index = index - 1
+      end
+      if lastfall > 0
+        let margin = (t1 - lastfall)*1e9
+      end
       let lead = (t1 - rises[first + 3])*1e9
       let delay = (rises[first] - t0)*1e9
       echo "first_fire_delay_ns = $&delay"

@@ -20,7 +20,8 @@ from tools import simrun  # noqa: E402
 
 REF_PERIOD = 20e-9
 PHASE_STEP = 0.5e-9
-SETTLE_END = 250e-9  # preset run: ring started and counting
+SETTLE_END = 100e-9  # preset run: ring started and counting
+SETTLED = 40e-9  # band DAC and ring settled after start
 LOCK_RUN = 3e-6
 LAST_CYCLES = 16
 PRESET_ATTEMPTS = 4
@@ -29,8 +30,8 @@ PRESET_TOLERANCE = 2e-3
 # Preset band per corner: the band of the corner's band map (benches/vco.sp) that holds the
 # target nearest the middle of the pump's window, N as the plan sets for each corner.
 SETUP = {
-    "tt": {"n": 14, "band": 7},
-    "ss": {"n": 15, "band": 11},
+    "tt": {"n": 14, "band": 6},
+    "ss": {"n": 15, "band": 10},
     "ff": {"n": 13, "band": 4},
 }
 
@@ -60,9 +61,9 @@ def deck(header, netlist, corner, vdd, vctrl, t_start, t_ref, t_stop, title):
     lines.append(f"xpll {PORTS.replace('vss', '0', 1)} pll")
     step = 1 / (50 * 50e6 * SETUP[corner]["n"])
     lines += ["", f".tran {step:.3e} {t_stop:.5e} 0 {step:.3e}",
-              ".save v(ref) v(fb) v(vctrl) v(xpll.ibvco) i(vsupply)",
+              ".save v(ref) v(fb) v(xpll.ph0) v(vctrl) v(xpll.ibvco) i(vsupply)",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "wrdata loop.txt v(ref) v(fb) v(vctrl) v(xpll.ibvco) i(vsupply)", ".endc", ".end"]
+              "wrdata loop.txt v(ref) v(fb) v(xpll.ph0) v(vctrl) v(xpll.ibvco) i(vsupply)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -112,12 +113,16 @@ def main():
     for attempt in range(PRESET_ATTEMPTS):
         waves = run(folder, deck(header, netlist, corner, vdd, vctrl, never, never, SETTLE_END, f"oshspur loop preset {corner}"), f"preset{attempt + 1}")
         fb_edges = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
-        fb_edges = fb_edges[fb_edges > SETTLE_END / 2]
-        if len(fb_edges) < 3:
-            sys.exit(f"the ring and divider gave {len(fb_edges)} feedback edges after {SETTLE_END / 2 * 1e9:.0f} ns of the preset run")
-        frequency = SETUP[corner]["n"] / np.mean(np.diff(fb_edges))
+        fb_edges = fb_edges[fb_edges > SETTLED]
+        if len(fb_edges) < 2:
+            sys.exit(f"the ring and divider gave {len(fb_edges)} feedback edges after {SETTLED * 1e9:.0f} ns of the preset run")
+        ring = waves["time"] > SETTLED
+        frequency = measure.frequency(waves["time"][ring], waves["v(xpll.ph0)"][ring], vdd / 2, skip=1)
+        counted = SETUP[corner]["n"] / np.mean(np.diff(fb_edges)) if len(fb_edges) > 2 else frequency
+        if abs(counted / frequency - 1) > 1e-3:
+            sys.exit(f"the divider counts {counted / 1e6:.2f} MHz against the ring's {frequency / 1e6:.2f} MHz")
         tried.append((vctrl, frequency))
-        if abs(frequency / target - 1) < PRESET_TOLERANCE:
+        if abs(frequency / target - 1) < PRESET_TOLERANCE or attempt == PRESET_ATTEMPTS - 1:
             break
         if len(tried) == 1:
             slope = 0.25 * frequency
@@ -148,6 +153,7 @@ def main():
     print(f"preset_mhz = {preset_mhz:.2f}")
     print(f"preset_vctrl = {vctrl:.4f}")
     print(f"preset_runs = {len(tried)}")
+    print(f"preset_error_pct = {(frequency / target - 1) * 100:.3f}")
     print(f"first_error_ps = {errors[0] * 1e12:.1f}")
     print(f"peak_error_ns = {np.max(np.abs(errors)) * 1e9:.4g}")
     print(f"lock_error_ps = {lock_error * 1e12:.1f}")

@@ -77,12 +77,12 @@ CCONVdnboff dnboff vss 10f $ booster_conv input
 
 .option method=trap
 .control
-tran 5p 50n
+tran 5p 30n 0 20p
 let half = v(vdd)[0] / 2
 
 * WIDTHS OF THE THIRD CYCLE
 let w = -1
-meas tran w trig v(upm1000) val=$&half rise=1 td=40n targ v(upm1000) val=$&half fall=1 td=40n
+meas tran w trig v(upm1000) val=$&half rise=1 td=20n targ v(upm1000) val=$&half fall=1 td=20n
 if w > 0
   let up_ps_m1000 = w * 1e12
   echo "up_width_ps_m1000 = $&up_ps_m1000"
@@ -91,7 +91,7 @@ else
   echo "up_width_ps_m1000 failed"
 end
 let w = -1
-meas tran w trig v(dnm1000) val=$&half rise=1 td=40n targ v(dnm1000) val=$&half fall=1 td=40n
+meas tran w trig v(dnm1000) val=$&half rise=1 td=20n targ v(dnm1000) val=$&half fall=1 td=20n
 if w > 0
   let dn_ps_m1000 = w * 1e12
   echo "dn_width_ps_m1000 = $&dn_ps_m1000"
@@ -100,7 +100,7 @@ else
   echo "dn_width_ps_m1000 failed"
 end
 let w = -1
-meas tran w trig v(upm500) val=$&half rise=1 td=40n targ v(upm500) val=$&half fall=1 td=40n
+meas tran w trig v(upm500) val=$&half rise=1 td=20n targ v(upm500) val=$&half fall=1 td=20n
 if w > 0
   let up_ps_m500 = w * 1e12
   echo "up_width_ps_m500 = $&up_ps_m500"
@@ -109,7 +109,7 @@ else
   echo "up_width_ps_m500 failed"
 end
 let w = -1
-meas tran w trig v(dnm500) val=$&half rise=1 td=40n targ v(dnm500) val=$&half fall=1 td=40n
+meas tran w trig v(dnm500) val=$&half rise=1 td=20n targ v(dnm500) val=$&half fall=1 td=20n
 if w > 0
   let dn_ps_m500 = w * 1e12
   echo "dn_width_ps_m500 = $&dn_ps_m500"
@@ -118,7 +118,7 @@ else
   echo "dn_width_ps_m500 failed"
 end
 let w = -1
-meas tran w trig v(upm100) val=$&half rise=1 td=40n targ v(upm100) val=$&half fall=1 td=40n
+meas tran w trig v(upm100) val=$&half rise=1 td=20n targ v(upm100) val=$&half fall=1 td=20n
 if w > 0
   let up_ps_m100 = w * 1e12
   echo "up_width_ps_m100 = $&up_ps_m100"
@@ -127,7 +127,7 @@ else
   echo "up_width_ps_m100 failed"
 end
 let w = -1
-meas tran w trig v(dnm100) val=$&half rise=1 td=40n targ v(dnm100) val=$&half fall=1 td=40n
+meas tran w trig v(dnm100) val=$&half rise=1 td=20n targ v(dnm100) val=$&half fall=1 td=20n
 if w > 0
   let dn_ps_m100 = w * 1e12
   echo "dn_width_ps_m100 = $&dn_ps_m100"
@@ -136,7 +136,7 @@ else
   echo "dn_width_ps_m100 failed"
 end
 let w = -1
-meas tran w trig v(up0) val=$&half rise=1 td=40n targ v(up0) val=$&half fall=1 td=40n
+meas tran w trig v(up0) val=$&half rise=1 td=20n targ v(up0) val=$&half fall=1 td=20n
 if w > 0
   let up_ps_0 = w * 1e12
   echo "up_width_ps_0 = $&up_ps_0"
@@ -145,7 +145,7 @@ else
   echo "up_width_ps_0 failed"
 end
 let w = -1
-meas tran w trig v(dn0) val=$&half rise=1 td=40n targ v(dn0) val=$&half fall=1 td=40n
+meas tran w trig v(dn0) val=$&half rise=1 td=20n targ v(dn0) val=$&half fall=1 td=20n
 if w > 0
   let dn_ps_0 = w * 1e12
   echo "dn_width_ps_0 = $&dn_ps_0"
@@ -154,7 +154,7 @@ else
   echo "dn_width_ps_0 failed"
 end
 let w = -1
-meas tran w trig v(upp100) val=$&half rise=1 td=40n targ v(upp100) val=$&half fall=1 td=40n
+meas tran w trig v(upp100) val=$&half rise=1 td=20n targ v(upp100) val=$&half fall=1 td=20n
 if w > 0
   let up_ps_p100 = w * 1e12
   echo "up_width_ps_p100 = $&up_ps_p100"
@@ -163,7 +163,7 @@ else
   echo "up_width_ps_p100 failed"
 end
 let w = -1
-meas tran w trig v(dnp100) val=$&half rise=1 td=40n targ v(dnp100) val=$&half fall=1 td=40n
+meas tran w trig v(dnp100) val=$&half rise=1 td=20n targ v(dnp100) val=$&half fall=1 td=20n
 if w > 0
   let dn_ps_p100 = w * 1e12
   echo "dn_width_ps_p100 = $&dn_ps_p100"
@@ -172,7 +172,7 @@ else
   echo "dn_width_ps_p100 failed"
 end
 let w = -1
-meas tran w trig v(upp500) val=$&half rise=1 td=40n targ v(upp500) val=$&half fall=1 td=40n
+meas tran w trig v(upp500) val=$&half rise=1 td=20n targ v(upp500) val=$&half fall=1 td=20n
 if w > 0
   let up_ps_p500 = w * 1e12
   echo "up_width_ps_p500 = $&up_ps_p500"
@@ -181,7 +181,7 @@ else
   echo "up_width_ps_p500 failed"
 end
 let w = -1
-meas tran w trig v(dnp500) val=$&half rise=1 td=40n targ v(dnp500) val=$&half fall=1 td=40n
+meas tran w trig v(dnp500) val=$&half rise=1 td=20n targ v(dnp500) val=$&half fall=1 td=20n
 if w > 0
   let dn_ps_p500 = w * 1e12
   echo "dn_width_ps_p500 = $&dn_ps_p500"
@@ -190,7 +190,7 @@ else
   echo "dn_width_ps_p500 failed"
 end
 let w = -1
-meas tran w trig v(upp1000) val=$&half rise=1 td=40n targ v(upp1000) val=$&half fall=1 td=40n
+meas tran w trig v(upp1000) val=$&half rise=1 td=20n targ v(upp1000) val=$&half fall=1 td=20n
 if w > 0
   let up_ps_p1000 = w * 1e12
   echo "up_width_ps_p1000 = $&up_ps_p1000"
@@ -199,7 +199,7 @@ else
   echo "up_width_ps_p1000 failed"
 end
 let w = -1
-meas tran w trig v(dnp1000) val=$&half rise=1 td=40n targ v(dnp1000) val=$&half fall=1 td=40n
+meas tran w trig v(dnp1000) val=$&half rise=1 td=20n targ v(dnp1000) val=$&half fall=1 td=20n
 if w > 0
   let dn_ps_p1000 = w * 1e12
   echo "dn_width_ps_p1000 = $&dn_ps_p1000"
@@ -218,7 +218,7 @@ end
 
 * COMPLEMENT SKEW AT ZERO OFFSET
 let w = -1
-meas tran w trig v(up0) val=$&half rise=1 td=40n targ v(upb0) val=$&half fall=1 td=40n
+meas tran w trig v(up0) val=$&half rise=1 td=20n targ v(upb0) val=$&half fall=1 td=20n
 if w > -1
   let skew = w * 1e12
   echo "up_skew_ps = $&skew"
@@ -227,6 +227,6 @@ end
 * DISABLED OUTPUTS
 let off_max = vecmax(v(upoff) + v(dnoff))
 echo "disabled_max_v = $&off_max"
-rusage time
+rusage totiter
 .endc
 .end

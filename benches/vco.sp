@@ -75,16 +75,21 @@ while band < 16
     tran $&tstep $&tstop 0 $&tstep
     let period = -1
     meas tran period trig v(ph0) val=$&half rise=5 targ v(ph0) val=$&half rise=8 > /dev/null
+
+    * Vectors made by let land in the current plot, so the period is copied to const before the run is dropped.
+    set run_plot = "$curplot"
+    setplot const
+    let measured = {$run_plot}.period
+    destroy $run_plot
     let f_mhz = 0
-    if period > 0
-      let f_mhz = 3/period/1e6
-      let guess = 3/period
+    if measured > 0
+      let f_mhz = 3/measured/1e6
+      let guess = 3/measured
     end
     if point = 0
       let band_guess = guess
     end
     echo "$&band $&vc $&f_mhz" >> vco_freq.txt
-    destroy all
     let point = point + 1
   end
   let band = band + 1

@@ -2,7 +2,6 @@ vco drift after lock, band held from -40 C 1.89 V to 125 C 1.71 V and back
 .include ../cells/vco.spice
 
 .param vctrl_set=0.9
-.csparam supply={vdd}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -75,7 +74,7 @@ while direction < 2
   let previous_f = 0
   let previous_vc = 0
   let trims = 0
-  let guess = 500e6
+  let guess = 350e6
   while state < 5
     let bit0 = vsup*(band % 2)
     let bit1 = vsup*(floor(band/2) % 2)
@@ -86,6 +85,14 @@ while direction < 2
     alter VB1 dc = $&bit1
     alter VB2 dc = $&bit2
     alter VB3 dc = $&bit3
+
+    * The search may step outside the window, but never outside the supply.
+    if vc < 0
+      let vc = 0
+    end
+    if vc > vsup
+      let vc = vsup
+    end
     alter VCTRL dc = $&vc
     option temp = $&temp_now
 
@@ -96,51 +103,57 @@ while direction < 2
     tran $&tstep $&tstop 0 $&tstep
     let period = -1
     meas tran period trig v(ph0) val=$&half rise=5 targ v(ph0) val=$&half rise=8 > /dev/null
-    let f = 0
-    if period > 0
-      let f = 3/period
+    set run_plot = "$curplot"
+    setplot const
+    let measured = {$run_plot}.period
+    destroy $run_plot
+    let freq = 0
+    if measured > 0
+      let freq = 3/measured
     end
-    destroy all
 
     * STATE UPDATE
     if state = 1
-      if f > target
+      if freq > target
         if band > 0
-          if abs(previous_f - target) < abs(f - target)
+          if abs(previous_f - target) < abs(freq - target)
             let band = band - 1
-            let f = previous_f
+            let freq = previous_f
           end
         end
         let state = 2
         let previous_vc = vc
-        let previous_f = f
-        let vc = vc + (target - f)/kguess
+        let previous_f = freq
+        let vc = vc + (target - freq)/kguess
       else
         if band = 15
           let state = 2
           let previous_vc = vc
-          let previous_f = f
-          let vc = vc + (target - f)/kguess
+          let previous_f = freq
+          let vc = vc + (target - freq)/kguess
         else
-          let previous_f = f
-          let guess = f
+          let previous_f = freq
+          let guess = freq
           let band = band + 1
         end
       end
     else
       if state = 3
-        let drift_pct = 100*(f - target)/target
+        let drift_pct = 100*(freq - target)/target
         let state = 4
         let previous_vc = vc
-        let previous_f = f
-        let vc = vc + (target - f)/kguess
+        let previous_f = freq
+        let vc = vc + (target - freq)/kguess
       else
         let trims = trims + 1
         let done = 0
-        if abs(f - target) < 0.5e6
+        if abs(freq - target) < 0.5e6
           let done = 1
         end
         if trims > 5
+          let done = 1
+        end
+        if vc = previous_vc
           let done = 1
         end
         if done = 1
@@ -152,27 +165,30 @@ while direction < 2
             let trims = 0
           else
             let drift_vc = vc
+            let drift_error = abs(freq - target)
             let state = 5
           end
         else
-          let slope = (f - previous_f)/(vc - previous_vc)
+          let slope = (freq - previous_f)/(vc - previous_vc)
           let previous_vc = vc
-          let previous_f = f
-          let vc = vc + (target - f)/slope
+          let previous_f = freq
+          let vc = vc + (target - freq)/slope
         end
       end
     end
-    if f > 0
-      let guess = 0.8*f
+    if freq > 0
+      let guess = 0.7*freq
     end
   end
 
   * REPORT
   let lock_band = band
   let holds = 0
-  if drift_vc >= 0.35
-    if drift_vc <= drift_supply - 0.35
-      let holds = 1
+  if drift_error < 2e6
+    if drift_vc >= 0.35
+      if drift_vc <= drift_supply - 0.35
+        let holds = 1
+      end
     end
   end
   if direction = 0

@@ -6,20 +6,20 @@ XMIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * PTAT CORE
 * Beta multiplier in moderate inversion, so its current is close to n*Vt*ln(4)/R.
-XMP1 ptat_bias ptat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12 at 5 uA
+XMP1 ptat_bias ptat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID about 15 at 3 uA
 XMP2 ptat_gate ptat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1 ptat_gate ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 18, near weak inversion
+XMN1 ptat_gate ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID about 20, near weak inversion
 XMN2 ptat_bias ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
-XRP ptat_source vss vss sky130_fd_pr__res_xhigh_po_1p41 l=11.5 $ sets the PTAT half of the reference
+XRP ptat_source vss vss sky130_fd_pr__res_xhigh_po_1p41 l=11.5 $ 17 kohm, about 3 uA
 
 * CTAT CORE
-* Vgs over a resistor. The PTAT and CTAT halves are summed so that the current times
-* an xhigh_po resistor is flat over temperature.
+* Vgs over a resistor. About 3 uA PTAT and 7 uA CTAT are summed so that the current
+* times an xhigh_po resistor is flat over temperature.
 XMP3 ctat_bias ctat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP4 ctat_drive ctat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 ctat_drive ctat_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 22, weak inversion for a steep Vgs slope
 XMN4 ctat_bias ctat_drive ctat_sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT and wide, for headroom above the sense node
-XRC ctat_sense vss vss sky130_fd_pr__res_xhigh_po_0p69 l=25.6 $ about 80 kohm
+XRC ctat_sense vss vss sky130_fd_pr__res_xhigh_po_0p69 l=25.6 $ about 80 kohm, 7 uA
 XCC ctat_drive vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, damps the local Vgs loop
 
 * START-UP

@@ -28,6 +28,15 @@ XMNA y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XMNB mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends booster_conv_nand2
 
+.subckt booster_conv_nand3 a b c y vdd vss
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA y a m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNC m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends booster_conv_nand3
+
 * Rising edges pass in two fast gates, falling edges are held back by the
 * long-channel devices, so a 0.1 ns input pulse is never swallowed.
 .subckt booster_conv_stretch a y vdd vss plength=1 nlength=1
@@ -39,7 +48,7 @@ XMN2 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={nlength} ad=0.122 as=0.122 pd
 
 * COMPARATOR
 
-* PMOS pair because the ramp and hold levels sit between 0.1 V and 0.45 V.
+* PMOS pair because the ramp and hold levels sit between 0 V and 0.4 V.
 * out falls when inp rises above inn.
 .subckt booster_conv_cmp inp inn out vbc vdd vss
 XMT tail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, the decision time is slope-limited
@@ -102,6 +111,9 @@ XID4 dn_sb dn_s vdd vss booster_conv_inv
 
 * SEQUENCE
 * After the pulse ends: Ch reset (pulse to pa), then share (pa to pb), then Cs reset from pc on.
+* Ch holds through the next detector pulse and is reset to vss only after it, so a late
+* last firing still reads its own sample. A switch to vss settles in the 0.28 ns window,
+* where the 0.12 V reset level could not.
 XPN up dn pulseb vdd vss booster_conv_nor2
 XPI pulseb pulse vdd vss booster_conv_inv
 XSA pulse pa vdd vss booster_conv_stretch plength=0.25 nlength=0.25
@@ -131,16 +143,14 @@ XTD dn_s dn_sb csreset chreset share vbp v0 vh_dn vdd vss booster_conv_tvc
 XTR vss vdd csreset chreset share vbp v0 vh_ref vdd vss booster_conv_tvc
 
 * RAMP
-XIF1 fire f1 vdd vss booster_conv_inv
+XIF1 fire f1 vdd vss booster_conv_inv wn=1 wp=2
 XIF2 f1 f2 vdd vss booster_conv_inv
-XIF3 f2 fire_sb vdd vss booster_conv_inv
-XIF4 fire_sb fire_s vdd vss booster_conv_inv
 XMRS rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ir = Is
-XMRC rsrc fire_sb ramp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRD rsrc fire_s vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC rsrc f1 ramp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD rsrc f2 vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCR1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Cr = Cs + Ch
 XCR2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMRR ramp fire_sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset while fire is low
+XMRR ramp f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset while fire is low
 CWRAMP ramp vss 5f $ wire estimate, 40 um of met1 to three comparators
 CWRSRC rsrc vss 2f $ wire estimate, 15 um of met1
 
@@ -151,17 +161,17 @@ XKD ramp vh_dn kdn vbc vdd vss booster_conv_cmp
 
 * WIDTH LOGIC
 * up4 runs from the reference trip to the up trip. It is also gated by fire, because
-* the falling ramp releases the up comparator before the reference one.
-XKR1 kref kr1 vdd vss booster_conv_inv
-XKR2 kr1 kref_b vdd vss booster_conv_inv
+* the falling ramp releases the up comparator before the reference one. NAND gates
+* are used here to avoid the slow PMOS stack of a NOR, which ate short pulses at ss.
+XKR1 kref kref_t vdd vss booster_conv_inv
 XKU1 kup ku1 vdd vss booster_conv_inv
-XKU2 ku1 ku2 vdd vss booster_conv_inv
-XKU3 ku2 kup_t vdd vss booster_conv_inv
+XKU2 ku1 kup_n vdd vss booster_conv_inv
 XKD1 kdn kd1 vdd vss booster_conv_inv
-XKD2 kd1 kd2 vdd vss booster_conv_inv
-XKD3 kd2 kdn_t vdd vss booster_conv_inv
-XWU kref_b kup_t f1 up_vtc vdd vss booster_conv_nor3
-XWD kref_b kdn_t f1 dn_vtc vdd vss booster_conv_nor3
+XKD2 kd1 kdn_n vdd vss booster_conv_inv
+XWU kref_t kup_n f2 up_vtc_b vdd vss booster_conv_nand3
+XWD kref_t kdn_n f2 dn_vtc_b vdd vss booster_conv_nand3
+XWUI up_vtc_b up_vtc vdd vss booster_conv_inv
+XWDI dn_vtc_b dn_vtc vdd vss booster_conv_inv
 
 * OUTPUT MUX
 XBY1 bypass bypass_b vdd vss booster_conv_inv

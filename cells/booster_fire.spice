@@ -43,12 +43,16 @@ Xs3 vdd vss cnt0 cnt1 cnt2 cnt3 cntb0 cntb1 cntb2 cntb3 tap3_0 tap3_1 tap3_2 tap
 + rb0 rb2 rb4 rb6 pb0 pb4 hitb3 booster_fire_slice
 
 * FIRE OR
-* The rising edge of fire goes through one of four parallel PMOS, the same
-* path for every slice.
-Xor hitb0 hitb1 hitb2 hitb3 anyhit vdd vss booster_fire_nand4 wn=2 wp=1.5
-CWANY anyhit vss 3f   $ wire estimate, slices to the output driver
-Xfo1 anyhit fireb vdd vss booster_fire_inv wn=0.65 wp=1.3
-Xfo2 fireb fire vdd vss booster_fire_inv wn=2 wp=4   $ drives booster_conv
+* Balanced gates keep every slice at the same stack position on the rising
+* edge of fire. A plain NAND4 here left 55 ps of spacing error from the input
+* position alone.
+Xor01 hitb0 hitb1 hit01 vdd vss booster_fire_bnand2
+Xor23 hitb2 hitb3 hit23 vdd vss booster_fire_bnand2
+Xor hit01 hit23 anyhit vdd vss booster_fire_bnor2
+CWH01 hit01 vss 2f   $ wire estimate, local
+CWH23 hit23 vss 2f   $ wire estimate, local
+CWANY anyhit vss 2f   $ wire estimate, local
+Xfo anyhit fire vdd vss booster_fire_inv wn=2 wp=4   $ drives booster_conv
 CWFIRE fire vss 10f   $ wire estimate, 100 um of met2 to booster_conv
 .ends booster_fire
 
@@ -132,6 +136,25 @@ CWQ q vss 2f     $ wire estimate, local
 .ends booster_fire_dff
 
 * GATES
+* Each input of the balanced gates drives one device in each series position.
+.subckt booster_fire_bnand2 a b y vdd vss
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNA1 y a s1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMNB1 s1 b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMNB2 y b s2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMNA2 s2 a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends booster_fire_bnand2
+
+.subckt booster_fire_bnor2 a b y vdd vss
+XMPA1 s1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMPB1 y b s1 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMPB2 s2 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMPA2 y a s2 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends booster_fire_bnor2
+
 .subckt booster_fire_tg a y on onb vdd vss
 XMN a on y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP a onb y vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -9,17 +9,29 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pfd_drive
 
-.subckt pfd_slow a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for reset delay
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends pfd_slow
-
 .subckt pfd_nand2 a b y vdd vss
 XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pfd_nand2
+
+.subckt pfd_nor2 a b y vdd vss
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four gates of both sides
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 y b n1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends pfd_nor2
+
+* Both PMOS stacks are present with the inputs swapped, so that either input arriving last sees the same delay
+.subckt pfd_nor2sym a b y vdd vss
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 y b n1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3 n2 b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4 y a n2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends pfd_nor2sym
 
 .subckt pfd_nand3 a b c y vdd vss
 XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -29,17 +41,6 @@ XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pfd_nand3
-
-.subckt pfd_nand4 a b c d y vdd vss
-XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3 n2 c n3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN4 n3 d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP4 y d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends pfd_nand4
 
 * Transmission gate that stands in for one inverter delay on the complement path
 .subckt pfd_pass a y vdd vss
@@ -73,15 +74,15 @@ XUP ref rstd up upb upset upmem vdd vss pfd_side
 XDN fb rstd dn dnb dnset dnmem vdd vss pfd_side
 
 * RESET
-XG9 upset upmem dnset dnmem rst vdd vss pfd_nand4
-
-* RESET DELAY
-XR1 rst r1 vdd vss pfd_inv
-XR2 r1 r2 vdd vss pfd_inv
-XR3 r2 en r3 vdd vss pfd_nand2
-XR4 r3 rstd vdd vss pfd_inv
-CWR1 r1 vss 1f $ wire estimate, 10 um of met1
-CWR2 r2 vss 1f $ wire estimate, 10 um of met1
-CWR3 r3 vss 1f $ wire estimate, 10 um of met1
+* Each side is combined on its own NAND2 first, and the NOR is symmetric, to keep the up and dn reset paths equal
+XG9 upset upmem upboth vdd vss pfd_nand2
+XG10 dnset dnmem dnboth vdd vss pfd_nand2
+XG11 upboth dnboth rst vdd vss pfd_nor2sym
+XG12 rst enb rstd vdd vss pfd_nor2
+XEN en enb vdd vss pfd_inv
+CWB1 upboth vss 1f $ wire estimate, 10 um of met1
+CWB2 dnboth vss 1f $ wire estimate, 10 um of met1
+CWR rst vss 1f $ wire estimate, 10 um of met1
+CWEN enb vss 1f $ wire estimate, 10 um of met1
 CWRD rstd vss 3f $ wire estimate, 30 um of met1 to both sides
 .ends pfd

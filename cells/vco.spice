@@ -2,12 +2,25 @@
 
 * BAND REFERENCE
 XMNB ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode, L 1 for matching
-XMNF unit ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 uA fixed part of the unit current
+XMNF unit ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 uA, less the correction below
+
+* TEMPERATURE CORRECTION
+* A degenerated NMOS on a fixed 0.88 V gate draws more current as its threshold falls when hot, and that current is taken
+* back out of the unit node. Without it the ring runs about 23 % faster at 125 C than at -40 C for the same current.
+XMNG reference_gate ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA
+XMPG reference_gate reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPGM reference reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRREF reference vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15.2 $ about 0.88 V, flat while ibvco goes as 1/R
+XMNT correction_gate reference correction_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, for a steep Vgs over temperature
+XRCOR correction_source vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5.25 $ 30 kohm sets the slope over temperature
+XMPT correction_gate correction_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPTM unit correction_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2:1 into the unit node
+CWREF reference vss 5f $ wire estimate, local
 
 * VCTRL TO CURRENT
-XMNV unit vctrl degen vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so Vgs stays near threshold
+XMNV unit vctrl degen vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the resistor sets the slope
 XRDEG degen vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13.1 $ 75 kohm sets Kvco/f near 0.25 per volt
-XMPU unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=7 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit diode, sums fixed and tuning parts, 7:3 to each DAC unit
+XMPU unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit diode, sums the three parts, 5:2 to each DAC unit
 CWUNIT unit vss 10f $ wire estimate, 60 um of met1 along the DAC
 
 * BAND SELECT INVERTERS
@@ -21,17 +34,17 @@ XMNI3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XMPI3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * BAND DAC
-XMPD8 leg8 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=24 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed 8 units
+XMPD8 leg8 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed 8 units
 XMPS8 leg8 vss ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the switched legs
-XMPD0 leg0 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPD0 leg0 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPS0 leg0 bandb0 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD1 leg1 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPD1 leg1 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPS1 leg1 bandb1 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD2 leg2 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPD2 leg2 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPS2 leg2 bandb2 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD3 leg3 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=24 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPD3 leg3 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPS3 leg3 bandb3 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWRING ring vss 20f $ wire estimate, ring supply strap
+CWRING ring vss 20f $ wire estimate, 150 um ring supply strap
 
 * RING
 Xstage1 vdd vss ring neg4 pos4 pos1 neg1 vco_stage
@@ -66,7 +79,7 @@ CWPH7 ph7 vss 4f $ wire estimate, 30 um of met2
 .subckt vco_stage vdd vss ring inp inn outp outn
 
 * DRIVERS
-XMNP outn inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice minimum L for flicker
+XMNP outn inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum L, the ring needs the speed
 XMPP outn inp ring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNN outp inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPN outp inn ring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -82,7 +95,7 @@ XMPLN outn outp ring vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .subckt vco_restore vdd vss inp inn outp outn
 
 * FIRST INVERTERS
-XMN1P midn inp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong NMOS, the input only swings up to the ring supply
+XMN1P midn inp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ equal widths put the threshold low, the input only reaches the ring rail
 XMP1P midn inp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN1N midp inn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP1N midp inn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -96,7 +109,7 @@ CWMP midp vss 1f $ wire estimate, local
 CWMN midn vss 1f $ wire estimate, local
 
 * OUTPUT DRIVERS
-XMN2P outp midn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 fF in about 60 ps
+XMN2P outp midn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF in about 60 ps
 XMP2P outp midn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2N outn midp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2N outn midp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -36,3 +36,10 @@ def test_codes_bits():
 def test_codes_out_of_range(n, band):
     with pytest.raises(ValueError):
         codes(n, band)
+
+
+def test_false_operating_point_is_found():
+    from tools.check_netlist import outside_rails
+    listing = "\n".join(["xpll.xcp.nbias = 2.034e+02", "vctrl = 9.0e-01", "vsupply#branch = -5.0e+01", "xpll.neg = -4.0e-01"])
+    assert outside_rails(listing, 1.8) == [("xpll.xcp.nbias", 203.4), ("xpll.neg", -0.4)]
+    assert outside_rails("a = 1.9e+00\nb = 0.0e+00\n", 1.8) == []

@@ -39,6 +39,18 @@ def check_cells():
     return owner
 
 
+def outside_rails(text, vdd, margin=0.3):
+    """Nodes of an ngspice 'print all' listing whose voltage lies beyond either rail by more than margin."""
+    found = []
+    for name, value in re.findall(r"(?m)^\s*([\w.#\[\]]+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        if "#branch" in name or name.startswith("i("):
+            continue
+        volts = float(value)
+        if volts < -margin or volts > vdd + margin:
+            found.append((name, volts))
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/netlist")
@@ -61,7 +73,7 @@ def main():
         sources,
         "cload clk_out 0 50f",
         f"xpll {PORTS.replace('vss', '0', 1)} pll",
-        ".control", "op", "print v(vctrl) i(vsupply)", ".endc", ".end", ""])
+        ".control", "op", "print v(vctrl) i(vsupply)", "print all", ".endc", ".end", ""])
     (folder / "op.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
@@ -71,6 +83,10 @@ def main():
         (folder / "op.failed.log").write_text(text)
         sys.exit(f"the analog top did not find its operating point; see {folder / 'op.failed.log'}")
     (folder / "op.log").write_text(text)
+    vdd = simrun.CORNERS[args.corner][1]
+    strays = outside_rails(text, vdd)
+    if strays:
+        sys.exit(f"false operating point: {len(strays)} nodes outside the rails, first {strays[:5]}; see {folder / 'op.log'}")
     print(re.search(r"(?m)^v\(vctrl\) = .*", text)[0])
 
 

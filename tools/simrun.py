@@ -11,13 +11,35 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 125), "ff": ("ff", 1.89, -40)}
+PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
+
+
+def models(corner):
+    """The kit's section for the corner's transistors, with its resistors and capacitors at the corner's own end."""
+    text = LIB.read_text()
+    section = re.search(rf"(?ms)^\.lib {CORNERS[corner][0]}[ \t]*$(.*?)^\.endl", text)[1]
+    lines = []
+    for line in section.split("\n"):
+        words = line.split()
+        if line.startswith(".include"):
+            lines.append(f".include {LIB.parent / words[1]}")
+        elif line.startswith(".lib"):
+            lines.append(f".lib {LIB.parent / words[1]} {words[2]}")
+        elif line.startswith("."):
+            lines.append(line)
+    body = "\n".join(lines)
+    end = PASSIVES[corner]
+    if end != "nom":
+        body = body.replace("res_nom", f"res_{end}").replace("cap_nom", f"cap_{end}")
+        body = body.replace("res_typical__cap_typical", f"res_{end}__cap_{end}")
+    return body + "\n"
 
 
 def header(corner, vdd=None, temp=None):
-    section, nominal_vdd, nominal_temp = CORNERS[corner]
+    _, nominal_vdd, nominal_temp = CORNERS[corner]
     vdd = nominal_vdd if vdd is None else vdd
     temp = nominal_temp if temp is None else temp
-    return f".lib {LIB} {section}\n.temp {temp}\n.param vdd={vdd}\n"
+    return models(corner) + f".temp {temp}\n.param vdd={vdd}\n.option method=trap klu\n"
 
 
 def wrap(deck_text, corner, vdd=None, temp=None, root=ROOT):

@@ -42,16 +42,14 @@ def gmid_deck(corner, device, length, vds):
     vdd, temp = CORNERS[corner]
     polarity = DEVICES[device]
     sign = 1 if polarity == "n" else -1
-    bulk = "0" if polarity == "n" else "vb"
     inst = f"msky130_fd_pr__{device}"
     return f"""gm/ID sweep
 .lib {LIB} {corner}
 .temp {temp}
 .option savecurrents
-vb vb 0 {vdd}
 vg g 0 0
 vd d 0 {sign * vds}
-xm d g 0 {bulk} sky130_fd_pr__{device} w={WIDTH} l={length} {diffusion(WIDTH)}
+xm d g 0 0 sky130_fd_pr__{device} w={WIDTH} l={length} {diffusion(WIDTH)}
 .control
 set num_threads=1
 set wr_singlescale
