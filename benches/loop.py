@@ -31,8 +31,8 @@ PRESET_TOLERANCE = 2e-3
 # target nearest the middle of the pump's window, N as the plan sets for each corner.
 SETUP = {
     "tt": {"n": 14, "band": 6},
-    "ss": {"n": 15, "band": 10},
-    "ff": {"n": 13, "band": 4},
+    "ss": {"n": 15, "band": 12},
+    "ff": {"n": 13, "band": 3},
 }
 
 

@@ -39,7 +39,7 @@ def header(corner, vdd=None, temp=None):
     _, nominal_vdd, nominal_temp = CORNERS[corner]
     vdd = nominal_vdd if vdd is None else vdd
     temp = nominal_temp if temp is None else temp
-    return models(corner) + f".temp {temp}\n.param vdd={vdd}\n.option method=trap klu\n"
+    return models(corner) + f".temp {temp}\n.param vdd={vdd}\n.option method=trap klu noopiter\n"
 
 
 def wrap(deck_text, corner, vdd=None, temp=None, root=ROOT):
