@@ -2,18 +2,21 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build tables pytest signoff test loop vco fire-corners conv-corners divider-corners plots clean
+.PHONY: all setup build tables pytest signoff test loop vco fire-corners conv-corners plots clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Every cell and the analog top must parse and find an operating point at tt
-build: setup build/netlist/op.log
+# Every cell and the analog top must parse and find an operating point inside the rails at each corner
+CORNERS := tt ss ff
 
-build/netlist/op.log: $(CELLS:%=cells/%.spice) cells/pll.spice tools/check_netlist.py
-	$(PYTHON) tools/check_netlist.py --out build/netlist
+build: setup
+	$(MAKE) -j3 $(CORNERS:%=build/netlist_%/op.log)
+
+build/netlist_%/op.log: $(CELLS:%=cells/%.spice) cells/pll.spice tools/check_netlist.py
+	$(PYTHON) tools/check_netlist.py --out build/netlist_$* --corner $*
 
 tables:
 	$(PYTHON) tools/tables.py --out doc/tables
@@ -42,7 +45,9 @@ conv-corners:
 
 plots:
 	$(PYTHON) tools/plot_tuning.py --out doc/plots/tuning.png
-	$(PYTHON) tools/plot_lock.py build/run/loop_tt/loop.txt --out doc/plots/lock.png --title "Transistor loop, tt, N = 14 (schematic)"
+	$(PYTHON) benches/loop.py --corner tt --out build/run/loop_tt
+	$(PYTHON) tools/plot_lock.py build/run/loop_tt/loop.txt --vctrl "v(vctrl)" --ref "v(ref)" --fb "v(fb)" --out doc/plots/lock.png \
+		--title "Transistor loop at tt, N = 14, band 6, reference 0.5 ns late at release (schematic, benches/loop.py)"
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ REF_PERIOD = 20e-9
 PHASE_STEP = 0.5e-9
 SETTLE_END = 100e-9  # preset run: ring started and counting
 SETTLED = 40e-9  # band DAC and ring settled after start
-LOCK_RUN = 3e-6
+LOCK_RUN = 2e-6
 LAST_CYCLES = 16
 PRESET_ATTEMPTS = 4
 PRESET_TOLERANCE = 2e-3
@@ -65,6 +65,28 @@ def deck(header, netlist, corner, vdd, vctrl, t_start, t_ref, t_stop, title):
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata loop.txt v(ref) v(fb) v(xpll.ph0) v(vctrl) v(xpll.ibvco) i(vsupply)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def loop_figures(waves, t_ref, vdd):
+    """Lock figures of a loop run: phase error per reference edge, the last cycles, band-bias ripple and supply power."""
+    t = waves["time"]
+    ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > t_ref - 1e-9]
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    window = (t[-1] - LAST_CYCLES * REF_PERIOD, t[-1])
+    tail = t >= window[0]
+    ripple = spectrum.tone_pp(t, waves["v(xpll.ibvco)"], 1 / REF_PERIOD, *window)
+    power = -np.trapezoid(waves["i(vsupply)"][tail], t[tail]) / (t[tail][-1] - t[tail][0]) * vdd
+    figures = {
+        "first_error_ps": errors[0] * 1e12,
+        "peak_error_ns": np.max(np.abs(errors)) * 1e9,
+        "lock_error_ps": measure.lock_error(ref_edges, fb_edges, LAST_CYCLES) * 1e12,
+        "vctrl_end": np.mean(waves["v(vctrl)"][tail]),
+        "band_ripple_uv": ripple * 1e6,
+        "loop_power_mw": power * 1e3,
+    }
+    return figures, errors, ref_edges
 
 
 def run(folder, text, name):
@@ -137,16 +159,7 @@ def main():
     # LOOP RUN
     t_stop = t_ref + args.stop
     waves = run(folder, deck(header, netlist, corner, vdd, vctrl, t_start, t_ref, t_stop, f"oshspur loop {corner}"), "loop")
-    t = waves["time"]
-    ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
-    fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > t_ref - 1e-9]
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    lock_error = measure.lock_error(ref_edges, fb_edges, LAST_CYCLES)
-    tail = t > t_stop - LAST_CYCLES * REF_PERIOD
-    ripple = spectrum.tone_pp(t, waves["v(xpll.ibvco)"], 1 / REF_PERIOD, t_stop - LAST_CYCLES * REF_PERIOD, t_stop)
-    power = -np.trapz(waves["i(vsupply)"][tail], t[tail]) / (t[tail][-1] - t[tail][0]) * vdd
-
+    figures, errors, ref_edges = loop_figures(waves, t_ref, vdd)
     np.savetxt(folder / "phase_error.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s phase_error_s")
     print(f"n = {SETUP[corner]['n']}")
     print(f"band = {SETUP[corner]['band']}")
@@ -154,12 +167,8 @@ def main():
     print(f"preset_vctrl = {vctrl:.4f}")
     print(f"preset_runs = {len(tried)}")
     print(f"preset_error_pct = {(frequency / target - 1) * 100:.3f}")
-    print(f"first_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"peak_error_ns = {np.max(np.abs(errors)) * 1e9:.4g}")
-    print(f"lock_error_ps = {lock_error * 1e12:.1f}")
-    print(f"vctrl_end = {np.mean(waves['v(vctrl)'][tail]):.4f}")
-    print(f"band_ripple_uv = {ripple * 1e6:.2f}")
-    print(f"loop_power_mw = {power * 1e3:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
     print(f"run_minutes = {(time.time() - started) / 60:.1f}")
 
 

@@ -41,12 +41,12 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The quadrature retiming gave sel 3 a quarter period of setup and fired it a period early, and the 4-bit compare missed a 625 ps stage at ss.
      - medium
      - Compare against the tap less one on ph0, re-register on ph4 (sel 0, 1) or the next ph0 (sel 2, 3), then retime. Every stage has half a period.
-     - ``fire`` bench, rows ``fire_spacing`` and ``fire_count`` (N = 12 to 16, tt in CI, ss and ff by ``make fire-corners``). Spur rows not built yet.
+     - ``fire`` bench, rows ``fire_spacing`` and ``fire_count`` (N = 12 to 16, tt in CI, ss and ff by ``make fire-corners``, recorded in ``doc/runs/fire_corners.txt``). Worst spacing error 2.7 ps at tt, 4.4 ps at ss, 2.7 ps at ff, with ideal quadrature clocks. Spur rows not built yet.
    * - 7
      - A band search at ss, N = 16 probes about 0.96 GHz, faster than the divider's terminal-count path allows.
      - medium
      - Terminal count decoded a cycle early and registered. Divider and timing count at 1.1 GHz at ss.
-     - ``divider`` bench, row ``divider_fast`` at every corner.
+     - ``divider`` bench, row ``divider_fast`` at every corner (met at tt, ss and ff).
    * - 8
      - In booster mode the pump conducted for the reset delay plus the converter's comparator delay, so pump mismatch gave up to 50 ps of static phase error.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - With the first firing a count after the fb edge, a reference lead over 0.13 ns at ss, N = 12 clips the sample.
      - medium
      - The first firing follows the fb edge by the retiming pipeline alone. Converters linear to 1 ns. The loop bench starts with 0.5 ns of error.
-     - ``conv`` bench, row ``conv_linear``. ``loop`` bench, row ``loop_step_range`` (largest phase error of the run at most 1 ns). ``fire`` bench prints ``last_fire_margin_ns`` at N = 12.
+     - ``conv`` bench, row ``conv_linear`` (1.5 ps at tt, 2.4 ps at ss and 1.7 ps at ff from 0.2 to 1.3 ns). ``loop`` bench, row ``loop_step_range`` (largest phase error of the run at most 1 ns). The ``fire`` bench prints ``first_fire_delay_ns`` (1.43 ns at N = 12) and ``last_fire_lead_ns`` (2.85 ns). The converters need about 0.9 ns at tt and 1.2 ns at ss between the end of the detector pulse and the first firing, so with a late reference of 0.5 ns or more the first firing of a cycle can replay the previous sample. The fourth firing at N = 12 ends 0.06 ns before the next fb edge, not the 1 ns the plan asks. The converters reset their hold capacitors only after the next detector pulse ends, so the replay is not cut.
    * - 10
      - A write of N crossing bit by bit can load 31 or 0 for a cycle.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - 0.22 mV of 50 MHz ripple on a band-mirror gate gives a -35 dBc spur.
      - medium
      - The band DAC has its own bias branch, filtered below 1 MHz, with a 40 uV ripple budget.
-     - ``loop`` bench, row ``band_bias_ripple`` at every corner. Spur rows not built yet.
+     - ``loop`` bench, row ``band_bias_ripple`` at every corner (ripple from the blocks' own switching, ideal supply). ``bias`` bench, row ``band_bias_supply_ripple`` at every corner with 20 mV peak-to-peak of 50 MHz on the supply (28.5 uV at tt, 20.3 uV at ss, 35.5 uV at ff). Spur rows not built yet.
    * - 12
      - The CI budget left out the duty bench's real length, the fault reruns and the drawn booster.
      - medium
@@ -81,12 +81,12 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The static phase budget left out the converters' gain mismatch, 20 to 35 ps.
      - low
      - Converter gains match within 2 % from a shared bias leg and common-centroid capacitors. A 10 ps line is budgeted.
-     - ``conv`` bench prints ``gain_match_pct``. Offset bench not built yet.
+     - ``conv`` bench prints ``gain_match_pct`` (0.44 % at tt, 0.67 % at ss, 0.32 % at ff, no mismatch samples). Offset bench not built yet.
    * - 15
      - The band is chosen once. A ring that drifts more than the window left after band selection, when warmed from -40 C to 125 C or when the supply falls from 1.89 V to 1.71 V after lock, rails vctrl and leaves the clock off frequency.
      - high
-     - The ring's temperature and supply drift must fit inside the window left after band selection. The drift is measured by ``benches/vco_drift.sp``.
-     - ``benches/vco_drift.sp`` (recorded run). A row on the vco bench at the opposite extremes is not built yet.
+     - The ring's temperature and supply drift must fit inside the window left after band selection. The first ring drifted +15 % from cold to hot at a fixed band current and failed. The band current now carries a part that falls when hot.
+     - ``drift`` bench (``benches/vco_drift.sp``), rows ``band_holds_hot`` (met, -3.1 %) and ``band_holds_cold`` (missed at tt: a band chosen hot needs 0.66 V cold, where the tuning flattens, and the search ends more than 2 MHz off). Listed on ``signoff/pending``.
    * - 16
      - A lock detector that judges each 32-cycle window alone keeps lock asserted with a 2 % frequency error, because every count is 31 or 32.
      - high

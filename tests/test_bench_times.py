@@ -1,15 +1,23 @@
+import os
+
 from tools.bench_times import run_seconds, table
 
 
-def test_sums_every_log(tmp_path):
+def stamp(path, seconds):
+    path.write_text("x")
+    os.utime(path, (seconds, seconds))
+
+
+def test_span_of_files(tmp_path):
     run = tmp_path / "loop" / "tt"
     run.mkdir(parents=True)
-    (run / "preset.log").write_text("Total elapsed time (seconds) = 12.5\n")
-    (run / "loop.log").write_text("noise\nTotal elapsed time (seconds) = 100.25\n")
-    assert run_seconds(run) == 112.75
-    assert table(tmp_path) == [("loop", "tt", 112.75)]
+    stamp(run / "loop.log", 1000 + 2700)
+    stamp(run / "cells.spice", 1000)
+    stamp(run / "preset1.log", 1000 + 300)
+    assert run_seconds(run) == 2700
+    assert table(tmp_path) == [("loop", "tt", 2700)]
 
 
-def test_no_time_is_none(tmp_path):
-    (tmp_path / "run.log").write_text("Error: no such vector\n")
+def test_single_file_is_none(tmp_path):
+    stamp(tmp_path / "run.log", 5)
     assert run_seconds(tmp_path) is None

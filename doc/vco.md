@@ -28,7 +28,7 @@ Phase to ring node: ph0 and ph4 come from stage 1 (pos1, neg1), ph1 and ph5 from
 
 ## Band map
 
-The testbench benches/vco.sp loads each phase with its next stage (ph0 20 fF, every other phase 12 fF), drives vctrl through 26 kohm with 1.25 pF on the node, and feeds the band bits through 1 kohm. It runs every band at five points spread evenly over the window. Each point is a transient from the operating point with no initial condition, measured over three periods of ph0 from the fifth rising edge. benches/vco_post.py reduces the map. The figures below come from `signoff sim` on the schematic, with the estimated wire loads in the cell and the kit's resistor and capacitor corners. CPU times are from the hand runs with tools/simrun.py.
+The testbench benches/vco.sp loads each phase with its next stage (ph0 20 fF, every other phase 12 fF), drives vctrl through 26 kohm with 1.25 pF on the node, and feeds the band bits through 1 kohm. It runs every band at five points spread evenly over the window. Each point is a transient from the operating point with no initial condition, measured over three periods of ph0 from the fifth rising edge. benches/vco_post.py reduces the map. The figures below come from `signoff sim` on the schematic, with the estimated wire loads in the cell and the kit's resistor and capacitor corners. CPU times are from hand runs of the same deck.
 
 | Corner | f_min (MHz) | f_max (MHz) | Least overlap (%) | CPU time |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The maps are kept in tests/cases/vco_bandmap_tt.csv, _ss.csv and _ff.csv. The ri
 
 At ss the top band reaches 915 MHz, 4 % above the 880 MHz design target and 14 % above the 800 MHz limit. An extracted ring runs slower than its schematic, so this margin must be checked again once the cell is drawn.
 
-Note that tools/simrun.py loads only the transistor corner, so its hand runs keep typical resistors and capacitors at ss and ff. Those runs gave 372.0 to 996.6 MHz at ss and 381.9 to 1232.5 MHz at ff. The difference comes from the three xhigh_po resistors, the only kit resistors or capacitors in the cell. The bench holds ibvco at 20 uA, whereas the bias cell will move it as one over the same resistor type, which cancels part of this spread.
+Hand runs with typical resistors and capacitors at ss and ff gave 372.0 to 996.6 MHz at ss and 381.9 to 1232.5 MHz at ff. The difference comes from the three xhigh_po resistors, the only kit resistors or capacitors in the cell. The bench holds ibvco at 20 uA, whereas the bias cell will move it as one over the same resistor type, which cancels part of this spread.
 
 At tt, 700 MHz lies between band 6 (687.5 MHz) and band 7 (725.8 MHz) at mid window. The least-squares slope of band 6 over the window is 162 MHz/V, a Kvco/f of 0.24 per volt, and band 7 gives 168 MHz/V. Across the bands Kvco/f runs from 0.27 (band 0) to 0.21 (band 15) at tt, 0.27 to 0.22 at ss and 0.26 to 0.20 at ff. The band-0 to band-15 ratio at mid window is 2.32 at tt.
 

@@ -16,6 +16,6 @@ What we tried:
   change in width, and the PMOS with its gate at vss barely conducted, so the pump lost its
   source current.
 
-The cell is back on the poly resistors, which give the right point at tt. The issue is still
+The cell is back on the poly resistors, which give the right point at tt. The problem is still
 open. The next step is to remove the two-ended resistor, either with a separate cascode bias
 branch that has one end on a rail or with a self-cascode that needs no level shift at all.
