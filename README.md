@@ -40,8 +40,8 @@ Every figure below comes from the schematic (hand-written cells with estimated w
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock on transistors, lock_error_ps | at most 150 ps | 26.0 | 50.6 | LOCKFF | loop |
-| Largest phase error of the loop run, ns | at most 1.0 | 0.511 | 0.512 | PEAKFF | loop |
+| Lock on transistors, lock_error_ps | at most 150 ps | 26.0 | 50.6 | 22.6 | loop |
+| Largest phase error of the loop run, ns | at most 1.0 | 0.511 | 0.512 | 0.511 | loop |
 | Lowest frequency of the bands, MHz | at most 600 | 383.0 | 333.8 | 444.9 | vco |
 | Highest frequency of the bands, MHz | at least 800 | 1134.2 | 915.8 | 1363.2 | vco |
 | Least overlap of adjacent bands, % | at least 40 | 69.0 | 77.8 | 64.8 | vco |
@@ -50,13 +50,13 @@ Every figure below comes from the schematic (hand-written cells with estimated w
 | Divider counts N = 12 and 16 at 1.1 GHz | 1 | 1 | 1 | 1 | divider |
 | Converter linearity, 0.2 to 1.3 ns, ps | at most 25 | 1.5 | 2.4 | 1.7 | conv |
 | 50 MHz ripple on the band bias, 20 mV on the supply, uV | at most 40 | 28.5 | 20.3 | 35.5 | bias |
-| 50 MHz ripple on the band bias in the loop, uV | at most 40 | 0.001 | 0.001 | RIPFF | loop |
+| 50 MHz ripple on the band bias in the loop, ideal supply, uV | at most 40 | 0.001 | 0.001 | 0.004 | loop |
 | Band chosen cold holds hot | 1 | 1 | | | drift |
 | Band chosen hot holds cold | 1 | 0 (missed) | | | drift |
 
 The fire, conv and drift rows are judged at tt in CI. The ss and ff figures of fire and conv are recorded runs (`make fire-corners`, `make conv-corners`, kept in doc/runs/). The drift deck sets its own temperature and supply extremes at typical process.
 
-Other measured figures, for information: Kvco of band 6 at tt is 162 MHz/V (Kvco/f 0.24 per volt), the pump gives 23.9 uA up and 23.9 uA down at mid window, the converters' gains are 1.010 (up) and 1.014 (dn) at tt, and the whole top draws 4.5 mW at tt in the loop run (4.3 mW at ss, POWFF mW at ff). The band map is plotted in doc/plots/tuning.png and the tt lock transient in doc/plots/lock.png.
+Other measured figures, for information: Kvco of band 6 at tt is 162 MHz/V (Kvco/f 0.24 per volt), the pump gives 23.9 uA up and 23.9 uA down at mid window, the converters' gains are 1.010 (up) and 1.014 (dn) at tt, and the whole top draws 4.5 mW at tt in the loop run (4.3 mW at ss, 4.8 mW at ff). The band map is plotted in doc/plots/tuning.png and the tt lock transient in doc/plots/lock.png.
 
 Everything else of the specification is open and listed in `signoff/pending`: the in-lock bench (spurs and power), the duty and offset benches, the behavioural model and noise budget, the control logic and its flow, the drawn booster and the planted faults.
 
@@ -69,7 +69,7 @@ The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 On a fresh machine, these two commands do all the set-up:
 
 ```
-make loop       # main job: the whole transistor loop at tt, printing its lock figures
+make loop       # main job: the whole transistor loop at tt, printing its lock figures (about 50 minutes)
 bash .ci/run    # the tests: netlist check, pytest, then signoff run on signoff/oshspur.toml
 ```
 

@@ -14,7 +14,7 @@ The band is the one whose curve in the corner's band map (`benches/vco.sp`) hold
 
 - Preset runs. The pump is disabled and vctrl is held by `.ic` on the filter. The ring runs open loop for 100 ns and its frequency is measured on ph0 after 40 ns. A secant search on vctrl, started at vdd/2 with the nominal Kvco/f of 0.25 per volt, repeats this until the ring is within 0.2 % of the target (at most four runs). The divider's count of the same run must agree with the ring within 0.1 %.
 - Loop run. The same deck is run again from the last preset vctrl. The pump is enabled 3 ns after the second-last feedback edge of the preset run, and the first reference edge is placed 0.5 ns after the last one, so the loop starts with the reference 0.5 ns late. Because the simulation is deterministic, the loop run repeats the preset run exactly up to the enable.
-- The run lasts 2 us after the first reference edge, at 50 time steps a VCO cycle (trap). The loop's slow closed-loop pole is about 0.6 us at tt, so the step has decayed by more than three of its time constants over the last 16 reference cycles.
+- The run lasts 2 us after the first reference edge, at 50 time steps a VCO cycle (trap). In the tt run the error rose from -511 ps through +178 ps and stayed within 15 ps of its final -23 ps from 0.8 us on, so the last 16 reference cycles (1.68 to 2 us) see the settled loop.
 
 ## Figures
 
