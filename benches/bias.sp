@@ -36,7 +36,7 @@ CFILTER vpre 0 1p $ preset load, filter switch and C2 side
 * FILTER RESISTOR REPLICA
 * A 26 kohm xhigh_po resistor like the filter's R1, to print the pump current times R1
 VR1 r1_top 0 DC 1
-XR1 r1_top 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=17.6
+XR1 r1_top 0 0 sky130_fd_pr__res_xhigh_po_1p41 l={17.6*xhigh_po_temp}
 
 .option method=trap
 

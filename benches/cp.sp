@@ -25,7 +25,15 @@ CBOOSTDN dn vss 6f $ booster_conv output stage
 * The filter is replaced by a stiff source so that the pump current can be read directly
 VCTL vctrl vss 0.9
 
-XCP vdd vss up dn en quarter vctrl ibn cp
+* GAIN CODE
+VG0 gain0_src 0 0
+VG1 gain1_src 0 0
+VG2 gain2_src 0 0
+RG0 gain0_src gain0 1k
+RG1 gain1_src gain1 1k
+RG2 gain2_src gain2 1k
+
+XCP vdd vss up dn en quarter gain0 gain1 gain2 vctrl ibn cp
 
 .option method=trap
 .control

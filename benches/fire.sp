@@ -51,6 +51,8 @@ Vt30 t30s 0 {vdd*(tp3-2*floor(tp3/2))}
 Vt31 t31s 0 {vdd*(floor(tp3/2)-2*floor(tp3/4))}
 Vt32 t32s 0 {vdd*(floor(tp3/4)-2*floor(tp3/8))}
 Vt33 t33s 0 {vdd*(floor(tp3/8)-2*floor(tp3/16))}
+Vs00 s00s 0 0
+Vs01 s01s 0 0
 Vs10 s10s 0 {vdd*(sl1-2*floor(sl1/2))}
 Vs11 s11s 0 {vdd*floor(sl1/2)}
 Vs20 s20s 0 {vdd*(sl2-2*floor(sl2/2))}
@@ -73,6 +75,8 @@ Rt30 t30s t30 1k
 Rt31 t31s t31 1k
 Rt32 t32s t32 1k
 Rt33 t33s t33 1k
+Rs00 s00s s00 1k
+Rs01 s01s s01 1k
 Rs10 s10s s10 1k
 Rs11 s11s s11 1k
 Rs20 s20s s20 1k
@@ -83,7 +87,7 @@ Rs31 s31s s31 1k
 Xdiv vdd 0 ph0 n0 n1 n2 n3 n4 en fb cnt0 cnt1 cnt2 cnt3 fbdiv
 Xfire vdd 0 ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3
 + t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33
-+ s10 s11 s20 s21 s30 s31 fire booster_fire
++ s00 s01 s10 s11 s20 s21 s30 s31 fire booster_fire
 
 * LOADS
 CLFB fb 0 4f       $ pfd input flop

@@ -27,17 +27,19 @@ RB2 band2_source band2 1k
 RB3 band3_source band3 1k
 
 * OSCILLATOR
-Xvco vdd vss vctrl band0 band1 band2 band3 ibvco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
+Xvco vdd vss vctrl band0 band1 band2 band3 ibvco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck0 ck4 vco
 
 * LOADS
-CLOAD_PH0 ph0 vss 20f $ fbdiv, booster_fire and outbuf inputs
+CLOAD_PH0 ph0 vss 20f $ fbdiv and booster_fire inputs
 CLOAD_PH1 ph1 vss 12f $ dummy
 CLOAD_PH2 ph2 vss 12f $ booster_fire phase mux
 CLOAD_PH3 ph3 vss 12f $ dummy
-CLOAD_PH4 ph4 vss 12f $ booster_fire and outbuf inputs
+CLOAD_PH4 ph4 vss 12f $ booster_fire inputs
 CLOAD_PH5 ph5 vss 12f $ dummy
 CLOAD_PH6 ph6 vss 12f $ booster_fire phase mux
 CLOAD_PH7 ph7 vss 12f $ dummy
+CLOAD_CK0 ck0 vss 20f $ outbuf input
+CLOAD_CK4 ck4 vss 20f $ outbuf input
 
 .option method=trap
 .control

@@ -10,7 +10,7 @@ XMP1 ptat_bias ptat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=
 XMP2 ptat_gate ptat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1 ptat_gate ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID about 20, near weak inversion
 XMN2 ptat_bias ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
-XRP ptat_source vss vss sky130_fd_pr__res_xhigh_po_1p41 l=11.5 $ 17 kohm, about 3 uA
+XRP ptat_source vss vss sky130_fd_pr__res_xhigh_po_1p41 l={11.5*xhigh_po_temp} $ 17 kohm, about 3 uA
 
 * CTAT CORE
 * Vgs over a resistor. About 3 uA PTAT and 7 uA CTAT are summed so that the current
@@ -19,7 +19,7 @@ XMP3 ctat_bias ctat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=
 XMP4 ctat_drive ctat_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 ctat_drive ctat_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 22, weak inversion for a steep Vgs slope
 XMN4 ctat_bias ctat_drive ctat_sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT and wide, for headroom above the sense node
-XRC ctat_sense vss vss sky130_fd_pr__res_xhigh_po_0p69 l=25.6 $ about 80 kohm, 7 uA
+XRC ctat_sense vss vss sky130_fd_pr__res_xhigh_po_0p69 l={25.6*xhigh_po_temp} $ about 80 kohm, 7 uA
 XCC ctat_drive vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, damps the local Vgs loop
 
 * START-UP
@@ -52,11 +52,11 @@ XMPB ibn1 out_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 p
 * output drain capacitance. The diode gets a matched 20 kohm so the 2:1 ratio holds.
 * The gate corner near 500 kHz keeps start-up well inside the 2 us reset.
 XMNV vco_bias sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRVD vdd vco_diode_source vss sky130_fd_pr__res_xhigh_po_1p41 l=14.1 $ 20 kohm, 0.2 V at 10 uA
+XRVD vdd vco_diode_source vss sky130_fd_pr__res_xhigh_po_1p41 l={14.1*xhigh_po_temp} $ 20 kohm, 0.2 V at 10 uA
 XMPV vco_bias vco_bias vco_diode_source vco_diode_source sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRV vco_bias vco_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=40.7 $ about 300 kohm
+XRV vco_bias vco_gate vss sky130_fd_pr__res_xhigh_po_0p35 l={40.7*xhigh_po_temp} $ about 300 kohm
 XCV vco_gate vco_source sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
-XRVO vdd vco_source vss sky130_fd_pr__res_xhigh_po_1p41 l=7.0 $ 10 kohm, 0.2 V at 20 uA
+XRVO vdd vco_source vss sky130_fd_pr__res_xhigh_po_1p41 l={7.0*xhigh_po_temp} $ 10 kohm, 0.2 V at 20 uA
 XCVS vco_source vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ about 4 pF, supply filter corner near 4 MHz
 XMPW ibvco vco_gate vco_source vco_source sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA, 2:1
 XCD ibvco vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF on the ring's band bias node

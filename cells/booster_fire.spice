@@ -3,7 +3,7 @@
 .subckt booster_fire vdd vss ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3
 + tap0_0 tap0_1 tap0_2 tap0_3 tap1_0 tap1_1 tap1_2 tap1_3
 + tap2_0 tap2_1 tap2_2 tap2_3 tap3_0 tap3_1 tap3_2 tap3_3
-+ sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 fire
++ sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 fire
 
 * PIPELINE CLOCKS
 * Every phase pin drives one retiming flop and one equal inverter. The inverters

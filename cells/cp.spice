@@ -22,7 +22,7 @@ CWT true vss 2f $ wire estimate, 20 um of met1 to the switch
 CWC comp vss 2f $ wire estimate, 20 um of met1 to the switch
 .ends cp_drive
 
-.subckt cp vdd vss up dn en quarter vctrl ibn
+.subckt cp vdd vss up dn en quarter gain0 gain1 gain2 vctrl ibn
 
 * CONTROL
 XIEN en enb vdd vss cp_inv
@@ -36,7 +36,7 @@ XIF fullb full vdd vss cp_inv
 * NMOS REFERENCE
 * The resistor lifts the cascode gate above the mirror gate, so every mirror device sits at the same low drain voltage.
 * The poly model turns negative at tens of volts, so the operating point can settle on a false solution here.
-XRN ibn vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=2.74 $ 20 kohm, 0.2 V at 10 uA
+XRN ibn vbn vss sky130_fd_pr__res_xhigh_po_0p35 l={2.74*xhigh_po_temp} $ 20 kohm, 0.2 V at 10 uA
 XMNC vbn ibn srcn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, gm/ID 16 at 2 uA, narrow to keep the switch node small
 XMNM srcn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, gm/ID 12 at 2 uA, L 2 for matching
 XMNOFF vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -53,7 +53,7 @@ XMFM nf0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58
 XMFC ibp ibn nf0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS REFERENCE
-XRP vbp ibp vss sky130_fd_pr__res_xhigh_po_0p35 l=2.74 $ 20 kohm, 0.2 V at 10 uA
+XRP vbp ibp vss sky130_fd_pr__res_xhigh_po_0p35 l={2.74*xhigh_po_temp} $ 20 kohm, 0.2 V at 10 uA
 XMPC vbp ibp srcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit, gm/ID 16 at 2 uA, narrow to keep the switch node small
 XMPM srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, gm/ID 12 at 2 uA
 XMPOFF vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,8 +1,8 @@
-.subckt lpf vdd vss vctrl vpre preset
+.subckt lpf vdd vss vctrl vpre vlo vhi preset preset_sel0 preset_sel1
 
 * ZERO RESISTOR
 * 0.35 um xhigh_po, 3.56 um long: 10.2 squares of body plus two heads of about 110 ohm
-XR1 vctrl zero vss sky130_fd_pr__res_xhigh_po_0p35 l=3.56 $ 26 kohm, same type as the bias reference
+XR1 vctrl zero vss sky130_fd_pr__res_xhigh_po_0p35 l={3.56*xhigh_po_temp} $ 26 kohm, same type as the bias reference
 
 * CAPACITORS
 * Bottom plates go to vss, so their substrate capacitance is shorted and only the top-plate wiring is left.

@@ -51,13 +51,13 @@ CWOUTB outb vss 2f $ 10 um of met1
 * AVERAGES
 * Two RC sections of 20 ns each, so the 800 MHz ripple is far below one step of the
 * difference while a code change still settles inside 150 ns.
-XRA1 out avg_out_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5 $ 100 kohm
+XRA1 out avg_out_mid vss sky130_fd_pr__res_xhigh_po_0p35 l={13.5*xhigh_po_temp} $ 100 kohm
 XCA1 avg_out_mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
-XRA2 avg_out_mid avg_out vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5
+XRA2 avg_out_mid avg_out vss sky130_fd_pr__res_xhigh_po_0p35 l={13.5*xhigh_po_temp}
 XCA2 avg_out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XRB1 outb avg_outb_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5
+XRB1 outb avg_outb_mid vss sky130_fd_pr__res_xhigh_po_0p35 l={13.5*xhigh_po_temp}
 XCB1 avg_outb_mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XRB2 avg_outb_mid avg_outb vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5
+XRB2 avg_outb_mid avg_outb vss sky130_fd_pr__res_xhigh_po_0p35 l={13.5*xhigh_po_temp}
 XCB2 avg_outb vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * CHOPPER
@@ -73,7 +73,7 @@ XMS4N avg_outb chop plus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMS4P avg_outb chopb plus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR BIAS
-XRT vdd tail_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ about 110 kohm, 10 uA
+XRT vdd tail_bias vss sky130_fd_pr__res_xhigh_po_0p35 l={15*xhigh_po_temp} $ about 110 kohm, 10 uA
 XMTB tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

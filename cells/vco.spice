@@ -1,4 +1,4 @@
-.subckt vco vdd vss vctrl band0 band1 band2 band3 ibvco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+.subckt vco vdd vss vctrl band0 band1 band2 band3 ibvco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck0 ck4
 
 * BAND REFERENCE
 XMNB ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode, L 1 for matching
@@ -10,16 +10,16 @@ XMNF unit ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8
 XMNG reference_gate ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA
 XMPG reference_gate reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPGM reference reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRREF reference vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15.2 $ about 0.88 V, flat while ibvco goes as 1/R
+XRREF reference vss vss sky130_fd_pr__res_xhigh_po_0p35 l={15.2*xhigh_po_temp} $ about 0.88 V, flat while ibvco goes as 1/R
 XMNT correction_gate reference correction_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, for a steep Vgs over temperature
-XRCOR correction_source vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5.25 $ 30 kohm sets the slope over temperature
+XRCOR correction_source vss vss sky130_fd_pr__res_xhigh_po_0p35 l={5.25*xhigh_po_temp} $ 30 kohm sets the slope over temperature
 XMPT correction_gate correction_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPTM unit correction_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2:1 into the unit node
 CWREF reference vss 5f $ wire estimate, local
 
 * VCTRL TO CURRENT
 XMNV unit vctrl degen vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the resistor sets the slope
-XRDEG degen vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13.1 $ 75 kohm sets Kvco/f near 0.25 per volt
+XRDEG degen vss vss sky130_fd_pr__res_xhigh_po_0p35 l={13.1*xhigh_po_temp} $ 75 kohm sets Kvco/f near 0.25 per volt
 XMPU unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit diode, sums the three parts, 5:2 to each DAC unit
 CWUNIT unit vss 10f $ wire estimate, 60 um of met1 along the DAC
 
@@ -65,6 +65,10 @@ Xrestore0 vdd vss pos1 neg1 ph0 ph4 vco_restore
 Xrestore1 vdd vss pos2 neg2 ph1 ph5 vco_restore
 Xrestore2 vdd vss pos3 neg3 ph2 ph6 vco_restore
 Xrestore3 vdd vss pos4 neg4 ph3 ph7 vco_restore
+
+* OUTPUT CLOCK RESTORE
+* The output buffer gets a restore stage of its own, so the flops on ph0 do not move its edges.
+Xrestore_out vdd vss pos1 neg1 ck0 ck4 vco_restore
 CWPH0 ph0 vss 6f $ wire estimate, 50 um of met2 to the divider
 CWPH1 ph1 vss 4f $ wire estimate, 30 um of met2
 CWPH2 ph2 vss 4f $ wire estimate, 30 um of met2
@@ -73,6 +77,8 @@ CWPH4 ph4 vss 6f $ wire estimate, 50 um of met2 to the output buffer
 CWPH5 ph5 vss 4f $ wire estimate, 30 um of met2
 CWPH6 ph6 vss 4f $ wire estimate, 30 um of met2
 CWPH7 ph7 vss 4f $ wire estimate, 30 um of met2
+CWCK0 ck0 vss 6f $ wire estimate, 50 um of met2 to the output buffer
+CWCK4 ck4 vss 6f $ wire estimate, 50 um of met2 to the output buffer
 
 .ends vco
 

@@ -4,11 +4,11 @@ from oshspur.top import PORTS, codes, firing_codes
 
 
 @pytest.mark.parametrize("n, taps, selects", [
-    (12, [11, 2, 5, 8], [0, 0, 0]),
-    (13, [12, 2, 5, 8], [1, 2, 3]),
-    (14, [13, 2, 6, 9], [2, 0, 2]),
-    (15, [14, 2, 6, 10], [3, 2, 1]),
-    (16, [15, 3, 7, 11], [0, 0, 0]),
+    (12, [11, 2, 5, 8], [0, 0, 0, 0]),
+    (13, [12, 2, 5, 8], [0, 1, 2, 3]),
+    (14, [13, 2, 6, 9], [0, 2, 0, 2]),
+    (15, [14, 2, 6, 10], [0, 3, 2, 1]),
+    (16, [15, 3, 7, 11], [0, 0, 0, 0]),
 ])
 def test_firing_codes(n, taps, selects):
     assert firing_codes(n) == (taps, selects)
@@ -17,7 +17,7 @@ def test_firing_codes(n, taps, selects):
 @pytest.mark.parametrize("n", range(12, 17))
 def test_firings_fall_a_quarter_cycle_apart(n):
     taps, selects = firing_codes(n)
-    times = [1.0] + [tap + 1 + 1 + select / 4 for tap, select in zip(taps[1:], selects)]
+    times = [1.0] + [tap + 1 + 1 + select / 4 for tap, select in zip(taps[1:], selects[1:])]
     spacings = [later - earlier for earlier, later in zip(times, times[1:] + [times[0] + n])]
     assert spacings == [n / 4] * 4
 

@@ -12,6 +12,18 @@ ROOT = Path(__file__).resolve().parent.parent
 LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 125), "ff": ("ff", 1.89, -40)}
 PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
+SHEET_OHMS = {"nom": 2000.0, "high": 2300.0, "low": 1700.0}
+
+
+def xhigh_po_temp(temp, end="nom"):
+    """Length factor that stands in for the xhigh_po body's temperature coefficient, which ngspice drops.
+
+    The kit gives tc1 = -1.47e-3 - 5e-7 * rs and tc2 = 2.7e-6 per K about 25 C, rs being the sheet
+    resistance at the resistor end.
+    """
+    rs = SHEET_OHMS[end]
+    delta = temp - 25.0
+    return 1 + (-1.47e-3 - 5e-7 * rs) * delta + 2.7e-6 * delta**2
 
 
 def models(corner):
@@ -39,7 +51,9 @@ def header(corner, vdd=None, temp=None):
     _, nominal_vdd, nominal_temp = CORNERS[corner]
     vdd = nominal_vdd if vdd is None else vdd
     temp = nominal_temp if temp is None else temp
-    return models(corner) + f".temp {temp}\n.param vdd={vdd}\n.option method=trap klu noopiter\n"
+    factor = xhigh_po_temp(temp, PASSIVES[corner])
+    return models(corner) + f".temp {temp}\n.param vdd={vdd}\n.param xhigh_po_temp={factor:.5f}\n" \
+        + ".option method=trap klu noopiter\n"
 
 
 def wrap(deck_text, corner, vdd=None, temp=None, root=ROOT):
