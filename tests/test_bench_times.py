@@ -15,9 +15,38 @@ def test_span_of_files(tmp_path):
     stamp(run / "cells.spice", 1000)
     stamp(run / "preset1.log", 1000 + 300)
     assert run_seconds(run) == 2700
-    assert table(tmp_path) == [("loop", "tt", 2700)]
+    assert table(tmp_path) == [("loop", "tt", 2700, "wall")]
 
 
 def test_single_file_is_none(tmp_path):
     stamp(tmp_path / "run.log", 5)
     assert run_seconds(tmp_path) is None
+
+
+def test_printed_cpu_wins(tmp_path):
+    from tools.bench_times import run_cpu
+    stamp(tmp_path / "cells.spice", 0)
+    (tmp_path / "run.log").write_text("lock_error_ps = 26\ncpu_minutes = 2.5\n")
+    assert run_cpu(tmp_path) == (150.0, "cpu")
+
+
+def test_analysis_times_add(tmp_path):
+    from tools.bench_times import run_cpu
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 30\nx\nTotal analysis time (seconds) = 12.5\n")
+    stamp(tmp_path / "run.sp", 0)
+    assert run_cpu(tmp_path) == (42.5, "cpu")
+
+
+def test_no_log_falls_back_to_wall(tmp_path):
+    from tools.bench_times import run_cpu
+    stamp(tmp_path / "a.sp", 100)
+    stamp(tmp_path / "b.log", 160)
+    assert run_cpu(tmp_path) == (60, "wall")
+
+
+def test_garbled_cpu_line_fails(tmp_path):
+    import pytest
+    from tools.bench_times import run_cpu
+    (tmp_path / "run.log").write_text("cpu_minutes = fast\n")
+    with pytest.raises(ValueError):
+        run_cpu(tmp_path)

@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""Wall time of every bench run in a sign-off output folder, from the first and last file that the run wrote."""
+"""CPU time of every bench run in a sign-off output folder, and the total."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
+
+PRINTED = re.compile(r"(?m)^\s*cpu_minutes\s*=\s*([-+0-9.eE]+)\s*$")
+ANALYSIS = re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)")
 
 
 def run_seconds(folder):
@@ -12,8 +16,34 @@ def run_seconds(folder):
     return max(times) - min(times) if len(times) > 1 else None
 
 
+def run_cpu(folder):
+    """CPU seconds of one run and where the figure comes from.
+
+    A command bench prints cpu_minutes itself. A plain deck leaves ngspice's analysis times in
+    run.log. A run with neither is timed by the span of its files, which equals its CPU time only
+    while every run has a core of its own, so it is marked wall.
+    """
+    log = Path(folder) / "run.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    printed = PRINTED.findall(text)
+    if not printed and re.search(r"(?m)^\s*cpu_minutes\b", text):
+        raise ValueError(f"{log}: a cpu_minutes line that is not a number")
+    if printed:
+        return float(printed[-1]) * 60, "cpu"
+    analyses = ANALYSIS.findall(text)
+    if analyses:
+        return sum(float(value) for value in analyses), "cpu"
+    seconds = run_seconds(folder)
+    return seconds, "wall"
+
+
 def table(spec_folder):
-    return [(run.parent.name, run.name, run_seconds(run)) for run in sorted(Path(spec_folder).glob("*/*")) if run.is_dir()]
+    rows = []
+    for run in sorted(Path(spec_folder).glob("*/*")):
+        if run.is_dir():
+            seconds, source = run_cpu(run)
+            rows.append((run.parent.name, run.name, seconds, source))
+    return rows
 
 
 def main():
@@ -23,9 +53,19 @@ def main():
     rows = table(args.folder)
     if not rows:
         sys.exit(f"no bench runs under {args.folder}")
-    print(f"{'bench':<10} {'run':<24} {'minutes':>8}")
-    for bench, point, seconds in rows:
-        print(f"{bench:<10} {point:<24} {'none' if seconds is None else f'{seconds / 60:.1f}':>8}")
+    print(f"{'bench':<10} {'run':<28} {'minutes':>8}  source")
+    total = 0.0
+    per_bench = {}
+    for bench, point, seconds, source in rows:
+        minutes = None if seconds is None else seconds / 60
+        print(f"{bench:<10} {point:<28} {'none' if minutes is None else f'{minutes:.1f}':>8}  {source}")
+        if minutes is not None:
+            total += minutes
+            per_bench[bench] = per_bench.get(bench, 0.0) + minutes
+    print()
+    for bench, minutes in per_bench.items():
+        print(f"{bench:<10} {'all runs':<28} {minutes:>8.1f}")
+    print(f"{'total':<10} {'':<28} {total:>8.1f}")
 
 
 if __name__ == "__main__":

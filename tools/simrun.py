@@ -26,8 +26,8 @@ def xhigh_po_temp(temp, end="nom"):
     return 1 + (-1.47e-3 - 5e-7 * rs) * delta + 2.7e-6 * delta**2
 
 
-def models(corner):
-    """The kit's section for the corner's transistors, with its resistors and capacitors at the corner's own end."""
+def models(corner, end=None):
+    """The kit's section for the corner's transistors, with its resistors and capacitors at the corner's own end or the one given."""
     text = LIB.read_text()
     section = re.search(rf"(?ms)^\.lib {CORNERS[corner][0]}[ \t]*$(.*?)^\.endl", text)[1]
     lines = []
@@ -40,26 +40,29 @@ def models(corner):
         elif line.startswith("."):
             lines.append(line)
     body = "\n".join(lines)
-    end = PASSIVES[corner]
+    end = end or PASSIVES[corner]
+    if end not in SHEET_OHMS:
+        raise KeyError(f"no resistor and capacitor end {end!r}")
     if end != "nom":
         body = body.replace("res_nom", f"res_{end}").replace("cap_nom", f"cap_{end}")
         body = body.replace("res_typical__cap_typical", f"res_{end}__cap_{end}")
     return body + "\n"
 
 
-def header(corner, vdd=None, temp=None):
+def header(corner, vdd=None, temp=None, end=None):
     _, nominal_vdd, nominal_temp = CORNERS[corner]
     vdd = nominal_vdd if vdd is None else vdd
     temp = nominal_temp if temp is None else temp
-    factor = xhigh_po_temp(temp, PASSIVES[corner])
-    return models(corner) + f".temp {temp}\n.param vdd={vdd}\n.param xhigh_po_temp={factor:.5f}\n" \
+    end = end or PASSIVES[corner]
+    factor = xhigh_po_temp(temp, end)
+    return models(corner, end) + f".temp {temp}\n.param vdd={vdd}\n.param xhigh_po_temp={factor:.5f}\n" \
         + ".option method=trap klu noopiter\n"
 
 
-def wrap(deck_text, corner, vdd=None, temp=None, root=ROOT):
+def wrap(deck_text, corner, vdd=None, temp=None, root=ROOT, end=None):
     """The deck with its title kept, the models and conditions added, and $ROOT resolved."""
     lines = deck_text.replace("$ROOT", str(root)).split("\n")
-    return lines[0] + "\n" + header(corner, vdd, temp) + "\n".join(lines[1:])
+    return lines[0] + "\n" + header(corner, vdd, temp, end) + "\n".join(lines[1:])
 
 
 def main():
@@ -68,12 +71,13 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--passives", choices=sorted(SHEET_OHMS), help="resistor and capacitor end (default: the corner's own)")
     parser.add_argument("--out", help="run folder (default build/run/DECK_CORNER)")
     args = parser.parse_args()
     deck = Path(args.deck).resolve()
     folder = Path(args.out or ROOT / "build/run" / f"{deck.stem}_{args.corner}")
     folder.mkdir(parents=True, exist_ok=True)
-    text = wrap(deck.read_text(), args.corner, args.vdd, args.temp)
+    text = wrap(deck.read_text(), args.corner, args.vdd, args.temp, end=args.passives)
     text = re.sub(r"(?m)^(\.include\s+)(?![/$])(\S+)", lambda m: m[1] + str((deck.parent / m[2]).resolve()), text)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
