@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build tables pytest signoff test loop vco fire-corners conv-corners plots clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings plots clean
 
 all: build
 
@@ -12,11 +12,19 @@ setup:
 # Every cell and the analog top must parse and find an operating point inside the rails at each corner
 CORNERS := tt ss ff
 
-build: setup
+build: setup model
 	$(MAKE) -j3 $(CORNERS:%=build/netlist_%/op.log)
 
 build/netlist_%/op.log: $(CELLS:%=cells/%.spice) cells/pll.spice tools/check_netlist.py
 	$(PYTHON) tools/check_netlist.py --out build/netlist_$* --corner $*
+
+# Behavioural model: the Verilog-A ring and filter, and pll_ctrl built by Verilator for d_cosim
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/ring.osdi build/model/lpf.osdi
+	$(PYTHON) -c "from model import behaviour; print(behaviour.logic_library())"
 
 tables:
 	$(PYTHON) tools/tables.py --out doc/tables
@@ -24,8 +32,10 @@ tables:
 pytest: setup
 	$(PYTHON) -m pytest -q
 
+# Every configuration in signoff/, whole
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: build pytest signoff
 
@@ -33,21 +43,54 @@ test: build pytest signoff
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 
+# Spurs and power started in lock, every corner
+inlock: setup
+	signoff sim $(CONFIG) inlock --corner tt,ss,ff
+
+# Whole transistor loop from a 0.5 ns step at ss and ff, 2 us each, recorded whether it passes or not
+loop-full: setup
+	@status=0; for corner in ss ff; do \
+		$(PYTHON) benches/loop.py --corner $$corner --full --no-model --out build/run/loop_full_$$corner \
+			> doc/runs/loop_full_$$corner.txt 2>&1 || status=1; cat doc/runs/loop_full_$$corner.txt; done; exit $$status
+
 vco:
 	signoff sim $(CONFIG) vco --corner tt,ss,ff
 
+# Control logic: Verilator bench around the behavioural loop and the Icarus reset test
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
+
 # Recorded sweeps outside CI
 fire-corners:
-	signoff sim $(CONFIG) fire --corner ss,ff | tee doc/runs/fire_corners.txt
+	signoff sim -j 1 $(CONFIG) fire --corner ss,ff | tee doc/runs/fire_corners.txt
 
 conv-corners:
-	signoff sim $(CONFIG) conv --corner ss,ff | tee doc/runs/conv_corners.txt
+	signoff sim -j 1 $(CONFIG) conv --corner ss,ff | tee doc/runs/conv_corners.txt
 
-plots:
+# Transfer cases that sign-off leaves out: N = 12 and 16 at tt and ff, and errors of 0.5 ns either way at the corner's own N
+.PHONY: transfer-corners
+transfer-corners:
+	@status=0; for corner in tt ss ff; do \
+		echo "== transfer $$corner"; $(PYTHON) benches/transfer.py --corner $$corner --rest --out build/run/transfer_rest_$$corner || status=1; \
+	done > doc/runs/transfer_corners.txt 2>&1; cat doc/runs/transfer_corners.txt; exit $$status
+
+crossings:
+	$(PYTHON) tools/crossings.py --record doc/runs/crossings.txt
+
+build/run/loop_tt/loop.txt:
+	$(PYTHON) benches/loop.py --corner tt --no-model --out build/run/loop_tt
+
+plots: build/run/loop_tt/loop.txt
 	$(PYTHON) tools/plot_tuning.py --out doc/plots/tuning.png
-	$(PYTHON) benches/loop.py --corner tt --out build/run/loop_tt
 	$(PYTHON) tools/plot_lock.py build/run/loop_tt/loop.txt --vctrl "v(vctrl)" --ref "v(ref)" --fb "v(fb)" --out doc/plots/lock.png \
-		--title "Transistor loop at tt, N = 14, band 6, reference 0.5 ns late at release (schematic, benches/loop.py)"
+		--title "Transistor loop at tt, N = 14, 0.5 ns step (schematic, benches/loop.py)"
+
+# Jitter estimate with the nominal loop values, outside sign-off
+noise-budget:
+	$(PYTHON) model/noise.py --corner ss --json build/run/noise/ss.json
+	$(PYTHON) model/noise.py --corner ff --json build/run/noise/ff.json
+	$(PYTHON) model/noise.py --corner tt --json build/run/noise/tt.json --plot doc/plots/phase_noise.png
 
 clean:
 	rm -rf build

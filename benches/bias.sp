@@ -2,7 +2,7 @@ bias reference, presets, power-down and ring bias ripple
 .include ../cells/bias.spice
 
 * SUPPLY
-* DC value for the temperature sweep, PWL ramp for the start-up transient. The 50 MHz
+* DC value for the operating point, PWL ramp for the start-up transient. The 50 MHz
 * sine has 10 mV amplitude, so ripple_uv is 20 mV peak-to-peak of supply referred.
 VSUP vdd_ramp 0 DC {vdd} PWL(0 0 1u {vdd})
 VRIP vdd vdd_ramp DC 0 SIN(0 10m 50meg 0 0)
@@ -17,7 +17,7 @@ XDUT vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias
 * LOADS
 * Diode stand-ins for the pump, the converters and the ring, each behind an ammeter
 VMN0 ibn0 ibn0_load 0
-XLN0 ibn0_load ibn0_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLN0 ibn0_load ibn0_load 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pump input at code 4
 VMN1 ibn1 ibn1_load 0
 XLN1 ibn1_load ibn1_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VMP0 ibp0_load ibp0 0
@@ -29,35 +29,18 @@ CWIBN1 ibn1 0 15f $ 75 um of met2 to the converters
 CWIBP0 ibp0 0 15f $ 75 um of met2 to the converters
 CWIBVCO ibvco 0 20f $ 100 um of met2 to the ring
 CWVPRE vpre 0 15f $ 75 um of met2 to the filter
-CWVLO vlo 0 4f
-CWVHI vhi 0 4f
+CWVLO vlo 0 15f $ 75 um of met2 to the filter
+CWVHI vhi 0 15f $ 75 um of met2 to the filter
 CFILTER vpre 0 1p $ preset load, filter switch and C2 side
 
 * FILTER RESISTOR REPLICA
-* A 26 kohm xhigh_po resistor like the filter's R1, to print the pump current times R1
-VR1 r1_top 0 DC 1
-XR1 r1_top 0 0 sky130_fd_pr__res_xhigh_po_1p41 l={17.6*xhigh_po_temp}
+* The filter's R1, to print the pump reference current times R1
+VR1 r1_top 0 DC 0.1
+XR1 r1_top 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={3.56*xhigh_po_temp}
 
 .option method=trap
 
 .control
-* TEMPERATURE SWEEP
-dc temp -40 125 82.5
-let iref = i(vmp0)
-let ir1 = iref / abs(i(vr1))
-meas dc iref_cold find iref at=-40
-meas dc iref_hot find iref at=125
-meas dc ir1_cold find ir1 at=-40
-meas dc ir1_hot find ir1 at=125
-let iref_m40_ua = iref_cold * 1e6
-let iref_p125_ua = iref_hot * 1e6
-let ibn0_r1_m40_mv = ir1_cold * 1e3
-let ibn0_r1_p125_mv = ir1_hot * 1e3
-echo "iref_m40_ua = $&iref_m40_ua"
-echo "iref_p125_ua = $&iref_p125_ua"
-echo "ibn0_r1_m40_mv = $&ibn0_r1_m40_mv"
-echo "ibn0_r1_p125_mv = $&ibn0_r1_p125_mv"
-
 * START-UP, POWER-DOWN AND RIPPLE
 tran 0.2n 15u 0 0.2n
 meas tran ibn0_on avg i(vmn0) from=4.5u to=5.5u
@@ -81,7 +64,7 @@ let ibn0_ua = ibn0_on * 1e6
 let ibn1_ua = ibn1_on * 1e6
 let ibp0_ua = ibp0_on * 1e6
 let ibvco_ua = ibvco_on * 1e6
-let ibn0_r1_mv = ibn0_on / abs(r1_value) * 1e3
+let ibn0_r1_mv = ibn0_on / abs(r1_value) * 0.1 * 1e3
 let vpre_ratio = vpre_on / vdd_on
 let vlo_ratio = vlo_on / vdd_on
 let vhi_ratio = vhi_on / vdd_on

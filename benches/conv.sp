@@ -18,9 +18,11 @@ RUP upsrc up 200
 RDN dnsrc dn 200
 
 * FIRE
-* N = 14 at 700 MHz: firings 3.5 periods apart, two periods wide, the first 1.4 ns after the pulses end.
-VFIRE firesrc 0 PWL(0 {vdd} 1.26n {vdd} 1.31n 0 3.4n 0 3.45n {vdd} 6.26n {vdd} 6.31n 0 8.4n 0 8.45n {vdd}
-+ 11.26n {vdd} 11.31n 0 13.4n 0 13.45n {vdd} 16.26n {vdd} 16.31n 0 18.4n 0 18.45n {vdd} 20n {vdd}) r=0
+* N = 16 at 800 MHz, the shortest firings: four periods apart and two periods wide, the first
+* 2.8 ns after the feedback edge (offset of five quarter periods), so 2.6 ns after the pulses end.
+* The fourth firing of each cycle ends just after the next pulses.
+VFIRE firesrc 0 PWL(0 {vdd} 2.04n {vdd} 2.09n 0 4.54n 0 4.59n {vdd} 7.04n {vdd} 7.09n 0 9.54n 0 9.59n {vdd}
++ 12.04n {vdd} 12.09n 0 14.54n 0 14.59n {vdd} 17.04n {vdd} 17.09n 0 19.54n 0 19.59n {vdd} 20n {vdd}) r=0
 RFIRE firesrc fire 200
 VBYP bypsrc 0 {byp*vdd}
 RBYP bypsrc bypass 200
@@ -72,7 +74,7 @@ while pass < 3
     end
     alterparam byp = 0
     reset
-    tran 10p 42n
+    tran 10p 44n
     let half = v(vdd)[0] / 2
     let upsum = 0
     let dnsum = 0
@@ -80,7 +82,7 @@ while pass < 3
     let upmax = 0
     let k = 0
     while k < 4
-      let start = 23.2e-9 + k * 5e-9
+      let start = 23.8e-9 + k * 5e-9
       let wup = -1
       let wdn = -1
       meas tran wup trig v(up4) val=$&half rise=1 td=$&start targ v(up4) val=$&half fall=1 td=$&start

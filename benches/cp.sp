@@ -1,166 +1,122 @@
-cp bench: source and sink currents over the output window, static offset from the pulse charge
+cp bench: pump currents over the output window, gain codes, dummy buffer and pulse charge
 .include ../cells/cp.spice
 
-* SUPPLY AND BIAS
+* SUPPLY
 VDD vdd 0 {vdd}
 VSS vss 0 0
-* Stands in for the bias cell, whose PMOS output sources 10 uA into ibn
+
+* REFERENCE
+* Stands in for the bias cell, whose PMOS mirror sources 10 uA into ibn
 IREF gref vss 10u
-XBPD gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBPO ibn gref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBPD gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBPO ibn gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+CWIBN ibn vss 15f
 
 * CONTROL INPUTS
 VEN ens vss {vdd}
-REN ens en 200
+REN ens en 500
 VQ qs vss 0
-RQ qs quarter 200
+RQ qs quarter 500
 VUP ups vss DC 0 PULSE(0 {vdd} 2n 50p 50p 250p 20n)
 RUP ups up 200
 VDN dns vss DC 0 PULSE(0 {vdd} 2n 50p 50p 250p 20n)
 RDN dns dn 200
-CBOOSTUP up vss 6f $ booster_conv output stage
-CBOOSTDN dn vss 6f $ booster_conv output stage
-
-* OUTPUT
-* The filter is replaced by a stiff source so that the pump current can be read directly
-VCTL vctrl vss 0.9
+CBOOSTUP up vss 16f $ booster_conv output stage and 50 um of wire
+CBOOSTDN dn vss 16f
 
 * GAIN CODE
-VG0 gain0_src 0 0
-VG1 gain1_src 0 0
-VG2 gain2_src 0 0
-RG0 gain0_src gain0 1k
-RG1 gain1_src gain1 1k
-RG2 gain2_src gain2 1k
+VG0 g0s 0 0
+VG1 g1s 0 0
+VG2 g2s 0 {vdd}
+RG0 g0s gain0 500
+RG1 g1s gain1 500
+RG2 g2s gain2 500
+
+* OUTPUT
+* A stiff source in place of the filter, so the pump current is read directly
+VCTL vctrl vss {vdd/2}
 
 XCP vdd vss up dn en quarter gain0 gain1 gain2 vctrl ibn cp
 
-.option method=trap
 .control
 set wr_singlescale
-
-* POWER AT REST
+set wr_vecnames
+option numdgt=7
 op
-let top = v(vdd) - 0.35
-set windowtop = $&top
-echo "window_top_v = $windowtop"
-let offset_mv = (v(xcp.dummy) - v(vctrl)) * 1e3
-let power = -i(vdd) * v(vdd) * 1e6
-echo "power_uw = $&power"
-
-echo "buffer_offset_mv = $&offset_mv"
+let vsupply = v(vdd)
+let wtop = vsupply - 0.35
+let wmid = vsupply / 2
+set vsupply = "$&vsupply"
+set wtop = "$&wtop"
+set wmid = "$&wmid"
 
 * WINDOW SWEEPS
-alter vup dc = $&v(vdd)
-dc vctl 0.3 1.6 0.025
+dc vctl 0.3 $wtop 0.01
+let dummy_error_mv = (v(xcp.dummy) - v(vctrl)) * 1e3
+wrdata idle.txt dummy_error_mv
+alter vup dc = $vsupply
+dc vctl 0.3 $wtop 0.01
+let iup_full = i(vctl)
 alter vup dc = 0
-alter vdn dc = $&v(vdd)
-dc vctl 0.3 1.6 0.025
-alter vq dc = $&v(vdd)
-dc vctl 0.3 1.6 0.025
+alter vdn dc = $vsupply
+dc vctl 0.3 $wtop 0.01
+let idn_full = -i(vctl)
+alter vq dc = $vsupply
+dc vctl 0.3 $wtop 0.01
+let idn_quarter = -i(vctl)
 alter vdn dc = 0
-alter vup dc = $&v(vdd)
-dc vctl 0.3 1.6 0.025
-let iup_full = dc1.vctl#branch
-let idn_full = -dc2.vctl#branch
-let idn_quarter = -dc3.vctl#branch
-let iup_quarter = dc4.vctl#branch
-let sweep = dc4.v(vctrl)
-let top = op1.v(vdd) - 0.35
+alter vup dc = $vsupply
+dc vctl 0.3 $wtop 0.01
+let iup_quarter = i(vctl)
+wrdata window.txt dc2.iup_full dc3.idn_full dc5.iup_quarter dc4.idn_quarter
 
-* MISMATCH OVER THE WINDOW
-let inside = (sweep ge 0.35 - 1e-6) * (sweep le top + 1e-6)
-let mismatch = 200 * abs(iup_full - idn_full) / (iup_full + idn_full) * inside
-let mismatch_q = 200 * abs(iup_quarter - idn_quarter) / (iup_quarter + idn_quarter) * inside
-let mismatch_pct = vecmax(mismatch)
-let mismatch_quarter_pct = vecmax(mismatch_q)
-let mid = 24
-let iup_ua = iup_full[mid] * 1e6
-let idn_ua = idn_full[mid] * 1e6
-let iup_quarter_ua = iup_quarter[mid] * 1e6
-let idn_quarter_ua = idn_quarter[mid] * 1e6
-let low = 2
-let iup_low_ua = iup_full[low] * 1e6
-let idn_low_ua = idn_full[low] * 1e6
-let vmid = sweep[mid]
-echo "vctrl_mid_v = $&vmid"
-echo "iup_ua = $&iup_ua"
-echo "idn_ua = $&idn_ua"
-echo "iup_quarter_ua = $&iup_quarter_ua"
-echo "idn_quarter_ua = $&idn_quarter_ua"
-echo "iup_low_ua = $&iup_low_ua"
-echo "idn_low_ua = $&idn_low_ua"
-echo "mismatch_pct = $&mismatch_pct"
-echo "mismatch_quarter_pct = $&mismatch_quarter_pct"
-print sweep iup_full idn_full iup_quarter idn_quarter > sweep.txt
-let dummy_error_mv = (dc4.v(xcp.dummy) - sweep) * 1e3
-print sweep dummy_error_mv > dummy.txt
+* GAIN CODES
+alter vq dc = 0
+alter vctl dc = $wmid
+foreach bit2 0 1
+  foreach bit1 0 1
+    foreach bit0 0 1
+      alter vg0 dc = $bit0 * $vsupply
+      alter vg1 dc = $bit1 * $vsupply
+      alter vg2 dc = $bit2 * $vsupply
+      op
+      let code = 4 * $bit2 + 2 * $bit1 + $bit0
+      let current = i(vctl) * 1e6
+      echo "gain_code$&code = $&current"
+    end
+  end
+end
+alter vg0 dc = 0
+alter vg1 dc = 0
+alter vg2 dc = $vsupply
+alter vup dc = 0
 
 * PULSE CHARGE
-* Both inputs pulse together for 250 ps, so the net charge of one reference cycle over the nominal current is the static offset.
-alter vup dc = 0
-alter vq dc = 0
-alter vctl dc = 0.35
-tran 5p 62n 0 20p
-let q = 1
-meas tran q integ vctl#branch from=40n to=60n
-if q ne 1
-  let charge = q * 1e15
-  let offset = q / 24e-6 * 1e12
-  echo "offset_ps_low = $&offset"
-  echo "charge_fc_low = $&charge"
-else
-  echo "offset_ps_low failed"
+* Up and dn pulse together for 250 ps at 50 MHz. The net charge of one cycle over the
+* current of one firing is the pump's share of the static phase error.
+foreach point 0.35 $wmid $wtop
+  alter vctl dc = $point
+  tran 5p 62n 0 20p
+  meas tran charge integ vctl#branch from=40n to=60n
+  let charge_fc = charge * 1e15
+  echo "pulse_charge_fc_at_$point = $&charge_fc"
 end
-
-alter vctl dc = 0.9
-tran 5p 62n 0 20p
-let q = 1
-meas tran q integ vctl#branch from=40n to=60n
-if q ne 1
-  let charge = q * 1e15
-  let offset = q / 24e-6 * 1e12
-  echo "offset_ps = $&offset"
-  echo "charge_fc = $&charge"
-else
-  echo "offset_ps failed"
-end
-
-alter vctl dc = $windowtop
-tran 5p 62n 0 20p
-let q = 1
-meas tran q integ vctl#branch from=40n to=60n
-if q ne 1
-  let charge = q * 1e15
-  let offset = q / 24e-6 * 1e12
-  echo "offset_ps_high = $&offset"
-  echo "charge_fc_high = $&charge"
-else
-  echo "offset_ps_high failed"
-end
-
-* Quarter mode: one firing of 6 uA, so the offset is the charge over 6 uA
-alter vq dc = $&op1.v(vdd)
-alter vctl dc = 0.9
-tran 5p 62n 0 20p
-let q = 1
-meas tran q integ vctl#branch from=40n to=60n
-if q ne 1
-  let charge = q * 1e15
-  let offset = q / 6e-6 * 1e12
-  echo "offset_quarter_ps = $&offset"
-  echo "charge_quarter_fc = $&charge"
-else
-  echo "offset_quarter_ps failed"
+alter vq dc = $vsupply
+foreach point 0.35 $wmid $wtop
+  alter vctl dc = $point
+  tran 5p 62n 0 20p
+  meas tran charge integ vctl#branch from=40n to=60n
+  let charge_fc = charge * 1e15
+  echo "pulse_charge_quarter_fc_at_$point = $&charge_fc"
 end
 
 * DISABLED
 alter vq dc = 0
 alter ven dc = 0
-alter vup dc = $&op1.v(vdd)
+alter vup dc = $vsupply
 op
-let off = abs(i(vctl)) * 1e9
-echo "disabled_na = $&off"
-rusage totiter
+let leakage = abs(i(vctl)) * 1e9
+echo "disabled_na = $&leakage"
+rusage cputime
 .endc
 .end

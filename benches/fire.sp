@@ -4,8 +4,7 @@ Booster firing spacing with the feedback divider, N = 12 to 16 at 700 MHz
 
 .param period=1428.57p
 .param nn=12
-.param tp0={nn-1} tp1={floor(nn/4)-1} tp2={floor(nn/2)-1} tp3={floor(3*nn/4)-1}
-.param sl1={nn-4*floor(nn/4)} sl2={2*nn-4*floor(nn/2)} sl3={3*nn-4*floor(3*nn/4)}
+.include firing_codes.spice
 
 * SUPPLY
 Vvdd vdd 0 {vdd}
@@ -51,8 +50,8 @@ Vt30 t30s 0 {vdd*(tp3-2*floor(tp3/2))}
 Vt31 t31s 0 {vdd*(floor(tp3/2)-2*floor(tp3/4))}
 Vt32 t32s 0 {vdd*(floor(tp3/4)-2*floor(tp3/8))}
 Vt33 t33s 0 {vdd*(floor(tp3/8)-2*floor(tp3/16))}
-Vs00 s00s 0 0
-Vs01 s01s 0 0
+Vs00 s00s 0 {vdd*(sl0-2*floor(sl0/2))}
+Vs01 s01s 0 {vdd*floor(sl0/2)}
 Vs10 s10s 0 {vdd*(sl1-2*floor(sl1/2))}
 Vs11 s11s 0 {vdd*floor(sl1/2)}
 Vs20 s20s 0 {vdd*(sl2-2*floor(sl2/2))}

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Whole transistor loop from a preset band and vctrl, released with a 0.5 ns phase error."""
+"""Transistor loop from a ring-only preset, released with a 0.5 ns phase error, and its comparison with the model."""
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -20,55 +21,257 @@ from tools import simrun  # noqa: E402
 
 REF_PERIOD = 20e-9
 PHASE_STEP = 0.5e-9
-SETTLE_END = 100e-9  # preset run: ring started and counting
-SETTLED = 40e-9  # band DAC and ring settled after start
-LOCK_RUN = 2e-6
+CYCLES_STEP = 0.2e-9  # start of the ten transistor cycles at ss and ff
+CYCLES = 10
+LOOP_RUN = {"tt": 0.75e-6, "ss": 0.9e-6, "ff": 0.9e-6}
 LAST_CYCLES = 16
-PRESET_ATTEMPTS = 4
-PRESET_TOLERANCE = 2e-3
+STEPS_PER_CYCLE = 50
+TIMING_RUN = 60e-9
+C1 = 30e-12
+C2 = 1.25e-12
 
-# Preset band per corner: the band of the corner's band map (benches/vco.sp) that holds the
-# target nearest the middle of the pump's window, N as the plan sets for each corner.
+# Ring-only preset
+RING_SETTLED = 40e-9  # band DAC and ring settled after start
+RING_RUN = 75e-9
+SCAN_BANDS = 3
+KVCO_PER_F = 0.25  # nominal Kvco/f, per volt
+PRESET_TOLERANCE = 1e-3
+PRESET_ATTEMPTS = 4
+
+# N per corner, and the band at which the scan of the ring starts
 SETUP = {
-    "tt": {"n": 14, "band": 6},
-    "ss": {"n": 15, "band": 12},
-    "ff": {"n": 13, "band": 3},
+    "tt": {"n": 14, "band": 4},
+    "ss": {"n": 15, "band": 8},
+    "ff": {"n": 13, "band": 1},
 }
 
 
-def deck(header, netlist, corner, vdd, vctrl, t_start, t_ref, t_stop, title):
-    setup = SETUP[corner]
-    static = codes(setup["n"], setup["band"])
+# RUNNING NGSPICE
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def prepare(corner, out=None, netlist_file=None, name="loop"):
+    """Run folder, model header, cell netlist and supply, from signoff's environment or for a hand run."""
+    if "SIGNOFF_HEADER" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"])
+    folder = Path(out).resolve() if out else ROOT / "build/run/loop" / f"{name}_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(simrun.header(corner))
+    netlist = folder / "cells.spice"
+    cells = [Path(netlist_file)] if netlist_file else [ROOT / "cells" / f"{cell}.spice" for cell in CELLS]
+    netlist.write_text("\n".join(path.read_text() for path in cells))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    return folder, header, netlist, simrun.CORNERS[corner][1]
+
+
+def run(folder, text, name):
+    """Run one deck in the folder and read the vectors that it writes to NAME.txt."""
+    path = folder / f"{name}.sp"
+    path.write_text(text.replace("@DATA@", f"{name}.txt"))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
+        raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return measure.read_wrdata(folder / f"{name}.txt")
+
+
+def cpu_minutes():
+    """CPU time of this script and every finished child, in minutes."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (time.process_time() + children.ru_utime + children.ru_stime) / 60
+
+
+def control(vectors, step, t_stop):
+    return ["", f".tran {step:.4e} {t_stop:.5e} 0 {step:.4e}", ".save " + " ".join(vectors),
+            ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+            "wrdata @DATA@ " + " ".join(vectors), ".endc", ".end"]
+
+
+def time_step(n, steps=STEPS_PER_CYCLE):
+    return 1 / (steps * n / REF_PERIOD)
+
+
+# RING-ONLY PRESET
+
+def static_sources(levels, suffix=""):
+    """One source behind 500 ohm for every static code."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v{name}{suffix} {name}{suffix}_src 0 {'{vdd}' if level else '0'}")
+        lines.append(f"r{name}{suffix} {name}{suffix}_src {name}{suffix} 500")
+    return lines
+
+
+def ring_deck(header, netlist, rings, n, t_stop, title, output=False, ref=False, steps=STEPS_PER_CYCLE):
+    """Deck of independent rings, each with its own bias cell, band code and held vctrl.
+
+    With output set, each ring drives an output buffer at the nominal trim, and with ref set a
+    50 MHz pulse drives a dummy load, so the time steps match a run of the whole top.
+    """
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', "", "vsupply vdd 0 {vdd}", "ven en_src 0 {vdd}",
+             "ren en_src en 500", ""]
+    saves = []
+    for index, (band, vctrl) in enumerate(rings):
+        s = f"_{index}"
+        lines.append(f"* RING {index}, BAND {band}, VCTRL {vctrl:.5f}")
+        lines.append(f"vhold{s} vctrl{s} 0 {vctrl:.6f}")
+        band_codes = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+        lines += static_sources(band_codes, s)
+        lines.append(f"xbias{s} vdd 0 en ibn0{s} ibn1{s} ibp0{s} ibvco{s} vpre{s} vlo{s} vhi{s} bias")
+        phases = " ".join(f"ph{k}{s}" for k in range(8))
+        lines.append(f"xvco{s} vdd 0 vctrl{s} " + " ".join(f"band{bit}{s}" for bit in range(4))
+                     + f" ibvco{s} {phases} ck0{s} ck4{s} vco")
+        for net, farads in WIRE_LOADS.items():
+            lines.append(f"cw{net}{s} {net}{s} 0 {farads}")
+        for net in ("ibn0", "ibn1", "ibp0", "vpre", "vlo", "vhi"):
+            lines.append(f"cw{net}{s} {net}{s} 0 15f")
+        if output:
+            trim = {f"trim{bit}": (16 >> bit) & 1 for bit in range(5)} | {"chop": 0}
+            lines += static_sources(trim, s)
+            lines.append(f"xout{s} vdd 0 ck0{s} ck4{s} " + " ".join(f"trim{bit}{s}" for bit in range(5))
+                         + f" chop{s} clk_out{s} dutyc{s} outbuf")
+            lines += [f"cwclk{s} clk_out{s} 0 10f", f"cload{s} clk_out{s} 0 50f", f"cdutyc{s} dutyc{s} 0 5f"]
+            saves.append(f"v(clk_out{s})")
+        saves.append(f"v(ph0{s})")
+        lines.append("")
+    if ref:
+        lines += ["vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)", "rref ref_src ref 200", "cpadref ref 0 50f"]
+    return "\n".join(lines + control(saves, time_step(n, steps), t_stop)) + "\n"
+
+
+# Top-level wire loads of the ring's nets, as in cells/pll.spice
+WIRE_LOADS = {"ph0": "10f", "ph1": "4f", "ph2": "8f", "ph3": "4f", "ph4": "8f", "ph5": "4f", "ph6": "8f", "ph7": "4f",
+              "ck0": "8f", "ck4": "8f", "vctrl": "20f", "ibvco": "20f"}
+
+
+def ring_frequencies(folder, header, netlist, rings, n, vdd, name):
+    waves = run(folder, ring_deck(header, netlist, rings, n, RING_RUN, f"oshspur ring preset {name}"), name)
+    settled = waves["time"] > RING_SETTLED
+    return [measure.frequency(waves["time"][settled], waves[f"v(ph0_{index})"][settled], vdd / 2, skip=1)
+            for index in range(len(rings))]
+
+
+def ring_preset(folder, header, netlist, corner, vdd, log=print):
+    """Band nearest mid window for the target, vctrl at the target and the local Kvco, from runs of the ring alone."""
+    n = SETUP[corner]["n"]
+    target = n / REF_PERIOD
+    middle = vdd / 2
+
+    # Band scan at mid window
+    # Each scan is centred on the band that a straight line through the bands scanned so far
+    # puts at the target, so a ring whose map has moved is found in two or three scans.
+    first = SETUP[corner]["band"]
+    scanned = {}
+    for attempt in range(4):
+        low = int(np.clip(first - SCAN_BANDS // 2, 0, 16 - SCAN_BANDS))
+        bands = [band for band in range(low, low + SCAN_BANDS) if band not in scanned]
+        if not bands:
+            break
+        found = ring_frequencies(folder, header, netlist, [(band, middle) for band in bands], n, vdd, f"ring_scan{attempt + 1}")
+        scanned |= dict(zip(bands, found))
+        band = min(scanned, key=lambda b: abs(np.log(target / scanned[b])))
+        if band not in (min(scanned), max(scanned)) or band in (0, 15):
+            break
+        slope, offset = np.polyfit(list(scanned), list(scanned.values()), 1)
+        first = int(np.clip(round((target - offset) / slope), 0, 15)) if slope > 0 else band
+    else:
+        raise SimulationError(f"no band scanned puts {target / 1e6:.0f} MHz near mid window: {scanned}")
+    log(f"band scan at {middle:.3f} V: " + ", ".join(f"{b}: {f / 1e6:.1f} MHz" for b, f in sorted(scanned.items())))
+
+    # vctrl at the target, then the local slope
+    estimate = middle + np.log(target / scanned[band]) / KVCO_PER_F
+    offsets = np.array([-0.06, 0.0, 0.06])
+    points = np.clip(estimate + offsets, 0.2, vdd - 0.2)
+    found = np.array(ring_frequencies(folder, header, netlist, [(band, v) for v in points], n, vdd, "ring_tune"))
+    fit = np.polyfit(points, found - target, 2)
+    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and points[0] - 0.2 < r.real < points[-1] + 0.2]
+    if not roots:
+        raise SimulationError(f"band {band} does not reach {target / 1e6:.0f} MHz near {estimate:.3f} V: {found / 1e6}")
+    vctrl = float(min(roots, key=lambda r: abs(r - estimate)))
+    for attempt in range(PRESET_ATTEMPTS):
+        low, at, high = ring_frequencies(folder, header, netlist, [(band, vctrl - 0.03), (band, vctrl), (band, vctrl + 0.03)],
+                                         n, vdd, f"ring_check{attempt + 1}")
+        kvco = (high - low) / 0.06
+        if abs(at / target - 1) < PRESET_TOLERANCE:
+            break
+        vctrl += (target - at) / kvco
+    else:
+        raise SimulationError(f"ring preset ends {(at / target - 1) * 100:.3f} % off the target at {vctrl:.4f} V")
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "frequency": at, "scan": scanned}
+
+
+# WHOLE TRANSISTOR TOP
+
+def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title, vectors, steps=STEPS_PER_CYCLE):
+    """The analog top at the preset band and vctrl, pump enabled at t_pump and the reference starting at t_ref."""
+    n = SETUP[corner]["n"]
+    static = codes(n, preset["band"])
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/cells/pll.spice"', ""]
     lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
-    lines += ["* PRESET FILTER VOLTAGE", f".ic v(vctrl)={vctrl:.5f}", ""]
-
-    lines += ["* STATIC CODES, each through a driver's output resistance"]
-    for name, level in static.items():
-        lines.append(f"v{name} {name}_src 0 {'{vdd}' if level else '0'}")
-        lines.append(f"r{name} {name}_src {name} 500")
-
-    lines += ["", "* PUMP ENABLE, just after a feedback edge", "vpreset preset_src 0 0", "rpreset preset_src preset 500"]
-    lines.append(f"vpump pump_src 0 pwl(0 0 {t_start:.4e} 0 {t_start + 100e-12:.4e} {{vdd}})")
+    lines += ["* PRESET FILTER VOLTAGE", f".ic v(vctrl)={preset['vctrl']:.6f} v(xpll.xlpf.zero)={preset['vctrl']:.6f}", ""]
+    lines += ["* STATIC CODES"] + static_sources(static)
+    lines += ["", "* PUMP ENABLE", "vpreset preset_src 0 0", "rpreset preset_src preset 500"]
+    lines.append(f"vpump pump_src 0 pwl(0 0 {t_pump:.5e} 0 {t_pump + 100e-12:.5e} {{vdd}})")
     lines.append("rpump pump_src pump_en 500")
-
-    lines += ["", "* REFERENCE, 50 MHz with 100 ps edges through 200 ohm"]
-    lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.5e} 100p 100p 9.9n 20n)")
-    lines.append("rref ref_src ref 200")
-    lines.append("cpadref ref 0 50f")
-
-    lines += ["", "* LOADS", "cload clk_out 0 50f", "cdutyc dutyc 0 5f", ""]
+    lines += ["", "* REFERENCE, 100 ps edges through 200 ohm"]
+    lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} 100p 100p 9.9n 20n)")
+    lines += ["rref ref_src ref 200", "cpadref ref 0 50f", ""]
+    lines += ["* LOADS", "cload clk_out 0 50f", "cdutyc dutyc 0 5f", ""]
     lines.append(f"xpll {PORTS.replace('vss', '0', 1)} pll")
-    step = 1 / (50 * 50e6 * SETUP[corner]["n"])
-    lines += ["", f".tran {step:.3e} {t_stop:.5e} 0 {step:.3e}",
-              ".save v(ref) v(fb) v(xpll.ph0) v(vctrl) v(xpll.ibvco) i(vsupply)",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "wrdata loop.txt v(ref) v(fb) v(xpll.ph0) v(vctrl) v(xpll.ibvco) i(vsupply)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + control(vectors, time_step(n, steps), t_stop)) + "\n"
+
+
+def timing_run(folder, header, netlist, corner, vdd, preset):
+    """Feedback edges of the top with the pump off, to place the reference; the later runs repeat it exactly."""
+    never = 10 * TIMING_RUN
+    waves = run(folder, top_deck(header, netlist, corner, vdd, preset, never, never, TIMING_RUN,
+                                 f"oshspur top timing {corner}", ["v(fb)", "v(xpll.ph0)"]), "top_timing")
+    fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > RING_SETTLED / 2]
+    if len(fb) < 2:
+        raise SimulationError(f"the top gave {len(fb)} feedback edges in {TIMING_RUN * 1e9:.0f} ns with the pump off")
+    settled = waves["time"] > fb[0]
+    frequency = measure.frequency(waves["time"][settled], waves["v(xpll.ph0)"][settled], vdd / 2, skip=1)
+    return fb, frequency
+
+
+def reference_start(fb, offset):
+    """Reference start that puts its first edge offset after the last feedback edge of the timing run.
+
+    The pulse source's 100 ps edge crosses half supply 50 ps after its start.
+    """
+    return fb[-1] + offset - 50e-12, fb[-2] + 3e-9
+
+
+def cycle_counts(t, fire, ph0, fb_edges, ref_edges, vdd, cycles):
+    """Firings in each reference cycle and ph0 periods in each feedback cycle, over the first cycles."""
+    fires = measure.crossings(t, fire, vdd / 2, "rise")
+    rises = measure.crossings(t, ph0, vdd / 2, "rise")
+    firings, periods = [], []
+    for k in range(cycles):
+        start, stop = ref_edges[k] - 1e-9, ref_edges[k + 1] - 1e-9
+        firings.append(int(np.count_nonzero((fires >= start) & (fires < stop))))
+        after = fb_edges[fb_edges > ref_edges[k] - REF_PERIOD / 2]
+        if len(after) < 2:
+            raise ValueError(f"no whole feedback cycle after reference edge {k}")
+        periods.append(int(np.count_nonzero((rises > after[0]) & (rises <= after[1]))))
+    return firings, periods
+
+
+def filter_charge(t, vctrl, zero, t_from, t_to):
+    """Net charge into the filter between two times, from both capacitor voltages."""
+    at = np.interp([t_from, t_to], t, vctrl)
+    zero_at = np.interp([t_from, t_to], t, zero)
+    return C1 * (zero_at[1] - zero_at[0]) + C2 * (at[1] - at[0])
 
 
 def loop_figures(waves, t_ref, vdd):
-    """Lock figures of a loop run: phase error per reference edge, the last cycles, band-bias ripple and supply power."""
+    """Lock figures of a loop run, counts and charge over its first ten cycles, band-bias ripple."""
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
@@ -76,100 +279,232 @@ def loop_figures(waves, t_ref, vdd):
     errors = measure.phase_errors(ref_edges, fb_edges)
     window = (t[-1] - LAST_CYCLES * REF_PERIOD, t[-1])
     tail = t >= window[0]
-    ripple = spectrum.tone_pp(t, waves["v(xpll.ibvco)"], 1 / REF_PERIOD, *window)
-    power = -np.trapezoid(waves["i(vsupply)"][tail], t[tail]) / (t[tail][-1] - t[tail][0]) * vdd
     figures = {
         "first_error_ps": errors[0] * 1e12,
         "peak_error_ns": np.max(np.abs(errors)) * 1e9,
         "lock_error_ps": measure.lock_error(ref_edges, fb_edges, LAST_CYCLES) * 1e12,
         "vctrl_end": np.mean(waves["v(vctrl)"][tail]),
-        "band_ripple_uv": ripple * 1e6,
-        "loop_power_mw": power * 1e3,
+        "band_ripple_uv": spectrum.tone_pp(t, waves["v(xpll.ibvco)"], 1 / REF_PERIOD, *window) * 1e6,
+        "loop_power_mw": -np.trapezoid(waves["i(vsupply)"][tail], t[tail]) / (t[tail][-1] - t[tail][0]) * vdd * 1e3,
     }
     return figures, errors, ref_edges
 
 
-def run(folder, text, name):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
-        sys.exit(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    return measure.read_wrdata(folder / "loop.txt")
+def cycle_figures(waves, t_ref, vdd, n, cycles=CYCLES):
+    """Counts of firings and VCO periods in every cycle, and the sign of the filter charge against the phase error."""
+    t = waves["time"]
+    ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > t_ref - 1e-9]
+    fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    if len(ref_edges) < cycles + 1:
+        raise ValueError(f"{len(ref_edges)} reference edges, need {cycles + 1}")
+    firings, periods = cycle_counts(t, waves["v(xpll.fire)"], waves["v(xpll.ph0)"], fb_edges, ref_edges, vdd, cycles)
+    errors = measure.phase_errors(ref_edges[:cycles], fb_edges)
+    charge = filter_charge(t, waves["v(vctrl)"], waves["v(xpll.xlpf.zero)"], ref_edges[0] - 1e-9, ref_edges[cycles] - 1e-9)
+    mean_error = float(np.mean(errors))
+    return {
+        "fire_count_min": min(firings),
+        "fire_count_max": max(firings),
+        "period_count_min": min(periods),
+        "period_count_max": max(periods),
+        "periods_ok": int(all(count == n for count in periods)),
+        "cycles_mean_error_ps": mean_error * 1e12,
+        "filter_charge_fc": charge * 1e15,
+        "charge_sign_ok": int(np.sign(charge) == np.sign(mean_error) != 0),
+    }
+
+
+TOP_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ph0)", "v(xpll.fire)", "v(vctrl)", "v(xpll.xlpf.zero)", "v(xpll.ibvco)", "i(vsupply)"]
+
+
+def whole_loop(folder, header, netlist, corner, vdd, preset, offset, stop, name):
+    """The whole transistor top, released with the reference offset after a feedback edge."""
+    fb, top_frequency = timing_run(folder, header, netlist, corner, vdd, preset)
+    t_ref, t_pump = reference_start(fb, offset)
+    deck = top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_ref + stop, f"oshspur loop {name} {corner}", TOP_VECTORS)
+    return run(folder, deck, name), t_ref, top_frequency
+
+
+# SETTLING RUN WITH THE FITTED RING
+
+BEHAVIOURAL = ("xvco", "xdiv", "xfire", "xout")
+SETTLING_PORTS = "vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 vctrl fb"
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def settling_top(ring="ring_model"):
+    """cells/pll.spice with the ring, divider, firing taps and output buffer taken out and the fitted ring put in.
+
+    Wire loads on nets that no block drives any more are dropped with them.
+    """
+    body, nets = [], {"vctrl", "ibvco", "fb", "fire", "vdd", "vss"}
+    for line in logical_lines((ROOT / "cells/pll.spice").read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower().startswith((".subckt", ".ends")):
+            continue
+        if words[0].lower() in BEHAVIOURAL:
+            continue
+        if words[0].lower().startswith("x"):
+            nets |= set(words[1:-1])
+        body.append(line)
+    kept = [line for line in body if not line.split()[0].lower().startswith("c") or line.split()[1] in nets]
+    missing = set(SETTLING_PORTS.split()) - nets - {"ref", "en", "pump_en", "preset", "bypass", "quarter"}
+    if missing:
+        raise SimulationError(f"cells/pll.spice no longer connects {sorted(missing)}")
+    return "\n".join([f".subckt pll_settling {SETTLING_PORTS}"] + kept
+                     + [f"xring vdd vss vctrl ibvco fb fire {ring}", ".ends pll_settling"]) + "\n"
+
+
+def model_vctrl(fit, band, target):
+    """vctrl at which the fitted ring runs at the target, by bisection over the window."""
+    from model import fit as blocks
+    low, high = 0.2, fit["vdd"] - 0.2
+    if not (blocks.frequency(fit, band, low) - target) * (blocks.frequency(fit, band, high) - target) < 0:
+        raise SimulationError(f"the fitted band {band} does not reach {target / 1e6:.0f} MHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (blocks.frequency(fit, band, middle) - target) * (blocks.frequency(fit, band, low) - target) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def settling_deck(header, netlist, corner, vdd, fit, band, vctrl, t_fb, stop, title):
+    from model import behaviour
+    n = SETUP[corner]["n"]
+    static = {name: level for name, level in codes(n, band).items()
+              if name.startswith(("gain", "preset_sel")) or name in ("bypass", "quarter", "en")}
+    t_pump, t_ref = t_fb - REF_PERIOD + 3e-9, t_fb + PHASE_STEP - 50e-12
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', ""]
+    lines += [behaviour.ring_subcircuit(fit, n, band), settling_top()]
+    lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
+    lines += ["* PRESET", f".ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.zero)={vctrl:.6f}",
+              behaviour.ring_initial("xpll.xring.", fit, n, band, vctrl, t_fb), ""]
+    lines += ["* STATIC CODES"] + static_sources(static)
+    lines += ["", "* PUMP ENABLE", "vpreset preset_src 0 0", "rpreset preset_src preset 500"]
+    lines.append(f"vpump pump_src 0 pwl(0 0 {t_pump:.5e} 0 {t_pump + 100e-12:.5e} {{vdd}})")
+    lines.append("rpump pump_src pump_en 500")
+    lines += ["", "* REFERENCE, 100 ps edges through 200 ohm"]
+    lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} 100p 100p 9.9n 20n)")
+    lines += ["rref ref_src ref 200", "cpadref ref 0 50f", ""]
+    lines.append(f"xpll {SETTLING_PORTS.replace('vss', '0', 1)} pll_settling")
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ibvco)", "i(vsupply)"]
+    tail = control(vectors, time_step(n), t_ref + stop)
+    tail[tail.index("run"):tail.index("run")] = behaviour.osdi_control()
+    return "\n".join(lines + tail) + "\n", t_ref
+
+
+def step_error(model_errors, errors, step):
+    """Largest difference of two phase-step responses, cycle by cycle from the first reference edge, in percent of the step."""
+    count = min(len(model_errors), len(errors))
+    if count < 10:
+        raise ValueError(f"only {count} common reference cycles in the model and transistor runs")
+    return float(np.max(np.abs(np.asarray(model_errors[:count]) - np.asarray(errors[:count]))) / step * 100)
+
+
+def print_figures(figures, digits=5):
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")
+
+
+def model_api():
+    """The model's block fit and behavioural loop, or None while they are not in the tree."""
+    try:
+        from model import behaviour, fit as blocks
+    except ImportError:
+        return None
+    needed = (hasattr(blocks, "fit_blocks") and hasattr(behaviour, "ring_subcircuit")
+              and hasattr(behaviour, "ring_initial") and hasattr(behaviour, "step_response"))
+    return (blocks, behaviour) if needed else None
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--stop", type=float, default=LOCK_RUN, help="seconds of loop run after the first reference edge")
+    parser.add_argument("--stop", type=float, help="seconds of loop run after the first reference edge")
+    parser.add_argument("--full", action="store_true", help="whole transistor loop at any corner, 2 us")
+    parser.add_argument("--no-model", action="store_true", help="skip the step comparison with the model (tt, hand runs)")
     parser.add_argument("--netlist", help="cells to simulate in place of cells/*.spice, outside sign-off")
-    parser.add_argument("--out", help="run folder outside sign-off (default build/run/loop_CORNER)")
+    parser.add_argument("--out", help="run folder outside sign-off")
     args = parser.parse_args()
     corner = args.corner
     if corner not in SETUP:
         sys.exit(f"no loop setup for corner {corner}")
+    n = SETUP[corner]["n"]
+    whole = corner == "tt" or args.full
+    folder, header, netlist, vdd = prepare(corner, args.out, args.netlist, "loop_full" if args.full else "loop")
+    api = None if args.no_model else model_api()
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    else:
-        folder = Path(args.out).resolve() if args.out else ROOT / "build/run" / f"loop_{corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        vdd = simrun.CORNERS[corner][1]
-        header = folder / "header.spice"
-        header.write_text(simrun.header(corner))
-        netlist = folder / "cells.spice"
-        cells = [Path(args.netlist)] if args.netlist else [ROOT / "cells" / f"{cell}.spice" for cell in CELLS]
-        netlist.write_text("\n".join(path.read_text() for path in cells))
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    started = time.time()
+    try:
+        # RING-ONLY PRESET
+        preset = ring_preset(folder, header, netlist, corner, vdd, log=lambda text: print(f"* {text}"))
+        print(f"n = {n}")
+        print(f"band = {preset['band']}")
+        print(f"preset_vctrl = {preset['vctrl']:.4f}")
+        print(f"preset_mhz = {preset['frequency'] / 1e6:.3f}")
+        print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.1f}")
 
-    # PRESET RUNS
-    # The ring runs open loop from a held vctrl. A secant search on vctrl, started from the middle
-    # of the window with the nominal Kvco/f of 0.25 per volt, brings it to the target frequency.
-    target = SETUP[corner]["n"] / REF_PERIOD
-    never = SETTLE_END * 10
-    tried = []
-    vctrl = vdd / 2
-    for attempt in range(PRESET_ATTEMPTS):
-        waves = run(folder, deck(header, netlist, corner, vdd, vctrl, never, never, SETTLE_END, f"oshspur loop preset {corner}"), f"preset{attempt + 1}")
-        fb_edges = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
-        fb_edges = fb_edges[fb_edges > SETTLED]
-        if len(fb_edges) < 2:
-            sys.exit(f"the ring and divider gave {len(fb_edges)} feedback edges after {SETTLED * 1e9:.0f} ns of the preset run")
-        ring = waves["time"] > SETTLED
-        frequency = measure.frequency(waves["time"][ring], waves["v(xpll.ph0)"][ring], vdd / 2, skip=1)
-        counted = SETUP[corner]["n"] / np.mean(np.diff(fb_edges)) if len(fb_edges) > 2 else frequency
-        if abs(counted / frequency - 1) > 1e-3:
-            sys.exit(f"the divider counts {counted / 1e6:.2f} MHz against the ring's {frequency / 1e6:.2f} MHz")
-        tried.append((vctrl, frequency))
-        if abs(frequency / target - 1) < PRESET_TOLERANCE or attempt == PRESET_ATTEMPTS - 1:
-            break
-        if len(tried) == 1:
-            slope = 0.25 * frequency
+        # WHOLE TRANSISTOR LOOP
+        if whole:
+            stop = args.stop or (2e-6 if args.full else LOOP_RUN[corner])
+            waves, t_ref, top_frequency = whole_loop(folder, header, netlist, corner, vdd, preset, PHASE_STEP, stop, "loop")
+            figures, errors, ref_edges = loop_figures(waves, t_ref, vdd)
+            figures |= cycle_figures(waves, t_ref, vdd, n)
+            np.savetxt(folder / "phase_error.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s phase_error_s")
+            print("run_whole_loop = 1")
+            print(f"top_preset_error_pct = {(top_frequency * REF_PERIOD / n - 1) * 100:.3f}")
+            print_figures(figures)
+
+        # SETTLING RUN, FITTED RING, DIVIDER AND TAPS
         else:
-            (v_a, f_a), (v_b, f_b) = tried[-2:]
-            slope = (f_b - f_a) / (v_b - v_a)
-        vctrl = float(np.clip(vctrl + (target - frequency) / slope, 0.3, vdd - 0.3))
-    t_start = fb_edges[-2] + 3e-9
-    t_ref = fb_edges[-1] + PHASE_STEP - 50e-12  # the source's 100 ps edge crosses half supply 50 ps in
-    preset_mhz = frequency / 1e6
+            if api is None:
+                raise SimulationError("the settling run needs the model's fit_blocks and ring_subcircuit, which are not in the tree")
+            blocks, behaviour = api
+            fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd, n)
+            vctrl = model_vctrl(fit, preset["band"], n / REF_PERIOD)
+            deck, t_ref = settling_deck(header, netlist, corner, vdd, fit, preset["band"], vctrl, 25e-9,
+                                        args.stop or LOOP_RUN[corner], f"oshspur loop settling {corner}")
+            waves = run(folder, deck, "settling")
+            figures, errors, ref_edges = loop_figures(waves, t_ref, vdd)
+            np.savetxt(folder / "phase_error.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s phase_error_s")
+            print("run_settling = 1")
+            print(f"model_vctrl = {vctrl:.4f}")
+            print_figures({name: figures[name] for name in ("first_error_ps", "peak_error_ns", "lock_error_ps", "vctrl_end")})
 
-    # LOOP RUN
-    t_stop = t_ref + args.stop
-    waves = run(folder, deck(header, netlist, corner, vdd, vctrl, t_start, t_ref, t_stop, f"oshspur loop {corner}"), "loop")
-    figures, errors, ref_edges = loop_figures(waves, t_ref, vdd)
-    np.savetxt(folder / "phase_error.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s phase_error_s")
-    print(f"n = {SETUP[corner]['n']}")
-    print(f"band = {SETUP[corner]['band']}")
-    print(f"preset_mhz = {preset_mhz:.2f}")
-    print(f"preset_vctrl = {vctrl:.4f}")
-    print(f"preset_runs = {len(tried)}")
-    print(f"preset_error_pct = {(frequency / target - 1) * 100:.3f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    print(f"run_minutes = {(time.time() - started) / 60:.1f}")
+            # TEN CYCLES OF THE WHOLE TOP, 0.2 NS OFF LOCK
+            waves, t_ref, top_frequency = whole_loop(folder, header, netlist, corner, vdd, preset, CYCLES_STEP,
+                                                     (CYCLES + 0.5) * REF_PERIOD, "cycles")
+            cycles = cycle_figures(waves, t_ref, vdd, n)
+            window = (t_ref, t_ref + CYCLES * REF_PERIOD)
+            cycles["band_ripple_uv"] = spectrum.tone_pp(waves["time"], waves["v(xpll.ibvco)"], 1 / REF_PERIOD, *window) * 1e6
+            print("run_cycles = 1")
+            print(f"top_preset_error_pct = {(top_frequency * REF_PERIOD / n - 1) * 100:.3f}")
+            print_figures(cycles)
+
+        # STEP COMPARISON WITH THE MODEL
+        if api is not None:
+            blocks, behaviour = api
+            if whole:
+                fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd, n)
+            vctrl = model_vctrl(fit, preset["band"], n / REF_PERIOD)
+            span = ref_edges[len(errors) - 1] - ref_edges[0] + REF_PERIOD
+            model_ref, model_errors = behaviour.step_response(fit, n, preset["band"], vctrl, PHASE_STEP, span, folder / "model_step")
+            np.savetxt(folder / "model_phase_error.txt", np.column_stack([model_ref, model_errors]), header="ref_edge_s phase_error_s")
+            print(f"step_error_pct = {step_error(model_errors, errors, PHASE_STEP):.2f}")
+    except (SimulationError, RuntimeError, ValueError) as error:
+        print(f"cpu_minutes = {cpu_minutes():.1f}")
+        sys.exit(str(error))
+    print(f"cpu_minutes = {cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

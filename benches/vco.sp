@@ -1,5 +1,6 @@
-vco band map, every band at five points of vctrl
+vco band map, every band at seven points of vctrl, ring fed by the bias cell
 .include ../cells/vco.spice
+.include ../cells/bias.spice
 
 .param vctrl_set=0.9
 .csparam supply={vdd}
@@ -8,8 +9,19 @@ vco band map, every band at five points of vctrl
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* BIAS CELL STAND-IN
-IBVCO vdd ibvco 20u
+* BIAS CELL
+* The ring's band reference comes from the bias cell, so the corner's resistor factor reaches
+* ibvco as it will on silicon. Its other outputs end in diodes like their real loads.
+VEN en_source 0 {vdd}
+REN en_source en 1k
+Xbias vdd vss en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias
+XLN0 ibn0 ibn0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLN1 ibn1 ibn1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP0 ibp0 ibp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWIBVCO ibvco vss 20f $ wire estimate, 100 um of met2 from the bias cell
+CWVPRE vpre vss 15f
+CWVLO vlo vss 15f
+CWVHI vhi vss 15f
 
 * CONTROL VOLTAGE THROUGH THE FILTER
 VCTRL vctrl_source 0 {vctrl_set}
@@ -47,7 +59,7 @@ save v(ph0)
 let vsup = supply
 let half = vsup/2
 let low = 0.35
-let spacing = (vsup - 0.7)/4
+let spacing = (vsup - 0.7)/6
 let guess = 300e6
 let band_guess = 300e6
 echo "band vctrl f_mhz" > vco_freq.txt
@@ -67,12 +79,12 @@ while band < 16
 
   * VCTRL LOOP
   let point = 0
-  while point < 5
+  while point < 7
     let vc = low + point*spacing
     alter VCTRL dc = $&vc
 
     * The previous point is slower, so its frequency bounds the run length and the step.
-    let tstep = 1/(60*guess)
+    let tstep = 1/(50*guess)
     let tstop = 3e-9 + 9/guess
     tran $&tstep $&tstop 0 $&tstep
     let period = -1
@@ -96,5 +108,6 @@ while band < 16
   end
   let band = band + 1
 end
+rusage all
 .endc
 .end

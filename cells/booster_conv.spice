@@ -49,8 +49,10 @@ XMN2 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={nlength} ad=0.122 as=0.122 pd
 * COMPARATOR
 
 * PMOS pair because the ramp and hold levels sit between 0 V and 0.4 V.
-* out falls when inp rises above inn.
-.subckt booster_conv_cmp inp inn out vbc vdd vss
+* out falls when inp rises above inn. While fire is low, rst pulls d2 down and
+* rstb pulls out up, because the 10 uA pull-up alone took 1.1 ns to release at ss,
+* longer than the gap between firings at 600 MHz.
+.subckt booster_conv_cmp inp inn out vbc rst rstb vdd vss
 XMT tail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, the decision time is slope-limited
 XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L keeps the tail in saturation at 0.45 V input
 XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,6 +60,8 @@ XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8
 XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 out vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA pull-up
+XMRD d2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRO out rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWD2 d2 vss 2f $ wire estimate, 15 um of met1
 CWOUT out vss 2f $ wire estimate, 15 um of met1
 .ends booster_conv_cmp
@@ -84,6 +88,8 @@ CWVH vh vss 3f $ wire estimate, 25 um of met1 to the comparator
 
 .subckt booster_conv vdd vss up dn fire bypass vbp vbn up4 dn4
 
+* ANALOG CORE
+
 * BIAS
 XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared leg for Is and Ir, 10 uA
 XMBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA from bias
@@ -92,12 +98,42 @@ XMBC vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 XCBP vdd vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against source kicks
 XCBC vdd vbc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Reset level V0, about 0.12 V. Its value cancels because every Cs opens from it at once.
+* RESET LEVEL
+* V0 is about 0.07 V at ff and 0.18 V at ss. Its value cancels because every Cs
+* opens from it at once, but the ramp must climb to half of it before the first trip,
+* and half of it must stay above the ramp's start after the comparators kick the hold
+* capacitors at ff.
 * A transistor sets it, because the voltage-dependent poly model let the operating
 * point settle on a false solution with a resistor ladder here.
 XMV0S v0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
-XMV0R v0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode, about 9 kohm
+XMV0R v0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, about 9 kohm at tt
 XC0 v0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF reservoir
+
+* CONVERTERS
+* Cs and Ch of the up, dn and reference converters and the two Cr halves
+* are placed as one common-centroid array on a single vbp leg.
+XTU up_s up_sb csreset chreset share vbp v0 vh_up vdd vss booster_conv_tvc
+XTD dn_s dn_sb csreset chreset share vbp v0 vh_dn vdd vss booster_conv_tvc
+XTR vss vdd csreset chreset share vbp v0 vh_ref vdd vss booster_conv_tvc
+
+* RAMP
+XMRS rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ir = Is
+XMRC rsrc f1 ramp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD rsrc f2 vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCR1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Cr = Cs + Ch
+XCR2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMRR ramp f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset while fire is low
+CWRAMP ramp vss 5f $ wire estimate, 40 um of met1 to three comparators
+CWRSRC rsrc vss 2f $ wire estimate, 15 um of met1
+
+* COMPARATORS
+XKR ramp vh_ref kref vbc f1 f2 vdd vss booster_conv_cmp
+XKU ramp vh_up kup vbc f1 f2 vdd vss booster_conv_cmp
+XKD ramp vh_dn kdn vbc f1 f2 vdd vss booster_conv_cmp
+
+* SEQUENCE AND WIDTH LOGIC
+* Everything below is logic. It drives the core through the switch controls (csreset,
+* chreset, share, f1, f2, the steering inputs) and reads kref, kup and kdn.
 
 * INPUT BUFFERS
 XIU1 up u1 vdd vss booster_conv_inv
@@ -135,29 +171,14 @@ CWCHR chreset vss 4f $ wire estimate, 30 um of met1 to three converters
 CWSHR share vss 4f $ wire estimate, 30 um of met1 to three converters
 CWCSR csreset vss 4f $ wire estimate, 30 um of met1 to three converters
 
-* CONVERTERS
-* Cs and Ch of the up, dn and reference converters and the two Cr halves
-* are placed as one common-centroid array on a single vbp leg.
-XTU up_s up_sb csreset chreset share vbp v0 vh_up vdd vss booster_conv_tvc
-XTD dn_s dn_sb csreset chreset share vbp v0 vh_dn vdd vss booster_conv_tvc
-XTR vss vdd csreset chreset share vbp v0 vh_ref vdd vss booster_conv_tvc
-
-* RAMP
-XIF1 fire f1 vdd vss booster_conv_inv wn=1 wp=2
+* FIRE BUFFERS
+* The falling edge of fire is held back about 0.6 ns at ss, so that a 1.4 ns replay still
+* ends inside a two-period firing at 800 MHz and ss.
+XFS fire fire_s vdd vss booster_conv_stretch plength=0.6 nlength=0.6
+XIF1 fire_s f1 vdd vss booster_conv_inv wn=1 wp=2
 XIF2 f1 f2 vdd vss booster_conv_inv
-XMRS rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ir = Is
-XMRC rsrc f1 ramp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRD rsrc f2 vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCR1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Cr = Cs + Ch
-XCR2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMRR ramp f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset while fire is low
-CWRAMP ramp vss 5f $ wire estimate, 40 um of met1 to three comparators
-CWRSRC rsrc vss 2f $ wire estimate, 15 um of met1
-
-* COMPARATORS
-XKR ramp vh_ref kref vbc vdd vss booster_conv_cmp
-XKU ramp vh_up kup vbc vdd vss booster_conv_cmp
-XKD ramp vh_dn kdn vbc vdd vss booster_conv_cmp
+CWF1 f1 vss 4f $ wire estimate, 30 um of met1 to the ramp and three comparators
+CWF2 f2 vss 4f $ wire estimate, 30 um of met1 to three comparators and two gates
 
 * WIDTH LOGIC
 * up4 runs from the reference trip to the up trip. It is also gated by fire, because

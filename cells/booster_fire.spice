@@ -39,12 +39,12 @@ Xeq3 cntb0 cntb1 cntb2 cntb3 cnt0 cnt1 cnt2 cnt3 tap3_0 tap3_1 tap3_2 tap3_3 mat
 
 * FIRST STAGE ON PH0
 * anyb is low for the period after a match, and code holds the inverted sel of
-* that slice. Slice 0 has sel 0 and adds nothing to the code.
+* the slice that matched, slice 0 included.
 Xany match0 match1 match2 match3 clk0 anyb vdd vss booster_fire_none
 Xanyd anyb clk0 anyd vdd vss booster_fire_dff
 Xanyi anyb any vdd vss booster_fire_inv wn=0.42 wp=0.84
-Xcode0 match1 match2 match3 sel1_0 sel2_0 sel3_0 clk0 codeb0 vdd vss booster_fire_code
-Xcode1 match1 match2 match3 sel1_1 sel2_1 sel3_1 clk0 codeb1 vdd vss booster_fire_code
+Xcode0 match0 match1 match2 match3 sel0_0 sel1_0 sel2_0 sel3_0 clk0 codeb0 vdd vss booster_fire_code
+Xcode1 match0 match1 match2 match3 sel0_1 sel1_1 sel2_1 sel3_1 clk0 codeb1 vdd vss booster_fire_code
 Xc0 codeb0 code0 vdd vss booster_fire_inv wn=0.42 wp=0.84
 Xc1 codeb1 code1 vdd vss booster_fire_inv wn=0.42 wp=0.84
 CWANY any vss 2f       $ wire estimate, local
@@ -148,15 +148,19 @@ XMN3 a m3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 Xtail a clk q vdd vss booster_fire_tail
 .ends booster_fire_none
 
-* q = not (m1 and s1 or m2 and s2 or m3 and s3)
-.subckt booster_fire_code m1 m2 m3 s1 s2 s3 clk q vdd vss
-XMPM1 x1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ four in series
-XMPS1 x1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPM2 x2 m2 x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPS2 x2 s2 x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPM3 x3 m3 x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPS3 x3 s3 x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPC a clk x3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* q = not (m0 and s0 or m1 and s1 or m2 and s2 or m3 and s3)
+.subckt booster_fire_code m0 m1 m2 m3 s0 s1 s2 s3 clk q vdd vss
+XMPM0 x0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ five in series with clk, as in booster_fire_none
+XMPS0 x0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMPM1 x1 m1 x0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMPS1 x1 s1 x0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMPM2 x2 m2 x1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMPS2 x2 s2 x1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMPM3 x3 m3 x2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMPS3 x3 s3 x2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMPC a clk x3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNM0 a m0 y0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMNS0 y0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMNM1 a m1 y1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMNS1 y1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMNM2 a m2 y2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

@@ -32,46 +32,81 @@ XMF2 fullb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMF3 fullb quarterb nf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF4 nf en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIF fullb full vdd vss cp_inv
+XIG0 gain0 gain0b vdd vss cp_inv
+XIG1 gain1 gain1b vdd vss cp_inv
+XIG2 gain2 gain2b vdd vss cp_inv
 
 * NMOS REFERENCE
-* The resistor lifts the cascode gate above the mirror gate, so every mirror device sits at the same low drain voltage.
-* The poly model turns negative at tens of volts, so the operating point can settle on a false solution here.
-XRN ibn vbn vss sky130_fd_pr__res_xhigh_po_0p35 l={2.74*xhigh_po_temp} $ 20 kohm, 0.2 V at 10 uA
-XMNC vbn ibn srcn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, gm/ID 16 at 2 uA, narrow to keep the switch node small
-XMNM srcn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, gm/ID 12 at 2 uA, L 2 for matching
-XMNOFF vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-CWVBN vbn vss 10f $ wire estimate, 100 um of met1 along the legs
+* Low-voltage cascode mirror: ibn is the mirror gate, and every mirror unit sits at the drain voltage that vcn sets.
+* Units are 0.5 uA at the nominal gain code. The input has 17 fixed units and 1, 2 and 4 switched ones,
+* so it holds 24 - code units and the whole pump scales as 20 / (24 - code).
+XMNC ibn vcn srcn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=17 $ cascode unit, 1 uA/um
+XMNM srcn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 $ mirror unit, gm/ID about 16, L 2 for matching
+XMNC0 ibn vcn0 srcn0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMNM0 srcn0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMNC1 ibn vcn1 srcn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+XMNM1 srcn1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMNC2 ibn vcn2 srcn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+XMNM2 srcn2 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMNOFF ibn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWIBN ibn vss 10f $ wire estimate, 100 um of met1 along the legs
+
+* GAIN CODE
+* A set bit turns its input units off at the cascode gate, which carries no current.
+XTN0 vcn gain0b vcn0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTP0 vcn gain0 vcn0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTD0 vcn0 gain0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTN1 vcn gain1b vcn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTP1 vcn gain1 vcn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTD1 vcn1 gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTN2 vcn gain2b vcn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTP2 vcn gain2 vcn2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTD2 vcn2 gain2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* CASCODE BIAS
+* Each cascode gate comes from a diode with its source on a rail. vcn is fed through an
+* uncascoded mirror pair, so it does not wait for the PMOS reference, which needs vcn itself.
+XMNQ vbq ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 uA
+XMPQ vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+XMPR vcn vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+XMNB vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode, mirror units 0.14 to 0.21 V above vss
+XMNW vcp ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 uA
+XMPB vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, mirror units 0.17 to 0.23 V below vdd
+XMNOFF2 vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPOFF2 vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPOFF3 vbq en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWVCN vcn vss 10f $ wire estimate, 100 um of met1
+CWVCP vcp vss 10f $ wire estimate, 100 um of met1
 
 * SINK LEGS
-XMSM0 ns0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 uA
-XMSC0 nsink ibn ns0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSM1 ns1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 18 uA, off in quarter mode
-XMSC1 nsink casnq ns1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSM0 ns0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 $ 6 uA
+XMSC0 nsink vcn ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12
+XMSM1 ns1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 $ 18 uA, off in quarter mode
+XMSC1 nsink casnq ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36
 
 * FEED TO THE PMOS REFERENCE
-XMFM nf0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
-XMFC ibp ibn nf0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFM nf0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ 10 uA
+XMFC vbp vcn nf0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
 
 * PMOS REFERENCE
-XRP vbp ibp vss sky130_fd_pr__res_xhigh_po_0p35 l={2.74*xhigh_po_temp} $ 20 kohm, 0.2 V at 10 uA
-XMPC vbp ibp srcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit, gm/ID 16 at 2 uA, narrow to keep the switch node small
-XMPM srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, gm/ID 12 at 2 uA
+XMPC vbp vcp srcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ cascode unit
+XMPM srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=20 $ mirror unit, 0.5 uA
 XMPOFF vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWVBP vbp vss 10f $ wire estimate, 100 um of met1 along the legs
 
 * SOURCE LEGS
-XMUM0 ps0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA
-XMUC0 psrc ibp ps0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUM1 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=9 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 18 uA, off in quarter mode
-XMUC1 psrc caspq ps1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUM0 ps0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=12 $ 6 uA
+XMUC0 psrc vcp ps0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+XMUM1 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=36 $ 18 uA, off in quarter mode
+XMUC1 psrc caspq ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36
 
 * QUARTER SELECT
 * The three switched legs are turned off at their cascode gates, which carry no current, so the legs left on see no extra drop.
-XMQN1 casnq full ibn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQN2 casnq fullb ibn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQN1 casnq full vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQN2 casnq fullb vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQN3 casnq fullb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQP1 caspq full ibp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQP2 caspq fullb ibp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQP1 caspq full vcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQP2 caspq fullb vcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQP3 caspq full vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWQN casnq vss 3f $ wire estimate, 30 um of met1
 CWQP caspq vss 3f $ wire estimate, 30 um of met1
@@ -91,18 +126,19 @@ CWOUT vctrl vss 5f $ wire estimate, 50 um of met2 to the filter
 
 * DUMMY BUFFER
 * Two single-stage amplifiers share the output, so one input pair always works over the whole window.
-* Each tail carries 30 uA, because the buffer alone must take a full pump current while the other side conducts.
-XMBNT ntail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 uA
-XMBN1 nd1 vctrl ntail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 15, L 1 for offset
-XMBN2 dummy dummy ntail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBP3 nd1 nd1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ L 2 keeps the systematic offset low, wide for swing up to vdd - 0.35 V
-XMBP4 dummy nd1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The PMOS pair and both mirror loads are LVT. With the kit's standard PMOS (Vsg near 1.1 V) the
+* NMOS pair went into triode above vdd - 0.5 V.
+XMBNT ntail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 $ 30 uA, the buffer alone must take a full pump current
+XMBN1 nd1 vctrl ntail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 1 for offset
+XMBN2 dummy dummy ntail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBP3 nd1 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMBP4 dummy nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-XMBPT ptail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 uA
-XMBP1 pd1 vctrl ptail vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 15, L 1 for offset
-XMBP2 dummy dummy ptail vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMBN3 pd1 pd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 2 keeps the systematic offset low, wide for swing down to 0.35 V
-XMBN4 dummy pd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBPT ptail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=60 $ 30 uA
+XMBP1 pd1 vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ L 1 for offset
+XMBP2 dummy dummy ptail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMBN3 pd1 pd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBN4 dummy pd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds the dummy node through a switching edge
 CWD dummy vss 5f $ wire estimate, 50 um of met1

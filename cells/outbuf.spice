@@ -9,31 +9,36 @@ CWA a vss 4f $ 20 um of met1
 CWDUMMY dummy vss 4f $ 20 um of met1
 
 * SPLIT DRIVERS
-* The PMOS and NMOS of the next stage get separate gate nodes. The trim load slows the
-* falling edge of pgate only, which delays the falling edge of out, and a fixed load of
-* 18 units on ngate balances the rising edge at code 16. The fast release devices keep
-* the crowbar short so the code moves one edge.
-XMBPN pgate a vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the trimmed edge, about 6 ps per unit
+* The slow edge of each gate node runs through a resistor, so the trimmed delay is set by R
+* times C rather than by a transistor's drive. xhigh_po falls hot where the MIM units are
+* large at ss, which narrows the spread of the step over corners. The opposite edges are
+* released by wide devices, so the output stage never conducts through both halves.
+XMBPN pgate_drain a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small against the resistor
+XRBP pgate pgate_drain vss sky130_fd_pr__res_xhigh_po_1p41 l={1.3*xhigh_po_temp} $ about 1.8 kohm, sets the step
 XMBPP pgate a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast release
 XMBNN ngate a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast release
-XMBNP ngate a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matched to the 3 um pull-down
+XMBNP ngate_drain a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, small against the resistor
+XRBN ngate_drain ngate vss sky130_fd_pr__res_xhigh_po_1p41 l={1.3*xhigh_po_temp} $ matches the pgate resistor
 CWPGATE pgate vss 4f $ 20 um of met1
 CWNGATE ngate vss 4f $ 20 um of met1
 
 * TRIM LOAD
-* Binary-weighted units of a 9 fF MIM and a 1 um switch to vss, weighted by m.
-XCT0 pgate load0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* Binary-weighted units of a 5.5 fF MIM and a 1 um switch to vss, weighted by m.
+XCT0 pgate load0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XMT0 load0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT1 pgate load1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+XCT1 pgate load1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
 XMT1 load1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT2 pgate load2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
+XCT2 pgate load2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
 XMT2 load2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT3 pgate load3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
+XCT3 pgate load3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
 XMT3 load3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT4 pgate load4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
+XCT4 pgate load4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XMT4 load4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCF ngate load_fixed sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=18
-XMF load_fixed vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FIXED LOAD
+* Built from the same units as the trim load, so code 16 stays near the centre at every corner.
+XCF ngate load_fixed sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=20
+XMF load_fixed vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT STAGES
 XMCP c pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,21 +49,26 @@ CWC c vss 4f $ 20 um of met1
 CWOUT out vss 6f $ 30 um of met2 to the pin driver
 
 * COMPLEMENT
-XMON outb out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOP outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The resistor of each average draws tens of uA from its driver, which shifts the high and
+* low levels of a weak inverter. Both halves are sized for equal on-resistance, so the shift
+* is symmetric and leaves 50 % in place.
+XMON outb out vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOP outb out vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 CWOUTB outb vss 2f $ 10 um of met1
 
 * AVERAGES
-* Two RC sections of 20 ns each, so the 800 MHz ripple is far below one step of the
-* difference while a code change still settles inside 150 ns.
-XRA1 out avg_out_mid vss sky130_fd_pr__res_xhigh_po_0p35 l={13.5*xhigh_po_temp} $ 100 kohm
-XCA1 avg_out_mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
-XRA2 avg_out_mid avg_out vss sky130_fd_pr__res_xhigh_po_0p35 l={13.5*xhigh_po_temp}
-XCA2 avg_out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XRB1 outb avg_outb_mid vss sky130_fd_pr__res_xhigh_po_0p35 l={13.5*xhigh_po_temp}
-XCB1 avg_outb_mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XRB2 avg_outb_mid avg_outb vss sky130_fd_pr__res_xhigh_po_0p35 l={13.5*xhigh_po_temp}
-XCB2 avg_outb vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* Two RC sections of 2.5 ns on each side, the second at a quarter of the first's capacitance
+* so that it barely loads it (slow pole 4 ns). A code change settles to a tenth of a step in
+* 20 ns. The 600 MHz ripple left on the difference is a few steps, inside the linear range
+* of the comparator's pair, which averages it.
+XRA1 out avg_out_mid vss sky130_fd_pr__res_xhigh_po_0p35 l={6.75*xhigh_po_temp} $ 50 kohm
+XCA1 avg_out_mid vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
+XRA2 avg_out_mid avg_out vss sky130_fd_pr__res_xhigh_po_0p35 l={27*xhigh_po_temp} $ 200 kohm
+XCA2 avg_out vss sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35 $ 12.5 fF and the comparator's gate
+XRB1 outb avg_outb_mid vss sky130_fd_pr__res_xhigh_po_0p35 l={6.75*xhigh_po_temp}
+XCB1 avg_outb_mid vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XRB2 avg_outb_mid avg_outb vss sky130_fd_pr__res_xhigh_po_0p35 l={27*xhigh_po_temp}
+XCB2 avg_outb vss sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 * CHOPPER
 XMCI chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -78,7 +88,11 @@ XMTB tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 XMT tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPARATOR
-XMIP first_minus plus tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15 at 5 uA, L 0.5 for offset
+* The plus device is 20 % wider, which builds in about half a step of input offset (11 to 15 mV).
+* The straight and chopped searches then end one code apart around the 50 % point, and the
+* mean rounded half up is the nearest code. Without the offset both passes end on the code
+* below and the trimmed duty sits up to a whole step low.
+XMIP first_minus plus tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ gm/ID 15 at 5 uA, L 0.5 for matching
 XMIM first minus tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLD first_minus first_minus vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLM first first_minus vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn, by working concrete cases through it by hand. A second reading of the plan added cases 15 to 18. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. "Not built yet" means the part that the case concerns does not exist in the project, and the case is on ``signoff/pending``.
+The plan was reviewed against the requirements before any circuit was drawn, by working concrete cases through it by hand. A second reading of the plan added cases 15 to 18, and the review of the first closed loop added cases 19 to 27. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. A row whose test still misses its limit stands on ``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -16,52 +16,52 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Sized for a 2 MHz crossover, the closed-loop bandwidth lands at 2.6 to 5 MHz over corners and booster latency, above the 2.5 MHz row.
      - high
      - Sized for a closed-loop 2 MHz: Icp 24 uA, R1 26 kohm, C1 30 pF, C2 1.25 pF, latency under 15 ns, loop gain within 15 % over corners.
-     - Not built yet (model bench, rows ``bandwidth_min``, ``bandwidth_max``, ``phase_margin``). The pump and filter values are in ``cells/cp.spice`` and ``cells/lpf.spice``.
+     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``).
    * - 2
      - Band and lock counters sampling fb in the reference domain see no edges in lock, so lock never asserts and band search misreads.
      - high
      - Count fb edges in the fb domain inside a window opened and closed by the reference domain, read by handshake, accept plus or minus one count.
-     - Not built yet (logic bench).
+     - ``logic`` bench: fb edges are counted in the fb domain between two snapshots requested by the reference domain and read by handshake. The 15 band-search cases on the tt, ss and ff band maps pass.
    * - 3
      - Loss of reference found by sampling ref on fb fires after every lock, and too late in bypass.
      - high
      - A toggle flipped by ref and sampled on fb clears a 64-cycle counter. On lor the pump is turned off, the filter preset and the sequence restarts.
-     - Not built yet (logic bench).
+     - ``logic`` bench, case ``refstop_tt``: a toggle flipped every fourth reference cycle and sampled on fb clears a 64-cycle counter, no false lor over 200 us of lock, lor 1.56 us after the reference stops, and a restart at band search when it returns.
    * - 4
      - At ff, N = 12 (and ss, N = 16) the search ends on band 0 (15) without counting it and judges cal_fail on the wrong band.
      - high
      - Count the final band again, judge an end band with the filter preset to the window edge on the target's side.
-     - Not built yet (logic bench with the model's band maps).
+     - ``logic`` bench, cases ``endband_ff_n12`` and ``endband_ss_n16`` (band maps scaled inside the bench so the end band misses at mid) lock with cal_fail low, and ``calfail_tt_n16`` sets cal_fail with the pump off.
    * - 5
      - With 20 % overlap a one-sided search keeps a band that cannot reach the target for about a third of targets.
      - high
      - Count both neighbours and keep the one nearer 64. Overlap of at least 40 %.
-     - ``vco`` bench, row ``band_overlap`` at every corner. Search rule not built yet.
+     - ``vco`` bench, row ``band_overlap`` at every corner. ``logic`` bench: both neighbours are counted and the band search picks the nearest band at every N on every map. The planted fault ``logic_one_sided_search`` must fail ``logic_failures``.
    * - 6
      - The quadrature retiming gave sel 3 a quarter period of setup and fired it a period early, and the 4-bit compare missed a 625 ps stage at ss.
      - medium
      - Compare against the tap less one on ph0, re-register on ph4 (sel 0, 1) or the next ph0 (sel 2, 3), then retime. Every stage has half a period.
-     - ``fire`` bench, rows ``fire_spacing`` and ``fire_count`` (N = 12 to 16, tt in CI, ss and ff by ``make fire-corners``, recorded in ``doc/runs/fire_corners.txt``). Worst spacing error 2.7 ps at tt, 4.4 ps at ss, 2.7 ps at ff, with ideal quadrature clocks. Spur rows not built yet.
+     - ``fire`` bench, rows ``fire_spacing`` and ``fire_count`` (N = 12 to 16, tt in CI, ss and ff in ``doc/runs/fire_corners.txt``). ``inlock`` bench, rows ``spur_50m`` and ``spur_200m`` on clk_out.
    * - 7
      - A band search at ss, N = 16 probes about 0.96 GHz, faster than the divider's terminal-count path allows.
      - medium
      - Terminal count decoded a cycle early and registered. Divider and timing count at 1.1 GHz at ss.
-     - ``divider`` bench, row ``divider_fast`` at every corner (met at tt, ss and ff).
+     - ``divider`` bench, row ``divider_fast`` at every corner.
    * - 8
      - In booster mode the pump conducted for the reset delay plus the converter's comparator delay, so pump mismatch gave up to 50 ps of static phase error.
      - medium
      - A shared reference ramp and comparator starts up4 and dn4 together, the up and dn comparators end them.
-     - ``cells/booster_conv.spice``. The offset bench (row ``static_phase``) is not built yet.
+     - ``offset`` bench, row ``static_phase`` with 6 mismatch samples at every corner.
    * - 9
      - With the first firing a count after the fb edge, a reference lead over 0.13 ns at ss, N = 12 clips the sample.
      - medium
      - The first firing follows the fb edge by the retiming pipeline alone. Converters linear to 1 ns. The loop bench starts with 0.5 ns of error.
-     - ``conv`` bench, row ``conv_linear`` (1.5 ps at tt, 2.4 ps at ss and 1.7 ps at ff from 0.2 to 1.3 ns). ``loop`` bench, row ``loop_step_range`` (largest phase error of the run at most 1 ns). The ``fire`` bench prints ``first_fire_delay_ns`` (1.43 ns at N = 12) and ``last_fire_lead_ns`` (2.85 ns). The converters need about 0.9 ns at tt and 1.2 ns at ss between the end of the detector pulse and the first firing, so with a late reference of 0.5 ns or more the first firing of a cycle can replay the previous sample. The fourth firing at N = 12 ends 0.06 ns before the next fb edge, not the 1 ns the plan asks. The converters reset their hold capacitors only after the next detector pulse ends, so the replay is not cut.
+     - ``transfer`` bench, rows ``transfer_share_margin``, ``transfer_trip_margin`` and ``transfer_width`` at every corner (see row 21). ``loop`` bench, rows ``loop_step_range``, ``lock`` and ``model_agreement``.
    * - 10
      - A write of N crossing bit by bit can load 31 or 0 for a cycle.
      - medium
      - Multi-bit fields cross as a held value and one request toggle.
-     - Not built yet (logic bench).
+     - ``logic`` bench, case ``n_write_locked_tt``: N written from 15 to 16 while locked, with every bit flipping, never loads another value.
    * - 11
      - 0.22 mV of 50 MHz ripple on a band-mirror gate gives a -35 dBc spur.
      - medium
@@ -71,34 +71,79 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The CI budget left out the duty bench's real length, the fault reruns and the drawn booster.
      - medium
      - Recounted at about 290 CPU minutes. Every bench reports its run time.
-     - ``.ci/run`` prints the run time of every bench run.
+     - ``.ci/run`` prints the CPU time of every bench run and the total (``tools/bench_times.py``).
    * - 13
      - A duty corrector specified in percent cannot reach 6 % at 600 MHz with switched loads.
      - medium
      - Specified in time: 100 ps in 32 steps of 6.25 ps, chopped mean rounded.
-     - ``cells/outbuf.spice``. Duty bench not built yet.
+     - ``outbuf`` bench, rows ``dcc_reach_up``, ``dcc_reach_down``, ``dcc_decision`` and ``dcc_chop`` at every corner. ``duty`` bench, rows ``duty_600m`` and ``duty_800m`` with 6 mismatch samples at every corner.
    * - 14
      - The static phase budget left out the converters' gain mismatch, 20 to 35 ps.
      - low
      - Converter gains match within 2 % from a shared bias leg and common-centroid capacitors. A 10 ps line is budgeted.
-     - ``conv`` bench prints ``gain_match_pct`` (0.44 % at tt, 0.67 % at ss, 0.32 % at ff, no mismatch samples). Offset bench not built yet.
+     - ``conv`` bench, rows ``conv_gain_up``, ``conv_gain_dn`` and ``conv_gain_match``. ``offset`` bench, row ``static_phase``.
    * - 15
      - The band is chosen once. A ring that drifts more than the window left after band selection, when warmed from -40 C to 125 C or when the supply falls from 1.89 V to 1.71 V after lock, rails vctrl and leaves the clock off frequency.
      - high
      - The ring's temperature and supply drift must fit inside the window left after band selection. The first ring drifted +15 % from cold to hot at a fixed band current and failed. The band current now carries a part that falls when hot.
-     - ``drift`` bench (``benches/vco_drift.sp``), rows ``band_holds_hot`` (met, -3.1 %) and ``band_holds_cold`` (missed at tt: a band chosen hot needs 0.66 V cold, where the tuning flattens, and the search ends more than 2 MHz off). Listed on ``signoff/pending``.
+     - ``drift`` bench (``benches/vco_drift.sp``, the bias cell included), rows ``band_holds_hot`` and ``band_holds_cold``, from landings half a band step either side of mid window, with xhigh_po_temp set at each temperature.
    * - 16
      - A lock detector that judges each 32-cycle window alone keeps lock asserted with a 2 % frequency error, because every count is 31 or 32.
      - high
      - Keep a running difference of reference and fb cycles across windows, assert lock only while it stays within one over four windows, and drop lock when it moves further.
-     - Not built yet (logic bench case with a rail-limited ring running 2 % slow).
+     - ``logic`` bench, case ``slow2pct_tt``: lock drops after the ring slows by 2 %.
    * - 17
      - After the reference stops, STATUS still reads lock because the lock bit lives in the stopped reference domain.
      - high
      - Clear lock from lor asynchronously, or mask lock and state with the synchronised lor in the register block.
-     - Not built yet (logic bench case reading STATUS with the reference stopped).
+     - ``logic`` bench, case ``status_refstop_tt``: STATUS reads lock 0 and lor 1 with the reference stopped. lor clears lock asynchronously.
    * - 18
      - Two CTRL writes before the reference domain samples the request toggle flip it back, so the newest N is never loaded.
      - high
      - Return an acknowledge toggle, hold the value until it arrives, keep a later write pending and send the newest value.
-     - Not built yet (logic bench case with two writes while the reference is stopped).
+     - ``logic`` bench, case ``ctrl_two_writes_tt``: two CTRL writes with the reference stopped, the loop locks at the second N.
+   * - 19
+     - CI took 65 minutes and about 170 CPU minutes with 5 of 23 binding rows built, and the remaining benches would take it past its limit. The ten transistor cycles of the two-run form had no figure, so a wrong count or correction sign could not fail.
+     - high
+     - The whole transistor loop runs at tt alone (0.75 us from a ring-only preset, about 30 CPU minutes). ss and ff use the two-run form: a settling run with the model's fitted ring, divider and firing taps beside the transistor detector, converters, pump, filter and bias, then ten cycles of the whole transistor top started 0.2 ns off lock. Every bench prints cpu_minutes.
+     - ``loop`` bench, rows ``lock_typical``, ``lock``, ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner. ``.ci/run`` prints the CPU table. The whole sign-off still takes about 330 CPU minutes against 240 (``ci_budget`` on ``signoff/pending``).
+   * - 20
+     - The ring's tuning was flat over the bottom fifth of the window, so a lock there had a third of the loop gain and a band chosen hot could not be pulled down cold.
+     - high
+     - The tuning part has a native follower, an n+ diffusion resistor and its own unit diode at four times its old current, so its knee lies below the window. A square-law part adds the upper slope.
+     - ``vco`` bench, row ``vco_kvco_flat`` (worst band 8.3 % tt, 9.0 % ss, 12.4 % ff against 7 %, missed and listed; the target bands read 3.1, 3.8 and 8.3 %). ``drift`` rows met. ``model`` bench, ``bw_low_mhz`` and ``bw_high_mhz`` at both ends of the reachable span.
+   * - 21
+     - The first firing rose 1.43 ns after fb while the converters finish sharing 0.9 to 1.2 ns after the detector pulse, so with a late reference one firing in four replayed a stale sample.
+     - medium
+     - A per-N offset of s quarter periods (3, 4, 4, 5, 5 for N = 12 to 16) with a phase select on slice 0. booster_conv stretches the end of fire and resets its comparators while fire is low.
+     - ``transfer`` bench, rows ``transfer_share_margin`` (at least 0.71 ns), ``transfer_trip_margin`` (at least 0.64 ns) and ``transfer_width`` (at most 45.4 ps against 50) at every corner, N = 12 and 16 at ss in CI, the rest in ``doc/runs/transfer_corners.txt``.
+   * - 22
+     - The pump's dummy buffer could not follow vctrl near vdd - 0.35 V, and its two-ended level-shift resistors had a false operating point.
+     - medium
+     - Resistor-free cascode references biased from diodes tied to a rail, and a dummy buffer with LVT loads and an LVT PMOS pair that follows vctrl within 5.5 mV over the window.
+     - ``pump`` bench, rows ``pump_window`` (at most 0.43 %) and ``pump_mismatch`` (at most 0.52 %) at every corner. ``tools/check_netlist.py`` starts cp alone at every corner. ``offset`` bench, row ``static_phase`` (missed under mismatch, listed).
+   * - 23
+     - ngspice drops the xhigh_po body's temperature coefficient, so every bench showed the ring's drift without the resistors' part, about half of the current from cold to hot.
+     - high
+     - Every xhigh_po length is multiplied by xhigh_po_temp, which the locked corners set and decks that set their own temperature compute by the kit's formula. The ring's currents now come from a flat reference over n+ diffusion, and its correction was closed again.
+     - ``tests/test_resistor_temperature.py`` (one resistor at -40, 27 and 125 C against the kit's coefficients, within 1 %). ``drift`` bench, rows ``band_holds_hot`` and ``band_holds_cold``, from landings half a band step either side of mid window.
+   * - 24
+     - The bias current was 26 % low at ss and -40 C, and the pump current and loop gain follow it.
+     - medium
+     - The PTAT half runs in weak inversion with a smaller share, the CTAT mirror and the start-up sensors are LVT.
+     - ``bias`` bench, row ``bias_ir1`` (bias current times R1 within 2.9 % of 254 mV at every corner and at the other temperature end).
+   * - 25
+     - The end-band recount at the window edge had no wiring from the logic to the filter.
+     - high
+     - A two-bit preset_sel picks vpre, vlo or vhi on the filter's preset node. The ladder is fed from a copy of the reference current, so its levels do not follow the supply.
+     - ``bias`` bench, row ``preset_levels``. ``benches/preset.sp`` (settling). ``logic`` bench, cases ``endband_ff_n12`` and ``endband_ss_n16``, cal_fail low.
+   * - 26
+     - The loop-gain budget did not close: the corner and band spread of Kvco/f alone used it.
+     - high
+     - A three-bit pump gain code (20/(24 - code), -16.7 % to +17.6 %) set by the logic from 128-cycle counts at the window's two presets. The rest of the budget is held by rows of its own.
+     - ``conv`` rows ``conv_gain_up``, ``conv_gain_dn``, ``conv_gain_match``. ``pump`` rows. ``bias_ir1``. ``model`` bench, row ``trim_residue`` (4.18 % tt, 1.87 % ss, 5.67 % ff against 4 %, missed and listed) and ``loop_gain_low_end``/``loop_gain_high_end``.
+   * - 27
+     - ph0's rising edges moved by about 1 ps with the firing period from the flops it clocks, a 200 MHz spur near -52 dBc that outbuf passed on.
+     - medium
+     - outbuf is driven by a restore stage of its own (ck0, ck4) on ring stage 1, and stages 2 to 4 carry a dummy restore stage so every ring node sees the same load.
+     - ``inlock`` bench, rows ``spur_50m`` and ``spur_200m`` on clk_out from both edges, with the floor of the measurement printed (tt: -61.4 and -72.2 dBc, floor -69.1 dBc, while ph0 reads -63.6 dBc at 200 MHz).

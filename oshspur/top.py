@@ -9,13 +9,33 @@ PORTS = ("vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter g
          + "trim0 trim1 trim2 trim3 trim4 chop clk_out dutyc vctrl fb")
 
 
+# Offset of every firing in quarter VCO periods, per N. The first firing must wait for the
+# converters' share after a late reference, and the last must trip before the next hold reset.
+FIRING_OFFSETS = {12: 3, 13: 4, 14: 4, 15: 5, 16: 5}
+
+
 def firing_codes(n):
-    """Compare values and phase selects of the four firings: tap k is floor(k*N/4) - 1, tap 0 is N - 1."""
-    if not 12 <= n <= 16:
+    """Compare values and phase selects of the four firings.
+
+    Firing k lands (k*N + s)/4 + 1 VCO periods after the feedback edge: tap k = floor((k*N + s)/4),
+    select k = (k*N + s) mod 4, and the compare value is (tap k - 1) mod N.
+    """
+    if n not in FIRING_OFFSETS:
         raise ValueError(f"N = {n} is outside 12 to 16")
-    taps = [n - 1] + [(k * n) // 4 - 1 for k in (1, 2, 3)]
-    selects = [0] + [(k * n) % 4 for k in (1, 2, 3)]
+    offset = FIRING_OFFSETS[n]
+    taps = [((k * n + offset) // 4 - 1) % n for k in range(4)]
+    selects = [(k * n + offset) % 4 for k in range(4)]
     return taps, selects
+
+
+def firing_params(variable="nn"):
+    """ngspice .param lines tpK and slK that give firing_codes for the N held in the parameter named."""
+    lines = []
+    for name, pick in (("tp", 0), ("sl", 1)):
+        for k in range(4):
+            choices = " : ".join(f"{variable}=={n} ? {firing_codes(n)[pick][k]}" for n in FIRING_OFFSETS)
+            lines.append(f".param {name}{k}={{{choices} : -1}}")
+    return "\n".join(lines) + "\n"
 
 
 def codes(n, band, trim=16, gain=4, preset_sel=0):
@@ -33,3 +53,8 @@ def codes(n, band, trim=16, gain=4, preset_sel=0):
     levels |= {f"gain{bit}": (gain >> bit) & 1 for bit in range(3)}
     levels |= {f"preset_sel{bit}": (preset_sel >> bit) & 1 for bit in range(2)}
     return levels | {"chop": 0, "bypass": 0, "quarter": 1, "en": 1}
+
+
+if __name__ == "__main__":
+    print("* Firing codes by N, written by python3 -m oshspur.top from FIRING_OFFSETS")
+    print(firing_params(), end="")

@@ -1,33 +1,60 @@
+from pathlib import Path
+
 import pytest
 
-from oshspur.top import PORTS, codes, firing_codes
+from oshspur.top import FIRING_OFFSETS, PORTS, codes, firing_codes, firing_params
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("n, taps, selects", [
-    (12, [11, 2, 5, 8], [0, 0, 0, 0]),
-    (13, [12, 2, 5, 8], [0, 1, 2, 3]),
-    (14, [13, 2, 6, 9], [0, 2, 0, 2]),
-    (15, [14, 2, 6, 10], [0, 3, 2, 1]),
-    (16, [15, 3, 7, 11], [0, 0, 0, 0]),
+@pytest.mark.parametrize("n, offset, taps, selects", [
+    (12, 0, [11, 2, 5, 8], [0, 0, 0, 0]),
+    (13, 0, [12, 2, 5, 8], [0, 1, 2, 3]),
+    (15, 0, [14, 2, 6, 10], [0, 3, 2, 1]),
+    (12, 3, [11, 2, 5, 8], [3, 3, 3, 3]),
+    (13, 4, [0, 3, 6, 9], [0, 1, 2, 3]),
+    (15, 5, [0, 4, 7, 11], [1, 0, 3, 2]),
+    (16, 5, [0, 4, 8, 12], [1, 1, 1, 1]),
 ])
-def test_firing_codes(n, taps, selects):
+def test_firing_codes(monkeypatch, n, offset, taps, selects):
+    monkeypatch.setitem(FIRING_OFFSETS, n, offset)
     assert firing_codes(n) == (taps, selects)
 
 
 @pytest.mark.parametrize("n", range(12, 17))
 def test_firings_fall_a_quarter_cycle_apart(n):
     taps, selects = firing_codes(n)
-    times = [1.0] + [tap + 1 + 1 + select / 4 for tap, select in zip(taps[1:], selects[1:])]
+    # A compare value c matches in count c, the first stage registers it on the ph0 edge that
+    # starts count c + 1, and the firing follows one period and sel quarter periods later.
+    times = [(tap + 1) % n + 1 + select / 4 for tap, select in zip(taps, selects)]
     spacings = [later - earlier for earlier, later in zip(times, times[1:] + [times[0] + n])]
     assert spacings == [n / 4] * 4
+    assert times[0] == 1 + FIRING_OFFSETS[n] / 4
+
+
+def test_firing_offsets_cover_every_n():
+    assert sorted(FIRING_OFFSETS) == list(range(12, 17))
+    assert all(0 <= offset < 8 for offset in FIRING_OFFSETS.values())
+
+
+def test_firing_codes_out_of_range():
+    for n in (11, 17, 14.5):
+        with pytest.raises(ValueError):
+            firing_codes(n)
+
+
+def test_bench_codes_match_the_table():
+    written = (ROOT / "benches/firing_codes.spice").read_text().split("\n", 1)[1]
+    assert written == firing_params()
 
 
 def test_codes_bits():
     levels = codes(13, 6, trim=1)
     assert [levels[f"n{bit}"] for bit in range(5)] == [1, 0, 1, 1, 0]
     assert [levels[f"band{bit}"] for bit in range(4)] == [0, 1, 1, 0]
-    assert [levels[f"tap3_{bit}"] for bit in range(4)] == [0, 0, 0, 1]
-    assert [levels[f"sel1_{bit}"] for bit in range(2)] == [1, 0]
+    taps, selects = firing_codes(13)
+    assert [levels[f"tap3_{bit}"] for bit in range(4)] == [(taps[3] >> bit) & 1 for bit in range(4)]
+    assert [levels[f"sel0_{bit}"] for bit in range(2)] == [(selects[0] >> bit) & 1 for bit in range(2)]
     assert [levels[f"trim{bit}"] for bit in range(5)] == [1, 0, 0, 0, 0]
     assert set(levels) <= set(PORTS.split())
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Assemble the analog top from the cells and check that ngspice reads it and finds its operating point."""
+"""Assemble the analog top from the cells, and check that it and the pump alone find operating points inside the rails."""
 
 import argparse
 import re
@@ -13,6 +13,17 @@ sys.path.insert(0, str(ROOT))
 from oshspur.top import CELLS, PORTS, codes  # noqa: E402
 from tools import simrun  # noqa: E402
 
+
+
+# The transient operating point is cut to 2 ns: with the ring free it never settles, and the
+# default 10 us of the whole top takes hours.
+STEPPING = "optran 0 1 1 1n 2n 0"
+
+# At ff and -40 C the booster's switched capacitors leave nodes that only leakage defines, and
+# gmin and source stepping fail. The check then repeats the operating point with a 1 Tohm shunt
+# on every node. It is not the first try, because the shunt let the poly resistor's model settle
+# on a false solution at tt, and either try must keep every node inside the rails.
+SHUNT = ".option rshunt=1e12"
 
 
 def subcircuits(text):
@@ -73,21 +84,57 @@ def main():
         sources,
         "cload clk_out 0 50f",
         f"xpll {PORTS.replace('vss', '0', 1)} pll",
-        ".control", "op", "print v(vctrl) i(vsupply)", "print all", ".endc", ".end", ""])
-    (folder / "op.sp").write_text(deck)
+        ".control", STEPPING, "op", "print v(vctrl) i(vsupply)", "print all", ".endc", ".end", ""])
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|singular matrix|no convergence|Timestep too small", text) \
-            or "v(vctrl) =" not in text:
-        (folder / "op.failed.log").write_text(text)
-        sys.exit(f"the analog top did not find its operating point; see {folder / 'op.failed.log'}")
-    (folder / "op.log").write_text(text)
     vdd = simrun.CORNERS[args.corner][1]
+
+    # The pump alone, fed from a 10 uA stand-in through a PMOS mirror like the bias cell's output.
+    # Its reference once settled on a false solution that the top hid.
+    pump = "\n".join([
+        "oshspur pump operating point",
+        simrun.header(args.corner).rstrip(),
+        f'.include "{ROOT / "cells/cp.spice"}"',
+        "vsupply vdd 0 {vdd}",
+        "iref gate 0 10u",
+        "xdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "xmirror ibn gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "ven en 0 {vdd}", "vquarter quarter 0 {vdd}", "vup up 0 0", "vdn dn 0 0",
+        "vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2 0 {vdd}",
+        "vhold vctrl 0 {vdd/2}",
+        "xcp vdd 0 up dn en quarter gain0 gain1 gain2 vctrl ibn cp",
+        ".control", STEPPING, "op", "print v(ibn) i(vhold)", "print all", ".endc", ".end", ""])
+    text = operating_point(folder, "cp_op", pump, "the pump alone", vdd)
+    print(re.search(r"(?m)^v\(ibn\) = .*", text)[0])
+
+    # The top's log is written last, because make takes it as the sign that both checks passed
+    text = operating_point(folder, "op", deck, "the analog top", vdd)
+    print(re.search(r"(?m)^v\(vctrl\) = .*", text)[0])
+
+
+def converged(text, returncode):
+    return not returncode and not re.search(r"(?m)^\s*(Error|ERROR)\b|singular matrix|no convergence|Timestep too small", text) \
+        and re.search(r"(?m)^v\(\w+\) = ", text) is not None
+
+
+def operating_point(folder, name, deck, what, vdd):
+    """Run an operating-point deck, once more with the shunt if it does not converge, and fail on any node outside the rails."""
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    if not converged(text, done.returncode):
+        (folder / f"{name}.failed.log").write_text(text)
+        (folder / f"{name}_shunt.sp").write_text(deck.replace(".control", SHUNT + "\n.control", 1))
+        done = subprocess.run(["ngspice", "-b", f"{name}_shunt.sp"], cwd=folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        if not converged(text, done.returncode):
+            (folder / f"{name}_shunt.failed.log").write_text(text)
+            sys.exit(f"{what} did not find its operating point, with or without the shunt; see {folder / (name + '.failed.log')}")
+        print(f"{what}: converged with the 1 Tohm shunt only")
+    (folder / f"{name}.log").write_text(text)
     strays = outside_rails(text, vdd)
     if strays:
-        sys.exit(f"false operating point: {len(strays)} nodes outside the rails, first {strays[:5]}; see {folder / 'op.log'}")
-    print(re.search(r"(?m)^v\(vctrl\) = .*", text)[0])
+        sys.exit(f"false operating point of {what}: {len(strays)} nodes outside the rails, first {strays[:5]}; see {folder / (name + '.log')}")
+    return text
 
 
 if __name__ == "__main__":

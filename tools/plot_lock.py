@@ -52,7 +52,7 @@ def main():
     except ValueError as error:
         print(f"not locked over the last {args.cycles} reference cycles: {error}")
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), dpi=80, sharex=True)
     top.plot(time * 1e6, vctrl, linewidth=0.8)
     top.set_ylabel("vctrl (V)")
     bottom.plot(ref_edges * 1e6, errors * 1e12, marker=".", linewidth=0.8)

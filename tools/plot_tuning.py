@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from oshspur import read_table, tuning_range
+from oshspur.tuning import kvco_over_f
 
 TARGET_MHZ = (600, 800)
 
@@ -46,19 +47,29 @@ def main():
     except ValueError as error:
         sys.exit(f"bad band map: {error}")
 
-    figure, axes = plt.subplots(1, len(maps), figsize=(8, 5), dpi=100, sharey=True, squeeze=False)
+    figure, axes = plt.subplots(2, len(maps), figsize=(8, 6), dpi=64, sharex="col", sharey="row", squeeze=False,
+                                gridspec_kw={"height_ratios": [2, 1]})
     colors = plt.get_cmap("viridis")
-    for axis, (corner, bands) in zip(axes[0], maps.items()):
+    for column, (corner, bands) in enumerate(maps.items()):
+        top, bottom = axes[0][column], axes[1][column]
         for band, (vctrl, f_mhz) in bands.items():
-            axis.plot(vctrl, f_mhz, marker=".", linewidth=1, color=colors(band / max(len(bands) - 1, 1)))
-            axis.annotate(str(band), (vctrl[-1], f_mhz[-1]), fontsize=6, xytext=(2, 0), textcoords="offset points")
+            color = colors(band / max(len(bands) - 1, 1))
+            top.plot(vctrl, f_mhz, marker=".", linewidth=1, color=color)
+            top.annotate(str(band), (vctrl[-1], f_mhz[-1]), fontsize=6, xytext=(2, 0), textcoords="offset points")
+            points, gain = kvco_over_f(vctrl, f_mhz)
+            middle = np.interp((points[0] + points[-1]) / 2, points, gain)
+            bottom.plot(points, 100 * (gain / middle - 1), linewidth=0.8, color=color)
         for f_mhz in TARGET_MHZ:
-            axis.axhline(f_mhz, color="red", linestyle="--", linewidth=0.8)
+            top.axhline(f_mhz, color="red", linestyle="--", linewidth=0.8)
+        for limit in (-7, 7):
+            bottom.axhline(limit, color="red", linestyle="--", linewidth=0.8)
         low, high = tuning_range({band: list(zip(*points)) for band, points in bands.items()})
-        axis.set_title(f"{corner}: {low:.0f} to {high:.0f} MHz", fontsize=9)
-        axis.set_xlabel("vctrl (V)")
-        axis.grid(alpha=0.3)
+        top.set_title(f"{corner}: {low:.0f} to {high:.0f} MHz", fontsize=9)
+        bottom.set_xlabel("vctrl (V)")
+        top.grid(alpha=0.3)
+        bottom.grid(alpha=0.3)
     axes[0][0].set_ylabel("frequency (MHz)")
+    axes[1][0].set_ylabel("Kvco/f from mid (%)")
     figure.suptitle(args.title, fontsize=10)
     figure.tight_layout()
 

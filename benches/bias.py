@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Bias cell: start-up, presets and ripple from benches/bias.sp, then the pump reference times R1 at both temperature ends."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from oshspur import pump  # noqa: E402
+from tools import simrun  # noqa: E402
+
+DECK = ROOT / "benches/bias.sp"
+DESIGN_IR1 = 0.254  # volts, ibn0 times R1 at tt and 27 C
+WINDOW_MARGIN = 0.35
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Temperatures at which ibn0 times R1 is checked: the corner's own and the other end of the range
+CROSSINGS = {"tt": (27, -40, 125), "ss": (125, -40), "ff": (-40, 125)}
+
+
+def tag(temp):
+    return f"m{-temp}" if temp < 0 else f"{temp}"
+
+
+def measured(temp):
+    return ["let current = i(vmeter)", f'echo "ibn0_at_{tag(temp)} = $&current"',
+            "let current = i(vr1)", f'echo "r1_current_at_{tag(temp)} = $&current"']
+
+
+def crossing_deck(header, netlist, corner, temps):
+    end = simrun.PASSIVES[corner]
+    lines = ["bias reference times R1 at both temperature ends", f'.include "{header}"', f'.include "{netlist}"', "",
+             "vsupply vdd 0 {vdd}", "ven en 0 {vdd}",
+             "xdut vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias", "",
+             "* LOADS, the pump input for ibn0",
+             "vmeter ibn0 ibn0_load 0",
+             "xload ibn0_load ibn0_load 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "xload1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xloadp ibp0 ibp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xloadv ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58", "",
+             "* FILTER RESISTOR REPLICA", "vr1 r1_top 0 0.1",
+             "xr1 r1_top 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={3.56*xhigh_po_temp}", "",
+             ".control", "op"] + measured(temps[0]) + [
+             "let level = v(vlo)", 'echo "vlo_v = $&level"', "let level = v(vhi)", 'echo "vhi_v = $&level"']
+    # ngspice drops the xhigh_po body's temperature coefficient, so the length factor is set for
+    # every temperature before the operating point is found again there.
+    for temp in temps[1:]:
+        factor = simrun.xhigh_po_temp(temp, end)
+        lines += [f"alterparam xhigh_po_temp = {factor:.5f}", "reset", f"dc temp {temp} {temp} 1"] + measured(temp)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", output):
+        sys.exit(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", help="run folder outside sign-off (default build/run/bias_CORNER)")
+    args = parser.parse_args()
+    corner = args.corner
+    if corner not in CROSSINGS:
+        sys.exit(f"no temperature ends for corner {corner}")
+
+    if "SIGNOFF_HEADER" in os.environ:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    else:
+        folder = Path(args.out).resolve() if args.out else ROOT / "build/run" / f"bias_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        vdd = simrun.CORNERS[corner][1]
+        header = folder / "header.spice"
+        header.write_text(simrun.header(corner))
+        netlist = ROOT / "cells/bias.spice"
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    # START-UP, PRESETS AND RIPPLE
+    text = DECK.read_text()
+    include = re.search(r"(?m)^\.include\s+\S*bias\.spice\s*$", text)
+    if not include:
+        sys.exit(f"{DECK} has no .include of bias.spice to replace")
+    text = text[:include.start()] + f'.include "{header}"\n.include "{netlist}"' + text[include.end():]
+    output = run(folder, "bias", text)
+    for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", output):
+        print(f"{name} = {value}")
+
+    # CURRENT TIMES R1 AT BOTH ENDS
+    temps = CROSSINGS[corner]
+    output = run(folder, "crossings", crossing_deck(header, netlist, corner, temps))
+    values = dict(re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", output))
+    try:
+        currents = [float(values[f"ibn0_at_{tag(temp)}"]) for temp in temps]
+        resistances = [0.1 / abs(float(values[f"r1_current_at_{tag(temp)}"])) for temp in temps]
+        for temp, current, resistance in zip(temps, currents, resistances):
+            print(f"ibn0_ua_at_{tag(temp)} = {current * 1e6:.4f}")
+            print(f"r1_kohm_at_{tag(temp)} = {resistance / 1e3:.4f}")
+            print(f"ibn0_r1_mv_at_{tag(temp)} = {current * resistance * 1e3:.2f}")
+        error = pump.product_error_pct(currents, resistances, DESIGN_IR1)
+        vlo, vhi = float(values["vlo_v"]), float(values["vhi_v"])
+    except (KeyError, ValueError) as problem:
+        sys.exit(f"bias crossing measurement failed: {problem}")
+    print(f"ir1_err_signed_pct = {error:.3f}")
+    print(f"ir1_err_pct = {abs(error):.3f}")
+    print(f"preset_low_v = {vlo:.4f}")
+    print(f"preset_high_v = {vhi:.4f}")
+    # Each edge level must lie inside the window, and within 60 mV of its edge
+    print(f"preset_edge_mv = {max(vlo - WINDOW_MARGIN, vdd - WINDOW_MARGIN - vhi) * 1e3:.1f}")
+    print(f"preset_inside = {int(vlo >= WINDOW_MARGIN and vhi <= vdd - WINDOW_MARGIN)}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(time.process_time() + children.ru_utime + children.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from oshspur import duty  # noqa: E402
+from oshspur.measure import read_wrdata  # noqa: E402
+
+TARGETS_MHZ = (600, 800)
+FREQUENCY_TOLERANCE = 0.02
+ANALYSIS = re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)")
+
+
+def figures(folder):
+    log = (folder / "run.log").read_text(errors="replace")
+    analyses = ANALYSIS.findall(log)
+    if not analyses:
+        raise ValueError("run.log holds no analysis time, so the transient did not finish")
+
+    search = duty.read_search(folder / "duty_search.txt")
+    windows = duty.read_windows(folder / "duty_windows.txt")
+    waves = read_wrdata(folder / "duty_out.txt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    lines = []
+    for target in TARGETS_MHZ:
+        if target not in search or target not in windows:
+            raise ValueError(f"no search result or window for {target} MHz")
+        found = search[target]
+        missing = {"band", "vctrl", "f_mhz", "code_straight", "code_chopped", "trim", "power_mw"} - set(found)
+        if missing:
+            raise ValueError(f"{target} MHz: {sorted(missing)} missing from the search results")
+        if abs(found["f_mhz"] / target - 1) > FREQUENCY_TOLERANCE:
+            raise ValueError(f"{target} MHz: the band search ended at {found['f_mhz']:.1f} MHz")
+
+        # The deck rounds the chopped mean itself. A different code here means that the
+        # two disagree on the rule, and the figure would not be the logic's.
+        kept = duty.chopped_mean(int(found["code_straight"]), int(found["code_chopped"]))
+        if kept != found["trim"]:
+            raise ValueError(f"{target} MHz: deck kept code {found['trim']:g}, the chopped mean is {kept}")
+
+        start, stop = windows[target]
+        percent = duty.duty_cycle(waves["time"], waves["v(out)"], vdd / 2, start, stop)
+        lines += [f"duty{target}_pct = {percent:.3f}",
+                  f"trim{target} = {kept}",
+                  f"code_straight{target} = {int(found['code_straight'])}",
+                  f"code_chopped{target} = {int(found['code_chopped'])}",
+                  f"band{target} = {int(found['band'])}",
+                  f"vctrl{target}_v = {found['vctrl']:.3f}",
+                  f"f{target}_mhz = {found['f_mhz']:.1f}",
+                  f"outbuf_power{target}_mw = {found['power_mw']:.3f}"]
+
+    ngspice_seconds = sum(float(value) for value in analyses)
+    lines.append(f"cpu_minutes = {(ngspice_seconds + time.process_time()) / 60:.2f}")
+    return lines
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.environ.get("SIGNOFF_VDD"):
+        sys.exit("duty_post: SIGNOFF_DIR or SIGNOFF_VDD is not set")
+    try:
+        lines = figures(Path(folder))
+    except (OSError, ValueError) as error:
+        sys.exit(f"duty_post: {error}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import behaviour, linear  # noqa: E402
+from model import fit as blocks  # noqa: E402
+from oshspur import measure  # noqa: E402
+from oshspur.top import CELLS  # noqa: E402
+from tools import simrun  # noqa: E402
+
+LOCK_N = (12, 14, 16)
+LOCK_RUN = 40e-6
+SETTLED_WINDOW = 1e-6  # the last stretch of the run, after lock has held for SETTLED_RUN
+SETTLED_ERROR = 150e-12  # the lock rows' own figure for a settled loop
+
+# The whole transistor top at tt, from the loop bench's own run (doc/loop.md): about 1.3 s of CPU
+# per simulated nanosecond at 50 steps a VCO cycle.
+TRANSISTOR_CPU_PER_US = 1.3e3
+
+
+def setup(corner, out):
+    """Header, netlist, folder and supply: sign-off's when it runs the bench, else written here."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    folder = Path(out).resolve() if out else ROOT / "build/run/model" / f"bench_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(simrun.header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    return header, netlist, folder, simrun.CORNERS[corner][1]
+
+
+def lock_figures(edges, t_stop):
+    """Lock time after reset release, and the largest phase error over the settled end of the run."""
+    lock = edges.get("logic_lock", np.array([]))
+    if lock.size == 0:
+        return None, None
+    ref, fb = edges.get("ref_d"), edges.get("fb_d")
+    ref = ref[ref > t_stop - SETTLED_WINDOW]
+    if ref.size < 10:
+        return float(lock[0] - behaviour.RESET_RELEASE), None
+    errors = measure.phase_errors(ref[:-1], fb)
+    return float(lock[0] - behaviour.RESET_RELEASE), float(np.max(np.abs(errors)))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Behavioural loop model: block fits, linear loop, noise budget, lock from reset")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", help="run folder outside sign-off (default build/run/model/bench_CORNER)")
+    parser.add_argument("--skip-noise", action="store_true", help="leave out the noise budget while designing")
+    args = parser.parse_args()
+    corner = args.corner
+    if corner not in blocks.CORNER_N:
+        sys.exit(f"no model setup for corner {corner}")
+    header, netlist, folder, vdd = setup(corner, args.out)
+    failed = []
+
+    # BLOCK FITS
+    fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd=vdd)
+    print(f"kvco_band7_mhz_per_v = {blocks.kvco(fit, 7, fit['vpre']) / 1e6:.1f}")
+    print(f"icp_booster_code4_ua = {linear.pump_current(fit, 4) * 1e6:.2f}")
+    print(f"icp_bypass_code4_ua = {linear.pump_current(fit, 4, booster=False) * 1e6:.2f}")
+    print(f"r1_kohm = {fit['r1'] / 1e3:.2f}")
+    print(f"c1_pf = {fit['c1'] * 1e12:.2f}")
+    print(f"c2_pf = {fit['c2'] * 1e12:.3f}")
+    print(f"reset_delay_ps = {fit['reset_delay_s'] * 1e12:.0f}")
+    print(f"conv_gain_up = {fit['conv_gain_up']:.3f}")
+    print(f"conv_gain_dn = {fit['conv_gain_dn']:.3f}")
+    print(f"latency_ns = {fit['latency_s'] * 1e9:.2f}")
+    # Input width in excess of the detector's own pulse that the converters swallow
+    dead = max(-fit[f"conv_offset_{side}_s"] / fit[f"conv_gain_{side}"] for side in ("up", "dn")) - fit["reset_delay_s"]
+    print(f"conv_dead_zone_ps = {dead * 1e12:.0f}")
+
+    # LINEAR LOOP
+    rows = linear.analyse(fit)
+    (folder / "linear.json").write_text(json.dumps(rows, indent=1))
+    bandwidths = [row["bw_hz"] for row in rows]
+    bw_low, bw_high = min(bandwidths) / 1e6, max(bandwidths) / 1e6
+    for end in ("low", "high"):
+        gains = [row["gain_rel"] for row in rows if row["end"] == end]
+        print(f"loop_gain_{end}_end = {max(gains, key=lambda gain: abs(gain - 1)):.3f}")
+    for row in rows:
+        if row["end"] == "low":
+            print(f"n{row['n']}_band = {row['band']}")
+            print(f"n{row['n']}_gain_code = {row['code']}")
+    print(f"bw_low_mhz = {bw_low:.3f}")
+    print(f"bw_high_mhz = {bw_high:.3f}")
+    print(f"bw_mhz = {linear.worst_bandwidth(bw_low, bw_high, 1.5, 2.5):.3f}")
+    print(f"pm_deg = {min(row['pm_deg'] for row in rows):.2f}")
+
+    # TRIM RESIDUE
+    # Kvco/f is taken between the presets, as the trim counts it, and the pump's code against its code 4.
+    residues = []
+    for row in rows:
+        if row["end"] == "low":
+            rising = blocks.frequency(fit, row["band"], fit["vhi"]) - blocks.frequency(fit, row["band"], fit["vlo"])
+            kvco_per_f = float(rising) / (row["n"] * linear.REF_HZ) / (fit["vhi"] - fit["vlo"])
+            ratio = linear.pump_current(fit, row["code"]) / linear.pump_current(fit, 4)
+            residues.append(abs(ratio * kvco_per_f / 0.25 - 1))
+    print(f"trim_residue_pct = {100 * max(residues):.2f}")
+
+    # NOISE BUDGET
+    if not args.skip_noise:
+        from model import noise
+        n = blocks.CORNER_N[corner]
+        band = linear.search_band(fit, n)
+        code = linear.gain_code(fit, band, n)
+        vctrl, _, _ = linear.landing(fit, n, band)
+        loop = {"icp": linear.pump_current(fit, code), "kvco_hz_per_v": float(blocks.kvco(fit, band, vctrl)), "n": n,
+                "r1": fit["r1"], "c1": fit["c1"], "c2": fit["c2"], "latency_s": fit["latency_s"],
+                "f_ref": linear.REF_HZ, "f_vco": n * linear.REF_HZ, "band": band}
+        result = noise.budget(corner, header, netlist, folder / "noise", loop)
+        print(f"jitter_ps = {result['jitter_ps']:.3f}")
+
+    # LOCK FROM RESET WITH THE LOGIC
+    model_cpu, simulated, lock_times = 0.0, 0.0, []
+    for n in LOCK_N:
+        run_folder = folder / f"lock_n{n}"
+        edges, cpu, _ = behaviour.lock_run(fit, n, run_folder, LOCK_RUN)
+        t_stop = max(max(times) for times in edges.values() if len(times))
+        model_cpu, simulated = model_cpu + cpu, simulated + t_stop
+        lock_time, settled_error = lock_figures(edges, t_stop)
+        if lock_time is None:
+            failed.append(f"N = {n}: the logic never asserted lock in {LOCK_RUN * 1e6:.0f} us")
+            continue
+        print(f"lock_n{n}_us = {lock_time * 1e6:.2f}")
+        if settled_error is None or settled_error > SETTLED_ERROR:
+            failed.append(f"N = {n}: lock asserted but the phase error did not settle within "
+                          f"{SETTLED_ERROR * 1e12:.0f} ps ({settled_error})")
+            continue
+        print(f"settled_n{n}_ps = {settled_error * 1e12:.1f}")
+        lock_times.append(lock_time)
+    if len(lock_times) == len(LOCK_N):
+        print(f"lock_us = {max(lock_times) * 1e6:.2f}")
+
+    # SPEED AND COST
+    per_us = model_cpu / (simulated * 1e6)
+    print(f"model_cpu_s_per_us = {per_us:.3f}")
+    print(f"model_speedup = {TRANSISTOR_CPU_PER_US / per_us:.0f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(time.process_time() + children.ru_utime + children.ru_stime) / 60:.2f}")
+
+    if failed:
+        sys.exit("model bench: " + "; ".join(failed))
+
+
+if __name__ == "__main__":
+    main()

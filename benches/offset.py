@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Static phase error of detector, booster, divider and pump with the pump output held."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from oshspur import measure, offset  # noqa: E402
+from oshspur.top import firing_codes  # noqa: E402
+from tools import simrun  # noqa: E402
+
+CELLS = ("pfd", "booster_conv", "booster_fire", "fbdiv", "cp")
+POINTS = ("low", "mid", "high")
+REF_PERIOD = 20e-9
+PHASE_START = 1e-9
+WINDOW_MARGIN = 0.35
+SETUP = {"tt": 14, "ss": 15, "ff": 13}
+POINTS_PER_PERIOD = 50
+MIN_SLOPE = 10e-6  # C/s, a seventh of the nominal tt fall of the charge with the offset
+EDGE_SHARPNESS = 12.5  # 10 to 90 % in 2.8 % of the period
+
+# Reference edge against its feedback edge in each cycle, ps. The first cycle starts the
+# converters and the firing pipeline and is not measured. The other two bracket the zero
+# closely, because the charge is not linear in the offset once one pulse is a runt.
+OFFSETS = (30, -30, 90)
+
+# Feedback edge after the ph0 edge that clocks it. The offsets are measured in the run, so
+# this only places the reference edges.
+FB_DELAY = {"tt": 0.29e-9, "ss": 0.35e-9, "ff": 0.24e-9}
+
+
+def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS_PER_PERIOD):
+    period = REF_PERIOD / n
+    taps, selects = firing_codes(n)
+    levels = {f"n{bit}": (n >> bit) & 1 for bit in range(5)}
+    for k in range(4):
+        levels |= {f"tap{k}_{bit}": (taps[k] >> bit) & 1 for bit in range(4)}
+        levels |= {f"sel{k}_{bit}": (selects[k] >> bit) & 1 for bit in range(2)}
+    levels |= {"gain0": 0, "gain1": 0, "gain2": 1, "quarter": 1, "bypass": 0, "pump_en": 1}
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', ""]
+    lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
+
+    # The phases are clipped sines with 40 ps edges (10 to 90 %), not PULSE sources. Every
+    # PULSE corner is a breakpoint that cuts the step, and 16 of them in each VCO period
+    # cost 2.2 times the CPU. Each source stays low until the middle of its first low half.
+    lines += ["* RING PHASES, 40 ps edges through 200 ohm"]
+    for phase in range(4):
+        crossing = PHASE_START + 25e-12 + phase * period / 4
+        start = offset.phase_start(crossing, period)
+        wave = offset.phase_wave(crossing, period, EDGE_SHARPNESS)
+        lines.append(f"bph{2 * phase} ph{2 * phase}_src 0 v = time > {start:.5e} ? {wave} : 0")
+        lines.append(f"rph{2 * phase} ph{2 * phase}_src ph{2 * phase} 200")
+
+    lines += ["", "* STATIC CODES, each through a driver's output resistance"]
+    for name, level in levels.items():
+        lines.append(f"v{name} {name}_src 0 {'{vdd}' if level else '0'}")
+        lines.append(f"r{name} {name}_src {name} 500")
+    lines += ["", "* DIVIDER ENABLE, just after ph0 edge 0 so that edge 1 counts first"]
+    lines += [f"ven en_src 0 pulse(0 {{vdd}} {PHASE_START + 100e-12:.4e} 100p 100p 1 2)", "ren en_src en 500"]
+
+    lines += ["", "* REFERENCE, 100 ps edges through 200 ohm"]
+    points = ["0 0"]
+    for cycle, shift in enumerate(OFFSETS):
+        edge = PHASE_START + 25e-12 + (n - 1) * period + fb_delay + cycle * REF_PERIOD + shift * 1e-12
+        start = edge - 50e-12
+        points += [f"{start:.5e} 0", f"{start + 100e-12:.5e} {{vdd}}",
+                   f"{start + REF_PERIOD / 2:.5e} {{vdd}}", f"{start + REF_PERIOD / 2 + 100e-12:.5e} 0"]
+    lines.append(f"vref ref_src 0 pwl({' '.join(points)})")
+    lines += ["rref ref_src ref 200", "cpadref ref 0 50f", ""]
+
+    # One pump for each held output level, all driven by up4 and dn4. The two extra pump inputs
+    # add about 5 fF to the 10 fF wire load of each line, the same on both.
+    lines += ["* HELD PUMP OUTPUTS"]
+    lines += [f"vhold_{name} vctrl_{name} 0 {value:.4f}" for name, value in zip(POINTS, levels_v)]
+    lines += ["", "* REFERENCE CURRENTS",
+              "* A 10 uA stand-in for the bias cell's summing node, through mirrors like the bias cell's outputs",
+              "iref ref_gate 0 10u",
+              "xref_diode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+              "xref_conv ibn1 ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58"]
+    lines += [f"xref_{name} ibn_{name} ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58" for name in POINTS]
+    lines += ["iref_sink 0 ref_sink 10u",
+              "xsink_diode ref_sink ref_sink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xsink_conv ibp0 ref_sink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ""]
+
+    lines += ["* BLOCKS",
+              "xpfd vdd 0 ref fb pump_en up upb dn dnb pfd",
+              "xconv vdd 0 up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv",
+              "xfire vdd 0 ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3",
+              "+ " + " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(4)),
+              "+ " + " ".join(f"sel{k}_{bit}" for k in range(4) for bit in range(2)) + " fire booster_fire",
+              "xdiv vdd 0 ph0 n0 n1 n2 n3 n4 en fb cnt0 cnt1 cnt2 cnt3 fbdiv"]
+    lines += [f"xcp_{name} vdd 0 up4 dn4 pump_en quarter gain0 gain1 gain2 vctrl_{name} ibn_{name} cp" for name in POINTS]
+    lines += [f"cwibn_{name} ibn_{name} 0 15f" for name in POINTS]
+    lines += [f"cwvctrl_{name} vctrl_{name} 0 20f" for name in POINTS]
+    lines += [""]
+
+    lines += ["* WIRE LOADS, as in the analog top",
+              "cwup up 0 8f", "cwupb upb 0 8f", "cwdn dn 0 8f", "cwdnb dnb 0 8f",
+              "cwup4 up4 0 10f", "cwdn4 dn4 0 10f", "cwfire fire 0 16f", "cwfb fb 0 20f",
+              "cwcnt0 cnt0 0 8f", "cwcnt1 cnt1 0 8f", "cwcnt2 cnt2 0 8f", "cwcnt3 cnt3 0 8f",
+              "cwph0 ph0 0 10f", "cwph2 ph2 0 8f", "cwph4 ph4 0 8f", "cwph6 ph6 0 8f",
+              "cwibn1 ibn1 0 15f", "cwibp0 ibp0 0 15f", ""]
+
+    # The run ends once the firings of the last cycle have started, so that its bound exists.
+    stop = PHASE_START + n * period + len(OFFSETS) * REF_PERIOD + 4e-9
+    # A fiftieth of the period moved the static phase by 1.6 ps at most against a hundredth
+    # (nominal tt, 29.2 against 27.9 ps), at three quarters of the CPU time.
+    step = period / points_per_period
+    probes = "v(ref) v(fb) v(up4) v(dn4) " + " ".join(f"i(vhold_{name})" for name in POINTS)
+    lines += [f".tran {step:.3e} {stop:.5e} 0 {step:.3e}", f".save {probes}",
+              ".control", "run", "rusage totalcputime", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"wrdata offset.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
+        sys.exit(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    data = measure.read_wrdata(folder / "offset.txt")
+    (folder / "offset.txt").rename(folder / f"{name}.txt")
+    return data
+
+
+def cycles(waves, vdd):
+    """Measured reference-to-feedback offset and charge of every cycle after the first, at each held level."""
+    t = waves["time"]
+    ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    count = len(OFFSETS)
+    if len(fb_edges) < count or len(ref_edges) < count:
+        raise ValueError(f"{len(ref_edges)} reference and {len(fb_edges)} feedback edges, {count} needed")
+    bounds = offset.cycle_bounds(t, waves["v(up4)"], waves["v(dn4)"], fb_edges[:count + 1], vdd)
+    if len(bounds) != count + 1:
+        raise ValueError(f"{len(bounds)} cycle bounds found, {count + 1} needed")
+    shifts = ref_edges[:count] - fb_edges[:count]
+    charges = {name: offset.cycle_charges(t, waves[f"i(vhold_{name})"], bounds[1:]) for name in POINTS}
+    return shifts[1:], charges
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", help="run folder outside sign-off (default build/run/offset_CORNER)")
+    parser.add_argument("--points", type=int, default=POINTS_PER_PERIOD, help="largest time steps in one VCO period")
+    args = parser.parse_args()
+    corner = args.corner
+    if args.points < 1:
+        sys.exit(f"--points must be positive, got {args.points}")
+    if corner not in SETUP:
+        sys.exit(f"no offset setup for corner {corner}")
+
+    if "SIGNOFF_HEADER" in os.environ:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    else:
+        folder = Path(args.out).resolve() if args.out else ROOT / "build/run" / f"offset_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        vdd = simrun.CORNERS[corner][1]
+        header = folder / "header.spice"
+        header.write_text(simrun.header(corner))
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    n = SETUP[corner]
+    levels_v = (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
+    title = f"oshspur offset {corner} N = {n}, pump outputs held at " + ", ".join(f"{value:.3f}" for value in levels_v) + " V"
+    waves = simulate(folder, "offset", deck(header, netlist, n, levels_v, FB_DELAY[corner], title, args.points))
+    try:
+        shifts, charges = cycles(waves, vdd)
+        errors = []
+        for name, value in zip(POINTS, levels_v):
+            for shift, charge in zip(shifts, charges[name]):
+                print(f"# {name} ({value:.3f} V): offset {shift * 1e12:.1f} ps, charge {charge * 1e15:.4f} fC")
+            errors.append(offset.zero_offset(shifts, charges[name], MIN_SLOPE))
+            print(f"static_phase_{name}_ps = {errors[-1] * 1e12:.2f}")
+        print(f"static_phase_ps = {abs(offset.worst(errors)) * 1e12:.2f}")
+    except ValueError as error:
+        sys.exit(f"offset measurement failed: {error}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(time.process_time() + children.ru_utime + children.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

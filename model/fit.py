@@ -1,0 +1,467 @@
+import json
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from oshspur import measure
+from oshspur.top import codes
+
+BANDS = 16
+SLOPE_BANDS = (0, 7, 15)
+WINDOW_MARGIN = 0.35
+REF_PERIOD = 20e-9
+GAIN_CODES = 8
+CORNER_VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
+CORNER_N = {"tt": 14, "ss": 15, "ff": 13}  # the transistor loop's own N at each corner
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small")
+CPU_SECONDS = {}  # CPU of each deck run, by deck name
+
+
+def run_deck(folder, name, text):
+    """Run one deck in folder with ngspice and return its log; any ngspice error raises."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or FAILED.search(log):
+        raise RuntimeError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return log
+
+
+def _head(title, header, netlist):
+    return [title, f'.include "{header}"', f'.include "{netlist}"', ""]
+
+
+def _bias_lines():
+    # The bias outputs are loaded with one diode each, as in the bias bench.
+    return [
+        "* BIAS",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 200",
+        "xbias vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias",
+        "xln0 ibn0 ibn0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xln1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xlp0 ibp0 ibp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "cwvpre vpre 0 15f",
+        "cwvlo vlo 0 15f",
+        "cwvhi vhi 0 15f",
+        "",
+    ]
+
+
+# RING
+
+def ring_deck(header, netlist, vdd):
+    """Bias and ring: every band at mid window, then the slope bands at both window edges."""
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    lines = _head("oshspur model fit: band map", header, netlist)
+    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines()
+    lines += ["* CONTROL VOLTAGE THROUGH THE FILTER", f"vctrl vctrl_src 0 {vdd / 2}", "rfilter vctrl_src vctrl 26k",
+              "cfilter vctrl 0 1.25p", ""]
+    lines += ["* BAND CODE"]
+    for bit in range(4):
+        lines += [f"vb{bit} band{bit}_src 0 0", f"rb{bit} band{bit}_src band{bit} 1k"]
+    lines += ["", "* RING", "xvco vdd 0 vctrl band0 band1 band2 band3 ibvco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck0 ck4 vco"]
+    for phase, load in (("ph0", 20), ("ph2", 12), ("ph4", 12), ("ph6", 12), ("ph1", 12), ("ph3", 12), ("ph5", 12),
+                        ("ph7", 12), ("ck0", 20), ("ck4", 20)):
+        lines.append(f"cl{phase} {phase} 0 {load}f")
+
+    points = [(band, vdd / 2) for band in range(BANDS)]
+    points += [(band, level) for band in SLOPE_BANDS for level in (low, high)]
+    lines += ["", ".control", "op",
+              "let level_pre = v(vpre)", "let level_lo = v(vlo)", "let level_hi = v(vhi)",
+              "echo \"vpre = $&level_pre\" > bias_levels.txt",
+              "echo \"vlo = $&level_lo\" >> bias_levels.txt",
+              "echo \"vhi = $&level_hi\" >> bias_levels.txt",
+              "setplot const",
+              "destroy all",
+              "save v(ph0)",
+              f"let half = {vdd / 2}",
+              "let guess = 250e6",
+              "compose fmid values " + " ".join(["0"] * BANDS),
+              "echo \"band vctrl f_hz\" > band_map.txt"]
+    for index, (band, level) in enumerate(points):
+        lines += [f"* POINT {index}"]
+        for bit in range(4):
+            lines.append(f"alter vb{bit} dc = {vdd if (band >> bit) & 1 else 0}")
+        lines.append(f"alter vctrl dc = {level:.4f}")
+        if index >= BANDS:
+            # Slope points take their run length from the band's own mid-window frequency.
+            lines.append(f"let guess = const.fmid[{band}]")
+        lines += [
+            "let tstep = 1/(40*guess)",
+            "let tstop = 1e-9 + 8.5/(0.85*guess)",
+            "tran $&tstep $&tstop 0 $&tstep",
+            "meas tran period trig v(ph0) val=$&half rise=4 targ v(ph0) val=$&half rise=7",
+            "set run_plot = \"$curplot\"",
+            "setplot const",
+            "let measured = 3/{$run_plot}.period",
+            "destroy $run_plot",
+            f"echo \"{band} {level:.4f} $&measured\" >> band_map.txt",
+        ]
+        if index < BANDS:
+            lines += [f"let fmid[{band}] = measured", "let guess = measured"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_band_map(table, vdd):
+    """Mid-window frequency of every band and Kvco/f as a quadratic in vctrl, linear in band."""
+    band, vctrl, f_hz = (np.asarray(table[key], float) for key in ("band", "vctrl", "f_hz"))
+    if np.any(f_hz <= 0) or np.any(~np.isfinite(f_hz)):
+        raise ValueError("a ring run did not oscillate or was not measured")
+    mid = vdd / 2
+    f_mid = np.zeros(BANDS)
+    for b in range(BANDS):
+        at_mid = (band == b) & np.isclose(vctrl, mid, atol=1e-3)
+        if at_mid.sum() != 1:
+            raise ValueError(f"band {b} has {at_mid.sum()} mid-window points")
+        f_mid[b] = f_hz[at_mid][0]
+    if np.any(np.diff(f_mid) <= 0):
+        raise ValueError(f"the band map does not rise with the band code: {np.round(f_mid / 1e6, 1)}")
+
+    # Per band f = f_mid (1 + k1 u + k2 u^2), u = vctrl - mid
+    k1, k2, slope_bands = [], [], []
+    for b in sorted(set(band[~np.isclose(vctrl, mid, atol=1e-3)].astype(int))):
+        rows = band == b
+        u = vctrl[rows] - mid
+        ratio = f_hz[rows] / f_mid[b] - 1
+        if len(u) != 3:
+            raise ValueError(f"band {b} has {len(u)} tuning points, expected 3")
+        second, first, _ = np.polyfit(u, ratio, 2)
+        k1.append(first)
+        k2.append(second)
+        slope_bands.append(b)
+    if not slope_bands:
+        raise ValueError("no band carries tuning points")
+    degree = min(2, len(slope_bands) - 1)
+    k1_fit = np.polyfit(slope_bands, k1, degree)[::-1].tolist() + [0.0] * (2 - degree)
+    k2_fit = np.polyfit(slope_bands, k2, degree)[::-1].tolist() + [0.0] * (2 - degree)
+    return {
+        "f_mid_hz": f_mid.tolist(),
+        "k1": [float(value) for value in k1_fit],
+        "k2": [float(value) for value in k2_fit],
+        "k1_bands": dict(zip(map(str, slope_bands), map(float, k1))),
+        "vmid": mid,
+        "u_low": WINDOW_MARGIN - mid,
+        "u_high": mid - WINDOW_MARGIN,
+    }
+
+
+def _slopes(fit, band):
+    k1 = fit["k1"][0] + band * (fit["k1"][1] + band * fit["k1"][2])
+    k2 = fit["k2"][0] + band * (fit["k2"][1] + band * fit["k2"][2])
+    return k1, k2
+
+
+def frequency(fit, band, vctrl):
+    """Ring frequency (Hz) of the fitted map, carried on along the end slope outside the window."""
+    u = np.asarray(vctrl, float) - fit["vmid"]
+    uc = np.clip(u, fit["u_low"], fit["u_high"])
+    k1, k2 = _slopes(fit, band)
+    return fit["f_mid_hz"][band] * (1 + k1 * uc + k2 * uc**2 + (u - uc) * (k1 + 2 * k2 * uc))
+
+
+def kvco(fit, band, vctrl):
+    """Slope df/dvctrl (Hz/V) of the fitted map."""
+    u = np.clip(np.asarray(vctrl, float) - fit["vmid"], fit["u_low"], fit["u_high"])
+    k1, k2 = _slopes(fit, band)
+    return fit["f_mid_hz"][band] * (k1 + 2 * k2 * u)
+
+
+# PUMP
+
+def pump_deck(header, netlist, vdd):
+    """Bias and pump at mid window: up and dn alone, full and quarter, every gain code."""
+    lines = _head("oshspur model fit: pump currents", header, netlist)
+    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines()
+    lines += ["* STATIC INPUTS"]
+    for name in ("up", "dn", "quarter", "gain0", "gain1", "gain2"):
+        lines += [f"v{name} {name}_src 0 0", f"r{name} {name}_src {name} 500"]
+    lines += ["vpen pen_src 0 {vdd}", "rpen pen_src pump_en 500", "",
+              "* OUTPUT HELD AT MID WINDOW", f"vout vctrl 0 {vdd / 2}", "",
+              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
+              ".control", "echo \"quarter code side current\" > pump.txt"]
+    for quarter in (0, 1):
+        for code in range(GAIN_CODES):
+            for side in ("up", "dn", "off"):
+                lines.append(f"alter vquarter dc = {vdd * quarter}")
+                for bit in range(3):
+                    lines.append(f"alter vgain{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+                lines.append(f"alter vup dc = {vdd if side == 'up' else 0}")
+                lines.append(f"alter vdn dc = {vdd if side == 'dn' else 0}")
+                lines += ["op", "let current = i(vout)",
+                          f"echo \"{quarter} {code} {('up', 'dn', 'off').index(side)} $&current\" >> pump.txt",
+                          "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_pump(table):
+    """Up and dn currents (A, both positive) per mode and gain code, leakage removed."""
+    quarter, code, side, current = (np.asarray(table[key]) for key in ("quarter", "code", "side", "current"))
+    result = {}
+    for mode, flag in (("full", 0), ("quarter", 1)):
+        up, dn = [], []
+        for c in range(GAIN_CODES):
+            pick = (quarter == flag) & (code == c)
+            values = {int(s): current[pick & (side == s)] for s in (0, 1, 2)}
+            if any(len(v) != 1 for v in values.values()):
+                raise ValueError(f"pump table lacks a point for {mode} mode, code {c}")
+            up.append(float(values[0][0] - values[2][0]))
+            dn.append(float(values[2][0] - values[1][0]))
+        if min(up) <= 0 or min(dn) <= 0:
+            raise ValueError(f"pump current of the wrong sign in {mode} mode: up {up}, dn {dn}")
+        result[f"i_up_{mode}"] = up
+        result[f"i_dn_{mode}"] = dn
+    return result
+
+
+# FILTER
+
+def filter_deck(header, netlist, vdd):
+    lines = _head("oshspur model fit: filter impedance", header, netlist)
+    lines += ["vsup vdd 0 {vdd}", "vpre vpre 0 {vdd/2}", "vlo vlo 0 0.35", "vhi vhi 0 {vdd-0.35}",
+              "vpreset preset 0 0", "vsel0 preset_sel0 0 0", "vsel1 preset_sel1 0 0",
+              "xlpf vdd 0 vctrl vpre vlo vhi preset preset_sel0 preset_sel1 lpf",
+              "iprobe 0 vctrl dc 0 ac 1", "rdc vctrl vbias 1e12", f"vbias vbias 0 {vdd / 2}", "",
+              ".control", "ac dec 10 1e3 1e9", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))", "wrdata filter.txt zr zi", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_filter(frequency_hz, impedance):
+    """R1, C1 and C2 of a series R1-C1 branch in parallel with C2, from its impedance."""
+    f = np.asarray(frequency_hz, float)
+    z = np.asarray(impedance, complex)
+    if f.size < 6 or z.size != f.size or not np.all(np.isfinite(z)):
+        raise ValueError("filter impedance needs at least six finite points")
+    omega = 2 * np.pi * f
+    admittance = 1 / z
+    total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    r1 = 1 / admittance[-1].real
+    params = np.array([r1, total - c2, c2])
+
+    # Gauss-Newton on the log of the parameters against the admittance
+    def model(p):
+        r, c1, c2 = p
+        s = 1j * omega
+        return s * c2 + s * c1 / (1 + s * r * c1)
+
+    scale = np.abs(admittance)
+    for _ in range(30):
+        residual = (model(params) - admittance) / scale
+        jacobian = []
+        for k in range(3):
+            step = params.copy()
+            step[k] *= 1 + 1e-6
+            jacobian.append(((model(step) - admittance) / scale - residual) / (params[k] * 1e-6))
+        jacobian = np.array(jacobian).T
+        stacked = np.concatenate([jacobian.real, jacobian.imag]) * params
+        delta, *_ = np.linalg.lstsq(stacked, -np.concatenate([residual.real, residual.imag]), rcond=None)
+        params = params * np.exp(np.clip(delta, -0.5, 0.5))
+        if np.max(np.abs(delta)) < 1e-9:
+            break
+    if np.max(np.abs((model(params) - admittance) / scale)) > 0.02:
+        raise ValueError("the filter does not fit a series R1-C1 branch beside C2 within 2 %")
+    return {"r1": float(params[0]), "c1": float(params[1]), "c2": float(params[2])}
+
+
+# DETECTOR AND CONVERTERS
+
+PHASE_ERRORS = (-0.6e-9, -0.3e-9, 0.3e-9, 0.6e-9)  # ref minus fb, one per cycle
+FIRE_DELAY = 1.4e-9  # fire after fb in the converter run, as booster_fire places it
+
+
+def converter_deck(header, netlist, vdd, n):
+    """Detector and converters with the fire pulses of N at 50 MHz, one phase error a cycle."""
+    t_vco = REF_PERIOD / n
+    lines = _head("oshspur model fit: detector and converters", header, netlist)
+    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines()
+    first = 5e-9
+    fb_points, ref_points, fire_points = ["0 0"], ["0 0"], ["0 0"]
+    for cycle, error in enumerate(PHASE_ERRORS):
+        t_fb = first + cycle * REF_PERIOD
+        t_ref = t_fb + error
+        fb_points += [f"{t_fb - 50e-12:.4e} 0", f"{t_fb + 50e-12:.4e} {{vdd}}",
+                      f"{t_fb + t_vco - 50e-12:.4e} {{vdd}}", f"{t_fb + t_vco + 50e-12:.4e} 0"]
+        ref_points += [f"{t_ref - 50e-12:.4e} 0", f"{t_ref + 50e-12:.4e} {{vdd}}",
+                       f"{t_ref + REF_PERIOD / 2 - 50e-12:.4e} {{vdd}}", f"{t_ref + REF_PERIOD / 2 + 50e-12:.4e} 0"]
+        for k in range(4):
+            t_fire = t_fb + FIRE_DELAY + k * REF_PERIOD / 4
+            fire_points += [f"{t_fire - 25e-12:.4e} 0", f"{t_fire + 25e-12:.4e} {{vdd}}",
+                            f"{t_fire + 2 * t_vco - 25e-12:.4e} {{vdd}}", f"{t_fire + 2 * t_vco + 25e-12:.4e} 0"]
+    t_stop = first + len(PHASE_ERRORS) * REF_PERIOD
+    lines += ["* CLOCKS THROUGH 200 OHM",
+              "vref ref_src 0 pwl(" + " ".join(ref_points) + ")", "rref ref_src ref 200",
+              "vfb fb_src 0 pwl(" + " ".join(fb_points) + ")", "rfb fb_src fb 200",
+              "vfire fire_src 0 pwl(" + " ".join(fire_points) + ")", "rfire fire_src fire 200",
+              "vpen pen_src 0 {vdd}", "rpen pen_src pump_en 500",
+              "vbyp byp_src 0 0", "rbyp byp_src bypass 500", "",
+              "xpfd vdd 0 ref fb pump_en up upb dn dnb pfd",
+              "xconv vdd 0 up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv",
+              "cwup up 0 8f", "cwupb upb 0 8f", "cwdn dn 0 8f", "cwdnb dnb 0 8f",
+              "cwfire fire 0 16f", "cwup4 up4 0 20f", "cwdn4 dn4 0 20f", "",
+              f".tran 5p {t_stop:.4e} 0 30p",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata converters.txt v(ref) v(fb) v(up) v(dn) v(fire) v(up4) v(dn4)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _pulses(time, value, vdd):
+    rise = measure.crossings(time, value, vdd / 2, "rise")
+    fall = measure.crossings(time, value, vdd / 2, "fall")
+    pairs = []
+    for start in rise:
+        after = fall[fall > start]
+        if after.size:
+            pairs.append((start, after[0] - start))
+    return pairs
+
+
+def fit_converters(waves, vdd):
+    """Detector reset delay and gain, converter gains and offsets, fire to pump delay."""
+    t = waves["time"]
+    fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    if fb_edges.size != len(PHASE_ERRORS):
+        raise ValueError(f"converter run shows {fb_edges.size} fb edges, expected {len(PHASE_ERRORS)}")
+    up, dn = _pulses(t, waves["v(up)"], vdd), _pulses(t, waves["v(dn)"], vdd)
+    outputs = {"up": _pulses(t, waves["v(up4)"], vdd), "dn": _pulses(t, waves["v(dn4)"], vdd)}
+    fire = np.array([start for start, _ in _pulses(t, waves["v(fire)"], vdd)])
+
+    # Firings 1 to 3 of each cycle replay that cycle's sample. A firing with no pulse
+    # behind it (a width inside the converters' dead zone) is left out of the line.
+    widths, points, delays = [], {"up": [], "dn": []}, []
+    for t_fb, error in zip(fb_edges, PHASE_ERRORS):
+        cycle = {name: [p for p in pulses if t_fb - 2e-9 <= p[0] < t_fb + 2e-9] for name, pulses in (("up", up), ("dn", dn))}
+        if len(cycle["up"]) != 1 or len(cycle["dn"]) != 1:
+            raise ValueError(f"cycle at {t_fb * 1e9:.1f} ns holds {len(cycle['up'])} up and {len(cycle['dn'])} dn pulses")
+        widths.append((error, cycle["up"][0][1], cycle["dn"][0][1]))
+        firings = fire[(fire > t_fb) & (fire < t_fb + REF_PERIOD)]
+        if firings.size != 4:
+            raise ValueError(f"cycle at {t_fb * 1e9:.1f} ns holds {firings.size} firings")
+        for name, pulses in outputs.items():
+            for t_fire in firings[1:]:
+                replay = [p for p in pulses if t_fire < p[0] < t_fire + 3e-9]
+                if replay:
+                    points[name].append((cycle[name][0][1], replay[0][1]))
+                    delays.append(replay[0][0] - t_fire)
+
+    errors = np.array([w[0] for w in widths])
+    up_w, dn_w = np.array([w[1] for w in widths]), np.array([w[2] for w in widths])
+
+    # up - dn follows -(ref - fb) with unit gain; the narrower side is the reset delay
+    detector_gain = -np.polyfit(errors, up_w - dn_w, 1)[0]
+    reset_delay = float(np.mean(np.minimum(up_w, dn_w)))
+    if not delays:
+        raise ValueError("no converter output pulse in the whole run")
+    result = {"detector_gain": float(detector_gain), "reset_delay_s": reset_delay,
+              "fire_to_pump_s": float(np.median(delays))}
+    for name, pairs in points.items():
+        if len(pairs) < 2 or np.ptp([source for source, _ in pairs]) < 0.2e-9:
+            raise ValueError(f"{name}4 pulses seen for too narrow a span of input widths to give a gain")
+        source, width = np.array(pairs).T
+        gain, offset = np.polyfit(source, width, 1)
+        result[f"conv_gain_{name}"] = float(gain)
+        result[f"conv_offset_{name}_s"] = float(offset)
+    return result
+
+
+# FIRING TIMES
+
+def firing_deck(header, netlist, vdd, n, band=0):
+    """Divider and firing timing from quadrature sources at N times 50 MHz."""
+    t_vco = REF_PERIOD / n
+    lines = _head("oshspur model fit: firing times", header, netlist)
+    lines += ["vsup vdd 0 {vdd}", "* STATIC CODES"]
+    for name, level in codes(n, band).items():
+        if name.startswith(("n", "tap", "sel")) and name != "n":
+            lines += [f"v{name} {name}_src 0 {vdd if level else 0}", f"r{name} {name}_src {name} 1k"]
+    lines += ["ven en_src 0 pwl(0 0 0.2n 0 0.25n {vdd})", "ren en_src en 500", "",
+              "* QUADRATURE PHASES THROUGH 200 OHM"]
+    for k, name in enumerate(("ph0", "ph2", "ph4", "ph6")):
+        delay = 0.3e-9 + k * t_vco / 4
+        lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} 50p 50p {t_vco / 2 - 50e-12:.4e} {t_vco:.4e})",
+                  f"r{name} {name}_src {name} 200"]
+    taps = " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(4))
+    sels = " ".join(f"sel{k}_{bit}" for k in range(4) for bit in range(2))
+    # The run ends once the first firing after the first fb edge has fallen; the spacing of the
+    # others is the fire bench's own row.
+    t_stop = 0.3e-9 + (n + 1) * t_vco + 4e-9 + 2.5 * t_vco
+    lines += ["", "xdiv vdd 0 ph0 n0 n1 n2 n3 n4 en fb cnt0 cnt1 cnt2 cnt3 fbdiv",
+              f"xfire vdd 0 ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3 {taps} {sels} fire booster_fire",
+              "cwfb fb 0 20f", "cpfd fb 0 4f", "cwfire fire 0 16f", "cconv fire 0 8f",
+              "cwcnt0 cnt0 0 8f", "cwcnt1 cnt1 0 8f", "cwcnt2 cnt2 0 8f", "cwcnt3 cnt3 0 8f", "",
+              f".tran {t_vco / 30:.3e} {t_stop:.4e} 0 {t_vco / 30:.3e}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata firing.txt v(fb) v(fire)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_firing(waves, vdd, n):
+    """First firing's offset after the fb edge, fire and fb widths."""
+    t = waves["time"]
+    fb = _pulses(t, waves["v(fb)"], vdd)
+    fire = _pulses(t, waves["v(fire)"], vdd)
+    if not fb:
+        raise ValueError("firing run shows no fb pulse")
+    t_fb, fb_width = fb[0]
+    firings = [(start, width) for start, width in fire if t_fb < start < t_fb + REF_PERIOD / 4]
+    if len(firings) != 1:
+        raise ValueError(f"{len(firings)} firings in the quarter cycle after fb, expected 1")
+    start, width = firings[0]
+    return {"fire_offset_s": float(start - t_fb), "fire_width_s": float(width), "fb_width_s": float(fb_width),
+            "fire_n": n}
+
+
+# ALL BLOCKS
+
+def latency(fit):
+    """Booster latency: mean delay of the four firings' charge after fb, over the bypass path's."""
+    return fit["fire_offset_s"] + fit["fire_to_pump_s"] + 3 * REF_PERIOD / 8
+
+
+def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
+    """Measure every block at the corner and return the model's fitted parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if corner not in CORNER_VDD:
+        raise ValueError(f"no model fit for corner {corner}")
+    vdd = CORNER_VDD[corner] if vdd is None else vdd
+    n = CORNER_N[corner] if n is None else n
+    fit = {"corner": corner, "vdd": vdd}
+
+    run_deck(folder, "fit_ring", ring_deck(header, netlist, vdd))
+    fit |= fit_band_map(measure.read_table(folder / "band_map.txt", ["band", "vctrl", "f_hz"]), vdd)
+    levels = dict(line.split(" = ") for line in (folder / "bias_levels.txt").read_text().split("\n") if " = " in line)
+    fit |= {name: float(levels[name]) for name in ("vpre", "vlo", "vhi")}
+
+    run_deck(folder, "fit_pump", pump_deck(header, netlist, vdd))
+    fit |= fit_pump(measure.read_table(folder / "pump.txt", ["quarter", "code", "side", "current"]))
+
+    run_deck(folder, "fit_filter", filter_deck(header, netlist, vdd))
+    ac = measure.read_wrdata(folder / "filter.txt")
+    fit |= fit_filter(ac["frequency"], ac["zr"] + 1j * ac["zi"])
+
+    run_deck(folder, "fit_converters", converter_deck(header, netlist, vdd, n))
+    fit |= fit_converters(measure.read_wrdata(folder / "converters.txt"), vdd)
+
+    run_deck(folder, "fit_firing", firing_deck(header, netlist, vdd, n))
+    fit |= fit_firing(measure.read_wrdata(folder / "firing.txt"), vdd, n)
+
+    fit["latency_s"] = latency(fit)
+    fit["cpu_s"] = {name: round(CPU_SECONDS[name], 1) for name in
+                    ("fit_ring", "fit_pump", "fit_filter", "fit_converters", "fit_firing")}
+    (folder / "model_fit.json").write_text(json.dumps(fit, indent=1))
+    return fit

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from oshspur import duty
+
+PERIOD = 1.25e-9
+
+
+def clock(duty_fraction, cycles=12, edge=50e-12, period=PERIOD, vdd=1.8):
+    """Trapezoid clock from 0 to vdd whose high time at vdd/2 is duty_fraction of the period."""
+    corners = [(0.0, 0.0)]
+    for k in range(cycles):
+        rise = k * period + 0.1 * period
+        fall = rise + duty_fraction * period
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    corners.append((cycles * period + 0.2 * period, 0.0))
+    time, value = zip(*corners)
+    return np.array(time), np.array(value)
+
+
+# DUTY CYCLE
+
+def test_duty_cycle_reads_45_and_55_percent():
+    assert duty.duty_cycle(*clock(0.45), 0.9) == pytest.approx(45.0, abs=1e-6)
+    assert duty.duty_cycle(*clock(0.55), 0.9) == pytest.approx(55.0, abs=1e-6)
+
+
+def test_duty_cycle_of_the_complement():
+    time, value = clock(0.45)
+    assert duty.duty_cycle(time, 1.8 - value, 0.9) == pytest.approx(55.0, abs=1e-6)
+
+
+def test_duty_cycle_is_not_half_the_high_time():
+    # 25 % must not read as 50 % (high time over half period) or 12.5 %.
+    assert duty.duty_cycle(*clock(0.25), 0.9) == pytest.approx(25.0, abs=1e-6)
+
+
+def test_duty_cycle_inside_a_window():
+    first_time, first_value = clock(0.40, cycles=10)
+    second_time, second_value = clock(0.52, cycles=10)
+    time = np.concatenate([first_time, second_time + first_time[-1] + 1e-12])
+    value = np.concatenate([first_value, second_value])
+    split = first_time[-1]
+    assert duty.duty_cycle(time, value, 0.9, stop=split) == pytest.approx(40.0, abs=1e-6)
+    assert duty.duty_cycle(time, value, 0.9, start=split) == pytest.approx(52.0, abs=1e-6)
+
+
+def test_duty_cycle_raises_on_too_few_cycles():
+    with pytest.raises(ValueError, match="rising edges"):
+        duty.duty_cycle(*clock(0.5, cycles=3), 0.9)
+
+
+def test_duty_cycle_raises_on_a_flat_output():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        duty.duty_cycle(time, np.full_like(time, 1.8), 0.9)
+
+
+def test_duty_cycle_raises_on_garbled_input():
+    time, value = clock(0.5)
+    with pytest.raises(ValueError):
+        duty.duty_cycle(time, value[:-1], 0.9)
+    with pytest.raises(ValueError):
+        duty.duty_cycle(time[::-1], value, 0.9)
+    bad = value.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        duty.duty_cycle(time, bad, 0.9)
+    with pytest.raises(ValueError, match="empty"):
+        duty.duty_cycle(time, value, 0.9, start=5e-9, stop=4e-9)
+    with pytest.raises(ValueError):
+        duty.duty_cycle([], [], 0.9)
+
+
+# CHOPPED MEAN
+
+@pytest.mark.parametrize("straight, chopped, kept", [(14, 17, 16), (15, 15, 15), (0, 31, 16), (20, 21, 21), (3, 0, 2)])
+def test_chopped_mean_rounds_a_half_up_in_both_orders(straight, chopped, kept):
+    assert duty.chopped_mean(straight, chopped) == kept
+    assert duty.chopped_mean(chopped, straight) == kept
+
+
+def test_chopped_mean_takes_whole_floats():
+    assert duty.chopped_mean(16.0, 18.0) == 17
+
+
+@pytest.mark.parametrize("straight, chopped", [(32, 16), (-1, 16), (15.5, 16), ("16", 16), (True, 16), (None, 16)])
+def test_chopped_mean_raises_on_a_code_out_of_range(straight, chopped):
+    with pytest.raises(ValueError):
+        duty.chopped_mean(straight, chopped)
+    with pytest.raises(ValueError):
+        duty.chopped_mean(chopped, straight)
+
+
+# RESULT FILES
+
+def test_read_windows(tmp_path):
+    path = tmp_path / "duty_windows.txt"
+    path.write_text("target start end\n600 3.01797E-07 3.15176E-07\n800 5.62575E-07 5.72586E-07\n")
+    windows = duty.read_windows(path)
+    assert windows[600] == pytest.approx((3.01797e-7, 3.15176e-7))
+    assert windows[800] == pytest.approx((5.62575e-7, 5.72586e-7))
+
+
+@pytest.mark.parametrize("text", ["", "start end\n600 1e-9 2e-9\n", "target start end\n600 2e-9 1e-9\n",
+                                  "target start end\n600 1e-9\n", "target start end\n600 1e-9 x\n",
+                                  "target start end\n600 1e-9 2e-9\n600 3e-9 4e-9\n", "target start end\n"])
+def test_read_windows_raises_on_garbled_files(tmp_path, text):
+    path = tmp_path / "duty_windows.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        duty.read_windows(path)
+
+
+def test_read_windows_raises_on_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        duty.read_windows(tmp_path / "none.txt")
+
+
+def test_read_search(tmp_path):
+    path = tmp_path / "duty_search.txt"
+    path.write_text("target name value\n600 band 5\n600 vctrl 0.761069\n800 trim 15\n")
+    results = duty.read_search(path)
+    assert results == {600: {"band": 5.0, "vctrl": pytest.approx(0.761069)}, 800: {"trim": 15.0}}
+
+
+@pytest.mark.parametrize("text", ["", "target value\n600 5\n", "target name value\n600 band\n",
+                                  "target name value\n600 band five\n", "target name value\n600 band 5\n600 band 6\n",
+                                  "target name value\n600 band nan\n"])
+def test_read_search_raises_on_garbled_files(tmp_path, text):
+    path = tmp_path / "duty_search.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        duty.read_search(path)
+
+
+def test_read_search_raises_on_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        duty.read_search(tmp_path / "none.txt")

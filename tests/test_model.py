@@ -1,0 +1,331 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import behaviour, linear
+from model import fit as blocks
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# BAND MAP
+
+def band_table(vdd=1.8, k1=0.25, k2=0.05, slope_bands=(0, 7, 15)):
+    """Rows of a ring whose band b runs at 400 + 40 b MHz at mid window."""
+    rows = {"band": [], "vctrl": [], "f_hz": []}
+    for band in range(16):
+        rows["band"].append(band)
+        rows["vctrl"].append(vdd / 2)
+        rows["f_hz"].append((400 + 40 * band) * 1e6)
+    for band in slope_bands:
+        for level in (0.35, vdd - 0.35):
+            u = level - vdd / 2
+            rows["band"].append(band)
+            rows["vctrl"].append(level)
+            rows["f_hz"].append((400 + 40 * band) * 1e6 * (1 + k1 * u + k2 * u * u))
+    return {key: np.array(value, float) for key, value in rows.items()}
+
+
+def test_band_map_recovers_known_tuning():
+    fit = blocks.fit_band_map(band_table(), 1.8)
+    assert fit["f_mid_hz"][5] == pytest.approx(600e6)
+    assert blocks.frequency(fit, 5, 1.2) == pytest.approx(600e6 * (1 + 0.25 * 0.3 + 0.05 * 0.09), rel=1e-9)
+    assert blocks.kvco(fit, 10, 0.9) == pytest.approx(800e6 * 0.25, rel=1e-9)
+    assert blocks.kvco(fit, 10, 1.2) == pytest.approx(800e6 * (0.25 + 2 * 0.05 * 0.3), rel=1e-9)
+
+
+def test_band_map_carries_the_end_slope_outside_the_window():
+    fit = blocks.fit_band_map(band_table(k2=0.0), 1.8)
+    inside = blocks.frequency(fit, 3, 1.45)
+    assert blocks.frequency(fit, 3, 1.55) == pytest.approx(inside + 0.1 * 520e6 * 0.25, rel=1e-9)
+
+
+def test_band_map_rejects_a_dead_ring_and_a_falling_map():
+    table = band_table()
+    table["f_hz"][3] = 0
+    with pytest.raises(ValueError, match="did not oscillate"):
+        blocks.fit_band_map(table, 1.8)
+    table = band_table()
+    table["f_hz"][[4, 5]] = table["f_hz"][[5, 4]]
+    with pytest.raises(ValueError, match="rise with the band"):
+        blocks.fit_band_map(table, 1.8)
+
+
+def test_band_map_rejects_a_missing_mid_point():
+    table = {key: value[1:] for key, value in band_table().items()}
+    with pytest.raises(ValueError, match="band 0 has 0 mid-window"):
+        blocks.fit_band_map(table, 1.8)
+
+
+# PUMP
+
+def pump_table(up=24e-6, dn=23e-6, leak=1e-9):
+    rows = {"quarter": [], "code": [], "side": [], "current": []}
+    for quarter in (0, 1):
+        for code in range(8):
+            scale = (1 + 0.05 * (code - 4)) / (4 if quarter else 1)
+            for side, current in ((0, up * scale + leak), (1, -dn * scale + leak), (2, leak)):
+                rows["quarter"].append(quarter)
+                rows["code"].append(code)
+                rows["side"].append(side)
+                rows["current"].append(current)
+    return {key: np.array(value, float) for key, value in rows.items()}
+
+
+def test_pump_currents_per_mode_and_code():
+    result = blocks.fit_pump(pump_table())
+    assert result["i_up_full"][4] == pytest.approx(24e-6)
+    assert result["i_dn_full"][4] == pytest.approx(23e-6)
+    assert result["i_up_quarter"][0] == pytest.approx(24e-6 * 0.8 / 4)
+    assert result["i_dn_quarter"][7] == pytest.approx(23e-6 * 1.15 / 4)
+
+
+def test_pump_rejects_a_swapped_side_and_a_missing_point():
+    with pytest.raises(ValueError, match="wrong sign"):
+        blocks.fit_pump(pump_table(up=-24e-6))
+    table = {key: value[3:] for key, value in pump_table().items()}
+    with pytest.raises(ValueError, match="lacks a point"):
+        blocks.fit_pump(table)
+
+
+# FILTER
+
+def impedance(f, r1, c1, c2):
+    s = 2j * np.pi * f
+    return 1 / (s * c2 + s * c1 / (1 + s * r1 * c1))
+
+
+def test_filter_values_from_impedance():
+    f = np.logspace(3, 9, 61)
+    result = blocks.fit_filter(f, impedance(f, 26e3, 30e-12, 1.25e-12))
+    assert result["r1"] == pytest.approx(26e3, rel=1e-4)
+    assert result["c1"] == pytest.approx(30e-12, rel=1e-4)
+    assert result["c2"] == pytest.approx(1.25e-12, rel=1e-4)
+
+
+def test_filter_rejects_short_and_wrong_shapes():
+    f = np.logspace(3, 9, 5)
+    with pytest.raises(ValueError, match="six"):
+        blocks.fit_filter(f, impedance(f, 26e3, 30e-12, 1.25e-12))
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(ValueError, match="does not fit"):
+        blocks.fit_filter(f, impedance(f, 26e3, 30e-12, 1.25e-12) + 5e3)
+
+
+# CONVERTER RUN
+
+def pulse_wave(t, pulses, vdd=1.8, edge=20e-12):
+    value = np.zeros_like(t)
+    for start, width in pulses:
+        rise = np.clip((t - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((t - start - width + edge / 2) / edge, 0, 1)
+        value += rise - fall
+    return vdd * value
+
+
+def converter_waves(reset=0.2e-9, gain_up=1.1, gain_dn=0.9, offset=20e-12, delay=1.4e-9):
+    t = np.arange(0, 90e-9, 2e-12)
+    fb_edges = [5e-9 + k * 20e-9 for k in range(len(blocks.PHASE_ERRORS))]
+    up, dn, up4, dn4, fire, fb, ref = [], [], [], [], [], [], []
+    for t_fb, error in zip(fb_edges, blocks.PHASE_ERRORS):
+        t_ref = t_fb + error
+        end = max(t_fb, t_ref) + reset
+        up.append((t_ref, end - t_ref))
+        dn.append((t_fb, end - t_fb))
+        fb.append((t_fb, 1.4e-9))
+        ref.append((t_ref, 10e-9))
+        for k in range(4):
+            t_fire = t_fb + blocks.FIRE_DELAY + k * 5e-9
+            fire.append((t_fire, 2.8e-9))
+            for side, source, gain in ((up4, up, gain_up), (dn4, dn, gain_dn)):
+                if gain * source[-1][1] + offset > 0:
+                    side.append((t_fire + delay, gain * source[-1][1] + offset))
+    waves = {"time": t}
+    for name, pulses in (("ref", ref), ("fb", fb), ("up", up), ("dn", dn), ("fire", fire), ("up4", up4), ("dn4", dn4)):
+        waves[f"v({name})"] = pulse_wave(t, pulses)
+    return waves
+
+
+def test_converter_fit_recovers_gains_and_delays():
+    result = blocks.fit_converters(converter_waves(), 1.8)
+    assert result["reset_delay_s"] == pytest.approx(0.2e-9, abs=2e-12)
+    assert result["detector_gain"] == pytest.approx(1.0, abs=0.01)
+    assert result["conv_gain_up"] == pytest.approx(1.1, abs=0.01)
+    assert result["conv_gain_dn"] == pytest.approx(0.9, abs=0.01)
+    assert result["conv_offset_up_s"] == pytest.approx(20e-12, abs=3e-12)
+    assert result["fire_to_pump_s"] == pytest.approx(1.4e-9, abs=5e-12)
+
+
+def test_converter_fit_leaves_out_a_dead_zone():
+    # Widths under 0.25 ns give no output, so only the 0.5 and 0.8 ns samples carry the line
+    result = blocks.fit_converters(converter_waves(offset=-0.25e-9), 1.8)
+    assert result["conv_gain_up"] == pytest.approx(1.1, abs=0.01)
+    assert result["conv_offset_dn_s"] == pytest.approx(-0.25e-9, abs=5e-12)
+
+
+def test_converter_fit_rejects_a_converter_with_no_output():
+    waves = converter_waves()
+    waves["v(dn4)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError, match="dn4 pulses"):
+        blocks.fit_converters(waves, 1.8)
+
+
+# FIRING RUN
+
+def test_firing_offsets_after_fb():
+    t = np.arange(0, 50e-9, 2e-12)
+    fb = [(20e-9, 1.43e-9), (40e-9, 1.43e-9)]
+    fire = [(20e-9 + 2.1e-9 + k * 5e-9, 2.86e-9) for k in range(4)]
+    waves = {"time": t, "v(fb)": pulse_wave(t, fb), "v(fire)": pulse_wave(t, fire)}
+    result = blocks.fit_firing(waves, 1.8, 14)
+    assert result["fire_offset_s"] == pytest.approx(2.1e-9, abs=2e-12)
+    assert result["fire_width_s"] == pytest.approx(2.86e-9, abs=2e-12)
+    assert result["fb_width_s"] == pytest.approx(1.43e-9, abs=2e-12)
+
+
+def test_firing_rejects_a_missing_firing():
+    t = np.arange(0, 50e-9, 2e-12)
+    fire = [(22.1e-9 + k * 5e-9, 2.86e-9) for k in range(1, 4)]
+    waves = {"time": t, "v(fb)": pulse_wave(t, [(20e-9, 1.43e-9)]), "v(fire)": pulse_wave(t, fire)}
+    with pytest.raises(ValueError, match="0 firings"):
+        blocks.fit_firing(waves, 1.8, 14)
+
+
+# LINEAR LOOP
+
+def test_loop_matches_the_budget():
+    # Icp 24 uA, R1 26 kohm, C1 30 pF, C2 1.25 pF, Kvco 175 MHz/V, N = 14 with 10 to 20 ns of latency
+    low = linear.bandwidth_and_margin(24e-6, 175e6, 14, 26e3, 30e-12, 1.25e-12, 10e-9)
+    high = linear.bandwidth_and_margin(24e-6, 175e6, 14, 26e3, 30e-12, 1.25e-12, 20e-9)
+    assert 1.9e6 <= low[0] <= 2.1e6 and 1.9e6 <= high[0] <= 2.1e6
+    assert 58.5 <= high[1] <= 63 and 58.5 <= low[1] <= 63
+    assert high[1] < low[1]
+
+
+def test_loop_bandwidth_follows_the_gain():
+    base, _ = linear.bandwidth_and_margin(24e-6, 175e6, 14, 26e3, 30e-12, 1.25e-12, 0)
+    double, _ = linear.bandwidth_and_margin(48e-6, 175e6, 14, 26e3, 30e-12, 1.25e-12, 0)
+    assert 1.6 < double / base < 2.1
+
+
+def test_loop_rejects_a_negative_value():
+    with pytest.raises(ValueError):
+        linear.bandwidth_and_margin(-24e-6, 175e6, 14, 26e3, 30e-12, 1.25e-12, 0)
+
+
+def test_worst_bandwidth_picks_the_end_nearer_its_limit():
+    assert linear.worst_bandwidth(1.55e6, 2.2e6, 1.5e6, 2.5e6) == 1.55e6
+    assert linear.worst_bandwidth(1.9e6, 2.45e6, 1.5e6, 2.5e6) == 2.45e6
+    assert linear.worst_bandwidth(1.4e6, 2.3e6, 1.5e6, 2.5e6) == 1.4e6
+    assert linear.worst_bandwidth(1.8e6, 2.7e6, 1.5e6, 2.5e6) == 2.7e6
+    with pytest.raises(ValueError):
+        linear.worst_bandwidth(2.7e6, 1.8e6)
+
+
+def synthetic_fit(k1=0.25):
+    fit = blocks.fit_band_map(band_table(k1=k1, k2=0.0), 1.8)
+    fit |= {"vdd": 1.8, "vpre": 0.9, "vlo": 0.374, "vhi": 1.350}
+    return fit
+
+
+def test_search_lands_on_the_band_nearest_the_target():
+    fit = synthetic_fit()
+    # At N = 14 band 7 counts floor(62.2) and band 8 floor(65.8) of 64, so band 8 is kept
+    assert linear.search_band(fit, 14) == 8
+    assert linear.search_band(fit, 16) == 10
+    assert linear.search_band(fit, 12) == 5
+
+
+def test_gain_code_rises_as_kvco_falls():
+    # Band 10 runs at 800 MHz, the target of N = 16, and 0.25 per volt over the presets is the design
+    assert linear.gain_code(synthetic_fit(0.25), 10, 16) == 4
+    assert linear.gain_code(synthetic_fit(0.20), 10, 16) > 4
+    assert linear.gain_code(synthetic_fit(0.30), 10, 16) < 4
+
+
+def test_landing_span_about_mid_window():
+    fit = synthetic_fit()
+    vctrl, low, high = linear.landing(fit, 14, 7)
+    assert vctrl == pytest.approx(0.9 + (700 / 680 - 1) / 0.25, abs=1e-3)
+    assert low < 0.9 < high
+    assert high - 0.9 == pytest.approx(0.9 - low)
+    with pytest.raises(ValueError, match="does not reach"):
+        linear.landing(fit, 16, 2)
+
+
+# MODEL DECK HELPERS
+
+def test_ring_initial_places_the_first_edge():
+    fit = synthetic_fit()
+    line = behaviour.ring_initial("xring.", fit, 14, 7, 0.9, 5e-9)
+    phase = float(line.split("=")[1])
+    # 680 MHz / 14 for 5 ns is 0.2429 cycles, so the phase starts 0.7571 before the edge's cycle ends
+    assert phase == pytest.approx(1 - 5e-9 * 680e6 / 14, abs=1e-6)
+    assert line.startswith(".ic v(xring.p)=")
+
+
+def test_ctrl_word_places_n():
+    assert behaviour.ctrl_word(14) == 0x20881D
+    assert (behaviour.ctrl_word(12) >> 1) & 31 == 12
+    assert (behaviour.ctrl_word(16) >> 1) & 31 == 16
+
+
+def test_read_vcd_gives_rising_edges(tmp_path):
+    path = tmp_path / "edges.vcd"
+    path.write_text("$timescale 1 fs $end\n$var wire 1 ! ref_d $end\n$var wire 1 \" lock $end\n"
+                    "$enddefinitions $end\n$dumpvars\n0!\n0\"\n$end\n#1000000\n1!\n#2000000\n0!\n1\"\n"
+                    "#3000000\n1!\n")
+    edges = behaviour.read_vcd(path)
+    assert list(edges["ref_d"]) == pytest.approx([1e-9, 3e-9])
+    assert list(edges["lock"]) == pytest.approx([2e-9])
+
+
+def test_read_vcd_rejects_a_file_without_timescale(tmp_path):
+    path = tmp_path / "edges.vcd"
+    path.write_text("$var wire 1 ! ref_d $end\n$enddefinitions $end\n#10\n1!\n")
+    with pytest.raises(ValueError, match="timescale"):
+        behaviour.read_vcd(path)
+
+
+def test_wrapper_ports_follow_the_shim_headers(tmp_path):
+    (tmp_path / "pll_ctrl_inputs.h").write_text("VL_DATA(8,ref_clk,0,0)\nVL_DATA(8,data_low,2,0)\n")
+    (tmp_path / "pll_ctrl_outputs.h").write_text("VL_DATA(8,band,3,0)\nVL_DATA(8,lock,0,0)\n")
+    inputs, outputs = behaviour.wrapper_ports(tmp_path)
+    assert inputs == ["ref_clk", "data_low2", "data_low1", "data_low0"]
+    assert outputs == ["band3", "band2", "band1", "band0", "lock"]
+    with pytest.raises(RuntimeError):
+        behaviour.wrapper_ports(tmp_path / "none")
+
+
+# LOCK FIGURES
+
+def test_lock_figures_time_and_settled_error():
+    bench = bench_module()
+    ref = np.arange(1, 1300) * 20e-9
+    fb = ref + 30e-12
+    fb[-20] += 100e-12
+    edges = {"logic_lock": np.array([21.02e-6]), "ref_d": ref, "fb_d": fb}
+    lock_time, error = bench.lock_figures(edges, ref[-1] + 5e-9)
+    assert lock_time == pytest.approx(21.02e-6 - behaviour.RESET_RELEASE)
+    assert error == pytest.approx(130e-12, abs=1e-15)
+
+
+def test_lock_figures_without_lock():
+    bench = bench_module()
+    assert bench.lock_figures({"logic_lock": np.array([]), "ref_d": np.array([1e-9])}, 1e-6) == (None, None)
+
+
+def test_budget_design_gain_is_one():
+    design = linear.DESIGN
+    assert design["icp"] * design["r1"] * design["kvco"] / design["n"] == pytest.approx(7.8e6)
+    assert math.isclose(linear.GAIN_DESIGN_X2000 / linear.GAIN_CYCLES / 2000, 0.25 * 0.974, rel_tol=2e-3)

@@ -1,30 +1,86 @@
 # Transistor loop bench
 
-The loop bench (`benches/loop.py`, bench `loop` of `signoff/oshspur.toml`) simulates the analog top `cells/pll.spice` with every block as transistors and the booster engaged: detector, both booster cells, pump, filter, ring, divider, bias and output buffer. Nothing behavioural sits between the blocks. The supply is an ideal source at the corner's voltage, the reference is a 50 MHz pulse with 100 ps edges behind 200 ohm and 50 fF, and every static code (N, band, taps, phase selects, trim, mode bits) comes from a source behind 500 ohm.
+The loop bench (`benches/loop.py`, bench `loop` of `signoff/oshspur.toml`) closes the loop on transistors from a preset band and vctrl, releases it with the reference 0.5 ns late, and compares the response with the behavioural model. At tt the whole analog top `cells/pll.spice` runs as transistors with the booster engaged. At ss and ff the whole top would take over 30 CPU minutes, so the bench uses the specification's two-run form. Every figure comes from the schematic (hand-written cells with estimated wire loads), except the model's step response.
 
-| Corner | N | Band | Target |
-|---|---|---|---|
-| tt | 14 | 6 | 700 MHz |
-| ss | 15 | 12 | 750 MHz |
-| ff | 13 | 3 | 650 MHz |
+Every static code (N, band, taps, phase selects, trim, gain, mode bits) comes from a source behind 500 ohm. The reference is a 50 MHz pulse with 100 ps edges behind 200 ohm and 50 fF, and the supply is a source at the corner's voltage.
 
-The band is the one whose curve in the corner's band map (`benches/vco.sp`) holds the target nearest the middle of the pump's window.
+| Corner | N | Target | Whole-loop run | Two-run form |
+|---|---|---|---|---|
+| tt | 14 | 700 MHz | 0.75 us from a 0.5 ns step | |
+| ss | 15 | 750 MHz | `make loop-full` only | settling run and ten cycles |
+| ff | 13 | 650 MHz | `make loop-full` only | settling run and ten cycles |
 
-## Procedure
+## Preset from the ring alone
 
-- Preset runs. The pump is disabled and vctrl is held by `.ic` on the filter. The ring runs open loop for 100 ns and its frequency is measured on ph0 after 40 ns. A secant search on vctrl, started at vdd/2 with the nominal Kvco/f of 0.25 per volt, repeats this until the ring is within 0.2 % of the target (at most four runs). The divider's count of the same run must agree with the ring within 0.1 %.
-- Loop run. The same deck is run again from the last preset vctrl. The pump is enabled 3 ns after the second-last feedback edge of the preset run, and the first reference edge is placed 0.5 ns after the last one, so the loop starts with the reference 0.5 ns late. Because the simulation is deterministic, the loop run repeats the preset run exactly up to the enable.
-- The run lasts 2 us after the first reference edge, at 50 time steps a VCO cycle (trap). In the tt run the error rose from -511 ps through +178 ps and stayed within 15 ps of its final -23 ps from 0.8 us on, so the last 16 reference cycles (1.68 to 2 us) see the settled loop.
+The band and vctrl are found from short runs (75 ns) of independent copies of the ring and bias cells, each with its own held vctrl and band code and the top's wire loads on its phases. The frequency is measured on ph0 after 40 ns.
+
+- Three bands are run at mid window. Where the band nearest the target is at the edge of those scanned, the next scan is centred on the band that a straight line through the scanned bands puts at the target.
+- The band whose mid-window frequency is nearest the target is kept. Three points of vctrl around the estimate from a Kvco/f of 0.25 per volt are fitted by a parabola, which gives vctrl at the target.
+- Check runs at that vctrl and 30 mV either side give the frequency and the local Kvco. They are repeated, with a Newton step, until the ring is within 0.1 % of the target. A tighter tolerance is not useful, because the 35 ns measured in each short run leave the frequency uncertain by about 0.08 % at ff (doc/notes/loop-preset-tolerance.md).
+
+A timing run of the whole top at that band and vctrl, with the pump and reference held off, gives the feedback edges and the top's own frequency (`top_preset_error_pct`, the top against the target). The loop run repeats that deck exactly up to the release. The pump is enabled 3 ns after the second-last feedback edge and the reference starts 0.5 ns after the last one (doc/notes/loop-restart-alignment.md).
+
+## Whole transistor loop at tt
+
+The run lasts 0.75 us after the first reference edge at 50 time steps a VCO cycle (trap, KLU). The tt loop settles within 40 ps of its final error by 0.4 us, so the last 16 cycles see the settled loop. `lock_error_ps` is the largest magnitude of fb - ref over the last 16 reference cycles. The same run also gives the counts and the charge sign of the own rows over its first ten reference cycles.
+
+## Two-run form at ss and ff
+
+- Settling run (`run_settling = 1`). The detector, both booster converter cells, pump, filter and bias are transistors. The ring, feedback divider and firing taps are the model's behavioural ring (`model/ring.va` through `model.behaviour.ring_subcircuit`), fitted by `model.fit.fit_blocks` to block runs at the same corner in the same bench. The top is `cells/pll.spice` with the ring, divider, firing timing and output buffer taken out, and with the wire loads of the nets that remain. The ring model is preset to the vctrl at which the fitted map gives the target, and its first fb edge is placed by an initial condition. The release is the same 0.5 ns step, and the run lasts 0.9 us. lock_error_ps and peak_error_ns come from this run.
+- Ten cycles (`run_cycles = 1`). The whole transistor top from the ring-only preset, with the reference starting 0.2 ns after a feedback edge, for ten reference cycles. The own rows and band_ripple_uv come from this run.
+
+## Step comparison with the model
+
+`model.behaviour.step_response` runs the behavioural loop from the same band, the vctrl of the fitted map at the target and a 0.5 ns step. `step_error_pct` is the largest difference of the two phase-error sequences, reference cycle by reference cycle from the first edge, in percent of the step. The transistor side is the whole loop at tt and the settling run at ss and ff.
 
 ## Figures
 
-| Figure | Meaning |
-|---|---|
-| lock_error_ps | largest magnitude of the feedback edge minus the reference edge over the last 16 reference cycles |
-| peak_error_ns | largest magnitude of that offset over the whole run |
-| first_error_ps | offset at the first reference edge, about -500 ps |
-| band_ripple_uv | peak-to-peak 50 MHz component on the ring's band bias (ibvco) over the last 16 cycles |
-| loop_power_mw | mean supply power over the last 16 cycles, for information (the power row belongs to the in-lock bench) |
-| preset_error_pct | frequency error of the last preset run |
+| Figure | Run | Meaning |
+|---|---|---|
+| lock_error_ps | whole loop (tt), settling (ss, ff) | largest abs(fb - ref) over the last 16 reference cycles |
+| peak_error_ns | the same | largest abs(fb - ref) over the run |
+| first_error_ps | the same | fb - ref at the first reference edge, about -500 ps |
+| step_error_pct | the same against the model | largest difference of the step responses, percent of the step |
+| fire_count_min, fire_count_max | whole loop (tt), ten cycles (ss, ff) | fewest and most rising edges of `fire` in a reference cycle, over ten cycles |
+| period_count_min, period_count_max, periods_ok | the same | ph0 periods in each feedback cycle, and 1 when every cycle holds exactly N |
+| filter_charge_fc, cycles_mean_error_ps, charge_sign_ok | the same | net charge into C1 and C2 over the ten cycles, the mean phase error, and 1 when both have the same sign |
+| band_ripple_uv | whole loop (tt, last 16 cycles), ten cycles (ss, ff) | peak-to-peak 50 MHz tone on ibvco |
+| loop_power_mw | whole loop (tt) | supply power over the last 16 cycles, for information (the power row belongs to the in-lock bench) |
+| cpu_minutes | every run of the bench | CPU time of the script and every ngspice run it started |
 
-The 2 us run is shorter than the 3 us of the plan. The whole top holds 960 transistors and takes about 1.3 s of CPU per nanosecond simulated, so one corner takes close to an hour and CI runs the three corners side by side.
+A reference late by 0.2 ns is a negative phase error, so the pump must take charge off the filter and the charge must be negative. The charge is C1 times the change of the voltage on C1 plus C2 times the change of vctrl, between 1 ns before the first and the eleventh reference edge.
+
+## Results
+
+Every figure below comes from the schematic. The runs were made with `python3 benches/loop.py --corner C --out build/run/loop/...` on the cells of the tree at the time of the run, which were still changing (tt run started 14:46 UTC, ss 14:20, ff 15:02). The tt run lasted 0.9 us. The bench now runs 0.75 us at tt to stay near the CPU share, and the same run's last 16 cycles before 0.75 us read the same 31.6 ps.
+
+| Figure | tt (whole loop) | ss (settling, ten cycles) | ff (settling, ten cycles) | Limit |
+|---|---|---|---|---|
+| band, preset vctrl (V) | 4, 0.8188 | 8, 0.9366 | 1, 0.7932 | |
+| Kvco at the preset (MHz/V) | 179.0 | 161.4 | 203.9 | |
+| top_preset_error_pct | -0.005 | 0.004 (ten cycles) | 0.071 (ten cycles) | |
+| first_error_ps | -512.8 | -508.1 | -507.6 | |
+| peak_error_ns | 0.514 | 0.516 | 0.514 | at most 1.0 |
+| lock_error_ps | 31.6 | 9.0 | 41.7 | at most 150 |
+| fire_count_min, fire_count_max | 4, 4 | 4, 4 | 4, 4 | 4 |
+| period_count_min, period_count_max | 14, 14 | 15, 15 | 13, 13 | N |
+| cycles_mean_error_ps, filter_charge_fc | -262.8, -72.1 | -58.1, -17.5 | -53.7, -44.1 | same sign |
+| charge_sign_ok | 1 | 1 | 1 | 1 |
+| band_ripple_uv | 0.0003 | 0.0008 | 0.0039 | at most 40 |
+| step_error_pct | 47.6 (missed) | 36.4 (missed) | 49.9 (missed) | at most 20 |
+| loop_power_mw | 4.97 | | | |
+| cpu_minutes | 34.6 | 19.5 | 43.3 | |
+
+The lock rows, the loop's step range and the counts hold at every corner. The model agreement misses at every corner (doc/notes/loop-model-agreement.md). The band-bias ripple is a few nV because the supply is ideal, so the figure is printed as it is (`as_printed`).
+
+The tt loop is plotted in doc/plots/lock.png (`make plots` redraws it). The dip of vctrl between 0.07 and 0.15 us comes with the start-up of the blocks behind pump_en (doc/notes/inlock-pump-start.md) and holds the error near -500 ps for three cycles.
+
+## CPU time
+
+The CPU minutes are those that the bench prints, the script and every ngspice run it started, with seven or eight other simulations sharing the eight cores. At tt the whole-loop run took 28.7 of the 34.6 minutes (0.9 us, 1.83 s of CPU a simulated nanosecond), the ring preset 3.6 and the timing run 2.5. At ss the preset took 3.3, the settling run 6.1, the timing run 1.5, the ten cycles 6.5 and the model fit and step about 2. The shorter tt run (0.75 us) brings tt to about 30 minutes on this loaded machine.
+
+At ff the bench took 43.3 minutes, over its share of 20. Every run is slower there: the ring preset took 10.4 minutes (three ring runs of 170 to 180 s against 70 s at tt), the timing run 4.8, the settling run 6.3, the ten cycles 18.6 and the model fit about 3. The whole top needs about 11 Newton iterations a time point at ff against 4.6 at tt and ss, and the ring and bias cells alone show the same slowdown, so the cause lies in those cells at -40 C rather than in the bench.
+
+## Full loop at ss and ff
+
+`make loop-full` runs the whole transistor loop for 2 us from a 0.5 ns step at ss and ff and records each run in doc/runs/loop_full_ss.txt and doc/runs/loop_full_ff.txt, failures included. It was not run for this version, because each corner takes about an hour of CPU and the in-lock runs came first. Until it is run, the transistor figures at ss and ff are those of the two-run form above.

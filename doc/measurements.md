@@ -38,6 +38,22 @@ Two scripts in tools/ draw the figures for the datasheet. Both exit with a messa
 
 `plot_lock.py` also prints `lock_error_ps` over the last 16 reference cycles, or says that the loop is not locked. Vector names are set by `--ref`, `--fb` and `--vctrl`, given as the bare node or as `v(node)`. The title must name the run and say that it comes from the schematic (`--title`).
 
+## Bench modules
+
+Each bench that measures more than edges and bands keeps its arithmetic in a module of its own, with its tests in `tests/test_<module>.py`.
+
+| Module | Used by | Main functions |
+|---|---|---|
+| `oshspur.tuning` | `vco` | `kvco_over_f`, `band_kvco`, `kvco_spread` (largest deviation of Kvco/f from mid window over the window), `target_band` |
+| `oshspur.pump` | `pump`, `bias` | `window_deviation_pct`, `mismatch_pct`, `gain_steps_pct`, `product_error_pct` (bias current times R1 against design) |
+| `oshspur.offset` | `offset` | `cycle_bounds`, `cycle_charges`, `zero_offset` (the reference offset of zero net charge), `worst` |
+| `oshspur.transfer` | `transfer` | `high_time`, `pulse_near`, `cycles`, `figures` (share and trip margins, firing width against the detector's) |
+| `oshspur.spur` | `inlock` | `edge_grid`, `timing_tones`, `timing_spurs_dbc` (spurs from the edge times of both edges), `ripple_spur_dbc` (the cross-check from vctrl ripple and Kvco) |
+| `oshspur.duty` | `duty` | `duty_cycle`, `chopped_mean` (rounded half up, as the logic does), `read_windows`, `read_search` |
+| `oshspur.logicbench` | `logic` | `figures` (the counts that the Verilator and Icarus runs print) |
+
+The model's fitting and loop arithmetic is in `model/fit.py` and `model/linear.py`, and the noise budget in `model/noise.py`, each with its own tests.
+
 ## Tests
 
-`python3 -m pytest -q` runs tests/test_measure.py and tests/test_plots.py. Every function is checked against a signal with a known answer (a 700 MHz sine within 0.1 %, rise and fall times of a pulse train that differ from each other, a feedback train lagging by +120 ps), with the worst value placed first and last wherever a function picks a worst, and with missing and garbled inputs that must fail. Each of the following mutations of the code was applied to a copy and made at least one test fail: swapped edge, swapped phase sign, frequency off by one edge, worst value skipped at either end, first or last pair only in `band_overlap`, wider span as divisor, and either feedback check of `lock_error` removed.
+`python3 -m pytest -q` runs every test in tests/. In tests/test_measure.py every function of `oshspur.measure` is checked against a signal with a known answer (a 700 MHz sine within 0.1 %, rise and fall times of a pulse train that differ from each other, a feedback train lagging by +120 ps), with the worst value placed first and last wherever a function picks a worst, and with missing and garbled inputs that must fail. Each of the following mutations of the code was applied to a copy and made at least one test fail: swapped edge, swapped phase sign, frequency off by one edge, worst value skipped at either end, first or last pair only in `band_overlap`, wider span as divisor, and either feedback check of `lock_error` removed.

@@ -1,7 +1,10 @@
-# bias: current times R1 drifted with temperature
+# bias: current times R1 drifted with temperature and process
 
-The first summed reference gave ibn0 times a 26 kohm xhigh_po replica of 252 mV at -40 C and 328 mV at 125 C at tt (+26 %). The CTAT transistor (XMN3, 4 um at 5 uA) ran near its zero-temperature-coefficient point, so its Vgs moved only 0.67 V to 0.62 V and the PTAT half dominated.
+The first summed reference gave ibn0 times a 26 kohm xhigh_po replica of 252 mV at -40 C and 328 mV at 125 C at tt (+26 %). The CTAT transistor (XMN3, 4 um at 5 uA) ran near its zero-temperature-coefficient point, so XMN3 became 32 um (weak inversion) with about 3 uA PTAT and 7 uA CTAT.
 
-XMN3 is now 32 um (weak inversion) and the split is about 3 uA PTAT and 7 uA CTAT (XRP 17 kohm, XRC 80 kohm). The same sweep (build/bias/temp.sp, op at each .temp) gives 9.87, 10.14 and 10.36 uA at -40, 27 and 125 C.
+Those figures were taken before xhigh_po_temp existed. With it applied, and with the headroom and start-up fixes of bias-headroom.md and bias-startup-cold.md, the product still spread from 269 to 302 mV over the corners and their opposite temperature ends. Two causes were found:
 
-Note that ngspice does not apply the kit's temperature coefficient of the xhigh_po body (tc1 about -2.5e-3 per K), because the body is a voltage-dependent expression. The replica resistor reads 26.0 kohm at every temperature. The product with R1 is unaffected by this, since both resistors are the same type, but the absolute currents on silicon will rise with temperature by the resistor's coefficient.
+- The PTAT core (K = 4) ran in moderate inversion, where its current goes as 1/R squared rather than 1/R, so the resistor corner leaked into the product. XMN1 and XMN2 now have four times the width (weak inversion), and the spread fell to 249 to 268 mV.
+- The PTAT share was too large, and the product rose by 2 to 3 % from -40 to 125 C. The PTAT summing device XMPS1 is now 3 x 3.4 um against 4 x 4 um for the CTAT side.
+
+The product now lies within 2.9 % of its design value of 254 mV at every corner and at the opposite end of its temperature range (figure bias.ir1_err_pct, `python3 benches/bias.py --corner C`, schematic). The largest errors are ss at -40 C (low) and ff at -40 C (high), so the rest is a process term that no single ratio removes.

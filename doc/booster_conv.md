@@ -1,0 +1,100 @@
+# Booster converters (booster_conv)
+
+The cell samples each detector pulse on a capacitor and replays it on every firing. Three time-to-voltage converters (up, dn and a reference converter with its input tied low) share one bias leg. During a pulse a 40 uA source charges Cs (100 fF) from the reset level V0. After the pulse Ch (100 fF) is reset to vss, Cs is shared onto it, and Cs is then held at V0 until the next pulse starts. Ch holds its level until the next pulse has ended, so a late fourth firing still reads its own sample.
+
+On each rising edge of fire a 40 uA ramp charges Cr = Cs + Ch from 0 V. The reference comparator trips when the ramp passes the reference converter's hold level and starts up4 and dn4 together. The up and dn comparators end them. The common comparator delay and V0 therefore cancel, and the replayed width is the sampled width times the ratio of the two currents and the two capacitances. The up, dn and reference capacitors and both halves of Cr are meant for one common-centroid array.
+
+While fire is low the ramp is held at 0 V, the width gates are closed, and a switch pair pulls each comparator back to its released state. The falling edge of fire reaches these three through a stretch cell, so that a 1.4 ns replay still ends inside a two-period firing at 800 MHz (doc/notes/booster_conv-clipped-replay.md, doc/notes/booster_conv-comparator-release.md). With bypass high the detector pulses pass straight to up4 and dn4.
+
+The netlist keeps the analog core (bias, V0, converters, ramp, comparators) apart from the logic (input buffers, share and reset sequence, fire buffers, width gates, bypass mux). The core's inputs from the logic are csreset, chreset, share, f1, f2 and the steering inputs, and its outputs are kref, kup and kdn.
+
+## Timing
+
+The figures below come from a hand-run deck of the cell alone (schematic, tools/simrun.py) with firings of 800 MHz width and 600 MHz spacing, at the two corners that bound it. Times are from the end of the detector pulse, or from the edge of fire.
+
+| Step | ff | ss |
+|---|---|---|
+| V0 | 0.06 to 0.08 V | 0.18 V |
+| Ch reset after the pulse ends | 0.20 to 0.42 ns | 0.32 to 0.68 ns |
+| Share after the pulse ends | 0.45 to 0.64 ns | 0.73 to 1.06 ns |
+| Reference trip after fire rises | 0.66 ns | 1.41 ns |
+| End of fire held back by | 0.36 ns | 0.65 ns |
+| Comparators released after fire falls | 0.57 ns | 1.01 ns |
+
+The first firing must start late enough for the share to be complete, which sets the firing offsets in doc/booster_fire.md.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V nominal |
+| up, dn | input | detector pulses |
+| fire | input | four firings per feedback cycle from booster_fire, each two VCO periods |
+| bypass | input | 1 passes up and dn straight to the outputs, static |
+| vbp | bias | 10 uA drawn from the cell's PMOS diode, the leg of every source |
+| vbn | bias | 10 uA into the cell's NMOS diode, for the comparators |
+| up4, dn4 | output | replayed widths to the pump, 5 fF of wire each |
+
+## Results
+
+benches/conv.sp drives up and dn from PULSE sources (50 ps edges, 200 ohm) that end together every 20 ns, and fire with the firing pattern of N = 16 at 800 MHz (2.5 ns firings 5 ns apart, the first 2.6 ns after the pulses), which is the shortest firing of the range. The up width is swept over 0.2 to 1.3 ns with dn at 0.25 ns, then the reverse. The gain is the least-squares slope of the mean replayed width over the four firings of the second cycle. The figures are from the schematic, run by `signoff sim signoff/oshspur.toml conv` at tt and by `make conv-corners` at ss and ff (doc/runs/conv_corners.txt).
+
+| Corner | gain_up | gain_dn | Match (%) | Linearity (ps) | Offset at equal widths (ps) | Intercept (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.000 | 1.005 | 0.45 | 8.0 | 0.32 | -30 | 0.71 |
+| ss, 1.71 V, 125 C | 1.006 | 1.014 | 0.73 | 3.0 | 0.33 | -22 | 0.67 |
+| ff, 1.89 V, -40 C | 0.993 | 0.996 | 0.28 | 10.7 | 0.28 | -49 | 0.75 |
+
+The bench takes about 2.4 CPU minutes a corner.
+
+The rows conv_gain_up and conv_gain_dn hold each gain to 1 +/- 3 %, conv_gain_match holds their difference under 2 %, and conv_linear holds the linearity under 25 ps. They are judged at tt in CI.
+
+## Transfer bench
+
+benches/transfer.py runs the detector, booster_conv, booster_fire and fbdiv as transistors, with the pump's switch drives as the load of up4 and dn4 and the top's wire estimates on every net between them. The ring's phases come from PULSE sources (50 ps edges, 200 ohm) at 50·N MHz, and the reference from a PWL source (100 ps edges, 200 ohm, 50 fF) whose edges are placed at set phase errors against the expected fb edges. The errors are measured in the run (ref minus fb at the detector's inputs, positive for a late reference) and must lie within 0.1 ns of the plan. Each cycle has its own error, and consecutive errors differ by up to 2 ns, so a first firing that replayed the previous sample would stand out by that much.
+
+| Figure | Definition | Row and limit |
+|---|---|---|
+| share_margin_ns | end of the share (share falling) to the first firing's ramp crossing the reference converter's hold level | transfer_share_margin, at least 0.3 ns |
+| trip_margin_ns | the later of the up and dn comparator trips in the fourth firing to the next Ch reset | transfer_trip_margin, at least 0.3 ns |
+| width_error_ps | largest difference of any firing's up4 minus dn4 width from the detector's up minus dn width in the same cycle | transfer_width, at most 50 ps |
+| first_width_error_ps | the same over the first firings alone | information |
+| stale_distance_ns | smallest distance of a first firing from the previous cycle's detector width, over cycles whose width changed by more than 0.2 ns | information |
+
+The width limit is the 10 ps static phase line for converter gain mismatch plus 3 % converter gain on a 1.3 ns pulse. A first firing 50 ps off from the other three would give a 50 MHz spur near -78 dBc (6 uA per firing, 2.5 kohm of filter at 50 MHz, 175 MHz/V), while a stale or half-shared first firing is 0.3 to 2 ns off.
+
+Sign-off runs the ends of the range at ss (N = 12 at 600 MHz and N = 16 at 800 MHz) and the corner's own N elsewhere (14 at tt and 13 at ff), each with a +1 ns cycle, a -1 ns cycle and a last edge at 0 ns for the next hold reset. The figures are from the schematic, by `signoff sim signoff/oshspur.toml transfer --corner C`.
+
+| Corner | Cases | Share margin (ns) | Trip margin (ns) | Width error (ps) | First firing error (ps) | Stale distance (ns) | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | N = 14 | 0.85 | 0.94 | 29.3 | 29.3 | 2.01 | 3.0 min |
+| ss | N = 12 and 16 | 0.71 (N = 16) | 0.64 (N = 12) | 45.4 | 45.4 | 2.01 | 4.6 min |
+| ff | N = 13 | 1.20 | 0.86 | 25.3 | 21.2 | 2.01 | 3.0 min |
+
+`make transfer-corners` runs the cases that sign-off leaves out and records them in doc/runs/transfer_corners.txt: N = 12 and 16 at tt and ff, and the corner's own N at every corner with errors of +1, -1, 0, +0.5 and -0.5 ns. It takes 9.3, 5.4 and 11.0 CPU minutes at tt, ss and ff.
+
+| Corner | N | Share margin (ns) | Trip margin (ns) | Width error (ps) | Lock-point offset, firings less detector at 0 ns (ps) |
+|---|---|---|---|---|---|
+| tt | 12 | 0.91 | 0.89 | 19.5 | |
+| tt | 14 | 0.85 | 0.94 | 33.3 | +15 |
+| tt | 16 | 0.81 | 0.94 | 24.0 | |
+| ss | 15 | 0.90 | 0.49 | 45.1 | +25 |
+| ff | 12 | 1.04 | 1.03 | 29.4 | |
+| ff | 13 | 1.20 | 0.86 | 30.6 | -2 |
+| ff | 16 | 0.93 | 1.12 | 17.5 | |
+
+Every run showed four firings in each cycle, and each first firing was at least 0.5 ns from the previous cycle's detector difference wherever that difference changed, so no first firing replayed a stale sample. The smallest trip margin is 0.49 ns at ss, N = 15, where the offset of five quarter periods favours the share.
+
+At ss every firing of a -1 ns cycle is 43 to 45 ps shorter than the detector's difference, while the conv bench at ss reads gains close to 1. The long pulse loses more in the transfer run than in the conv bench, and the cause has not been found (doc/notes/booster_conv-transfer-gain.md). The row holds at ss with 4.6 ps to spare.
+
+## Mismatch
+
+The comparators set the converter's offset under mismatch. A DC sweep of 30 copies of the comparator with the kit's mismatch on (tt, inn at 60 mV) gave an input offset sigma of 11.0 mV, which the 0.2 mV/ps ramp turns into 78 ps between the up or dn comparator and the reference one. This is larger than the gaps it must clear at the detector's shortest pulses (12 mV at ff), so a replay can vanish or stay far too long. Larger input pairs cut the offset (5.8 mV with an 8/0.3 pair and an 8/0.6 load), but their gate load on the ramp changes as each comparator trips, and the transfer width error at tt then rose to 78.7 ps (doc/notes/booster_conv-comparator-offset.md). The cell keeps the 4/0.15 pair.
+
+The offset bench reads the static phase error of the detector, booster, divider and pump with mismatch on. The figures below are from the schematic, run by `signoff sim -j 1 signoff/oshspur.toml offset --corner C` (seed 1). The row static_phase allows 100 ps. Sample 1 at ss ran before the fit rejected near-zero charges, and ff ran three samples (`--samples 3`) for lack of time.
+
+| Corner | Sample 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| tt | no figure, up4 never fires | 89.9 | 57.7 | 93.5 | 38.4 | 26.4 |
+| ss | 399.8, replays of 48 to 64 ps delivered no charge | 18.0 | 23.8 | no figure, a cycle without firings | 48.1 | 45.9 |
+| ff | no figure, a cycle without firings | 88.0 | 29.6 | not run | not run | not run |

@@ -1,0 +1,242 @@
+# pll_ctrl
+
+pll_ctrl starts the loop, picks the ring's band, trims the pump gain to the ring's measured Kvco/f, detects lock and loss of reference, trims the output duty cycle and holds the registers. It is synthesisable SystemVerilog in rtl/, one module a file, and runs in three clock domains:
+
+- the reference clock (ref_clk, the analog top's `ref` net) runs the sequencer, the lock detector and the duty trim,
+- fb runs a free-running edge counter, which the reference domain reads in snapshots, and the loss-of-reference counter,
+- the configuration clock (reg_clk) runs the register block, so the status stays readable without a reference.
+
+`ref` is a SystemVerilog keyword, so the port is named ref_clk.
+
+| Module | Domain | Function |
+|---|---|---|
+| pll_ctrl | all | Top, resets, snapshot handshake, reference toggle, booster mode flops, status crossing |
+| pll_pkg | | States, timing constants, pump gain table, firing offset table |
+| pll_seq | ref | Start-up, band search, end-band recount, loop-gain trim, acquisition |
+| pll_lock | ref | Running difference of reference and fb cycles |
+| pll_dcc | ref | Duty trim, direct and chopped |
+| pll_firing | ref | Booster taps and phase selects from N |
+| pll_fb | fb | Edge counter snapshots, loss of reference |
+| pll_regs | reg | CTRL, STATUS, BAND and DCC |
+| pll_xfer | two | Multi-bit crossing with held value, request and acknowledge toggles |
+| pll_sync, pll_reset_sync | any | Two-flop synchroniser, reset with synchronous release |
+| pll_ctrl_cosim | | Flat vector wrapper for d_cosim |
+
+## Sequence
+
+After reset the bias is enabled, the pump is off and the filter is preset to mid. Times below are in reference cycles of 20 ns.
+
+| Step | State | What happens | Cycles |
+|---|---|---|---|
+| Reset | 0 | Bias start-up, pump off, filter at mid | 100 |
+| Band search | 1 | Four binary-search windows on band[3:0] | 4 x (16 + 64) |
+| Neighbours | 2 | The result's two neighbours are counted and the band nearest 64 counts is kept | 2 x (16 + 64) |
+| End band | 3 | Only for band 0 or 15: recount at the window edge on the target's side | 16 + 64 |
+| Loop-gain trim | 4 | Windows at the bottom and top presets, then 16 cycles at mid | 2 x (16 + 128) + 16 |
+| Acquisition | 5 | Preset released, pump on in bypass at full current | until lock |
+| Locked | 6 | Booster engaged, duty trim runs once | |
+| Calibration failed | 7 | cal_fail set, pump off, filter at mid | |
+
+The bench's behavioural loop locks 21.8 us after reset at every N and map. Each window is preceded by 16 cycles for the band or preset to settle.
+
+### Counting fb
+
+The fb domain counts every fb edge in a 10-bit counter. The reference domain asks for a snapshot by flipping `mark`, and fb copies its count into a held register and returns the toggle. The reference domain reads the held value once the returned toggle has passed its synchroniser, so the value has been stable for at least two reference cycles. A window is the difference of two snapshots taken a fixed number of reference cycles apart. Both requests pass through the same synchroniser, so a window count is within one of the true count. When no acknowledge comes back (the ring is not running) the count reads zero.
+
+### Band search
+
+The search counts over 64 cycles, so a count of 64 means the ring is at N times the reference. Each binary-search step keeps its trial bit when the count is at most 64. The two neighbours of the result are then counted (band 0 and 15 count themselves in place of the missing neighbour), and the band whose count lies nearest 64 over every window of the search is kept.
+
+A search that ends on band 0 or 15 counts that band again with the filter preset to the window edge on the target's side, the bottom when the mid count was above 64 and the top otherwise. cal_fail is set only when that count is still on the wrong side of 64. The pump then stays off and the filter at mid until the next restart.
+
+### Loop-gain trim
+
+The chosen band is counted over 128 cycles with the filter at the bottom (count_lo) and top (count_hi) of the window. The bias cell sets both presets from a copy of its reference current in an xhigh_po string, at 0.375 V and 1.349 V at tt, so the span does not follow the supply. We design for the tt span of 0.974 V, so
+
+count_hi - count_lo = 128 x (Kvco/f) x 0.974 V
+
+with f the target frequency. The design value of Kvco/f is 0.25 per volt, which gives a difference of 31.2 (GAIN_DESIGN_X2000 = 487 x 128). The gain code is the one whose pump current brings (Kvco/f) x Icp nearest the design value, with each code boundary halfway between two neighbouring currents:
+
+| Count difference | 37 or more | 36 | 34-35 | 32-33 | 31 | 29-30 | 28 | 27 or less |
+|---|---|---|---|---|---|---|---|---|
+| gain[2:0] | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+
+The pump scales every current as 20/(24 - code), so the codes give 833, 870, 909, 952, 1000, 1053, 1111 and 1176 per mille of code 4. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice. A count can be one off, so the difference can be two off, which is 6.4% of 31.2. With half a code step (2.2% to 2.9%) on top, the residue of the trim can reach 9% in the worst case, against 4% in the loop-gain budget. We chose 128-cycle windows over 64, where the counting error alone is 13%. Windows of about 480 cycles would bring the counting error under 1.5%, but would add 14 us to the lock time, which the 30 us row cannot afford.
+
+The presets still follow the bias current times xhigh_po, which spreads by up to 3% over the corners. The span is 0.958 V at ss and 1.003 V at ff (`signoff sim -j 1 signoff/oshspur.toml bias --corner tt,ss,ff`, schematic), so the trim reads Kvco/f 1.7% low at ss and 3.0% high at ff. doc/notes/logic-gain-window-supply.md describes the supply-fed ladder that this replaced.
+
+### Lock
+
+Once the pump is on, a snapshot is taken every 32 cycles. The count of each window is subtracted from 32 and added to a running difference. The windows are contiguous, so each window edge's crossing error cancels in the sum and the running difference of a locked loop stays within plus or minus one. Lock is asserted after four windows in a row within that bound, and dropped as soon as the difference moves further. A difference that leaves the bound is cleared and counting starts again. A ring 2% slow moves it by 0.64 a window and drops lock within three windows.
+
+When lock asserts the booster is engaged (bypass = 0, quarter = 1) unless CTRL.bypass is set. The two mode flops are clocked by the reference edge, which in lock coincides with the fb edge. The mode therefore changes one clock-to-output delay after the detector pulse starts. The flow must keep that delay above the detector's 200 ps reset delay and below the delay from fb to the first firing, which is at least 1.4 ns. If lock drops the booster is bypassed again, and if lock does not return within 1024 cycles the band search is repeated.
+
+### Loss of reference
+
+The reference domain flips `ref_toggle` every fourth reference cycle. During band search fb can run at half the reference rate, and a toggle flipped every cycle would then be sampled at a constant phase and read as a lost reference. fb synchronises the toggle and clears its counter on every change. After 64 fb cycles without a change lor is set.
+
+lor asserts the reset of the reference domain's sequencer, lock detector and duty trim asynchronously, so lock clears, the pump turns off and the filter is preset to mid at once, with the reference stopped. The snapshot handshake, the CTRL receiver and the bias timer stay out of that reset. When the reference returns, the first toggle change clears lor, the sequencer reset is released two reference cycles later and the sequence starts again at band search without the bias wait. STATUS reads lock = 0 and state 0 while lor is set. Vctrl is not held through a loss.
+
+### Duty trim
+
+The trim runs once after the first lock of each sequence, unless CTRL.trim_override is set. It is a binary search on trim[4:0] from code 16, first with chop = 0 and then with chop = 1, which swaps the comparator's inputs and inverts its output. dutyc is synchronised by two flops and sampled 10 cycles (200 ns) after each trim change, which leaves the comparator 160 ns to decide. The trim is the rounded mean of the two codes, (direct + chopped + 1) / 2, and dcc_done is then set.
+
+### Firing codes
+
+For each firing k = 0 to 3 the quarter count is q = k N + s, the phase select is sel_k = q mod 4 and the tap pins carry (floor(q / 4) - 1) mod N. The offset s comes from pll_pkg (firing_offset) and must equal FIRING_OFFSETS in oshspur/top.py, which the circuits' benches use. The logic bench takes the offsets from oshspur/top.py and fails when the RTL does not follow them. The codes depend on N alone and are static while the loop runs.
+
+| N | s | tap0 / sel0 | tap1 / sel1 | tap2 / sel2 | tap3 / sel3 |
+|---|---|---|---|---|---|
+| 12 | 3 | 11 / 3 | 2 / 3 | 5 / 3 | 8 / 3 |
+| 13 | 4 | 0 / 0 | 3 / 1 | 6 / 2 | 9 / 3 |
+| 14 | 4 | 0 / 0 | 3 / 2 | 7 / 0 | 10 / 2 |
+| 15 | 5 | 0 / 1 | 4 / 0 | 7 / 3 | 11 / 2 |
+| 16 | 5 | 0 / 1 | 4 / 1 | 8 / 1 | 12 / 1 |
+
+## Clock-domain crossings
+
+| Signal | From | To | Scheme |
+|---|---|---|---|
+| CTRL (22 bits) | reg | ref | pll_xfer: held value, request and acknowledge toggles |
+| state, BAND and DCC fields (50 bits) | ref | reg | pll_xfer, sent whenever the value differs from the last one sent |
+| mark, ref_toggle | ref | fb | Two-flop synchroniser |
+| snapshot acknowledge | fb | ref | Two-flop synchroniser, snapshot read after it |
+| lock, cal_fail, dcc_done | ref | reg | Two-flop synchroniser |
+| lor | fb | reg | Two-flop synchroniser |
+| lor | fb | ref | Asynchronous assertion of the sequencer reset, synchronous release |
+| dutyc | analog | ref | Two-flop synchroniser |
+
+A CTRL write that arrives while a transfer is open is kept as pending, and when the acknowledge returns the register's present value is sent, so the newest write always arrives. Every async reset is asserted asynchronously and released on the local clock.
+
+## Ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference (`ref` on the analog top) |
+| fb | in | 1 | Divider output |
+| dutyc | in | 1 | Duty comparator, high when the duty is above 50% (with chop = 0) |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| reg_clk | in | 1 | Configuration clock |
+| reg_write | in | 1 | Write strobe, sampled on the rising reg_clk edge |
+| reg_address | in | 2 | Register address |
+| reg_write_data | in | 32 | Write data |
+| reg_read_data | out | 32 | Read data of the addressed register, combinational from flops |
+| en | out | 1 | Bias enable (CTRL.enable) |
+| pump_en | out | 1 | Pump enable |
+| preset | out | 1 | Filter preset switch |
+| preset_sel | out | 2 | 0 mid, 1 window bottom, 2 window top |
+| bypass | out | 1 | Detector straight to the pump |
+| quarter | out | 1 | Pump at a quarter current per firing |
+| gain | out | 3 | Pump gain code, 4 nominal |
+| band | out | 4 | Ring band |
+| n | out | 5 | Divide ratio |
+| tap0 .. tap3 | out | 4 each | Firing compare values |
+| sel0 .. sel3 | out | 2 each | Firing phase selects |
+| trim | out | 5 | Duty trim code |
+| chop | out | 1 | Comparator inputs swapped |
+| lock | out | 1 | Lock, reference domain |
+| lor | out | 1 | Loss of reference, fb domain |
+| cal_fail | out | 1 | Band search could not reach the target |
+
+Every output is known during and after reset (tb/pll_ctrl_reset_tb.sv).
+
+## Registers
+
+Writes to addresses 1 to 3 are ignored. The register block leaves reset two configuration clocks after rst_n rises, and an earlier write is lost. Reset values are in brackets.
+
+| Address | Register | Bits | Field |
+|---|---|---|---|
+| 0 | CTRL | 0 | enable [1] |
+| | | 5:1 | n [14] |
+| | | 6 | bypass [0], keep the booster bypassed after lock |
+| | | 7 | band_override [0] |
+| | | 11:8 | band [8], used with band_override |
+| | | 12 | gain_override [0] |
+| | | 15:13 | gain [4], used with gain_override |
+| | | 16 | trim_override [0] |
+| | | 21:17 | trim [16], used with trim_override |
+| 1 | STATUS | 3:0 | state (table above) |
+| | | 4 | lock |
+| | | 5 | lor |
+| | | 6 | cal_fail |
+| | | 7 | dcc_done |
+| | | 8 | n_refused |
+| 2 | BAND | 3:0 | band found |
+| | | 11:4 | count of the last window |
+| | | 14:12 | gain code |
+| | | 22:15 | count_lo |
+| | | 30:23 | count_hi |
+| 3 | DCC | 4:0 | trim found |
+| | | 9:5 | direct code |
+| | | 14:10 | chopped code |
+
+A CTRL write with n outside 12 to 16 is refused whole. CTRL keeps its value, and n_refused is set until the next accepted write. A change of any CTRL field except bypass, trim_override and trim restarts the sequence at band search (the bias wait is not repeated). bypass and the trim fields act at once. Counts saturate at 255.
+
+## Co-simulation wrapper
+
+pll_ctrl_cosim has one input vector din[39:0] and one output vector dout[51:0], because Verilator's vlnggen reorders ports. vlnggen also takes ports of at most 64 bits, so reg_read_data is not brought out and the registers can be written but not read in co-simulation. The wrapper carries a timescale of 1 ns / 1 ps for Icarus. It builds with `ngspice vlnggen` followed by the rtl/ files in the order of benches/logic.py and rtl/pll_ctrl_cosim.sv last. ngspice takes --top-module as its own option, so none is given, and vlnggen names the library after the first file that ends in .v, so with .sv files alone it writes `.so` in the working folder.
+
+| din bits | Signal | dout bits | Signal |
+|---|---|---|---|
+| 0 | ref_clk | 0 | en |
+| 1 | fb | 1 | pump_en |
+| 2 | dutyc | 2 | preset |
+| 3 | rst_n | 4:3 | preset_sel |
+| 4 | reg_clk | 5 | bypass |
+| 5 | reg_write | 6 | quarter |
+| 7:6 | reg_address | 9:7 | gain |
+| 39:8 | reg_write_data | 13:10 | band |
+| | | 18:14 | n |
+| | | 22:19 | tap0 |
+| | | 26:23 | tap1 |
+| | | 30:27 | tap2 |
+| | | 34:31 | tap3 |
+| | | 36:35 | sel0 |
+| | | 38:37 | sel1 |
+| | | 40:39 | sel2 |
+| | | 42:41 | sel3 |
+| | | 47:43 | trim |
+| | | 48 | chop |
+| | | 49 | lock |
+| | | 50 | lor |
+| | | 51 | cal_fail |
+
+## Verification
+
+`python3 benches/logic.py` (bench `logic`, also `make logic`) builds the Verilator bench tb/pll_ctrl_tb.cpp from source, runs it, runs the Icarus reset test and prints cases, failures, unknown_outputs and cpu_minutes. The figures below come from that run on the RTL with the behavioural loop, which takes about 0.35 CPU minutes, most of it the Verilator build.
+
+The bench closes the loop around a behavioural analog part: a ring whose frequency is interpolated from the band maps in tests/cases (schematic runs of benches/vco.sp at tt, ss and ff), a three-state detector, a pump of 24 uA times the gain code's ratio (a quarter per firing in booster mode, so a wrong bypass and quarter pair changes the gain), R1 and C1 of the filter with the presets at the map's lowest, middle and highest vctrl, the divider at the present n, and a duty corrector of 0.44% a code whose comparator has a 1.5% offset and decides 140 ns after each change. The reference phase, the configuration clock's period and phase, the ring's start phase and the duty offsets are drawn from a fixed seed for each case. The map files are read at run time and a header other than `band,vctrl,f_mhz` stops the bench. Throughout every case the bench also checks that the firing codes follow N and the offsets of oshspur/top.py, that the booster is engaged only on a reference edge within 1 ns of an fb edge, and that lock, pump_en and preset are right at the edge where lor rises.
+
+| Case | Checks | Result |
+|---|---|---|
+| search_{tt,ss,ff}_n12 .. n16 (15) | Lock, band within two counts of the nearest at mid, cal_fail low, no cycle slip over 5 us | pass |
+| gain_{tt,ss,ff} | Gain code within the range that counts one off allow, and within one of the ideal code; BAND counts within two of the model | pass |
+| endband_ff_n12 | ff map scaled so that band 0 is 4% above 600 MHz at mid: locks on band 0, cal_fail low | pass |
+| endband_ss_n16 | ss map scaled so that band 15 is 4% below 800 MHz at mid: locks on band 15, cal_fail low | pass |
+| calfail_tt_n16 | tt map scaled so that band 15 at the top preset is 10% below 800 MHz: cal_fail, pump off, preset, STATUS state 7 | pass |
+| coincident_tt | 50 us with every fb edge moved onto its reference edge: lock held, no lor | pass |
+| slow2pct_tt | Ring held 2% slow after lock: lock drops (2.5 us) and does not return over 30 us | pass |
+| refstop_tt | 200 us of lock without lor or lock drop; reference stopped for 10 us: lor after 1.56 us with lock, pump and preset right; band search after the return and lock again | pass |
+| status_refstop_tt | STATUS with the reference stopped reads lock 0, lor 1, state 0 | pass |
+| ctrl_two_writes_tt | N = 13 and N = 15 written with the reference stopped: locks at N = 15 | pass |
+| n_write_locked_tt | N = 15 to 16 written in lock: n takes no other value, relocks | pass |
+| n_refused_tt | N = 17, 11, 0 and 31 refused, CTRL and n unchanged, lock held | pass |
+| duty_chop_tt, duty_chop_ss | Trim within one code of the 50% crossing, direct and chopped codes apart by the offset | pass |
+| bypass_register_tt | CTRL.bypass keeps the booster bypassed in lock, clearing it engages the booster | pass |
+| override_ff | Band and gain overrides reach the pins and the loop locks | pass |
+
+The end-band and cal_fail cases use scaled copies of the maps, made inside the bench, because the maps as simulated do not miss at the ends.
+
+Loop-gain figures of the gain cases (N = 14), with Kvco/f between the presets at 0.375 V and 1.349 V:
+
+| Map | Band | Gain code | Kvco/f, per volt | Icp x Kvco/f against design |
+|---|---|---|---|---|
+| tt | 4 | 3 | 0.272 | +3.7% |
+| ss | 7 | 5 | 0.239 | +0.6% |
+| ff | 2 | 0 | 0.299 | -0.2% |
+
+The tt case picks code 3 where the ideal is 2, because the difference of 33.9 counts lies just under the boundary of 34. Its residue stays inside the 4% of the loop-gain budget. These figures come from `python3 benches/logic.py` on the band maps in tests/cases.
+
+The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n12, search_ff_n13 and endband_ff_n12 (failures = 5).
+
+The RTL reads in yosys with read_slang, given the arguments of the stock flow's slang front end (SYNTH_HDL_FRONTEND = slang), and `synth -top pll_ctrl -flatten` followed by `check -assert` gives 1856 generic cells and no latch. Yosys's own read_verilog does not take the package import, so the flow must use the slang front end.

@@ -1,0 +1,141 @@
+# Behavioural loop model
+
+The model is an ngspice deck built by `model/behaviour.py` from parameters that `model/fit.py` measures on the transistor cells at the corner being judged. It runs the whole loop from reset with the control logic co-simulated, and it is about a thousand times faster than the transistor top.
+
+| Part | Form | Fitted from |
+|---|---|---|
+| Ring and feedback divider | Verilog-A `oshspur_ring` (model/ring.va), one phase integrator at the feedback rate | Band map of bias and vco |
+| Firing taps | Four arcs of the same phase, every quarter reference cycle | fbdiv and booster_fire from quadrature sources |
+| Detector | XSPICE flip-flops and a reset AND gate | pfd with booster_conv as its load |
+| Booster converters | Integrator, hold and clear per side, one charge packet per firing | pfd and booster_conv |
+| Pump | B-source of the measured up and dn currents, per gain code and mode | bias and cp at mid window |
+| Filter | Verilog-A `oshspur_lpf` (model/lpf.va) with its preset switch | `.ac` of lpf |
+| Logic | pll_ctrl through d_cosim, built by Verilator | rtl/ |
+
+## Ring and divider
+
+The divider is folded into the ring. The Verilog-A state `p` is the feedback phase in cycles less the phase of an ideal 50 MHz reference, and it is integrated from f(band, vctrl)/N - 50 MHz. In lock `p` stays near a constant, so the solver's relative tolerance never acts on a large number, and the trapezoidal rule integrates it exactly for a rate that is linear over each step. fb is high on the arc from phase 0 for the fitted fb width (one VCO period), and fire is high for the fitted fire width (two VCO periods) from each of the four instants fire_offset + k/4 (k = 0 to 3, in reference cycles). The edges are smooth (`t_edge`, 30 ps) and pass an RC of 10 ps before the adc_bridge, so the time step closes in on every edge and the bridge jitter stays near 10 ps.
+
+The band map is f_band(band) x (1 + k1 u + k2 u^2) with u = vctrl - vdd/2. f_band is the measured mid-window frequency of each of the 16 bands, and k1 and k2 are quadratics in the band code through bands 0, 7 and 15, each measured at 0.35 V, mid window and vdd - 0.35 V. Outside the window the map goes on along its end slope.
+
+The firing offset is measured at the corner's own N (14 at tt, 15 at ss, 13 at ff) and kept in seconds for the other N. The error is at most a quarter VCO period in the booster's latency, which moves the phase margin by under 0.3 degrees. The taps and phase selects that the logic writes are not used by the model, which always fires exactly N/4 VCO periods apart.
+
+## Detector, booster and pump
+
+The detector's reset gate has the fitted reset delay, so the narrower pulse in lock has the transistor detector's width. The booster integrates each detector pulse at 1 V/ns, hands the value to a hold node once both pulses have ended, and clears the integrator. Each firing then sends a charge of Iq max(0, g w + o), where w is the held width and g and o are the converter gain and offset fitted from the up4 and dn4 widths against the detector's pulses. The fit uses firings 1 to 3 of four cycles with the reference 0.6 and 0.3 ns early and late, so each side sees widths of about 0.15, 0.45 and 0.75 ns. A firing that sends no pulse (a width inside the converters' dead zone) is left out of the line, and the bench prints the excess width that the converters swallow beyond the detector's own pulse as conv_dead_zone_ps. The charge is carried by a 0.3 ns pulse of the pump source, so the charge is exact whatever the time step. In bypass the detector's pulses drive the full pump currents directly. The currents fall away within 0.15 V of either rail.
+
+## Logic
+
+pll_ctrl runs inside the deck through d_cosim. `make model` builds it with Verilator (ngspice's vlnggen script) from rtl/ and model/pll_ctrl_model.sv, a wrapper whose ports are at most 8 bits wide, into build/model/pll_ctrl.so. The bench builds it again when a source is newer. The logic sees the model's reference and fb edges, and a register write of CTRL with the run's N at 205 ns after the reset is released at 20 ns. Its band, gain, preset, preset select, pump enable, bypass and quarter outputs drive the model through dac_bridge. The taps and phase selects are left open, as noted above.
+
+## The model bench
+
+`python3 benches/model.py` is the command of bench `model` at every corner. It takes the cells from $SIGNOFF_NETLIST and the corner from $SIGNOFF_HEADER, and outside sign-off it writes both itself (`--corner ss --out build/run/model/bench_ss`). It shares no result with another bench. The steps are:
+
+1. `fit_blocks` at the corner.
+2. The linear loop for N = 12 to 16 (below).
+3. The noise budget of model/noise.py at the corner's own N, with the band, gain code and landing point that the logic would reach.
+4. Three runs from reset with the logic, at N = 12, 14 and 16.
+5. Speed and CPU time.
+
+### Linear loop
+
+For each N the bench repeats the logic's band search on the fitted map (successive approximation with counts of 64 cycles at the mid preset, then both neighbours, nearest count kept) and its gain rule (counts of 128 cycles at the bottom and top presets, code boundaries halfway between the currents of gain_permille, which are 20/(24 - code) of code 4 as in the pump, and a design difference for Kvco/f = 0.25 per volt over the presets' 0.974 V span at tt). The loop gain is
+
+L(s) = Icp Kvco Z(s) exp(-s latency) / (N s)
+
+with Z the filter's impedance, Icp the mean of the up and dn charge rates of four firings through the converters at that code, and the latency the mean delay of the four firings' charge after the detector pulse (first firing after fb, plus fire to pump, plus 3/8 of a reference cycle). The bandwidth is the -3 dB point of |L/(1 + L)|, and the phase margin is taken where |L| = 1.
+
+A lock can sit anywhere the band search and the later drift leave it. We take the mid preset vpre plus and minus the sum of half the frequency step to the neighbouring band and a drift of 6% of the frequency, both converted to vctrl with the band's Kvco there and clipped to the window. The 6% is the largest drift of a held band in the drift bench's run at tt, +4.6% from cold to hot and -6.0% from hot to cold (doc/vco.md). Kvco is taken at both ends of that span, so each N gives two bandwidths and two margins.
+
+| Figure | Meaning |
+|---|---|
+| bw_low_mhz, bw_high_mhz | lowest and highest bandwidth over N and both ends |
+| bw_mhz | of those two, the one with the smaller margin to its own limit (1.5 MHz below, 2.5 MHz above) |
+| pm_deg | lowest phase margin over N and both ends |
+| loop_gain_low_end, loop_gain_high_end | Icp R1 Kvco / N over its design value (24 uA, 26 kohm, 175 MHz/V, N = 14) at each end of the span, the N farthest from 1 |
+| nN_band, nN_gain_code | band and gain code the logic reaches at N |
+| trim_residue_pct | largest \|Icp(code) Kvco/f / (Icp(4) x 0.25 per volt) - 1\| over N, in percent, with Kvco/f between the fitted presets and Icp the booster-mode charge rate |
+| latency_ns | booster latency |
+
+Both bandwidth rows read the one figure bw_mhz, so it must be the end that is closer to failing. The margin of bw_low is bw_low/1.5 - 1 and that of bw_high is 1 - bw_high/2.5, and bw_mhz is the end with the smaller margin. A span that falls below 1.5 MHz therefore fails bandwidth_min, and one that rises above 2.5 MHz fails bandwidth_max, whichever end is inside its own limit.
+
+### Lock from reset
+
+Each run starts with the logic in reset and the filter at the mid preset, and stops 3 us after the logic asserts lock (a 3 us delay on the lock flag stops the transient), or at 40 us. lock_us is the time from the reset release to the lock flag, worst over N = 12, 14 and 16. A run counts only when lock is asserted and the largest phase error over the last microsecond, with lock held, is at most 150 ps. Otherwise no lock_us is printed and the bench exits with an error after printing its other figures, so the lock row fails.
+
+### Speed
+
+model_speedup is the CPU time per simulated microsecond of the whole transistor top over that of the three lock runs (ngspice's own analysis time). The transistor figure is 1.3 s of CPU per simulated nanosecond, measured by the loop bench on the whole top at tt (doc/loop.md), and is not run again here. cpu_minutes is the CPU time of the bench and every process it starts.
+
+## Results
+
+The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), run by `python3 benches/model.py --corner C --out build/run/model/final_C`, the command of bench `model`. `signoff sim signoff/oshspur.toml model --corner tt` ran the same bench through sign-off on a slightly earlier state of the cells and gave bw_mhz 1.467, pm_deg 61.7, lock_us 21.58 and model_speedup 1537.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_low_mhz | 1.496 | 1.612 | 1.471 | at least 1.5 |
+| bw_high_mhz | 2.028 | 2.022 | 2.067 | at most 2.5 |
+| bw_mhz | 1.496 | 1.612 | 1.471 | 1.5 to 2.5 |
+| pm_deg | 61.6 | 61.4 | 61.9 | at least 45 |
+| loop_gain_low_end | 0.794 | 0.845 | 0.783 | |
+| loop_gain_high_end | 0.954 | 0.932 | 1.062 | |
+| lock_us | 21.60 | 21.62 | 23.24 | at most 30 |
+| lock at N = 12, 14, 16, us | 21.56, 21.60, 21.60 | 21.62, 21.56, 21.58 | 23.24, 21.54, 21.58 | |
+| Largest settled phase error, ps | 10.1 | 10.2 | 32.4 | at most 150 (the bench's own check) |
+| jitter_ps (model/noise.py) | 34.0 | 36.3 | 40.8 | at most 12 |
+| model_speedup | 1620 | 1703 | 1732 | at least 200 |
+| cpu_minutes | 5.6 | 4.9 | 7.2 | |
+
+| Fitted value | tt | ss | ff |
+|---|---|---|---|
+| Band 0 and band 15 at mid window, MHz | 532, 1147 | 462, 948 | 618, 1360 |
+| Kvco of band 7 at vpre, MHz/V | 223.7 | 171.0 | 273.3 |
+| vlo and vhi presets, V | 0.373, 1.424 | 0.357, 1.354 | 0.389, 1.494 |
+| Pump in booster mode at code 4 (four firings through the converters), uA | 20.4 | 23.8 | 20.4 |
+| R1, kohm / C1, pF / C2, pF | 25.90 / 30.03 / 1.265 | 22.79 / 33.69 / 1.421 | 25.75 / 26.56 / 1.118 |
+| Detector reset delay, ps | 180 | 243 | 142 |
+| Converter gain up / dn | 0.966 / 0.981 | 0.975 / 1.005 | 0.940 / 0.963 |
+| Booster latency, ns | 12.0 | 12.7 | 11.8 |
+| Gain codes at N = 12 to 16 | 3, 3, 2, 3, 3 | 5, 6, 6, 7, 7 | 0, 0, 0, 0, 1 |
+
+The bandwidth is missed at the low end at tt and ff, by 0.3% and 2%. The span of vctrl is wide (about plus and minus 0.38 V about vpre, mostly the 6% drift), and the ring's Kvco/f is lower at the bottom of that span than the trim reads it between the presets, so the loop gain falls to 0.78 to 0.85 of its design value there (doc/notes/model-bandwidth-low-end.md).
+
+The jitter figure is the noise budget's own estimate (doc/noise.md). The CPU minutes include about two minutes of that budget and 1.5 to 2.5 minutes of block fits (the band map alone takes 50 to 120 s), and were measured with seven other simulations sharing the machine. The three lock runs together took about 55 s of CPU at each corner.
+
+## Planted fault
+
+tests/faults/model_c1_tiles.patch builds C1 of lpf from 4 MIM tiles in place of 16. The filter fit then reads C1 = 7.5 pF at tt (8.4 and 6.7 pF at ss and ff) and the phase margin falls to 36.9, 36.2 and 34.7 degrees at tt, ss and ff, so the [[fault]] entry expects spec:phase_margin to fail. It was checked on a patched copy under build/run/model/fault_copy with the bench's fit and linear loop.
+
+## Programming interface
+
+The loop bench and the model bench share this interface (`import model`).
+
+| Call | Returns |
+|---|---|
+| `fit_blocks(corner, header, netlist, folder, vdd=None, n=None)` | dict of fitted parameters, also written to folder/model_fit.json |
+| `ring_subcircuit(fit, n, band, name="ring_model")` | subcircuit text with its `.model` card, ports `vdd vss vctrl ibvco fb fire` |
+| `osdi_control()` | `pre_osdi` lines for the deck's `.control` block, which must come before the circuit is read |
+| `ring_initial(instance, fit, n, band, vctrl, t_fb)` | `.ic` line that places the first fb rising edge of that instance at t_fb for a held vctrl (instance such as `"xring."`) |
+| `step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4)` | arrays of reference edge times and phase errors (fb - ref, s) of the model |
+
+`fit_blocks` takes the corner name, the sign-off header and netlist (or the same files written by `tools/simrun.py`), and a folder to work in. It runs five short transistor decks there and raises on any ngspice error or a measurement that cannot be made. `n` defaults to the corner's own N.
+
+`ring_subcircuit` stands in for vco, fbdiv and booster_fire in the settling run. Its band is fixed, fb and fire leave through 200 ohm, and ibvco is loaded by a diode of the ring's band reference size. The ring's frequency does not follow ibvco. fire rises fire_offset after fb, as booster_fire places it, and lasts two VCO periods.
+
+`step_response` holds the filter at vctrl0 with the preset, releases it at once with the pump enabled at gain_code and the booster engaged (quarter mode), places the first fb edge at 5 ns and the first reference edge step_s later. A positive step is a late reference, so the first error is -step_s, as in the transistor loop bench.
+
+## Fitted parameters
+
+| Key | Meaning |
+|---|---|
+| f_mid_hz | mid-window frequency of bands 0 to 15 |
+| k1, k2 | coefficients of Kvco/f in band, first and second order in vctrl |
+| vpre, vlo, vhi | the bias cell's preset levels |
+| i_up_full, i_dn_full, i_up_quarter, i_dn_quarter | pump currents at gain codes 0 to 7 (A) |
+| r1, c1, c2 | filter values from the `.ac` fit |
+| reset_delay_s, detector_gain | narrower detector pulse in lock, slope of up - dn against the phase error |
+| conv_gain_up, conv_gain_dn, conv_offset_up_s, conv_offset_dn_s | converter width out against width in |
+| fire_to_pump_s | fire rising edge to the pump pulse |
+| fire_offset_s, fire_width_s, fb_width_s | firing instants after fb, less k quarter cycles |
+| latency_s | booster latency for the linear loop |

@@ -1,0 +1,57 @@
+# Output buffer and duty corrector (outbuf)
+
+The output buffer turns the ring's restored phase ck0 into clk_out and trims its duty cycle in time. It is a chain of three inverting stages. The first stage (`a`) drives two separate gate nodes, `pgate` for the PMOS and `ngate` for the NMOS of the next stage, and that stage (`c`) drives a 3x output inverter. The output's falling edge follows the falling edge of pgate and its rising edge follows the rising edge of ngate.
+
+Each slow gate edge runs through an xhigh_po resistor of about 1.8 kohm in series with a wide switch, and the opposite edge is released by a wide device. The output stage therefore never conducts through both halves, and the delay of each edge is R times C. The trim load is five binary-weighted groups of 5.5 fF MIM units on pgate, each switched to vss by an NMOS of 1 um per unit. A higher code delays the falling edge of out, so the duty cycle rises with the code. ngate carries a fixed load of 20 of the same units behind an always-on switch, which puts code 16 near 50 % at tt and lets both edges track over corners. ck4 drives a dummy inverter so that the ring's two output phases see the same load.
+
+## Duty detector
+
+The detector compares the averages of out and of its complement outb. Each side has two RC sections (50 kohm with 50 fF, then 200 kohm with 12.5 fF). The second section is a quarter of the first's capacitance, so it hardly loads it, and the slow pole sits near 4 ns. The difference of the averages is about 29 mV a code at 800 MHz. The 600 MHz ripple left on it is about 15 mV peak to peak, inside the linear range of the comparator's input pair.
+
+The complement inverter is sized for equal on-resistance high and low (NMOS 2 um, PMOS 5 um), because the 50 kohm resistor draws tens of uA from it and any difference would shift the average of outb. A chopper of transmission gates swaps the two averages at the comparator's input when chop is high. The comparator is a mirror-loaded NMOS pair (L = 0.5 um, 5 uA a side) with a PMOS second stage and an output inverter, biased from a 110 kohm xhigh_po resistor.
+
+dutyc is high when the duty cycle of out is above 50 % and chop is low. Chop inverts it.
+
+## Trim sequence
+
+The logic runs a binary search from the MSB. Each trial code sets its bit, and the bit is kept when dutyc (inverted while chop is high) reads low. The search runs once with chop low and once with chop high, and the code kept is the mean of the two results with a half rounded up, (straight + chopped + 1) / 2. The chopped pass cancels the comparator's offset. A binary search ends on the highest code that still reads below 50 %, so the trimmed duty sits up to one step below 50 %.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V nominal |
+| ph0 | input | ck0 from the ring's output restore stage, about 10 fF |
+| ph4 | input | ck4, complement of ck0, into a dummy inverter of the same size |
+| trim0 .. trim4 | input | trim code, trim4 the MSB, static CMOS levels, code 16 at reset |
+| chop | input | swaps the comparator inputs when high |
+| out | output | clk_out, drives the pin and 10 fF of wire |
+| dutyc | output | high when the duty cycle of out is above 50 % (chop low) |
+
+## Results
+
+The trim figures come from `signoff sim -j 1 signoff/oshspur.toml outbuf --corner tt,ss,ff` (benches/outbuf.sp) on the schematic, with ck0 and ck4 from ideal 800 MHz pulses with 60 ps edges behind 200 ohm, and out loaded with 60 fF. The decision time is the worst of two steps from one end of the range to the nearest code on the other side of 50 %, so the comparator has less than one step of overdrive.
+
+| Corner | Mean step, ps | Smallest, largest step, ps | Reach down, ps | Reach up, ps | Code 16 against 50 %, ps | Decision, ns | Power, mW |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 10.5 | 9.0, 13.0 | 184 | 141 | +15.9 | 32 | 1.10 |
+| ss, 1.71 V, 125 C | 11.9 | 10.0, 14.9 | 210 | 159 | -21.1 | 36 | 1.08 |
+| ff, 1.89 V, -40 C | 7.7 | 6.5, 9.3 | 134 | 104 | +21.8 | 38 | 1.10 |
+
+The steps shrink toward the top of the range, and the ff corner sets the reach (dcc_reach_up, at least 100 ps). The power includes the comparator and the averages. The bench takes 52, 64 and 77 CPU seconds at tt, ss and ff.
+
+The duty rows come from `signoff sim -j 1 signoff/oshspur.toml duty --corner ss` and `--corner tt,ff --samples 3` (benches/duty.sp and benches/duty_post.py), mismatch samples on the schematic. CI runs six samples at each corner. Each run drives the ring (cells/vco.spice) from a 10 uA stand-in of the bias cell's ring branch through the same 2:1 PMOS mirror and 2 pF, searches the band and vctrl for 600 MHz and then 800 MHz, runs the trim sequence above with 20 ns decisions, extended to 40 ns for the first trial of each pass and for any reading equal to the one before (doc/notes/outbuf-duty-bench-window.md), and measures the duty of out over eight cycles at the kept code. out carries 50 fF of pin and 10 fF of wire. The buffer has its own supply in the deck, so its power is read apart from the ring's.
+
+| Corner | Samples | Duty at 600 MHz, % | Duty at 800 MHz, % | Kept codes, 600 MHz | Kept codes, 800 MHz | Buffer power at 800 MHz, mW | CPU minutes a sample |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 3 | 49.56 to 50.01 | 49.35 to 50.23 | 16 to 19 | 15 to 16 | 1.07 to 1.10 | 2.4 to 3.1 |
+| ss, 1.71 V, 125 C | 6 | 49.69 to 50.48 | 49.60 to 50.45 | 18 to 22 | 16 to 19 | 1.06 to 1.12 | 2.2 to 3.0 |
+| ff, 1.89 V, -40 C | 3 | 49.63 to 49.99 | 49.30 to 49.86 | 13 to 17 | 12 to 15 | 1.09 | 4.5 to 5.1 |
+
+The tt and ff rows hold the first three samples only, because the runs took longer than planned. The CPU figures were taken while the machine ran a load of 7 to 8 on its 8 cores. Every frequency search ended within 0.7 % of its target (the post script fails a run beyond 2 %). The nominal run at tt (`--samples 0`) gives 49.67 % at code 16 and 49.76 % at code 15, and was not repeated at ss and ff. With the earlier 20 ns windows six samples gave 49.30 to 50.31 % and 49.39 to 50.48 % at tt and 48.98 to 51.77 % and 48.66 to 50.47 % at ss.
+
+## Notes
+
+- The step is larger than the 6.25 ps of the plan. R times C still moves over corners, and the reach of 100 ps at ff sets the nominal step (doc/notes/outbuf-trim-reach.md).
+- The logic allows ten reference cycles (200 ns) for each decision, against 20 to 40 ns in the bench.
+- The comparator kicks back onto the averages when it flips. That only delays a decision near the threshold (doc/notes/outbuf-average-ladder.md).
