@@ -57,7 +57,7 @@ Each row comes from `python3 model/noise.py --corner C` (`make noise-budget` run
 
 Jitter is in ps rms from 10 kHz to 25 MHz and L(1 MHz) in dBc/Hz for the free-running ring. The CPU minutes include ngspice and were taken on a machine shared with other runs.
 
-The specification's limit is 12 ps rms at every corner, so the row is missed at all three. The ring's current feed sets the total. Its largest parts come from the devices that form the unit current, before the DAC multiplies it into the rail: the fixed part's output mirror (XMNFO and XMNFS), the temperature correction (XMNG, XMPT) and the unit diode (XMPU). The noise power of each is multiplied by the square of the DAC's weight on its way to the rail. The ring stages alone stay within the 8 ps budgeted for the oscillator at tt and ss, and slightly exceed it at ff. The mean of the pos1 sensitivity is about a third of its peak, so the stages' flicker noise is upconverted strongly and the flicker corner lies between 1.8 and 3.4 MHz. doc/notes/noise-ring-feed.md gives the figures of both rings that were estimated.
+The specification's limit is 12 ps rms at every corner, so the row is missed at all three. The ring's current feed sets the total. Its largest parts come from the devices that form the unit current, before the DAC multiplies it into the rail: the fixed part's output mirror (XMNFO and XMNFS), the temperature correction (XMNG, XMPT) and the unit diodes. The noise power of each is multiplied by the square of the DAC's weight on its way to the rail. The ring stages alone stay within the 8 ps budgeted for the oscillator at tt and ss, and slightly exceed it at ff. The mean of the pos1 sensitivity is about a third of its peak, so the stages' flicker noise is upconverted strongly and the flicker corner lies between 1.8 and 3.4 MHz. doc/notes/noise-ring-feed.md gives the figures of both rings that were estimated.
 
 doc/plots/phase_noise.png shows the output phase noise at tt by source, with the free-running ring for comparison.
 
