@@ -86,9 +86,15 @@ def cpu_minutes():
     return (time.process_time() + children.ru_utime + children.ru_stime) / 60
 
 
+# At ff and -40 C gmin and source stepping fail on the whole top since the booster's switched
+# capacitors leave nodes that only leakage defines, and ngspice's default transient operating
+# point (10 us with the ring free) then runs for hours. 20 ns in 100 ps steps settles it.
+OPERATING_POINT = "optran 0 1 1 100p 20n 0"
+
+
 def control(vectors, step, t_stop):
     return ["", f".tran {step:.4e} {t_stop:.5e} 0 {step:.4e}", ".save " + " ".join(vectors),
-            ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+            ".control", OPERATING_POINT, "run", "rusage all", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
             "wrdata @DATA@ " + " ".join(vectors), ".endc", ".end"]
 
 

@@ -50,3 +50,9 @@ def test_garbled_cpu_line_fails(tmp_path):
     (tmp_path / "run.log").write_text("cpu_minutes = fast\n")
     with pytest.raises(ValueError):
         run_cpu(tmp_path)
+
+
+def test_command_log_is_read(tmp_path):
+    from tools.bench_times import run_cpu
+    (tmp_path / "command.log").write_text("bw_mhz = 1.9\ncpu_minutes = 4.0\n")
+    assert run_cpu(tmp_path) == (240.0, "cpu")

@@ -19,12 +19,13 @@ def run_seconds(folder):
 def run_cpu(folder):
     """CPU seconds of one run and where the figure comes from.
 
-    A command bench prints cpu_minutes itself. A plain deck leaves ngspice's analysis times in
-    run.log. A run with neither is timed by the span of its files, which equals its CPU time only
+    A command bench prints cpu_minutes itself (command.log). A plain deck leaves ngspice's
+    analysis times in run.log. A run with neither is timed by the span of its files, which equals its CPU time only
     while every run has a core of its own, so it is marked wall.
     """
-    log = Path(folder) / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
+    logs = [Path(folder) / name for name in ("command.log", "run.log", "post.log")]
+    text = "".join(log.read_text(errors="replace") for log in logs if log.is_file())
+    log = Path(folder)
     printed = PRINTED.findall(text)
     if not printed and re.search(r"(?m)^\s*cpu_minutes\b", text):
         raise ValueError(f"{log}: a cpu_minutes line that is not a number")
