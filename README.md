@@ -113,7 +113,7 @@ The project needs ngspice 45 with KLU and XSPICE, the sky130A PDK under `$PDK_RO
 On a fresh machine, these two commands do all the set-up:
 
 ```
-make loop       # main job: the whole transistor loop at tt, printing its lock figures (about 35 CPU minutes)
+make loop       # main job: the whole transistor loop at tt, printing its lock figures (about 25 CPU minutes)
 bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on every configuration in signoff/
 ```
 
