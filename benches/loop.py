@@ -86,10 +86,7 @@ def cpu_minutes():
     return (time.process_time() + children.ru_utime + children.ru_stime) / 60
 
 
-# At ff and -40 C gmin and source stepping fail on the whole top since the booster's switched
-# capacitors leave nodes that only leakage defines, and ngspice's default transient operating
-# point (10 us with the ring free) then runs for hours. 20 ns in 100 ps steps settles it.
-OPERATING_POINT = "optran 0 1 1 100p 20n 0"
+OPERATING_POINT = simrun.OPERATING_POINT
 
 
 def control(vectors, step, t_stop):

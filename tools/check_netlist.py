@@ -15,11 +15,7 @@ from tools import simrun  # noqa: E402
 
 
 
-# At ff and -40 C the booster's switched capacitors leave nodes that only leakage defines, and
-# gmin and source stepping fail, so ngspice falls back on its transient operating point. That is
-# cut to 20 ns in 100 ps steps: the default 10 us of the whole top with the ring free ran for
-# over 15 CPU minutes, and 2 ns left a TSPC node bootstrapped above the rail.
-STEPPING = "optran 0 1 1 100p 20n 0"
+STEPPING = simrun.OPERATING_POINT
 
 # Where the transient operating point fails too, the check repeats it with a 1 Tohm shunt on
 # every node. The shunt is not the first try, because it let the poly resistor's model settle on

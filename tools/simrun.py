@@ -14,6 +14,12 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 125), "ff": ("ff", 1.89, -4
 PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
 SHEET_OHMS = {"nom": 2000.0, "high": 2300.0, "low": 1700.0}
 
+# At ff and -40 C gmin and source stepping fail on the whole top, because the booster's switched
+# capacitors leave nodes that only leakage defines. ngspice's default transient operating point
+# (10 us with the ring free) then runs for hours, and 2 ns left a TSPC node bootstrapped above the
+# rail, so the .control block of a whole-top deck bounds it to 20 ns in 100 ps steps.
+OPERATING_POINT = "optran 0 1 1 100p 20n 0"
+
 
 def xhigh_po_temp(temp, end="nom"):
     """Length factor that stands in for the xhigh_po body's temperature coefficient, which ngspice drops.
