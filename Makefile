@@ -76,7 +76,7 @@ transfer-corners:
 	done > doc/runs/transfer_corners.txt 2>&1; cat doc/runs/transfer_corners.txt; exit $$status
 
 crossings:
-	$(PYTHON) tools/crossings.py --record doc/runs/crossings.txt
+	$(PYTHON) tools/crossings.py --jobs 2 --record doc/runs/crossings.txt
 
 build/run/loop_tt/loop.txt:
 	$(PYTHON) benches/loop.py --corner tt --no-model --out build/run/loop_tt

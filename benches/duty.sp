@@ -18,9 +18,9 @@ XCD ibvco 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 CWIBVCO ibvco 0 20f $ 100 um, bias to ring
 
 * CONTROL VOLTAGE
-* The filter's C2 at the ring, driven through 1 kohm so that a new level settles in a few ns.
+* The filter's C2 at the ring, driven through 200 ohm so that a new level is there within a ring period.
 VCTRL vctrl_source 0 {vdd/2}
-RCTRL vctrl_source vctrl 1k
+RCTRL vctrl_source vctrl 200
 CFILTER vctrl 0 1.25p
 CWVCTRL vctrl 0 20f $ 100 um, pump and filter to ring
 
@@ -73,52 +73,78 @@ CLOGIC dutyc 0 5f $ synchroniser input in the logic
 
 .option method=trap
 .control
-save v(ck0) v(out) v(dutyc) i(vddout)
+save v(ck0) v(out) v(dutyc) i(vddout) v(xout.plus) v(xout.minus) v(xout.first)
 let vsup = supply
 let half = vsup/2
 let lowest = 0.35
 let highest = vsup - 0.35
 let mid = vsup/2
 
-* WINDOWS
-* A decision lasts 20 ns, five times the slow pole of the buffer's averages. A comparator
-* that starts saturated needs up to 40 ns to flip on a small overdrive, so a reading equal
-* to the one before gets a second 20 ns and is read again, and the first trial of each
-* pass, which follows the band search or the other pass, always gets 40 ns.
-let decision = 20e-9
-let first_extra = 20e-9
+* SEARCH SETTINGS
+* A probe measures two periods of ck0 after the new setting has settled. It lasts 3.3 periods
+* at 90 % of the expected frequency. A probe that misses its third edge is extended, and one
+* that misses it again ends the search.
 let band_settle = 3e-9
-let vctrl_settle = 5e-9
-let final_settle = 3e-9
-let final_cycles = 8
-let kvco_per_f = 0.25
+let vctrl_settle = 3e-9
 let tolerance = 0.008
+let kvco_per_f = 0.25
+let most_probes = 14
+
+* TRIM SETTINGS
+* A trial ends when dutyc has flipped and still holds 1 ns later, or once nothing moves
+* towards a flip: between two polls a ring period apart, neither the comparator's input
+* difference nor its first-stage output moves that way faster than its rate. Both are
+* averaged over one ring period to remove the clock ripple. 0.5 mV/ns on the inputs leaves
+* about an eighth of a trim step to come. With half a step of overdrive the first stage slews
+* at 20 mV/ns or more, so a comparator on its way to a flip is not taken for one at rest.
+* The chop and the last probe kick the averages through a turning point, so the first trial
+* of each pass cannot end before 15 ns. No decision lasts longer than 40 ns.
+let input_rate = 0.5e6
+let first_rate = 4e6
+let shortest_trial = 5e-9
+let shortest_first_trial = 15e-9
+let longest_trial = 40e-9
+let confirm = 1e-9
+
+* FINAL WINDOW
+let final_settle = 3e-9
+let final_cycles = 6
 
 * START
 * The ring starts from its operating point at band 8 and mid window.
-let now = 10e-9
+let now = 8e-9
 stop when time > $&now
 tran 25p 3u 0 25p
 echo "target start end" > duty_windows.txt
 echo "target name value" > duty_search.txt
 
 let band = 8
-let vc = mid
-let f_meas = 500e6
+let f_mid = 0*vector(16)
 foreach target 600 800
   let f_target = $target*1e6
 
-  * BAND SEARCH
-  * The ring runs in proportion to 8 + band at a given vctrl, so one probe at mid window
-  * names the nearest band. Probes repeat until the band stops moving. Each probe lasts
-  * 5.5 periods of 85 % of the frequency expected there, so that the fourth rising edge
-  * after the settling time always falls inside it.
+  * BAND AND VCTRL SEARCH
+  * Bands are bisected on the frequency measured at mid window, each step aimed from the last
+  * probe by the ring's proportion to 8 + band. The vctrl search then interpolates between the
+  * closest probes on either side, or steps by the ring's Kvco/f before it has both. At an end
+  * of the window the band moves by one. The target is out of reach when band 0 at the lowest
+  * vctrl still runs fast, or band 15 at the highest still runs slow.
+  let below = -1
+  let above = 16
+  let f_below = 0
+  let f_above = 0
+  let stage = 0
   let vc = mid
-  alter VCTRL dc = $&vc
-  let probes = 0
   let settle = vctrl_settle
-  let f_expect = f_meas
-  while probes lt 5
+  let probes = 0
+  let reached = 0
+  let unreachable = 0
+  let f_meas = 0
+  let f_expect = f_target
+  if f_mid[band] gt 0
+    let f_expect = f_mid[band]
+  end
+  while probes lt most_probes
     let bit0 = vsup*(band % 2)
     let bit1 = vsup*(floor(band/2) % 2)
     let bit2 = vsup*(floor(band/4) % 2)
@@ -127,156 +153,275 @@ foreach target 600 800
     alter VB1 dc = $&bit1
     alter VB2 dc = $&bit2
     alter VB3 dc = $&bit3
-    let start = now + settle
-    let now = start + 5.5/(0.85*f_expect)
-    delete all
-    stop when time > $&now
-    resume
-    meas tran probe_span trig v(ck0) val=$&half rise=1 td=$&start targ v(ck0) val=$&half rise=4 td=$&start > /dev/null
-    let period = probe_span/3
-    let f_meas = 1/period
-    let probes = probes + 1
-    let next_band = floor(f_target/f_meas*(8 + band) - 8 + 0.5)
-    let next_band = (next_band gt 0)*next_band
-    let next_band = (next_band lt 15)*next_band + (next_band ge 15)*15
-    if next_band = band
-      break
-    end
-    let f_expect = f_meas*(8 + next_band)/(8 + band)
-    let band = next_band
-    let settle = band_settle
-  end
-
-  * VCTRL SEARCH
-  * The first step uses the ring's Kvco/f. Once a probe lies on each side of the target the
-  * next one interpolates between the nearest two, so a bend in the tuning curve near the
-  * window's ends cannot throw the search out of its bracket.
-  let v_low = lowest
-  let f_low = 0
-  let v_high = highest
-  let f_high = 0
-  if f_meas lt f_target
-    let v_low = vc
-    let f_low = f_meas
-  else
-    let v_high = vc
-    let f_high = f_meas
-  end
-  let probes = 0
-  while probes lt 6
-    if abs(f_meas/f_target - 1) lt tolerance
-      break
-    end
-    if f_low gt 0 and f_high gt 0
-      let vc = v_low + (f_target - f_low)*(v_high - v_low)/(f_high - f_low)
-    else
-      let vc = vc + (f_target/f_meas - 1)/kvco_per_f
-    end
-    let vc = (vc gt lowest)*vc + (vc le lowest)*lowest
-    let vc = (vc lt highest)*vc + (vc ge highest)*highest
     alter VCTRL dc = $&vc
-    let start = now + vctrl_settle
-    let now = start + 5.5/(0.85*f_target)
-    delete all
-    stop when time > $&now
-    resume
-    meas tran probe_span trig v(ck0) val=$&half rise=1 td=$&start targ v(ck0) val=$&half rise=4 td=$&start > /dev/null
-    let period = probe_span/3
-    let f_meas = 1/period
-    if f_meas lt f_target
-      let v_low = vc
-      let f_low = f_meas
-    else
-      let v_high = vc
-      let f_high = f_meas
+
+    * PROBE
+    let start = now + settle
+    let now = start + 3.3/(0.9*f_expect)
+    let probe_span = 0
+    let attempts = 0
+    while probe_span le 0 and attempts lt 2
+      delete all
+      stop when time > $&now
+      resume
+      meas tran probe_span trig v(ck0) val=$&half rise=1 td=$&start targ v(ck0) val=$&half rise=3 td=$&start > /dev/null
+      let now = now + 3.3/(0.5*f_expect)
+      let attempts = attempts + 1
     end
+    if probe_span le 0
+      echo "$target no_clock $&band" >> duty_search.txt
+      break
+    end
+    let now = now - 3.3/(0.5*f_expect)
+    let f_meas = 2/probe_span
     let probes = probes + 1
+    let settle = vctrl_settle
+    let moved = 0
+
+    if stage = 0
+      * BANDS
+      let f_mid[band] = f_meas
+      if f_meas lt f_target
+        let below = band
+        let f_below = f_meas
+      else
+        let above = band
+        let f_above = f_meas
+      end
+      let next = floor(f_target/f_meas*(8 + band) - 8 + 0.5)
+      let nearest = (next eq band) or (next lt 0 and band eq 0) or (next gt 15 and band eq 15)
+      let next = (next gt below)*next + (next le below)*(below + 1)
+      let next = (next lt above)*next + (next ge above)*(above - 1)
+      if above - below le 1 or nearest
+        * Keep the measured band nearest the target. Unless that is the band just probed, it is probed again.
+        let probed = band
+        if below ge 0 and above le 15 and not nearest
+          if f_target/f_below gt f_above/f_target
+            let band = above
+            let f_meas = f_above
+          else
+            let band = below
+            let f_meas = f_below
+          end
+        end
+        let stage = 1
+        let v_low = lowest
+        let f_low = 0
+        let v_high = highest
+        let f_high = 0
+        if band ne probed
+          let f_expect = f_meas
+          let settle = band_settle
+          let moved = 1
+        end
+      else
+        let f_expect = f_meas*(8 + next)/(8 + band)
+        let band = next
+        let settle = band_settle
+        let moved = 1
+      end
+    end
+
+    if moved = 0
+      * VCTRL
+      if abs(f_meas/f_target - 1) lt tolerance
+        let reached = 1
+        break
+      end
+      if f_meas lt f_target
+        let v_low = vc
+        let f_low = f_meas
+      else
+        let v_high = vc
+        let f_high = f_meas
+      end
+      if f_meas gt f_target and vc le lowest
+        if band = 0
+          let unreachable = 1
+          break
+        end
+        let band = band - 1
+        let vc = mid
+        let v_high = highest
+        let f_high = 0
+        let settle = band_settle
+        let moved = 1
+      end
+      if moved = 0 and f_meas lt f_target and vc ge highest
+        if band = 15
+          let unreachable = 1
+          break
+        end
+        let band = band + 1
+        let vc = mid
+        let v_low = lowest
+        let f_low = 0
+        let settle = band_settle
+        let moved = 1
+      end
+      if moved = 0
+        if f_low gt 0 and f_high gt 0
+          let vc = v_low + (f_target - f_low)*(v_high - v_low)/(f_high - f_low)
+        else
+          let vc = vc + (f_target/f_meas - 1)/kvco_per_f
+        end
+        let vc = (vc gt lowest)*vc + (vc le lowest)*lowest
+        let vc = (vc lt highest)*vc + (vc ge highest)*highest
+      end
+      let f_expect = f_target
+    end
   end
   let f_mhz = f_meas/1e6
   echo "$target band $&band" >> duty_search.txt
   echo "$target vctrl $&vc" >> duty_search.txt
   echo "$target f_mhz $&f_mhz" >> duty_search.txt
+  echo "$target probes $&probes" >> duty_search.txt
+  if reached = 0
+    * The trim is left out, and the script names the reason from these lines.
+    echo "$target unreached $&unreachable" >> duty_search.txt
+  end
+  if reached = 1
+    let ring_period = 1/f_meas
+    let poll = ring_period
+    let rest_input = input_rate*poll
+    let rest_first = first_rate*poll
 
-  * TRIM SEARCH
-  * Binary search from the MSB, once straight and once with the comparator's inputs swapped.
-  * dutyc is high for a duty above 50 %, inverted while chop is high.
-  let chopped = 0
-  while chopped lt 2
-    let chop_level = vsup*chopped
-    alter VCHOP dc = $&chop_level
-    let code = 0
-    let weight = 16
-    let window = decision + first_extra
-    let previous = -1
-    while weight gt 0.5
-      let trial = code + weight
-      let level0 = vsup*(trial % 2)
-      let level1 = vsup*(floor(trial/2) % 2)
-      let level2 = vsup*(floor(trial/4) % 2)
-      let level3 = vsup*(floor(trial/8) % 2)
-      let level4 = vsup*(floor(trial/16) % 2)
-      alter VT0 dc = $&level0
-      alter VT1 dc = $&level1
-      alter VT2 dc = $&level2
-      alter VT3 dc = $&level3
-      alter VT4 dc = $&level4
-      let now = now + window
-      delete all
-      stop when time > $&now
-      resume
-      let reading = v(dutyc)[length(v(dutyc)) - 1] gt half
-      if reading = previous
-        let now = now + decision
-        delete all
-        stop when time > $&now
-        resume
-        let reading = v(dutyc)[length(v(dutyc)) - 1] gt half
+    * TRIM SEARCH
+    * Binary search from the MSB, once straight and once with the comparator's inputs swapped.
+    * dutyc is high for a duty above 50 %, inverted while chop is high.
+    let trials = 0
+    let trial_time = 0
+    let chopped = 0
+    while chopped lt 2
+      let chop_level = vsup*chopped
+      alter VCHOP dc = $&chop_level
+      let code = 0
+      let weight = 16
+      let earliest = shortest_first_trial
+      let first_of_pass = 1
+      while weight gt 0.5
+        let trial = code + weight
+        let level0 = vsup*(trial % 2)
+        let level1 = vsup*(floor(trial/2) % 2)
+        let level2 = vsup*(floor(trial/4) % 2)
+        let level3 = vsup*(floor(trial/8) % 2)
+        let level4 = vsup*(floor(trial/16) % 2)
+        alter VT0 dc = $&level0
+        alter VT1 dc = $&level1
+        alter VT2 dc = $&level2
+        alter VT3 dc = $&level3
+        alter VT4 dc = $&level4
+
+        * DECISION
+        * The chop and the last probe can flip dutyc for a few ns before the averages turn, so
+        * the first trial of a pass follows dutyc until it is at rest and never ends on a flip.
+        let begin = now
+        let held = v(dutyc)[length(v(dutyc)) - 1] gt half
+        let towards = 1 - 2*held
+        let compared = 0
+        let decided = 0
+        while decided = 0
+          let now = now + poll
+          delete all
+          stop when time > $&now
+          if first_of_pass = 0
+            if held = 1
+              stop when v(dutyc) < $&half
+            else
+              stop when v(dutyc) > $&half
+            end
+          end
+          resume
+          let now = time[length(time) - 1]
+          let reading = v(dutyc)[length(v(dutyc)) - 1] gt half
+          if reading = held
+            if now - begin ge earliest
+              let from = now - ring_period
+              let difference = v(xout.plus) - v(xout.minus)
+              meas tran input_mean avg difference from=$&from to=$&now > /dev/null
+              meas tran first_mean avg v(xout.first) from=$&from to=$&now > /dev/null
+              if compared = 1
+                if (input_mean - input_before)*towards lt rest_input and (first_mean - first_before)*towards lt rest_first
+                  let decided = 1
+                end
+              end
+              let input_before = input_mean
+              let first_before = first_mean
+              let compared = 1
+            end
+          else
+            if first_of_pass = 1
+              let held = reading
+              let towards = 1 - 2*held
+              let compared = 0
+            else
+              let now = now + confirm
+              delete all
+              stop when time > $&now
+              resume
+              let reading = v(dutyc)[length(v(dutyc)) - 1] gt half
+              if reading = held
+                let compared = 0
+              else
+                let decided = 1
+              end
+            end
+          end
+          if now - begin ge longest_trial
+            let decided = 1
+          end
+        end
+        let trials = trials + 1
+        let earliest = shortest_trial
+        let first_of_pass = 0
+        let trial_time = trial_time + now - begin
+
+        let high_duty = (reading + chopped) % 2
+        if high_duty = 0
+          let code = trial
+        end
+        let weight = floor(weight/2)
       end
-      let previous = reading
-      let above = (reading + chopped) % 2
-      if above = 0
-        let code = trial
+      if chopped = 0
+        let code_straight = code
+      else
+        let code_chopped = code
       end
-      let weight = floor(weight/2)
-      let window = decision
+      let chopped = chopped + 1
     end
-    if chopped = 0
-      let code_straight = code
-    else
-      let code_chopped = code
-    end
-    let chopped = chopped + 1
+
+    * TRIMMED OUTPUT
+    * The chopped mean is rounded half up.
+    let final = floor((code_straight + code_chopped + 1)/2)
+    alter VCHOP dc = 0
+    let level0 = vsup*(final % 2)
+    let level1 = vsup*(floor(final/2) % 2)
+    let level2 = vsup*(floor(final/4) % 2)
+    let level3 = vsup*(floor(final/8) % 2)
+    let level4 = vsup*(floor(final/16) % 2)
+    alter VT0 dc = $&level0
+    alter VT1 dc = $&level1
+    alter VT2 dc = $&level2
+    alter VT3 dc = $&level3
+    alter VT4 dc = $&level4
+    let start = now + final_settle
+    let now = start + final_cycles*ring_period
+    delete all
+    stop when time > $&now
+    resume
+    meas tran supply_out avg i(vddout) from=$&start to=$&now > /dev/null
+    let power_mw = -supply_out*vsup*1e3
+    let trial_ns = trial_time/trials*1e9
+    echo "$target code_straight $&code_straight" >> duty_search.txt
+    echo "$target code_chopped $&code_chopped" >> duty_search.txt
+    echo "$target trim $&final" >> duty_search.txt
+    echo "$target power_mw $&power_mw" >> duty_search.txt
+    echo "$target trial_ns $&trial_ns" >> duty_search.txt
+    echo "$target $&start $&now" >> duty_windows.txt
   end
 
-  * TRIMMED OUTPUT
-  * The chopped mean is rounded half up.
-  let final = floor((code_straight + code_chopped + 1)/2)
-  alter VCHOP dc = 0
-  let level0 = vsup*(final % 2)
-  let level1 = vsup*(floor(final/2) % 2)
-  let level2 = vsup*(floor(final/4) % 2)
-  let level3 = vsup*(floor(final/8) % 2)
-  let level4 = vsup*(floor(final/16) % 2)
-  alter VT0 dc = $&level0
-  alter VT1 dc = $&level1
-  alter VT2 dc = $&level2
-  alter VT3 dc = $&level3
-  alter VT4 dc = $&level4
-  let start = now + final_settle
-  let now = start + final_cycles/f_meas
-  delete all
-  stop when time > $&now
-  resume
-  meas tran supply_out avg i(vddout) from=$&start to=$&now > /dev/null
-  let power_mw = -supply_out*vsup*1e3
-  echo "$target code_straight $&code_straight" >> duty_search.txt
-  echo "$target code_chopped $&code_chopped" >> duty_search.txt
-  echo "$target trim $&final" >> duty_search.txt
-  echo "$target power_mw $&power_mw" >> duty_search.txt
-  echo "$target $&start $&now" >> duty_windows.txt
-
   * NEXT TARGET
-  * Its nearest band comes from this one by the same proportion, and the trim restarts at code 16.
+  * Its band is aimed from this one by the same proportion, and the trim restarts at code 16.
   let band = floor(800e6/f_target*(8 + band) - 8 + 0.5)
   let band = (band gt 0)*band
   let band = (band lt 15)*band + (band ge 15)*15

@@ -16,26 +16,28 @@ ANALYSIS = re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([-+0-9.eE
 
 
 def figures(folder):
+    """Figures of every target the deck trimmed, and the reasons for those it could not."""
     log = (folder / "run.log").read_text(errors="replace")
     analyses = ANALYSIS.findall(log)
     if not analyses:
         raise ValueError("run.log holds no analysis time, so the transient did not finish")
 
     search = duty.read_search(folder / "duty_search.txt")
-    windows = duty.read_windows(folder / "duty_windows.txt")
-    waves = read_wrdata(folder / "duty_out.txt")
     vdd = float(os.environ["SIGNOFF_VDD"])
-
-    lines = []
+    lines, failures = [], []
+    waves = None
     for target in TARGETS_MHZ:
-        if target not in search or target not in windows:
-            raise ValueError(f"no search result or window for {target} MHz")
+        if target not in search:
+            raise ValueError(f"no search result for {target} MHz")
         found = search[target]
-        missing = {"band", "vctrl", "f_mhz", "code_straight", "code_chopped", "trim", "power_mw"} - set(found)
+        failure = duty.search_failure(target, found, FREQUENCY_TOLERANCE)
+        if failure:
+            failures.append(failure)
+            continue
+
+        missing = {"code_straight", "code_chopped", "trim", "power_mw", "probes", "trial_ns"} - set(found)
         if missing:
             raise ValueError(f"{target} MHz: {sorted(missing)} missing from the search results")
-        if abs(found["f_mhz"] / target - 1) > FREQUENCY_TOLERANCE:
-            raise ValueError(f"{target} MHz: the band search ended at {found['f_mhz']:.1f} MHz")
 
         # The deck rounds the chopped mean itself. A different code here means that the
         # two disagree on the rule, and the figure would not be the logic's.
@@ -43,6 +45,11 @@ def figures(folder):
         if kept != found["trim"]:
             raise ValueError(f"{target} MHz: deck kept code {found['trim']:g}, the chopped mean is {kept}")
 
+        if waves is None:
+            windows = duty.read_windows(folder / "duty_windows.txt")
+            waves = read_wrdata(folder / "duty_out.txt")
+        if target not in windows:
+            raise ValueError(f"no measurement window for {target} MHz")
         start, stop = windows[target]
         percent = duty.duty_cycle(waves["time"], waves["v(out)"], vdd / 2, start, stop)
         lines += [f"duty{target}_pct = {percent:.3f}",
@@ -52,11 +59,13 @@ def figures(folder):
                   f"band{target} = {int(found['band'])}",
                   f"vctrl{target}_v = {found['vctrl']:.3f}",
                   f"f{target}_mhz = {found['f_mhz']:.1f}",
+                  f"probes{target} = {int(found['probes'])}",
+                  f"trial{target}_ns = {found['trial_ns']:.1f}",
                   f"outbuf_power{target}_mw = {found['power_mw']:.3f}"]
 
     ngspice_seconds = sum(float(value) for value in analyses)
     lines.append(f"cpu_minutes = {(ngspice_seconds + time.process_time()) / 60:.2f}")
-    return lines
+    return lines, failures
 
 
 def main():
@@ -64,10 +73,15 @@ def main():
     if not folder or not os.environ.get("SIGNOFF_VDD"):
         sys.exit("duty_post: SIGNOFF_DIR or SIGNOFF_VDD is not set")
     try:
-        lines = figures(Path(folder))
+        lines, failures = figures(Path(folder))
     except (OSError, ValueError) as error:
         sys.exit(f"duty_post: {error}")
+
+    # The figures of a reached target are printed for the record even when the other one
+    # fails, and the run still fails as a whole.
     print("\n".join(lines))
+    if failures:
+        sys.exit("duty_post: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

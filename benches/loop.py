@@ -210,13 +210,32 @@ def ring_preset(folder, header, netlist, corner, vdd, log=print):
 
 # WHOLE TRANSISTOR TOP
 
+PRESET_HOLD = 1e-9
+
+
+def preset_hold(vctrl):
+    """Bench switches that hold vctrl and the filter zero at the preset, and fire low, until PRESET_HOLD.
+
+    At ff the DC operating point of the whole top fails with fire free: booster_fire's output
+    sits mid-rail with the ring at its DC point and the fire stretch of booster_conv has no
+    single solution there. ngspice then falls back on its transient operating point, which
+    drops the .ic values and leaves slow nodes of the ring's feed unsettled. With fire held
+    low the DC operating point converges.
+    """
+    return [f"vhold hold_src 0 {vctrl:.6f}", "vholdon hold_on 0 pwl(0 1 {0:.4e} 1 {1:.4e} 0)".format(PRESET_HOLD, PRESET_HOLD + 100e-12),
+            "shold vctrl hold_src hold_on 0 benchswitch", "sholdzero xpll.xlpf.zero hold_src hold_on 0 benchswitch",
+            "sholdfire xpll.fire 0 hold_on 0 benchswitch",
+            ".model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e14"]
+
+
 def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title, vectors, steps=STEPS_PER_CYCLE):
     """The analog top at the preset band and vctrl, pump enabled at t_pump and the reference starting at t_ref."""
     n = SETUP[corner]["n"]
     static = codes(n, preset["band"])
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/cells/pll.spice"', ""]
     lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
-    lines += ["* PRESET FILTER VOLTAGE", f".ic v(vctrl)={preset['vctrl']:.6f} v(xpll.xlpf.zero)={preset['vctrl']:.6f}", ""]
+    lines += ["* PRESET FILTER VOLTAGE", f".ic v(vctrl)={preset['vctrl']:.6f} v(xpll.xlpf.zero)={preset['vctrl']:.6f}"]
+    lines += preset_hold(preset["vctrl"]) + [""]
     lines += ["* STATIC CODES"] + static_sources(static)
     lines += ["", "* PUMP ENABLE", "vpreset preset_src 0 0", "rpreset preset_src preset 500"]
     lines.append(f"vpump pump_src 0 pwl(0 0 {t_pump:.5e} 0 {t_pump + 100e-12:.5e} {{vdd}})")
@@ -407,12 +426,55 @@ def settling_deck(header, netlist, corner, vdd, fit, band, vctrl, t_fb, stop, ti
     return "\n".join(lines + tail) + "\n", t_ref
 
 
+# Both transistor decks raise pump_en 3 ns after the fb edge before the stepped one.
+PUMP_LEAD = REF_PERIOD - 3e-9
+
+
+def model_step(errors):
+    """The transistor run's own first phase error, as a step for the model (s, positive for a late reference).
+
+    The reference is placed from the timing run, so the first error misses PHASE_STEP by about
+    10 ps, which the model would otherwise carry as a difference through every cycle.
+    """
+    if len(errors) == 0:
+        raise ValueError("the transistor run has no phase error to start the model from")
+    step = -float(errors[0])
+    if not 0.8 * PHASE_STEP < step < 1.2 * PHASE_STEP:
+        raise ValueError(f"the transistor run starts {step * 1e12:.0f} ps off lock, not near the {PHASE_STEP * 1e12:.0f} ps step")
+    return step
+
+
 def step_error(model_errors, errors, step):
     """Largest difference of two phase-step responses, cycle by cycle from the first reference edge, in percent of the step."""
     count = min(len(model_errors), len(errors))
     if count < 10:
         raise ValueError(f"only {count} common reference cycles in the model and transistor runs")
     return float(np.max(np.abs(np.asarray(model_errors[:count]) - np.asarray(errors[:count]))) / step * 100)
+
+
+def compare_stored(corner, run, band, folder):
+    """The step comparison alone, against the transistor phase errors and the cells that a finished run left in its folder."""
+    api = model_api()
+    run, folder = run.resolve(), folder.resolve()
+    try:
+        if api is None or corner not in SETUP or band is None or not 0 <= band < 16:
+            raise ValueError("a stored comparison needs the model, a known corner and the run's band")
+        blocks, behaviour = api
+        stored = np.loadtxt(run / "phase_error.txt", ndmin=2)
+        ref_edges, errors = stored[:, 0], stored[:, 1]
+        n = SETUP[corner]["n"]
+        fit = blocks.fit_blocks(corner, run / "header.spice", run / "cells.spice", folder / "fit", n=n)
+        vctrl = model_vctrl(fit, band, n / REF_PERIOD)
+        span = ref_edges[-1] - ref_edges[0] + REF_PERIOD
+        model_ref, model_errors = behaviour.step_response(fit, n, band, vctrl, model_step(errors), span,
+                                                          folder / "model_step", pump_lead=PUMP_LEAD)
+        np.savetxt(folder / "model_phase_error.txt", np.column_stack([model_ref, model_errors]), header="ref_edge_s phase_error_s")
+        print(f"model_step_ps = {model_step(errors) * 1e12:.1f}")
+        print(f"step_error_pct = {step_error(model_errors, errors, PHASE_STEP):.2f}")
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"cpu_minutes = {cpu_minutes():.1f}")
+        sys.exit(str(error))
+    print(f"cpu_minutes = {cpu_minutes():.1f}")
 
 
 def print_figures(figures, digits=5):
@@ -439,8 +501,13 @@ def main():
     parser.add_argument("--no-model", action="store_true", help="skip the step comparison with the model (tt, hand runs)")
     parser.add_argument("--netlist", help="cells to simulate in place of cells/*.spice, outside sign-off")
     parser.add_argument("--out", help="run folder outside sign-off")
+    parser.add_argument("--compare", help="finished run folder: compare the model with its phase_error.txt, run nothing else")
+    parser.add_argument("--band", type=int, help="band of that run, with --compare")
     args = parser.parse_args()
     corner = args.corner
+    if args.compare:
+        compare_stored(corner, Path(args.compare), args.band, Path(args.out or Path(args.compare) / "compare"))
+        return
     if corner not in SETUP:
         sys.exit(f"no loop setup for corner {corner}")
     n = SETUP[corner]["n"]
@@ -501,8 +568,10 @@ def main():
                 fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd, n)
             vctrl = model_vctrl(fit, preset["band"], n / REF_PERIOD)
             span = ref_edges[len(errors) - 1] - ref_edges[0] + REF_PERIOD
-            model_ref, model_errors = behaviour.step_response(fit, n, preset["band"], vctrl, PHASE_STEP, span, folder / "model_step")
+            model_ref, model_errors = behaviour.step_response(fit, n, preset["band"], vctrl, model_step(errors), span,
+                                                              folder / "model_step", pump_lead=PUMP_LEAD)
             np.savetxt(folder / "model_phase_error.txt", np.column_stack([model_ref, model_errors]), header="ref_edge_s phase_error_s")
+            print(f"model_step_ps = {model_step(errors) * 1e12:.1f}")
             print(f"step_error_pct = {step_error(model_errors, errors, PHASE_STEP):.2f}")
     except (SimulationError, RuntimeError, ValueError) as error:
         print(f"cpu_minutes = {cpu_minutes():.1f}")

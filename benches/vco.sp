@@ -84,11 +84,14 @@ while band < 16
     alter VCTRL dc = $&vc
 
     * The previous point is slower, so its frequency bounds the run length and the step.
+    * Three periods are timed from 12 ns on. Over the first 10 ns the ring's feed is still
+    * settling from the start, and edges 5 to 8 read up to 0.5 % fast in band 15 at tt,
+    * a tenth of the frequency step between two points.
     let tstep = 1/(50*guess)
-    let tstop = 3e-9 + 9/guess
+    let tstop = 12e-9 + 4.5/guess
     tran $&tstep $&tstop 0 $&tstep
     let period = -1
-    meas tran period trig v(ph0) val=$&half rise=5 targ v(ph0) val=$&half rise=8 > /dev/null
+    meas tran period trig v(ph0) val=$&half rise=1 td=12n targ v(ph0) val=$&half rise=4 td=12n > /dev/null
 
     * Vectors made by let land in the current plot, so the period is copied to const before the run is dropped.
     set run_plot = "$curplot"

@@ -61,7 +61,7 @@ XCV vco_gate vco_source sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ about 1.5 pF
 XRVO vdd vco_source vss sky130_fd_pr__res_xhigh_po_1p41 l={7.0*xhigh_po_temp} $ 10 kohm, 0.2 V at 20 uA
 XCVS vco_source vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ about 4 pF, supply filter corner near 4 MHz
 XMPW ibvco vco_gate vco_source vco_source sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA, 2:1
-XCD ibvco vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF on the ring's band bias node
+XCD ibvco vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF on the ring's band bias node, 2 pF let 45 uV of supply ripple through at 125 C with low passives
 
 * POWER-DOWN
 XMEP1 ptat_bias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -38,16 +38,18 @@ XIG2 gain2 gain2b vdd vss cp_inv
 
 * NMOS REFERENCE
 * Low-voltage cascode mirror: ibn is the mirror gate, and every mirror unit sits at the drain voltage that vcn sets.
-* Units are 0.5 uA at the nominal gain code. The input has 17 fixed units and 1, 2 and 4 switched ones,
-* so it holds 24 - code units and the whole pump scales as 20 / (24 - code).
-XMNC ibn vcn srcn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=17 $ cascode unit, 1 uA/um
-XMNM srcn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 $ mirror unit, gm/ID about 16, L 2 for matching
-XMNC0 ibn vcn0 srcn0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMNM0 srcn0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMNC1 ibn vcn1 srcn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-XMNM1 srcn1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XMNC2 ibn vcn2 srcn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-XMNM2 srcn2 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+* The input has 14 fixed units and 1, 2 and 4 switched ones, so it holds 21 - code units and the whole pump
+* scales as 17 / (21 - code), 0.81 to 1.21 of code 4. At code 4 its 17 units stand for 20 leg units of 0.5 uA.
+* They are 1.145 um wide rather than 20/17 um, because a 1.175 um unit carried 2.6% more current per um
+* than the 1 um legs (pump bench, tt).
+XMNC ibn vcn srcn vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=14 $ cascode unit, 1 uA/um
+XMNM srcn ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=14 $ mirror unit, gm/ID about 16, L 2 for matching
+XMNC0 ibn vcn0 srcn0 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=1
+XMNM0 srcn0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=1
+XMNC1 ibn vcn1 srcn1 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=2
+XMNM1 srcn1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=2
+XMNC2 ibn vcn2 srcn2 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=4
+XMNM2 srcn2 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=4
 XMNOFF ibn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWIBN ibn vss 10f $ wire estimate, 100 um of met1 along the legs
 

@@ -34,11 +34,11 @@ XNLO sel0b preset_sel1 pick_lo vdd vss lpf_nor2
 XIMID pick_mid pick_midb vdd vss lpf_inv
 XILO pick_lo pick_lob vdd vss lpf_inv
 XMSM level pick_mid vpre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSM level pick_midb vpre vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSM level pick_midb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT on every PMOS half, see XMPV
 XMSL level pick_lo vlo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSL level pick_lob vlo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSL level pick_lob vlo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSH level preset_sel1 vhi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSH level sel1b vhi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSH level sel1b vhi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CWL level vss 4f $ wire estimate, 20 um of met1
 
 * PRESET
@@ -46,9 +46,9 @@ XMI presetb preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XPI presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XMNV vctrl preset level vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 0.5 keeps leakage into vctrl low at 125 C
-XMPV vctrl presetb level vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPV vctrl presetb level vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT, the standard PMOS left vctrl 212 mV short of vhi at ss and -40 C
 XMNZ zero preset level vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, the 1 um switch left 126 mV after 2 us near mid supply
-XMPZ zero presetb level vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPZ zero presetb level vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CWP presetb vss 2f $ wire estimate, 20 um of met1
 
 .ends lpf

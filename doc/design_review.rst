@@ -140,7 +140,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - 26
      - The loop-gain budget did not close: the corner and band spread of Kvco/f alone used it.
      - high
-     - A three-bit pump gain code (20/(24 - code), -16.7 % to +17.6 %) set by the logic from 128-cycle counts at the window's two presets. The rest of the budget is held by rows of its own.
+     - A three-bit pump gain code (17/(21 - code), -19 % to +21 %) set by the logic from 256-cycle counts at the window's two presets, so one count is 1.6 % of the design difference. The rest of the budget is held by rows of its own.
      - ``conv`` rows ``conv_gain_up``, ``conv_gain_dn``, ``conv_gain_match``. ``pump`` rows. ``bias_ir1``. ``model`` bench, row ``trim_residue`` (4.18 % tt, 1.87 % ss, 5.67 % ff against 4 %, missed and listed) and ``loop_gain_low_end``/``loop_gain_high_end``.
    * - 27
      - ph0's rising edges moved by about 1 ps with the firing period from the flops it clocks, a 200 MHz spur near -52 dBc that outbuf passed on.

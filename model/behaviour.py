@@ -15,8 +15,10 @@ SOURCES = {"ring": ROOT / "model/ring.va", "lpf": ROOT / "model/lpf.va"}
 BUILD = ROOT / "build/model"
 REF_PERIOD = blocks.REF_PERIOD
 FIRE_PULSE = 0.3e-9  # width of the behavioural pump pulse that carries one firing's charge
-EDGE_RC = 10e-12  # RC after each behavioural edge, so the time step closes in on it
+EDGE_RC = 10e-12  # RC after each behavioural edge, in front of the adc_bridge
+EDGE_DELAY = EDGE_RC * math.log(2) + 1e-12  # ring edge to the detector's digital edge, through that RC and the bridge
 MAX_STEP = 500e-12
+PUMP_LEAD = 17e-9  # pump_en before the fb edge of a phase step, as in the loop bench's decks
 
 
 def osdi(name):
@@ -40,13 +42,17 @@ def osdi_control():
 
 # RING
 
-def ring_model_card(fit, n, name="ring_fit"):
-    """A .model card of oshspur_ring for the fitted map at divide ratio n."""
+def ring_model_card(fit, n, name="ring_fit", edge_steps=True):
+    """A .model card of oshspur_ring for the fitted map at divide ratio n.
+
+    edge_steps holds the time step short at the rising edges, which the adc_bridge needs and a
+    transistor detector does not.
+    """
     values = {f"f{b}": fit["f_mid_hz"][b] / 1e6 for b in range(blocks.BANDS)}
     values |= {f"k{order}{power}": fit[f"k{order}"][power] for order in (1, 2) for power in range(3)}
     values |= {"vmid": fit["vmid"], "ulow": fit["u_low"], "uhigh": fit["u_high"], "n": n,
                "fb_width": fit["fb_width_s"] / REF_PERIOD, "fire_offset": fit["fire_offset_s"] / REF_PERIOD,
-               "fire_width": fit["fire_width_s"] / REF_PERIOD, "vdd": fit["vdd"]}
+               "fire_width": fit["fire_width_s"] / REF_PERIOD, "vdd": fit["vdd"], "edge_steps": int(edge_steps)}
     text = " ".join(f"{key}={value:.9g}" for key, value in values.items())
     return f".model {name} oshspur_ring {text}"
 
@@ -73,7 +79,7 @@ def ring_subcircuit(fit, n, band, name="ring_model"):
         "* BAND REFERENCE DIODE, THE RING'S OWN LOAD ON IBVCO",
         "xmnb ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         f".ends {name}",
-        ring_model_card(fit, n, f"{name}_ring"),
+        ring_model_card(fit, n, f"{name}_ring", edge_steps=False),
     ]
     return "\n".join(lines) + "\n"
 
@@ -88,9 +94,52 @@ def _table(values, code):
     return text
 
 
+def _pwl(variable, times, values):
+    """B-source pwl of a variable in ns, held flat beyond the first and last points."""
+    times, values = list(times), list(values)
+    if len(times) != len(values) or len(times) < 2 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("a start-up table needs rising times and one value for each")
+    points = [(-1e6, values[0])] + list(zip(times, values)) + [(1e6, values[-1])]
+    return f"pwl({variable}, " + ", ".join(f"{t:.6g}, {v:.5g}" for t, v in points) + ")"
+
+
+def start_tables(fit):
+    """Start-up scales of the up and dn pulses and the current between pulses, as B-source expressions of v(pump_on) in ns."""
+    needed = ("start_s", "start_up", "start_dn", "start_quiet_a")
+    if any(key not in fit for key in needed):
+        raise ValueError("the fit lacks the pump start-up tables; fit the blocks again")
+    up_at = [(t + blocks.START_UP + blocks.START_WIDTH / 2) * 1e9 for t in fit["start_s"]]
+    dn_at = [(t + blocks.START_DN + blocks.START_WIDTH / 2) * 1e9 for t in fit["start_s"]]
+    quiet_at = [(t + (blocks.START_QUIET + blocks.START_SLOT) / 2) * 1e9 for t in fit["start_s"]]
+    return (_pwl("v(pump_on)", up_at, fit["start_up"]), _pwl("v(pump_on)", dn_at, fit["start_dn"]),
+            _pwl("v(pump_on)", quiet_at, fit["start_quiet_a"]))
+
+
+def pulse_charge(fit, side, width):
+    """B-source expression of the width that carries a pulse's charge at the pump's DC current, in ns.
+
+    width is an expression in ns. The pump swallows most of a 0.1 ns pulse and gives 1.1 to 1.3
+    times the width's increment near the 0.15 ns pulses of lock, so a straight line misses both.
+    Beyond the widest point the table goes on along its last slope.
+    """
+    inputs, charges = fit.get(f"pulse_in_{side}_s"), fit.get(f"pulse_charge_{side}_s")
+    if not inputs or not charges or len(inputs) != len(charges) or len(inputs) < 2:
+        raise ValueError(f"the fit lacks the pump's {side} charge table; fit the blocks again")
+    if any(b <= a for a, b in zip(inputs, inputs[1:])) or inputs[0] <= 0:
+        raise ValueError(f"the pump's {side} charge table needs rising positive widths")
+    points = [(-1.0, 0.0), (0.0, 0.0)] + [(w * 1e9, max(c, 0.0) * 1e9) for w, c in zip(inputs, charges)]
+    return f"pwl({width}, " + ", ".join(f"{w:.6g}, {c:.6g}" for w, c in points) + ")"
+
+
 def core(fit, n):
     """Ring, filter, detector, booster and pump of the model, driven by analog control nets."""
     vdd = fit["vdd"]
+    start_up, start_dn, start_quiet = start_tables(fit)
+
+    def replay(side, hold):
+        return f"({fit[f'conv_gain_{side}']:.6g}*v({hold})+{fit[f'conv_offset_{side}_s'] * 1e9:.6g})"
+
+    start_end = fit["start_s"][-1] * 1e9 + 10
     reset = max(fit["reset_delay_s"] - 2e-12, 1e-12)
     # The detector's measured gain is carried by the pump currents.
     scale = fit["detector_gain"]
@@ -157,12 +206,24 @@ def core(fit, n):
         f"bcode code 0 v={code}",
         f"bupsource up_source 0 v=v(qtr_a)*{up_quarter}+(1-v(qtr_a))*{up_full}",
         f"bdnsource dn_source 0 v=v(qtr_a)*{dn_quarter}+(1-v(qtr_a))*{dn_full}",
-        f"bupwidth up_rate 0 v=v(byp_a)*v(up_a)+(1-v(byp_a))*v(firing_a)/{FIRE_PULSE:.4e}"
-        f"*max(0,{fit['conv_gain_up']:.6g}*v(hu)*1e-9+{fit['conv_offset_up_s']:.6g})",
-        f"bdnwidth dn_rate 0 v=v(byp_a)*v(dn_a)+(1-v(byp_a))*v(firing_a)/{FIRE_PULSE:.4e}"
-        f"*max(0,{fit['conv_gain_dn']:.6g}*v(hd)*1e-9+{fit['conv_offset_dn_s']:.6g})",
-        f"bpump 0 vctrl i=v(en_a)*(v(up_source)*v(up_rate)*{up_room}-v(dn_source)*v(dn_rate)*{dn_room})",
+        "* Each firing carries the charge that the pump delivers for the converter's replayed width.",
+        f"bupwidth up_rate 0 v=v(byp_a)*v(up_a)+(1-v(byp_a))*v(firing_a)/{FIRE_PULSE / 1e-9:.4g}"
+        f"*{pulse_charge(fit, 'up', replay('up', 'hu'))}",
+        f"bdnwidth dn_rate 0 v=v(byp_a)*v(dn_a)+(1-v(byp_a))*v(firing_a)/{FIRE_PULSE / 1e-9:.4g}"
+        f"*{pulse_charge(fit, 'dn', replay('dn', 'hd'))}",
+        f"bpump 0 vctrl i=v(en_a)*(v(up_source)*v(up_rate)*v(up_start)*{up_room}"
+        f"-v(dn_source)*v(dn_rate)*v(dn_start)*{dn_room}+v(quiet_start))",
         "amodes [en_d byp_d qtr_d] [en_a byp_a qtr_a] to_unit",
+        "",
+        "* PUMP START-UP",
+        "* The pump's bias takes a few hundred ns to come up after pump_en, and its dn side",
+        "* conducts long before its up side. The scales of both sides and the current between",
+        "* pulses replay the pump's own start-up run against the time since pump_en.",
+        f"bpumpon 0 pump_on i=1e-3*v(en_a)*(v(pump_on)<{start_end:.1f}?1:0)-1e-2*(1-v(en_a))*v(pump_on)",
+        "cpumpon pump_on 0 1p",
+        f"bupstart up_start 0 v={start_up}",
+        f"bdnstart dn_start 0 v={start_dn}",
+        f"bquietstart quiet_start 0 v={start_quiet}",
         "",
         "* FILTER",
         f"blevel level 0 v=(v(preset_sel0)>{vdd / 2}?{fit['vlo']:.5f}:(v(preset_sel1)>{vdd / 2}?{fit['vhi']:.5f}:{fit['vpre']:.5f}))",
@@ -196,26 +257,32 @@ def read_vcd(path):
     return {name: np.array(times) for name, times in edges.items()}
 
 
-def step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=4):
-    """Behavioural loop held at vctrl0 and released with the reference step_s after an fb edge."""
+def step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=4, pump_lead=PUMP_LEAD):
+    """Behavioural loop held at vctrl0 and released with the reference step_s after an fb edge.
+
+    pump_en rises pump_lead before that fb edge, and the run lasts t_stop after it.
+    """
     vdd = fit["vdd"]
-    t_fb = 5e-9
+    t_pump = 2e-9
+    t_fb = t_pump + pump_lead
     lines = [f"oshspur model: phase step of {step_s * 1e12:.0f} ps, N = {n}, band {band}", ""]
     lines += core(fit, n)
     lines += ["", "* STATIC CONTROLS"]
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     levels |= {f"gain{bit}": (gain_code >> bit) & 1 for bit in range(3)}
-    levels |= {"preset_sel0": 0, "preset_sel1": 0, "pump_en": 1, "bypass": 0, "quarter": 1}
+    levels |= {"preset_sel0": 0, "preset_sel1": 0, "bypass": 0, "quarter": 1}
     for name, level in levels.items():
         lines.append(f"v{name} {name} 0 {vdd if level else 0}")
-    lines += [f"vpre_level vpre_hold 0 {vctrl0:.6f}",
+    lines += [f"vpump pump_en 0 pwl(0 0 {t_pump:.5e} 0 {t_pump + 100e-12:.5e} {vdd})",
+              f"vpre_level vpre_hold 0 {vctrl0:.6f}",
               "* The preset holds both plates at vctrl0 for the operating point and lets go at once.",
-              "vpreset preset 0 pwl(0 {vdd} 1p 0)".replace("{vdd}", str(vdd)),
+              f"vpreset preset 0 pwl(0 {vdd} 1p 0)",
+              "* The first reference edge comes step_s after the first fb edge that the detector sees.",
               f"vref ref 0 pulse(0 {vdd} {t_fb + step_s - 0.5e-12:.6e} 1p 1p {REF_PERIOD / 2:.4e} {REF_PERIOD:.4e})",
-              ring_initial("", fit, n, band, vctrl0, t_fb),
+              ring_initial("", fit, n, band, vctrl0, t_fb - EDGE_DELAY),
               f".ic v(vctrl)={vctrl0:.6f}",
               "", ".control"] + osdi_control() + [
-              f"tran 10p {t_stop:.6e} 0 {MAX_STEP:.3e}",
+              f"tran 10p {t_fb + t_stop:.6e} 0 {MAX_STEP:.3e}",
               "eprvcd ref_d fb_d > edges.vcd",
               "rusage all", ".endc", ".end"]
     text = "\n".join(lines) + "\n"
@@ -232,9 +299,9 @@ def run_model(folder, name, text):
     return log, float(cpu[-1])
 
 
-def step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4):
+def step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4, pump_lead=PUMP_LEAD):
     """Reference edge times and phase errors (fb - ref, s) of the model after a phase step."""
-    text = step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=gain_code)
+    text = step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=gain_code, pump_lead=pump_lead)
     run_model(folder, f"step_n{n}", text)
     edges = read_vcd(Path(folder) / "edges.vcd")
     ref, fb = edges.get("ref_d"), edges.get("fb_d")

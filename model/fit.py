@@ -42,21 +42,23 @@ def _head(title, header, netlist):
     return [title, f'.include "{header}"', f'.include "{netlist}"', ""]
 
 
-def _bias_lines():
-    # The bias outputs are loaded with one diode each, as in the bias bench.
-    return [
-        "* BIAS",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 200",
-        "xbias vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias",
-        "xln0 ibn0 ibn0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xln1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xlp0 ibp0 ibp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "cwvpre vpre 0 15f",
-        "cwvlo vlo 0 15f",
-        "cwvhi vhi 0 15f",
-        "",
-    ]
+BIAS_STAND_INS = {
+    "ibn0": "xln0 ibn0 ibn0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "ibn1": "xln1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "ibp0": "xlp0 ibp0 ibp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+}
+
+
+def _bias_lines(driven=()):
+    """Bias cell with a diode standing in for every block that the deck leaves out.
+
+    An output named in driven feeds the block under test alone, as in the top. A diode beside
+    the pump's own mirror took about 15 % of ibn0 and read the pump that much low.
+    """
+    lines = ["* BIAS", "ven en_src 0 {vdd}", "ren en_src en 200", "xbias vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias"]
+    lines += [line for output, line in BIAS_STAND_INS.items() if output not in driven]
+    lines += [f"cw{output} {output} 0 15f" for output in BIAS_STAND_INS]
+    return lines + ["cwvpre vpre 0 15f", "cwvlo vlo 0 15f", "cwvhi vhi 0 15f", ""]
 
 
 # RING
@@ -184,7 +186,7 @@ def kvco(fit, band, vctrl):
 def pump_deck(header, netlist, vdd):
     """Bias and pump at mid window: up and dn alone, full and quarter, every gain code."""
     lines = _head("oshspur model fit: pump currents", header, netlist)
-    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines()
+    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0",))
     lines += ["* STATIC INPUTS"]
     for name in ("up", "dn", "quarter", "gain0", "gain1", "gain2"):
         lines += [f"v{name} {name}_src 0 0", f"r{name} {name}_src {name} 500"]
@@ -225,6 +227,160 @@ def fit_pump(table):
         result[f"i_up_{mode}"] = up
         result[f"i_dn_{mode}"] = dn
     return result
+
+
+# PUMP PULSES
+# The width and start-up runs share one slot pattern: an up pulse, a dn pulse, then a quiet
+# window that gives the current flowing without a pulse.
+
+START_ENABLE = 5e-9  # pump_en rises here in the start-up run
+START_SLOT = 5e-9  # one firing apart, as in quarter mode
+START_SLOTS = 100
+START_WIDTH = 0.6e-9
+START_UP, START_DN, START_QUIET = (0.5e-9, 2.5e-9, 4.2e-9)  # pulse starts and the quiet window, within a slot
+START_CODE = 4
+
+PULSE_WIDTHS = (0.1e-9, 0.15e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.7e-9, 1.0e-9)
+PULSE_SLOT = 5e-9
+PULSE_START = 10e-9
+
+
+def pump_width_deck(header, netlist, vdd):
+    """Bias and running pump in quarter mode at code 4: one up and one dn pulse of each width, the set twice."""
+    lines = _head("oshspur model fit: pump charge against pulse width", header, netlist)
+    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0",))
+    points = {"up": ["0 0"], "dn": ["0 0"]}
+    for slot, width in enumerate(PULSE_WIDTHS * 2):
+        for side, offset in (("up", START_UP), ("dn", START_DN)):
+            start = PULSE_START + slot * PULSE_SLOT + offset
+            points[side] += [f"{start - 25e-12:.5e} 0", f"{start + 25e-12:.5e} {{vdd}}",
+                             f"{start + width - 25e-12:.5e} {{vdd}}", f"{start + width + 25e-12:.5e} 0"]
+    lines += ["* PULSES THROUGH 200 OHM, AS FROM THE CONVERTERS"]
+    for side in ("up", "dn"):
+        lines += [f"v{side} {side}_src 0 pwl(" + " ".join(points[side]) + ")", f"r{side} {side}_src {side} 200",
+                  f"cw{side} {side} 0 10f"]
+    lines += ["", "* STATIC INPUTS", "vpen pen_src 0 {vdd}", "rpen pen_src pump_en 500",
+              "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"]
+    for bit in range(3):
+        lines += [f"vgain{bit} gain{bit}_src 0 {'{vdd}' if (START_CODE >> bit) & 1 else 0}", f"rgain{bit} gain{bit}_src gain{bit} 500"]
+    t_stop = PULSE_START + 2 * len(PULSE_WIDTHS) * PULSE_SLOT
+    lines += ["", "* OUTPUT HELD AT MID WINDOW", f"vout vctrl 0 {vdd / 2}", "",
+              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
+              f".tran 10p {t_stop:.4e} 0 20p",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata pump_width.txt i(vout) v(up) v(dn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_pump_widths(waves, vdd, i_up, i_dn):
+    """Width at the pump's input against the width that carries the same charge at the pump's DC current.
+
+    Pulses of the second set are used. The current between pulses is taken out as in the start-up run.
+    """
+    t, current = np.asarray(waves["time"], float), np.asarray(waves["i(vout)"], float)
+    if t.size < 2 or t[-1] < PULSE_START + 2 * len(PULSE_WIDTHS) * PULSE_SLOT * 0.999:
+        raise ValueError("the pump width run ended early")
+    if i_up <= 0 or i_dn <= 0:
+        raise ValueError("pump currents must be positive")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+
+    def between(start, stop):
+        return float(np.interp(stop, t, charge) - np.interp(start, t, charge))
+
+    pulses = {side: _pulses(t, waves[f"v({side})"], vdd) for side in ("up", "dn")}
+    window = START_DN - START_UP
+    table = {"up": [], "dn": []}
+    for slot in range(len(PULSE_WIDTHS), 2 * len(PULSE_WIDTHS)):
+        base = PULSE_START + slot * PULSE_SLOT
+        quiet = between(base + START_QUIET, base + PULSE_SLOT) / (PULSE_SLOT - START_QUIET)
+        for side, offset, sign, dc in (("up", START_UP, 1, i_up), ("dn", START_DN, -1, i_dn)):
+            seen = [width for start, width in pulses[side] if base + offset - 0.1e-9 < start < base + offset + 0.1e-9]
+            if len(seen) != 1:
+                raise ValueError(f"{side} pulse of slot {slot} not found at the pump's input")
+            carried = sign * (between(base + offset - 0.3e-9, base + offset - 0.3e-9 + window) - quiet * window)
+            table[side].append((seen[0], max(carried, 0.0) / dc))
+    result = {}
+    for side, rows in table.items():
+        rows = np.array(rows)
+        if np.any(np.diff(rows[:, 0]) <= 0):
+            raise ValueError(f"{side} pulse widths at the pump's input do not rise")
+        if rows[-1, 1] < 0.5 * rows[-1, 0]:
+            raise ValueError(f"the widest {side} pulse carries {rows[-1, 1] / rows[-1, 0] * 100:.0f} % of its DC charge")
+        result[f"pulse_in_{side}_s"] = rows[:, 0].tolist()
+        result[f"pulse_charge_{side}_s"] = rows[:, 1].tolist()
+    return result
+
+
+# PUMP START-UP
+
+def pump_start_deck(header, netlist, vdd, level):
+    """Bias and pump in quarter mode, pump_en rising at START_ENABLE, one up and one dn pulse in every slot.
+
+    The output is held at level, the filter's preset level from which the logic enables the pump.
+    """
+    lines = _head("oshspur model fit: pump start-up", header, netlist)
+    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0",))
+    points = {"up": ["0 0"], "dn": ["0 0"]}
+    for slot in range(START_SLOTS + 1):
+        for side, offset in (("up", START_UP), ("dn", START_DN)):
+            start = START_ENABLE + slot * START_SLOT + offset
+            points[side] += [f"{start - 25e-12:.5e} 0", f"{start + 25e-12:.5e} {{vdd}}",
+                             f"{start + START_WIDTH - 25e-12:.5e} {{vdd}}", f"{start + START_WIDTH + 25e-12:.5e} 0"]
+    lines += ["* PULSES THROUGH 200 OHM, AS FROM THE CONVERTERS"]
+    for side in ("up", "dn"):
+        lines += [f"v{side} {side}_src 0 pwl(" + " ".join(points[side]) + ")", f"r{side} {side}_src {side} 200",
+                  f"cw{side} {side} 0 10f"]
+    lines += ["", "* STATIC INPUTS",
+              f"vpen pen_src 0 pwl(0 0 {START_ENABLE - 50e-12:.4e} 0 {START_ENABLE + 50e-12:.4e} {{vdd}})",
+              "rpen pen_src pump_en 500", "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"]
+    for bit in range(3):
+        lines += [f"vgain{bit} gain{bit}_src 0 {'{vdd}' if (START_CODE >> bit) & 1 else 0}", f"rgain{bit} gain{bit}_src gain{bit} 500"]
+    t_stop = START_ENABLE + START_SLOTS * START_SLOT
+    lines += ["", "* OUTPUT HELD AT THE PRESET LEVEL", f"vout vctrl 0 {level:.5f}", "",
+              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
+              f".tran 10p {t_stop:.4e} 0 50p",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata pump_start.txt i(vout)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_pump_start(waves):
+    """Up and dn charge of every slot over its settled value, and the current between pulses, against time after pump_en.
+
+    The quiet window gives the current that flows without a pulse, which is taken out of the
+    pulse windows before their charges are scaled.
+    """
+    t, current = np.asarray(waves["time"], float), np.asarray(waves["i(vout)"], float)
+    if t.size < 2 or t[-1] < START_ENABLE + START_SLOTS * START_SLOT * 0.999:
+        raise ValueError("the pump start-up run ended early")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+
+    def between(start, stop):
+        return float(np.interp(stop, t, charge) - np.interp(start, t, charge))
+
+    pulse_window = START_DN - START_UP
+    rows = []
+    for slot in range(START_SLOTS):
+        base = START_ENABLE + slot * START_SLOT
+        quiet = between(base + START_QUIET, base + START_SLOT) / (START_SLOT - START_QUIET)
+        up = between(base + START_UP - 0.3e-9, base + START_DN - 0.3e-9) - quiet * pulse_window
+        dn = quiet * pulse_window - between(base + START_DN - 0.3e-9, base + START_QUIET)
+        rows.append((slot * START_SLOT, up, dn, quiet))
+    rows = np.array(rows)
+
+    # Settled when the means of the last two 75 ns of the run agree within 3 %. At ss the dn
+    # charge of single slots moves between two levels 5 % apart every 100 ns or so, which
+    # these means average out.
+    part = START_SLOTS * 15 // 100
+    last, before = np.mean(rows[-part:, 1:3], axis=0), np.mean(rows[-2 * part:-part, 1:3], axis=0)
+    if np.any(last <= 0):
+        raise ValueError("a settled pump pulse carries charge of the wrong sign")
+    if np.any(np.abs(last - before) > 0.03 * last):
+        raise ValueError(f"the pump has not settled {START_SLOTS * START_SLOT * 1e9:.0f} ns after pump_en")
+    final = (last + before) / 2
+    return {"start_s": rows[:, 0].tolist(), "start_up": (rows[:, 1] / final[0]).tolist(),
+            "start_dn": (rows[:, 2] / final[1]).tolist(), "start_quiet_a": rows[:, 3].tolist(),
+            "start_pulse_up_a": float(final[0] / START_WIDTH), "start_pulse_dn_a": float(final[1] / START_WIDTH)}
 
 
 # FILTER
@@ -288,7 +444,7 @@ def converter_deck(header, netlist, vdd, n):
     """Detector and converters with the fire pulses of N at 50 MHz, one phase error a cycle."""
     t_vco = REF_PERIOD / n
     lines = _head("oshspur model fit: detector and converters", header, netlist)
-    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines()
+    lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0", "ibn1", "ibp0"))
     first = 5e-9
     fb_points, ref_points, fire_points = ["0 0"], ["0 0"], ["0 0"]
     for cycle, error in enumerate(PHASE_ERRORS):
@@ -312,7 +468,13 @@ def converter_deck(header, netlist, vdd, n):
               "xpfd vdd 0 ref fb pump_en up upb dn dnb pfd",
               "xconv vdd 0 up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv",
               "cwup up 0 8f", "cwupb upb 0 8f", "cwdn dn 0 8f", "cwdnb dnb 0 8f",
-              "cwfire fire 0 16f", "cwup4 up4 0 20f", "cwdn4 dn4 0 20f", "",
+              "cwfire fire 0 16f", "cwup4 up4 0 10f", "cwdn4 dn4 0 10f", "",
+              "* PUMP AS THE LOAD, QUARTER MODE AT CODE 4",
+              "* With 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop.",
+              "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500",
+              "vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2_src 0 {vdd}", "rgain2 gain2_src gain2 500",
+              f"vout vctrl 0 {vdd / 2}",
+              "xcp vdd 0 up4 dn4 pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
               f".tran 5p {t_stop:.4e} 0 30p",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata converters.txt v(ref) v(fb) v(up) v(dn) v(fire) v(up4) v(dn4)", ".endc", ".end"]
@@ -450,6 +612,13 @@ def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
     run_deck(folder, "fit_pump", pump_deck(header, netlist, vdd))
     fit |= fit_pump(measure.read_table(folder / "pump.txt", ["quarter", "code", "side", "current"]))
 
+    run_deck(folder, "fit_pump_width", pump_width_deck(header, netlist, vdd))
+    fit |= fit_pump_widths(measure.read_wrdata(folder / "pump_width.txt"), vdd,
+                           fit["i_up_quarter"][START_CODE], fit["i_dn_quarter"][START_CODE])
+
+    run_deck(folder, "fit_pump_start", pump_start_deck(header, netlist, vdd, fit["vpre"]))
+    fit |= fit_pump_start(measure.read_wrdata(folder / "pump_start.txt"))
+
     run_deck(folder, "fit_filter", filter_deck(header, netlist, vdd))
     ac = measure.read_wrdata(folder / "filter.txt")
     fit |= fit_filter(ac["frequency"], ac["zr"] + 1j * ac["zi"])
@@ -461,7 +630,7 @@ def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
     fit |= fit_firing(measure.read_wrdata(folder / "firing.txt"), vdd, n)
 
     fit["latency_s"] = latency(fit)
-    fit["cpu_s"] = {name: round(CPU_SECONDS[name], 1) for name in
-                    ("fit_ring", "fit_pump", "fit_filter", "fit_converters", "fit_firing")}
+    decks = ("fit_ring", "fit_pump", "fit_pump_width", "fit_pump_start", "fit_filter", "fit_converters", "fit_firing")
+    fit["cpu_s"] = {name: round(CPU_SECONDS[name], 1) for name in decks}
     (folder / "model_fit.json").write_text(json.dumps(fit, indent=1))
     return fit

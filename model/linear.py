@@ -7,9 +7,9 @@ from model import fit as blocks
 REF_HZ = 50e6
 N_RANGE = (12, 13, 14, 15, 16)
 SEARCH_CYCLES = 64
-GAIN_CYCLES = 128
+GAIN_CYCLES = 256
 GAIN_DESIGN_X2000 = 487 * GAIN_CYCLES  # 0.25 per volt over the presets' 0.974 V at tt, times 2000
-GAIN_PERMILLE = (833, 870, 909, 952, 1000, 1053, 1111, 1176)
+GAIN_PERMILLE = (810, 850, 895, 944, 1000, 1063, 1133, 1214)  # 17/(21 - code) of code 4, as in cells/cp.spice
 DRIFT = 0.06  # largest drift of a held band over temperature and supply, from the drift bench at tt
 
 # Design values of the budget at tt, N = 14

@@ -99,3 +99,30 @@ def read_search(path):
     if not results:
         raise ValueError(f"{path}: no results")
     return results
+
+
+def search_failure(target, found, tolerance):
+    """Why the frequency search for target (MHz) gave no trimmed output, or None when it did.
+
+    found holds the search's lines for that target. unreached is 1 when the ring cannot reach
+    the target at the end of its band and vctrl range, and 0 when the search ran out of probes.
+    """
+    for name in ("band", "vctrl", "f_mhz"):
+        if name not in found:
+            raise ValueError(f"{target} MHz: {name} missing from the search results")
+    if not tolerance > 0:
+        raise ValueError(f"frequency tolerance must be positive, got {tolerance!r}")
+    band, vctrl, frequency = int(found["band"]), found["vctrl"], found["f_mhz"]
+    if "no_clock" in found:
+        return f"{target} MHz: no clock edges on ck0 within a probe at band {int(found['no_clock'])}"
+    if "unreached" in found:
+        if found["unreached"] not in (0, 1):
+            raise ValueError(f"{target} MHz: unreached must be 0 or 1, got {found['unreached']!r}")
+        if found["unreached"] == 1:
+            side = "fast" if frequency > target else "slow"
+            return (f"{target} MHz is out of the ring's reach: band {band} at vctrl {vctrl:.3f} V, the end of the "
+                    f"window, runs {side} at {frequency:.1f} MHz")
+        return f"{target} MHz: the search ran out of probes at band {band}, vctrl {vctrl:.3f} V and {frequency:.1f} MHz"
+    if abs(frequency / target - 1) > tolerance:
+        return f"{target} MHz: the search ended at {frequency:.1f} MHz, band {band}, vctrl {vctrl:.3f} V"
+    return None

@@ -24,7 +24,7 @@ package pll_pkg;
   localparam int BIAS_CYCLES   = 100;  // 2 us
   localparam int SETTLE_CYCLES = 16;   // band or preset change before a window
   localparam int SEARCH_CYCLES = 64;
-  localparam int GAIN_CYCLES   = 128;
+  localparam int GAIN_CYCLES   = 256;  // one count is 1.6% of the design difference
   localparam int LOCK_CYCLES   = 32;
   localparam int LOCK_WINDOWS  = 4;
   localparam int ACQUIRE_LIMIT = 1024; // cycles of acquisition before the band search is repeated
@@ -38,18 +38,18 @@ package pll_pkg;
   localparam int SEARCH_TARGET = SEARCH_CYCLES;
   localparam int GAIN_DESIGN_X2000 = 487 * GAIN_CYCLES;
 
-  // Pump current of each gain code in per mille of code 4, 20/(24 - code) as
-  // in cells/cp.spice.
+  // Pump current of each gain code in per mille of code 4, 17/(21 - code) as
+  // in cells/cp.spice. The pump keeps these ratios in booster mode.
   function automatic logic [10:0] gain_permille(input logic [2:0] code);
     case (code)
-      3'd0:    gain_permille = 11'd833;
-      3'd1:    gain_permille = 11'd870;
-      3'd2:    gain_permille = 11'd909;
-      3'd3:    gain_permille = 11'd952;
+      3'd0:    gain_permille = 11'd810;
+      3'd1:    gain_permille = 11'd850;
+      3'd2:    gain_permille = 11'd895;
+      3'd3:    gain_permille = 11'd944;
       3'd4:    gain_permille = 11'd1000;
-      3'd5:    gain_permille = 11'd1053;
-      3'd6:    gain_permille = 11'd1111;
-      default: gain_permille = 11'd1176;
+      3'd5:    gain_permille = 11'd1063;
+      3'd6:    gain_permille = 11'd1133;
+      default: gain_permille = 11'd1214;
     endcase
   endfunction
 

@@ -44,8 +44,8 @@ module pll_seq (
 
   // WINDOW COUNTER
   logic [1:0]  phase;
-  logic [7:0]  timer;
-  logic [7:0]  length;
+  logic [8:0]  timer;
+  logic [8:0]  length;
   logic        settle_only;
   logic [9:0]  start_value;
   logic        done;
@@ -67,6 +67,7 @@ module pll_seq (
   logic [9:0]  next_best_count;
   logic [3:0]  next_result;
   logic        reachable;
+  logic [9:0]  low_count;      // bottom-preset count of the trim, full width
   logic [9:0]  difference;
   logic [2:0]  gain_code;
 
@@ -84,7 +85,7 @@ module pll_seq (
   // Gain code from the count difference between the window's top and
   // bottom presets. Each code boundary lies halfway between the pump
   // currents of its two neighbours.
-  assign difference = (count >= {2'b00, count_lo}) ? count - {2'b00, count_lo} : 10'd0;
+  assign difference = (count >= low_count) ? count - low_count : 10'd0;
 
   function automatic logic [9:0] gain_threshold(input int code);
     int pair;
@@ -101,6 +102,11 @@ module pll_seq (
 
   function automatic logic [7:0] saturate(input logic [9:0] value);
     saturate = (value > 10'd255) ? 8'd255 : value[7:0];
+  endfunction
+
+  // The BAND register holds the trim counts per 128 cycles, so they fit 8 bits.
+  function automatic logic [7:0] trim_report(input logic [9:0] value);
+    trim_report = saturate(10'(int'(value) * 128 / GAIN_CYCLES));
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)
@@ -125,6 +131,7 @@ module pll_seq (
       last_count    <= '0;
       count_lo      <= '0;
       count_hi      <= '0;
+      low_count     <= '0;
       bit_index     <= '0;
       result        <= '0;
       best_band     <= '0;
@@ -139,30 +146,30 @@ module pll_seq (
       // WINDOW COUNTER
       case (phase)
         W_SETTLE:
-          if (timer >= 8'(SETTLE_CYCLES - 1) && settle_only) begin
+          if (timer >= 9'(SETTLE_CYCLES - 1) && settle_only) begin
             phase <= W_IDLE;
             done  <= 1'b1;
-          end else if (timer >= 8'(SETTLE_CYCLES - 1) && !snap_busy) begin
+          end else if (timer >= 9'(SETTLE_CYCLES - 1) && !snap_busy) begin
             snap_request <= 1'b1;
             timer        <= '0;
             phase        <= W_COUNT;
-          end else if (timer == 8'hff) begin
+          end else if (timer == 9'd255) begin
             // No acknowledge came back, so the ring is not running and the count is zero.
             count <= '0;
             phase <= W_IDLE;
             done  <= 1'b1;
           end else begin
-            timer <= timer + 8'd1;
+            timer <= timer + 9'd1;
           end
         W_COUNT: begin
           if (snap_valid)
             start_value <= snap_value;
-          if (timer == length - 8'd1) begin
+          if (timer == length - 9'd1) begin
             snap_request <= 1'b1;
             timer        <= '0;
             phase        <= W_CLOSE;
           end else begin
-            timer <= timer + 8'd1;
+            timer <= timer + 9'd1;
           end
         end
         W_CLOSE:
@@ -170,12 +177,12 @@ module pll_seq (
             count <= snap_value - start_value;
             phase <= W_IDLE;
             done  <= 1'b1;
-          end else if (timer == 8'd63) begin
+          end else if (timer == 9'd63) begin
             count <= '0;
             phase <= W_IDLE;
             done  <= 1'b1;
           end else begin
-            timer <= timer + 8'd1;
+            timer <= timer + 9'd1;
           end
         default: ;
       endcase
@@ -206,7 +213,7 @@ module pll_seq (
                 preset_sel  <= gain_override ? PRESET_MID : PRESET_BOTTOM;
                 phase       <= W_SETTLE;
                 timer       <= '0;
-                length      <= 8'(GAIN_CYCLES);
+                length      <= 9'(GAIN_CYCLES);
                 settle_only <= gain_override;
               end else begin
                 band        <= 4'd8;
@@ -214,7 +221,7 @@ module pll_seq (
                 state       <= ST_SEARCH;
                 phase       <= W_SETTLE;
                 timer       <= '0;
-                length      <= 8'(SEARCH_CYCLES);
+                length      <= 9'(SEARCH_CYCLES);
                 settle_only <= 1'b0;
               end
             end
@@ -256,7 +263,7 @@ module pll_seq (
                   state       <= ST_GAIN;
                   step        <= 2'd0;
                   preset_sel  <= gain_override ? PRESET_MID : PRESET_BOTTOM;
-                  length      <= 8'(GAIN_CYCLES);
+                  length      <= 9'(GAIN_CYCLES);
                   settle_only <= gain_override;
                 end
               end
@@ -274,7 +281,7 @@ module pll_seq (
                 preset_sel  <= gain_override ? PRESET_MID : PRESET_BOTTOM;
                 phase       <= W_SETTLE;
                 timer       <= '0;
-                length      <= 8'(GAIN_CYCLES);
+                length      <= 9'(GAIN_CYCLES);
                 settle_only <= gain_override;
               end
             end
@@ -294,11 +301,12 @@ module pll_seq (
                 phase       <= W_IDLE;
                 acquire_timer <= '0;
               end else if (step == 2'd0) begin
-                count_lo   <= saturate(count);
+                low_count  <= count;
+                count_lo   <= trim_report(count);
                 step       <= 2'd1;
                 preset_sel <= PRESET_TOP;
               end else begin
-                count_hi    <= saturate(count);
+                count_hi    <= trim_report(count);
                 gain        <= gain_code;
                 step        <= 2'd2;
                 preset_sel  <= PRESET_MID;

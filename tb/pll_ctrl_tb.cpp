@@ -21,8 +21,9 @@ static const double C1 = 30e-12;
 static const double PRESET_TAU = 30e-9;
 static const double DUTYC_DELAY = 140e-9;   // comparator decision, below the 150 ns allowed
 static const double SUBSTEP = 50e-12;
-static const int GAIN_PERMILLE[8] = {833, 870, 909, 952, 1000, 1053, 1111, 1176};
-static const int GAIN_DESIGN_X2000 = 487 * 128;
+static const int GAIN_PERMILLE[8] = {810, 850, 895, 944, 1000, 1063, 1133, 1214};
+static const int GAIN_CYCLES = 256;
+static const int GAIN_DESIGN_X2000 = 487 * GAIN_CYCLES;
 static int firing_offset[17];               // s for each N, from the command line
 static const double PRESET_LOW = 0.375;     // bias ladder at tt, volts
 static const double PRESET_HIGH = 1.349;
@@ -479,7 +480,7 @@ static void expected_band(const BandMap &map, double target, int &nearest, doubl
   slack = best + 2.0 / 64 * target;
 }
 
-// Gain code by the logic's rule for a count difference over a window of 128.
+// Gain code by the logic's rule for a count difference over a trim window.
 static int gain_rule(int difference) {
   int code = 0;
   for (int g = 0; g < 7; g++) {
@@ -543,15 +544,17 @@ static void case_gain(const BandMap &map, unsigned seed) {
   double kvco_per_f = (f_hi - f_lo) / target / (PRESET_HIGH - PRESET_LOW);
   int ideal = ideal_gain_code(kvco_per_f);
   BandReg reg(loop.read(2));
-  double lo = 128 * f_lo / target, hi = 128 * f_hi / target;
+  double lo = GAIN_CYCLES * f_lo / target, hi = GAIN_CYCLES * f_hi / target;
   // Each count may be one off, so the difference may be two off.
   int low_code = gain_rule((int)std::ceil(hi - lo + 2)), high_code = gain_rule((int)std::floor(hi - lo - 2));
   check(reg.gain >= low_code && reg.gain <= high_code, "gain code %d, %d to %d from counts %.1f %.1f", reg.gain,
         low_code, high_code, lo, hi);
   check(std::abs(reg.gain - ideal) <= 1, "gain code %d, ideal %d from Kvco/f %.3f", reg.gain, ideal, kvco_per_f);
   check(reg.gain == loop.dut->gain, "BAND reads gain %d, pins %d", reg.gain, loop.dut->gain);
-  check(std::fabs(reg.count_lo - lo) <= 2 && std::fabs(reg.count_hi - hi) <= 2,
-        "Kvco counts %d %d, model %.1f %.1f", reg.count_lo, reg.count_hi, lo, hi);
+  // BAND holds the counts per 128 cycles.
+  double per_128 = 128.0 / GAIN_CYCLES;
+  check(std::fabs(reg.count_lo - per_128 * lo) <= 2 && std::fabs(reg.count_hi - per_128 * hi) <= 2,
+        "Kvco counts %d %d, model %.1f %.1f", reg.count_lo, reg.count_hi, per_128 * lo, per_128 * hi);
   check(reg.band == band, "BAND reads band %d, pins %d", reg.band, band);
   double residue = GAIN_PERMILLE[reg.gain] / 1000.0 * kvco_per_f / 0.25 - 1;
   end_case("band %d code %d ideal %d, Kvco/f %.3f per volt over the window, Icp*Kvco/f residue %+.1f %%",

@@ -56,3 +56,26 @@ def test_command_log_is_read(tmp_path):
     from tools.bench_times import run_cpu
     (tmp_path / "command.log").write_text("bw_mhz = 1.9\ncpu_minutes = 4.0\n")
     assert run_cpu(tmp_path) == (240.0, "cpu")
+
+
+def test_fault_runs_are_listed_by_fault(tmp_path):
+    from tools.bench_times import fault_rows
+    for fault, bench, minutes in (("model_slip", "model", 5.0), ("conv_slip", "conv", 2.0)):
+        run = tmp_path / fault / "run" / "spec" / bench / "tt"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"cpu_minutes = {minutes}\n")
+    assert fault_rows(tmp_path) == [("conv_slip", "conv tt", 120.0, "cpu"), ("model_slip", "model tt", 300.0, "cpu")]
+
+
+def test_missing_fault_runs_fail(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+    spec = tmp_path / "spec" / "vco" / "tt"
+    spec.mkdir(parents=True)
+    (spec / "command.log").write_text("cpu_minutes = 1.0\n")
+    script = Path(__file__).resolve().parent.parent / "tools" / "bench_times.py"
+    done = subprocess.run([sys.executable, str(script), str(tmp_path / "spec"), "--faults", str(tmp_path / "faults")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no fault runs" in done.stderr

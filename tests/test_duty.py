@@ -137,3 +137,46 @@ def test_read_search_raises_on_garbled_files(tmp_path, text):
 def test_read_search_raises_on_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         duty.read_search(tmp_path / "none.txt")
+
+
+# SEARCH FAILURES
+
+REACHED = {"band": 5, "vctrl": 0.974, "f_mhz": 798.2}
+
+
+def test_search_failure_passes_a_reached_target():
+    assert duty.search_failure(800, REACHED, 0.02) is None
+    # unreached is written only when the deck gave up, so even a frequency inside the tolerance fails.
+    assert duty.search_failure(800, dict(REACHED, unreached=0), 0.02) is not None
+
+
+def test_search_failure_names_the_fast_and_the_slow_end():
+    fast = duty.search_failure(600, {"band": 0, "vctrl": 0.35, "f_mhz": 714.4, "unreached": 1}, 0.02)
+    slow = duty.search_failure(800, {"band": 15, "vctrl": 1.45, "f_mhz": 702.0, "unreached": 1}, 0.02)
+    assert "out of the ring's reach" in fast and "fast at 714.4 MHz" in fast and "band 0" in fast
+    assert "slow at 702.0 MHz" in slow and "band 15" in slow
+
+
+def test_search_failure_reads_the_tolerance_on_both_sides():
+    # 2.5 % off fails above and below the target; 1.5 % off passes on both sides.
+    assert duty.search_failure(600, dict(REACHED, f_mhz=615.0), 0.02) is not None
+    assert duty.search_failure(600, dict(REACHED, f_mhz=585.0), 0.02) is not None
+    assert duty.search_failure(600, dict(REACHED, f_mhz=609.0), 0.02) is None
+    assert duty.search_failure(600, dict(REACHED, f_mhz=591.0), 0.02) is None
+
+
+def test_search_failure_reports_probes_run_out_and_a_missing_clock():
+    assert "ran out of probes" in duty.search_failure(600, dict(REACHED, f_mhz=640.0, unreached=0), 0.02)
+    assert "no clock edges" in duty.search_failure(600, dict(REACHED, f_mhz=0.0, unreached=0, no_clock=8), 0.02)
+
+
+@pytest.mark.parametrize("found", [{"vctrl": 0.9, "f_mhz": 600.0}, {"band": 3, "f_mhz": 600.0},
+                                   {"band": 3, "vctrl": 0.9}, dict(REACHED, unreached=2)])
+def test_search_failure_raises_on_garbled_results(found):
+    with pytest.raises(ValueError):
+        duty.search_failure(800, found, 0.02)
+
+
+def test_search_failure_raises_on_a_bad_tolerance():
+    with pytest.raises(ValueError):
+        duty.search_failure(800, REACHED, 0)

@@ -98,6 +98,137 @@ def test_pump_rejects_a_swapped_side_and_a_missing_point():
         blocks.fit_pump(table)
 
 
+# PUMP CHARGE AGAINST WIDTH
+
+def width_waves(up_lost=50e-12, dn_lost=30e-12, up=6e-6, dn=5e-6, step=2e-12, sets=2, drop=None):
+    """Pump input pulses of every width and the output current, each pulse losing a fixed width of its charge."""
+    t = np.arange(0, blocks.PULSE_START + sets * len(blocks.PULSE_WIDTHS) * blocks.PULSE_SLOT + step / 2, step)
+    current, pulses = np.zeros_like(t), {"up": [], "dn": []}
+    for slot, width in enumerate(blocks.PULSE_WIDTHS * sets):
+        base = blocks.PULSE_START + slot * blocks.PULSE_SLOT
+        for side, offset, amplitude, lost in (("up", blocks.START_UP, up, up_lost), ("dn", blocks.START_DN, -dn, dn_lost)):
+            if drop == (side, slot):
+                continue
+            pulses[side].append((base + offset, width))
+            carried = max(width - lost, 0.0)
+            on = (t >= base + offset) & (t < base + offset + carried)
+            current[on] += amplitude
+    return {"time": t, "i(vout)": current, "v(up)": pulse_wave(t, pulses["up"]), "v(dn)": pulse_wave(t, pulses["dn"])}
+
+
+def test_pump_widths_give_the_charge_of_each_side():
+    result = blocks.fit_pump_widths(width_waves(), 1.8, 6e-6, 5e-6)
+    assert result["pulse_in_up_s"] == pytest.approx(list(blocks.PULSE_WIDTHS), abs=3e-12)
+    assert result["pulse_charge_up_s"][0] == pytest.approx(50e-12, abs=3e-12)
+    assert result["pulse_charge_up_s"][-1] == pytest.approx(950e-12, abs=3e-12)
+    assert result["pulse_charge_dn_s"][0] == pytest.approx(70e-12, abs=3e-12)
+    assert result["pulse_charge_dn_s"][3] == pytest.approx(270e-12, abs=3e-12)
+    # Read against 1.5 times the DC current, each width carries two thirds
+    scaled = blocks.fit_pump_widths(width_waves(), 1.8, 9e-6, 5e-6)
+    assert scaled["pulse_charge_up_s"][-1] == pytest.approx(950e-12 / 1.5, abs=3e-12)
+
+
+def test_pump_widths_reject_a_missing_pulse_a_dead_side_and_a_short_run():
+    missing = width_waves(drop=("dn", len(blocks.PULSE_WIDTHS) + 2))
+    with pytest.raises(ValueError, match="dn pulse of slot"):
+        blocks.fit_pump_widths(missing, 1.8, 6e-6, 5e-6)
+    with pytest.raises(ValueError, match="widest up pulse"):
+        blocks.fit_pump_widths(width_waves(up=1e-6), 1.8, 6e-6, 5e-6)
+    with pytest.raises(ValueError, match="ended early"):
+        blocks.fit_pump_widths(width_waves(sets=1), 1.8, 6e-6, 5e-6)
+    with pytest.raises(ValueError, match="positive"):
+        blocks.fit_pump_widths(width_waves(), 1.8, 6e-6, -5e-6)
+
+
+def test_pulse_charge_table_starts_at_zero_and_rejects_a_bad_table():
+    fit = {"pulse_in_up_s": [0.1e-9, 0.2e-9, 0.4e-9], "pulse_charge_up_s": [0.02e-9, 0.15e-9, 0.36e-9]}
+    text = behaviour.pulse_charge(fit, "up", "v(width)")
+    assert text == "pwl(v(width), -1, 0, 0, 0, 0.1, 0.02, 0.2, 0.15, 0.4, 0.36)"
+    with pytest.raises(ValueError, match="dn charge table"):
+        behaviour.pulse_charge(fit, "dn", "v(width)")
+    with pytest.raises(ValueError, match="rising positive"):
+        behaviour.pulse_charge(fit | {"pulse_in_up_s": [0.2e-9, 0.1e-9, 0.4e-9]}, "up", "v(width)")
+
+
+# PUMP START-UP
+
+def start_waves(up_scale, dn_scale, quiet, slots=blocks.START_SLOTS, up=6e-6, dn=5e-6, step=2e-12):
+    """Pump output current of the start-up run, each side's pulse current and the quiet current set per slot."""
+    t = np.arange(0, blocks.START_ENABLE + slots * blocks.START_SLOT + step / 2, step)
+    current = np.zeros_like(t)
+    slot = np.floor((t - blocks.START_ENABLE) / blocks.START_SLOT).astype(int)
+    inside = t - blocks.START_ENABLE - slot * blocks.START_SLOT
+    valid = (slot >= 0) & (slot < slots)
+    for index in np.unique(slot[valid]):
+        here = valid & (slot == index)
+        current[here] += quiet(index)
+        up_on = here & (inside >= blocks.START_UP) & (inside < blocks.START_UP + blocks.START_WIDTH)
+        dn_on = here & (inside >= blocks.START_DN) & (inside < blocks.START_DN + blocks.START_WIDTH)
+        current[up_on] += up * up_scale(index)
+        current[dn_on] -= dn * dn_scale(index)
+    return {"time": t, "i(vout)": current}
+
+
+def test_pump_start_scales_and_quiet_current():
+    waves = start_waves(lambda k: min(1.0, k / 40), lambda k: 2.0 if k == 10 else 1.0,
+                        lambda k: -1e-6 if 5 <= k <= 8 else 0.0)
+    result = blocks.fit_pump_start(waves)
+    assert result["start_s"][20] == pytest.approx(20 * blocks.START_SLOT)
+    assert result["start_up"][20] == pytest.approx(0.5, abs=0.01)
+    assert result["start_up"][60] == pytest.approx(1.0, abs=0.01)
+    assert result["start_dn"][10] == pytest.approx(2.0, abs=0.01)
+    assert result["start_dn"][30] == pytest.approx(1.0, abs=0.01)
+    assert result["start_quiet_a"][6] == pytest.approx(-1e-6, rel=0.01)
+    assert result["start_quiet_a"][12] == pytest.approx(0.0, abs=1e-9)
+    assert result["start_pulse_up_a"] == pytest.approx(6e-6, rel=0.01)
+    assert result["start_pulse_dn_a"] == pytest.approx(5e-6, rel=0.01)
+
+
+def test_pump_start_rejects_an_unsettled_a_swapped_and_a_short_run():
+    ramp = start_waves(lambda k: k / blocks.START_SLOTS, lambda k: 1.0, lambda k: 0.0)
+    with pytest.raises(ValueError, match="not settled"):
+        blocks.fit_pump_start(ramp)
+    swapped = start_waves(lambda k: -1.0, lambda k: 1.0, lambda k: 0.0)
+    with pytest.raises(ValueError, match="wrong sign"):
+        blocks.fit_pump_start(swapped)
+    short = start_waves(lambda k: 1.0, lambda k: 1.0, lambda k: 0.0, slots=blocks.START_SLOTS // 2)
+    with pytest.raises(ValueError, match="ended early"):
+        blocks.fit_pump_start(short)
+
+
+def test_start_tables_hold_their_ends_and_reject_a_bad_table():
+    fit = {"start_s": [0.0, 5e-9, 10e-9], "start_up": [0.0, 0.5, 1.0], "start_dn": [2.0, 1.5, 1.0],
+           "start_quiet_a": [0.0, -1e-6, 0.0]}
+    up, dn, quiet = behaviour.start_tables(fit)
+    # Pulse centres: up 0.8 ns and dn 2.8 ns into each slot
+    assert up.startswith("pwl(v(pump_on), -1e+06, 0, 0.8, 0, 5.8, 0.5, 10.8, 1, 1e+06, 1)")
+    assert "2.8, 2, 7.8, 1.5" in dn
+    assert "-1e-06" in quiet
+    with pytest.raises(ValueError, match="rising times"):
+        behaviour.start_tables(fit | {"start_s": [0.0, 10e-9, 5e-9]})
+    with pytest.raises(ValueError, match="start-up tables"):
+        behaviour.start_tables({key: value for key, value in fit.items() if key != "start_dn"})
+
+
+def test_step_deck_enables_the_pump_before_the_step():
+    fit = synthetic_fit() | {"start_s": [0.0, 5e-9], "start_up": [1.0, 1.0], "start_dn": [1.0, 1.0],
+                             "start_quiet_a": [0.0, 0.0], "reset_delay_s": 0.18e-9, "detector_gain": 1.0,
+                             "pulse_in_up_s": [0.1e-9, 1e-9], "pulse_charge_up_s": [0.05e-9, 0.95e-9],
+                             "pulse_in_dn_s": [0.1e-9, 1e-9], "pulse_charge_dn_s": [0.05e-9, 0.95e-9],
+                             "i_up_full": [24e-6] * 8, "i_dn_full": [24e-6] * 8, "i_up_quarter": [6e-6] * 8,
+                             "i_dn_quarter": [6e-6] * 8, "conv_gain_up": 1.0, "conv_gain_dn": 1.0,
+                             "conv_offset_up_s": 0.0, "conv_offset_dn_s": 0.0, "r1": 26e3, "c1": 30e-12,
+                             "c2": 1.25e-12, "fb_width_s": 1.4e-9, "fire_offset_s": 2.8e-9, "fire_width_s": 2.8e-9}
+    text = behaviour.step_deck(fit, 14, 7, 0.9, 0.5e-9, 1e-6, pump_lead=17e-9)
+    pump = [line for line in text.split("\n") if line.startswith("vpump ")][0]
+    reference = [line for line in text.split("\n") if line.startswith("vref ")][0]
+    assert "2.00000e-09 0 2.10000e-09" in pump
+    # First reference edge 0.5 ns after the fb edge at 2 + 17 ns, a late reference
+    assert float(reference.split()[5]) == pytest.approx(19.5e-9 - 0.5e-12, abs=1e-15)
+    phase = float([line for line in text.split("\n") if line.startswith(".ic v(p)=")][0].split("=")[1])
+    assert phase == pytest.approx(1 - (19e-9 - behaviour.EDGE_DELAY) * 680e6 / 14, abs=1e-6)
+
+
 # FILTER
 
 def impedance(f, r1, c1, c2):
@@ -329,3 +460,44 @@ def test_budget_design_gain_is_one():
     design = linear.DESIGN
     assert design["icp"] * design["r1"] * design["kvco"] / design["n"] == pytest.approx(7.8e6)
     assert math.isclose(linear.GAIN_DESIGN_X2000 / linear.GAIN_CYCLES / 2000, 0.25 * 0.974, rel_tol=2e-3)
+
+
+# STEP COMPARISON
+
+def loop_module():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_step_follows_the_transistor_start():
+    bench = loop_module()
+    assert bench.model_step(np.array([-511e-12, -480e-12])) == pytest.approx(511e-12)
+    assert bench.model_step(np.array([-489e-12, -520e-12])) == pytest.approx(489e-12)
+    with pytest.raises(ValueError, match="off lock"):
+        bench.model_step(np.array([511e-12]))
+    with pytest.raises(ValueError, match="no phase error"):
+        bench.model_step(np.array([]))
+
+
+def test_step_error_in_percent_of_the_step():
+    bench = loop_module()
+    transistor = np.array([-500e-12] * 3 + [-300e-12, -100e-12] + [0.0] * 6)
+    model = transistor.copy()
+    model[4] += 60e-12
+    assert bench.step_error(model, transistor, 0.5e-9) == pytest.approx(12.0)
+    model[7] -= 80e-12
+    assert bench.step_error(model, transistor, 0.5e-9) == pytest.approx(16.0)
+    assert bench.step_error(transistor, model, 0.5e-9) == pytest.approx(16.0)
+    with pytest.raises(ValueError, match="common reference cycles"):
+        bench.step_error(model[:5], transistor, 0.5e-9)
+
+
+def test_stored_comparison_fails_without_a_band_or_a_run(tmp_path, capsys):
+    bench = loop_module()
+    with pytest.raises(SystemExit, match="band"):
+        bench.compare_stored("tt", tmp_path, None, tmp_path / "out")
+    with pytest.raises(SystemExit, match="phase_error"):
+        bench.compare_stored("tt", tmp_path, 4, tmp_path / "out")
+    assert "cpu_minutes" in capsys.readouterr().out

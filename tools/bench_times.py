@@ -47,26 +47,52 @@ def table(spec_folder):
     return rows
 
 
+def fault_rows(faults_folder):
+    """Runs of every planted fault, each a copy of the project that reruns the benches of its row."""
+    rows = []
+    for spec in sorted(Path(faults_folder).glob("*/run/spec")):
+        for bench, point, seconds, source in table(spec):
+            rows.append((spec.parent.parent.name, f"{bench} {point}", seconds, source))
+    return rows
+
+
+def print_rows(rows, first):
+    total = 0.0
+    per_group = {}
+    for group, point, seconds, source in rows:
+        minutes = None if seconds is None else seconds / 60
+        print(f"{group:<{first}} {point:<28} {'none' if minutes is None else f'{minutes:.1f}':>8}  {source}")
+        if minutes is not None:
+            total += minutes
+            per_group[group] = per_group.get(group, 0.0) + minutes
+    print()
+    for group, minutes in per_group.items():
+        print(f"{group:<{first}} {'all runs':<28} {minutes:>8.1f}")
+    return total
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default="build/signoff/oshspur/spec")
+    parser.add_argument("--faults", help="the run's faults folder, whose reruns count towards the total")
     args = parser.parse_args()
     rows = table(args.folder)
     if not rows:
         sys.exit(f"no bench runs under {args.folder}")
     print(f"{'bench':<10} {'run':<28} {'minutes':>8}  source")
-    total = 0.0
-    per_bench = {}
-    for bench, point, seconds, source in rows:
-        minutes = None if seconds is None else seconds / 60
-        print(f"{bench:<10} {point:<28} {'none' if minutes is None else f'{minutes:.1f}':>8}  {source}")
-        if minutes is not None:
-            total += minutes
-            per_bench[bench] = per_bench.get(bench, 0.0) + minutes
-    print()
-    for bench, minutes in per_bench.items():
-        print(f"{bench:<10} {'all runs':<28} {minutes:>8.1f}")
+    total = print_rows(rows, 10)
     print(f"{'total':<10} {'':<28} {total:>8.1f}")
+    if args.faults is None:
+        return
+    faults = fault_rows(args.faults)
+    if not faults:
+        sys.exit(f"no fault runs under {args.faults}")
+    width = max(len(row[0]) for row in faults)
+    print()
+    print(f"{'fault':<{width}} {'run':<28} {'minutes':>8}  source")
+    fault_total = print_rows(faults, width)
+    print(f"{'faults':<{width}} {'':<28} {fault_total:>8.1f}")
+    print(f"sign-off CPU minutes, benches and faults: {total + fault_total:.1f}")
 
 
 if __name__ == "__main__":

@@ -32,12 +32,12 @@ After reset the bias is enabled, the pump is off and the filter is preset to mid
 | Band search | 1 | Four binary-search windows on band[3:0] | 4 x (16 + 64) |
 | Neighbours | 2 | The result's two neighbours are counted and the band nearest 64 counts is kept | 2 x (16 + 64) |
 | End band | 3 | Only for band 0 or 15: recount at the window edge on the target's side | 16 + 64 |
-| Loop-gain trim | 4 | Windows at the bottom and top presets, then 16 cycles at mid | 2 x (16 + 128) + 16 |
+| Loop-gain trim | 4 | Windows at the bottom and top presets, then 16 cycles at mid | 2 x (16 + 256) + 16 |
 | Acquisition | 5 | Preset released, pump on in bypass at full current | until lock |
 | Locked | 6 | Booster engaged, duty trim runs once | |
 | Calibration failed | 7 | cal_fail set, pump off, filter at mid | |
 
-The bench's behavioural loop locks 21.8 us after reset at every N and map. Each window is preceded by 16 cycles for the band or preset to settle.
+The bench's behavioural loop locks 26.9 us after reset at every N and map, and 28.6 us where the ff map ends on band 0 and recounts it. Each window is preceded by 16 cycles for the band or preset to settle.
 
 ### Counting fb
 
@@ -51,17 +51,19 @@ A search that ends on band 0 or 15 counts that band again with the filter preset
 
 ### Loop-gain trim
 
-The chosen band is counted over 128 cycles with the filter at the bottom (count_lo) and top (count_hi) of the window. The bias cell sets both presets from a copy of its reference current in an xhigh_po string, at 0.375 V and 1.349 V at tt, so the span does not follow the supply. We design for the tt span of 0.974 V, so
+The chosen band is counted over 256 cycles with the filter at the bottom and top of the window. The bias cell sets both presets from a copy of its reference current in an xhigh_po string, at 0.375 V and 1.349 V at tt, so the span does not follow the supply. We design for the tt span of 0.974 V, so
 
-count_hi - count_lo = 128 x (Kvco/f) x 0.974 V
+count_hi - count_lo = 256 x (Kvco/f) x 0.974 V
 
-with f the target frequency. The design value of Kvco/f is 0.25 per volt, which gives a difference of 31.2 (GAIN_DESIGN_X2000 = 487 x 128). The gain code is the one whose pump current brings (Kvco/f) x Icp nearest the design value, with each code boundary halfway between two neighbouring currents:
+with f the target frequency. The design value of Kvco/f is 0.25 per volt, which gives a difference of 62.3 (GAIN_DESIGN_X2000 = 487 x 256). The gain code is the one whose pump current brings (Kvco/f) x Icp nearest the design value, with each code boundary halfway between two neighbouring currents:
 
-| Count difference | 37 or more | 36 | 34-35 | 32-33 | 31 | 29-30 | 28 | 27 or less |
+| Count difference | 76 or more | 72-75 | 68-71 | 65-67 | 61-64 | 57-60 | 54-56 | 53 or less |
 |---|---|---|---|---|---|---|---|---|
 | gain[2:0] | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 
-The pump scales every current as 20/(24 - code), so the codes give 833, 870, 909, 952, 1000, 1053, 1111 and 1176 per mille of code 4. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice. A count can be one off, so the difference can be two off, which is 6.4% of 31.2. With half a code step (2.2% to 2.9%) on top, the residue of the trim can reach 9% in the worst case, against 4% in the loop-gain budget. We chose 128-cycle windows over 64, where the counting error alone is 13%. Windows of about 480 cycles would bring the counting error under 1.5%, but would add 14 us to the lock time, which the 30 us row cannot afford.
+The pump scales every current as 17/(21 - code), so the codes give 810, 850, 895, 944, 1000, 1063, 1133 and 1214 per mille of code 4, in steps of 4.9% to 7.1%. The range reaches down to the ff ring, whose Kvco/f between the presets needs 0.81 to 0.85 of code 4 (doc/notes/trim-code-range.md). The pump keeps these ratios in booster mode, because the converters' gain does not depend on the code. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice.
+
+A count can be one off, so the difference can be two off, which is 3.2% of 62.3. With half a code step (2.5% to 3.6%) on top, the residue of the trim can reach 7% in the worst case, against 4% in the loop-gain budget. The model's cases stay under 3% at tt, ss and ff (doc/notes/trim-count-windows.md, trim-code-range.md). The windows were 128 cycles long before, where one count was 3.2% of the difference and the model's worst case read 4.35% at ss. The longer windows add 5.1 us to the lock time. The bottom window's count is kept at full width for the difference, and the BAND register holds both counts per 128 cycles so that they fit 8 bits.
 
 The presets still follow the bias current times xhigh_po, which spreads by up to 3% over the corners. The span is 0.958 V at ss and 1.003 V at ff (`signoff sim -j 1 signoff/oshspur.toml bias --corner tt,ss,ff`, schematic), so the trim reads Kvco/f 1.7% low at ss and 3.0% high at ff. doc/notes/logic-gain-window-supply.md describes the supply-fed ladder that this replaced.
 
@@ -164,8 +166,8 @@ Writes to addresses 1 to 3 are ignored. The register block leaves reset two conf
 | 2 | BAND | 3:0 | band found |
 | | | 11:4 | count of the last window |
 | | | 14:12 | gain code |
-| | | 22:15 | count_lo |
-| | | 30:23 | count_hi |
+| | | 22:15 | count_lo, trim count at the bottom preset per 128 cycles |
+| | | 30:23 | count_hi, trim count at the top preset per 128 cycles |
 | 3 | DCC | 4:0 | trim found |
 | | | 9:5 | direct code |
 | | | 14:10 | chopped code |
@@ -231,12 +233,12 @@ Loop-gain figures of the gain cases (N = 14), with Kvco/f between the presets at
 
 | Map | Band | Gain code | Kvco/f, per volt | Icp x Kvco/f against design |
 |---|---|---|---|---|
-| tt | 4 | 3 | 0.272 | +3.7% |
-| ss | 7 | 5 | 0.239 | +0.6% |
-| ff | 2 | 0 | 0.299 | -0.2% |
+| tt | 4 | 2 | 0.272 | -2.5% |
+| ss | 7 | 5 | 0.239 | +1.6% |
+| ff | 2 | 1 | 0.299 | +1.8% |
 
-The tt case picks code 3 where the ideal is 2, because the difference of 33.9 counts lies just under the boundary of 34. Its residue stays inside the 4% of the loop-gain budget. These figures come from `python3 benches/logic.py` on the band maps in tests/cases.
+Every case takes its ideal code. With 128-cycle windows and the pump's earlier table (20/(24 - code)) the tt case took code 3 (+3.7%), because its difference of 33.9 counts lay just under the boundary of 34. These figures come from `python3 benches/logic.py` on the band maps in tests/cases.
 
-The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n12, search_ff_n13 and endband_ff_n12 (failures = 5).
+The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n13 and endband_ff_n12 (failures = 4, `python3 benches/logic.py` on a patched copy with the 256-cycle trim windows).
 
 The RTL reads in yosys with read_slang, given the arguments of the stock flow's slang front end (SYNTH_HDL_FRONTEND = slang), and `synth -top pll_ctrl -flatten` followed by `check -assert` gives 1856 generic cells and no latch. Yosys's own read_verilog does not take the package import, so the flow must use the slang front end.

@@ -7,14 +7,14 @@ The model is an ngspice deck built by `model/behaviour.py` from parameters that 
 | Ring and feedback divider | Verilog-A `oshspur_ring` (model/ring.va), one phase integrator at the feedback rate | Band map of bias and vco |
 | Firing taps | Four arcs of the same phase, every quarter reference cycle | fbdiv and booster_fire from quadrature sources |
 | Detector | XSPICE flip-flops and a reset AND gate | pfd with booster_conv as its load |
-| Booster converters | Integrator, hold and clear per side, one charge packet per firing | pfd and booster_conv |
-| Pump | B-source of the measured up and dn currents, per gain code and mode | bias and cp at mid window |
+| Booster converters | Integrator, hold and clear per side, one charge packet per firing | pfd and booster_conv with the pump as load |
+| Pump | B-source of the measured up and dn currents, per gain code and mode, with the charge of each width and the start-up after pump_en | bias and cp: DC at mid window, pulses of 0.1 to 1 ns, a start from pump_en at the preset level |
 | Filter | Verilog-A `oshspur_lpf` (model/lpf.va) with its preset switch | `.ac` of lpf |
 | Logic | pll_ctrl through d_cosim, built by Verilator | rtl/ |
 
 ## Ring and divider
 
-The divider is folded into the ring. The Verilog-A state `p` is the feedback phase in cycles less the phase of an ideal 50 MHz reference, and it is integrated from f(band, vctrl)/N - 50 MHz. In lock `p` stays near a constant, so the solver's relative tolerance never acts on a large number, and the trapezoidal rule integrates it exactly for a rate that is linear over each step. fb is high on the arc from phase 0 for the fitted fb width (one VCO period), and fire is high for the fitted fire width (two VCO periods) from each of the four instants fire_offset + k/4 (k = 0 to 3, in reference cycles). The edges are smooth (`t_edge`, 30 ps) and pass an RC of 10 ps before the adc_bridge, so the time step closes in on every edge and the bridge jitter stays near 10 ps.
+The divider is folded into the ring. The Verilog-A state `p` is the feedback phase in cycles less the phase of an ideal 50 MHz reference, and it is integrated from f(band, vctrl)/N - 50 MHz. In lock `p` stays near a constant, so the solver's relative tolerance never acts on a large number, and the trapezoidal rule integrates it exactly for a rate that is linear over each step. fb is high on the arc from phase 0 for the fitted fb width (one VCO period), and fire is high for the fitted fire width (two VCO periods) from each of the four instants fire_offset + k/4 (k = 0 to 3, in reference cycles). The edges are smooth (`t_edge`, 30 ps) and pass an RC of 10 ps before the adc_bridge. The adc_bridge sees an edge only at a time point, and the solver stepped over whole edges in 80 to 120 ps, so ring.va bounds the time step with `$bound_step`. It takes one stride to half an edge time before each rising edge of fb and fire, then steps of t_edge/10 (3 ps) until one edge time after it. The detector therefore sees fb within about 3 ps of the ring's phase. The falling edges are not bounded, since nothing in the model acts on them. The settling run's ring drives a transistor detector and sets edge_steps = 0, which leaves the time step to the solver.
 
 The band map is f_band(band) x (1 + k1 u + k2 u^2) with u = vctrl - vdd/2. f_band is the measured mid-window frequency of each of the 16 bands, and k1 and k2 are quadratics in the band code through bands 0, 7 and 15, each measured at 0.35 V, mid window and vdd - 0.35 V. Outside the window the map goes on along its end slope.
 
@@ -22,7 +22,21 @@ The firing offset is measured at the corner's own N (14 at tt, 15 at ss, 13 at f
 
 ## Detector, booster and pump
 
-The detector's reset gate has the fitted reset delay, so the narrower pulse in lock has the transistor detector's width. The booster integrates each detector pulse at 1 V/ns, hands the value to a hold node once both pulses have ended, and clears the integrator. Each firing then sends a charge of Iq max(0, g w + o), where w is the held width and g and o are the converter gain and offset fitted from the up4 and dn4 widths against the detector's pulses. The fit uses firings 1 to 3 of four cycles with the reference 0.6 and 0.3 ns early and late, so each side sees widths of about 0.15, 0.45 and 0.75 ns. A firing that sends no pulse (a width inside the converters' dead zone) is left out of the line, and the bench prints the excess width that the converters swallow beyond the detector's own pulse as conv_dead_zone_ps. The charge is carried by a 0.3 ns pulse of the pump source, so the charge is exact whatever the time step. In bypass the detector's pulses drive the full pump currents directly. The currents fall away within 0.15 V of either rail.
+The detector's reset gate has the fitted reset delay, so the narrower pulse in lock has the transistor detector's width. The booster integrates each detector pulse at 1 V/ns, hands the value to a hold node once both pulses have ended, and clears the integrator. Each firing then replays the width g w + o, where w is the held width and g and o are the converter gain and offset fitted from the up4 and dn4 widths against the detector's pulses. The fit uses firings 1 to 3 of four cycles with the reference 0.6 and 0.3 ns early and late, so each side sees widths of about 0.18, 0.48 and 0.78 ns. The converters drive the pump itself in that run (quarter mode, code 4, output held at mid window), because with 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop. A firing that sends no pulse (a width inside the converters' dead zone) is left out of the line, and the bench prints the excess width that the converters swallow beyond the detector's own pulse as conv_dead_zone_ps.
+
+The pump does not deliver charge in proportion to width. At tt a 0.1 ns pulse at its input carries almost nothing, a 0.15 ns pulse carries about 0.1 ns worth of its DC current, and above 0.3 ns each further nanosecond carries about 0.92 ns worth. A run of bias and pump with up and dn pulses of 0.1 to 1 ns gives each side a table of width in against charge over the DC current at code 4, and every replayed width passes through that table. Near lock the replays are about 0.14 ns, where the table's slope is 1.1 to 1.3, so the loop corrects small errors harder than a straight line would say. The charge is carried by a 0.3 ns pulse of the pump source, so it is exact whatever the time step. In bypass the detector's pulses drive the full pump currents directly. The currents fall away within 0.15 V of either rail.
+
+### Pump start-up
+
+While pump_en is low the pump pulls ibn0 to vss, and on enable the bias cell's 10 uA needs 150 to 250 ns to charge the pump's mirror gates again. The dn side conducts first, the up side follows about 140 ns later, and up to a few microamperes flow between pulses meanwhile. A run of bias and pump with the output held at the preset level vpre, pump_en rising at 5 ns and one up and one dn pulse of 0.6 ns every 5 ns gives, slot by slot, the charge of each side over its settled value and the current between pulses. The model replays them against the time since pump_en (node pump_on, in ns): the up and dn charges are scaled and the current between pulses is added to the pump's output. The run lasts 500 ns, and the means of its last two 75 ns must agree within 3 %, or the fit fails. The tables are taken in quarter mode and serve the bypass mode of acquisition as well.
+
+| Time after pump_en at tt, ns | 0 to 45 | 50 to 105 | 110 to 125 | 130 to 175 | 180 to 250 | from 280 |
+|---|---|---|---|---|---|---|
+| dn charge, of settled | under 0.1 | -0.4 to 1.3 | 1.5 to 4.4 | 1.1 to 1.4 | 0.7 to 1.1 | 1.00 |
+| up charge, of settled | under 0.1 | -0.6 to 0.9 | -0.3 to 0.2 | -0.4 to 0.2 | rising from -0.1 to 0.98 | 0.99 to 1.00 |
+| Current between pulses, uA | under 0.15 | -2.7 to 0 | 0.2 to 0.9 | -0.1 to 0.6 | -0.3 to 1.3 | under 0.01 |
+
+The figures are from the fit of the schematic at tt with the output at vpre (0.862 V), in the run `python3 benches/loop.py --corner tt --compare build/run/agree/ref_tt --band 4 --out build/run/agree/final_tt`.
 
 ## Logic
 
@@ -40,7 +54,7 @@ pll_ctrl runs inside the deck through d_cosim. `make model` builds it with Veril
 
 ### Linear loop
 
-For each N the bench repeats the logic's band search on the fitted map (successive approximation with counts of 64 cycles at the mid preset, then both neighbours, nearest count kept) and its gain rule (counts of 128 cycles at the bottom and top presets, code boundaries halfway between the currents of gain_permille, which are 20/(24 - code) of code 4 as in the pump, and a design difference for Kvco/f = 0.25 per volt over the presets' 0.974 V span at tt). The loop gain is
+For each N the bench repeats the logic's band search on the fitted map (successive approximation with counts of 64 cycles at the mid preset, then both neighbours, nearest count kept) and its gain rule (counts of 256 cycles at the bottom and top presets, code boundaries halfway between the currents of gain_permille, which are 17/(21 - code) of code 4 as in the pump in both modes, and a design difference for Kvco/f = 0.25 per volt over the presets' 0.974 V span at tt). The loop gain is
 
 L(s) = Icp Kvco Z(s) exp(-s latency) / (N s)
 
@@ -107,6 +121,18 @@ The jitter figure is the noise budget's own estimate (doc/noise.md). The CPU min
 
 tests/faults/model_c1_tiles.patch builds C1 of lpf from 4 MIM tiles in place of 16. The filter fit then reads C1 = 7.5 pF at tt (8.4 and 6.7 pF at ss and ff) and the phase margin falls to 36.9, 36.2 and 34.7 degrees at tt, ss and ff, so the [[fault]] entry expects spec:phase_margin to fail. It was checked on a patched copy under build/run/model/fault_copy with the bench's fit and linear loop.
 
+## Step comparison with the transistor loop
+
+The loop bench compares the model's response to the 0.5 ns phase step with the transistor loop's, cycle by cycle, and the row model_agreement holds the largest difference to 20 % of the step. The model is fitted to the same cells at the corner and starts at the vctrl where its fitted ring runs at the target. Its pump_en rises 17 ns before the stepped fb edge, as in both transistor decks, and its step is the transistor run's own first error (printed as model_step_ps), which misses 0.5 ns by about 10 ps because the reference is placed from a timing run. `--compare RUN --band B` repeats the comparison alone against the phase_error.txt, header and cells that a finished run left in its folder, for 2.5 to 3.5 CPU minutes in place of 20 to 25.
+
+| Corner | Transistor run | Before | Now |
+|---|---|---|---|
+| tt, N = 14, band 4 | whole loop, sign-off run of 17:13 UTC | 47.1 % | 14.4 % |
+| ss, N = 15, band 8 | settling run, sign-off run of 17:13 UTC | 34.1 % | 7.1 % |
+| ff, N = 13, band 1 | settling run, hand run of 19:09 UTC | 49.9 % | 8.6 % |
+
+The figures come from `python3 benches/loop.py --corner C --compare build/run/agree/ref_C --band B --out build/run/agree/final_C`, with the model fitted to the schematic cells of each run. The pump start-up, the pump's charge table, the converter load and the edge time steps above made the difference (doc/notes/loop-model-pump-start.md, doc/notes/loop-model-pump-width.md, doc/notes/loop-model-start-level.md). The largest difference left is at tt, where the whole loop dips to -35 ps near 0.4 us and then wanders by about 15 ps at 4 MHz. A settling run of the same detector, converters and pump with the fitted ring does not do this, so it comes from the ring, divider or firing taps as transistors.
+
 ## Programming interface
 
 The loop bench and the model bench share this interface (`import model`).
@@ -117,13 +143,13 @@ The loop bench and the model bench share this interface (`import model`).
 | `ring_subcircuit(fit, n, band, name="ring_model")` | subcircuit text with its `.model` card, ports `vdd vss vctrl ibvco fb fire` |
 | `osdi_control()` | `pre_osdi` lines for the deck's `.control` block, which must come before the circuit is read |
 | `ring_initial(instance, fit, n, band, vctrl, t_fb)` | `.ic` line that places the first fb rising edge of that instance at t_fb for a held vctrl (instance such as `"xring."`) |
-| `step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4)` | arrays of reference edge times and phase errors (fb - ref, s) of the model |
+| `step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4, pump_lead=17e-9)` | arrays of reference edge times and phase errors (fb - ref, s) of the model |
 
-`fit_blocks` takes the corner name, the sign-off header and netlist (or the same files written by `tools/simrun.py`), and a folder to work in. It runs five short transistor decks there and raises on any ngspice error or a measurement that cannot be made. `n` defaults to the corner's own N.
+`fit_blocks` takes the corner name, the sign-off header and netlist (or the same files written by `tools/simrun.py`), and a folder to work in. It runs seven short transistor decks there and raises on any ngspice error or a measurement that cannot be made. `n` defaults to the corner's own N.
 
 `ring_subcircuit` stands in for vco, fbdiv and booster_fire in the settling run. Its band is fixed, fb and fire leave through 200 ohm, and ibvco is loaded by a diode of the ring's band reference size. The ring's frequency does not follow ibvco. fire rises fire_offset after fb, as booster_fire places it, and lasts two VCO periods.
 
-`step_response` holds the filter at vctrl0 with the preset, releases it at once with the pump enabled at gain_code and the booster engaged (quarter mode), places the first fb edge at 5 ns and the first reference edge step_s later. A positive step is a late reference, so the first error is -step_s, as in the transistor loop bench.
+`step_response` holds the filter at vctrl0 with the preset and releases it at once, with the booster engaged (quarter mode) at gain_code. pump_en rises at 2 ns, the detector sees the first fb edge pump_lead later, and the first reference edge comes step_s after that. The ring's edge is placed 8 ps early to allow for the RC and the adc_bridge in front of the detector. A positive step is a late reference, so the first error is -step_s, as in the transistor loop bench.
 
 ## Fitted parameters
 
@@ -137,5 +163,8 @@ The loop bench and the model bench share this interface (`import model`).
 | reset_delay_s, detector_gain | narrower detector pulse in lock, slope of up - dn against the phase error |
 | conv_gain_up, conv_gain_dn, conv_offset_up_s, conv_offset_dn_s | converter width out against width in |
 | fire_to_pump_s | fire rising edge to the pump pulse |
+| pulse_in_up_s, pulse_charge_up_s, pulse_in_dn_s, pulse_charge_dn_s | pump input width against the width of DC current at code 4 that carries the same charge |
+| start_s, start_up, start_dn, start_quiet_a | start of each 5 ns slot after pump_en, charge of its up and dn pulse over the settled value, current between pulses (A) |
+| start_pulse_up_a, start_pulse_dn_a | settled charge of a 0.6 ns pulse over 0.6 ns |
 | fire_offset_s, fire_width_s, fb_width_s | firing instants after fb, less k quarter cycles |
 | latency_s | booster latency for the linear loop |

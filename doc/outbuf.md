@@ -40,18 +40,18 @@ The trim figures come from `signoff sim -j 1 signoff/oshspur.toml outbuf --corne
 
 The steps shrink toward the top of the range, and the ff corner sets the reach (dcc_reach_up, at least 100 ps). The power includes the comparator and the averages. The bench takes 52, 64 and 77 CPU seconds at tt, ss and ff.
 
-The duty rows come from `signoff sim -j 1 signoff/oshspur.toml duty --corner ss` and `--corner tt,ff --samples 3` (benches/duty.sp and benches/duty_post.py), mismatch samples on the schematic. CI runs six samples at each corner. Each run drives the ring (cells/vco.spice) from a 10 uA stand-in of the bias cell's ring branch through the same 2:1 PMOS mirror and 2 pF, searches the band and vctrl for 600 MHz and then 800 MHz, runs the trim sequence above with 20 ns decisions, extended to 40 ns for the first trial of each pass and for any reading equal to the one before (doc/notes/outbuf-duty-bench-window.md), and measures the duty of out over eight cycles at the kept code. out carries 50 fF of pin and 10 fF of wire. The buffer has its own supply in the deck, so its power is read apart from the ring's.
+The duty rows come from `signoff sim -j 2 signoff/oshspur.toml duty` (benches/duty.sp and benches/duty_post.py), six mismatch samples at each corner on the schematic, as in CI. Each run drives the ring (cells/vco.spice) from a 10 uA stand-in of the bias cell's ring branch through the same 2:1 PMOS mirror and 2 pF. It searches the band by bisection on measured frequencies at mid window and then vctrl between the nearest probes, first for 600 MHz and then for 800 MHz. Each probe reads two periods after 3 ns of settling. The trim sequence above then runs with decisions that end on a flip of dutyc that still holds 1 ns later, or once the comparator is at rest, and never last longer than 40 ns (doc/notes/duty-decision-rest.md). The duty of out is measured over six cycles at the kept code. out carries 50 fF of pin and 10 fF of wire. The buffer has its own supply in the deck, so its power is read apart from the ring's.
 
-| Corner | Samples | Duty at 600 MHz, % | Duty at 800 MHz, % | Kept codes, 600 MHz | Kept codes, 800 MHz | Buffer power at 800 MHz, mW | CPU minutes a sample |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 3 | 49.56 to 50.01 | 49.35 to 50.23 | 16 to 19 | 15 to 16 | 1.07 to 1.10 | 2.4 to 3.1 |
-| ss, 1.71 V, 125 C | 6 | 49.69 to 50.48 | 49.60 to 50.45 | 18 to 22 | 16 to 19 | 1.06 to 1.12 | 2.2 to 3.0 |
-| ff, 1.89 V, -40 C | 3 | 49.63 to 49.99 | 49.30 to 49.86 | 13 to 17 | 12 to 15 | 1.09 | 4.5 to 5.1 |
+| Corner | Samples with a figure | Duty at 600 MHz, % | Duty at 800 MHz, % | CPU minutes a sample |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6 | 49.76 to 50.08 | 49.38 to 50.40 | 1.62 to 1.93 |
+| ss, 1.71 V, 125 C | 6 | 49.65 to 50.40 | 49.64 to 50.37 | 1.46 to 1.67 |
+| ff, 1.89 V, -40 C | 5 | 49.75 to 49.97 | 49.48 to 49.83 | 1.16 to 1.94 |
 
-The tt and ff rows hold the first three samples only, because the runs took longer than planned. The CPU figures were taken while the machine ran a load of 7 to 8 on its 8 cores. Every frequency search ended within 0.7 % of its target (the post script fails a run beyond 2 %). The nominal run at tt (`--samples 0`) gives 49.67 % at code 16 and 49.76 % at code 15, and was not repeated at ss and ff. With the earlier 20 ns windows six samples gave 49.30 to 50.31 % and 49.39 to 50.48 % at tt and 48.98 to 51.77 % and 48.66 to 50.47 % at ss.
+The frequencies landed at 595.6 to 604.4 MHz and 794.3 to 806.0 MHz, in two to five probes. The CPU figures were taken at a load of about 13 on 8 cores. In ff sample 5 the ring runs about a third faster than the nominal ff ring and gives 709 MHz on band 0 at 0.35 V, so 600 MHz is out of its reach. The bench fails that run with the reached frequency in its message rather than trim at the wrong frequency (doc/notes/duty-ring-reach.md). The 800 MHz trim of that sample reads 49.53 % in its post log.
 
 ## Notes
 
 - The step is larger than the 6.25 ps of the plan. R times C still moves over corners, and the reach of 100 ps at ff sets the nominal step (doc/notes/outbuf-trim-reach.md).
-- The logic allows ten reference cycles (200 ns) for each decision, against 20 to 40 ns in the bench.
+- The logic allows ten reference cycles (200 ns) for each decision, against at most 40 ns in the bench.
 - The comparator kicks back onto the averages when it flips. That only delays a decision near the threshold (doc/notes/outbuf-average-ladder.md).

@@ -20,7 +20,7 @@ The buffer is two single-stage amplifiers on one output, an NMOS pair for the up
 
 ### Gain code
 
-The code switches units of the NMOS input mirror. A set bit turns off 1, 2 or 4 of its 24 units at the cascode gate, so the input holds 24 - code units and every current of the pump, both sides and both modes, goes as 20 / (24 - code). Code 4 is nominal. The range is -16.7 % to +17.6 %, in steps of 4.3 % to 5.9 %.
+The code switches units of the NMOS input mirror. It has 14 fixed units and 1, 2 and 4 switched ones, and a set bit turns its units off at the cascode gate, so the input holds 21 - code units and every current of the pump, both sides and both modes, goes as 17 / (21 - code). Code 4 is nominal. The range is -19 % to +21 %, in steps of 5.0 % to 7.1 %. At tt the full current reads 19.50, 20.46, 21.53, 22.72, 24.05, 25.54, 27.23 and 29.16 uA for codes 0 to 7 (pump bench, schematic).
 
 | Code | Design ratio | Full current at tt, uA |
 |---|---|---|

@@ -22,3 +22,5 @@ The same sweep showed where the offset comes from:
 The pair dominates. The multiplier m does not help because its copies share one draw.
 
 We tried the 8/0.3 pair with the 8/0.6 load, with the second half of Cr cut to 6.35 x 6.35 um for the extra gate load on the ramp. The conv rows held at tt (gain_up 0.994, gain_dn 1.003, linearity 10.5 ps), but the transfer bench at tt read a width error of 78.7 ps (limit 50) in its -1 ns cycle and the trip margin fell from 0.94 to 0.46 ns. Each input gate now adds about 13 fF to the ramp, and that load drops as each comparator trips, so a long replay ends early. The cell was put back to the 4/0.15 pair. The offset needs either a buffered ramp or offset cancellation, and is not fixed.
+
+Three later attempts are in doc/notes/booster_conv-offset-autozero.md, booster_conv-offset-private-ramps.md and booster_conv-offset-first-trip.md.

@@ -6,3 +6,5 @@ The model bench (`python3 benches/model.py --corner C`) reads 1.496, 1.612 and 1
 - The trim counts between the bias cell's presets (0.37 to 1.42 V at tt, 0.39 to 1.49 V at ff), not the 0.35 to 1.45 V the logic assumes, so it sets the gain for the mean slope of a span other than the one it was sized for.
 
 An earlier state of the ring read 1.445, 1.398 and 1.391 MHz with loop gains of 0.74 to 0.77. Nothing in the model was changed to reach the row, since the figures follow the cells. The budget needs at least 0.82 at the worst end, which a tuning curve within the plan's 7% of its mid-window Kvco/f would hold.
+
+The loop gains above were read with a pump fit that lost about 14% of the bias current to a stand-in diode. doc/notes/trim-booster-mode-gain.md gives the figures without it.

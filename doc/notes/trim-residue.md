@@ -14,3 +14,5 @@ With the pump's own table (20/(24 - code)) in the logic and presets that do not 
 - Setting GAIN_DESIGN_X2000 a few counts lower would move N = 13 at tt to code 1, but it shifts every other N and corner by the same amount. It was not done, since it only fits the table to one band map.
 
 The bandwidth stays under 1.5 MHz at every corner. The loop gain at the low end of the reachable span is 0.75 (tt), 0.78 (ss) and 0.76 (ff) of its design value, mostly because the booster-mode pump current at code 4 is about 20 uA against the 24 uA of the budget. The old table and the supply-fed ladder read Kvco/f low at tt and picked higher codes, which is why tt read 1.496 MHz before. Raising the trim's target would recover the bandwidth, but only by moving Icp x Kvco/f away from its design value.
+
+The 20 uA at code 4 and the compressed booster-mode ratios were later traced to a stand-in diode on ibn0 in the model fit, not to the pump (doc/notes/trim-booster-mode-gain.md).
