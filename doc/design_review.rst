@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Sized for a 2 MHz crossover, the closed-loop bandwidth lands at 2.6 to 5 MHz over corners and booster latency, above the 2.5 MHz row.
      - high
      - Sized for a closed-loop 2 MHz: Icp 24 uA, R1 26 kohm, C1 30 pF, C2 1.25 pF, latency under 15 ns, loop gain within 15 % over corners.
-     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``).
+     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``). With the model's pump fit no longer loaded by a stand-in bias diode, the sign-off run of 12c2414 reads 1.661 to 2.199 MHz at tt, 1.688 to 2.161 at ss and 1.712 to 2.279 at ff, with at least 61.1 degrees of phase margin.
    * - 2
      - Band and lock counters sampling fb in the reference domain see no edges in lock, so lock never asserts and band search misreads.
      - high
@@ -51,12 +51,12 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - In booster mode the pump conducted for the reset delay plus the converter's comparator delay, so pump mismatch gave up to 50 ps of static phase error.
      - medium
      - A shared reference ramp and comparator starts up4 and dn4 together, the up and dn comparators end them.
-     - ``offset`` bench, row ``static_phase`` with 6 mismatch samples at every corner.
+     - ``offset`` bench, row ``static_phase`` with 6 mismatch samples at every corner. Under mismatch the comparators' own offset still breaks some samples, and three attempts (doc/notes/booster_conv-offset-autozero.md, booster_conv-offset-private-ramps.md, booster_conv-offset-first-trip.md) did not close it, so the row is listed on ``signoff/pending``.
    * - 9
      - With the first firing a count after the fb edge, a reference lead over 0.13 ns at ss, N = 12 clips the sample.
      - medium
      - The first firing follows the fb edge by the retiming pipeline alone. Converters linear to 1 ns. The loop bench starts with 0.5 ns of error.
-     - ``transfer`` bench, rows ``transfer_share_margin``, ``transfer_trip_margin`` and ``transfer_width`` at every corner (see row 21). ``loop`` bench, rows ``loop_step_range``, ``lock`` and ``model_agreement``.
+     - ``transfer`` bench, rows ``transfer_share_margin``, ``transfer_trip_margin`` and ``transfer_width`` at every corner (see row 21). ``loop`` bench, rows ``loop_step_range``, ``lock`` and ``model_agreement``. The model now carries the pump's start-up after pump_en and its charge against pulse width, with the converters fitted into the pump as their load, and model_agreement reads 13.6, 7.0 and 7.6 % at tt, ss and ff (sign-off run of 12c2414).
    * - 10
      - A write of N crossing bit by bit can load 31 or 0 for a cycle.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - A duty corrector specified in percent cannot reach 6 % at 600 MHz with switched loads.
      - medium
      - Specified in time: 100 ps in 32 steps of 6.25 ps, chopped mean rounded.
-     - ``outbuf`` bench, rows ``dcc_reach_up``, ``dcc_reach_down``, ``dcc_decision`` and ``dcc_chop`` at every corner. ``duty`` bench, rows ``duty_600m`` and ``duty_800m`` with 6 mismatch samples at every corner.
+     - ``outbuf`` bench, rows ``dcc_reach_up``, ``dcc_reach_down``, ``dcc_decision`` and ``dcc_chop`` at every corner. ``duty`` bench, rows ``duty_600m`` and ``duty_800m`` with 6 mismatch samples at every corner, its band search on measured frequencies. ff sample 5 gives no figure, because its ring cannot reach 600 MHz (doc/notes/duty-ring-reach.md). The trim reach misses 100 ps at three crossings (doc/notes/crossings-outbuf.md).
    * - 14
      - The static phase budget left out the converters' gain mismatch, 20 to 35 ps.
      - low
@@ -126,12 +126,12 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - ngspice drops the xhigh_po body's temperature coefficient, so every bench showed the ring's drift without the resistors' part, about half of the current from cold to hot.
      - high
      - Every xhigh_po length is multiplied by xhigh_po_temp, which the locked corners set and decks that set their own temperature compute by the kit's formula. The ring's currents now come from a flat reference over n+ diffusion, and its correction was closed again.
-     - ``tests/test_resistor_temperature.py`` (one resistor at -40, 27 and 125 C against the kit's coefficients, within 1 %). ``drift`` bench, rows ``band_holds_hot`` and ``band_holds_cold``, from landings half a band step either side of mid window.
+     - ``tests/test_resistor_temperature.py`` (one resistor at -40, 27 and 125 C against the kit's coefficients, within 1 %). ``drift`` bench, rows ``band_holds_hot`` and ``band_holds_cold``, from landings half a band step either side of mid window. ``make crossings`` runs every block's shortest bench at four crossings of process, supply, temperature and passive end, each with its own xhigh_po_temp (doc/runs/crossings.md).
    * - 24
      - The bias current was 26 % low at ss and -40 C, and the pump current and loop gain follow it.
      - medium
      - The PTAT half runs in weak inversion with a smaller share, the CTAT mirror and the start-up sensors are LVT.
-     - ``bias`` bench, row ``bias_ir1`` (bias current times R1 within 2.9 % of 254 mV at every corner and at the other temperature end).
+     - ``bias`` bench, row ``bias_ir1`` (bias current times R1 within 2.9 % of 254 mV at every corner and at the other temperature end), and within 2.93 % at the four crossings (``make crossings``). The band-bias ripple from the supply holds at the hot low-passive crossings with 4 pF on ibvco (``crossings`` bench, rows ``crossing_ripple_hot`` and ``crossing_ripple_slow_low``).
    * - 25
      - The end-band recount at the window edge had no wiring from the logic to the filter.
      - high
@@ -141,7 +141,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The loop-gain budget did not close: the corner and band spread of Kvco/f alone used it.
      - high
      - A three-bit pump gain code (17/(21 - code), -19 % to +21 %) set by the logic from 256-cycle counts at the window's two presets, so one count is 1.6 % of the design difference. The rest of the budget is held by rows of its own.
-     - ``conv`` rows ``conv_gain_up``, ``conv_gain_dn``, ``conv_gain_match``. ``pump`` rows. ``bias_ir1``. ``model`` bench, row ``trim_residue`` (4.18 % tt, 1.87 % ss, 5.67 % ff against 4 %, missed and listed) and ``loop_gain_low_end``/``loop_gain_high_end``.
+     - ``conv`` rows ``conv_gain_up``, ``conv_gain_dn``, ``conv_gain_match``. ``pump`` rows. ``bias_ir1``. ``model`` bench, row ``trim_residue`` (3.56 % tt, 2.62 % ss, 3.00 % ff against 4 %, sign-off run of 12c2414) and ``loop_gain_low_end``/``loop_gain_high_end``. ``tests/test_gain_table.py`` keeps the three copies of the gain table (logic, testbench, model) equal to the pump's law.
    * - 27
      - ph0's rising edges moved by about 1 ps with the firing period from the flops it clocks, a 200 MHz spur near -52 dBc that outbuf passed on.
      - medium

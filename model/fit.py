@@ -386,12 +386,14 @@ def fit_pump_start(waves):
 # FILTER
 
 def filter_deck(header, netlist, vdd):
+    # The sweep starts at 10 kHz. The off preset switches leak about 1.6 nS at ss and 125 C,
+    # which at 1 kHz was 2.6 % of a 7.5 pF C1's admittance and failed the fit.
     lines = _head("oshspur model fit: filter impedance", header, netlist)
     lines += ["vsup vdd 0 {vdd}", "vpre vpre 0 {vdd/2}", "vlo vlo 0 0.35", "vhi vhi 0 {vdd-0.35}",
               "vpreset preset 0 0", "vsel0 preset_sel0 0 0", "vsel1 preset_sel1 0 0",
               "xlpf vdd 0 vctrl vpre vlo vhi preset preset_sel0 preset_sel1 lpf",
               "iprobe 0 vctrl dc 0 ac 1", "rdc vctrl vbias 1e12", f"vbias vbias 0 {vdd / 2}", "",
-              ".control", "ac dec 10 1e3 1e9", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              ".control", "ac dec 10 1e4 1e9", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))", "wrdata filter.txt zr zi", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

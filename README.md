@@ -38,37 +38,40 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` on a clean clone of commit c65e8f1 (the table is written by reading each run's printed figures). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason.
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 12c2414 (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 444 | 399.8 | 501 | vco | schematic |
-| range_high | at least 800 MHz | 1273 | 1033 | 1528 | vco | schematic |
-| band_overlap | at least 40 % | 72.2 | 72.4 | 75 | vco | schematic |
-| spur_50m | at most -35 dBc | -66.33 | -66.44 | no figure | inlock | schematic |
-| spur_200m | at most -35 dBc | -69.52 | -74.55 | no figure | inlock | schematic |
-| spur_50m_stretch | at most -40 dBc (stretch) | -66.33 | -66.44 | no figure | inlock | schematic |
-| spur_200m_stretch | at most -40 dBc (stretch) | -69.52 | -74.55 | no figure | inlock | schematic |
-| power | at most 14 mW | 5.486 |  |  | inlock | schematic |
-| duty_600m | 48 to 52 % | 49.72, worst of 6 | 50.39, worst of 6 | 49.75, worst of 5, 1 without a figure | duty | schematic |
-| duty_800m | 48 to 52 % | 49.36, worst of 6 | 49.64, worst of 6 | 49.55, worst of 5, 1 without a figure | duty | schematic |
-| static_phase | at most 100 ps | 93.53, worst of 5, 1 without a figure | 48.12, worst of 4, 2 without a figure | 87.97, worst of 4, 2 without a figure | offset | schematic |
-| bandwidth_min | at least 1.5 MHz | 1.402 (missed) | 1.48 (missed) | 1.417 (missed) | model | model |
-| bandwidth_max | at most 2.5 MHz | 1.402 | 1.48 | 1.417 | model | model |
-| phase_margin | at least 45 deg | 62.17 | 62.03 | 62.16 | model | model |
-| lock_time | at most 30 us | 21.6 | 21.6 | 23.26 | model | model |
-| jitter | at most 12 ps | 32.81 (missed) | 36.6 (missed) | 38.42 (missed) | model | model |
-| lock_typical | at most 150 ps | 29.64 |  |  | loop | schematic |
-| lock | at most 150 ps | 29.64 | 15.46 | 40.31 | loop | schematic |
-| model_agreement | at most 20 % | 47.14 (missed) | 34.1 (missed) | no figure | loop | schematic |
+| range_low | at most 600 MHz | 444.1 | 399.7 | 500.1 | vco | schematic |
+| range_high | at least 800 MHz | 1269 | 1031 | 1521 | vco | schematic |
+| band_overlap | at least 40 % | 72.2 | 72.5 | 74.5 | vco | schematic |
+| spur_50m | at most -35 dBc | -63.49 | -66.41 | -60.86 | inlock | schematic |
+| spur_200m | at most -35 dBc | -73.64 | -74.48 | -59.85 | inlock | schematic |
+| spur_50m_stretch | at most -40 dBc (stretch) | -63.49 | -66.41 | -60.86 | inlock | schematic |
+| spur_200m_stretch | at most -40 dBc (stretch) | -73.64 | -74.48 | -59.85 | inlock | schematic |
+| power | at most 14 mW | 5.488 |  |  | inlock | schematic |
+| duty_600m | 48 to 52 % | 49.76 to 50.08, 6 samples | 49.65 to 50.40, 6 samples | 49.75 to 49.97, 5 samples, 1 without a figure (missed) | duty | schematic |
+| duty_800m | 48 to 52 % | 49.38 to 50.40, 6 samples | 49.64 to 50.37, 6 samples | 49.48 to 49.83, 5 samples, 1 without a figure (missed) | duty | schematic |
+| static_phase | at most 100 ps | 93.53, worst of 5, 1 without a figure (missed) | 48.09, worst of 4, 2 without a figure (missed) | 103.4 (missed), worst of 4, 2 without a figure | offset | schematic |
+| bandwidth_min | at least 1.5 MHz | 1.661 | 1.688 | 2.279 | model | model |
+| bandwidth_max | at most 2.5 MHz | 1.661 | 1.688 | 2.279 | model | model |
+| phase_margin | at least 45 deg | 61.15 | 61.09 | 61.35 | model | model |
+| lock_time | at most 30 us | 26.72 | 26.74 | 28.34 | model | model |
+| jitter | at most 12 ps | 30.53 (missed) | 33.67 (missed) | 35.33 (missed) | model | model |
+| lock_typical | at most 150 ps | 28.64 |  |  | loop | schematic |
+| lock | at most 150 ps | 28.64 | 14.97 | 40.5 | loop | schematic |
+| model_agreement | at most 20 % | 13.61 | 6.96 | 7.64 | loop | schematic |
 | logic_cases | at least 10 | 32 |  |  | logic | RTL |
 | logic_failures | at most 0 | 0 |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
 | flow_violations | at most 0 | not built |  |  | flow |  |
 | flow_setup | at least 0 ns | not built |  |  | flow |  |
 | flow_hold | at least 0 ns | not built |  |  | flow |  |
-| model_speed | at least 200 | 1922 | 2142 | 1874 | model | model |
-| trim_residue | at most 4 % | 4.18 (missed) | 1.87 | 5.67 (missed) | model | model |
+| crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | configured |
+| crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | configured |
+| crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | configured |
+| model_speed | at least 200 | 1468 | 1411 | 1543 | model | model |
+| trim_residue | at most 4 % | 3.56 | 2.62 | 3 | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
 | fire_count | 4 to 4 | 4 |  |  | fire | schematic |
 | divider_fast | at least 1 | 1 | 1 | 1 | divider | schematic |
@@ -79,27 +82,31 @@ The table holds every row of the specification and of the project at every corne
 | transfer_share_margin | at least 0.3 ns | 0.8519 | 0.707 | 1.2 | transfer | schematic |
 | transfer_trip_margin | at least 0.3 ns | 0.9409 | 0.6397 | 0.8567 | transfer | schematic |
 | transfer_width | at most 50 ps | 29.31 | 45.45 | 25.35 | transfer | schematic |
-| loop_step_range | at most 1 ns | 0.5115 | 0.5157 | 0.5177 | loop | schematic |
-| band_bias_ripple | at most 40 uV | 0.0003694 | 0.0008869 | no figure | loop | schematic |
-| loop_fire_count_min | at least 4 | 4 | 4 | no figure | loop | schematic |
-| loop_fire_count_max | at most 4 | 4 | 4 | no figure | loop | schematic |
-| loop_periods | at least 1 | 1 | 1 | no figure | loop | schematic |
-| loop_charge_sign | at least 1 | 1 | 1 | no figure | loop | schematic |
-| pump_window | at most 2 % | 0.2454 | 0.4327 | 0.2784 | pump | schematic |
-| pump_mismatch | at most 5 % | 0.3365 | 0.5198 | 0.3962 | pump | schematic |
+| loop_step_range | at most 1 ns | 0.5131 | 0.5156 | 0.5173 | loop | schematic |
+| band_bias_ripple | at most 40 uV | 0.0001812 | 0.0006161 | 0.0003766 | loop | schematic |
+| loop_fire_count_min | at least 4 | 4 | 4 | 4 | loop | schematic |
+| loop_fire_count_max | at most 4 | 4 | 4 | 4 | loop | schematic |
+| loop_periods | at least 1 | 1 | 1 | 1 | loop | schematic |
+| loop_charge_sign | at least 1 | 1 | 1 | 1 | loop | schematic |
+| pump_window | at most 2 % | 0.2449 | 0.442 | 0.2762 | pump | schematic |
+| pump_mismatch | at most 5 % | 0.3372 | 0.5293 | 0.3966 | pump | schematic |
 | bias_ir1 | at most 3 % | 0.479 | 2.875 | 2.76 | bias | schematic |
 | preset_levels | at least 1 | 1 | 1 | 1 | bias | schematic |
-| band_bias_supply_ripple | at most 40 uV | 23.27 | 20.96 | 32.74 | bias | schematic |
+| band_bias_supply_ripple | at most 40 uV | 12.02 | 10.76 | 17.13 | bias | schematic |
 | band_holds_hot | at least 1 | 1 |  |  | drift | schematic |
 | band_holds_cold | at least 1 | 1 |  |  | drift | schematic |
-| vco_kvco_flat | at most 7 % | 11.6 (missed) | 9.9 (missed) | 10.4 (missed) | vco | schematic |
+| vco_kvco_flat | at most 7 % | 6 | 9.7 (missed) | 8.2 (missed) | vco | schematic |
 | dcc_reach_up | at least 100 ps | 140.8 | 158.5 | 103.5 | outbuf | schematic |
 | dcc_reach_down | at least 100 ps | 184.3 | 210.2 | 134 | outbuf | schematic |
 | dcc_decision | at most 150 ns | 32.2 | 35.78 | 38.02 | outbuf | schematic |
 | dcc_chop | at least 1 | 1 | 1 | 1 | outbuf | schematic |
 | outbuf_power | at most 1.5 mW | 1.1 |  |  | outbuf | schematic |
 
-The ff runs of the `loop` and `inlock` benches stopped in that sign-off run. At ff the whole top's DC operating point is not found by gmin or source stepping, and ngspice's default transient operating point (10 us with the ring free) ran for over 30 CPU minutes before the runs were stopped. The whole-top decks now bound it to 20 ns (commit 81d4925), and the ff top then starts in about 3 CPU minutes. The ff lock figure (40.3 ps) and step range (0.518 ns) were printed by the settling run before the stop. An earlier run of the loop bench at ff by hand (`python3 benches/loop.py --corner ff`, schematic) gave lock 41.7 ps, four firings and 13 periods in every cycle and the right charge sign, and a model agreement of 49.9 %. The inlock bench has not been run at ff yet.
+Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which is the end of the reachable bandwidth span nearer its own limit. Both ends lie inside 1.5 to 2.5 MHz at every corner: 1.661 to 2.199 MHz at tt, 1.688 to 2.161 at ss and 1.712 to 2.279 at ff (bw_low_mhz and bw_high_mhz in the same run).
+
+At ff the whole top's DC operating point fails while booster_fire's output is free, so the loop and inlock decks hold fire low, and vctrl and the filter zero at the preset, through bench switches for the first nanosecond (doc/notes/loop-ff-start.md). The in-lock runs start within 20 ps of lock but drift to 201 to 335 ps of phase error over their window, because the pump's bias takes 150 to 300 ns to recover after pump_en (pump_enable_start on signoff/pending). The spur figures take that slow wander off with a fitted polynomial.
+
+`make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff (doc/runs/loop_full_ss.txt, loop_full_ff.txt, schematic cells of commit 1e37f30): lock 46.5 ps at ss and 20.5 ps at ff, with four firings and 15 or 13 VCO periods in each of the ten reference cycles counted, at 48.6 and 133.2 CPU minutes. `make crossings` ran every block's shortest bench at four crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
 
 The jitter row is an estimate from simulated sensitivities and device noise (`model/noise.py`), not a random jitter read from any run. `doc/plots/tuning.png` shows the band map, `doc/plots/lock.png` the tt lock transient and `doc/plots/phase_noise.png` the phase noise by source.
 
@@ -123,7 +130,7 @@ bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on e
 | `make pytest` | Tests of the measurement, model, noise and bench code |
 | `make vco` | Band map at tt, ss and ff |
 | `make logic` | Verilator bench of pll_ctrl and the Icarus reset test |
-| `make inlock` | In-lock run of the whole transistor top at tt (spurs and power) |
+| `make inlock` | In-lock run of the whole transistor top at tt, ss and ff (spurs and power) |
 | `make loop-full` | Whole transistor loop from a 0.5 ns step at ss and ff, recorded in doc/runs/ |
 | `make fire-corners`, `make conv-corners`, `make transfer-corners` | Block benches at the corners that CI leaves out, recorded in doc/runs/ |
 | `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.71 V, and both opposite passive ends, recorded in doc/runs/crossings.txt |

@@ -72,7 +72,7 @@ Two cells were being changed for other rows while this run was made. The booster
 
 ## Final run
 
-Command `make crossings` after the bias and lpf changes, started 20:33 UTC on commit 1e37f30 with the working tree of that time, 45.8 CPU minutes and 23.6 minutes of wall time. That tree held the booster_conv comparator work and the pump's gain-code work in progress, so the conv and pump figures below are of those cells as they stood then. The summary is in doc/runs/crossings.txt.
+Command `make crossings` after the bias and lpf changes, started 20:33 UTC on commit 1e37f30 with the working tree of that time, 45.8 CPU minutes and 23.6 minutes of wall time. That tree held the booster_conv comparator work and the pump's gain-code work in progress, so the conv and pump figures below are of those cells as they stood then. The comparator work was not kept, so the committed booster_conv is the cell of the first run, whose conv figures stand for it. The pump's gain code was committed after this run. The summary is in doc/runs/crossings.txt.
 
 | Block | Row | Limit | slow_cold | fast_hot_low_supply | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|---|
@@ -120,6 +120,28 @@ CPU minutes per run:
 | fbdiv | 0.36 | 0.36 | 0.39 | 0.41 |
 | outbuf | 0.87 | 0.92 | 0.92 | 1.12 |
 
+## Pump with its committed gain code
+
+Command `python3 tools/crossings.py --block cp --jobs 2` on commit 12c2414, 3.2 CPU minutes.
+
+| Row | Limit | slow_cold | fast_hot_low_supply | slow_low_passives | fast_high_passives |
+|---|---|---|---|---|---|
+| pump_window (%) | at most 2 | 0.262 | 0.3627 | 0.442 | 0.2762 |
+| pump_mismatch (%) | at most 5 | 0.465 | 0.7399 | 0.5293 | 0.3966 |
+
+## vco after the bench's timing change
+
+benches/vco.sp now times three periods from 12 ns after the ring starts (doc/notes/vco-bench-settled-timing.md), so the ring at slow_cold, whose first edge comes at 6.3 ns, gives figures. Command `python3 tools/crossings.py --block vco --jobs 2` on commit 12c2414, 23.7 CPU minutes and 14.3 minutes of wall time.
+
+| Row | Limit | slow_cold | fast_hot_low_supply | slow_low_passives | fast_high_passives |
+|---|---|---|---|---|---|
+| range_low (MHz) | at most 600 | 264.7 | 594.9 | 390.2 | 481.3 |
+| range_high (MHz) | at least 800 | 986.9 | 1362 | 1037 | 1460 |
+| band_overlap (%) | at least 40 | 83.6 | 59.9 | 75.8 | 72.9 |
+| vco_kvco_flat (%) | at most 7 | 18.9 (missed) | 18.6 (missed) | 11.2 (missed) | 19.7 (missed) |
+
+The range rows hold at every crossing. The tuning curve's flatness misses at all four, as it does at ss and ff, and more so where temperature and supply pull the late NMOS's start apart (doc/notes/vco-tuning-knee.md).
+
 ## Cases kept as rows
 
-The two mended cases can run in sign-off as a command bench of their own, `python3 tools/crossings.py --figures --jobs 1 --block bias --block lpf --crossing slow_cold --crossing fast_hot_low_supply --crossing slow_low_passives`. It prints each figure with the crossing's name appended (ripple_uv_fast_hot_low_supply, preset_error_mv_slow_cold) and its own cpu_minutes (2.43 in a run by hand), and exits non-zero when a run fails. The open cases stand on signoff/pending.
+The two mended cases run in sign-off as the command bench `crossings`, `python3 tools/crossings.py --figures --jobs 1 --block bias --block lpf --crossing slow_cold --crossing fast_hot_low_supply --crossing slow_low_passives`, with rows crossing_ripple_hot, crossing_ripple_slow_low and crossing_preset_cold. It prints each figure with the crossing's name appended (ripple_uv_fast_hot_low_supply, preset_error_mv_slow_cold) and its own cpu_minutes (2.43 in a run by hand), and exits non-zero when a run fails. The open cases stand on signoff/pending.
