@@ -84,38 +84,35 @@ model_speedup is the CPU time per simulated microsecond of the whole transistor 
 
 ## Results
 
-The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), run by `python3 benches/model.py --corner C --out build/run/model/final_C`, the command of bench `model`. `signoff sim signoff/oshspur.toml model --corner tt` ran the same bench through sign-off on a slightly earlier state of the cells and gave bw_mhz 1.467, pm_deg 61.7, lock_us 21.58 and model_speedup 1537.
+The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), from bench `model` in the sign-off run of commit 12c2414 (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| bw_low_mhz | 1.496 | 1.612 | 1.471 | at least 1.5 |
-| bw_high_mhz | 2.028 | 2.022 | 2.067 | at most 2.5 |
-| bw_mhz | 1.496 | 1.612 | 1.471 | 1.5 to 2.5 |
-| pm_deg | 61.6 | 61.4 | 61.9 | at least 45 |
-| loop_gain_low_end | 0.794 | 0.845 | 0.783 | |
-| loop_gain_high_end | 0.954 | 0.932 | 1.062 | |
-| lock_us | 21.60 | 21.62 | 23.24 | at most 30 |
-| lock at N = 12, 14, 16, us | 21.56, 21.60, 21.60 | 21.62, 21.56, 21.58 | 23.24, 21.54, 21.58 | |
-| Largest settled phase error, ps | 10.1 | 10.2 | 32.4 | at most 150 (the bench's own check) |
-| jitter_ps (model/noise.py) | 34.0 | 36.3 | 40.8 | at most 12 |
-| model_speedup | 1620 | 1703 | 1732 | at least 200 |
-| cpu_minutes | 5.6 | 4.9 | 7.2 | |
+| bw_low_mhz | 1.661 | 1.688 | 1.712 | at least 1.5 |
+| bw_high_mhz | 2.199 | 2.161 | 2.279 | at most 2.5 |
+| bw_mhz | 1.661 | 1.688 | 2.279 | 1.5 to 2.5 |
+| pm_deg | 61.15 | 61.09 | 61.35 | at least 45 |
+| loop_gain_low_end | 0.875 | 0.883 | 0.901 | |
+| loop_gain_high_end | 1.119 | 1.096 | 1.159 | |
+| trim_residue_pct | 3.56 | 2.62 | 3.00 | at most 4 |
+| lock_us | 26.72 | 26.74 | 28.34 | at most 30 |
+| lock at N = 12, 14, 16, us | 26.66, 26.72, 26.72 | 26.70, 26.74, 26.70 | 28.34, 26.68, 26.70 | |
+| Largest settled phase error, ps | 9.1 | 14.8 | 9.8 | at most 150 (the bench's own check) |
+| jitter_ps (model/noise.py) | 30.5 | 33.7 | 35.3 | at most 12 |
+| model_speedup | 1468 | 1411 | 1543 | at least 200 |
+| cpu_minutes | 5.6 | 5.3 | 7.1 | |
 
 | Fitted value | tt | ss | ff |
 |---|---|---|---|
-| Band 0 and band 15 at mid window, MHz | 532, 1147 | 462, 948 | 618, 1360 |
-| Kvco of band 7 at vpre, MHz/V | 223.7 | 171.0 | 273.3 |
-| vlo and vhi presets, V | 0.373, 1.424 | 0.357, 1.354 | 0.389, 1.494 |
-| Pump in booster mode at code 4 (four firings through the converters), uA | 20.4 | 23.8 | 20.4 |
-| R1, kohm / C1, pF / C2, pF | 25.90 / 30.03 / 1.265 | 22.79 / 33.69 / 1.421 | 25.75 / 26.56 / 1.118 |
+| Kvco of band 7 at vpre, MHz/V | 213.4 | 165.6 | 258.9 |
+| Pump at code 4 in booster mode and in bypass, uA | 24.02, 24.55 | 27.06, 27.89 | 24.95, 25.45 |
+| R1, kohm / C1, pF / C2, pF | 25.90 / 30.03 / 1.264 | 22.81 / 33.69 / 1.420 | 25.75 / 26.56 / 1.118 |
 | Detector reset delay, ps | 180 | 243 | 142 |
-| Converter gain up / dn | 0.966 / 0.981 | 0.975 / 1.005 | 0.940 / 0.963 |
-| Booster latency, ns | 12.0 | 12.7 | 11.8 |
-| Gain codes at N = 12 to 16 | 3, 3, 2, 3, 3 | 5, 6, 6, 7, 7 | 0, 0, 0, 0, 1 |
+| Converter gain up / dn | 0.957 / 1.000 | 0.951 / 0.990 | 0.971 / 0.989 |
+| Booster latency, ns | 11.65 | 12.28 | 11.52 |
+| Gain codes at N = 12 to 16 | 1, 2, 2, 3, 4 | 4, 5, 5, 6, 6 | 0, 0, 0, 0, 1 |
 
-The bandwidth is missed at the low end at tt and ff, by 0.3% and 2%. The span of vctrl is wide (about plus and minus 0.38 V about vpre, mostly the 6% drift), and the ring's Kvco/f is lower at the bottom of that span than the trim reads it between the presets, so the loop gain falls to 0.78 to 0.85 of its design value there (doc/notes/model-bandwidth-low-end.md).
-
-The jitter figure is the noise budget's own estimate (doc/noise.md). The CPU minutes include about two minutes of that budget and 1.5 to 2.5 minutes of block fits (the band map alone takes 50 to 120 s), and were measured with seven other simulations sharing the machine. The three lock runs together took about 55 s of CPU at each corner.
+The filter's `.ac` sweep starts at 10 kHz, because the off preset switches leak about 1.6 nS at ss and 125 C. A rerun of the bench at each corner with that sweep (`python3 benches/model.py --corner C`) printed the same figures to the digits above.
 
 ## Planted fault
 
@@ -131,7 +128,7 @@ The loop bench compares the model's response to the 0.5 ns phase step with the t
 | ss, N = 15, band 8 | settling run, sign-off run of 17:13 UTC | 34.1 % | 7.1 % |
 | ff, N = 13, band 1 | settling run, hand run of 19:09 UTC | 49.9 % | 8.6 % |
 
-The figures come from `python3 benches/loop.py --corner C --compare build/run/agree/ref_C --band B --out build/run/agree/final_C`, with the model fitted to the schematic cells of each run. The pump start-up, the pump's charge table, the converter load and the edge time steps above made the difference (doc/notes/loop-model-pump-start.md, doc/notes/loop-model-pump-width.md, doc/notes/loop-model-start-level.md). The largest difference left is at tt, where the whole loop dips to -35 ps near 0.4 us and then wanders by about 15 ps at 4 MHz. A settling run of the same detector, converters and pump with the fitted ring does not do this, so it comes from the ring, divider or firing taps as transistors.
+The figures come from `python3 benches/loop.py --corner C --compare build/run/agree/ref_C --band B --out build/run/agree/final_C`, with the model fitted to the schematic cells of each run. The sign-off run of commit 12c2414, with fresh transistor runs of its own cells, read 13.6 % at tt, 7.0 % at ss and 7.6 % at ff. The pump start-up, the pump's charge table, the converter load and the edge time steps above made the difference (doc/notes/loop-model-pump-start.md, doc/notes/loop-model-pump-width.md, doc/notes/loop-model-start-level.md). The largest difference left is at tt, where the whole loop dips to -35 ps near 0.4 us and then wanders by about 15 ps at 4 MHz. A settling run of the same detector, converters and pump with the fitted ring does not do this, so it comes from the ring, divider or firing taps as transistors.
 
 ## Programming interface
 
