@@ -38,7 +38,7 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 12c2414 (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason.
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 12c2414 (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason. The commits after 12c2414 start the model's filter sweep at 10 kHz (doc/model.md) and change documents. A rerun of the model bench at each corner with that sweep printed the same figures.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
