@@ -452,6 +452,16 @@ def step_error(model_errors, errors, step):
     return float(np.max(np.abs(np.asarray(model_errors[:count]) - np.asarray(errors[:count]))) / step * 100)
 
 
+def compare_model(behaviour, fit, n, band, errors, span, folder):
+    """The model's response to the transistor run's own step over span, written beside the run, with its figures printed."""
+    step = model_step(errors)
+    vctrl = model_vctrl(fit, band, n / REF_PERIOD)
+    model_ref, model_errors = behaviour.step_response(fit, n, band, vctrl, step, span, folder / "model_step", pump_lead=PUMP_LEAD)
+    np.savetxt(folder / "model_phase_error.txt", np.column_stack([model_ref, model_errors]), header="ref_edge_s phase_error_s")
+    print(f"model_step_ps = {step * 1e12:.1f}")
+    print(f"step_error_pct = {step_error(model_errors, errors, PHASE_STEP):.2f}")
+
+
 def compare_stored(corner, run, band, folder):
     """The step comparison alone, against the transistor phase errors and the cells that a finished run left in its folder."""
     api = model_api()
@@ -464,13 +474,7 @@ def compare_stored(corner, run, band, folder):
         ref_edges, errors = stored[:, 0], stored[:, 1]
         n = SETUP[corner]["n"]
         fit = blocks.fit_blocks(corner, run / "header.spice", run / "cells.spice", folder / "fit", n=n)
-        vctrl = model_vctrl(fit, band, n / REF_PERIOD)
-        span = ref_edges[-1] - ref_edges[0] + REF_PERIOD
-        model_ref, model_errors = behaviour.step_response(fit, n, band, vctrl, model_step(errors), span,
-                                                          folder / "model_step", pump_lead=PUMP_LEAD)
-        np.savetxt(folder / "model_phase_error.txt", np.column_stack([model_ref, model_errors]), header="ref_edge_s phase_error_s")
-        print(f"model_step_ps = {model_step(errors) * 1e12:.1f}")
-        print(f"step_error_pct = {step_error(model_errors, errors, PHASE_STEP):.2f}")
+        compare_model(behaviour, fit, n, band, errors, ref_edges[-1] - ref_edges[0] + REF_PERIOD, folder)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"cpu_minutes = {cpu_minutes():.1f}")
         sys.exit(str(error))
@@ -566,13 +570,7 @@ def main():
             blocks, behaviour = api
             if whole:
                 fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd, n)
-            vctrl = model_vctrl(fit, preset["band"], n / REF_PERIOD)
-            span = ref_edges[len(errors) - 1] - ref_edges[0] + REF_PERIOD
-            model_ref, model_errors = behaviour.step_response(fit, n, preset["band"], vctrl, model_step(errors), span,
-                                                              folder / "model_step", pump_lead=PUMP_LEAD)
-            np.savetxt(folder / "model_phase_error.txt", np.column_stack([model_ref, model_errors]), header="ref_edge_s phase_error_s")
-            print(f"model_step_ps = {model_step(errors) * 1e12:.1f}")
-            print(f"step_error_pct = {step_error(model_errors, errors, PHASE_STEP):.2f}")
+            compare_model(behaviour, fit, n, preset["band"], errors, ref_edges[len(errors) - 1] - ref_edges[0] + REF_PERIOD, folder)
     except (SimulationError, RuntimeError, ValueError) as error:
         print(f"cpu_minutes = {cpu_minutes():.1f}")
         sys.exit(str(error))

@@ -245,24 +245,33 @@ PULSE_SLOT = 5e-9
 PULSE_START = 10e-9
 
 
+def _pulse_sources(slots):
+    """up and dn pulse sources through 200 ohm, one of each in every (slot start, width), 50 ps edges."""
+    points = {"up": ["0 0"], "dn": ["0 0"]}
+    for slot_start, width in slots:
+        for side, offset in (("up", START_UP), ("dn", START_DN)):
+            start = slot_start + offset
+            points[side] += [f"{start - 25e-12:.5e} 0", f"{start + 25e-12:.5e} {{vdd}}",
+                             f"{start + width - 25e-12:.5e} {{vdd}}", f"{start + width + 25e-12:.5e} 0"]
+    lines = ["* PULSES THROUGH 200 OHM, AS FROM THE CONVERTERS"]
+    for side in ("up", "dn"):
+        lines += [f"v{side} {side}_src 0 pwl(" + " ".join(points[side]) + ")", f"r{side} {side}_src {side} 200",
+                  f"cw{side} {side} 0 10f"]
+    return lines
+
+
+def _gain_sources(code):
+    return [line for bit in range(3)
+            for line in (f"vgain{bit} gain{bit}_src 0 {'{vdd}' if (code >> bit) & 1 else 0}", f"rgain{bit} gain{bit}_src gain{bit} 500")]
+
+
 def pump_width_deck(header, netlist, vdd):
     """Bias and running pump in quarter mode at code 4: one up and one dn pulse of each width, the set twice."""
     lines = _head("oshspur model fit: pump charge against pulse width", header, netlist)
     lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0",))
-    points = {"up": ["0 0"], "dn": ["0 0"]}
-    for slot, width in enumerate(PULSE_WIDTHS * 2):
-        for side, offset in (("up", START_UP), ("dn", START_DN)):
-            start = PULSE_START + slot * PULSE_SLOT + offset
-            points[side] += [f"{start - 25e-12:.5e} 0", f"{start + 25e-12:.5e} {{vdd}}",
-                             f"{start + width - 25e-12:.5e} {{vdd}}", f"{start + width + 25e-12:.5e} 0"]
-    lines += ["* PULSES THROUGH 200 OHM, AS FROM THE CONVERTERS"]
-    for side in ("up", "dn"):
-        lines += [f"v{side} {side}_src 0 pwl(" + " ".join(points[side]) + ")", f"r{side} {side}_src {side} 200",
-                  f"cw{side} {side} 0 10f"]
+    lines += _pulse_sources([(PULSE_START + slot * PULSE_SLOT, width) for slot, width in enumerate(PULSE_WIDTHS * 2)])
     lines += ["", "* STATIC INPUTS", "vpen pen_src 0 {vdd}", "rpen pen_src pump_en 500",
-              "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"]
-    for bit in range(3):
-        lines += [f"vgain{bit} gain{bit}_src 0 {'{vdd}' if (START_CODE >> bit) & 1 else 0}", f"rgain{bit} gain{bit}_src gain{bit} 500"]
+              "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"] + _gain_sources(START_CODE)
     t_stop = PULSE_START + 2 * len(PULSE_WIDTHS) * PULSE_SLOT
     lines += ["", "* OUTPUT HELD AT MID WINDOW", f"vout vctrl 0 {vdd / 2}", "",
               "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
@@ -320,21 +329,10 @@ def pump_start_deck(header, netlist, vdd, level):
     """
     lines = _head("oshspur model fit: pump start-up", header, netlist)
     lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0",))
-    points = {"up": ["0 0"], "dn": ["0 0"]}
-    for slot in range(START_SLOTS + 1):
-        for side, offset in (("up", START_UP), ("dn", START_DN)):
-            start = START_ENABLE + slot * START_SLOT + offset
-            points[side] += [f"{start - 25e-12:.5e} 0", f"{start + 25e-12:.5e} {{vdd}}",
-                             f"{start + START_WIDTH - 25e-12:.5e} {{vdd}}", f"{start + START_WIDTH + 25e-12:.5e} 0"]
-    lines += ["* PULSES THROUGH 200 OHM, AS FROM THE CONVERTERS"]
-    for side in ("up", "dn"):
-        lines += [f"v{side} {side}_src 0 pwl(" + " ".join(points[side]) + ")", f"r{side} {side}_src {side} 200",
-                  f"cw{side} {side} 0 10f"]
+    lines += _pulse_sources([(START_ENABLE + slot * START_SLOT, START_WIDTH) for slot in range(START_SLOTS + 1)])
     lines += ["", "* STATIC INPUTS",
               f"vpen pen_src 0 pwl(0 0 {START_ENABLE - 50e-12:.4e} 0 {START_ENABLE + 50e-12:.4e} {{vdd}})",
-              "rpen pen_src pump_en 500", "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"]
-    for bit in range(3):
-        lines += [f"vgain{bit} gain{bit}_src 0 {'{vdd}' if (START_CODE >> bit) & 1 else 0}", f"rgain{bit} gain{bit}_src gain{bit} 500"]
+              "rpen pen_src pump_en 500", "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"] + _gain_sources(START_CODE)
     t_stop = START_ENABLE + START_SLOTS * START_SLOT
     lines += ["", "* OUTPUT HELD AT THE PRESET LEVEL", f"vout vctrl 0 {level:.5f}", "",
               "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",

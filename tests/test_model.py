@@ -501,3 +501,31 @@ def test_stored_comparison_fails_without_a_band_or_a_run(tmp_path, capsys):
     with pytest.raises(SystemExit, match="phase_error"):
         bench.compare_stored("tt", tmp_path, 4, tmp_path / "out")
     assert "cpu_minutes" in capsys.readouterr().out
+
+
+def test_compare_model_starts_from_the_transistor_step(tmp_path, monkeypatch, capsys):
+    bench = loop_module()
+    monkeypatch.setattr(bench, "model_vctrl", lambda fit, band, target: 0.9)
+    seen = {}
+
+    class Behaviour:
+        @staticmethod
+        def step_response(fit, n, band, vctrl, step, span, folder, pump_lead):
+            seen.update(step=step, span=span, band=band, vctrl=vctrl, pump_lead=pump_lead)
+            return np.arange(12) * 20e-9, np.concatenate([[-511e-12, -300e-12], np.full(10, -100e-12)])
+
+    transistor = np.concatenate([[-511e-12, -250e-12], np.full(10, -100e-12)])
+    bench.compare_model(Behaviour, {}, 14, 4, transistor, 240e-9, tmp_path)
+    assert seen == {"step": pytest.approx(511e-12), "span": 240e-9, "band": 4, "vctrl": 0.9, "pump_lead": bench.PUMP_LEAD}
+    stored = np.loadtxt(tmp_path / "model_phase_error.txt")
+    assert stored[1] == pytest.approx([20e-9, -300e-12])
+    printed = capsys.readouterr().out
+    assert "model_step_ps = 511.0" in printed
+    assert "step_error_pct = 10.00" in printed
+
+
+def test_compare_model_refuses_a_run_far_from_the_step(tmp_path, monkeypatch):
+    bench = loop_module()
+    monkeypatch.setattr(bench, "model_vctrl", lambda fit, band, target: 0.9)
+    with pytest.raises(ValueError):
+        bench.compare_model(None, {}, 14, 4, np.array([-100e-12, 0.0]), 40e-9, tmp_path)
