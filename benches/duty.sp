@@ -71,6 +71,16 @@ CWCLK out 0 10f $ 50 um, to the pin
 CPIN out 0 50f $ clock pin
 CLOGIC dutyc 0 5f $ synchroniser input in the logic
 
+* START
+* ck0 and ck4 are held low and high over the first ns, so that the buffer's DC operating point
+* has its input at a rail. With the ring at its DC point they sit mid-rail, and the kit's
+* xhigh_po then allows a DC solution with the buffer's gate nodes at tens of volts
+* (doc/notes/outbuf-false-operating-point.md).
+VHOLDON hold_on 0 pwl(0 1 1n 1 1.1n 0)
+SHOLDCK0 ck0 0 hold_on 0 benchswitch
+SHOLDCK4 ck4 vdd hold_on 0 benchswitch
+.model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e14
+
 .option method=trap
 .control
 save v(ck0) v(out) v(dutyc) i(vddout) v(xout.plus) v(xout.minus) v(xout.first)

@@ -100,11 +100,12 @@ def main():
         waves = loop.run(folder, deck, "inlock")
         figures = in_lock_figures(waves, t_ref, window, vdd, preset["kvco"])
 
-        # FLOOR: the ring and output buffer alone, vctrl held, same time step and reference breakpoints
-        floor_deck = loop.ring_deck(header, netlist, [(preset["band"], preset["vctrl"])], n, window[1] - t_ref + loop.RING_SETTLED + 1e-9,
+        # FLOOR: the ring and output buffer alone, vctrl held, same time step and reference breakpoints.
+        # Its window opens once the ring has settled: with nothing to lock it needs no loop settling.
+        floor_window = (loop.RING_SETTLED, loop.RING_SETTLED + CYCLES * loop.REF_PERIOD)
+        floor_deck = loop.ring_deck(header, netlist, [(preset["band"], preset["vctrl"])], n, floor_window[1] + 1e-9,
                                     f"oshspur spur floor {corner}", output=True, ref=True, steps=args.steps)
         floor_waves = loop.run(folder, floor_deck, "floor")
-        floor_window = (loop.RING_SETTLED + SETTLE, loop.RING_SETTLED + SETTLE + CYCLES * loop.REF_PERIOD)
         floor = clock_spurs(floor_waves["time"], floor_waves["v(clk_out_0)"], vdd / 2, floor_window)
     except (loop.SimulationError, ValueError) as error:
         print(f"cpu_minutes = {loop.cpu_minutes():.1f}")

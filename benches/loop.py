@@ -26,7 +26,7 @@ CYCLES = 10
 LOOP_RUN = {"tt": 0.75e-6, "ss": 0.9e-6, "ff": 0.9e-6}
 LAST_CYCLES = 16
 STEPS_PER_CYCLE = 50
-TIMING_RUN = 60e-9
+TIMING_RUN = 60e-9  # holds two feedback edges after 20 ns wherever the ring's start puts them
 C1 = 30e-12
 C2 = 1.25e-12
 
@@ -77,7 +77,38 @@ def run(folder, text, name):
     (folder / f"{name}.log").write_text(log)
     if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
         raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    outside = start_outside(log)
+    if outside:
+        shown = ", ".join(f"{node} {value:.3g} V" for node, value in outside[:4])
+        raise SimulationError(f"{name} starts from an operating point outside the rails ({shown}); see {folder / (name + '.log')}")
     return measure.read_wrdata(folder / f"{name}.txt")
+
+
+# The kit's xhigh_po body is an expression of its own voltage that turns negative a few volts
+# beyond the rails, so a DC solution can hold a node at tens of volts: the outbuf's pgate read
+# -58 V with its input at mid-rail (doc/notes/outbuf-false-operating-point.md).
+START_BOUNDS = (-0.5, 2.5)
+
+
+def start_outside(log, bounds=START_BOUNDS):
+    """Nodes of the initial transient solution that a run's log prints outside the bounds, in volts."""
+    table = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n[- ]+\n(.*?)(?:\n\s*\n|\Z)", log, re.S)
+    if not table:
+        raise SimulationError("the log has no initial transient solution to check")
+    outside = []
+    for line in table[1].split("\n"):
+        words = line.split()
+        try:
+            node, value = words[0], float(words[1])
+        except (IndexError, ValueError):
+            node = value = None
+        if value is None or len(words) != 2:
+            raise SimulationError(f"unreadable line in the initial transient solution: {line!r}")
+        if node.endswith("#branch"):
+            continue
+        if not bounds[0] <= value <= bounds[1]:
+            outside.append((node, value))
+    return sorted(outside, key=lambda item: -abs(item[1]))
 
 
 def cpu_minutes():
@@ -136,12 +167,17 @@ def ring_deck(header, netlist, rings, n, t_stop, title, output=False, ref=False,
         if output:
             trim = {f"trim{bit}": (16 >> bit) & 1 for bit in range(5)} | {"chop": 0}
             lines += static_sources(trim, s)
+            # The buffer's inputs are held low and high over the first ns, as in the top (preset_hold).
+            lines += [f"sholdck0{s} ck0{s} 0 hold_on 0 benchswitch", f"sholdck4{s} ck4{s} vdd hold_on 0 benchswitch"]
             lines.append(f"xout{s} vdd 0 ck0{s} ck4{s} " + " ".join(f"trim{bit}{s}" for bit in range(5))
                          + f" chop{s} clk_out{s} dutyc{s} outbuf")
             lines += [f"cwclk{s} clk_out{s} 0 10f", f"cload{s} clk_out{s} 0 50f", f"cdutyc{s} dutyc{s} 0 5f"]
             saves.append(f"v(clk_out{s})")
         saves.append(f"v(ph0{s})")
         lines.append("")
+    if output:
+        lines += ["vholdon hold_on 0 pwl(0 1 {0:.4e} 1 {1:.4e} 0)".format(PRESET_HOLD, PRESET_HOLD + 100e-12),
+                  ".model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e14", ""]
     if ref:
         lines += ["vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)", "rref ref_src ref 200", "cpadref ref 0 50f"]
     return "\n".join(lines + control(saves, time_step(n, steps), t_stop)) + "\n"
@@ -153,10 +189,19 @@ WIRE_LOADS = {"ph0": "10f", "ph1": "4f", "ph2": "8f", "ph3": "4f", "ph4": "8f", 
 
 
 def ring_frequencies(folder, header, netlist, rings, n, vdd, name):
-    waves = run(folder, ring_deck(header, netlist, rings, n, RING_RUN, f"oshspur ring preset {name}"), name)
-    settled = waves["time"] > RING_SETTLED
-    return [measure.frequency(waves["time"][settled], waves[f"v(ph0_{index})"][settled], vdd / 2, skip=1)
-            for index in range(len(rings))]
+    """Frequency of each ring, one deck a ring.
+
+    Three rings in one deck took 2.3 times the CPU of three decks of one ring each (ff, 25 ns:
+    55 s against 24 s). The Newton iterations were about the same in number, but each one took
+    6.3 times as long for three times the devices; doc/notes/ring-preset-single-decks.md.
+    """
+    found = []
+    for index, ring in enumerate(rings):
+        label = f"{name}_{index}" if len(rings) > 1 else name
+        waves = run(folder, ring_deck(header, netlist, [ring], n, RING_RUN, f"oshspur ring preset {label}"), label)
+        settled = waves["time"] > RING_SETTLED
+        found.append(measure.frequency(waves["time"][settled], waves["v(ph0_0)"][settled], vdd / 2, skip=1))
+    return found
 
 
 def ring_preset(folder, header, netlist, corner, vdd, log=print):
@@ -221,10 +266,15 @@ def preset_hold(vctrl):
     single solution there. ngspice then falls back on its transient operating point, which
     drops the .ic values and leaves slow nodes of the ring's feed unsettled. With fire held
     low the DC operating point converges.
+
+    The output buffer's inputs ck0 and ck4 are held low and high as well. With the ring at its
+    DC point they sit mid-rail, and the buffer's DC solution can then hold its gate nodes at
+    tens of volts (doc/notes/outbuf-false-operating-point.md).
     """
     return [f"vhold hold_src 0 {vctrl:.6f}", "vholdon hold_on 0 pwl(0 1 {0:.4e} 1 {1:.4e} 0)".format(PRESET_HOLD, PRESET_HOLD + 100e-12),
             "shold vctrl hold_src hold_on 0 benchswitch", "sholdzero xpll.xlpf.zero hold_src hold_on 0 benchswitch",
             "sholdfire xpll.fire 0 hold_on 0 benchswitch",
+            "sholdck0 xpll.ck0 0 hold_on 0 benchswitch", "sholdck4 xpll.ck4 vdd hold_on 0 benchswitch",
             ".model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e14"]
 
 

@@ -95,8 +95,8 @@ def deck(header, netlist, n, errors, fb_delay, title):
               "cwup4 up4 0 10f", "cwdn4 dn4 0 10f", "cwfire fire 0 16f", "cwfb fb 0 20f",
               "cwcnt0 cnt0 0 8f", "cwcnt1 cnt1 0 8f", "cwcnt2 cnt2 0 8f", "cwcnt3 cnt3 0 8f",
               "cwph0 ph0 0 10f", "cwph2 ph2 0 8f", "cwph4 ph4 0 8f", "cwph6 ph6 0 8f", ""]
-    lines += ["* PUMP SWITCH DRIVES AS THE LOAD OF UP4 AND DN4",
-              "xdu up4 upt upc vdd 0 cp_drive", "xdd dn4 dnt dnc vdd 0 cp_drive",
+    lines += ["* PUMP SWITCH DRIVES AS THE LOAD OF UP4 AND DN4, THE PUMP ENABLED",
+              "xdu up4 vdd upt upc vdd 0 cp_drive", "xdd dn4 vdd dnt dnc vdd 0 cp_drive",
               "cupt upt 0 10f", "cupc upc 0 10f", "cdnt dnt 0 10f", "cdnc dnc 0 10f", ""]
 
     stop = PHASE_START + (n - 1) * period + (len(errors) - 1) * REF_PERIOD + 3e-9

@@ -10,9 +10,19 @@ XMN y vdd a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 XMP y vss a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cp_pass
 
-* Input x gives the true and complement drives, both three stages deep
-.subckt cp_drive x true comp vdd vss
-XI1 x xb vdd vss cp_inv
+* Two-input NAND in the place of the first inverter: its series NMOS are twice the inverter's
+* width, so with en high it drives like the inverter.
+.subckt cp_nand a b y vdd vss
+XMNA y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ signal input next to the output
+XMNB mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends cp_nand
+
+* Input x gives the true and complement drives, both three stages deep. With en low both read
+* x low: the output switch is off and the leg runs into the dummy.
+.subckt cp_drive x en true comp vdd vss
+XI1 x en xb vdd vss cp_nand
 XI2 xb xbb vdd vss cp_inv
 XI3 xbb comp vdd vss cp_inv
 XT1 xb xp vdd vss cp_pass
@@ -25,13 +35,11 @@ CWC comp vss 2f $ wire estimate, 20 um of met1 to the switch
 .subckt cp vdd vss up dn en quarter gain0 gain1 gain2 vctrl ibn
 
 * CONTROL
-XIEN en enb vdd vss cp_inv
-XIQ quarter quarterb vdd vss cp_inv
-XMF1 fullb quarterb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF2 fullb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF3 fullb quarterb nf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF4 nf en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIF fullb full vdd vss cp_inv
+* en gates only the switch drives. The mirrors, cascodes and dummy buffer stay biased while the
+* pump is off, so it works from the first pulse after en rises: when en pulled the mirror and
+* cascode gates to the rails, they took 150 to 300 ns to recover (doc/notes/cp-enable-biased.md).
+XIQ quarter full vdd vss cp_inv
+XIF full fullb vdd vss cp_inv
 XIG0 gain0 gain0b vdd vss cp_inv
 XIG1 gain1 gain1b vdd vss cp_inv
 XIG2 gain2 gain2b vdd vss cp_inv
@@ -50,7 +58,6 @@ XMNC1 ibn vcn1 srcn1 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167
 XMNM1 srcn1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=2
 XMNC2 ibn vcn2 srcn2 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=4
 XMNM2 srcn2 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=4
-XMNOFF ibn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWIBN ibn vss 10f $ wire estimate, 100 um of met1 along the legs
 
 * GAIN CODE
@@ -74,9 +81,6 @@ XMPR vcn vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58
 XMNB vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode, mirror units 0.14 to 0.21 V above vss
 XMNW vcp ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 uA
 XMPB vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, mirror units 0.17 to 0.23 V below vdd
-XMNOFF2 vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPOFF2 vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPOFF3 vbq en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWVCN vcn vss 10f $ wire estimate, 100 um of met1
 CWVCP vcp vss 10f $ wire estimate, 100 um of met1
 
@@ -93,7 +97,6 @@ XMFC vbp vcn nf0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 * PMOS REFERENCE
 XMPC vbp vcp srcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ cascode unit
 XMPM srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=20 $ mirror unit, 0.5 uA
-XMPOFF vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWVBP vbp vss 10f $ wire estimate, 100 um of met1 along the legs
 
 * SOURCE LEGS
@@ -114,8 +117,8 @@ CWQN casnq vss 3f $ wire estimate, 30 um of met1
 CWQP caspq vss 3f $ wire estimate, 30 um of met1
 
 * SWITCH DRIVE
-XDU up upt upc vdd vss cp_drive
-XDD dn dnt dnc vdd vss cp_drive
+XDU up en upt upc vdd vss cp_drive
+XDD dn en dnt dnc vdd vss cp_drive
 
 * STEERING SWITCHES
 XMSU vctrl upc psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 mV at 24 uA

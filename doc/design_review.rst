@@ -121,7 +121,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The pump's dummy buffer could not follow vctrl near vdd - 0.35 V, and its two-ended level-shift resistors had a false operating point.
      - medium
      - Resistor-free cascode references biased from diodes tied to a rail, and a dummy buffer with LVT loads and an LVT PMOS pair that follows vctrl within 5.5 mV over the window.
-     - ``pump`` bench, rows ``pump_window`` (at most 0.43 %) and ``pump_mismatch`` (at most 0.52 %) at every corner. ``tools/check_netlist.py`` starts cp alone at every corner. ``offset`` bench, row ``static_phase`` (missed under mismatch, listed).
+     - ``pump`` bench, rows ``pump_window`` (at most 0.43 %) and ``pump_mismatch`` (at most 0.52 %) at every corner. ``tools/check_netlist.py`` starts cp alone at every corner. ``offset`` bench, row ``static_phase`` (missed under mismatch, listed). pump_en now gates only the switch drives and the references stay biased, so the pump works from its first pulse (doc/notes/cp-enable-biased.md); the model's start-up fit at tt reads 1.000 of the settled charge from the first slot, and the ``inlock`` hand run at tt held 26 ps of phase error over its window against 335 ps before.
    * - 23
      - ngspice drops the xhigh_po body's temperature coefficient, so every bench showed the ring's drift without the resistors' part, about half of the current from cold to hot.
      - high

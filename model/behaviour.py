@@ -324,7 +324,7 @@ SETTLED_RUN = 3e-6  # run on after lock asserts, to see that it holds and the ph
 
 def logic_library():
     """pll_ctrl built by Verilator for d_cosim, built again when a source is newer."""
-    sources = sorted(path for path in RTL.glob("*.sv") if path.name != "pll_ctrl_cosim.sv") + [WRAPPER]
+    sources = sorted(RTL.glob("*.sv")) + [WRAPPER]
     if not (RTL / "pll_ctrl.sv").exists():
         raise RuntimeError("rtl/pll_ctrl.sv is missing")
     target = BUILD / "pll_ctrl.so"

@@ -136,10 +136,3 @@ def analyse(fit, n_values=N_RANGE):
                          "icp": icp, "kvco": kvco, "bw_hz": bandwidth, "pm_deg": margin,
                          "gain_rel": icp * fit["r1"] * kvco / n / design})
     return rows
-
-
-def worst_bandwidth(low, high, limit_low=1.5e6, limit_high=2.5e6):
-    """The end of the bandwidth span with the smaller relative margin to its own limit."""
-    if low > high:
-        raise ValueError("lowest bandwidth above the highest")
-    return low if low / limit_low - 1 <= 1 - high / limit_high else high

@@ -354,15 +354,6 @@ def test_loop_rejects_a_negative_value():
         linear.bandwidth_and_margin(-24e-6, 175e6, 14, 26e3, 30e-12, 1.25e-12, 0)
 
 
-def test_worst_bandwidth_picks_the_end_nearer_its_limit():
-    assert linear.worst_bandwidth(1.55e6, 2.2e6, 1.5e6, 2.5e6) == 1.55e6
-    assert linear.worst_bandwidth(1.9e6, 2.45e6, 1.5e6, 2.5e6) == 2.45e6
-    assert linear.worst_bandwidth(1.4e6, 2.3e6, 1.5e6, 2.5e6) == 1.4e6
-    assert linear.worst_bandwidth(1.8e6, 2.7e6, 1.5e6, 2.5e6) == 2.7e6
-    with pytest.raises(ValueError):
-        linear.worst_bandwidth(2.7e6, 1.8e6)
-
-
 def synthetic_fit(k1=0.25):
     fit = blocks.fit_band_map(band_table(k1=k1, k2=0.0), 1.8)
     fit |= {"vdd": 1.8, "vpre": 0.9, "vlo": 0.374, "vhi": 1.350}
@@ -529,3 +520,51 @@ def test_compare_model_refuses_a_run_far_from_the_step(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "model_vctrl", lambda fit, band, target: 0.9)
     with pytest.raises(ValueError):
         bench.compare_model(None, {}, 14, 4, np.array([-100e-12, 0.0]), 40e-9, tmp_path)
+
+
+# START OF A RUN
+
+START_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.89
+xout_0.pgate                          {pgate}
+xout_0.ngate                          {ngate}
+vsupply#branch                       -120.5
+
+No. of Data Rows : 100
+"""
+
+
+def test_start_outside_finds_nodes_beyond_the_rails_worst_first():
+    bench = loop_module()
+    assert bench.start_outside(START_LOG.format(pgate="1.9e-06", ngate="1.88")) == []
+    found = bench.start_outside(START_LOG.format(pgate="-58.2", ngate="7.6"))
+    assert found == [("xout_0.pgate", -58.2), ("xout_0.ngate", 7.6)]
+    found = bench.start_outside(START_LOG.format(pgate="2.6", ngate="-3.1"))
+    assert found == [("xout_0.ngate", -3.1), ("xout_0.pgate", 2.6)]
+    assert bench.start_outside(START_LOG.format(pgate="2.4", ngate="-0.4")) == []
+
+
+def test_start_outside_fails_on_a_missing_or_garbled_table():
+    bench = loop_module()
+    with pytest.raises(bench.SimulationError, match="no initial transient solution"):
+        bench.start_outside("No. of Data Rows : 100\n")
+    with pytest.raises(bench.SimulationError, match="unreadable"):
+        bench.start_outside(START_LOG.format(pgate="-58.2 extra", ngate="0"))
+    with pytest.raises(bench.SimulationError, match="unreadable"):
+        bench.start_outside(START_LOG.format(pgate="nan?", ngate="0"))
+    assert bench.start_outside(START_LOG.format(pgate="nan", ngate="0"))[0][0] == "xout_0.pgate"
+
+
+def test_floor_deck_holds_the_buffer_inputs_over_the_first_ns():
+    bench = loop_module()
+    deck = bench.ring_deck("h.spice", "c.spice", [(4, 0.81)], 14, 100e-9, "t", output=True, ref=True)
+    assert "sholdck0_0 ck0_0 0 hold_on 0 benchswitch" in deck
+    assert "sholdck4_0 ck4_0 vdd hold_on 0 benchswitch" in deck
+    assert "vholdon hold_on 0 pwl(0 1 1.0000e-09 1 1.1000e-09 0)" in deck
+    plain = bench.ring_deck("h.spice", "c.spice", [(4, 0.81)], 14, 100e-9, "t")
+    assert "hold_on" not in plain
+    assert all(f"xpll.{net}" in " ".join(bench.preset_hold(0.8)) for net in ("ck0 0", "ck4 vdd"))

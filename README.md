@@ -102,7 +102,7 @@ The table holds every row of the specification and of the project at every corne
 | dcc_chop | at least 1 | 1 | 1 | 1 | outbuf | schematic |
 | outbuf_power | at most 1.5 mW | 1.1 |  |  | outbuf | schematic |
 
-Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which is the end of the reachable bandwidth span nearer its own limit. Both ends lie inside 1.5 to 2.5 MHz at every corner: 1.661 to 2.199 MHz at tt, 1.688 to 2.161 at ss and 1.712 to 2.279 at ff (bw_low_mhz and bw_high_mhz in the same run).
+Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. In the sign-off run of 12c2414 the ends were 1.661 to 2.199 MHz at tt, 1.688 to 2.161 at ss and 1.712 to 2.279 at ff (bw_low_mhz and bw_high_mhz; that run printed bw_mhz once, as the end nearer its limit).
 
 At ff the whole top's DC operating point fails while booster_fire's output is free, so the loop and inlock decks hold fire low, and vctrl and the filter zero at the preset, through bench switches for the first nanosecond (doc/notes/loop-ff-start.md). The in-lock runs start within 20 ps of lock but drift to 201 to 335 ps of phase error over their window, because the pump's bias takes 150 to 300 ns to recover after pump_en (pump_enable_start on signoff/pending). The spur figures take that slow wander off with a fitted polynomial.
 

@@ -13,7 +13,9 @@ The in-lock bench (`benches/inlock.py`, bench `inlock` of `signoff/oshspur.toml`
 - The band and vctrl are found from short runs of the ring and bias cells alone, exactly as in the loop bench (doc/loop.md). The ring's Kvco at that point is measured from two runs 30 mV either side.
 - A timing run of the whole top with the pump and reference held off gives the feedback edges.
 - The in-lock run repeats that deck, enables the pump 3 ns after one feedback edge and starts the reference on the next, so fb and ref are aligned and vctrl is at the target. It runs 100 ns of settling and then 16 reference cycles (320 ns) at 50 time steps a VCO cycle.
-- A floor run holds the ring's vctrl with a source and drives the output buffer from the ring alone, with the same time step and a 50 MHz pulse source on a dummy load so that the time-step pattern repeats at the reference rate as in the top.
+- A floor run holds the ring's vctrl with a source and drives the output buffer from the ring alone, with the same time step and a 50 MHz pulse source on a dummy load so that the time-step pattern repeats at the reference rate as in the top. Its 16 cycles start at 40 ns, once the ring has settled: with no loop it needs no settling of its own.
+- Every deck holds the output buffer's inputs low and high over its first nanosecond, and every run stops with an error when its initial transient solution holds a node outside -0.5 to 2.5 V (doc/notes/outbuf-false-operating-point.md).
+- The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md).
 
 ## Spur measurement
 

@@ -20,7 +20,6 @@ pll_ctrl starts the loop, picks the ring's band, trims the pump gain to the ring
 | pll_regs | reg | CTRL, STATUS, BAND and DCC |
 | pll_xfer | two | Multi-bit crossing with held value, request and acknowledge toggles |
 | pll_sync, pll_reset_sync | any | Two-flop synchroniser, reset with synchronous release |
-| pll_ctrl_cosim | | Flat vector wrapper for d_cosim |
 
 ## Sequence
 
@@ -176,32 +175,7 @@ A CTRL write with n outside 12 to 16 is refused whole. CTRL keeps its value, and
 
 ## Co-simulation wrapper
 
-pll_ctrl_cosim has one input vector din[39:0] and one output vector dout[51:0], because Verilator's vlnggen reorders ports. vlnggen also takes ports of at most 64 bits, so reg_read_data is not brought out and the registers can be written but not read in co-simulation. The wrapper carries a timescale of 1 ns / 1 ps for Icarus. It builds with `ngspice vlnggen` followed by the rtl/ files in the order of benches/logic.py and rtl/pll_ctrl_cosim.sv last. ngspice takes --top-module as its own option, so none is given, and vlnggen names the library after the first file that ends in .v, so with .sv files alone it writes `.so` in the working folder.
-
-| din bits | Signal | dout bits | Signal |
-|---|---|---|---|
-| 0 | ref_clk | 0 | en |
-| 1 | fb | 1 | pump_en |
-| 2 | dutyc | 2 | preset |
-| 3 | rst_n | 4:3 | preset_sel |
-| 4 | reg_clk | 5 | bypass |
-| 5 | reg_write | 6 | quarter |
-| 7:6 | reg_address | 9:7 | gain |
-| 39:8 | reg_write_data | 13:10 | band |
-| | | 18:14 | n |
-| | | 22:19 | tap0 |
-| | | 26:23 | tap1 |
-| | | 30:27 | tap2 |
-| | | 34:31 | tap3 |
-| | | 36:35 | sel0 |
-| | | 38:37 | sel1 |
-| | | 40:39 | sel2 |
-| | | 42:41 | sel3 |
-| | | 47:43 | trim |
-| | | 48 | chop |
-| | | 49 | lock |
-| | | 50 | lor |
-| | | 51 | cal_fail |
+The behavioural model runs pll_ctrl through d_cosim with model/pll_ctrl_model.sv, whose ports are at most 8 bits wide because the Verilator shim of d_cosim garbles ports wider than 32 bits (doc/model.md, Logic). An earlier flat wrapper with one 40-bit input and one 52-bit output vector was dropped for that reason.
 
 ## Verification
 

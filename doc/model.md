@@ -28,15 +28,9 @@ The pump does not deliver charge in proportion to width. At tt a 0.1 ns pulse at
 
 ### Pump start-up
 
-While pump_en is low the pump pulls ibn0 to vss, and on enable the bias cell's 10 uA needs 150 to 250 ns to charge the pump's mirror gates again. The dn side conducts first, the up side follows about 140 ns later, and up to a few microamperes flow between pulses meanwhile. A run of bias and pump with the output held at the preset level vpre, pump_en rising at 5 ns and one up and one dn pulse of 0.6 ns every 5 ns gives, slot by slot, the charge of each side over its settled value and the current between pulses. The model replays them against the time since pump_en (node pump_on, in ns): the up and dn charges are scaled and the current between pulses is added to the pump's output. The run lasts 500 ns, and the means of its last two 75 ns must agree within 3 %, or the fit fails. The tables are taken in quarter mode and serve the bypass mode of acquisition as well.
+A run of bias and pump with the output held at the preset level vpre, pump_en rising at 5 ns and one up and one dn pulse of 0.6 ns every 5 ns gives, slot by slot, the charge of each side over its settled value and the current between pulses. The model replays them against the time since pump_en (node pump_on, in ns): the up and dn charges are scaled and the current between pulses is added to the pump's output. The run lasts 500 ns, and the means of its last two 75 ns must agree within 3 %, or the fit fails. The tables are taken in quarter mode and serve the bypass mode of acquisition as well.
 
-| Time after pump_en at tt, ns | 0 to 45 | 50 to 105 | 110 to 125 | 130 to 175 | 180 to 250 | from 280 |
-|---|---|---|---|---|---|---|
-| dn charge, of settled | under 0.1 | -0.4 to 1.3 | 1.5 to 4.4 | 1.1 to 1.4 | 0.7 to 1.1 | 1.00 |
-| up charge, of settled | under 0.1 | -0.6 to 0.9 | -0.3 to 0.2 | -0.4 to 0.2 | rising from -0.1 to 0.98 | 0.99 to 1.00 |
-| Current between pulses, uA | under 0.15 | -2.7 to 0 | 0.2 to 0.9 | -0.1 to 0.6 | -0.3 to 1.3 | under 0.01 |
-
-The figures are from the fit of the schematic at tt with the output at vpre (0.862 V), in the run `python3 benches/loop.py --corner tt --compare build/run/agree/ref_tt --band 4 --out build/run/agree/final_tt`.
+pump_en now gates only the pump's switch drives, and its mirrors stay biased while it is low (doc/notes/cp-enable-biased.md). The model bench's fit at tt (`signoff sim signoff/oshspur.toml model --corner tt`, schematic) reads both charges at 1.000 of their settled values in every slot from the first, within 0.001, and under 0.021 uA between pulses. Before that change pump_en pulled the mirror gates to the rails: the dn side came back over 50 to 125 ns with up to 4.4 times its settled charge, the up side only after 180 to 250 ns, and up to 2.7 uA flowed between pulses.
 
 ## Logic
 
@@ -65,14 +59,14 @@ A lock can sit anywhere the band search and the later drift leave it. We take th
 | Figure | Meaning |
 |---|---|
 | bw_low_mhz, bw_high_mhz | lowest and highest bandwidth over N and both ends |
-| bw_mhz | of those two, the one with the smaller margin to its own limit (1.5 MHz below, 2.5 MHz above) |
+| bw_mhz | printed twice, first bw_low_mhz and then bw_high_mhz |
 | pm_deg | lowest phase margin over N and both ends |
 | loop_gain_low_end, loop_gain_high_end | Icp R1 Kvco / N over its design value (24 uA, 26 kohm, 175 MHz/V, N = 14) at each end of the span, the N farthest from 1 |
 | nN_band, nN_gain_code | band and gain code the logic reaches at N |
 | trim_residue_pct | largest \|Icp(code) Kvco/f / (Icp(4) x 0.25 per volt) - 1\| over N, in percent, with Kvco/f between the fitted presets and Icp the booster-mode charge rate |
 | latency_ns | booster latency |
 
-Both bandwidth rows read the one figure bw_mhz, so it must be the end that is closer to failing. The margin of bw_low is bw_low/1.5 - 1 and that of bw_high is 1 - bw_high/2.5, and bw_mhz is the end with the smaller margin. A span that falls below 1.5 MHz therefore fails bandwidth_min, and one that rises above 2.5 MHz fails bandwidth_max, whichever end is inside its own limit.
+Both bandwidth rows read the figure bw_mhz, and signoff judges every value printed under a name, so each row holds both ends of the span: a span that falls below 1.5 MHz fails bandwidth_min and one that rises above 2.5 MHz fails bandwidth_max.
 
 ### Lock from reset
 
