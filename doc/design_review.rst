@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Sized for a 2 MHz crossover, the closed-loop bandwidth lands at 2.6 to 5 MHz over corners and booster latency, above the 2.5 MHz row.
      - high
      - Sized for a closed-loop 2 MHz: Icp 24 uA, R1 26 kohm, C1 30 pF, C2 1.25 pF, latency under 15 ns, loop gain within 15 % over corners.
-     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``). With the model's pump fit no longer loaded by a stand-in bias diode, the sign-off run of 12c2414 reads 1.661 to 2.199 MHz at tt, 1.688 to 2.161 at ss and 1.712 to 2.279 at ff, with at least 61.1 degrees of phase margin.
+     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``). The bench prints ``bw_mhz`` for both ends of the span, so both rows judge both. The sign-off run of d1632c9 reads 1.667 to 2.206 MHz at tt, 1.693 to 2.168 at ss and 1.721 to 2.290 at ff, with at least 61.0 degrees of phase margin.
    * - 2
      - Band and lock counters sampling fb in the reference domain see no edges in lock, so lock never asserts and band search misreads.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - With the first firing a count after the fb edge, a reference lead over 0.13 ns at ss, N = 12 clips the sample.
      - medium
      - The first firing follows the fb edge by the retiming pipeline alone. Converters linear to 1 ns. The loop bench starts with 0.5 ns of error.
-     - ``transfer`` bench, rows ``transfer_share_margin``, ``transfer_trip_margin`` and ``transfer_width`` at every corner (see row 21). ``loop`` bench, rows ``loop_step_range``, ``lock`` and ``model_agreement``. The model now carries the pump's start-up after pump_en and its charge against pulse width, with the converters fitted into the pump as their load, and model_agreement reads 13.6, 7.0 and 7.6 % at tt, ss and ff (sign-off run of 12c2414).
+     - ``transfer`` bench, rows ``transfer_share_margin``, ``transfer_trip_margin`` and ``transfer_width`` at every corner (see row 21). ``loop`` bench, rows ``loop_step_range``, ``lock`` and ``model_agreement``. The model now carries the pump's start-up after pump_en and its charge against pulse width, with the converters fitted into the pump as their load, and model_agreement reads 14.14, 11.97 and 17.01 % at tt, ss and ff (sign-off run of d1632c9; 13.6, 7.0 and 7.6 % in that of 12c2414, before the pump kept its bias while disabled).
    * - 10
      - A write of N crossing bit by bit can load 31 or 0 for a cycle.
      - medium
@@ -70,7 +70,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - 12
      - The CI budget left out the duty bench's real length, the fault reruns and the drawn booster.
      - medium
-     - Recounted at about 290 CPU minutes. Every bench reports its run time.
+     - Every bench reports its run time, and the fault reruns are counted. The sign-off run of d1632c9 took 260.1 CPU minutes, 239.5 of them in the benches and 20.6 in the fault reruns.
      - ``.ci/run`` prints the CPU time of every bench run and the total (``tools/bench_times.py``).
    * - 13
      - A duty corrector specified in percent cannot reach 6 % at 600 MHz with switched loads.
@@ -106,7 +106,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - CI took 65 minutes and about 170 CPU minutes with 5 of 23 binding rows built, and the remaining benches would take it past its limit. The ten transistor cycles of the two-run form had no figure, so a wrong count or correction sign could not fail.
      - high
      - The whole transistor loop runs at tt alone (0.75 us from a ring-only preset, about 30 CPU minutes). ss and ff use the two-run form: a settling run with the model's fitted ring, divider and firing taps beside the transistor detector, converters, pump, filter and bias, then ten cycles of the whole transistor top started 0.2 ns off lock. Every bench prints cpu_minutes.
-     - ``loop`` bench, rows ``lock_typical``, ``lock``, ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner. ``.ci/run`` prints the CPU table. The sign-off run of 12c2414 took 336.7 CPU minutes with its fault reruns against 240 (``ci_budget`` on ``signoff/pending``). ``make loop-full`` locks to 46.5 ps at ss and 20.5 ps at ff over 2 us (doc/runs/).
+     - ``loop`` bench, rows ``lock_typical``, ``lock``, ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner. ``.ci/run`` prints the CPU table. The sign-off run of d1632c9 took 260.1 CPU minutes with its fault reruns against 240 and 57 minutes on 8 cores (``ci_budget`` on ``signoff/pending``); the ring preset runs one deck a ring since that commit (doc/notes/ring-preset-single-decks.md). ``make loop-full`` locks to 46.5 ps at ss and 20.5 ps at ff over 2 us (doc/runs/).
    * - 20
      - The ring's tuning was flat over the bottom fifth of the window, so a lock there had a third of the loop gain and a band chosen hot could not be pulled down cold.
      - high
@@ -141,7 +141,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The loop-gain budget did not close: the corner and band spread of Kvco/f alone used it.
      - high
      - A three-bit pump gain code (17/(21 - code), -19 % to +21 %) set by the logic from 256-cycle counts at the window's two presets, so one count is 1.6 % of the design difference. The rest of the budget is held by rows of its own.
-     - ``conv`` rows ``conv_gain_up``, ``conv_gain_dn``, ``conv_gain_match``. ``pump`` rows. ``bias_ir1``. ``model`` bench, row ``trim_residue`` (3.56 % tt, 2.62 % ss, 3.00 % ff against 4 %, sign-off run of 12c2414) and ``loop_gain_low_end``/``loop_gain_high_end``. ``tests/test_gain_table.py`` keeps the three copies of the gain table (logic, testbench, model) equal to the pump's law.
+     - ``conv`` rows ``conv_gain_up``, ``conv_gain_dn``, ``conv_gain_match``. ``pump`` rows. ``bias_ir1``. ``model`` bench, row ``trim_residue`` (3.56 % tt, 2.62 % ss, 3.00 % ff against 4 %, sign-off runs of 12c2414 and d1632c9) and ``loop_gain_low_end``/``loop_gain_high_end``. ``tests/test_gain_table.py`` keeps the three copies of the gain table (logic, testbench, model) equal to the pump's law.
    * - 27
      - ph0's rising edges moved by about 1 ps with the firing period from the flops it clocks, a 200 MHz spur near -52 dBc that outbuf passed on.
      - medium

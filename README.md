@@ -38,39 +38,39 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 12c2414 (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason. The commits after 12c2414 start the model's filter sweep at 10 kHz (doc/model.md) and change documents. A rerun of the model bench at each corner with that sweep printed the same figures.
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit d1632c9 (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason. That run ended SIGNOFF OPEN with its three planted faults caught, took 57 minutes on 8 cores and 260.1 CPU minutes (benches 239.5, fault reruns 20.6) against the 240 of the budget (ci_budget on `signoff/pending`). The static_phase samples are other draws than in earlier runs, because the pump's cell changed (doc/notes/cp-enable-biased.md).
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 444.1 | 399.7 | 500.1 | vco | schematic |
 | range_high | at least 800 MHz | 1269 | 1031 | 1521 | vco | schematic |
 | band_overlap | at least 40 % | 72.2 | 72.5 | 74.5 | vco | schematic |
-| spur_50m | at most -35 dBc | -63.49 | -66.41 | -60.86 | inlock | schematic |
-| spur_200m | at most -35 dBc | -73.64 | -74.48 | -59.85 | inlock | schematic |
-| spur_50m_stretch | at most -40 dBc (stretch) | -63.49 | -66.41 | -60.86 | inlock | schematic |
-| spur_200m_stretch | at most -40 dBc (stretch) | -73.64 | -74.48 | -59.85 | inlock | schematic |
-| power | at most 14 mW | 5.488 |  |  | inlock | schematic |
-| duty_600m | 48 to 52 % | 49.76 to 50.08, 6 samples | 49.65 to 50.40, 6 samples | 49.75 to 49.97, 5 samples, 1 without a figure (missed) | duty | schematic |
-| duty_800m | 48 to 52 % | 49.38 to 50.40, 6 samples | 49.64 to 50.37, 6 samples | 49.48 to 49.83, 5 samples, 1 without a figure (missed) | duty | schematic |
-| static_phase | at most 100 ps | 93.53, worst of 5, 1 without a figure (missed) | 48.09, worst of 4, 2 without a figure (missed) | 103.4 (missed), worst of 4, 2 without a figure | offset | schematic |
-| bandwidth_min | at least 1.5 MHz | 1.661 | 1.688 | 2.279 | model | model |
-| bandwidth_max | at most 2.5 MHz | 1.661 | 1.688 | 2.279 | model | model |
-| phase_margin | at least 45 deg | 61.15 | 61.09 | 61.35 | model | model |
+| spur_50m | at most -35 dBc | -78.72 | -74.46 | -64.45 | inlock | schematic |
+| spur_200m | at most -35 dBc | -73.72 | -80.86 | -60.46 | inlock | schematic |
+| spur_50m_stretch | at most -40 dBc (stretch) | -78.72 | -74.46 | -64.45 | inlock | schematic |
+| spur_200m_stretch | at most -40 dBc (stretch) | -73.72 | -80.86 | -60.46 | inlock | schematic |
+| power | at most 14 mW | 5.497 |  |  | inlock | schematic |
+| duty_600m | 48 to 52 % | 49.76 to 50.07, 6 samples | 49.66 to 50.39, 6 samples | 49.78 to 49.93 in 5 samples; sample 5 none (missed) | duty | schematic |
+| duty_800m | 48 to 52 % | 49.31 to 50.38, 6 samples | 49.65 to 50.35, 6 samples | 49.49 to 49.91 in 6 post logs; sample 5's run fails (missed) | duty | schematic |
+| static_phase | at most 100 ps | 216.5 (missed), worst of 5; sample 1 none | 119.1 (missed), worst of 3; samples 1, 4, 5 none | 224.7 (missed), worst of 4; samples 1, 4 none | offset | schematic |
+| bandwidth_min | at least 1.5 MHz | 1.667, worst of 2 | 1.693, worst of 2 | 1.721, worst of 2 | model | model |
+| bandwidth_max | at most 2.5 MHz | 2.206, worst of 2 | 2.168, worst of 2 | 2.29, worst of 2 | model | model |
+| phase_margin | at least 45 deg | 61.12 | 61.06 | 61.32 | model | model |
 | lock_time | at most 30 us | 26.72 | 26.74 | 28.34 | model | model |
-| jitter | at most 12 ps | 30.53 (missed) | 33.67 (missed) | 35.33 (missed) | model | model |
-| lock_typical | at most 150 ps | 28.64 |  |  | loop | schematic |
-| lock | at most 150 ps | 28.64 | 14.97 | 40.5 | loop | schematic |
-| model_agreement | at most 20 % | 13.61 | 6.96 | 7.64 | loop | schematic |
+| jitter | at most 12 ps | 30.48 (missed) | 33.62 (missed) | 35.25 (missed) | model | model |
+| lock_typical | at most 150 ps | 10.3 |  |  | loop | schematic |
+| lock | at most 150 ps | 10.3 | 25.66 | 36.76 | loop | schematic |
+| model_agreement | at most 20 % | 14.14 | 11.97 | 17.01 | loop | schematic |
 | logic_cases | at least 10 | 32 |  |  | logic | RTL |
 | logic_failures | at most 0 | 0 |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
-| flow_violations | at most 0 | not built |  |  | flow |  |
-| flow_setup | at least 0 ns | not built |  |  | flow |  |
-| flow_hold | at least 0 ns | not built |  |  | flow |  |
+| flow_violations | at most 0 | not run |  |  | flow |  |
+| flow_setup | at least 0 ns | not run |  |  | flow |  |
+| flow_hold | at least 0 ns | not run |  |  | flow |  |
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | configured |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | configured |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | configured |
-| model_speed | at least 200 | 1468 | 1411 | 1543 | model | model |
+| model_speed | at least 200 | 1789 | 1692 | 1898 | model | model |
 | trim_residue | at most 4 % | 3.56 | 2.62 | 3 | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
 | fire_count | 4 to 4 | 4 |  |  | fire | schematic |
@@ -81,15 +81,15 @@ The table holds every row of the specification and of the project at every corne
 | conv_gain_match | at most 2 % | 0.4546 |  |  | conv | schematic |
 | transfer_share_margin | at least 0.3 ns | 0.8519 | 0.707 | 1.2 | transfer | schematic |
 | transfer_trip_margin | at least 0.3 ns | 0.9409 | 0.6397 | 0.8567 | transfer | schematic |
-| transfer_width | at most 50 ps | 29.31 | 45.45 | 25.35 | transfer | schematic |
-| loop_step_range | at most 1 ns | 0.5131 | 0.5156 | 0.5173 | loop | schematic |
-| band_bias_ripple | at most 40 uV | 0.0001812 | 0.0006161 | 0.0003766 | loop | schematic |
+| transfer_width | at most 50 ps | 27.86 | 44.13 | 23.49 | transfer | schematic |
+| loop_step_range | at most 1 ns | 0.5084 | 0.507 | 0.5044 | loop | schematic |
+| band_bias_ripple | at most 40 uV | 0.0002399 | 0.0005429 | 0.0002148 | loop | schematic |
 | loop_fire_count_min | at least 4 | 4 | 4 | 4 | loop | schematic |
 | loop_fire_count_max | at most 4 | 4 | 4 | 4 | loop | schematic |
 | loop_periods | at least 1 | 1 | 1 | 1 | loop | schematic |
 | loop_charge_sign | at least 1 | 1 | 1 | 1 | loop | schematic |
-| pump_window | at most 2 % | 0.2449 | 0.442 | 0.2762 | pump | schematic |
-| pump_mismatch | at most 5 % | 0.3372 | 0.5293 | 0.3966 | pump | schematic |
+| pump_window | at most 2 % | 0.2449 | 0.4423 | 0.2762 | pump | schematic |
+| pump_mismatch | at most 5 % | 0.3366 | 0.5065 | 0.3966 | pump | schematic |
 | bias_ir1 | at most 3 % | 0.479 | 2.875 | 2.76 | bias | schematic |
 | preset_levels | at least 1 | 1 | 1 | 1 | bias | schematic |
 | band_bias_supply_ripple | at most 40 uV | 12.02 | 10.76 | 17.13 | bias | schematic |
@@ -102,9 +102,9 @@ The table holds every row of the specification and of the project at every corne
 | dcc_chop | at least 1 | 1 | 1 | 1 | outbuf | schematic |
 | outbuf_power | at most 1.5 mW | 1.1 |  |  | outbuf | schematic |
 
-Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. In the sign-off run of 12c2414 the ends were 1.661 to 2.199 MHz at tt, 1.688 to 2.161 at ss and 1.712 to 2.279 at ff (bw_low_mhz and bw_high_mhz; that run printed bw_mhz once, as the end nearer its limit).
+Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends: 1.667 to 2.206 MHz at tt, 1.693 to 2.168 at ss and 1.721 to 2.290 at ff in the run above.
 
-At ff the whole top's DC operating point fails while booster_fire's output is free, so the loop and inlock decks hold fire low, and vctrl and the filter zero at the preset, through bench switches for the first nanosecond (doc/notes/loop-ff-start.md). The in-lock runs start within 20 ps of lock but drift to 201 to 335 ps of phase error over their window, because the pump's bias takes 150 to 300 ns to recover after pump_en (pump_enable_start on signoff/pending). The spur figures take that slow wander off with a fitted polynomial.
+At ff the whole top's DC operating point fails while booster_fire's output is free, so the loop and inlock decks hold fire low, and vctrl and the filter zero at the preset, through bench switches for the first nanosecond (doc/notes/loop-ff-start.md). They hold the output buffer's inputs at the rails over that nanosecond too, because with them mid-rail the kit's xhigh_po admits a DC solution with the buffer's gate nodes at tens of volts, and every loop and inlock run stops with an error if a node of its starting point lies outside -0.5 to 2.5 V (doc/notes/outbuf-false-operating-point.md). The pump now keeps its bias while pump_en is low, so it works from its first pulse (doc/notes/cp-enable-biased.md): the in-lock runs above held 26, 61 and 93 ps of phase error over their window at tt, ss and ff, where the run of 12c2414 drifted to 201 to 335 ps while the pump's bias recovered.
 
 `make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff (doc/runs/loop_full_ss.txt, loop_full_ff.txt, schematic cells of commit 1e37f30): lock 46.5 ps at ss and 20.5 ps at ff, with four firings and 15 or 13 VCO periods in each of the ten reference cycles counted, at 48.6 and 133.2 CPU minutes. `make crossings` ran every block's shortest bench at four crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
 

@@ -47,28 +47,26 @@ At 50 steps the floor lies more than 30 dB below the -40 dBc stretch limit, so t
 
 ## Results
 
-Every figure below comes from the schematic, from `python3 benches/inlock.py --corner C --out build/run/loop/inlock_C` on the cells of the tree at the time of the run (tt started 15:41 UTC, ss 15:22).
+Every figure below comes from the schematic, from the sign-off run of commit d1632c9 (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| band, preset vctrl (V) | 4, 0.8202 | 8, 0.9352 | not run | |
-| first_error_ps | -11.8 | -12.0 | | |
-| lock_error_ps, mean_error_ps (measured cycles) | 344.1, 161.5 | 282.1, 61.9 | | |
-| spur50_dbc | -61.4 | -65.8 | | at most -35 (stretch -40) |
-| spur200_dbc | -72.2 | -73.4 | | at most -35 (stretch -40) |
-| spur50_plain_dbc, spur200_plain_dbc | -41.9, -52.4 | -41.8, -53.3 | | |
-| ph0_spur50_dbc, ph0_spur200_dbc | -61.6, -63.6 | -67.2, -63.5 | | |
-| vctrl_spur50_dbc, vctrl_spur200_dbc | -78.7, -84.4 | -74.0, -88.3 | | |
-| spur_floor_dbc | -69.1 | -70.5 | | |
-| power_mw | 5.09 | 4.88 | | at most 14 (tt) |
-| cpu_minutes | 20.1 | 18.2 | | |
+| band, preset vctrl (V) | 4, 0.8132 | 8, 0.9013 | 1, 0.8757 | |
+| Kvco at the preset (MHz/V) | 186.5 | 172.9 | 191.4 | |
+| top_preset_error_pct | -0.018 | 0.003 | 0.163 | |
+| first_error_ps | -8.6 | -10.0 | -9.3 | |
+| lock_error_ps, mean_error_ps (measured cycles) | 26.0, -8.6 | 60.5, -50.7 | 92.8, -51.0 | |
+| spur50_dbc | -78.7 | -74.5 | -64.5 | at most -35 (stretch -40) |
+| spur200_dbc | -73.7 | -80.9 | -60.5 | at most -35 (stretch -40) |
+| spur50_plain_dbc, spur200_plain_dbc | -70.1, -76.5 | -62.4, -77.3 | -73.8, -60.5 | |
+| ph0_spur50_dbc, ph0_spur200_dbc | -76.3, -62.3 | -65.1, -65.7 | -72.1, -64.9 | |
+| vctrl_spur50_dbc, vctrl_spur200_dbc | -89.5, -96.7 | -112.2, -102.6 | -85.9, -84.4 | |
+| spur_floor_dbc | -65.0 | -69.4 | -68.0 | |
+| power_mw | 5.50 | 5.47 | 5.95 | at most 14 (tt) |
+| cpu_minutes | 14.3 | 13.1 | 34.0 | |
 
-Both spurs meet the limit and the stretch limit at tt and ss. The 200 MHz spur on clk_out lies at the floor of the measurement at both corners, while on ph0 it is 5 to 10 dB higher (-63.6 dBc at both corners), so the separate restore stage for the output buffer does its work (design review row 27). The 50 MHz spur on clk_out lies 4 to 8 dB above the floor, and is the same on ph0. The vctrl cross-check predicts lower spurs than the edges, as expected when part of the modulation reaches the clock by other paths than the control voltage.
-
-The loop was not settled over the measured cycles at either corner. The start-up of the blocks behind pump_en pulls vctrl about 18 mV down soon after the release (doc/notes/inlock-pump-start.md), and the resulting phase excursion of up to 350 ps is still dying out in the window. The spur figures take that wander out with the polynomial terms of the fit (doc/notes/inlock-spur-wander.md). The plain fit reads -41.8 and -41.9 dBc at 50 MHz, which still meets the limit.
-
-The bench was not run at ff for this version. The whole top needs about 11 Newton iterations a time point at ff against 4.6 at tt and ss, so it costs about 4.8 s of CPU a simulated nanosecond, and the in-lock run would take about 45 CPU minutes there. The ff row stays open until the cause of the slow convergence is found or the run is shortened.
+Both spurs meet the limit and the stretch limit at every corner. Since the pump keeps its bias while pump_en is low (doc/notes/cp-enable-biased.md) the loop stays near lock over the measured cycles: within 26 ps at tt, where the run of 12c2414 drifted to 335 ps. At ss and ff the mean error over the window is about -51 ps and the largest 61 and 93 ps, so the loop is still moving there; what holds it off zero was not traced in this run. The fit's polynomial terms take the slow part off (doc/notes/inlock-spur-wander.md), and the fit without them reads -62.4 dBc or lower at 50 MHz and -60.5 dBc or lower at 200 MHz. The 200 MHz spur on clk_out at tt lies 11 dB below the same tone on ph0, so the separate restore stage for the output buffer does its work (design review row 27). At ff the 200 MHz spur on clk_out is 4 dB above ph0's and 8 dB above the floor, and the vctrl cross-check puts the control voltage's share 24 dB lower, so it reaches clk_out by another path.
 
 ## CPU time
 
-At ss the bench took 18.2 CPU minutes with seven or eight other simulations on the machine: the ring preset about 3.5, the timing run 1.5, the in-lock run 11.4 (470 ns) and the floor run 2.1. At tt it took 20.1 minutes.
+In the sign-off run of d1632c9 the bench took 14.3 CPU minutes at tt, 13.1 at ss and 34.0 at ff, out of 61.4 for its three corners. The ff runs need about twice the Newton iterations a time point of tt (doc/notes/ring-preset-single-decks.md).

@@ -52,35 +52,33 @@ A reference late by 0.2 ns is a negative phase error, so the pump must take char
 
 ## Results
 
-Every figure below comes from the schematic. The runs were made with `python3 benches/loop.py --corner C --out build/run/loop/...` on the cells of the tree at the time of the run, which were still changing (tt run started 14:46 UTC, ss 14:20, ff 15:02). The tt run lasted 0.9 us. The bench now runs 0.75 us at tt to stay near the CPU share, and the same run's last 16 cycles before 0.75 us read the same 31.6 ps.
+Every figure below comes from the schematic, from the sign-off run of commit d1632c9 (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone). The tt run lasts 0.75 us.
 
 | Figure | tt (whole loop) | ss (settling, ten cycles) | ff (settling, ten cycles) | Limit |
 |---|---|---|---|---|
-| band, preset vctrl (V) | 4, 0.8188 | 8, 0.9366 | 1, 0.7932 | |
-| Kvco at the preset (MHz/V) | 179.0 | 161.4 | 203.9 | |
-| top_preset_error_pct | -0.005 | 0.004 (ten cycles) | 0.071 (ten cycles) | |
-| first_error_ps | -512.8 | -508.1 | -507.6 | |
-| peak_error_ns | 0.514 | 0.516 | 0.514 | at most 1.0 |
-| lock_error_ps | 31.6 | 9.0 | 41.7 | at most 150 |
+| band, preset vctrl (V) | 4, 0.8132 | 8, 0.9013 | 1, 0.8757 | |
+| Kvco at the preset (MHz/V) | 186.5 | 172.9 | 191.4 | |
+| top_preset_error_pct | -0.018 | 0.003 (ten cycles) | 0.163 (ten cycles) | |
+| first_error_ps | -508.4 | -507.0 | -504.4 | |
+| peak_error_ns | 0.508 | 0.507 | 0.504 | at most 1.0 |
+| lock_error_ps | 10.3 | 25.7 | 36.8 | at most 150 |
 | fire_count_min, fire_count_max | 4, 4 | 4, 4 | 4, 4 | 4 |
 | period_count_min, period_count_max | 14, 14 | 15, 15 | 13, 13 | N |
-| cycles_mean_error_ps, filter_charge_fc | -262.8, -72.1 | -58.1, -17.5 | -53.7, -44.1 | same sign |
+| cycles_mean_error_ps, filter_charge_fc | -263.1, -67.5 | -131.6, -31.2 | -161.9, -68.5 | same sign |
 | charge_sign_ok | 1 | 1 | 1 | 1 |
-| band_ripple_uv | 0.0003 | 0.0008 | 0.0039 | at most 40 |
-| step_error_pct | 47.6 (missed) | 36.4 (missed) | 49.9 (missed) | at most 20 |
-| loop_power_mw | 4.97 | | | |
-| cpu_minutes | 34.6 | 19.5 | 43.3 | |
+| band_ripple_uv | 0.0002 | 0.0005 | 0.0002 | at most 40 |
+| step_error_pct | 14.14 | 11.97 | 17.01 | at most 20 |
+| loop_power_mw | 5.50 | | | |
+| cpu_minutes | 22.6 | 14.3 | 28.5 | |
 
-The lock rows, the loop's step range and the counts hold at every corner. The model agreement misses at every corner (doc/notes/loop-model-agreement.md). The band-bias ripple is a few nV because the supply is ideal, so the figure is printed as it is (`as_printed`).
+The lock rows, the loop's step range, the counts and the model agreement hold at every corner. The band-bias ripple is a few nV because the supply is ideal, so the figure is printed as it is (`as_printed`).
 
-The tt loop is plotted in doc/plots/lock.png (`make plots` redraws it). The dip of vctrl between 0.07 and 0.15 us comes with the start-up of the blocks behind pump_en (doc/notes/inlock-pump-start.md) and holds the error near -500 ps for three cycles.
+The tt loop is plotted in doc/plots/lock.png, drawn by tools/plot_lock.py (as in `make plots`) from the hand run `python3 benches/loop.py --corner tt` on the cells of commit d1632c9 (schematic): lock_error_ps 10.3, step_error_pct 14.14. Before the pump kept its bias while disabled (doc/notes/cp-enable-biased.md), vctrl dipped between 0.07 and 0.15 us and held the error near -500 ps for three cycles (doc/notes/inlock-pump-start.md); that dip is gone.
 
 ## CPU time
 
-The CPU minutes are those that the bench prints, the script and every ngspice run it started, with seven or eight other simulations sharing the eight cores. At tt the whole-loop run took 28.7 of the 34.6 minutes (0.9 us, 1.83 s of CPU a simulated nanosecond), the ring preset 3.6 and the timing run 2.5. At ss the preset took 3.3, the settling run 6.1, the timing run 1.5, the ten cycles 6.5 and the model fit and step about 2. The shorter tt run (0.75 us) brings tt to about 30 minutes on this loaded machine.
-
-At ff the bench took 43.3 minutes, over its share of 20. Every run is slower there: the ring preset took 10.4 minutes (three ring runs of 170 to 180 s against 70 s at tt), the timing run 4.8, the settling run 6.3, the ten cycles 18.6 and the model fit about 3. The whole top needs about 11 Newton iterations a time point at ff against 4.6 at tt and ss, and the ring and bias cells alone show the same slowdown, so the cause lies in those cells at -40 C rather than in the bench.
+The CPU minutes are those that the bench prints, the script and every ngspice run it started. In the sign-off run of d1632c9 the bench took 22.6 minutes at tt, 14.3 at ss and 28.5 at ff. The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md). The ff runs need about twice the Newton iterations a time point of tt, and the vco cell alone shows the same at -40 C, so the cause lies in that cell at -40 C rather than in the bench.
 
 ## Full loop at ss and ff
 
-`make loop-full` runs the whole transistor loop for 2 us from a 0.5 ns step at ss and ff and records each run in doc/runs/loop_full_ss.txt and doc/runs/loop_full_ff.txt, failures included. It was not run for this version, because each corner takes about an hour of CPU and the in-lock runs came first. Until it is run, the transistor figures at ss and ff are those of the two-run form above.
+`make loop-full` runs the whole transistor loop for 2 us from a 0.5 ns step at ss and ff and records each run in doc/runs/loop_full_ss.txt and doc/runs/loop_full_ff.txt, failures included. It last ran on the cells of commit 1e37f30, before the pump kept its bias while disabled: lock 46.5 ps at ss and 20.5 ps at ff, at 48.6 and 133.2 CPU minutes. It has not been rerun on the current cells.

@@ -78,23 +78,23 @@ model_speedup is the CPU time per simulated microsecond of the whole transistor 
 
 ## Results
 
-The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), from bench `model` in the sign-off run of commit 12c2414 (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone).
+The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), from bench `model` in the sign-off run of commit d1632c9 (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| bw_low_mhz | 1.661 | 1.688 | 1.712 | at least 1.5 |
-| bw_high_mhz | 2.199 | 2.161 | 2.279 | at most 2.5 |
-| bw_mhz | 1.661 | 1.688 | 2.279 | 1.5 to 2.5 |
-| pm_deg | 61.15 | 61.09 | 61.35 | at least 45 |
-| loop_gain_low_end | 0.875 | 0.883 | 0.901 | |
-| loop_gain_high_end | 1.119 | 1.096 | 1.159 | |
+| bw_low_mhz | 1.667 | 1.693 | 1.721 | at least 1.5 |
+| bw_high_mhz | 2.206 | 2.168 | 2.290 | at most 2.5 |
+| bw_mhz (printed twice) | 1.667, 2.206 | 1.693, 2.168 | 1.721, 2.290 | 1.5 to 2.5 |
+| pm_deg | 61.12 | 61.06 | 61.32 | at least 45 |
+| loop_gain_low_end | 0.877 | 0.886 | 0.905 | |
+| loop_gain_high_end | 1.123 | 1.099 | 1.164 | |
 | trim_residue_pct | 3.56 | 2.62 | 3.00 | at most 4 |
 | lock_us | 26.72 | 26.74 | 28.34 | at most 30 |
 | lock at N = 12, 14, 16, us | 26.66, 26.72, 26.72 | 26.70, 26.74, 26.70 | 28.34, 26.68, 26.70 | |
-| Largest settled phase error, ps | 9.1 | 14.8 | 9.8 | at most 150 (the bench's own check) |
-| jitter_ps (model/noise.py) | 30.5 | 33.7 | 35.3 | at most 12 |
-| model_speedup | 1468 | 1411 | 1543 | at least 200 |
-| cpu_minutes | 5.6 | 5.3 | 7.1 | |
+| Largest settled phase error, ps | 9.0 | 11.9 | 12.8 | at most 150 (the bench's own check) |
+| jitter_ps (model/noise.py) | 30.5 | 33.6 | 35.2 | at most 12 |
+| model_speedup | 1789 | 1692 | 1898 | at least 200 |
+| cpu_minutes | 4.9 | 4.7 | 6.3 | |
 
 | Fitted value | tt | ss | ff |
 |---|---|---|---|
@@ -122,7 +122,7 @@ The loop bench compares the model's response to the 0.5 ns phase step with the t
 | ss, N = 15, band 8 | settling run, sign-off run of 17:13 UTC | 34.1 % | 7.1 % |
 | ff, N = 13, band 1 | settling run, hand run of 19:09 UTC | 49.9 % | 8.6 % |
 
-The figures come from `python3 benches/loop.py --corner C --compare build/run/agree/ref_C --band B --out build/run/agree/final_C`, with the model fitted to the schematic cells of each run. The sign-off run of commit 12c2414, with fresh transistor runs of its own cells, read 13.6 % at tt, 7.0 % at ss and 7.6 % at ff. The pump start-up, the pump's charge table, the converter load and the edge time steps above made the difference (doc/notes/loop-model-pump-start.md, doc/notes/loop-model-pump-width.md, doc/notes/loop-model-start-level.md). The largest difference left is at tt, where the whole loop dips to -35 ps near 0.4 us and then wanders by about 15 ps at 4 MHz. A settling run of the same detector, converters and pump with the fitted ring does not do this, so it comes from the ring, divider or firing taps as transistors.
+The figures come from `python3 benches/loop.py --corner C --compare build/run/agree/ref_C --band B --out build/run/agree/final_C`, with the model fitted to the schematic cells of each run. The sign-off run of commit 12c2414, with fresh transistor runs of its own cells, read 13.6 % at tt, 7.0 % at ss and 7.6 % at ff, and that of d1632c9, with the pump that keeps its bias while disabled, 14.14 %, 11.97 % and 17.01 %. The pump start-up, the pump's charge table, the converter load and the edge time steps above made the difference (doc/notes/loop-model-pump-start.md, doc/notes/loop-model-pump-width.md, doc/notes/loop-model-start-level.md). In the run of 12c2414 the largest difference was at tt, where the whole loop dipped to -35 ps near 0.4 us and then wandered by about 15 ps at 4 MHz; a settling run of the same detector, converters and pump with the fitted ring did not do this, so it came from the ring, divider or firing taps as transistors. In the run of d1632c9 the largest is at ff (17.01 %, against the limit of 20 %), between the model and the settling run there; where in the cycle it arises was not looked at.
 
 ## Programming interface
 

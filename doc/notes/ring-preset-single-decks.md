@@ -15,10 +15,12 @@ The three-ring deck needs about as many iterations as its slowest ring, but each
 
 Fix: `ring_frequencies` in benches/loop.py runs one deck a ring. A hand run of the preset alone then took 2.1 CPU minutes at tt, 2.1 at ss and 4.6 at ff, against 3.3, 3.2 and 8.7 minutes for the loop bench's preset runs in the sign-off run of 12c2414. Bands and vctrl came out the same at tt and ss. At ff the single decks read the mid-window frequencies up to 0.1 % apart from the three-ring deck (601.5, 663.9 and 725.2 MHz against 601.2, 664.6 and 725.1), so the preset vctrl moved from 0.8729 to 0.8757 V with the same band, still within 0.1 % of 650 MHz.
 
-Two things were looked at and left. The ff runs need about twice the Newton iterations of tt, and the extra ones come from the vco cell at -40 C: the vco alone took 7.1 iterations a point at -40 C and 4.2 at 27 C with the same ff models, while its current DAC alone and its ring fed from an ideal current each took about the same at both temperatures. Removing the knee or late tuning devices, or adding a few fF on their nodes, did not change the count, and neither did gmin, rshunt, itl4, abstol, vntol or gear.
+In the sign-off run of d1632c9 the loop bench took 65.4 and the inlock bench 61.4 CPU minutes for their three corners, against 75.9 and 77.2 in the run of 12c2414, and the whole sign-off 260.1 against 336.7. Part of the second difference is load: the run of 12c2414 shared the machine with other simulations for its first half hour, and benches whose runs kept their length (duty 45.9 to 24.9, vco 34.9 to 18.3 minutes) fell as well.
+
+One thing was looked at and left: the ff runs need about twice the Newton iterations of tt, and the extra ones come from the vco cell at -40 C: the vco alone took 7.1 iterations a point at -40 C and 4.2 at 27 C with the same ff models, while its current DAC alone and its ring fed from an ideal current each took about the same at both temperatures. Removing the knee or late tuning devices, or adding a few fF on their nodes, did not change the count, and neither did gmin, rshunt, itl4, abstol, vntol or gear.
 
 ## Other attempts at the CPU budget, not kept
 
-- Device bypass (`.option bypass=1`, off by default in this ngspice). On 8 ns of the whole top at tt it cut the load time per iteration by half and the run by 37 %, for 10 % more iterations. `signoff sim signoff/oshspur.toml vco offset duty transfer pump bias conv fire divider drift --corner tt` with it in [spice] options read vco_kvco_flat 28.1 % (6.0 % without) and band_bias_supply_ripple 67.2 uV (met without): bypass skips the small steps that the tuning and the ripple are made of. Not kept.
+- Device bypass (`.option bypass=1`, off by default in this ngspice). On 8 ns of the whole top at tt it cut the load time per iteration by half and the run by 37 %, for 10 % more iterations. `signoff sim signoff/oshspur.toml vco offset duty transfer pump bias conv fire divider drift --corner tt` with it in [spice] options read vco_kvco_flat 28.1 % (6.0 % without) and band_bias_supply_ripple 67.2 uV (met without), so it changes the figures themselves. Not kept.
 - One vco bench run a band, stepping vctrl through its seven points with stop and resume, a bench switch across R1 for 1 ns at each step and 3 ns of settling. Against the sign-off run of 12c2414 at tt the points at 0.90 and 1.08 V read 0.8 to 1.7 % low in every band: the square-law part of the tuning takes longer than 4 ns to follow a step. Settling long enough would cost what the operating point of each point costs now. Not kept.
-- The timing run of the top cut from 60 to 45 ns. In the sign-off run of 12c2414 the two feedback edges after 20 ns fell at 21.0 to 21.5 and 41.0 to 41.5 ns, but once the buffer's inputs were held over the first ns (doc/notes/outbuf-false-operating-point.md) the ring started later and the first of them fell at 20.29 ns at tt. 45 ns holds both edges only while the first falls before 25 ns, so the run stays at 60 ns.
+- The timing run of the top cut from 60 to 45 ns. In the sign-off run of 12c2414 the two feedback edges after 20 ns fell at 21.0 to 21.5 and 41.0 to 41.5 ns, but once the buffer's inputs were held over the first ns (doc/notes/outbuf-false-operating-point.md) the ring's start moved and the first of them fell at 20.29 ns at tt. 45 ns holds both edges only while the first falls before 25 ns, so the run stays at 60 ns.
