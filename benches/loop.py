@@ -99,11 +99,10 @@ def start_outside(log, bounds=START_BOUNDS):
     for line in table[1].split("\n"):
         words = line.split()
         try:
-            node, value = words[0], float(words[1])
-        except (IndexError, ValueError):
-            node = value = None
-        if value is None or len(words) != 2:
-            raise SimulationError(f"unreadable line in the initial transient solution: {line!r}")
+            node, value = words
+            value = float(value)
+        except ValueError:
+            raise SimulationError(f"unreadable line in the initial transient solution: {line!r}") from None
         if node.endswith("#branch"):
             continue
         if not bounds[0] <= value <= bounds[1]:
@@ -176,8 +175,7 @@ def ring_deck(header, netlist, rings, n, t_stop, title, output=False, ref=False,
         saves.append(f"v(ph0{s})")
         lines.append("")
     if output:
-        lines += ["vholdon hold_on 0 pwl(0 1 {0:.4e} 1 {1:.4e} 0)".format(PRESET_HOLD, PRESET_HOLD + 100e-12),
-                  ".model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e14", ""]
+        lines += bench_hold() + [""]
     if ref:
         lines += ["vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)", "rref ref_src ref 200", "cpadref ref 0 50f"]
     return "\n".join(lines + control(saves, time_step(n, steps), t_stop)) + "\n"
@@ -258,6 +256,12 @@ def ring_preset(folder, header, netlist, corner, vdd, log=print):
 PRESET_HOLD = 1e-9
 
 
+def bench_hold():
+    """The control hold_on, high until PRESET_HOLD, and the switch model that bench holds close with."""
+    return ["vholdon hold_on 0 pwl(0 1 {0:.4e} 1 {1:.4e} 0)".format(PRESET_HOLD, PRESET_HOLD + 100e-12),
+            ".model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e14"]
+
+
 def preset_hold(vctrl):
     """Bench switches that hold vctrl and the filter zero at the preset, and fire low, until PRESET_HOLD.
 
@@ -271,11 +275,10 @@ def preset_hold(vctrl):
     DC point they sit mid-rail, and the buffer's DC solution can then hold its gate nodes at
     tens of volts (doc/notes/outbuf-false-operating-point.md).
     """
-    return [f"vhold hold_src 0 {vctrl:.6f}", "vholdon hold_on 0 pwl(0 1 {0:.4e} 1 {1:.4e} 0)".format(PRESET_HOLD, PRESET_HOLD + 100e-12),
+    return [f"vhold hold_src 0 {vctrl:.6f}", *bench_hold(),
             "shold vctrl hold_src hold_on 0 benchswitch", "sholdzero xpll.xlpf.zero hold_src hold_on 0 benchswitch",
             "sholdfire xpll.fire 0 hold_on 0 benchswitch",
-            "sholdck0 xpll.ck0 0 hold_on 0 benchswitch", "sholdck4 xpll.ck4 vdd hold_on 0 benchswitch",
-            ".model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e14"]
+            "sholdck0 xpll.ck0 0 hold_on 0 benchswitch", "sholdck4 xpll.ck4 vdd hold_on 0 benchswitch"]
 
 
 def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title, vectors, steps=STEPS_PER_CYCLE):
