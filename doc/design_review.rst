@@ -111,7 +111,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The ring's tuning was flat over the bottom fifth of the window, so a lock there had a third of the loop gain and a band chosen hot could not be pulled down cold.
      - high
      - The tuning part has a native follower, an n+ diffusion resistor and its own unit diode at four times its old current, so its knee lies below the window. A square-law part adds the upper slope.
-     - ``vco`` bench, row ``vco_kvco_flat`` (worst band 8.3 % tt, 9.0 % ss, 12.4 % ff against 7 %, missed and listed; the target bands read 3.1, 3.8 and 8.3 %). ``drift`` rows met. ``model`` bench, ``bw_low_mhz`` and ``bw_high_mhz`` at both ends of the reachable span.
+     - ``vco`` bench, row ``vco_kvco_flat`` (worst band 6.0 % tt, 9.7 % ss, 8.2 % ff against 7 %, timed on the settled ring in the sign-off runs of 12c2414 and d1632c9; ss and ff missed and listed). ``drift`` rows met. ``model`` bench, ``bw_low_mhz`` and ``bw_high_mhz`` at both ends of the reachable span.
    * - 21
      - The first firing rose 1.43 ns after fb while the converters finish sharing 0.9 to 1.2 ns after the detector pulse, so with a late reference one firing in four replayed a stale sample.
      - medium
