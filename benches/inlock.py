@@ -17,7 +17,6 @@ from oshspur import measure, spectrum, spur  # noqa: E402
 
 SETTLE = 100e-9
 CYCLES = 16
-STEPS_PER_CYCLE = 50
 TONES = [50e6, 100e6, 150e6, 200e6]
 DRIFT_ORDER = 4  # polynomial phase wander fitted beside the tones
 VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.ph0)", "v(vctrl)", "i(vsupply)"]
@@ -77,7 +76,7 @@ def in_lock_figures(waves, t_ref, window, vdd, kvco):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="time steps a VCO cycle")
+    parser.add_argument("--steps", type=int, help="time steps a VCO cycle (default: the loop bench's for the corner)")
     parser.add_argument("--netlist", help="cells to simulate in place of cells/*.spice, outside sign-off")
     parser.add_argument("--out", help="run folder outside sign-off")
     args = parser.parse_args()
@@ -85,6 +84,7 @@ def main():
     if corner not in loop.SETUP:
         sys.exit(f"no setup for corner {corner}")
     n = loop.SETUP[corner]["n"]
+    steps = args.steps or loop.RING_STEPS[corner]
     folder, header, netlist, vdd = loop.prepare(corner, args.out, args.netlist, "inlock")
 
     try:
@@ -96,7 +96,7 @@ def main():
         t_ref, t_pump = loop.reference_start(fb, 0.0)
         window = (t_ref + SETTLE, t_ref + SETTLE + CYCLES * loop.REF_PERIOD)
         deck = loop.top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, window[1] + 1e-9,
-                             f"oshspur in lock {corner}", VECTORS, steps=args.steps)
+                             f"oshspur in lock {corner}", VECTORS, steps=steps)
         waves = loop.run(folder, deck, "inlock")
         figures = in_lock_figures(waves, t_ref, window, vdd, preset["kvco"])
 
@@ -104,7 +104,7 @@ def main():
         # Its window opens once the ring has settled: with nothing to lock it needs no loop settling.
         floor_window = (loop.RING_SETTLED, loop.RING_SETTLED + CYCLES * loop.REF_PERIOD)
         floor_deck = loop.ring_deck(header, netlist, [(preset["band"], preset["vctrl"])], n, floor_window[1] + 1e-9,
-                                    f"oshspur spur floor {corner}", output=True, ref=True, steps=args.steps)
+                                    f"oshspur spur floor {corner}", output=True, ref=True, steps=steps)
         floor_waves = loop.run(folder, floor_deck, "floor")
         floor = clock_spurs(floor_waves["time"], floor_waves["v(clk_out_0)"], vdd / 2, floor_window)
     except (loop.SimulationError, ValueError) as error:

@@ -26,13 +26,21 @@ CYCLES = 10
 LOOP_RUN = {"tt": 0.75e-6, "ss": 0.9e-6, "ff": 0.9e-6}
 LAST_CYCLES = 16
 STEPS_PER_CYCLE = 50
+# Decks with the transistor ring take twice the steps at ff. At -40 C the ring's restore latches
+# regenerate within about half a 31 ps step, and Newton then needed about 11 iterations a point
+# and rejected one point in seven; at 15 ps the ff top ran in 0.61 of the CPU and a ring deck in
+# 0.37 (doc/notes/ff-cold-time-step.md). At tt and ss the finer step cost 1.55 to 1.7 times more.
+RING_STEPS = {"tt": STEPS_PER_CYCLE, "ss": STEPS_PER_CYCLE, "ff": 2 * STEPS_PER_CYCLE}
 TIMING_RUN = 60e-9  # holds two feedback edges after 20 ns wherever the ring's start puts them
 C1 = 30e-12
 C2 = 1.25e-12
 
 # Ring-only preset
-RING_SETTLED = 40e-9  # band DAC and ring settled after start
-RING_RUN = 75e-9
+RING_SETTLED = 40e-9  # band DAC and ring settled after start, for the floor window and the timing run
+# The preset decks measure 35 ns after 20 ns. From 15 ns on, a ring alone reads within 0.003 % of
+# its frequency from 40 to 75 ns at every corner (doc/notes/ring-preset-single-decks.md).
+PRESET_SETTLED = 20e-9
+RING_RUN = PRESET_SETTLED + 35e-9
 SCAN_BANDS = 3
 KVCO_PER_F = 0.25  # nominal Kvco/f, per volt
 PRESET_TOLERANCE = 1e-3
@@ -186,7 +194,7 @@ WIRE_LOADS = {"ph0": "10f", "ph1": "4f", "ph2": "8f", "ph3": "4f", "ph4": "8f", 
               "ck0": "8f", "ck4": "8f", "vctrl": "20f", "ibvco": "20f"}
 
 
-def ring_frequencies(folder, header, netlist, rings, n, vdd, name):
+def ring_frequencies(folder, header, netlist, rings, n, vdd, name, steps=STEPS_PER_CYCLE):
     """Frequency of each ring, one deck a ring.
 
     Three rings in one deck took 2.3 times the CPU of three decks of one ring each (ff, 25 ns:
@@ -196,8 +204,8 @@ def ring_frequencies(folder, header, netlist, rings, n, vdd, name):
     found = []
     for index, ring in enumerate(rings):
         label = f"{name}_{index}" if len(rings) > 1 else name
-        waves = run(folder, ring_deck(header, netlist, [ring], n, RING_RUN, f"oshspur ring preset {label}"), label)
-        settled = waves["time"] > RING_SETTLED
+        waves = run(folder, ring_deck(header, netlist, [ring], n, RING_RUN, f"oshspur ring preset {label}", steps=steps), label)
+        settled = waves["time"] > PRESET_SETTLED
         found.append(measure.frequency(waves["time"][settled], waves["v(ph0_0)"][settled], vdd / 2, skip=1))
     return found
 
@@ -207,6 +215,7 @@ def ring_preset(folder, header, netlist, corner, vdd, log=print):
     n = SETUP[corner]["n"]
     target = n / REF_PERIOD
     middle = vdd / 2
+    steps = RING_STEPS[corner]
 
     # Band scan at mid window
     # Each scan is centred on the band that a straight line through the bands scanned so far
@@ -218,7 +227,8 @@ def ring_preset(folder, header, netlist, corner, vdd, log=print):
         bands = [band for band in range(low, low + SCAN_BANDS) if band not in scanned]
         if not bands:
             break
-        found = ring_frequencies(folder, header, netlist, [(band, middle) for band in bands], n, vdd, f"ring_scan{attempt + 1}")
+        found = ring_frequencies(folder, header, netlist, [(band, middle) for band in bands], n, vdd,
+                                 f"ring_scan{attempt + 1}", steps)
         scanned |= dict(zip(bands, found))
         band = min(scanned, key=lambda b: abs(np.log(target / scanned[b])))
         if band not in (min(scanned), max(scanned)) or band in (0, 15):
@@ -233,7 +243,7 @@ def ring_preset(folder, header, netlist, corner, vdd, log=print):
     estimate = middle + np.log(target / scanned[band]) / KVCO_PER_F
     offsets = np.array([-0.06, 0.0, 0.06])
     points = np.clip(estimate + offsets, 0.2, vdd - 0.2)
-    found = np.array(ring_frequencies(folder, header, netlist, [(band, v) for v in points], n, vdd, "ring_tune"))
+    found = np.array(ring_frequencies(folder, header, netlist, [(band, v) for v in points], n, vdd, "ring_tune", steps))
     fit = np.polyfit(points, found - target, 2)
     roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and points[0] - 0.2 < r.real < points[-1] + 0.2]
     if not roots:
@@ -241,7 +251,7 @@ def ring_preset(folder, header, netlist, corner, vdd, log=print):
     vctrl = float(min(roots, key=lambda r: abs(r - estimate)))
     for attempt in range(PRESET_ATTEMPTS):
         low, at, high = ring_frequencies(folder, header, netlist, [(band, vctrl - 0.03), (band, vctrl), (band, vctrl + 0.03)],
-                                         n, vdd, f"ring_check{attempt + 1}")
+                                         n, vdd, f"ring_check{attempt + 1}", steps)
         kvco = (high - low) / 0.06
         if abs(at / target - 1) < PRESET_TOLERANCE:
             break
@@ -281,7 +291,7 @@ def preset_hold(vctrl):
             "sholdck0 xpll.ck0 0 hold_on 0 benchswitch", "sholdck4 xpll.ck4 vdd hold_on 0 benchswitch"]
 
 
-def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title, vectors, steps=STEPS_PER_CYCLE):
+def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title, vectors, steps=None):
     """The analog top at the preset band and vctrl, pump enabled at t_pump and the reference starting at t_ref."""
     n = SETUP[corner]["n"]
     static = codes(n, preset["band"])
@@ -298,7 +308,7 @@ def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title,
     lines += ["rref ref_src ref 200", "cpadref ref 0 50f", ""]
     lines += ["* LOADS", "cload clk_out 0 50f", "cdutyc dutyc 0 5f", ""]
     lines.append(f"xpll {PORTS.replace('vss', '0', 1)} pll")
-    return "\n".join(lines + control(vectors, time_step(n, steps), t_stop)) + "\n"
+    return "\n".join(lines + control(vectors, time_step(n, steps or RING_STEPS[corner]), t_stop)) + "\n"
 
 
 def timing_run(folder, header, netlist, corner, vdd, preset):

@@ -568,3 +568,22 @@ def test_floor_deck_holds_the_buffer_inputs_over_the_first_ns():
     plain = bench.ring_deck("h.spice", "c.spice", [(4, 0.81)], 14, 100e-9, "t")
     assert "hold_on" not in plain
     assert all(f"xpll.{net}" in " ".join(bench.preset_hold(0.8)) for net in ("ck0 0", "ck4 vdd"))
+
+
+def test_ring_decks_take_twice_the_steps_at_ff_only():
+    bench = loop_module()
+    preset = {"band": 4, "vctrl": 0.85}
+
+    def step(deck):
+        return float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[1])
+
+    decks = {corner: bench.top_deck("h.spice", "c.spice", corner, 1.8, preset, 1e-6, 1e-6, 60e-9, "t", ["v(fb)"])
+             for corner in ("tt", "ss", "ff")}
+    periods = {corner: bench.REF_PERIOD / bench.SETUP[corner]["n"] for corner in decks}
+    assert step(decks["tt"]) == pytest.approx(periods["tt"] / 50, rel=1e-3)
+    assert step(decks["ss"]) == pytest.approx(periods["ss"] / 50, rel=1e-3)
+    assert step(decks["ff"]) == pytest.approx(periods["ff"] / 100, rel=1e-3)
+    forced = bench.top_deck("h.spice", "c.spice", "ff", 1.8, preset, 1e-6, 1e-6, 60e-9, "t", ["v(fb)"], steps=50)
+    assert step(forced) == pytest.approx(periods["ff"] / 50, rel=1e-3)
+    ring = bench.ring_deck("h.spice", "c.spice", [(4, 0.81)], 13, 100e-9, "t", steps=bench.RING_STEPS["ff"])
+    assert step(ring) == pytest.approx(periods["ff"] / 100, rel=1e-3)

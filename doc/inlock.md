@@ -12,10 +12,10 @@ The in-lock bench (`benches/inlock.py`, bench `inlock` of `signoff/oshspur.toml`
 
 - The band and vctrl are found from short runs of the ring and bias cells alone, exactly as in the loop bench (doc/loop.md). The ring's Kvco at that point is measured from two runs 30 mV either side.
 - A timing run of the whole top with the pump and reference held off gives the feedback edges.
-- The in-lock run repeats that deck, enables the pump 3 ns after one feedback edge and starts the reference on the next, so fb and ref are aligned and vctrl is at the target. It runs 100 ns of settling and then 16 reference cycles (320 ns) at 50 time steps a VCO cycle.
+- The in-lock run repeats that deck, enables the pump 3 ns after one feedback edge and starts the reference on the next, so fb and ref are aligned and vctrl is at the target. It runs 100 ns of settling and then 16 reference cycles (320 ns) at 50 time steps a VCO cycle, 100 at ff (doc/notes/ff-cold-time-step.md).
 - A floor run holds the ring's vctrl with a source and drives the output buffer from the ring alone, with the same time step and a 50 MHz pulse source on a dummy load so that the time-step pattern repeats at the reference rate as in the top. Its 16 cycles start at 40 ns, once the ring has settled: with no loop it needs no settling of its own.
 - Every deck holds the output buffer's inputs low and high over its first nanosecond, and every run stops with an error when its initial transient solution holds a node outside -0.5 to 2.5 V (doc/notes/outbuf-false-operating-point.md).
-- The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md).
+- The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), at the time step of the in-lock run.
 
 ## Spur measurement
 
@@ -30,7 +30,7 @@ We checked the floor of the edge measurement on the ring and buffer alone at tt.
 | 50 | -72.5 dBc |
 | 100 | -93.1 dBc |
 
-At 50 steps the floor lies more than 30 dB below the -40 dBc stretch limit, so the bench runs at 50 steps to stay near 15 CPU minutes a corner. Every run prints its own floor as `spur_floor_dbc`, the worst of the four tones in the floor run.
+At 50 steps the floor lies more than 30 dB below the -40 dBc stretch limit, so the bench runs at 50 steps to stay near 15 CPU minutes a corner. At ff it runs at 100, which costs less there: at -40 C the ring's restore latches make Newton creep at the longer step (doc/notes/ff-cold-time-step.md). Every run prints its own floor as `spur_floor_dbc`, the worst of the four tones in the floor run.
 
 ## Figures
 

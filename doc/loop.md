@@ -12,7 +12,7 @@ Every static code (N, band, taps, phase selects, trim, gain, mode bits) comes fr
 
 ## Preset from the ring alone
 
-The band and vctrl are found from short runs (75 ns) of independent copies of the ring and bias cells, each with its own held vctrl and band code and the top's wire loads on its phases. The frequency is measured on ph0 after 40 ns.
+The band and vctrl are found from short runs (55 ns) of independent copies of the ring and bias cells, each with its own held vctrl and band code and the top's wire loads on its phases. The frequency is measured on ph0 over the 35 ns after 20 ns. These decks, the timing run and the ten transistor cycles take 50 time steps a VCO cycle at tt and ss and 100 at ff, where the longer step makes Newton creep on the ring's restore latches (doc/notes/ff-cold-time-step.md). The settling run keeps 50.
 
 - Three bands are run at mid window. Where the band nearest the target is at the edge of those scanned, the next scan is centred on the band that a straight line through the scanned bands puts at the target.
 - The band whose mid-window frequency is nearest the target is kept. Three points of vctrl around the estimate from a Kvco/f of 0.25 per volt are fitted by a parabola, which gives vctrl at the target.

@@ -24,3 +24,9 @@ One thing was looked at and left: the ff runs need about twice the Newton iterat
 - Device bypass (`.option bypass=1`, off by default in this ngspice). On 8 ns of the whole top at tt it cut the load time per iteration by half and the run by 37 %, for 10 % more iterations. `signoff sim signoff/oshspur.toml vco offset duty transfer pump bias conv fire divider drift --corner tt` with it in [spice] options read vco_kvco_flat 28.1 % (6.0 % without) and band_bias_supply_ripple 67.2 uV (met without), so it changes the figures themselves. Not kept.
 - One vco bench run a band, stepping vctrl through its seven points with stop and resume, a bench switch across R1 for 1 ns at each step and 3 ns of settling. Against the sign-off run of 12c2414 at tt the points at 0.90 and 1.08 V read 0.8 to 1.7 % low in every band: the square-law part of the tuning takes longer than 4 ns to follow a step. Settling long enough would cost what the operating point of each point costs now. Not kept.
 - The timing run of the top cut from 60 to 45 ns. In the sign-off run of 12c2414 the two feedback edges after 20 ns fell at 21.0 to 21.5 and 41.0 to 41.5 ns, but once the buffer's inputs were held over the first ns (doc/notes/outbuf-false-operating-point.md) the ring's start moved and the first of them fell at 20.29 ns at tt. 45 ns holds both edges only while the first falls before 25 ns, so the run stays at 60 ns.
+
+## Preset runs of 55 ns
+
+The preset decks ran 75 ns and measured the 35 ns after 40 ns. On the preset decks of the sign-off run of d286e0d at tt and ss and of a hand run at ff with 100 steps a cycle (doc/notes/ff-cold-time-step.md), three decks a corner (ring_check1_1, ring_scan1_0, ring_tune_2), the frequency over 15 to 50 ns read within 0.001 % of the one over 40 to 75 ns, and the one over 20 to 55 ns within 0.003 %. The preset tolerance is 0.1 %. The decks now run 55 ns and measure after 20 ns (`PRESET_SETTLED`). The floor window and the timing run keep 40 ns.
+
+An earlier attempt (doc/notes/loop-ring-run-length.md) shortened the measured window, not the settling, and the ff ring then wandered by up to 0.05 % between windows. Those were 50-step runs at ff, whose edges carried the numerical error that doc/notes/ff-cold-time-step.md describes. At 100 steps the three ff windows above agree within 0.001 %.
