@@ -38,17 +38,17 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit d1632c9 (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason. That run ended SIGNOFF OPEN with its three planted faults caught, took 57 minutes on 8 cores and 260.1 CPU minutes (benches 239.5, fault reruns 20.6) against the 240 of the budget (ci_budget on `signoff/pending`). The static_phase samples are other draws than in earlier runs, because the pump's cell changed (doc/notes/cp-enable-biased.md).
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 5c353df (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason. That run ended SIGNOFF OPEN with its three planted faults caught, and took 226.6 CPU minutes (benches 209.6, fault reruns 17.0), within the 240 of the budget, and 46 minutes on 8 cores against an aim of about 35 (ci_budget on `signoff/pending`). Its ff in-lock and ten-cycle figures come from decks at 100 time steps a VCO cycle (doc/notes/ff-cold-time-step.md). The duty and static_phase rows are those of the run of d1632c9 as well, because their benches and cells did not change and the runs repeated them to the last digit. The static_phase samples are other draws than in earlier runs, because the pump's cell changed (doc/notes/cp-enable-biased.md).
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 444.1 | 399.7 | 500.1 | vco | schematic |
 | range_high | at least 800 MHz | 1269 | 1031 | 1521 | vco | schematic |
 | band_overlap | at least 40 % | 72.2 | 72.5 | 74.5 | vco | schematic |
-| spur_50m | at most -35 dBc | -78.72 | -74.46 | -64.45 | inlock | schematic |
-| spur_200m | at most -35 dBc | -73.72 | -80.86 | -60.46 | inlock | schematic |
-| spur_50m_stretch | at most -40 dBc (stretch) | -78.72 | -74.46 | -64.45 | inlock | schematic |
-| spur_200m_stretch | at most -40 dBc (stretch) | -73.72 | -80.86 | -60.46 | inlock | schematic |
+| spur_50m | at most -35 dBc | -70.48 | -74.42 | -85.53 | inlock | schematic |
+| spur_200m | at most -35 dBc | -74.03 | -80.83 | -84.6 | inlock | schematic |
+| spur_50m_stretch | at most -40 dBc (stretch) | -70.48 | -74.42 | -85.53 | inlock | schematic |
+| spur_200m_stretch | at most -40 dBc (stretch) | -74.03 | -80.83 | -84.6 | inlock | schematic |
 | power | at most 14 mW | 5.497 |  |  | inlock | schematic |
 | duty_600m | 48 to 52 % | 49.76 to 50.07, 6 samples | 49.66 to 50.39, 6 samples | 49.78 to 49.93 in 5 samples; sample 5 none (missed) | duty | schematic |
 | duty_800m | 48 to 52 % | 49.31 to 50.38, 6 samples | 49.65 to 50.35, 6 samples | 49.49 to 49.91 in 6 post logs; sample 5's run fails (missed) | duty | schematic |
@@ -58,9 +58,9 @@ The table holds every row of the specification and of the project at every corne
 | phase_margin | at least 45 deg | 61.12 | 61.06 | 61.32 | model | model |
 | lock_time | at most 30 us | 26.72 | 26.74 | 28.34 | model | model |
 | jitter | at most 12 ps | 30.48 (missed) | 33.62 (missed) | 35.25 (missed) | model | model |
-| lock_typical | at most 150 ps | 10.3 |  |  | loop | schematic |
-| lock | at most 150 ps | 10.3 | 25.66 | 36.76 | loop | schematic |
-| model_agreement | at most 20 % | 14.14 | 11.97 | 17.01 | loop | schematic |
+| lock_typical | at most 150 ps | 9.149 |  |  | loop | schematic |
+| lock | at most 150 ps | 9.149 | 25.66 | 36.76 | loop | schematic |
+| model_agreement | at most 20 % | 14.22 | 11.97 | 17.01 | loop | schematic |
 | logic_cases | at least 10 | 32 |  |  | logic | RTL |
 | logic_failures | at most 0 | 0 |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
@@ -70,7 +70,7 @@ The table holds every row of the specification and of the project at every corne
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | configured |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | configured |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | configured |
-| model_speed | at least 200 | 1789 | 1692 | 1898 | model | model |
+| model_speed | at least 200 | 1957 | 1950 | 1980 | model | model |
 | trim_residue | at most 4 % | 3.56 | 2.62 | 3 | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
 | fire_count | 4 to 4 | 4 |  |  | fire | schematic |
@@ -82,8 +82,8 @@ The table holds every row of the specification and of the project at every corne
 | transfer_share_margin | at least 0.3 ns | 0.8519 | 0.707 | 1.2 | transfer | schematic |
 | transfer_trip_margin | at least 0.3 ns | 0.9409 | 0.6397 | 0.8567 | transfer | schematic |
 | transfer_width | at most 50 ps | 27.86 | 44.13 | 23.49 | transfer | schematic |
-| loop_step_range | at most 1 ns | 0.5084 | 0.507 | 0.5044 | loop | schematic |
-| band_bias_ripple | at most 40 uV | 0.0002399 | 0.0005429 | 0.0002148 | loop | schematic |
+| loop_step_range | at most 1 ns | 0.5083 | 0.507 | 0.5044 | loop | schematic |
+| band_bias_ripple | at most 40 uV | 0.000255 | 0.0005428 | 0.0001923 | loop | schematic |
 | loop_fire_count_min | at least 4 | 4 | 4 | 4 | loop | schematic |
 | loop_fire_count_max | at most 4 | 4 | 4 | 4 | loop | schematic |
 | loop_periods | at least 1 | 1 | 1 | 1 | loop | schematic |

@@ -47,26 +47,26 @@ At 50 steps the floor lies more than 30 dB below the -40 dBc stretch limit, so t
 
 ## Results
 
-Every figure below comes from the schematic, from the sign-off run of commit d1632c9 (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone).
+Every figure below comes from the schematic, from the sign-off run of commit 5c353df (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone). The ff decks ran at 100 time steps a VCO cycle, tt and ss at 50.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| band, preset vctrl (V) | 4, 0.8132 | 8, 0.9013 | 1, 0.8757 | |
-| Kvco at the preset (MHz/V) | 186.5 | 172.9 | 191.4 | |
-| top_preset_error_pct | -0.018 | 0.003 | 0.163 | |
-| first_error_ps | -8.6 | -10.0 | -9.3 | |
-| lock_error_ps, mean_error_ps (measured cycles) | 26.0, -8.6 | 60.5, -50.7 | 92.8, -51.0 | |
-| spur50_dbc | -78.7 | -74.5 | -64.5 | at most -35 (stretch -40) |
-| spur200_dbc | -73.7 | -80.9 | -60.5 | at most -35 (stretch -40) |
-| spur50_plain_dbc, spur200_plain_dbc | -70.1, -76.5 | -62.4, -77.3 | -73.8, -60.5 | |
-| ph0_spur50_dbc, ph0_spur200_dbc | -76.3, -62.3 | -65.1, -65.7 | -72.1, -64.9 | |
-| vctrl_spur50_dbc, vctrl_spur200_dbc | -89.5, -96.7 | -112.2, -102.6 | -85.9, -84.4 | |
-| spur_floor_dbc | -65.0 | -69.4 | -68.0 | |
-| power_mw | 5.50 | 5.47 | 5.95 | at most 14 (tt) |
-| cpu_minutes | 14.3 | 13.1 | 34.0 | |
+| band, preset vctrl (V) | 4, 0.8132 | 8, 0.9013 | 1, 0.8727 | |
+| Kvco at the preset (MHz/V) | 187.0 | 172.6 | 198.5 | |
+| top_preset_error_pct | -0.019 | 0.003 | 0.004 | |
+| first_error_ps | -8.4 | -10.0 | -10.2 | |
+| lock_error_ps, mean_error_ps (measured cycles) | 27.2, -6.6 | 60.5, -50.7 | 13.8, -13.1 | |
+| spur50_dbc | -70.5 | -74.4 | -85.5 | at most -35 (stretch -40) |
+| spur200_dbc | -74.0 | -80.8 | -84.6 | at most -35 (stretch -40) |
+| spur50_plain_dbc, spur200_plain_dbc | -73.9, -77.6 | -62.4, -77.3 | -84.7, -84.5 | |
+| ph0_spur50_dbc, ph0_spur200_dbc | -72.1, -61.8 | -65.1, -65.7 | -69.7, -71.9 | |
+| vctrl_spur50_dbc, vctrl_spur200_dbc | -94.9, -95.7 | -112.2, -102.7 | -127.2, -119.0 | |
+| spur_floor_dbc | -64.8 | -69.3 | -78.8 | |
+| power_mw | 5.50 | 5.47 | 5.94 | at most 14 (tt) |
+| cpu_minutes | 13.9 | 12.5 | 21.3 | |
 
-Both spurs meet the limit and the stretch limit at every corner. Since the pump keeps its bias while pump_en is low (doc/notes/cp-enable-biased.md) the loop stays near lock over the measured cycles: within 26 ps at tt, where the run of 12c2414 drifted to 335 ps. At ss and ff the mean error over the window is about -51 ps and the largest 61 and 93 ps, so the loop is still moving there; what holds it off zero was not traced in this run. The fit's polynomial terms take the slow part off (doc/notes/inlock-spur-wander.md), and the fit without them reads -62.4 dBc or lower at 50 MHz and -60.5 dBc or lower at 200 MHz. The 200 MHz spur on clk_out at tt lies 11 dB below the same tone on ph0, so the separate restore stage for the output buffer does its work (design review row 27). At ff the 200 MHz spur on clk_out is 4 dB above ph0's and 8 dB above the floor, and the vctrl cross-check puts the control voltage's share 24 dB lower, so it reaches clk_out by another path.
+Both spurs meet the limit and the stretch limit at every corner. Since the pump keeps its bias while pump_en is low (doc/notes/cp-enable-biased.md), the loop stays near lock over the measured cycles: within 27 ps at tt and 14 ps at ff. At ss the mean error over the window is -51 ps and the largest 61 ps, so the loop is still moving there. What holds it off zero was not traced, and a 100-step run at ss reads otherwise (inlock_step_convergence on `signoff/pending`, doc/notes/ff-cold-time-step.md). The fit's polynomial terms take the slow part off (doc/notes/inlock-spur-wander.md). Without them the fit reads -62.4 dBc or lower at 50 MHz and -77.3 dBc or lower at 200 MHz. At tt the 200 MHz spur on clk_out lies 12 dB below the same tone on ph0, so the separate restore stage for the output buffer does its work (design review row 27). The ff figures of the run of d1632c9 (-64.5 and -60.5 dBc, 93 ps of error) came from 50-step decks whose edges carried a numerical error (doc/notes/ff-cold-time-step.md).
 
 ## CPU time
 
-In the sign-off run of d1632c9 the bench took 14.3 CPU minutes at tt, 13.1 at ss and 34.0 at ff, out of 61.4 for its three corners. The ff runs need about twice the Newton iterations a time point of tt (doc/notes/ring-preset-single-decks.md).
+In the sign-off run of 5c353df the bench took 13.9 CPU minutes at tt, 12.5 at ss and 21.3 at ff, out of 47.7 for its three corners (61.4 in the run of d1632c9, when the ff decks ran at 50 steps a cycle and needed about twice the Newton iterations a time point of tt; doc/notes/ff-cold-time-step.md).

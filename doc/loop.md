@@ -52,24 +52,24 @@ A reference late by 0.2 ns is a negative phase error, so the pump must take char
 
 ## Results
 
-Every figure below comes from the schematic, from the sign-off run of commit d1632c9 (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone). The tt run lasts 0.75 us.
+Every figure below comes from the schematic, from the sign-off run of commit 5c353df (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone). The tt run lasts 0.75 us. The ff preset, timing and ten-cycle decks ran at 100 time steps a VCO cycle, the others at 50.
 
 | Figure | tt (whole loop) | ss (settling, ten cycles) | ff (settling, ten cycles) | Limit |
 |---|---|---|---|---|
-| band, preset vctrl (V) | 4, 0.8132 | 8, 0.9013 | 1, 0.8757 | |
-| Kvco at the preset (MHz/V) | 186.5 | 172.9 | 191.4 | |
-| top_preset_error_pct | -0.018 | 0.003 (ten cycles) | 0.163 (ten cycles) | |
-| first_error_ps | -508.4 | -507.0 | -504.4 | |
+| band, preset vctrl (V) | 4, 0.8132 | 8, 0.9013 | 1, 0.8727 | |
+| Kvco at the preset (MHz/V) | 187.0 | 172.6 | 198.5 | |
+| top_preset_error_pct | -0.019 | 0.003 (ten cycles) | 0.004 (ten cycles) | |
+| first_error_ps | -508.3 | -507.0 | -504.4 | |
 | peak_error_ns | 0.508 | 0.507 | 0.504 | at most 1.0 |
-| lock_error_ps | 10.3 | 25.7 | 36.8 | at most 150 |
+| lock_error_ps | 9.1 | 25.7 | 36.8 | at most 150 |
 | fire_count_min, fire_count_max | 4, 4 | 4, 4 | 4, 4 | 4 |
 | period_count_min, period_count_max | 14, 14 | 15, 15 | 13, 13 | N |
-| cycles_mean_error_ps, filter_charge_fc | -263.1, -67.5 | -131.6, -31.2 | -161.9, -68.5 | same sign |
+| cycles_mean_error_ps, filter_charge_fc | -263.2, -68.1 | -131.5, -31.2 | -71.2, -27.7 | same sign |
 | charge_sign_ok | 1 | 1 | 1 | 1 |
-| band_ripple_uv | 0.0002 | 0.0005 | 0.0002 | at most 40 |
-| step_error_pct | 14.14 | 11.97 | 17.01 | at most 20 |
+| band_ripple_uv | 0.0003 | 0.0005 | 0.0002 | at most 40 |
+| step_error_pct | 14.22 | 11.97 | 17.01 | at most 20 |
 | loop_power_mw | 5.50 | | | |
-| cpu_minutes | 22.6 | 14.3 | 28.5 | |
+| cpu_minutes | 20.3 | 12.7 | 18.6 | |
 
 The lock rows, the loop's step range, the counts and the model agreement hold at every corner. The band-bias ripple is a few nV because the supply is ideal, so the figure is printed as it is (`as_printed`).
 
@@ -77,7 +77,7 @@ The tt loop is plotted in doc/plots/lock.png, drawn by tools/plot_lock.py (as in
 
 ## CPU time
 
-The CPU minutes are those that the bench prints, the script and every ngspice run it started. In the sign-off run of d1632c9 the bench took 22.6 minutes at tt, 14.3 at ss and 28.5 at ff. The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md). The ff runs need about twice the Newton iterations a time point of tt, and the vco cell alone shows the same at -40 C, so the cause lies in that cell at -40 C rather than in the bench.
+The CPU minutes are those that the bench prints, the script and every ngspice run it started. In the sign-off run of 5c353df the bench took 20.3 minutes at tt, 12.7 at ss and 18.6 at ff (22.6, 14.3 and 28.5 in the run of d1632c9). The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md). At 50 steps a cycle the ff runs needed about twice the Newton iterations a time point of tt, from the restore latches of the vco cell at -40 C, and their edges carried a numerical error. The ff decks with the transistor ring now take 100 steps, which costs less there (doc/notes/ff-cold-time-step.md).
 
 ## Full loop at ss and ff
 

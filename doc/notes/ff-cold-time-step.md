@@ -32,7 +32,7 @@ A finer time step, at ff only, in the decks that hold the transistor ring (`loop
 
 70 steps (22 ps) gave 44.7 s on the top.
 
-Hand runs of the benches at ff with this change (`signoff sim signoff/oshspur.toml inlock --corner ff`, and the same for loop, schematic) took 20.8 and 19.3 CPU minutes against 33.4 and 26.4 in the sign-off run of d286e0d. The ff figures moved as well, because the 50-step runs carried a numerical error:
+Hand runs of the benches at ff with this change (`signoff sim signoff/oshspur.toml inlock --corner ff`, and the same for loop, schematic) took 20.8 and 19.3 CPU minutes against 33.4 and 26.4 in the sign-off run of d286e0d. In the sign-off run of 5c353df, with the 55 ns preset decks as well, they took 21.3 and 18.6, and the whole sign-off 226.6 CPU minutes against 256.6 for d286e0d. The ff figures moved as well, because the 50-step runs carried a numerical error:
 
 | Figure at ff | 50 steps (sign-off run of d286e0d) | 100 steps (hand run) |
 |---|---|---|

@@ -17,7 +17,7 @@ Fix: `ring_frequencies` in benches/loop.py runs one deck a ring. A hand run of t
 
 In the sign-off run of d1632c9 the loop bench took 65.4 and the inlock bench 61.4 CPU minutes for their three corners, against 75.9 and 77.2 in the run of 12c2414, and the whole sign-off 260.1 against 336.7. Part of the second difference is load: the run of 12c2414 shared the machine with other simulations for its first half hour, and benches whose runs kept their length (duty 45.9 to 24.9, vco 34.9 to 18.3 minutes) fell as well.
 
-One thing was looked at and left: the ff runs need about twice the Newton iterations of tt, and the extra ones come from the vco cell at -40 C: the vco alone took 7.1 iterations a point at -40 C and 4.2 at 27 C with the same ff models, while its current DAC alone and its ring fed from an ideal current each took about the same at both temperatures. Removing the knee or late tuning devices, or adding a few fF on their nodes, did not change the count, and neither did gmin, rshunt, itl4, abstol, vntol or gear.
+One thing was looked at and left: the ff runs need about twice the Newton iterations of tt, and the extra ones come from the vco cell at -40 C: the vco alone took 7.1 iterations a point at -40 C and 4.2 at 27 C with the same ff models, while its current DAC alone and its ring fed from an ideal current each took about the same at both temperatures. Removing the knee or late tuning devices, or adding a few fF on their nodes, did not change the count, and neither did gmin, rshunt, itl4, abstol, vntol or gear. The cause was found later in the ring's restore latches, and the ff decks now take 100 steps a cycle (doc/notes/ff-cold-time-step.md).
 
 ## Other attempts at the CPU budget, not kept
 
