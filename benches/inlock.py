@@ -89,10 +89,11 @@ def main():
 
     try:
         # RING-ONLY PRESET
-        preset = loop.ring_preset(folder, header, netlist, corner, vdd, log=lambda text: print(f"* {text}"))
+        # Every deck takes the same step, so the in-lock run repeats the timing run up to the release.
+        preset = loop.ring_preset(folder, header, netlist, corner, vdd, log=lambda text: print(f"* {text}"), steps=steps)
 
         # IN-LOCK RUN
-        fb, top_frequency = loop.timing_run(folder, header, netlist, corner, vdd, preset)
+        fb, top_frequency = loop.timing_run(folder, header, netlist, corner, vdd, preset, steps)
         t_ref, t_pump = loop.reference_start(fb, 0.0)
         window = (t_ref + SETTLE, t_ref + SETTLE + CYCLES * loop.REF_PERIOD)
         deck = loop.top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, window[1] + 1e-9,

@@ -210,12 +210,12 @@ def ring_frequencies(folder, header, netlist, rings, n, vdd, name, steps=STEPS_P
     return found
 
 
-def ring_preset(folder, header, netlist, corner, vdd, log=print):
+def ring_preset(folder, header, netlist, corner, vdd, log=print, steps=None):
     """Band nearest mid window for the target, vctrl at the target and the local Kvco, from runs of the ring alone."""
     n = SETUP[corner]["n"]
     target = n / REF_PERIOD
     middle = vdd / 2
-    steps = RING_STEPS[corner]
+    steps = steps or RING_STEPS[corner]
 
     # Band scan at mid window
     # Each scan is centred on the band that a straight line through the bands scanned so far
@@ -311,11 +311,11 @@ def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title,
     return "\n".join(lines + control(vectors, time_step(n, steps or RING_STEPS[corner]), t_stop)) + "\n"
 
 
-def timing_run(folder, header, netlist, corner, vdd, preset):
+def timing_run(folder, header, netlist, corner, vdd, preset, steps=None):
     """Feedback edges of the top with the pump off, to place the reference; the later runs repeat it exactly."""
     never = 10 * TIMING_RUN
     waves = run(folder, top_deck(header, netlist, corner, vdd, preset, never, never, TIMING_RUN,
-                                 f"oshspur top timing {corner}", ["v(fb)", "v(xpll.ph0)"]), "top_timing")
+                                 f"oshspur top timing {corner}", ["v(fb)", "v(xpll.ph0)"], steps), "top_timing")
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > RING_SETTLED / 2]
     if len(fb) < 2:

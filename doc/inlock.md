@@ -65,7 +65,7 @@ Every figure below comes from the schematic, from the sign-off run of commit 5c3
 | power_mw | 5.50 | 5.47 | 5.94 | at most 14 (tt) |
 | cpu_minutes | 13.9 | 12.5 | 21.3 | |
 
-Both spurs meet the limit and the stretch limit at every corner. Since the pump keeps its bias while pump_en is low (doc/notes/cp-enable-biased.md), the loop stays near lock over the measured cycles: within 27 ps at tt and 14 ps at ff. At ss the mean error over the window is -51 ps and the largest 61 ps, so the loop is still moving there. What holds it off zero was not traced, and a 100-step run at ss reads otherwise (inlock_step_convergence on `signoff/pending`, doc/notes/ff-cold-time-step.md). The fit's polynomial terms take the slow part off (doc/notes/inlock-spur-wander.md). Without them the fit reads -62.4 dBc or lower at 50 MHz and -77.3 dBc or lower at 200 MHz. At tt the 200 MHz spur on clk_out lies 12 dB below the same tone on ph0, so the separate restore stage for the output buffer does its work (design review row 27). The ff figures of the run of d1632c9 (-64.5 and -60.5 dBc, 93 ps of error) came from 50-step decks whose edges carried a numerical error (doc/notes/ff-cold-time-step.md).
+Both spurs meet the limit and the stretch limit at every corner. Since the pump keeps its bias while pump_en is low (doc/notes/cp-enable-biased.md), the loop stays near lock over the measured cycles: within 27 ps at tt and 14 ps at ff. At ss the mean error over the window is -51 ps and the largest 61 ps, so the loop is still moving there. What holds it off zero was not traced. A hand run with every deck at 100 steps a cycle read the same at ss (-49.8 ps mean, 58.2 ps largest) and -20.3 ps mean at tt (step_convergence on `signoff/pending`, doc/notes/ff-cold-time-step.md). The fit's polynomial terms take the slow part off (doc/notes/inlock-spur-wander.md). Without them the fit reads -62.4 dBc or lower at 50 MHz and -77.3 dBc or lower at 200 MHz. At tt the 200 MHz spur on clk_out lies 12 dB below the same tone on ph0, so the separate restore stage for the output buffer does its work (design review row 27). The ff figures of the run of d1632c9 (-64.5 and -60.5 dBc, 93 ps of error) came from 50-step decks whose edges carried a numerical error (doc/notes/ff-cold-time-step.md).
 
 ## CPU time
 
