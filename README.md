@@ -38,7 +38,7 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 5c353df (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason. That run ended SIGNOFF OPEN with its three planted faults caught, and took 226.6 CPU minutes (benches 209.6, fault reruns 17.0), within the 240 of the budget, and 46 minutes on 8 cores against an aim of about 35 (ci_budget on `signoff/pending`). Its ff in-lock and ten-cycle figures come from decks at 100 time steps a VCO cycle (doc/notes/ff-cold-time-step.md). The duty and static_phase rows are those of the run of d1632c9 as well, because their benches and cells did not change and the runs repeated them to the last digit. The static_phase samples are other draws than in earlier runs, because the pump's cell changed (doc/notes/cp-enable-biased.md).
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 5c353df (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason. That run ended SIGNOFF OPEN with its three planted faults caught, and took 226.6 CPU minutes (benches 209.6, fault reruns 17.0), within the 240 of the budget, and 46 minutes on 8 cores against an aim of about 35. A second clean-clone run, of commit 2d38f2e with the same benches and cells, gave the same figures but took 282.7 CPU minutes and 55 minutes, every bench 1.1 to 1.65 times slower, so the budget is not met with margin (ci_budget on `signoff/pending`). Its ff in-lock and ten-cycle figures come from decks at 100 time steps a VCO cycle (doc/notes/ff-cold-time-step.md). The duty and static_phase rows are those of the run of d1632c9 as well, because their benches and cells did not change and the runs repeated them to the last digit. The static_phase samples are other draws than in earlier runs, because the pump's cell changed (doc/notes/cp-enable-biased.md).
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
