@@ -28,8 +28,8 @@ LAST_CYCLES = 16
 STEPS_PER_CYCLE = 50
 # Decks with the transistor ring take twice the steps at ff. At -40 C the ring's restore latches
 # regenerate within about half a 31 ps step, and Newton then needed about 11 iterations a point
-# and rejected one point in seven; at 15 ps the ff top ran in 0.61 of the CPU and a ring deck in
-# 0.37 (doc/notes/ff-cold-time-step.md). At tt and ss the finer step cost 1.55 to 1.7 times more.
+# and rejected one point in seven; at 15 ps the ff top ran in 0.62 of the CPU and a preset deck in
+# 0.65 (doc/notes/ff-cold-time-step.md). At tt and ss the finer step cost 1.5 to 1.7 times more.
 RING_STEPS = {"tt": STEPS_PER_CYCLE, "ss": STEPS_PER_CYCLE, "ff": 2 * STEPS_PER_CYCLE}
 TIMING_RUN = 60e-9  # holds two feedback edges after 20 ns wherever the ring's start puts them
 C1 = 30e-12
