@@ -70,7 +70,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - 12
      - The CI budget left out the duty bench's real length, the fault reruns and the drawn booster.
      - medium
-     - Every bench reports its run time, and the fault reruns are counted. The sign-off run of 5c353df took 226.6 CPU minutes, 209.6 of them in the benches and 17.0 in the fault reruns (260.1 in the run of d1632c9).
+     - Every bench reports its run time, and the fault reruns are counted. The sign-off run of 5c353df took 226.6 CPU minutes, 209.6 of them in the benches and 17.0 in the fault reruns (260.1 in the run of d1632c9). A run of 2d38f2e with the same benches took 282.7 on a slower machine, so the budget holds without margin (``ci_budget`` on ``signoff/pending``).
      - ``.ci/run`` prints the CPU time of every bench run and the total (``tools/bench_times.py``).
    * - 13
      - A duty corrector specified in percent cannot reach 6 % at 600 MHz with switched loads.
