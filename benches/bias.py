@@ -4,17 +4,13 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from oshspur import pump  # noqa: E402
-from tools import simrun  # noqa: E402
+from oshspur import pump, sim  # noqa: E402
 
 DECK = ROOT / "benches/bias.sp"
 DESIGN_IR1 = 0.254  # volts, ibn0 times R1 at tt and 27 C
@@ -35,7 +31,7 @@ def measured(temp):
 
 
 def crossing_deck(header, netlist, corner, temps):
-    end = simrun.PASSIVES[corner]
+    end = sim.PASSIVES[corner]
     lines = ["bias reference times R1 at both temperature ends", f'.include "{header}"', f'.include "{netlist}"', "",
              "vsupply vdd 0 {vdd}", "ven en 0 {vdd}",
              "xdut vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias", "",
@@ -52,20 +48,17 @@ def crossing_deck(header, netlist, corner, temps):
     # ngspice drops the xhigh_po body's temperature coefficient, so the length factor is set for
     # every temperature before the operating point is found again there.
     for temp in temps[1:]:
-        factor = simrun.xhigh_po_temp(temp, end)
+        factor = sim.xhigh_po_temp(temp, end)
         lines += [f"alterparam xhigh_po_temp = {factor:.5f}", "reset", f"dc temp {temp} {temp} 1"] + measured(temp)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", output):
-        sys.exit(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    return done.stdout
+    try:
+        return sim.run(folder, name, text)
+    except sim.SimulationError as error:
+        sys.exit(str(error))
 
 
 def main():
@@ -77,17 +70,7 @@ def main():
     if corner not in CROSSINGS:
         sys.exit(f"no temperature ends for corner {corner}")
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    else:
-        folder = Path(args.out).resolve() if args.out else ROOT / "build/run" / f"bias_{corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        vdd = simrun.CORNERS[corner][1]
-        header = folder / "header.spice"
-        header.write_text(simrun.header(corner))
-        netlist = ROOT / "cells/bias.spice"
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    folder, header, netlist, vdd = sim.bench_setup(corner, args.out, f"bias_{corner}", ["bias"])
 
     # START-UP, PRESETS AND RIPPLE
     text = DECK.read_text()
@@ -121,8 +104,7 @@ def main():
     # Each edge level must lie inside the window, and within 60 mV of its edge
     print(f"preset_edge_mv = {max(vlo - WINDOW_MARGIN, vdd - WINDOW_MARGIN - vhi) * 1e3:.1f}")
     print(f"preset_inside = {int(vlo >= WINDOW_MARGIN and vhi <= vdd - WINDOW_MARGIN)}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(time.process_time() + children.ru_utime + children.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

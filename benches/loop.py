@@ -4,10 +4,7 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from oshspur import measure, spectrum  # noqa: E402
+from oshspur import measure, sim, spectrum  # noqa: E402
 from oshspur.top import CELLS, PORTS, codes  # noqa: E402
-from tools import simrun  # noqa: E402
 
 REF_PERIOD = 20e-9
 PHASE_STEP = 0.5e-9
@@ -56,35 +52,18 @@ SETUP = {
 
 # RUNNING NGSPICE
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = sim.SimulationError
 
 
 def prepare(corner, out=None, netlist_file=None, name="loop"):
     """Run folder, model header, cell netlist and supply, from signoff's environment or for a hand run."""
-    if "SIGNOFF_HEADER" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"])
-    folder = Path(out).resolve() if out else ROOT / "build/run/loop" / f"{name}_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(simrun.header(corner))
-    netlist = folder / "cells.spice"
-    cells = [Path(netlist_file)] if netlist_file else [ROOT / "cells" / f"{cell}.spice" for cell in CELLS]
-    netlist.write_text("\n".join(path.read_text() for path in cells))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    return folder, header, netlist, simrun.CORNERS[corner][1]
+    cells = [Path(netlist_file).resolve()] if netlist_file else CELLS
+    return sim.bench_setup(corner, out, f"loop/{name}_{corner}", cells)
 
 
 def run(folder, text, name):
     """Run one deck in the folder and read the vectors that it writes to NAME.txt."""
-    path = folder / f"{name}.sp"
-    path.write_text(text.replace("@DATA@", f"{name}.txt"))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
-        raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    log = sim.run(folder, name, text.replace("@DATA@", f"{name}.txt"))
     outside = start_outside(log)
     if outside:
         shown = ", ".join(f"{node} {value:.3g} V" for node, value in outside[:4])
@@ -118,13 +97,8 @@ def start_outside(log, bounds=START_BOUNDS):
     return sorted(outside, key=lambda item: -abs(item[1]))
 
 
-def cpu_minutes():
-    """CPU time of this script and every finished child, in minutes."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (time.process_time() + children.ru_utime + children.ru_stime) / 60
-
-
-OPERATING_POINT = simrun.OPERATING_POINT
+cpu_minutes = sim.cpu_minutes
+OPERATING_POINT = sim.OPERATING_POINT
 
 
 def control(vectors, step, t_stop):

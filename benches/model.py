@@ -3,9 +3,7 @@
 import argparse
 import json
 import os
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import behaviour, linear  # noqa: E402
 from model import fit as blocks  # noqa: E402
-from oshspur import measure  # noqa: E402
+from oshspur import measure, sim  # noqa: E402
 from oshspur.top import CELLS  # noqa: E402
-from tools import simrun  # noqa: E402
 
 LOCK_N = (12, 14, 16)
 LOCK_RUN = 40e-6
@@ -27,20 +24,6 @@ SETTLED_ERROR = 150e-12  # the lock rows' own figure for a settled loop
 # The whole transistor top at tt, from the loop bench's own run (doc/loop.md): about 1.3 s of CPU
 # per simulated nanosecond at 50 steps a VCO cycle.
 TRANSISTOR_CPU_PER_US = 1.3e3
-
-
-def setup(corner, out):
-    """Header, netlist, folder and supply: sign-off's when it runs the bench, else written here."""
-    if "SIGNOFF_HEADER" in os.environ:
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-    folder = Path(out).resolve() if out else ROOT / "build/run/model" / f"bench_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(simrun.header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
-    return header, netlist, folder, simrun.CORNERS[corner][1]
 
 
 def lock_figures(edges, t_stop):
@@ -65,7 +48,7 @@ def main():
     corner = args.corner
     if corner not in blocks.CORNER_N:
         sys.exit(f"no model setup for corner {corner}")
-    header, netlist, folder, vdd = setup(corner, args.out)
+    folder, header, netlist, vdd = sim.bench_setup(corner, args.out, f"model/bench_{corner}", CELLS)
     failed = []
 
     # BLOCK FITS
@@ -153,8 +136,7 @@ def main():
     per_us = model_cpu / (simulated * 1e6)
     print(f"model_cpu_s_per_us = {per_us:.3f}")
     print(f"model_speedup = {TRANSISTOR_CPU_PER_US / per_us:.0f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(time.process_time() + children.ru_utime + children.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
 
     if failed:
         sys.exit("model bench: " + "; ".join(failed))

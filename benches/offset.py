@@ -3,11 +3,7 @@
 
 import argparse
 import os
-import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from oshspur import measure, offset  # noqa: E402
+from oshspur import measure, offset, sim  # noqa: E402
 from oshspur.top import firing_codes  # noqa: E402
-from tools import simrun  # noqa: E402
 
 CELLS = ("pfd", "booster_conv", "booster_fire", "fbdiv", "cp")
 POINTS = ("low", "mid", "high")
@@ -125,12 +120,10 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
 
 
 def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
-        sys.exit(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    try:
+        sim.run(folder, name, text)
+    except sim.SimulationError as error:
+        sys.exit(str(error))
     data = measure.read_wrdata(folder / "offset.txt")
     (folder / "offset.txt").rename(folder / f"{name}.txt")
     return data
@@ -164,18 +157,10 @@ def main():
     if corner not in SETUP:
         sys.exit(f"no offset setup for corner {corner}")
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    else:
-        folder = Path(args.out).resolve() if args.out else ROOT / "build/run" / f"offset_{corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        vdd = simrun.CORNERS[corner][1]
-        header = folder / "header.spice"
-        header.write_text(simrun.header(corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    try:
+        folder, header, netlist, vdd = sim.bench_setup(corner, args.out, f"offset_{corner}", CELLS)
+    except sim.SimulationError as error:
+        sys.exit(str(error))
 
     n = SETUP[corner]
     levels_v = (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
@@ -192,8 +177,7 @@ def main():
         print(f"static_phase_ps = {abs(offset.worst(errors)) * 1e12:.2f}")
     except ValueError as error:
         sys.exit(f"offset measurement failed: {error}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(time.process_time() + children.ru_utime + children.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -4,10 +4,7 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from oshspur import measure, pump  # noqa: E402
-from tools import simrun  # noqa: E402
+from oshspur import measure, pump, sim  # noqa: E402
 
 DECK = ROOT / "benches/cp.sp"
 WINDOW_MARGIN = 0.35
@@ -43,26 +39,11 @@ def main():
     parser.add_argument("--out", help="run folder outside sign-off (default build/run/pump_CORNER)")
     args = parser.parse_args()
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    else:
-        if args.corner not in simrun.CORNERS:
-            sys.exit(f"unknown corner {args.corner}")
-        folder = Path(args.out).resolve() if args.out else ROOT / "build/run" / f"pump_{args.corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        vdd = simrun.CORNERS[args.corner][1]
-        header = folder / "header.spice"
-        header.write_text(simrun.header(args.corner))
-        netlist = ROOT / "cells/cp.spice"
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-
-    (folder / "pump.sp").write_text(deck(header, netlist))
-    done = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / "pump.log").write_text(text)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", text):
-        sys.exit(f"ngspice failed; see {folder / 'pump.log'}")
+    try:
+        folder, header, netlist, vdd = sim.bench_setup(args.corner, args.out, f"pump_{args.corner}", ["cp"])
+        text = sim.run(folder, "pump", deck(header, netlist))
+    except sim.SimulationError as error:
+        sys.exit(str(error))
 
     try:
         window = measure.read_wrdata(folder / "window.txt")
@@ -104,8 +85,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(time.process_time() + children.ru_utime + children.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,9 @@
 import json
-import re
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from oshspur import measure
+from oshspur import measure, sim
 from oshspur.top import codes
 
 BANDS = 16
@@ -14,28 +11,12 @@ SLOPE_BANDS = (0, 7, 15)
 WINDOW_MARGIN = 0.35
 REF_PERIOD = 20e-9
 GAIN_CODES = 8
-CORNER_VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 CORNER_N = {"tt": 14, "ss": 15, "ff": 13}  # the transistor loop's own N at each corner
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small")
-CPU_SECONDS = {}  # CPU of each deck run, by deck name
 
 
 def run_deck(folder, name, text):
     """Run one deck in folder with ngspice and return its log; any ngspice error raises."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or FAILED.search(log):
-        raise RuntimeError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    return log
+    return sim.run(sim.write_spiceinit(folder), name, text)
 
 
 def _head(title, header, netlist):
@@ -598,9 +579,9 @@ def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
     """Measure every block at the corner and return the model's fitted parameters."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if corner not in CORNER_VDD:
+    if corner not in sim.CORNERS:
         raise ValueError(f"no model fit for corner {corner}")
-    vdd = CORNER_VDD[corner] if vdd is None else vdd
+    vdd = sim.CORNERS[corner][1] if vdd is None else vdd
     n = CORNER_N[corner] if n is None else n
     fit = {"corner": corner, "vdd": vdd}
 
@@ -631,6 +612,6 @@ def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
 
     fit["latency_s"] = latency(fit)
     decks = ("fit_ring", "fit_pump", "fit_pump_width", "fit_pump_start", "fit_filter", "fit_converters", "fit_firing")
-    fit["cpu_s"] = {name: round(CPU_SECONDS[name], 1) for name in decks}
+    fit["cpu_s"] = {name: round(sim.CPU_SECONDS[name], 1) for name in decks}
     (folder / "model_fit.json").write_text(json.dumps(fit, indent=1))
     return fit

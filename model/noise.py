@@ -4,10 +4,7 @@
 import argparse
 import json
 import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,9 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from oshspur import measure  # noqa: E402
+from oshspur import measure, sim  # noqa: E402
 from oshspur.top import CELLS  # noqa: E402
-from tools import simrun  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OFFSETS = (10e3, 25e6)  # integration band, Hz
@@ -54,7 +50,6 @@ SEARCH_TOLERANCE = 2e-3
 BIAS_PHASES = 32
 NOISE_SWEEP = "dec 5 100 1e10 1"  # a summary at every point is what makes ngspice keep each device's contribution
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 VCO_PORTS = ("vdd", "vss", "vctrl", "band0", "band1", "band2", "band3", "ibvco", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6",
              "ph7", "ck0", "ck4")
 LOADS = {"ph0": 20e-15, "ph2": 12e-15, "ph4": 12e-15, "ph6": 12e-15, "ph1": 12e-15, "ph3": 12e-15, "ph5": 12e-15,
@@ -383,14 +378,11 @@ def _without_klu(header):
 
 # SIMULATION
 
+SINGULAR = re.compile(sim.FAILED.pattern + "|singular matrix", re.M)
+
+
 def _run(folder, name, text, sparse=False):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|singular matrix", log):
-        raise RuntimeError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    log = sim.run(folder, name, text, SINGULAR)
     if sparse and "Using SPARSE" not in log:
         raise RuntimeError(f"{name} did not run on the sparse solver; see {folder / (name + '.log')}")
     return log
@@ -724,7 +716,7 @@ def _folder(path):
     path = Path(path).resolve()
     path.mkdir(parents=True, exist_ok=True)
     if not (path / ".spiceinit").exists():
-        (path / ".spiceinit").write_text(SPICEINIT)
+        sim.write_spiceinit(path)
     return path
 
 
@@ -738,7 +730,7 @@ def budget(corner, header, netlist, folder, loop):
     header_text = Path(header).read_text()
     netlist_text = Path(netlist).read_text()
     vdd, temperature = _header_values(header_text)
-    started = time.process_time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = sim.cpu_minutes()
 
     # DECK INPUTS
     probe, _, stage = probed_vco(netlist_text)
@@ -788,8 +780,7 @@ def budget(corner, header, netlist, folder, loop):
     curves = compose(GRID, loop, ring, ring_bias, pump, temperature)
     total = sum(curves.values())
     by_source = {name: jitter(GRID, curve, loop["f_vco"]) * 1e12 for name, curve in curves.items()}
-    now = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = time.process_time() - started[0] + now.ru_utime + now.ru_stime - started[1].ru_utime - started[1].ru_stime
+    cpu = (sim.cpu_minutes() - started) * 60
     corner_hz = _crossing(GRID, stage_white, stage_flicker)
     error = transfers(GRID, loop)["ring"]
     check = _rail_check(tried, band, rail_slope, float(np.mean(rail_isf) / (2 * np.pi)))
@@ -915,7 +906,7 @@ def main():
     loop["f_vco"] = loop["n"] * loop["f_ref"]
     loop["kvco_hz_per_v"] = args.kvco_per_v * loop["f_vco"]
     header = folder / "header.spice"
-    header.write_text(simrun.header(args.corner))
+    header.write_text(sim.header(args.corner))
     netlist = folder / "cells.spice"
     cells = [Path(args.netlist)] if args.netlist else [ROOT / "cells" / f"{cell}.spice" for cell in CELLS]
     netlist.write_text("\n".join(path.read_text() for path in cells))

@@ -1,10 +1,9 @@
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from tools import simrun
+from oshspur import sim
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TC1 = -1.47e-3 - 5e-7 * 2000  # the kit's xhigh_po body at nominal sheet resistance
@@ -17,14 +16,14 @@ def kit_ratio(temp):
 
 
 def test_factor_matches_the_lock():
-    assert simrun.xhigh_po_temp(27, "nom") == pytest.approx(0.99507, abs=5e-6)
-    assert simrun.xhigh_po_temp(125, "high") == pytest.approx(0.765, abs=5e-6)
-    assert simrun.xhigh_po_temp(-40, "low") == pytest.approx(1.16221, abs=5e-6)
+    assert sim.xhigh_po_temp(27, "nom") == pytest.approx(0.99507, abs=5e-6)
+    assert sim.xhigh_po_temp(125, "high") == pytest.approx(0.765, abs=5e-6)
+    assert sim.xhigh_po_temp(-40, "low") == pytest.approx(1.16221, abs=5e-6)
 
 
 def test_factor_rejects_an_unknown_end():
     with pytest.raises(KeyError):
-        simrun.xhigh_po_temp(27, "typical")
+        sim.xhigh_po_temp(27, "typical")
 
 
 @pytest.fixture(scope="module")
@@ -34,22 +33,19 @@ def resistances(tmp_path_factory):
     folder = tmp_path_factory.mktemp("xhigh_po")
     steps = []
     for temp in TEMPERATURES:
-        factor = simrun.xhigh_po_temp(temp, "nom")
+        factor = sim.xhigh_po_temp(temp, "nom")
         steps += [f"set temp = {temp}", f"alterparam xhigh_po_temp = {factor:.6f}", "alterparam scaled = 1", "reset", "op",
                   f"print -i(vscaled) > scaled_{int(temp)}.txt",
                   "alterparam scaled = 0", f"alterparam xhigh_po_temp = {factor:.6f}", "reset", "op",
                   f"print -i(vscaled) > plain_{int(temp)}.txt"]
     deck = "\n".join([
         "xhigh_po body against temperature",
-        simrun.header("tt").rstrip(),
+        sim.header("tt").rstrip(),
         ".param scaled=1",
         "vscaled top 0 1",
         "xr top 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={3.56*(scaled*xhigh_po_temp + 1 - scaled)}",
         ".control", *steps, ".endc", ".end", ""])
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
+    sim.run(folder, "deck", deck)
     values = {}
     for kind in ("scaled", "plain"):
         for temp in TEMPERATURES:

@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,11 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oshspur.top import CELLS, PORTS, codes  # noqa: E402
-from tools import simrun  # noqa: E402
+from oshspur import sim  # noqa: E402
 
 
 
-STEPPING = simrun.OPERATING_POINT
+STEPPING = sim.OPERATING_POINT
 
 # Where the transient operating point fails too, the check repeats it with a 1 Tohm shunt on
 # every node. The shunt is not the first try, because it let the poly resistor's model settle on
@@ -73,7 +72,7 @@ def main():
     sources = "\n".join(f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items())
     deck = "\n".join([
         "oshspur analog top operating point",
-        simrun.header(args.corner).rstrip(),
+        sim.header(args.corner).rstrip(),
         f'.include "{folder / "cells.spice"}"',
         f'.include "{ROOT / "cells/pll.spice"}"',
         "vsupply vdd 0 {vdd}",
@@ -82,14 +81,14 @@ def main():
         "cload clk_out 0 50f",
         f"xpll {PORTS.replace('vss', '0', 1)} pll",
         ".control", STEPPING, "op", "print v(vctrl) i(vsupply)", "print all", ".endc", ".end", ""])
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    vdd = simrun.CORNERS[args.corner][1]
+    sim.write_spiceinit(folder)
+    vdd = sim.CORNERS[args.corner][1]
 
     # The pump alone, fed from a 10 uA stand-in through a PMOS mirror like the bias cell's output.
     # Its reference once settled on a false solution that the top hid.
     pump = "\n".join([
         "oshspur pump operating point",
-        simrun.header(args.corner).rstrip(),
+        sim.header(args.corner).rstrip(),
         f'.include "{ROOT / "cells/cp.spice"}"',
         "vsupply vdd 0 {vdd}",
         "iref gate 0 10u",
@@ -108,31 +107,32 @@ def main():
     print(re.search(r"(?m)^v\(vctrl\) = .*", text)[0])
 
 
-def converged(text, returncode):
-    return not returncode and not re.search(r"(?m)^\s*(Error|ERROR)\b|singular matrix|no convergence|Timestep too small", text) \
-        and re.search(r"(?m)^v\(\w+\) = ", text) is not None
+NOT_CONVERGED = re.compile(r"(?m)^\s*(Error|ERROR)\b|singular matrix|no convergence|Timestep too small")
+
+
+def attempt(folder, name, deck):
+    """The log of an operating-point run, or None where it did not converge or printed no node."""
+    try:
+        text = sim.run(folder, name, deck, NOT_CONVERGED)
+    except sim.SimulationError:
+        (folder / f"{name}.log").replace(folder / f"{name}.failed.log")
+        return None
+    return text if re.search(r"(?m)^v\(\w+\) = ", text) else None
 
 
 def operating_point(folder, name, deck, what, vdd):
     """Run an operating-point deck, once more with the shunt if it does not converge, and fail on any node outside the rails."""
-    (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    if not converged(text, done.returncode):
-        (folder / f"{name}.failed.log").write_text(text)
-        (folder / f"{name}_shunt.sp").write_text(deck.replace(".control", SHUNT + "\n.control", 1))
-        done = subprocess.run(["ngspice", "-b", f"{name}_shunt.sp"], cwd=folder, capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        if not converged(text, done.returncode):
-            (folder / f"{name}_shunt.failed.log").write_text(text)
+    text = attempt(folder, name, deck)
+    if text is None:
+        text = attempt(folder, f"{name}_shunt", deck.replace(".control", SHUNT + "\n.control", 1))
+        if text is None:
             sys.exit(f"{what} did not find its operating point, with or without the shunt; see {folder / (name + '.failed.log')}")
         print(f"{what}: converged with the 1 Tohm shunt only")
-    (folder / f"{name}.log").write_text(text)
+        (folder / f"{name}.log").write_text(text)
     strays = outside_rails(text, vdd)
     if strays:
         sys.exit(f"false operating point of {what}: {len(strays)} nodes outside the rails, first {strays[:5]}; see {folder / (name + '.log')}")
     return text
-
 
 if __name__ == "__main__":
     main()

@@ -5,7 +5,6 @@ import argparse
 import importlib.util
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -19,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import simrun  # noqa: E402
+from oshspur import sim  # noqa: E402
 
 # name: (process, vdd, temp, resistor and capacitor end)
 CROSSINGS = {
@@ -72,7 +71,6 @@ OWN_ROWS = {
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def figures(text):
@@ -183,14 +181,14 @@ def plan(block, crossing, folder):
     process, vdd, temp, end = CROSSINGS[crossing]
     env = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": process, "SIGNOFF_PROCESS": process,
                         "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
-                        "SIGNOFF_XHIGH_PO_TEMP": f"{simrun.xhigh_po_temp(temp, end):.5f}"}
+                        "SIGNOFF_XHIGH_PO_TEMP": f"{sim.xhigh_po_temp(temp, end):.5f}"}
     if bench.deck:
-        command = [sys.executable, str(ROOT / "tools/simrun.py"), str(ROOT / bench.deck), "--corner", process,
+        command = [sys.executable, str(ROOT / "tools/sim.py"), str(ROOT / bench.deck), "--corner", process,
                    "--vdd", str(vdd), "--temp", str(temp), "--passives", end, "--out", str(folder)]
         return command, env
     header = folder / "header.spice"
-    header.write_text(simrun.header(process, vdd, temp, end))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    header.write_text(sim.header(process, vdd, temp, end))
+    sim.write_spiceinit(folder)
     env |= {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(ROOT / f"cells/{bench.cell}.spice")}
     if block == "bias":
         return [sys.executable, str(ROOT / "tools/crossings.py"), f"--bias-at={temp}"], env
@@ -218,9 +216,7 @@ def summary_line(block, crossing, ok, verdicts, count, seconds):
             f"{shown or 'no rows; figures ' + str(count)}")
 
 
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (time.process_time() + children.ru_utime + children.ru_stime) / 60
+cpu_minutes = sim.cpu_minutes
 
 
 def print_figures(results):
@@ -272,7 +268,7 @@ def main():
         failed += (not ok) + sum(state in ("missed", "not printed") for _, _, state in verdicts)
         total += seconds
         lines.append(summary_line(block, crossing, ok, verdicts, len(values), seconds))
-    conditions = "\n".join(f"  {name}: {p}, {v} V, {t:g} C, passives {e}, xhigh_po_temp {simrun.xhigh_po_temp(t, e):.5f}"
+    conditions = "\n".join(f"  {name}: {p}, {v} V, {t:g} C, passives {e}, xhigh_po_temp {sim.xhigh_po_temp(t, e):.5f}"
                            for name, (p, v, t, e) in CROSSINGS.items())
     report = "\n".join(["Crossings (schematic, tools/crossings.py)", conditions, "", *lines, "",
                         f"cpu_minutes = {cpu_minutes():.1f} (runs {total / 60:.1f})", f"wall_minutes = {(time.time() - started) / 60:.1f}",
