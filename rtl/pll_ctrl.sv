@@ -102,18 +102,6 @@ module pll_ctrl (
         mark <= ~mark;
     end
 
-  // BIAS START-UP
-  logic [6:0] bias_timer;
-  logic       bias_ready;
-
-  always_ff @(posedge ref_clk or negedge rst_ref_n)
-    if (!rst_ref_n) begin
-      bias_timer <= '0;
-      bias_ready <= 1'b0;
-    end else if (!bias_ready) begin
-      bias_timer <= bias_timer + 7'd1;
-      bias_ready <= (bias_timer == 7'(BIAS_CYCLES - 1));
-    end
 
   // CTRL IN THE REFERENCE DOMAIN
   logic [21:0] ctrl_reg;
@@ -145,11 +133,31 @@ module pll_ctrl (
   assign en = ctrl_ref[0];
   assign n  = ctrl_ref[5:1];
 
+  // BIAS START-UP
+  // The wait repeats after every rise of enable, because the ring's
+  // current takes over a microsecond to return.
+  logic [6:0] bias_timer;
+  logic       bias_ready;
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      bias_timer <= '0;
+      bias_ready <= 1'b0;
+    end else if (!en) begin
+      bias_timer <= '0;
+      bias_ready <= 1'b0;
+    end else if (!bias_ready) begin
+      bias_timer <= bias_timer + 7'd1;
+      bias_ready <= (bias_timer == 7'(BIAS_CYCLES - 1));
+    end
+
   // SEQUENCER
   logic [3:0] state;
   logic       track;
   logic       engage;
   logic       lock_ref;
+  logic       fb_stall;
+  logic       fb_dead;
   logic [7:0] last_count;
   logic [7:0] count_lo;
   logic [7:0] count_hi;
@@ -160,16 +168,16 @@ module pll_ctrl (
     .enable(ctrl_ref[0]), .band_override(ctrl_ref[7]), .band_value(ctrl_ref[11:8]),
     .gain_override(ctrl_ref[12]), .gain_value(ctrl_ref[15:13]),
     .snap_request(seq_request), .snap_busy(snap_busy), .snap_valid(snap_valid), .snap_value(snapshot),
-    .lock(lock_ref), .track(track),
+    .lock(lock_ref), .fb_stall(fb_stall), .track(track),
     .state(state), .band(band), .gain(gain), .pump_en(pump_en), .preset(preset),
-    .preset_sel(preset_sel), .engage(engage), .cal_fail(cal_fail_ref),
+    .preset_sel(preset_sel), .engage(engage), .cal_fail(cal_fail_ref), .fb_dead(fb_dead),
     .last_count(last_count), .count_lo(count_lo), .count_hi(count_hi)
   );
 
   pll_lock lock_detector (
     .clk(ref_clk), .rst_n(rst_seq_n), .track(track),
     .snap_request(lock_request), .snap_busy(snap_busy), .snap_valid(snap_valid), .snap_value(snapshot),
-    .lock(lock_ref)
+    .lock(lock_ref), .stall(fb_stall)
   );
 
   assign lock     = lock_ref;
@@ -216,6 +224,7 @@ module pll_ctrl (
   logic        lor_sync;
   logic        cal_fail_sync;
   logic        dcc_done_sync;
+  logic        fb_dead_sync;
 
   assign status_ref = {state, count_hi, count_lo, gain, last_count, band,
                        code_chopped, code_direct, trim_found};
@@ -226,9 +235,10 @@ module pll_ctrl (
     .dst_clk(reg_clk), .dst_rst_n(rst_reg_n), .dst_data(status_reg), .dst_valid()
   );
 
-  pll_sync #(.WIDTH(4)) status_synchroniser (
+  pll_sync #(.WIDTH(5)) status_synchroniser (
     .clk(reg_clk), .rst_n(rst_reg_n),
-    .d({lock_ref, lor, cal_fail_ref, dcc_done}), .q({lock_sync, lor_sync, cal_fail_sync, dcc_done_sync})
+    .d({lock_ref, lor, cal_fail_ref, dcc_done, fb_dead}),
+    .q({lock_sync, lor_sync, cal_fail_sync, dcc_done_sync, fb_dead_sync})
   );
 
   // REGISTERS
@@ -236,7 +246,8 @@ module pll_ctrl (
     .clk(reg_clk), .rst_n(rst_reg_n),
     .write(reg_write), .address(reg_address), .write_data(reg_write_data), .read_data(reg_read_data),
     .ctrl(ctrl_reg), .ctrl_load(ctrl_reg_load),
-    .status(status_reg), .lock(lock_sync), .lor(lor_sync), .cal_fail(cal_fail_sync), .dcc_done(dcc_done_sync)
+    .status(status_reg), .lock(lock_sync), .lor(lor_sync), .cal_fail(cal_fail_sync), .dcc_done(dcc_done_sync),
+    .fb_dead(fb_dead_sync)
   );
 
 endmodule

@@ -11,7 +11,8 @@ module pll_lock (
   input  logic       snap_valid,
   input  logic [9:0] snap_value,
 
-  output logic       lock
+  output logic       lock,
+  output logic       stall          // a snapshot went unacknowledged: fb has stopped
 );
 
   import pll_pkg::*;
@@ -21,6 +22,7 @@ module pll_lock (
   logic [9:0] previous;
   logic [5:0] running;        // reference minus fb cycles, two's complement
   logic [2:0] good;           // windows in a row within one cycle
+  logic [3:0] waiting;        // cycles of the open snapshot
 
   logic [9:0] edges;
   logic [5:0] moved;
@@ -42,6 +44,8 @@ module pll_lock (
       running      <= '0;
       good         <= '0;
       lock         <= 1'b0;
+      waiting      <= '0;
+      stall        <= 1'b0;
     end else if (!track) begin
       snap_request <= 1'b0;
       timer        <= '0;
@@ -49,11 +53,21 @@ module pll_lock (
       running      <= '0;
       good         <= '0;
       lock         <= 1'b0;
+      waiting      <= '0;
+      stall        <= 1'b0;
     end else begin
       timer        <= timer + 5'd1;
       snap_request <= (timer == 5'd0) && !snap_busy;
+      waiting      <= snap_busy ? waiting + 4'(waiting != 4'(STALL_CYCLES)) : 4'd0;
+      stall        <= snap_busy && (waiting >= 4'(STALL_CYCLES - 1));
 
-      if (snap_valid) begin
+      if (snap_busy && waiting >= 4'(STALL_CYCLES - 1)) begin
+        // Lock clears at once, without waiting for a window to close.
+        primed  <= 1'b0;
+        running <= '0;
+        good    <= '0;
+        lock    <= 1'b0;
+      end else if (snap_valid) begin
         previous <= snap_value;
         primed   <= 1'b1;
         if (primed && in_bound) begin

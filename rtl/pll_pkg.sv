@@ -6,8 +6,7 @@ package pll_pkg;
   localparam logic [3:0] ST_START    = 4'd0;
   localparam logic [3:0] ST_SEARCH   = 4'd1;
   localparam logic [3:0] ST_NEIGHBOR = 4'd2;
-  localparam logic [3:0] ST_EDGE     = 4'd3;
-  localparam logic [3:0] ST_GAIN     = 4'd4;
+  localparam logic [3:0] ST_GAIN     = 4'd4;  // 3 is not used
   localparam logic [3:0] ST_ACQUIRE  = 4'd5;
   localparam logic [3:0] ST_LOCKED   = 4'd6;
   localparam logic [3:0] ST_FAIL     = 4'd7;
@@ -21,14 +20,20 @@ package pll_pkg;
   localparam logic [21:0] CTRL_RESET = {5'd16, 1'b0, 3'd4, 1'b0, 4'd8, 1'b0, 1'b0, 5'd14, 1'b1};
 
   // TIMING IN REFERENCE CYCLES
-  localparam int BIAS_CYCLES   = 100;  // 2 us
-  localparam int SETTLE_CYCLES = 16;   // band or preset change before a window
-  localparam int SEARCH_CYCLES = 64;
-  localparam int GAIN_CYCLES   = 256;  // one count is 1.6% of the design difference
-  localparam int LOCK_CYCLES   = 32;
-  localparam int LOCK_WINDOWS  = 4;
-  localparam int ACQUIRE_LIMIT = 1024; // cycles of acquisition before the band search is repeated
-  localparam int DCC_CYCLES    = 10;   // per duty decision, synchroniser included
+  localparam int BIAS_CYCLES    = 100;  // 2 us, after reset and after every rise of enable
+  localparam int BAND_SETTLE    = 16;   // band change before a window
+  localparam int PRESET_SETTLE  = 64;   // preset level change before a window
+  localparam int MID_SETTLE     = 16;   // return to the mid preset before acquisition
+  localparam int COARSE_CYCLES  = 32;   // first three search steps
+  localparam int SEARCH_CYCLES  = 64;
+  localparam int GAIN_CYCLES    = 256;  // one count is 1.6% of the design difference
+  localparam int SNAP_TIMEOUT   = 32;   // unacknowledged snapshot of a count window: fb is dead
+  localparam int STALL_CYCLES   = 8;    // unacknowledged snapshot of the lock detector: fb has stopped
+  localparam int LOCK_CYCLES    = 32;
+  localparam int LOCK_WINDOWS   = 4;
+  localparam int ACQUIRE_LIMIT  = 1024; // acquisition timer, cycles
+  localparam int SEARCH_RETRIES = 2;    // searches started from acquisition before cal_fail
+  localparam int DCC_CYCLES     = 10;   // per duty decision, synchroniser included
 
   // Count of a window that matches the target, and the count difference
   // between the window presets at the design Kvco/f of 0.25 per volt, times

@@ -19,7 +19,8 @@ module pll_regs (
   input  logic        lock,
   input  logic        lor,
   input  logic        cal_fail,
-  input  logic        dcc_done
+  input  logic        dcc_done,
+  input  logic        fb_dead
 );
 
   import pll_pkg::*;
@@ -53,7 +54,7 @@ module pll_regs (
   assign state = lor ? ST_START : status[49:46];
 
   assign read_data = (address == 2'd0) ? {10'd0, ctrl} :
-                     (address == 2'd1) ? {23'd0, n_refused, dcc_done, cal_fail, lor, lock & ~lor, state} :
+                     (address == 2'd1) ? {22'd0, fb_dead, n_refused, dcc_done, cal_fail, lor, lock & ~lor, state} :
                      (address == 2'd2) ? {1'b0, status[45:15]} :
                                          {17'd0, status[14:0]};
 

@@ -18,7 +18,11 @@ static const double REF_PERIOD = 20e-9;
 static const double ICP = 24e-6;
 static const double R1 = 26e3;
 static const double C1 = 30e-12;
-static const double PRESET_TAU = 30e-9;
+// Preset settling of C1 at each level (mid, bottom, top), tail time constants of
+// benches/preset.sp at tt (schematic), and the ring's current after enable rises.
+static const double PRESET_TAU[3] = {195e-9, 80e-9, 220e-9};
+static const double BIAS_DEAD = 0.32e-6;
+static const double BIAS_TAU = (1.6e-6 - BIAS_DEAD) / std::log(20.0);
 static const double DUTYC_DELAY = 140e-9;   // comparator decision, below the 150 ns allowed
 static const double SUBSTEP = 50e-12;
 static const int GAIN_PERMILLE[8] = {810, 850, 895, 944, 1000, 1063, 1133, 1214};
@@ -28,7 +32,7 @@ static int firing_offset[17];               // s for each N, from the command li
 static const double PRESET_LOW = 0.375;     // bias ladder at tt, volts
 static const double PRESET_HIGH = 1.349;
 
-enum { ST_START = 0, ST_SEARCH = 1, ST_FAIL = 7, ST_LOCKED = 6 };
+enum { ST_START = 0, ST_SEARCH = 1, ST_ACQUIRE = 5, ST_LOCKED = 6, ST_FAIL = 7 };
 
 // CTRL FIELDS
 struct Ctrl {
@@ -131,6 +135,10 @@ class Loop {
   double slow_limit = 0;        // rail-limited frequency, 0 when off
   bool coincident = false;      // fb edges moved onto the reference edges
   long coincident_edges = 0;
+  bool ring_dead = false;       // no fb edges at all
+  double enable_time = 0;       // last rise of en, for the ring's bias start-up
+  double reset_release = 0;
+  int last_en = 0;
   // duty corrector
   double duty_at_16, duty_step, comparator_offset;
   std::vector<std::pair<double, int>> dutyc_queue;
@@ -143,13 +151,13 @@ class Loop {
   bool read_done = false;
 
   // monitors
-  long mode_errors = 0, firing_errors = 0, lor_errors = 0;
+  long mode_errors = 0, firing_errors = 0, lor_errors = 0, pump_rises = 0;
   std::set<int> n_values, preset_levels;
   long ref_edges = 0, fb_edges = 0;
   double lor_time = -1;
-  int last_bypass, last_quarter, last_n, last_trim, last_chop, last_lock, last_lor;
+  int last_bypass, last_quarter, last_n, last_trim, last_chop, last_lock, last_lor, last_pump;
 
-  Loop(const BandMap &band_map, unsigned seed) : map(band_map), rng(seed) {
+  Loop(const BandMap &band_map, unsigned seed, bool dead = false) : map(band_map), rng(seed), ring_dead(dead) {
     context.reset(new VerilatedContext);
     dut.reset(new Vpll_ctrl(context.get()));
     std::uniform_real_distribution<double> unit(0.0, 1.0);
@@ -181,6 +189,7 @@ class Loop {
     run(200e-9);
     dut->rst_n = 1;
     dut->eval();
+    reset_release = t;
     run(200e-9);
     n_values.clear();
     schedule_dutyc();
@@ -194,6 +203,7 @@ class Loop {
     last_chop = dut->chop;
     last_lock = dut->lock;
     last_lor = dut->lor;
+    last_pump = dut->pump_en;
   }
 
   double vpre_level() const {
@@ -213,14 +223,22 @@ class Loop {
     return up ? current : -current;
   }
 
+  // The pump's output swings to 50 mV from either rail.
+  double vctrl_max() const { return map.vhi() + 0.30; }
+
   double vctrl() const {
-    double vdd = map.vhi() + 0.35;
-    return std::min(std::max(vc1 + pump_current() * R1, 0.05), vdd - 0.05);
+    return std::min(std::max(vc1 + pump_current() * R1, 0.05), vctrl_max());
+  }
+
+  // Share of the ring's current after enable rises.
+  double bias_share() const {
+    double since = t - enable_time;
+    return since <= BIAS_DEAD ? 0 : 1 - std::exp(-(since - BIAS_DEAD) / BIAS_TAU);
   }
 
   double vco_freq() const {
-    if (!dut->en) return 0;
-    double f = map.freq(dut->band, vctrl());
+    if (!dut->en || ring_dead || bias_share() == 0) return 0;
+    double f = map.freq(dut->band, vctrl()) * bias_share();
     if (slow_limit > 0) f = std::min(f, slow_limit);
     return std::max(f, 1e6);
   }
@@ -240,10 +258,11 @@ class Loop {
     double t_next = std::min(t_end, ref_running ? ref_next : t_end);
     t_next = std::min(t_next, reg_next);
     if (!dutyc_queue.empty()) t_next = std::min(t_next, dutyc_queue.front().first);
-    bool active = current != 0 || (dut->preset && std::fabs(vc1 - vpre_level()) > 1e-5);
+    bool active = current != 0 || (dut->preset && std::fabs(vc1 - vpre_level()) > 1e-5) ||
+                  (dut->en && bias_share() < 0.9999);
     if (active) t_next = std::min(t_next, t + (current != 0 ? SUBSTEP : 2e-9));
     double edge_phase = fb_level ? fall_at : rise_at;
-    double t_fb = t + (edge_phase - phase) / f;
+    double t_fb = f > 0 ? t + (edge_phase - phase) / f : INFINITY;
     // Move a rising fb edge onto a reference rising edge within 100 ps.
     bool moved = coincident && !fb_level && ref_running && !ref_level && std::fabs(ref_next - t_fb) < 100e-12;
     if (moved) t_fb = ref_next;
@@ -256,7 +275,7 @@ class Loop {
     double dt = std::max(t_next - t, 0.0);
     phase = fb_event ? edge_phase : phase + f * dt;
     if (dut->preset)
-      vc1 += (vpre_level() - vc1) * (1 - std::exp(-dt / PRESET_TAU));
+      vc1 += (vpre_level() - vc1) * (1 - std::exp(-dt / PRESET_TAU[std::min<int>(dut->preset_sel, 2)]));
     else
       vc1 += current / C1 * dt;
     vc1 = std::min(std::max(vc1, 0.05), map.vhi() + 0.3);
@@ -297,6 +316,8 @@ class Loop {
     }
     if (!changed) return;
     dut->eval();
+    if (dut->en && !last_en) enable_time = t;
+    last_en = dut->en;
 
     // PHASE DETECTOR
     if (ref_rise) {
@@ -370,6 +391,7 @@ class Loop {
       if (dut->lock || dut->pump_en || !dut->preset || dut->preset_sel != 0) lor_errors++;
     }
     if (dut->lor && dut->lock) lor_errors++;
+    if (dut->pump_en && !last_pump) pump_rises++;
     remember();
   }
 
@@ -448,10 +470,10 @@ static void end_case(const char *format = "", ...) {
 
 // STATUS FIELDS
 struct Status {
-  int state, lock, lor, cal_fail, dcc_done, n_refused;
+  int state, lock, lor, cal_fail, dcc_done, n_refused, fb_dead;
   explicit Status(uint32_t word)
       : state(word & 15), lock((word >> 4) & 1), lor((word >> 5) & 1), cal_fail((word >> 6) & 1),
-        dcc_done((word >> 7) & 1), n_refused((word >> 8) & 1) {}
+        dcc_done((word >> 7) & 1), n_refused((word >> 8) & 1), fb_dead((word >> 9) & 1) {}
 };
 
 struct BandReg {
@@ -514,8 +536,9 @@ static void case_search(const BandMap &map, int n, unsigned seed) {
   ctrl.n = n;
   if (n != 14) loop.write(0, ctrl.word());
   bool locked = lock_up(loop);
-  double lock_us = loop.t * 1e6;
+  double lock_us = (loop.t - loop.reset_release) * 1e6;
   check(locked, "no lock within %.0f us", LOCK_LIMIT * 1e6);
+  check(lock_us <= 30, "lock %.1f us after reset", lock_us);
   double target = n / REF_PERIOD;
   int nearest;
   double slack;
@@ -634,6 +657,8 @@ static void case_coincident(const BandMap &map, unsigned seed) {
   end_case("%ld coincident edges over 50 us", loop.coincident_edges);
 }
 
+// A ring held 2 % slow at every band and vctrl cannot reach the target, so
+// the searches that follow the drop must end in cal_fail.
 static void case_slow(const BandMap &map, unsigned seed) {
   begin_case("slow2pct_" + map.name);
   Loop loop(map, seed);
@@ -643,16 +668,181 @@ static void case_slow(const BandMap &map, unsigned seed) {
   bool dropped = loop.run_until([&] { return !loop.dut->lock; }, 10e-6);
   check(dropped, "lock held with the ring 2 %% slow");
   double drop_us = (loop.t - start) * 1e6;
-  long relocks = 0;
-  int before = loop.dut->lock;
-  double t_end = loop.t + 30e-6;
+  long relocks = 0, searches = 0;
+  int before = loop.dut->lock, preset_before = loop.dut->preset;
+  double t_end = loop.t + 150e-6, fail_time = -1;
   while (loop.t < t_end) {
     loop.step(t_end);
     if (loop.dut->lock && !before) relocks++;
+    if (loop.dut->preset && !preset_before) searches++;
+    if (loop.dut->cal_fail && fail_time < 0) fail_time = loop.t;
     before = loop.dut->lock;
+    preset_before = loop.dut->preset;
   }
   check(relocks == 0, "lock asserted %ld times while 2 %% slow", relocks);
-  end_case("lock dropped %.2f us after the ring slowed", drop_us);
+  check(searches >= 1, "no band search after the drop");
+  check(fail_time > 0, "no cal_fail within 150 us");
+  check(!loop.dut->pump_en && loop.dut->preset, "pump %d preset %d at the end", loop.dut->pump_en, loop.dut->preset);
+  end_case("lock dropped %.2f us after the ring slowed, %ld searches, cal_fail after %.1f us", drop_us, searches,
+           (fail_time - start) * 1e6);
+}
+
+// The ring drifts after lock until its band tops out off_pct below the target
+// (every band is scaled alike). Lock must not chatter: one drop may relock,
+// a second drop within the acquisition timer starts a band search, and the
+// loop then holds lock on a band that reaches.
+static void case_chatter(const BandMap &map, int n, double off_pct, unsigned seed) {
+  char name[64];
+  snprintf(name, sizeof name, "chatter_%s_%.1fpct", map.name.c_str(), off_pct);
+  for (char *c = name; *c; c++) if (*c == '.') *c = 'p';
+  begin_case(name);
+  Loop loop(map, seed);
+  Ctrl ctrl;
+  ctrl.n = n;
+  if (n != 14) loop.write(0, ctrl.word());
+  check(lock_up(loop), "no lock");
+  loop.run(2e-6);
+  int old_band = loop.dut->band;
+  double target = loop.target();
+  loop.map.scale = (1 - off_pct / 100) * target / map.freq(old_band, loop.vctrl_max());
+  double drift = loop.t;
+
+  const double span = 200e-6;
+  long rises = 0, searches = 0;
+  int before = loop.dut->lock, preset_before = loop.dut->preset;
+  double first_search = -1, last_drop = drift;
+  double t_end = loop.t + span;
+  while (loop.t < t_end) {
+    loop.step(t_end);
+    if (loop.dut->lock && !before) rises++;
+    if (!loop.dut->lock && before) last_drop = loop.t;
+    if (loop.dut->preset && !preset_before) {
+      searches++;
+      if (first_search < 0) first_search = loop.t;
+    }
+    before = loop.dut->lock;
+    preset_before = loop.dut->preset;
+  }
+  check(searches >= 1, "no band search after the drift");
+  check(rises <= 3, "lock rose %ld times in %.0f us", rises, span * 1e6);
+  check(loop.dut->lock && t_end - last_drop > 100e-6, "lock not held over the last 100 us (last drop %.1f us after the drift)",
+        (last_drop - drift) * 1e6);
+  check(loop.dut->band != old_band, "still on band %d", old_band);
+  check(!loop.dut->cal_fail, "cal_fail set");
+  long slip = loop.cycle_slip(5e-6);
+  check(std::labs(slip) <= 1, "fb and ref differ by %ld cycles over 5 us", slip);
+  check(loop.mode_errors == 0, "%ld booster mode changes off the reference edge", loop.mode_errors);
+  end_case("map x%.3f, band %d to %d, %ld lock rises, %ld searches, first %.1f us after the drift", loop.map.scale,
+           old_band, loop.dut->band, rises, searches, first_search > 0 ? (first_search - drift) * 1e6 : -1.0);
+}
+
+// fb stops in lock: lock clears at once, the search that follows finds no
+// ring and stops with cal_fail and fb_dead and the pump off. Once fb runs
+// again, a write of N restarts the sequence.
+static void case_fb_stop(const BandMap &map, unsigned seed) {
+  begin_case("fbstop_" + map.name);
+  Loop loop(map, seed);
+  check(lock_up(loop), "no lock");
+  loop.run(1e-6);
+  double stop = loop.t;
+  loop.ring_dead = true;
+  bool cleared = loop.run_until([&] { return !loop.dut->lock; }, 2e-6);
+  check(cleared, "lock held 2 us after fb stopped");
+  double clear_ns = (loop.t - stop) * 1e9;
+  check(clear_ns <= 1000, "lock cleared %.0f ns after fb stopped", clear_ns);
+  bool failed = loop.run_until([&] { return loop.dut->cal_fail; }, 10e-6);
+  check(failed, "no cal_fail within 10 us");
+  double fail_us = (loop.t - stop) * 1e6;
+  long pump_before = loop.pump_rises;
+  loop.run(20e-6);
+  check(!loop.dut->pump_en && loop.pump_rises == pump_before, "pump on after cal_fail");
+  Status status(loop.read(1));
+  check(status.fb_dead && status.cal_fail && !status.lock && status.state == ST_FAIL,
+        "STATUS state %d lock %d cal_fail %d fb_dead %d", status.state, status.lock, status.cal_fail, status.fb_dead);
+
+  loop.ring_dead = false;
+  loop.run(2e-6);
+  check(loop.dut->cal_fail && !loop.dut->pump_en, "left the failed state without a restart");
+  Ctrl ctrl;
+  ctrl.n = 15;
+  loop.write(0, ctrl.word());
+  double restart = loop.t;
+  check(lock_up(loop), "no lock after N = 15 was written");
+  double relock_us = (loop.t - restart) * 1e6;
+  Status after(loop.read(1));
+  check(!after.fb_dead && !after.cal_fail && after.lock, "STATUS after the restart: lock %d cal_fail %d fb_dead %d",
+        after.lock, after.cal_fail, after.fb_dead);
+  long slip = loop.cycle_slip(5e-6);
+  check(loop.dut->n == 15 && std::labs(slip) <= 1, "n %d, slip %ld", loop.dut->n, slip);
+  end_case("lock cleared %.0f ns after fb stopped, cal_fail and fb_dead after %.2f us, lock %.1f us after the write",
+           clear_ns, fail_us, relock_us);
+}
+
+// A ring that never runs: the first window times out, cal_fail and fb_dead
+// are set and the pump is never enabled. With the ring back, enable low and
+// high again starts the sequence with the bias wait.
+static void case_dead_ring(const BandMap &map, unsigned seed) {
+  begin_case("deadring_" + map.name);
+  Loop loop(map, seed, true);
+  bool failed = loop.run_until([&] { return loop.dut->cal_fail; }, 20e-6);
+  check(failed, "no cal_fail within 20 us");
+  double fail_us = loop.t * 1e6;
+  loop.run(20e-6);
+  check(loop.pump_rises == 0 && !loop.dut->pump_en, "pump enabled %ld times with a dead ring", loop.pump_rises);
+  Status status(loop.read(1));
+  check(status.fb_dead && status.cal_fail && !status.lock && !status.lor && status.state == ST_FAIL,
+        "STATUS state %d lock %d lor %d cal_fail %d fb_dead %d", status.state, status.lock, status.lor, status.cal_fail,
+        status.fb_dead);
+
+  loop.ring_dead = false;
+  Ctrl ctrl;
+  ctrl.enable = 0;
+  loop.write(0, ctrl.word());
+  loop.run(1e-6);
+  ctrl.enable = 1;
+  loop.write(0, ctrl.word());
+  check(lock_up(loop), "no lock after enable was written low and high");
+  double lock_us = (loop.t - loop.enable_time) * 1e6;
+  check(lock_us <= 30, "lock %.1f us after enable rose", lock_us);
+  Status after(loop.read(1));
+  check(!after.fb_dead && !after.cal_fail, "STATUS after the restart: cal_fail %d fb_dead %d", after.cal_fail,
+        after.fb_dead);
+  end_case("cal_fail and fb_dead %.2f us after reset, lock %.1f us after enable rose", fail_us, lock_us);
+}
+
+// enable written low and high in lock: the ring's current restarts from
+// zero, so the sequence must wait for the bias before it counts again.
+static void case_reenable(const BandMap &map, int n, unsigned seed) {
+  char name[64];
+  snprintf(name, sizeof name, "reenable_%s_n%d", map.name.c_str(), n);
+  begin_case(name);
+  Loop loop(map, seed);
+  Ctrl ctrl;
+  ctrl.n = n;
+  if (n != 14) loop.write(0, ctrl.word());
+  check(lock_up(loop), "no lock");
+  int first_band = loop.dut->band;
+  ctrl.enable = 0;
+  loop.write(0, ctrl.word());
+  loop.run(2e-6);
+  check(!loop.dut->en && !loop.dut->pump_en && !loop.dut->lock, "en %d pump %d lock %d with enable low",
+        loop.dut->en, loop.dut->pump_en, loop.dut->lock);
+  ctrl.enable = 1;
+  loop.write(0, ctrl.word());
+  check(lock_up(loop), "no lock after enable rose");
+  double lock_us = (loop.t - loop.enable_time) * 1e6;
+  check(lock_us <= 30, "lock %.1f us after enable rose", lock_us);
+  double target = n / REF_PERIOD;
+  int nearest;
+  double slack;
+  expected_band(map, target, nearest, slack);
+  int band = loop.dut->band;
+  check(std::fabs(map.freq(band, map.vpre()) - target) <= slack, "band %d, nearest at mid is %d", band, nearest);
+  check(band == first_band, "band %d after enable rose, %d from reset", band, first_band);
+  check(!loop.dut->cal_fail, "cal_fail set");
+  long slip = loop.cycle_slip(5e-6);
+  check(std::labs(slip) <= 1, "fb and ref differ by %ld cycles over 5 us", slip);
+  end_case("band %d (nearest %d), lock %.1f us after enable rose", band, nearest, lock_us);
 }
 
 static void case_reference_stop(const BandMap &map, unsigned seed) {
@@ -683,9 +873,9 @@ static void case_reference_stop(const BandMap &map, unsigned seed) {
   bool cleared = loop.run_until([&] { return !loop.dut->lor; }, 2e-6);
   check(cleared, "lor stays set");
   double restart = loop.t;
-  loop.run(1e-6);
+  loop.run(2e-6);
   Status status(loop.read(1));
-  check(status.state == ST_SEARCH, "state %d after the reference returned, expected band search", status.state);
+  check(status.state == ST_SEARCH, "state %d 2 us after the reference returned, expected band search", status.state);
   check(lock_up(loop), "no lock after the reference returned");
   end_case("lor after %.2f us, lock %.1f us after the reference returned", detect_us, (loop.t - restart) * 1e6);
 }
@@ -848,6 +1038,13 @@ int main(int argc, char **argv) {
   case_cal_fail(tt, seed++);
   case_coincident(tt, seed++);
   case_slow(tt, seed++);
+  for (const BandMap *map : {&tt, &ff})
+    for (double off : {0.5, 1.0, 1.5}) case_chatter(*map, 14, off, seed++);
+  case_fb_stop(tt, seed++);
+  case_dead_ring(tt, seed++);
+  case_reenable(tt, 14, seed++);
+  case_reenable(ff, 12, seed++);
+  case_reenable(ff, 16, seed++);
   case_reference_stop(tt, seed++);
   case_status_stopped(tt, seed++);
   case_two_writes(tt, seed++);
