@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import sys
 import time
@@ -19,7 +20,7 @@ from oshspur import measure  # noqa: E402
 from oshspur.top import CELLS  # noqa: E402
 from tools import simrun  # noqa: E402
 
-LOCK_N = (12, 14, 16)
+LOCK_N = (12, 13, 14, 15, 16)
 LOCK_RUN = 40e-6
 SETTLED_WINDOW = 1e-6  # the last stretch of the run, after lock has held for SETTLED_RUN
 SETTLED_ERROR = 150e-12  # the lock rows' own figure for a settled loop
@@ -54,6 +55,42 @@ def lock_figures(edges, t_stop):
         return float(lock[0] - behaviour.RESET_RELEASE), None
     errors = measure.phase_errors(ref[:-1], fb)
     return float(lock[0] - behaviour.RESET_RELEASE), float(np.max(np.abs(errors)))
+
+
+def trim_residue(fit, n, band, code):
+    """Icp(code) x Kvco/f over its design value, less one, with Kvco/f between the presets as the trim counts it."""
+    rising = blocks.frequency(fit, band, fit["vhi"]) - blocks.frequency(fit, band, fit["vlo"])
+    kvco_per_f = float(rising) / (n * linear.REF_HZ) / (fit["vhi"] - fit["vlo"])
+    ratio = linear.pump_current(fit, code) / linear.pump_current(fit, 4)
+    return ratio * kvco_per_f / 0.25 - 1
+
+
+def codes_at(path, time):
+    """Band and gain code that the logic drives at a time, from the levels in a VCD file written by eprvcd."""
+    text = Path(path).read_text()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(\w+)\s+\$end", text)
+    if not scale:
+        raise ValueError(f"{path}: no timescale")
+    unit = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]] * int(scale[1])
+    names = dict(re.findall(r"\$var\s+\w+\s+\d+\s+(\S+)\s+(\S+)", text))
+    bits = {"band": [f"logic_band{bit}" for bit in range(4)], "gain": [f"logic_gain{bit}" for bit in range(3)]}
+    missing = [name for group in bits.values() for name in group if name not in names.values()]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    levels = {}
+    for token in text.split("$enddefinitions $end", 1)[-1].split():
+        if token.startswith("#"):
+            if int(token[1:]) * unit > time:
+                break
+        elif token[0] in "01xzXZ" and token[1:] in names:
+            levels[names[token[1:]]] = token[0]
+    codes = {}
+    for group, names_of_bits in bits.items():
+        values = [levels.get(name) for name in names_of_bits]
+        if any(value not in ("0", "1") for value in values):
+            raise ValueError(f"{path}: {group} is not known at {time * 1e6:.3f} us")
+        codes[group] = sum(1 << bit for bit, value in enumerate(values) if value == "1")
+    return codes
 
 
 def main():
@@ -106,13 +143,7 @@ def main():
 
     # TRIM RESIDUE
     # Kvco/f is taken between the presets, as the trim counts it, and the pump's code against its code 4.
-    residues = []
-    for row in rows:
-        if row["end"] == "low":
-            rising = blocks.frequency(fit, row["band"], fit["vhi"]) - blocks.frequency(fit, row["band"], fit["vlo"])
-            kvco_per_f = float(rising) / (row["n"] * linear.REF_HZ) / (fit["vhi"] - fit["vlo"])
-            ratio = linear.pump_current(fit, row["code"]) / linear.pump_current(fit, 4)
-            residues.append(abs(ratio * kvco_per_f / 0.25 - 1))
+    residues = [abs(trim_residue(fit, row["n"], row["band"], row["code"])) for row in rows if row["end"] == "low"]
     print(f"trim_residue_pct = {100 * max(residues):.2f}")
 
     # NOISE BUDGET
@@ -129,7 +160,7 @@ def main():
         print(f"jitter_ps = {result['jitter_ps']:.3f}")
 
     # LOCK FROM RESET WITH THE LOGIC
-    model_cpu, simulated, lock_times = 0.0, 0.0, []
+    model_cpu, simulated, lock_times, lock_residues = 0.0, 0.0, [], []
     for n in LOCK_N:
         run_folder = folder / f"lock_n{n}"
         edges, cpu, _ = behaviour.lock_run(fit, n, run_folder, LOCK_RUN)
@@ -140,6 +171,11 @@ def main():
             failed.append(f"N = {n}: the logic never asserted lock in {LOCK_RUN * 1e6:.0f} us")
             continue
         print(f"lock_n{n}_us = {lock_time * 1e6:.2f}")
+        codes = codes_at(run_folder / "edges.vcd", lock_time + behaviour.RESET_RELEASE)
+        print(f"lock_n{n}_band = {codes['band']}")
+        print(f"lock_n{n}_gain_code = {codes['gain']}")
+        lock_residues.append(trim_residue(fit, n, codes["band"], codes["gain"]))
+        print(f"lock_n{n}_trim_residue_pct = {100 * lock_residues[-1]:.2f}")
         if settled_error is None or settled_error > SETTLED_ERROR:
             failed.append(f"N = {n}: lock asserted but the phase error did not settle within "
                           f"{SETTLED_ERROR * 1e12:.0f} ps ({settled_error})")
@@ -148,6 +184,9 @@ def main():
         lock_times.append(lock_time)
     if len(lock_times) == len(LOCK_N):
         print(f"lock_us = {max(lock_times) * 1e6:.2f}")
+    # The trim as the co-simulated logic ran it, on the band it chose; no row judges it.
+    if lock_residues:
+        print(f"lock_trim_residue_pct = {100 * max(abs(residue) for residue in lock_residues):.2f}")
 
     # SPEED AND COST
     per_us = model_cpu / (simulated * 1e6)

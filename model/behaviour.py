@@ -131,6 +131,17 @@ def pulse_charge(fit, side, width):
     return f"pwl({width}, " + ", ".join(f"{w:.6g}, {c:.6g}" for w, c in points) + ")"
 
 
+def preset_source(fit, vdd):
+    """B-source expression of the fitted source resistance of the preset level that preset_sel picks."""
+    needed = ("preset_r_mid", "preset_r_bottom", "preset_r_top", "preset_r_switch")
+    if any(key not in fit for key in needed):
+        raise ValueError("the fit lacks the filter preset's resistances; fit the blocks again")
+    if any(not fit[key] > 0 for key in needed):
+        raise ValueError("a fitted preset resistance is not positive")
+    return (f"(v(preset_sel0)>{vdd / 2}?{fit['preset_r_bottom']:.6g}:"
+            f"(v(preset_sel1)>{vdd / 2}?{fit['preset_r_top']:.6g}:{fit['preset_r_mid']:.6g}))")
+
+
 def core(fit, n):
     """Ring, filter, detector, booster and pump of the model, driven by analog control nets."""
     vdd = fit["vdd"]
@@ -226,9 +237,13 @@ def core(fit, n):
         f"bquietstart quiet_start 0 v={start_quiet}",
         "",
         "* FILTER",
+        "* Each preset level is reached through its own fitted source resistance, the bias ladder",
+        "* and the select switch, which both plates' preset switches share.",
         f"blevel level 0 v=(v(preset_sel0)>{vdd / 2}?{fit['vlo']:.5f}:(v(preset_sel1)>{vdd / 2}?{fit['vhi']:.5f}:{fit['vpre']:.5f}))",
-        "nlpf vctrl 0 level preset lpf_fit",
-        f".model lpf_fit oshspur_lpf r1={fit['r1']:.6g} c1={fit['c1']:.6g} c2={fit['c2']:.6g} vdd={vdd}",
+        f"bladder level preset_level i=(v(level)-v(preset_level))/{preset_source(fit, vdd)}",
+        "nlpf vctrl 0 preset_level preset lpf_fit",
+        f".model lpf_fit oshspur_lpf r1={fit['r1']:.6g} c1={fit['c1']:.6g} c2={fit['c2']:.6g} vdd={vdd}"
+        f" r_switch={fit['preset_r_switch']:.6g}",
         ring_model_card(fit, n, "ring_fit"),
     ]
     return lines

@@ -434,6 +434,115 @@ def fit_filter(frequency_hz, impedance):
     return {"r1": float(params[0]), "c1": float(params[1]), "c2": float(params[2])}
 
 
+# FILTER PRESET
+
+PRESET_BENCH = Path(__file__).resolve().parent.parent / "benches/preset.sp"
+PRESET_STEPS = ((2e-6, "vpre", "vlo"), (4e-6, "vlo", "vhi"), (6e-6, "vhi", "vpre"))  # as benches/preset.sp moves the level
+PRESET_NAMES = {"vpre": "mid", "vlo": "bottom", "vhi": "top"}
+PRESET_SPAN = 1.28e-6  # the 64 reference cycles that the logic gives a preset level
+PRESET_FIT_LIMIT = 0.10  # largest error of the fitted settling, as a share of the step
+
+
+def preset_deck(header, netlist):
+    """The circuit of benches/preset.sp with the run's models and cells, recording vctrl, C1's plate and the levels."""
+    text = PRESET_BENCH.read_text()
+    if "\n.control" not in text:
+        raise ValueError(f"{PRESET_BENCH} has no .control block")
+    body = [line for line in text.split("\n.control")[0].split("\n")[1:] if not line.lower().startswith(".include")]
+    lines = _head("oshspur model fit: filter preset", header, netlist) + body
+    lines += ["", ".control", "tran 1n 8u 0 2n", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata preset.txt v(vctrl) v(vpre) v(vlo) v(vhi)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def preset_response(time, vctrl, plate, level, r_level, r_switch, r1, c1, c2):
+    """vctrl after the preset is switched to level at time 0, from vctrl and C1's plate voltage.
+
+    The level's source and its select switch form r_level, which both plates share, and each
+    plate has its own preset switch r_switch, as in lpf.
+    """
+    g_level, g_switch, g1 = 1 / r_level, 1 / r_switch, 1 / r1
+    share = g_switch / (g_level + 2 * g_switch)  # the level node holds no charge
+    drive = g_level / (g_level + 2 * g_switch)
+    system = np.array([[(g_switch * (share - 1) - g1) / c2, (g_switch * share + g1) / c2],
+                       [(g_switch * share + g1) / c1, (g_switch * (share - 1) - g1) / c1]])
+    source = np.array([g_switch * drive * level / c2, g_switch * drive * level / c1])
+    final = -np.linalg.solve(system, source)
+    rates, vectors = np.linalg.eig(system)
+    weights = np.linalg.solve(vectors, np.array([vctrl, plate]) - final)
+    time = np.asarray(time, float)
+    return (vectors[0] @ (weights[:, None] * np.exp(rates[:, None] * time[None, :]))).real + final[0]
+
+
+def _golden(cost, low, high, steps=40):
+    """Minimum of a one-dimensional cost over [low, high] on a log scale."""
+    ratio = (np.sqrt(5) - 1) / 2
+    a, b = np.log(low), np.log(high)
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    fc, fd = cost(np.exp(c)), cost(np.exp(d))
+    for _ in range(steps):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - ratio * (b - a)
+            fc = cost(np.exp(c))
+        else:
+            a, c, fc = c, d, fd
+            d = a + ratio * (b - a)
+            fd = cost(np.exp(d))
+    return float(np.exp((a + b) / 2))
+
+
+def fit_preset(waves, r1, c1, c2):
+    """Level and switch resistances of the filter preset from the steps of benches/preset.sp.
+
+    Each level gets its own source resistance (ladder and select switch), and the two plates'
+    preset switches share one value. C1's plate is not recorded, so it is taken to start where
+    vctrl stood, which holds once the level has settled for 2 us.
+    """
+    t = np.asarray(waves["time"], float)
+    vctrl = np.asarray(waves["v(vctrl)"], float)
+    if t.size < 100 or t[-1] < PRESET_STEPS[-1][0] + PRESET_SPAN:
+        raise ValueError("the preset run ended early")
+    segments = []
+    for start, before, after in PRESET_STEPS:
+        held = float(np.interp(start - 1e-9, t, vctrl))
+        level = float(np.interp(start + 1.99e-6, t, waves[f"v({after})"]))
+        if abs(held - float(np.interp(start - 1e-9, t, waves[f"v({before})"]))) > 0.01:
+            raise ValueError(f"vctrl is not at {before} before the step at {start * 1e6:.0f} us")
+        if abs(float(np.interp(start + 1.99e-6, t, vctrl)) - level) > 0.01:
+            raise ValueError(f"vctrl does not reach {after} within 2 us of the step at {start * 1e6:.0f} us")
+        if abs(level - held) < 0.1:
+            raise ValueError(f"the step at {start * 1e6:.0f} us moves vctrl by under 100 mV")
+        grid = np.arange(0, PRESET_SPAN, 2e-9)
+        segments.append((after, grid, np.interp(start + grid, t, vctrl), held, level))
+
+    def level_fit(segment, r_switch):
+        _, grid, measured, held, level = segment
+
+        def cost(r_level):
+            return np.mean((preset_response(grid, held, held, level, r_level, r_switch, r1, c1, c2) - measured) ** 2)
+
+        r_level = _golden(cost, 50.0, 200e3)
+        return r_level, cost(r_level) / (level - held) ** 2
+
+    def total(r_switch):
+        return sum(level_fit(segment, r_switch)[1] for segment in segments)
+
+    r_switch = _golden(total, 50.0, 50e3)
+    result = {"preset_r_switch": r_switch}
+    worst = 0.0
+    for segment in segments:
+        name, grid, measured, held, level = segment
+        r_level, _ = level_fit(segment, r_switch)
+        model = preset_response(grid, held, held, level, r_level, r_switch, r1, c1, c2)
+        worst = max(worst, float(np.max(np.abs(model - measured))) / abs(level - held))
+        result[f"preset_r_{PRESET_NAMES[name]}"] = r_level
+    if worst > PRESET_FIT_LIMIT:
+        raise ValueError(f"the preset settling misses its fit by {100 * worst:.1f} % of a step")
+    result["preset_fit_error"] = worst
+    return result
+
+
 # DETECTOR AND CONVERTERS
 
 PHASE_ERRORS = (-0.6e-9, -0.3e-9, 0.3e-9, 0.6e-9)  # ref minus fb, one per cycle
@@ -623,6 +732,9 @@ def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
     ac = measure.read_wrdata(folder / "filter.txt")
     fit |= fit_filter(ac["frequency"], ac["zr"] + 1j * ac["zi"])
 
+    run_deck(folder, "fit_preset", preset_deck(header, netlist))
+    fit |= fit_preset(measure.read_wrdata(folder / "preset.txt"), fit["r1"], fit["c1"], fit["c2"])
+
     run_deck(folder, "fit_converters", converter_deck(header, netlist, vdd, n))
     fit |= fit_converters(measure.read_wrdata(folder / "converters.txt"), vdd)
 
@@ -630,7 +742,8 @@ def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
     fit |= fit_firing(measure.read_wrdata(folder / "firing.txt"), vdd, n)
 
     fit["latency_s"] = latency(fit)
-    decks = ("fit_ring", "fit_pump", "fit_pump_width", "fit_pump_start", "fit_filter", "fit_converters", "fit_firing")
+    decks = ("fit_ring", "fit_pump", "fit_pump_width", "fit_pump_start", "fit_filter", "fit_preset", "fit_converters",
+             "fit_firing")
     fit["cpu_s"] = {name: round(CPU_SECONDS[name], 1) for name in decks}
     (folder / "model_fit.json").write_text(json.dumps(fit, indent=1))
     return fit

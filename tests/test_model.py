@@ -218,7 +218,8 @@ def test_step_deck_enables_the_pump_before_the_step():
                              "i_up_full": [24e-6] * 8, "i_dn_full": [24e-6] * 8, "i_up_quarter": [6e-6] * 8,
                              "i_dn_quarter": [6e-6] * 8, "conv_gain_up": 1.0, "conv_gain_dn": 1.0,
                              "conv_offset_up_s": 0.0, "conv_offset_dn_s": 0.0, "r1": 26e3, "c1": 30e-12,
-                             "c2": 1.25e-12, "fb_width_s": 1.4e-9, "fire_offset_s": 2.8e-9, "fire_width_s": 2.8e-9}
+                             "c2": 1.25e-12, "fb_width_s": 1.4e-9, "fire_offset_s": 2.8e-9, "fire_width_s": 2.8e-9,
+                             "preset_r_mid": 5e3, "preset_r_bottom": 2e3, "preset_r_top": 6e3, "preset_r_switch": 1.5e3}
     text = behaviour.step_deck(fit, 14, 7, 0.9, 0.5e-9, 1e-6, pump_lead=17e-9)
     pump = [line for line in text.split("\n") if line.startswith("vpump ")][0]
     reference = [line for line in text.split("\n") if line.startswith("vref ")][0]

@@ -12,8 +12,8 @@ pll_ctrl starts the loop, picks the ring's band, trims the pump gain to the ring
 |---|---|---|
 | pll_ctrl | all | Top, resets, snapshot handshake, reference toggle, booster mode flops, status crossing |
 | pll_pkg | | States, timing constants, pump gain table, firing offset table |
-| pll_seq | ref | Start-up, band search, end-band recount, loop-gain trim, acquisition |
-| pll_lock | ref | Running difference of reference and fb cycles |
+| pll_seq | ref | Start-up, band search, loop-gain trim with the end-band check, acquisition |
+| pll_lock | ref | Running difference of reference and fb cycles, stopped fb |
 | pll_dcc | ref | Duty trim, direct and chopped |
 | pll_firing | ref | Booster taps and phase selects from N |
 | pll_fb | fb | Edge counter snapshots, loss of reference |
@@ -23,34 +23,35 @@ pll_ctrl starts the loop, picks the ring's band, trims the pump gain to the ring
 
 ## Sequence
 
-After reset the bias is enabled, the pump is off and the filter is preset to mid. Times below are in reference cycles of 20 ns.
+After reset the bias is enabled, the pump is off, the band is 8 and the filter is preset to mid. Times below are in reference cycles of 20 ns.
 
 | Step | State | What happens | Cycles |
 |---|---|---|---|
-| Reset | 0 | Bias start-up, pump off, filter at mid | 100 |
-| Band search | 1 | Four binary-search windows on band[3:0] | 4 x (16 + 64) |
-| Neighbours | 2 | The result's two neighbours are counted and the band nearest 64 counts is kept | 2 x (16 + 64) |
-| End band | 3 | Only for band 0 or 15: recount at the window edge on the target's side | 16 + 64 |
-| Loop-gain trim | 4 | Windows at the bottom and top presets, then 16 cycles at mid | 2 x (16 + 256) + 16 |
+| Reset | 0 | Bias start-up, pump off, filter at mid, band 8 | 100 after reset or a rise of enable, 64 after any other restart |
+| Band search | 1 | Four binary-search windows on band[3:0], three of 32 cycles and the last of 64 | 32 + 2 x (16 + 32) + (16 + 64) |
+| Neighbours | 2 | Those of the result and its two neighbours that no 64-cycle window has counted yet | 1 or 2 x (16 + 64) |
+| Loop-gain trim | 4 | Windows at the preset away from the target and at the preset on its side, then mid | 2 x (64 + 256) + 16 |
 | Acquisition | 5 | Preset released, pump on in bypass at full current | until lock |
 | Locked | 6 | Booster engaged, duty trim runs once | |
 | Calibration failed | 7 | cal_fail set, pump off, filter at mid | |
 
-The bench's behavioural loop locks 26.9 us after reset at every N and map, and 28.6 us where the ff map ends on band 0 and recounts it. Each window is preceded by 16 cycles for the band or preset to settle.
+State 3 is not used. Each count window's closing handshake adds about 7 cycles. The behavioural model locks 26.3 to 26.5 us after reset at tt, ss and ff for every N from 12 to 16, and the logic bench's loop locks after 26.4 us, or 24.6 us where only one neighbour is left to count (ff map, N = 12 and 13).
 
 ### Counting fb
 
-The fb domain counts every fb edge in a 10-bit counter. The reference domain asks for a snapshot by flipping `mark`, and fb copies its count into a held register and returns the toggle. The reference domain reads the held value once the returned toggle has passed its synchroniser, so the value has been stable for at least two reference cycles. A window is the difference of two snapshots taken a fixed number of reference cycles apart. Both requests pass through the same synchroniser, so a window count is within one of the true count. When no acknowledge comes back (the ring is not running) the count reads zero.
+The fb domain counts every fb edge in a 10-bit counter. The reference domain asks for a snapshot by flipping `mark`, and fb copies its count into a held register and returns the toggle. The reference domain reads the held value once the returned toggle has passed its synchroniser, so the value has been stable for at least two reference cycles. A window is the difference of two snapshots taken a fixed number of reference cycles apart. Both requests pass through the same synchroniser, so a window count is within one of the true count.
+
+A count window whose snapshot is not acknowledged within 32 reference cycles (fb below about 5 MHz) ends the sequence in state 7 with cal_fail and fb_dead set and the pump off. A dead ring is never counted as zero. The slowest fb that a search meets is about 28 MHz (ss, band 0, N = 16), whose acknowledge takes under 9 cycles.
 
 ### Band search
 
-The search counts over 64 cycles, so a count of 64 means the ring is at N times the reference. Each binary-search step keeps its trial bit when the count is at most 64. The two neighbours of the result are then counted (band 0 and 15 count themselves in place of the missing neighbour), and the band whose count lies nearest 64 over every window of the search is kept.
+The first three steps count over 32 cycles and the last over 64, and a step keeps its trial bit when the count is at most the window length. A count is within one of the truth, so a 32-cycle step can only misjudge a band within 3.1% of the target, and a band step is 4 to 5 counts of 64 (6 to 8%). The search then ends on that band or its neighbour, and the neighbour step below counts both over 64 cycles. Two steps cannot both misjudge, because their trial bands lie at least two bands apart, or one band apart where the second step counts over 64 cycles.
 
-A search that ends on band 0 or 15 counts that band again with the filter preset to the window edge on the target's side, the bottom when the mid count was above 64 and the top otherwise. cal_fail is set only when that count is still on the wrong side of 64. The pump then stays off and the filter at mid until the next restart.
+The last step has counted either the result or the band above it over 64 cycles. The neighbour step counts those of result - 1, result and result + 1 that are left, one or two windows, and the band whose 64-cycle count lies nearest 64 is kept. A band outside 0 to 15 is skipped. The first window needs no settling, since band 8 and the mid preset settle during the wait in state 0.
 
 ### Loop-gain trim
 
-The chosen band is counted over 256 cycles with the filter at the bottom and top of the window. The bias cell sets both presets from a copy of its reference current in an xhigh_po string, at 0.375 V and 1.349 V at tt, so the span does not follow the supply. We design for the tt span of 0.974 V, so
+The chosen band is counted over 256 cycles at the bottom and top presets, each after 64 cycles of settling. The first window is at the preset away from the target (the top when the chosen band's count at mid was above 64) and the second at the preset on the target's side, so that the filter returns to mid from the side of the lock point. The bias cell sets both presets from a copy of its reference current in an xhigh_po string, at 0.375 V and 1.349 V at tt, so the span does not follow the supply. We design for the tt span of 0.974 V, so
 
 count_hi - count_lo = 256 x (Kvco/f) x 0.974 V
 
@@ -62,21 +63,31 @@ with f the target frequency. The design value of Kvco/f is 0.25 per volt, which 
 
 The pump scales every current as 17/(21 - code), so the codes give 810, 850, 895, 944, 1000, 1063, 1133 and 1214 per mille of code 4, in steps of 4.9% to 7.1%. The range reaches down to the ff ring, whose Kvco/f between the presets needs 0.81 to 0.85 of code 4 (doc/notes/trim-code-range.md). The pump keeps these ratios in booster mode, because the converters' gain does not depend on the code. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice.
 
-A count can be one off, so the difference can be two off, which is 3.2% of 62.3. With half a code step (2.5% to 3.6%) on top, the residue of the trim can reach 7% in the worst case, against 4% in the loop-gain budget. The model's cases stay under 3% at tt, ss and ff (doc/notes/trim-count-windows.md, trim-code-range.md). The windows were 128 cycles long before, where one count was 3.2% of the difference and the model's worst case read 4.35% at ss. The longer windows add 5.1 us to the lock time. The bottom window's count is kept at full width for the difference, and the BAND register holds both counts per 128 cycles so that they fit 8 bits.
+A count can be one off, so the difference can be two off, which is 3.2% of 62.3. With half a code step (2.5% to 3.6%) on top, the residue of the trim can reach 7% in the worst case, against 4% in the loop-gain budget. The model's cases stay under 4% at tt, ss and ff (doc/notes/trim-count-windows.md, trim-code-range.md). The BAND register holds both counts per 128 cycles so that they fit 8 bits.
+
+The preset reaches each level through the bias ladder and two transmission gates into C1, settling in the end with time constants of about 80 ns at the bottom, 195 ns at mid and 220 ns at the top (benches/preset.sp at tt, schematic). After 64 cycles vctrl is within 3 mV of the top level at tt and 6 mV at ss, where 16 cycles left it 211 and 252 mV short (doc/notes/logic-preset-settling.md).
 
 The presets still follow the bias current times xhigh_po, which spreads by up to 3% over the corners. The span is 0.958 V at ss and 1.003 V at ff (`signoff sim -j 1 signoff/oshspur.toml bias --corner tt,ss,ff`, schematic), so the trim reads Kvco/f 1.7% low at ss and 3.0% high at ff. doc/notes/logic-gain-window-supply.md describes the supply-fed ladder that this replaced.
+
+### End bands
+
+A search that ends on band 0 or 15 is judged by the trim's second window, which is at the window edge on the target's side. cal_fail is set only when that count over 256 cycles is still on the wrong side of 256. The pump then stays off and the filter at mid until the next restart. With CTRL.gain_override set, that window is counted alone.
 
 ### Lock
 
 Once the pump is on, a snapshot is taken every 32 cycles. The count of each window is subtracted from 32 and added to a running difference. The windows are contiguous, so each window edge's crossing error cancels in the sum and the running difference of a locked loop stays within plus or minus one. Lock is asserted after four windows in a row within that bound, and dropped as soon as the difference moves further. A difference that leaves the bound is cleared and counting starts again. A ring 2% slow moves it by 0.64 a window and drops lock within three windows.
 
-When lock asserts the booster is engaged (bypass = 0, quarter = 1) unless CTRL.bypass is set. The two mode flops are clocked by the reference edge, which in lock coincides with the fb edge. The mode therefore changes one clock-to-output delay after the detector pulse starts. The flow must keep that delay above the detector's 200 ps reset delay and below the delay from fb to the first firing, which is at least 1.4 ns. If lock drops the booster is bypassed again, and if lock does not return within 1024 cycles the band search is repeated.
+When lock asserts the booster is engaged (bypass = 0, quarter = 1) unless CTRL.bypass is set. The two mode flops are clocked by the reference edge, which in lock coincides with the fb edge. The mode therefore changes one clock-to-output delay after the detector pulse starts. The flow must keep that delay above the detector's 200 ps reset delay and below the delay from fb to the first firing, which is at least 1.4 ns. If lock drops, the booster is bypassed again.
+
+The acquisition timer starts when the pump is turned on and runs for 1024 cycles (20.5 us) through every drop of lock. The band search is repeated when lock has not asserted by the end of the timer, or when lock drops a second time within it. A lock that returns after a drop leaves the booster bypassed until the timer ends, because a ring that cannot reach its target can still pass four windows, at any phase error. A drop after the timer has ended starts it again. After two searches started this way without a lock that lasts to the end of the timer, the next failure sets cal_fail.
+
+A snapshot of the lock detector that is not acknowledged within 8 reference cycles means fb has stopped. Lock clears at once and the band search is repeated with the pump off, whose first window then times out and sets fb_dead.
 
 ### Loss of reference
 
 The reference domain flips `ref_toggle` every fourth reference cycle. During band search fb can run at half the reference rate, and a toggle flipped every cycle would then be sampled at a constant phase and read as a lost reference. fb synchronises the toggle and clears its counter on every change. After 64 fb cycles without a change lor is set.
 
-lor asserts the reset of the reference domain's sequencer, lock detector and duty trim asynchronously, so lock clears, the pump turns off and the filter is preset to mid at once, with the reference stopped. The snapshot handshake, the CTRL receiver and the bias timer stay out of that reset. When the reference returns, the first toggle change clears lor, the sequencer reset is released two reference cycles later and the sequence starts again at band search without the bias wait. STATUS reads lock = 0 and state 0 while lor is set. Vctrl is not held through a loss.
+lor asserts the reset of the reference domain's sequencer, lock detector and duty trim asynchronously, so lock clears, the pump turns off and the filter is preset to mid at once, with the reference stopped. The snapshot handshake, the CTRL receiver and the bias timer stay out of that reset. When the reference returns, the first toggle change clears lor, the sequencer reset is released two reference cycles later and the sequence starts again with the 64 cycles of state 0, without the bias wait. STATUS reads lock = 0 and state 0 while lor is set. Vctrl is not held through a loss.
 
 ### Duty trim
 
@@ -102,7 +113,7 @@ For each firing k = 0 to 3 the quarter count is q = k N + s, the phase select is
 | state, BAND and DCC fields (50 bits) | ref | reg | pll_xfer, sent whenever the value differs from the last one sent |
 | mark, ref_toggle | ref | fb | Two-flop synchroniser |
 | snapshot acknowledge | fb | ref | Two-flop synchroniser, snapshot read after it |
-| lock, cal_fail, dcc_done | ref | reg | Two-flop synchroniser |
+| lock, cal_fail, dcc_done, fb_dead | ref | reg | Two-flop synchroniser |
 | lor | fb | reg | Two-flop synchroniser |
 | lor | fb | ref | Asynchronous assertion of the sequencer reset, synchronous release |
 | dutyc | analog | ref | Two-flop synchroniser |
@@ -137,7 +148,7 @@ A CTRL write that arrives while a transfer is open is kept as pending, and when 
 | chop | out | 1 | Comparator inputs swapped |
 | lock | out | 1 | Lock, reference domain |
 | lor | out | 1 | Loss of reference, fb domain |
-| cal_fail | out | 1 | Band search could not reach the target |
+| cal_fail | out | 1 | Band search could not reach the target, or fb is dead |
 
 Every output is known during and after reset (tb/pll_ctrl_reset_tb.sv).
 
@@ -162,6 +173,7 @@ Writes to addresses 1 to 3 are ignored. The register block leaves reset two conf
 | | | 6 | cal_fail |
 | | | 7 | dcc_done |
 | | | 8 | n_refused |
+| | | 9 | fb_dead, no fb edges in a count window |
 | 2 | BAND | 3:0 | band found |
 | | | 11:4 | count of the last window |
 | | | 14:12 | gain code |
@@ -171,7 +183,7 @@ Writes to addresses 1 to 3 are ignored. The register block leaves reset two conf
 | | | 9:5 | direct code |
 | | | 14:10 | chopped code |
 
-A CTRL write with n outside 12 to 16 is refused whole. CTRL keeps its value, and n_refused is set until the next accepted write. A change of any CTRL field except bypass, trim_override and trim restarts the sequence at band search (the bias wait is not repeated). bypass and the trim fields act at once. Counts saturate at 255.
+A CTRL write with n outside 12 to 16 is refused whole. CTRL keeps its value, and n_refused is set until the next accepted write. A change of any CTRL field except bypass, trim_override and trim restarts the sequence and clears cal_fail and fb_dead. The bias wait is repeated when enable rises, while other restarts wait the 64 cycles of the mid preset. bypass and the trim fields act at once. Counts saturate at 255.
 
 ## Co-simulation wrapper
 
@@ -179,20 +191,24 @@ The behavioural model runs pll_ctrl through d_cosim with model/pll_ctrl_model.sv
 
 ## Verification
 
-`python3 benches/logic.py` (bench `logic`, also `make logic`) builds the Verilator bench tb/pll_ctrl_tb.cpp from source, runs it, runs the Icarus reset test and prints cases, failures, unknown_outputs and cpu_minutes. The figures below come from that run on the RTL with the behavioural loop, which takes about 0.35 CPU minutes, most of it the Verilator build.
+`python3 benches/logic.py` (bench `logic`, also `make logic`) builds the Verilator bench tb/pll_ctrl_tb.cpp from source, runs it, runs the Icarus reset test and prints cases, failures, unknown_outputs and cpu_minutes. The figures below come from that run on the RTL with the behavioural loop, which takes about 0.25 CPU minutes, most of it the Verilator build.
 
-The bench closes the loop around a behavioural analog part: a ring whose frequency is interpolated from the band maps in tests/cases (schematic runs of benches/vco.sp at tt, ss and ff), a three-state detector, a pump of 24 uA times the gain code's ratio (a quarter per firing in booster mode, so a wrong bypass and quarter pair changes the gain), R1 and C1 of the filter with the presets at the map's lowest, middle and highest vctrl, the divider at the present n, and a duty corrector of 0.44% a code whose comparator has a 1.5% offset and decides 140 ns after each change. The reference phase, the configuration clock's period and phase, the ring's start phase and the duty offsets are drawn from a fixed seed for each case. The map files are read at run time and a header other than `band,vctrl,f_mhz` stops the bench. Throughout every case the bench also checks that the firing codes follow N and the offsets of oshspur/top.py, that the booster is engaged only on a reference edge within 1 ns of an fb edge, and that lock, pump_en and preset are right at the edge where lor rises.
+The bench closes the loop around a behavioural analog part: a ring whose frequency is interpolated from the band maps in tests/cases (schematic runs of benches/vco.sp at tt, ss and ff), a three-state detector, a pump of 24 uA times the gain code's ratio (a quarter per firing in booster mode, so a wrong bypass and quarter pair changes the gain), R1 and C1 of the filter with the presets at the map's lowest, middle and highest vctrl, the divider at the present n, and a duty corrector of 0.44% a code whose comparator has a 1.5% offset and decides 140 ns after each change. The preset pulls C1 to each level with the time constants above. The ring's frequency follows its current after en rises, which is zero for 0.32 us and reaches 95% at 1.6 us (an exponential after the dead time), and a case can stop the ring altogether. The reference phase, the configuration clock's period and phase, the ring's start phase and the duty offsets are drawn from a fixed seed for each case. The map files are read at run time and a header other than `band,vctrl,f_mhz` stops the bench. Throughout every case the bench also checks that the firing codes follow N and the offsets of oshspur/top.py, that the booster is engaged only on a reference edge within 1 ns of an fb edge, and that lock, pump_en and preset are right at the edge where lor rises.
 
 | Case | Checks | Result |
 |---|---|---|
-| search_{tt,ss,ff}_n12 .. n16 (15) | Lock, band within two counts of the nearest at mid, cal_fail low, no cycle slip over 5 us | pass |
+| search_{tt,ss,ff}_n12 .. n16 (15) | Lock within 30 us of reset, band within two counts of the nearest at mid, cal_fail low, no cycle slip over 5 us | pass |
 | gain_{tt,ss,ff} | Gain code within the range that counts one off allow, and within one of the ideal code; BAND counts within two of the model | pass |
 | endband_ff_n12 | ff map scaled so that band 0 is 4% above 600 MHz at mid: locks on band 0, cal_fail low | pass |
 | endband_ss_n16 | ss map scaled so that band 15 is 4% below 800 MHz at mid: locks on band 15, cal_fail low | pass |
 | calfail_tt_n16 | tt map scaled so that band 15 at the top preset is 10% below 800 MHz: cal_fail, pump off, preset, STATUS state 7 | pass |
 | coincident_tt | 50 us with every fb edge moved onto its reference edge: lock held, no lor | pass |
-| slow2pct_tt | Ring held 2% slow after lock: lock drops (2.5 us) and does not return over 30 us | pass |
-| refstop_tt | 200 us of lock without lor or lock drop; reference stopped for 10 us: lor after 1.56 us with lock, pump and preset right; band search after the return and lock again | pass |
+| slow2pct_tt | Ring held 2% slow at every band after lock: lock drops (2.5 us), never returns, a search follows and cal_fail is set (38.6 us) with the pump off | pass |
+| chatter_{tt,ff}_{0p5,1p0,1p5}pct (6) | Map scaled after lock at N = 14 until the band tops out 0.5, 1 or 1.5% below the target: a band search follows (6 to 16 us), lock rises at most 3 times in 200 us (1 or 2 seen), then holds on a higher band for the last 100 us with no slip | pass |
+| fbstop_tt | fb stopped in lock: lock clears within 1 us (300 ns), cal_fail and fb_dead (2.3 us), pump off for 20 us, STATUS state 7; fb back: no restart by itself; N = 15 written: locks, fb_dead and cal_fail clear | pass |
+| deadring_tt | Ring dead from reset: cal_fail and fb_dead (2.9 us), pump never on, no lor; ring back, enable written low and high: locks 26.4 us after enable rose | pass |
+| reenable_tt_n14, reenable_ff_n12, reenable_ff_n16 | enable written low for 2 us and high in lock: the same band as from reset, lock within 30 us of enable rising (26.4, 24.6 and 26.4 us) | pass |
+| refstop_tt | 200 us of lock without lor or lock drop; reference stopped for 10 us: lor after 1.6 us with lock, pump and preset right; band search 2 us after the return and lock again | pass |
 | status_refstop_tt | STATUS with the reference stopped reads lock 0, lor 1, state 0 | pass |
 | ctrl_two_writes_tt | N = 13 and N = 15 written with the reference stopped: locks at N = 15 | pass |
 | n_write_locked_tt | N = 15 to 16 written in lock: n takes no other value, relocks | pass |
@@ -200,6 +216,8 @@ The bench closes the loop around a behavioural analog part: a ring whose frequen
 | duty_chop_tt, duty_chop_ss | Trim within one code of the 50% crossing, direct and chopped codes apart by the offset | pass |
 | bypass_register_tt | CTRL.bypass keeps the booster bypassed in lock, clearing it engages the booster | pass |
 | override_ff | Band and gain overrides reach the pins and the loop locks | pass |
+
+The bench runs 43 cases with no failure. On the RTL before these fixes (commit f2f388e) the same bench failed 11 of them with 53 failed checks: slow2pct_tt searched 4 times in 150 us without cal_fail, the chatter cases rose 25, 49 and 12 times in 200 us at 0.5, 1 and 1.5% with no search, fbstop_tt still read lock 1 in state 6, deadring_tt cycled through the sequence with no cal_fail, and reenable_tt_n14 and reenable_ff_n16 chose band 8 and did not lock within 40 us. reenable_ff_n12 passed there, because the first window's band reads fast even at part of the ring's current.
 
 The end-band and cal_fail cases use scaled copies of the maps, made inside the bench, because the maps as simulated do not miss at the ends.
 
@@ -213,6 +231,6 @@ Loop-gain figures of the gain cases (N = 14), with Kvco/f between the presets at
 
 Every case takes its ideal code. With 128-cycle windows and the pump's earlier table (20/(24 - code)) the tt case took code 3 (+3.7%), because its difference of 33.9 counts lay just under the boundary of 34. These figures come from `python3 benches/logic.py` on the band maps in tests/cases.
 
-The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n13 and endband_ff_n12 (failures = 4, `python3 benches/logic.py` on a patched copy with the 256-cycle trim windows).
+The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n13 and endband_ff_n12 (failures = 2, `python3 benches/logic.py` on a patched copy of this RTL).
 
-The RTL reads in yosys with read_slang, given the arguments of the stock flow's slang front end (SYNTH_HDL_FRONTEND = slang), and `synth -top pll_ctrl -flatten` followed by `check -assert` gives 1856 generic cells and no latch. Yosys's own read_verilog does not take the package import, so the flow must use the slang front end.
+The RTL reads in yosys with read_slang, given the arguments of the stock flow's slang front end (SYNTH_HDL_FRONTEND = slang), and `synth -top pll_ctrl -flatten` followed by `check -assert` gives 2245 generic cells and no latch. Yosys's own read_verilog does not take the package import, so the flow must use the slang front end.

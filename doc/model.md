@@ -9,7 +9,7 @@ The model is an ngspice deck built by `model/behaviour.py` from parameters that 
 | Detector | XSPICE flip-flops and a reset AND gate | pfd with booster_conv as its load |
 | Booster converters | Integrator, hold and clear per side, one charge packet per firing | pfd and booster_conv with the pump as load |
 | Pump | B-source of the measured up and dn currents, per gain code and mode, with the charge of each width and the start-up after pump_en | bias and cp: DC at mid window, pulses of 0.1 to 1 ns, a start from pump_en at the preset level |
-| Filter | Verilog-A `oshspur_lpf` (model/lpf.va) with its preset switch | `.ac` of lpf |
+| Filter | Verilog-A `oshspur_lpf` (model/lpf.va) with its preset switch, each preset level behind its own source resistance | `.ac` of lpf; bias and lpf of benches/preset.sp, stepped through the three levels |
 | Logic | pll_ctrl through d_cosim, built by Verilator | rtl/ |
 
 ## Ring and divider
@@ -43,7 +43,7 @@ pll_ctrl runs inside the deck through d_cosim. `make model` builds it with Veril
 1. `fit_blocks` at the corner.
 2. The linear loop for N = 12 to 16 (below).
 3. The noise budget of model/noise.py at the corner's own N, with the band, gain code and landing point that the logic would reach.
-4. Three runs from reset with the logic, at N = 12, 14 and 16.
+4. Five runs from reset with the logic, at N = 12 to 16.
 5. Speed and CPU time.
 
 ### Linear loop
@@ -68,13 +68,17 @@ A lock can sit anywhere the band search and the later drift leave it. We take th
 
 Both bandwidth rows read the figure bw_mhz, and signoff judges every value printed under a name, so each row holds both ends of the span: a span that falls below 1.5 MHz fails bandwidth_min and one that rises above 2.5 MHz fails bandwidth_max.
 
+### Filter preset
+
+The fit runs the circuit of benches/preset.sp (bias cell, lpf and the ring's load on vctrl) with the run's models and cells, and holds the filter 2 us at each level in turn. Each level's source (bias ladder and select switch) becomes a resistance that both plates share, and each plate reaches it through its own preset switch. The four resistances are fitted by least squares to vctrl over the first 1.28 us after each step, the 64 cycles that the logic gives a preset level, with the fitted R1, C1 and C2. A fit that misses vctrl by more than 10% of a step anywhere in that span fails. The model's filter draws the switch currents from its level node, which a B-source resistance of the selected level feeds.
+
 ### Lock from reset
 
-Each run starts with the logic in reset and the filter at the mid preset, and stops 3 us after the logic asserts lock (a 3 us delay on the lock flag stops the transient), or at 40 us. lock_us is the time from the reset release to the lock flag, worst over N = 12, 14 and 16. A run counts only when lock is asserted and the largest phase error over the last microsecond, with lock held, is at most 150 ps. Otherwise no lock_us is printed and the bench exits with an error after printing its other figures, so the lock row fails.
+Each run starts with the logic in reset and the filter at the mid preset, and stops 3 us after the logic asserts lock (a 3 us delay on the lock flag stops the transient), or at 40 us. lock_us is the time from the reset release to the lock flag, worst over N = 12 to 16. Each run also prints the band and gain code that the logic drives at lock and the trim residue of that code on that band (lock_n12_trim_residue_pct and so on, largest as lock_trim_residue_pct), which no row judges. A run counts only when lock is asserted and the largest phase error over the last microsecond, with lock held, is at most 150 ps. Otherwise no lock_us is printed and the bench exits with an error after printing its other figures, so the lock row fails.
 
 ### Speed
 
-model_speedup is the CPU time per simulated microsecond of the whole transistor top over that of the three lock runs (ngspice's own analysis time). The transistor figure is 1.3 s of CPU per simulated nanosecond, measured by the loop bench on the whole top at tt (doc/loop.md), and is not run again here. cpu_minutes is the CPU time of the bench and every process it starts.
+model_speedup is the CPU time per simulated microsecond of the whole transistor top over that of the five lock runs (ngspice's own analysis time). The transistor figure is 1.3 s of CPU per simulated nanosecond, measured by the loop bench on the whole top at tt (doc/loop.md), and is not run again here. cpu_minutes is the CPU time of the bench and every process it starts.
 
 ## Results
 
