@@ -683,17 +683,18 @@ static void case_slow(const BandMap &map, unsigned seed) {
   check(searches >= 1, "no band search after the drop");
   check(fail_time > 0, "no cal_fail within 150 us");
   check(!loop.dut->pump_en && loop.dut->preset, "pump %d preset %d at the end", loop.dut->pump_en, loop.dut->preset);
-  end_case("lock dropped %.2f us after the ring slowed, %ld searches, cal_fail after %.1f us", drop_us, searches,
-           (fail_time - start) * 1e6);
+  char failed_at[64] = "no cal_fail";
+  if (fail_time > 0) snprintf(failed_at, sizeof failed_at, "cal_fail after %.1f us", (fail_time - start) * 1e6);
+  end_case("lock dropped %.2f us after the ring slowed, %ld searches, %s", drop_us, searches, failed_at);
 }
 
 // The ring drifts after lock until its band tops out off_pct below the target
 // (every band is scaled alike). Lock must not chatter: one drop may relock,
 // a second drop within the acquisition timer starts a band search, and the
 // loop then holds lock on a band that reaches.
-static void case_chatter(const BandMap &map, int n, double off_pct, unsigned seed) {
+static void case_chatter(const BandMap &map, int n, double off_pct, unsigned seed, double hold = 2e-6) {
   char name[64];
-  snprintf(name, sizeof name, "chatter_%s_%.1fpct", map.name.c_str(), off_pct);
+  snprintf(name, sizeof name, "chatter_%s_%.1fpct%s", map.name.c_str(), off_pct, hold > 2e-6 ? "_late" : "");
   for (char *c = name; *c; c++) if (*c == '.') *c = 'p';
   begin_case(name);
   Loop loop(map, seed);
@@ -701,20 +702,22 @@ static void case_chatter(const BandMap &map, int n, double off_pct, unsigned see
   ctrl.n = n;
   if (n != 14) loop.write(0, ctrl.word());
   check(lock_up(loop), "no lock");
-  loop.run(2e-6);
+  loop.run(hold);
   int old_band = loop.dut->band;
   double target = loop.target();
   loop.map.scale = (1 - off_pct / 100) * target / map.freq(old_band, loop.vctrl_max());
   double drift = loop.t;
 
   const double span = 200e-6;
-  long rises = 0, searches = 0;
-  int before = loop.dut->lock, preset_before = loop.dut->preset;
+  long rises = 0, searches = 0, engages = 0;
+  int before = loop.dut->lock, preset_before = loop.dut->preset, quarter_before = loop.dut->quarter;
   double first_search = -1, last_drop = drift;
   double t_end = loop.t + span;
   while (loop.t < t_end) {
     loop.step(t_end);
     if (loop.dut->lock && !before) rises++;
+    if (loop.dut->quarter && !quarter_before) engages++;
+    quarter_before = loop.dut->quarter;
     if (!loop.dut->lock && before) last_drop = loop.t;
     if (loop.dut->preset && !preset_before) {
       searches++;
@@ -725,6 +728,7 @@ static void case_chatter(const BandMap &map, int n, double off_pct, unsigned see
   }
   check(searches >= 1, "no band search after the drift");
   check(rises <= 3, "lock rose %ld times in %.0f us", rises, span * 1e6);
+  check(engages == 1, "booster engaged %ld times, expected once on the new band", engages);
   check(loop.dut->lock && t_end - last_drop > 100e-6, "lock not held over the last 100 us (last drop %.1f us after the drift)",
         (last_drop - drift) * 1e6);
   check(loop.dut->band != old_band, "still on band %d", old_band);
@@ -734,6 +738,48 @@ static void case_chatter(const BandMap &map, int n, double off_pct, unsigned see
   check(loop.mode_errors == 0, "%ld booster mode changes off the reference edge", loop.mode_errors);
   end_case("map x%.3f, band %d to %d, %ld lock rises, %ld searches, first %.1f us after the drift", loop.map.scale,
            old_band, loop.dut->band, rises, searches, first_search > 0 ? (first_search - drift) * 1e6 : -1.0);
+}
+
+// One drop after a long lock: the ring is held 2 % slow for 3 us, so lock
+// drops once and returns. No search follows, and the booster waits for the
+// end of the restarted acquisition timer before it engages again.
+static void case_drop_once(const BandMap &map, unsigned seed) {
+  begin_case("drop_once_" + map.name);
+  Loop loop(map, seed);
+  check(lock_up(loop), "no lock");
+  loop.run(30e-6);
+  int band = loop.dut->band;
+  double start = loop.t;
+  loop.slow_limit = 0.98 * loop.target();
+  bool dropped = loop.run_until([&] { return !loop.dut->lock; }, 3e-6);
+  check(dropped, "lock held with the ring 2 %% slow");
+  double drop = loop.t;
+  loop.run(start + 3e-6 - loop.t);
+  loop.slow_limit = 0;
+  double release = loop.t;
+  bool relocked = loop.run_until([&] { return loop.dut->lock; }, 10e-6);
+  check(relocked, "no lock within 10 us of the ring's return");
+  double relock = loop.t;
+  check(loop.dut->bypass && !loop.dut->quarter, "booster engaged at once on a lock after a drop");
+  long searches = 0, drops = 0;
+  int preset_before = loop.dut->preset, lock_before = loop.dut->lock;
+  double engaged_at = -1, t_end = loop.t + 40e-6;
+  while (loop.t < t_end) {
+    loop.step(t_end);
+    if (loop.dut->preset && !preset_before) searches++;
+    if (!loop.dut->lock && lock_before) drops++;
+    if (loop.dut->quarter && engaged_at < 0) engaged_at = loop.t;
+    preset_before = loop.dut->preset;
+    lock_before = loop.dut->lock;
+  }
+  check(searches == 0 && drops == 0, "%ld searches and %ld drops after the relock", searches, drops);
+  // The timer of 1024 cycles restarts at the drop.
+  check(engaged_at - drop > 20e-6 && engaged_at - drop < 21e-6, "booster engaged %.2f us after the drop",
+        (engaged_at - drop) * 1e6);
+  check(loop.dut->lock && loop.dut->band == band, "lock %d band %d at the end", loop.dut->lock, loop.dut->band);
+  check(loop.mode_errors == 0, "%ld booster mode changes off the reference edge", loop.mode_errors);
+  end_case("relock %.1f us after the ring returned, booster engaged %.2f us after the drop", (relock - release) * 1e6,
+           (engaged_at - drop) * 1e6);
 }
 
 // fb stops in lock: lock clears at once, the search that follows finds no
@@ -1040,6 +1086,8 @@ int main(int argc, char **argv) {
   case_slow(tt, seed++);
   for (const BandMap *map : {&tt, &ff})
     for (double off : {0.5, 1.0, 1.5}) case_chatter(*map, 14, off, seed++);
+  case_chatter(tt, 14, 1.0, seed++, 30e-6);
+  case_drop_once(tt, seed++);
   case_fb_stop(tt, seed++);
   case_dead_ring(tt, seed++);
   case_reenable(tt, 14, seed++);

@@ -204,7 +204,8 @@ The bench closes the loop around a behavioural analog part: a ring whose frequen
 | calfail_tt_n16 | tt map scaled so that band 15 at the top preset is 10% below 800 MHz: cal_fail, pump off, preset, STATUS state 7 | pass |
 | coincident_tt | 50 us with every fb edge moved onto its reference edge: lock held, no lor | pass |
 | slow2pct_tt | Ring held 2% slow at every band after lock: lock drops (2.5 us), never returns, a search follows and cal_fail is set (38.6 us) with the pump off | pass |
-| chatter_{tt,ff}_{0p5,1p0,1p5}pct (6) | Map scaled after lock at N = 14 until the band tops out 0.5, 1 or 1.5% below the target: a band search follows (6 to 16 us), lock rises at most 3 times in 200 us (1 or 2 seen), then holds on a higher band for the last 100 us with no slip | pass |
+| chatter_{tt,ff}_{0p5,1p0,1p5}pct (6), chatter_tt_1p0pct_late | Map scaled 2 us (30 us for _late) after lock at N = 14 until the band tops out 0.5, 1 or 1.5% below the target: a band search follows (6 to 16 us), lock rises at most 3 times in 200 us (1 or 2 seen), the booster engages only on the new band, and lock then holds for the last 100 us with no slip | pass |
+| drop_once_tt | Ring held 2% slow for 3 us after 30 us of lock: one drop, lock returns (3.4 us) with the booster bypassed, no search, booster engaged when the restarted timer ends (20.5 us after the drop) | pass |
 | fbstop_tt | fb stopped in lock: lock clears within 1 us (300 ns), cal_fail and fb_dead (2.3 us), pump off for 20 us, STATUS state 7; fb back: no restart by itself; N = 15 written: locks, fb_dead and cal_fail clear | pass |
 | deadring_tt | Ring dead from reset: cal_fail and fb_dead (2.9 us), pump never on, no lor; ring back, enable written low and high: locks 26.4 us after enable rose | pass |
 | reenable_tt_n14, reenable_ff_n12, reenable_ff_n16 | enable written low for 2 us and high in lock: the same band as from reset, lock within 30 us of enable rising (26.4, 24.6 and 26.4 us) | pass |
@@ -217,7 +218,7 @@ The bench closes the loop around a behavioural analog part: a ring whose frequen
 | bypass_register_tt | CTRL.bypass keeps the booster bypassed in lock, clearing it engages the booster | pass |
 | override_ff | Band and gain overrides reach the pins and the loop locks | pass |
 
-The bench runs 43 cases with no failure. On the RTL before these fixes (commit f2f388e) the same bench failed 11 of them with 53 failed checks: slow2pct_tt searched 4 times in 150 us without cal_fail, the chatter cases rose 25, 49 and 12 times in 200 us at 0.5, 1 and 1.5% with no search, fbstop_tt still read lock 1 in state 6, deadring_tt cycled through the sequence with no cal_fail, and reenable_tt_n14 and reenable_ff_n16 chose band 8 and did not lock within 40 us. reenable_ff_n12 passed there, because the first window's band reads fast even at part of the ring's current.
+The bench runs 45 cases with no failure. On the RTL before these fixes (commit f2f388e) the same bench failed 13 of them with 67 failed checks: slow2pct_tt searched 4 times in 150 us without cal_fail, the chatter cases rose 25, 49 and 12 times in 200 us at 0.5, 1 and 1.5% with no search, drop_once_tt engaged the booster at once on the relock, fbstop_tt still read lock 1 in state 6, deadring_tt cycled through the sequence with no cal_fail, and reenable_tt_n14 and reenable_ff_n16 chose band 8 and did not lock within 40 us. reenable_ff_n12 passed there, because the first window's band reads fast even at part of the ring's current.
 
 The end-band and cal_fail cases use scaled copies of the maps, made inside the bench, because the maps as simulated do not miss at the ends.
 

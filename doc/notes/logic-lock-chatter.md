@@ -11,4 +11,4 @@ The fix:
 - A lock that returns after a drop keeps the booster bypassed until the timer ends, since the ring may still be unable to reach the target.
 - After two such searches without a lock that lasts the timer, the next failure sets cal_fail, so a ring that is slow at every band stops with a status in place of searching for ever.
 
-With the fix the six chatter cases search again 6 to 16 us after the drift, lock rises once or twice, and the loop then holds lock on a higher band for the rest of the 200 us. slow2pct_tt, whose ring is held 2% slow at every band, now ends in cal_fail 38.6 us after the ring slowed, where the old RTL searched four times in 150 us with no status. Figures from `python3 benches/logic.py`.
+With the fix the chatter cases search again 6 to 16 us after the drift, lock rises once or twice, the booster engages only on the new band, and the loop then holds lock on a higher band for the rest of the 200 us. chatter_tt_1p0pct_late drifts 30 us after lock, once the timer has ended, and behaves the same. In drop_once_tt the ring is 2% slow for 3 us only: lock drops once and returns with the booster bypassed, and the booster engages 20.5 us after the drop, when the restarted timer ends. slow2pct_tt, whose ring is held 2% slow at every band, now ends in cal_fail 38.6 us after the ring slowed, where the old RTL searched four times in 150 us with no status. Figures from `python3 benches/logic.py`.
