@@ -35,7 +35,7 @@ After reset the bias is enabled, the pump is off, the band is 8 and the filter i
 | Locked | 6 | Booster engaged, duty trim runs once | |
 | Calibration failed | 7 | cal_fail set, pump off, filter at mid | |
 
-State 3 is not used. Each count window's closing handshake adds about 7 cycles. The behavioural model locks 26.3 to 26.5 us after reset at tt, ss and ff for every N from 12 to 16, and the logic bench's loop locks after 26.4 us, or 24.6 us where only one neighbour is left to count (ff map, N = 12 and 13).
+State 3 is not used. Each count window's closing handshake adds about 7 cycles. The behavioural model locks 26.34 to 26.42 us after reset at tt, ss and ff for every N from 12 to 16, and 24.60 us at ff, N = 12, where only one neighbour is left to count (doc/notes/logic-preset-settling.md). The logic bench's loop locks after 26.4 us, or 24.6 us on the ff map at N = 12 and 13.
 
 ### Counting fb
 
