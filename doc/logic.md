@@ -232,6 +232,6 @@ Loop-gain figures of the gain cases (N = 14), with Kvco/f between the presets at
 
 Every case takes its ideal code. With 128-cycle windows and the pump's earlier table (20/(24 - code)) the tt case took code 3 (+3.7%), because its difference of 33.9 counts lay just under the boundary of 34. These figures come from `python3 benches/logic.py` on the band maps in tests/cases.
 
-The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n13 and endband_ff_n12 (failures = 2, `python3 benches/logic.py` on a patched copy of this RTL).
+The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n13, endband_ff_n12 and drop_once_tt (failures = 3, `python3 benches/logic.py` on a patched copy of this RTL).
 
 The RTL reads in yosys with read_slang, given the arguments of the stock flow's slang front end (SYNTH_HDL_FRONTEND = slang), and `synth -top pll_ctrl -flatten` followed by `check -assert` gives 2245 generic cells and no latch. Yosys's own read_verilog does not take the package import, so the flow must use the slang front end.
