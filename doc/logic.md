@@ -63,7 +63,7 @@ with f the target frequency. The design value of Kvco/f is 0.25 per volt, which 
 
 The pump scales every current as 17/(21 - code), so the codes give 810, 850, 895, 944, 1000, 1063, 1133 and 1214 per mille of code 4, in steps of 4.9% to 7.1%. The range reaches down to the ff ring, whose Kvco/f between the presets needs 0.81 to 0.85 of code 4 (doc/notes/trim-code-range.md). The pump keeps these ratios in booster mode, because the converters' gain does not depend on the code. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice.
 
-A count can be one off, so the difference can be two off, which is 3.2% of 62.3. With half a code step (2.5% to 3.6%) on top, the residue of the trim can reach 7% in the worst case, against 4% in the loop-gain budget. The model's cases stay under 4% at tt, ss and ff (doc/notes/trim-count-windows.md, trim-code-range.md). The BAND register holds both counts per 128 cycles so that they fit 8 bits.
+A count can be one off, so the difference can be two off, which is 3.2% of 62.3. With half a code step (2.5% to 3.6%) on top, the residue of the trim can reach 7% in the worst case, against 4% in the loop-gain budget. The model's trim_residue row reads 3.56, 2.62 and 3.00% at tt, ss and ff (doc/notes/trim-count-windows.md, trim-code-range.md). The logic co-simulated in the model takes the same or a nearer code in every case but one: at ff, N = 16 it chooses band 3, which counts as near 64 as band 4, and its code leaves -4.55% (doc/notes/logic-preset-settling.md). The BAND register holds both counts per 128 cycles so that they fit 8 bits.
 
 The preset reaches each level through the bias ladder and two transmission gates into C1, settling in the end with time constants of about 80 ns at the bottom, 195 ns at mid and 220 ns at the top (benches/preset.sp at tt, schematic). After 64 cycles vctrl is within 3 mV of the top level at tt and 6 mV at ss, where 16 cycles left it 211 and 252 mV short (doc/notes/logic-preset-settling.md).
 
@@ -81,7 +81,7 @@ When lock asserts the booster is engaged (bypass = 0, quarter = 1) unless CTRL.b
 
 The acquisition timer starts when the pump is turned on and runs for 1024 cycles (20.5 us) through every drop of lock. The band search is repeated when lock has not asserted by the end of the timer, or when lock drops a second time within it. A lock that returns after a drop leaves the booster bypassed until the timer ends, because a ring that cannot reach its target can still pass four windows, at any phase error. A drop after the timer has ended starts it again. After two searches started this way without a lock that lasts to the end of the timer, the next failure sets cal_fail.
 
-A snapshot of the lock detector that is not acknowledged within 8 reference cycles means fb has stopped. Lock clears at once and the band search is repeated with the pump off, whose first window then times out and sets fb_dead.
+A snapshot of the lock detector that is not acknowledged within 8 reference cycles means fb has stopped. Lock clears at once and the band search is repeated with the pump off. Its first window then times out and sets fb_dead, or counts normally if fb runs again by then.
 
 ### Loss of reference
 
