@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 import os
-import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from oshspur import sim  # noqa: E402
 from oshspur.logicbench import figures  # noqa: E402
 from oshspur.top import FIRING_OFFSETS  # noqa: E402
 
@@ -73,8 +72,7 @@ def main():
         fail(f"the Icarus reset test stopped with exit code {code}")
     reset = figures(log, ["unknown_outputs"])
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (time.process_time() + children.ru_utime + children.ru_stime) / 60
+    cpu_minutes = sim.cpu_minutes()
     print(f"cases = {bench['cases']}")
     print(f"failures = {bench['failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
