@@ -37,7 +37,7 @@ def crossing_deck(header, netlist, corner, temps):
              "xdut vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias", "",
              "* LOADS, the pump input for ibn0",
              "vmeter ibn0 ibn0_load 0",
-             "xload ibn0_load ibn0_load 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "xload ibn0_load ibn0_load 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              "xload1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
              "xloadp ibp0 ibp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
              "xloadv ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58", "",

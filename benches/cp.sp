@@ -8,8 +8,8 @@ VSS vss 0 0
 * REFERENCE
 * Stands in for the bias cell, whose PMOS mirror sources 10 uA into ibn
 IREF gref vss 10u
-XBPD gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XBPO ibn gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBPD gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBPO ibn gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 CWIBN ibn vss 15f
 
 * CONTROL INPUTS

@@ -4,8 +4,8 @@ cp bench: net charge of equal short up and dn pulses in quarter mode
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 IREF gref 0 10u
-XBPD gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XBPO ibn gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBPD gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBPO ibn gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CONTROLS, quarter mode at gain code 4
 VEN en 0 {vdd}

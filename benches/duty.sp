@@ -12,8 +12,8 @@ VDDOUT vdd_out 0 {vdd}
 * BAND CURRENT
 * Stands in for the bias cell's ring branch: 10 uA into the same 2:1 PMOS mirror and its 2 pF.
 IREF reference 0 10u
-XMPR reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPW ibvco reference vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPW ibvco reference vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=8 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD ibvco 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 CWIBVCO ibvco 0 20f $ 100 um, bias to ring
 

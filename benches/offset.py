@@ -80,12 +80,12 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
     lines += ["", "* REFERENCE CURRENTS",
               "* A 10 uA stand-in for the bias cell's summing node, through mirrors like the bias cell's outputs",
               "iref ref_gate 0 10u",
-              "xref_diode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
-              "xref_conv ibn1 ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58"]
-    lines += [f"xref_{name} ibn_{name} ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58" for name in POINTS]
+              "xref_diode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+              "xref_conv ibn1 ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58"]
+    lines += [f"xref_{name} ibn_{name} ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58" for name in POINTS]
     lines += ["iref_sink 0 ref_sink 10u",
-              "xsink_diode ref_sink ref_sink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "xsink_conv ibp0 ref_sink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ""]
+              "xsink_diode ref_sink ref_sink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xsink_conv ibp0 ref_sink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ""]
 
     lines += ["* BLOCKS",
               "xpfd vdd 0 ref fb pump_en up upb dn dnb pfd",

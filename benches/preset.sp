@@ -9,7 +9,7 @@ VDD vdd 0 {vdd}
 VEN en_source 0 {vdd}
 REN en_source en 500
 XBIAS vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias
-XLN0 ibn0 ibn0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN0 ibn0 ibn0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLP0 ibp0 ibp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLV ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

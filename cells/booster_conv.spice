@@ -53,7 +53,7 @@ XMN2 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={nlength} ad=0.122 as=0.122 pd
 * rstb pulls out up, because the 10 uA pull-up alone took 1.1 ns to release at ss,
 * longer than the gap between firings at 600 MHz.
 .subckt booster_conv_cmp inp inn out vbc rst rstb vdd vss
-XMT tail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, the decision time is slope-limited
+XMT tail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, the decision time is slope-limited
 XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L keeps the tail in saturation at 0.45 V input
 XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS leaves the pair saturated at 0 V input
@@ -71,7 +71,7 @@ CWOUT out vss 2f $ wire estimate, 15 um of met1
 * One converter. With in tied low it is the reference converter, whose hold
 * level is the level that an idle converter holds.
 .subckt booster_conv_tvc in_s in_sb csreset chreset share vbp v0 vh vdd vss
-XMS src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, L 1 for output resistance
+XMS src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, L 1 for output resistance
 XMC src in_sb cs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer to Cs
 XMD src in_s vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer to dump
 XCS cs vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Cs 100 fF
@@ -117,7 +117,7 @@ XTD dn_s dn_sb csreset chreset share vbp v0 vh_dn vdd vss booster_conv_tvc
 XTR vss vdd csreset chreset share vbp v0 vh_ref vdd vss booster_conv_tvc
 
 * RAMP
-XMRS rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ir = Is
+XMRS rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ir = Is
 XMRC rsrc f1 ramp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRD rsrc f2 vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCR1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Cr = Cs + Ch

@@ -50,14 +50,14 @@ XIG2 gain2 gain2b vdd vss cp_inv
 * scales as 17 / (21 - code), 0.81 to 1.21 of code 4. At code 4 its 17 units stand for 20 leg units of 0.5 uA.
 * They are 1.145 um wide rather than 20/17 um, because a 1.175 um unit carried 2.6% more current per um
 * than the 1 um legs (pump bench, tt).
-XMNC ibn vcn srcn vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=14 $ cascode unit, 1 uA/um
-XMNM srcn ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=14 $ mirror unit, gm/ID about 16, L 2 for matching
+XMNC ibn vcn srcn vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 mult=14 m=14 $ cascode unit, 1 uA/um
+XMNM srcn ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 mult=14 m=14 $ mirror unit, gm/ID about 16, L 2 for matching
 XMNC0 ibn vcn0 srcn0 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=1
 XMNM0 srcn0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=1
-XMNC1 ibn vcn1 srcn1 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=2
-XMNM1 srcn1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=2
-XMNC2 ibn vcn2 srcn2 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 m=4
-XMNM2 srcn2 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 m=4
+XMNC1 ibn vcn1 srcn1 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 mult=2 m=2
+XMNM1 srcn1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 mult=2 m=2
+XMNC2 ibn vcn2 srcn2 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 mult=4 m=4
+XMNM2 srcn2 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 mult=4 m=4
 CWIBN ibn vss 10f $ wire estimate, 100 um of met1 along the legs
 
 * GAIN CODE
@@ -75,35 +75,35 @@ XTD2 vcn2 gain2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * CASCODE BIAS
 * Each cascode gate comes from a diode with its source on a rail. vcn is fed through an
 * uncascoded mirror pair, so it does not wait for the PMOS reference, which needs vcn itself.
-XMNQ vbq ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 uA
-XMPQ vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
-XMPR vcn vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+XMNQ vbq ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ 1 uA
+XMPQ vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=2 m=2
+XMPR vcn vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=2 m=2
 XMNB vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode, mirror units 0.14 to 0.21 V above vss
-XMNW vcp ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 uA
+XMNW vcp ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ 1 uA
 XMPB vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, mirror units 0.17 to 0.23 V below vdd
 CWVCN vcn vss 10f $ wire estimate, 100 um of met1
 CWVCP vcp vss 10f $ wire estimate, 100 um of met1
 
 * SINK LEGS
-XMSM0 ns0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 $ 6 uA
-XMSC0 nsink vcn ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12
-XMSM1 ns1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 $ 18 uA, off in quarter mode
-XMSC1 nsink casnq ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36
+XMSM0 ns0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12 $ 6 uA
+XMSC0 nsink vcn ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=12 m=12
+XMSM1 ns1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36 $ 18 uA, off in quarter mode
+XMSC1 nsink casnq ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=36 m=36
 
 * FEED TO THE PMOS REFERENCE
-XMFM nf0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ 10 uA
-XMFC vbp vcn nf0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20
+XMFM nf0 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20 $ 10 uA
+XMFC vbp vcn nf0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=20 m=20
 
 * PMOS REFERENCE
-XMPC vbp vcp srcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ cascode unit
-XMPM srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=20 $ mirror unit, 0.5 uA
+XMPC vbp vcp srcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20 $ cascode unit
+XMPM srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=20 m=20 $ mirror unit, 0.5 uA
 CWVBP vbp vss 10f $ wire estimate, 100 um of met1 along the legs
 
 * SOURCE LEGS
-XMUM0 ps0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=12 $ 6 uA
-XMUC0 psrc vcp ps0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
-XMUM1 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=36 $ 18 uA, off in quarter mode
-XMUC1 psrc caspq ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36
+XMUM0 ps0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=12 m=12 $ 6 uA
+XMUC0 psrc vcp ps0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
+XMUM1 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=36 m=36 $ 18 uA, off in quarter mode
+XMUC1 psrc caspq ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36
 
 * QUARTER SELECT
 * The three switched legs are turned off at their cascode gates, which carry no current, so the legs left on see no extra drop.
@@ -133,13 +133,13 @@ CWOUT vctrl vss 5f $ wire estimate, 50 um of met2 to the filter
 * Two single-stage amplifiers share the output, so one input pair always works over the whole window.
 * The PMOS pair and both mirror loads are LVT. With the kit's standard PMOS (Vsg near 1.1 V) the
 * NMOS pair went into triode above vdd - 0.5 V.
-XMBNT ntail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 $ 30 uA, the buffer alone must take a full pump current
+XMBNT ntail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60 $ 30 uA, the buffer alone must take a full pump current
 XMBN1 nd1 vctrl ntail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 1 for offset
 XMBN2 dummy dummy ntail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBP3 nd1 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMBP4 dummy nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-XMBPT ptail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=60 $ 30 uA
+XMBPT ptail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=60 m=60 $ 30 uA
 XMBP1 pd1 vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ L 1 for offset
 XMBP2 dummy dummy ptail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMBN3 pd1 pd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

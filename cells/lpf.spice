@@ -20,7 +20,7 @@ XR1 vctrl zero vss sky130_fd_pr__res_xhigh_po_0p35 l={3.56*xhigh_po_temp} $ 26 k
 
 * CAPACITORS
 * Bottom plates go to vss, so their substrate capacitance is shorted and only the top-plate wiring is left.
-XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.95 m=16 $ 30 pF in 16 tiles for a square array
+XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.95 mult=16 m=16 $ 30 pF in 16 tiles for a square array
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=25 l=24.7 $ 1.25 pF
 CWZ zero vss 15f $ wire estimate, capm straps across the C1 array
 CWV vctrl vss 8f $ wire estimate, 80 um of met2 to the pump and the ring

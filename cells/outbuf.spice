@@ -26,25 +26,25 @@ CWNGATE ngate vss 4f $ 20 um of met1
 * Binary-weighted units of a 5.5 fF MIM and a 1 um switch to vss, weighted by m.
 XCT0 pgate load0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XMT0 load0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT1 pgate load1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
-XMT1 load1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT2 pgate load2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
-XMT2 load2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT3 pgate load3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
-XMT3 load3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT4 pgate load4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
-XMT4 load4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT1 pgate load1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=2 m=2
+XMT1 load1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT2 pgate load2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=4 m=4
+XMT2 load2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT3 pgate load3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=8 m=8
+XMT3 load3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT4 pgate load4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=16 m=16
+XMT4 load4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FIXED LOAD
 * Built from the same units as the trim load, so code 16 stays near the centre at every corner.
-XCF ngate load_fixed sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=20
-XMF load_fixed vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCF ngate load_fixed sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=20 m=20
+XMF load_fixed vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT STAGES
 XMCP c pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN c ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDRP out c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 fF in under 50 ps
-XMDRN out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDRP out c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 fF in under 50 ps
+XMDRN out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWC c vss 4f $ 20 um of met1
 CWOUT out vss 6f $ 30 um of met2 to the pin driver
 

@@ -1,38 +1,38 @@
 .subckt vco vdd vss vctrl band0 band1 band2 band3 ibvco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck0 ck4
 
 * BAND REFERENCE
-XMNB ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode, L 1 for matching
-XMNG reference_gate ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA
-XMPG reference_gate reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPGM reference reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode, L 1 for matching
+XMNG reference_gate ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA
+XMPG reference_gate reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPGM reference reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRREF reference vss vss sky130_fd_pr__res_xhigh_po_0p35 l={15.2*xhigh_po_temp} $ about 0.88 V, flat while ibvco goes as 1/R
 CWREF reference vss 5f $ wire estimate, local
 
 * FIXED PART
 * A native follower copies the reference onto n+ diffusion, whose resistance rises hot, so this part
 * does not follow ibvco's rise with temperature.
-XMNFF vdd reference fixed_follow vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNFF vdd reference fixed_follow vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFIX fixed_follow fixed_sense vss sky130_fd_pr__res_generic_nd w=0.42 l=30.2 $ 8.6 kohm
-XMNFS fixed_sense fixed_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNFO unit fixed_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNFS fixed_sense fixed_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNFO unit fixed_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TEMPERATURE CORRECTION
 * A degenerated NMOS on the flat reference draws more current as its threshold and its xhigh_po resistor
 * fall when hot, and that current is taken back out of the unit node. Without it band 5 ran 25 % faster
 * at 125 C and 1.71 V than at -40 C and 1.89 V.
-XMNT correction_gate reference correction_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, for a steep Vgs over temperature
+XMNT correction_gate reference correction_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, for a steep Vgs over temperature
 XRCOR correction_source vss vss sky130_fd_pr__res_xhigh_po_0p35 l={5.25*xhigh_po_temp} $ 30 kohm sets the slope over temperature
-XMPT correction_gate correction_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPTM unit correction_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=11 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 11:3 into the unit node
+XMPT correction_gate correction_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPTM unit correction_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=11 m=11 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 11:3 into the unit node
 
 * VCTRL TO CURRENT, LINEAR PART
 * Two native devices in series with the resistor keep the knee near 0.1 V, below the window.
 * The tuning part runs at four times the current that reaches the DAC (m 8, 10 kohm) and has
 * its own unit diode, which halves the noise of this mirror.
-XMNVF vdd vctrl tune_follow vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNVF vdd vctrl tune_follow vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTUNE tune_follow tune_sense vss sky130_fd_pr__res_generic_nd w=0.42 l=35 $ 10 kohm, n+ diffusion like the fixed part
-XMNVS tune_sense tune_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNVO tune_unit tune_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNVS tune_sense tune_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNVO tune_unit tune_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCTRL TO CURRENT, SQUARE-LAW PART
 * A long NMOS adds a slope that grows from about 0.55 V, and a second NMOS standing on a diode adds
@@ -45,14 +45,14 @@ XMNVD late_source late_source vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 ad=
 XMPK1 knee_top knee_top vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPK2 knee_low knee_top vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNK1 knee_low knee_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNK2 tune_unit knee_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4:1 to match the tuning unit's 36:2
+XMNK2 tune_unit knee_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4:1 to match the tuning unit's 36:2
 
 * FIXED UNIT
-XMPU unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed part less correction, 9:2 to each DAC unit
+XMPU unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=9 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed part less correction, 9:2 to each DAC unit
 CWUNIT unit vss 10f $ wire estimate, 60 um of met1 along the DAC
 
 * TUNING UNIT
-XMPUT tune_unit tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=36 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 36:2 to each DAC unit
+XMPUT tune_unit tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=36 m=36 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 36:2 to each DAC unit
 CWTUNE tune_unit vss 10f $ wire estimate, 60 um of met1 along the DAC
 
 * BAND SELECT INVERTERS
@@ -66,21 +66,21 @@ XMNI3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XMPI3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * BAND DAC
-XMPD8 leg8 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed 8 units
-XMPV8 leg8 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W 2 keeps its current density near the fixed legs' at the top of the window
-XMPS8 leg8 vss ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the switched legs
-XMPD0 leg0 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPV0 leg0 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD8 leg8 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=16 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed 8 units
+XMPV8 leg8 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W 2 keeps its current density near the fixed legs' at the top of the window
+XMPS8 leg8 vss ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the switched legs
+XMPD0 leg0 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPV0 leg0 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPS0 leg0 bandb0 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD1 leg1 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPV1 leg1 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPS1 leg1 bandb1 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD2 leg2 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPV2 leg2 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPS2 leg2 bandb2 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD3 leg3 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPV3 leg3 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPS3 leg3 bandb3 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD1 leg1 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPV1 leg1 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS1 leg1 bandb1 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD2 leg2 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=8 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPV2 leg2 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS2 leg2 bandb2 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD3 leg3 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=16 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPV3 leg3 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS3 leg3 bandb3 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CWRING ring vss 20f $ wire estimate, 150 um ring supply strap
 
 * RING

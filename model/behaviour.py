@@ -77,7 +77,7 @@ def ring_subcircuit(fit, n, band, name="ring_model"):
         "rfb fb_int fb 200",
         "rfire fire_int fire 200",
         "* BAND REFERENCE DIODE, THE RING'S OWN LOAD ON IBVCO",
-        "xmnb ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xmnb ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         f".ends {name}",
         ring_model_card(fit, n, f"{name}_ring", edge_steps=False),
     ]
