@@ -134,13 +134,13 @@ CWOUT vctrl vss 5f $ wire estimate, 50 um of met2 to the filter
 * The PMOS pair and both mirror loads are LVT. With the kit's standard PMOS (Vsg near 1.1 V) the
 * NMOS pair went into triode above vdd - 0.5 V.
 XMBNT ntail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60 $ 30 uA, the buffer alone must take a full pump current
-XMBN1 nd1 vctrl ntail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 1 for offset
+XMBN1 nd1 vctrl ntail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 2 for offset
 XMBN2 dummy dummy ntail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBP3 nd1 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMBP4 dummy nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 XMBPT ptail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=60 m=60 $ 30 uA
-XMBP1 pd1 vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ L 1 for offset
+XMBP1 pd1 vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ L 2 for offset
 XMBP2 dummy dummy ptail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMBN3 pd1 pd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBN4 dummy pd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

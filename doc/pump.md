@@ -20,31 +20,34 @@ The buffer is two single-stage amplifiers on one output, an NMOS pair for the up
 
 ### Gain code
 
-The code switches units of the NMOS input mirror. It has 14 fixed units and 1, 2 and 4 switched ones, and a set bit turns its units off at the cascode gate, so the input holds 21 - code units and every current of the pump, both sides and both modes, goes as 17 / (21 - code). Code 4 is nominal. The range is -19 % to +21 %, in steps of 5.0 % to 7.1 %. At tt the full current reads 19.50, 20.46, 21.53, 22.72, 24.05, 25.54, 27.23 and 29.16 uA for codes 0 to 7 (pump bench, schematic).
+The code switches units of the NMOS input mirror. It has 14 fixed units and 1, 2 and 4 switched ones, and a set bit turns its units off at the cascode gate, so the input holds 21 - code units and every current of the pump, both sides and both modes, goes as 17 / (21 - code). Code 4 is nominal. The range is -19 % to +21 %, in steps of 5.0 % to 7.1 %.
 
-| Code | Design ratio | Full current at tt, uA |
-|---|---|---|
-| 0 | 0.833 | 19.99 |
-| 1 | 0.870 | 20.86 |
-| 2 | 0.909 | 21.80 |
-| 3 | 0.952 | 22.84 |
-| 4 | 1.000 | 23.98 |
-| 5 | 1.053 | 25.24 |
-| 6 | 1.111 | 26.63 |
-| 7 | 1.176 | 28.20 |
+| Code | Input units | Design ratio | Full current at tt, uA | Against code 4 |
+|---|---|---|---|---|
+| 0 | 21 | 0.810 | 19.50 | 0.811 |
+| 1 | 20 | 0.850 | 20.46 | 0.851 |
+| 2 | 19 | 0.895 | 21.53 | 0.895 |
+| 3 | 18 | 0.944 | 22.72 | 0.945 |
+| 4 | 17 | 1.000 | 24.05 | 1.000 |
+| 5 | 16 | 1.063 | 25.54 | 1.062 |
+| 6 | 15 | 1.133 | 27.23 | 1.132 |
+| 7 | 14 | 1.214 | 29.16 | 1.213 |
+
+The currents are gain_code0_ua to gain_code7_ua of `signoff sim signoff/oshspur.toml pump --corner tt` on the schematic, without mismatch. At ss and ff the codes read 19.61 to 29.38 uA and 19.65 to 29.40 uA, with steps of 5.0 % to 7.1 % at every corner.
 
 ### Results
 
-The figures come from `signoff sim signoff/oshspur.toml pump --corner C` (benches/pump.py running benches/cp.sp) on the schematic. The bench holds vctrl with a stiff source, feeds ibn from a 10 uA stand-in through a PMOS mirror like the bias cell's output, and sweeps vctrl from 0.35 V to vdd - 0.35 V. Row pump_window takes the worst of up and dn in both modes against each curve's own mid-window value.
+The figures come from `signoff sim signoff/oshspur.toml pump --corner C` (benches/pump.py running benches/cp.sp) on the schematic, one run a corner with every device carrying mult equal to its m. The bench holds vctrl with a stiff source, feeds ibn from a 10 uA stand-in through a PMOS mirror like the bias cell's output, and sweeps vctrl from 0.35 V to vdd - 0.35 V. Row pump_window takes the worst of up and dn in both modes against each curve's own mid-window value.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Up, dn at mid window, uA | 23.98, 24.00 | 24.01, 24.03 | 23.96, 24.01 | |
-| Current over the window against mid window, % | 0.25 | 0.43 | 0.28 | 2 |
-| Up-dn mismatch over the window, full, % | 0.34 | 0.52 | 0.40 | 5 |
-| Up-dn mismatch over the window, quarter, % | 0.32 | 0.37 | 0.40 | |
+| Up, dn at mid window, uA | 24.05, 24.07 | 24.21, 24.22 | 24.24, 24.28 | |
+| Current over the window against mid window, % | 0.24 | 0.44 | 0.28 | 2 |
+| Up-dn mismatch over the window, full, % | 0.34 | 0.51 | 0.40 | 5 |
+| Up-dn mismatch over the window, quarter, % | 0.32 | 0.35 | 0.40 | |
 | Dummy node against vctrl, idle, largest, mV | 4.4 | 5.5 | 4.0 | |
-| Supply current with en = 0, into vctrl, nA | 0.02 | 0.65 | 0.02 | |
+| Supply current with en = 0, into vctrl, nA | 0.001 | 0.009 | 0.001 | |
+| CPU minutes | 0.43 | 0.39 | 0.59 | |
 
 The pulse-charge figures of the same bench are in doc/notes/cp-pulse-offset.md. With the short runt pulses that the booster replays in lock, the net charge of equal up and dn pulses depends on the output level, because the switch on the far side of the window is weak there (doc/notes/cp-short-pulses.md).
 
