@@ -95,9 +95,21 @@ The quadrature error comes from the 20 fF on ph0 against 12 fF on the other phas
 - The loads assumed are those of the bench. Each fF added to one phase delays it by about 2.5 ps.
 - vctrl sees only the gates of the native follower and the two square-law NMOS.
 - The two unit nodes (unit and tune_unit) carry the DAC gates and settle over several cycles after the ring starts. A band change has not been simulated, and we expect it to settle over a similar time.
-- The native devices are 3.3 V devices, binned for L = 0.5 to 0.9 um. Their mismatch and that of the n+ diffusion resistors set the spread of the fixed and tuning parts.
+- The native devices are 3.3 V devices, binned for L = 0.5 to 0.9 um. Their mismatch sets most of the spread of the fixed and tuning parts, since the kit gives the n+ diffusion resistors none.
 - The correction adds a mirror to the unit node, so its current noise adds to that of the fixed part.
+
+## Mismatch
+
+The ring's rail current sets its frequency, so row ring_current_mismatch holds the rail current at band 8 and mid window within 8 % of its nominal value in every sample. benches/ring_current.sp runs the cell from the bias cell for 30 ns, averages the DAC switches' current over eight ring periods, and runs again with the kit's mismatch switch off for the sample's own nominal. The figures come from `signoff sim signoff/oshspur.toml ring_current --corner C --samples 6` on the schematic, with every device carrying mult equal to its m.
+
+| Corner | Nominal, uA | Nominal, MHz | Departure in samples 1 to 6, % | Frequency in samples 1 to 6, MHz | CPU minutes, 6 samples |
+|---|---|---|---|---|---|
+| tt | 182.4 | 882.6 | 1.7, 1.7, 2.1, 5.6, 3.1, 8.3 | 864, 878, 874, 836, 896, 841 | 1.9 |
+| ss | 150.6 | 743.4 | 0.6, 4.6, 2.0, 4.7, 1.5, 10.8 | 743, 725, 735, 712, 746, 694 | 1.6 |
+| ff | 221.2 | 1039.5 | 3.2, 1.0, 2.2, 6.7, 3.7, 7.6 | 1003, 1041, 1030, 972, 1059, 998 | 1.2 |
+
+The row is missed at tt and ss by sample 6. Most of the spread comes from the native mirror of the fixed part (XMNFS, XMNFO) and from the temperature correction (XMPT, XMPTM, XRCOR), whose current is taken out of the unit node. A trace of every device at one kit sigma predicts a sigma of 4.9, 5.1 and 5.5 % at tt, ss and ff (doc/notes/vco-rail-current-mismatch.md). The CPU figures are ngspice's elapsed time on a shared machine.
 
 ## Not run
 
-No mismatch run, supply ripple run or band-change transient has been made. The phase and power figures were taken at tt only. The phase-noise estimate is in doc/noise.md, and the attempts to lower the current feed's noise are in doc/notes/vco-feed-noise.md.
+No supply ripple run or band-change transient has been made, and the band map runs on the nominal ring only. The phase and power figures were taken at tt only. The phase-noise estimate is in doc/noise.md, and the attempts to lower the current feed's noise are in doc/notes/vco-feed-noise.md.
