@@ -40,15 +40,21 @@ The trim figures come from `signoff sim -j 1 signoff/oshspur.toml outbuf --corne
 
 The steps shrink toward the top of the range, and the ff corner sets the reach (dcc_reach_up, at least 100 ps). The power includes the comparator and the averages. The bench takes 52, 64 and 77 CPU seconds at tt, ss and ff.
 
-The duty rows come from `signoff sim -j 2 signoff/oshspur.toml duty` (benches/duty.sp and benches/duty_post.py), six mismatch samples at each corner on the schematic, as in CI. Each run drives the ring (cells/vco.spice) from a 10 uA stand-in of the bias cell's ring branch through the same 2:1 PMOS mirror and 2 pF. It searches the band by bisection on measured frequencies at mid window and then vctrl between the nearest probes, first for 600 MHz and then for 800 MHz. Each probe reads two periods after 3 ns of settling. The trim sequence above then runs with decisions that end on a flip of dutyc that still holds 1 ns later, or once the comparator is at rest, and never last longer than 40 ns (doc/notes/duty-decision-rest.md). The duty of out is measured over six cycles at the kept code. out carries 50 fF of pin and 10 fF of wire. The buffer has its own supply in the deck, so its power is read apart from the ring's.
+The duty rows come from `signoff sim signoff/oshspur.toml duty --corner C --samples 6` (benches/duty.sp and benches/duty_post.py), six mismatch samples at each corner on the schematic, as in CI, with every device carrying mult equal to its m. Each run drives the ring (cells/vco.spice) from a 10 uA stand-in of the bias cell's ring branch through the same 2:1 PMOS mirror and 2 pF. It searches the band by bisection on measured frequencies at mid window and then vctrl between the nearest probes, first for 600 MHz and then for 800 MHz. Each probe reads two periods after 3 ns of settling. The trim sequence above then runs with decisions that end on a flip of dutyc that still holds 1 ns later, or once the comparator is at rest, and never last longer than 40 ns (doc/notes/duty-decision-rest.md). The duty of out is measured over six cycles at the kept code. out carries 50 fF of pin and 10 fF of wire. The buffer has its own supply in the deck, so its power is read apart from the ring's.
 
-| Corner | Samples with a figure | Duty at 600 MHz, % | Duty at 800 MHz, % | CPU minutes a sample |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6 | 49.76 to 50.08 | 49.38 to 50.40 | 1.62 to 1.93 |
-| ss, 1.71 V, 125 C | 6 | 49.65 to 50.40 | 49.64 to 50.37 | 1.46 to 1.67 |
-| ff, 1.89 V, -40 C | 5 | 49.75 to 49.97 | 49.48 to 49.83 | 1.16 to 1.94 |
+| Corner | Samples with a figure | Duty at 600 MHz, % | Duty at 800 MHz, % | Band for 600 MHz | CPU minutes a sample |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6 | 49.80 to 50.10 | 49.38 to 50.44 | 1 to 3 | 0.79 to 1.13 |
+| ss, 1.71 V, 125 C | 6 | 49.71 to 50.38 | 49.74 to 50.36 | 3 to 5 | 0.77 to 1.38 |
+| ff, 1.89 V, -40 C | 6 | 49.77 to 49.99 | 49.54 to 49.93 | 0 to 1 | 1.40 to 2.09 |
 
-The frequencies landed at 595.6 to 604.4 MHz and 794.3 to 806.0 MHz, in two to five probes. The CPU figures were taken at a load of about 13 on 8 cores. In ff sample 5 the ring runs about a third faster than the nominal ff ring and gives 709 MHz on band 0 at 0.35 V, so 600 MHz is out of its reach. The bench fails that run with the reached frequency in its message rather than trim at the wrong frequency (doc/notes/duty-ring-reach.md). The 800 MHz trim of that sample reads 49.53 % in its post log.
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| tt, 600 and 800 MHz, % | 50.10, 49.64 | 50.09, 50.44 | 49.81, 49.38 | 50.01, 49.60 | 49.84, 49.53 | 49.80, 49.64 |
+| ss, 600 and 800 MHz, % | 50.24, 50.36 | 50.23, 49.74 | 50.18, 49.81 | 49.76, 50.12 | 49.71, 49.95 | 50.38, 50.10 |
+| ff, 600 and 800 MHz, % | 49.84, 49.75 | 49.92, 49.93 | 49.78, 49.86 | 49.99, 49.86 | 49.95, 49.54 | 49.77, 49.65 |
+
+The frequencies landed at 596.7 to 604.5 MHz and 795.2 to 805.5 MHz, in one to five probes. The three corners took 5.7, 5.8 and 10.8 CPU minutes, on a machine shared with other runs. Before every device carried mult, ff sample 5 ran about a third faster than the nominal ff ring and 600 MHz was out of its reach (doc/notes/duty-ring-reach.md). The bench still fails a run whose ring cannot reach a target, with the reached frequency in its message, rather than trim at the wrong frequency.
 
 ## Notes
 
