@@ -118,12 +118,17 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
     return "\n".join(lines) + "\n"
 
 
+def fail(message):
+    """Stop the run with its CPU time printed, so that a failed sample still counts in the budget."""
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
+    sys.exit(message)
+
 
 def simulate(folder, name, text):
     try:
         sim.run(folder, name, text)
     except sim.SimulationError as error:
-        sys.exit(str(error))
+        fail(str(error))
     data = measure.read_wrdata(folder / "offset.txt")
     (folder / "offset.txt").rename(folder / f"{name}.txt")
     return data
@@ -176,7 +181,7 @@ def main():
             print(f"static_phase_{name}_ps = {errors[-1] * 1e12:.2f}")
         print(f"static_phase_ps = {abs(offset.worst(errors)) * 1e12:.2f}")
     except ValueError as error:
-        sys.exit(f"offset measurement failed: {error}")
+        fail(f"offset measurement failed: {error}")
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
 
 

@@ -91,10 +91,12 @@ At ss every firing of a -1 ns cycle is 43 to 45 ps shorter than the detector's d
 
 The comparators set the converter's offset under mismatch. A DC sweep of 30 copies of the comparator with the kit's mismatch on (tt, inn at 60 mV) gave an input offset sigma of 11.0 mV, which the 0.2 mV/ps ramp turns into 78 ps between the up or dn comparator and the reference one. This is larger than the gaps it must clear at the detector's shortest pulses (12 mV at ff), so a replay can vanish or stay far too long. Larger input pairs cut the offset (5.8 mV with an 8/0.3 pair and an 8/0.6 load), but their gate load on the ramp changes as each comparator trips, and the transfer width error at tt then rose to 78.7 ps (doc/notes/booster_conv-comparator-offset.md). The cell keeps the 4/0.15 pair.
 
-The offset bench reads the static phase error of the detector, booster, divider and pump with mismatch on. The figures below are from the schematic, run by `signoff sim -j 1 signoff/oshspur.toml offset --corner C` (seed 1). The row static_phase allows 100 ps. Sample 1 at ss ran before the fit rejected near-zero charges, and ff ran three samples (`--samples 3`) for lack of time.
+The offset bench reads the static phase error of the detector, booster, divider and pump with mismatch on. The figures below are from the schematic, run by `signoff sim -j 1 signoff/oshspur.toml offset --corner C --samples 6` with every device carrying mult equal to its m. Each entry is the worst of the three held levels in ps, and the row static_phase allows 100 ps.
 
 | Corner | Sample 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| tt | no figure, up4 never fires | 89.9 | 57.7 | 93.5 | 38.4 | 26.4 |
-| ss | 399.8, replays of 48 to 64 ps delivered no charge | 18.0 | 23.8 | no figure, a cycle without firings | 48.1 | 45.9 |
-| ff | no figure, a cycle without firings | 88.0 | 29.6 | not run | not run | not run |
+| tt | no figure, no firing of up4 or dn4 in a cycle | 127.2 | 55.7 | 93.5 | 77.9 | 26.7 |
+| ss | no figure, no firing in a cycle | 60.3 | 38.7 | no figure, no firing in a cycle | no figure, a cycle bound missing | 32.7 |
+| ff | no figure, no firing in a cycle | 102.9 | 29.5 | no figure, no firing in a cycle | 37.4 | 23.4 |
+
+The same samples give no figure as in the sign-off run of d1632c9 (tt 1, ss 1, 4 and 5, ff 1 and 4). The comparators are single devices, so mult left their draws as they were, which points to their offset. With mult the pump's mirrors and references spread less, and the worst figures fell from 216.5, 119.1 and 224.7 ps to 127.2, 60.3 and 102.9 ps. The runs took 7.7, 4.0 and 7.3 CPU minutes for the samples with a figure at tt, ss and ff, and the failed samples printed no CPU time (3.2, 7.8 and 7.1 minutes of elapsed time on a shared machine). The bench now prints cpu_minutes before it stops on a failed sample.

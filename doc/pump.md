@@ -101,4 +101,4 @@ The nominal figures (no mismatch) come from `python3 benches/offset.py --corner 
 | ss | 15 | 27.7 | 43.7 | 47.9 | 47.9 | 5.1 |
 | ff | 13 | -7.9 | -7.0 | -11.7 | 11.7 | 7.3 |
 
-Under mismatch (`signoff sim signoff/oshspur.toml offset --corner tt -j 1`, six samples, schematic) samples 2 to 6 gave -75.8, 57.9, 92.0, -37.9 and -25.9 ps. In sample 1 up4 never fired and dn4 skipped the second cycle, so the bench stopped with no figure and the row static_phase fails at tt. An earlier ss run with the same seeds and wider offsets showed the same kind of converter failure in sample 2 (dn4 about 50 ps wide, up4 2.6 ns wide), and the ss and ff samples were not run again. The levels of one sample differ by up to 43 ps, which is the pump's share described in doc/notes/cp-short-pulses.md.
+Under mismatch (`signoff sim -j 1 signoff/oshspur.toml offset --corner tt --samples 6`, schematic, every device with mult equal to its m) samples 2 to 6 gave -127.2, 55.7, 93.5, -77.9 and -26.7 ps, the worst of the three levels with its sign. In sample 1 a cycle passed without a firing of up4 or dn4, so the bench stopped with no figure and the row static_phase fails at tt. The ss and ff samples are in doc/booster_conv.md. The levels of one sample differ by up to 91 ps (tt sample 5, -77.9 ps at 0.35 V and 13.5 ps at vdd - 0.35 V), which is the pump's share described in doc/notes/cp-short-pulses.md.
