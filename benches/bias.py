@@ -21,6 +21,18 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CROSSINGS = {"tt": (27, -40, 125), "ss": (125, -40), "ff": (-40, 125)}
 
 
+def conditions(corner):
+    """Temperatures and resistor end of a locked corner, or of another corner that signoff describes."""
+    if corner in CROSSINGS:
+        return CROSSINGS[corner], sim.PASSIVES[corner]
+    if "SIGNOFF_TEMP" not in os.environ or "SIGNOFF_RES" not in os.environ:
+        raise KeyError(f"no temperature ends for corner {corner}")
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    temp = int(temp) if temp.is_integer() else temp
+    end = {"typ": "nom"}.get(os.environ["SIGNOFF_RES"], os.environ["SIGNOFF_RES"])
+    return (temp, -40 if temp > 27 else 125), end
+
+
 def tag(temp):
     return f"m{-temp}" if temp < 0 else f"{temp}"
 
@@ -30,8 +42,7 @@ def measured(temp):
             "let current = i(vr1)", f'echo "r1_current_at_{tag(temp)} = $&current"']
 
 
-def crossing_deck(header, netlist, corner, temps):
-    end = sim.PASSIVES[corner]
+def crossing_deck(header, netlist, temps, end):
     lines = ["bias reference times R1 at both temperature ends", f'.include "{header}"', f'.include "{netlist}"', "",
              "vsupply vdd 0 {vdd}", "ven en 0 {vdd}",
              "xdut vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias", "",
@@ -67,8 +78,10 @@ def main():
     parser.add_argument("--out", help="run folder outside sign-off (default build/run/bias_CORNER)")
     args = parser.parse_args()
     corner = args.corner
-    if corner not in CROSSINGS:
-        sys.exit(f"no temperature ends for corner {corner}")
+    try:
+        temps, end = conditions(corner)
+    except KeyError as error:
+        sys.exit(str(error))
 
     folder, header, netlist, vdd = sim.bench_setup(corner, args.out, f"bias_{corner}", ["bias"])
 
@@ -83,8 +96,7 @@ def main():
         print(f"{name} = {value}")
 
     # CURRENT TIMES R1 AT BOTH ENDS
-    temps = CROSSINGS[corner]
-    output = run(folder, "crossings", crossing_deck(header, netlist, corner, temps))
+    output = run(folder, "crossings", crossing_deck(header, netlist, temps, end))
     values = dict(re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", output))
     try:
         currents = [float(values[f"ibn0_at_{tag(temp)}"]) for temp in temps]

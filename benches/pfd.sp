@@ -208,6 +208,25 @@ else
   echo "dn_width_ps_p1000 failed"
 end
 
+* TRANSFER SLOPE
+* The offsets are symmetric about zero, so the least-squares slope of up minus dn is sum(x * d) / sum(x^2).
+let widths = 0
+foreach width up_ps_m1000 dn_ps_m1000 up_ps_m500 dn_ps_m500 up_ps_m100 dn_ps_m100 up_ps_0 dn_ps_0 up_ps_p100 dn_ps_p100 up_ps_p500 dn_ps_p500 up_ps_p1000 dn_ps_p1000
+  let next = $width
+  if next > 0
+    let widths = widths + 1
+  end
+end
+echo "widths_measured = $&widths"
+if widths = 14
+  let moment = -1000 * (up_ps_m1000 - dn_ps_m1000) - 500 * (up_ps_m500 - dn_ps_m500) - 100 * (up_ps_m100 - dn_ps_m100)
+  let moment = moment + 100 * (up_ps_p100 - dn_ps_p100) + 500 * (up_ps_p500 - dn_ps_p500) + 1000 * (up_ps_p1000 - dn_ps_p1000)
+  let transfer_slope = moment / 2.52e6
+  echo "transfer_slope = $&transfer_slope"
+else
+  echo "transfer_slope failed"
+end
+
 * RESET DELAY AND BALANCE
 if up_ps_0 > 0 & dn_ps_0 > 0
   let reset_delay = (up_ps_0 + dn_ps_0) / 2
