@@ -1,5 +1,15 @@
-# crossings: what the first runner judged
+# crossings: judged by signoff
 
-The first version of tools/crossings.py ran the pump's deck (benches/cp.sp) directly and looked for rows of a bench named cp. The sign-off bench is pump (benches/pump.py), which computes window_pct and mismatch_pct from the deck's sweeps, so the pump was judged against no row at any crossing. The bias cell ran benches/bias.sp alone, which prints neither bias.ir1_err_pct nor bias.preset_inside. The runner also kept only the last value printed under a name, while sign-off judges every value, and it did not fail a negative value against a lone maximum.
+The first crossing runs were judged by tools/crossings.py itself. It read the limits from signoff/oshspur.toml, took the worst printed value and held the detector and the filter to checks of its own, so the project carried a second judge beside signoff. Its first version also missed rows: it ran the pump's deck (benches/cp.sp), whose figures belong to no row, in place of the pump bench, and the bias deck alone, which prints neither ir1_err_pct nor preset_inside.
 
-Command benches (bias, pump) now run as sign-off runs them, with $SIGNOFF_HEADER written for the crossing. The bias bench takes ibn0 times R1 at the crossing's own temperature only, because its second temperature would take the length factor from the corner's own resistor end. Every printed value is judged, and the worst is reported. The detector and the filter, which have no rows, are held to checks of our own (every width printed, transfer slope 0.9 to 1.1, preset level within 10 mV). The tests are in tests/test_crossings.py.
+The crossings are now the corners of a configuration of their own, crossings/crossings.toml, which `make crossings` runs with `signoff run`. It lies outside signoff/ so CI does not run it. The locked corners are tt, ss and ff, so it cannot include the locked file. It copies the rows of each block's bench with the specification's limits, and a test holds the copies equal to the locked file and signoff/oshspur.toml. The detector and filter checks became rows of this file, printed by their benches:
+
+| Row | Figure | Limit |
+|---|---|---|
+| pfd_widths | widths measured by benches/pfd.sp | 14 |
+| pfd_slope | least-squares slope of up minus dn width over -1 to +1 ns of offset | 0.9 to 1.1 |
+| lpf_preset | preset_error_mv of benches/preset.sp | at most 10 mV |
+
+The bias bench took ibn0 times R1 at the crossing's temperature alone, because it set the second temperature's xhigh_po factor from the locked corner's resistor end. It now reads the temperature and the resistor end that signoff passes for any corner outside tt, ss and ff, and takes the other end of the temperature range too, as it does at the corners.
+
+tools/crossings.py keeps only the runner behind the CI bench crossings, which prints the figures of the bias and preset benches at three crossings for rows crossing_ripple_hot, crossing_ripple_slow_low and crossing_preset_cold. It reads the crossings and benches from crossings/crossings.toml. Its deck runs still called tools/sim.py after that script was renamed tools/simrun.py, so the preset runs of that bench could not start. They now call tools/simrun.py.
