@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings plots clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots clean
 
 all: build
 
@@ -75,8 +75,17 @@ transfer-corners:
 		echo "== transfer $$corner"; $(PYTHON) benches/transfer.py --corner $$corner --rest --out build/run/transfer_rest_$$corner || status=1; \
 	done > doc/runs/transfer_corners.txt 2>&1; cat doc/runs/transfer_corners.txt; exit $$status
 
+# Each block's shortest bench at the crossings of supply, temperature and passives, judged by
+# signoff from crossings/crossings.toml and recorded whether it passes or not
 crossings:
-	$(PYTHON) tools/crossings.py --jobs 2 --record doc/runs/crossings.txt
+	@status=0; { echo "commit $$(git rev-parse --short HEAD)"; signoff run crossings/crossings.toml -j 2 || status=1; echo; \
+		$(PYTHON) tools/bench_times.py build/signoff/crossings/spec || status=1; \
+		echo; echo "CPU, user and system, of this shell and then of signoff with every run it started:"; times; } > doc/runs/crossings.txt 2>&1; \
+		cat doc/runs/crossings.txt; exit $$status
+
+# The README's results table, written from the last sign-off run
+results-table:
+	$(PYTHON) tools/results_table.py --readme README.md
 
 build/run/loop_tt/loop.txt:
 	$(PYTHON) benches/loop.py --corner tt --no-model --out build/run/loop_tt
