@@ -118,8 +118,8 @@ def start_tables(fit):
 def pulse_charge(fit, side, width):
     """B-source expression of the width that carries a pulse's charge at the pump's DC current, in ns.
 
-    width is an expression in ns. The pump swallows most of a 0.1 ns pulse and gives 1.1 to 1.3
-    times the width's increment near the 0.15 ns pulses of lock, so a straight line misses both.
+    width is an expression in ns. The pump swallows most of a 0.1 ns pulse and gives 1.1 to 2
+    times the width's increment near the 0.14 ns replays of lock, so a straight line misses both.
     Beyond the widest point the table goes on along its last slope.
     """
     inputs, charges = fit.get(f"pulse_in_{side}_s"), fit.get(f"pulse_charge_{side}_s")

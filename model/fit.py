@@ -221,7 +221,8 @@ START_WIDTH = 0.6e-9
 START_UP, START_DN, START_QUIET = (0.5e-9, 2.5e-9, 4.2e-9)  # pulse starts and the quiet window, within a slot
 START_CODE = 4
 
-PULSE_WIDTHS = (0.1e-9, 0.15e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.7e-9, 1.0e-9)
+# Replays in lock sit at 0.1 to 0.2 ns, on the pump's turn-on, so the widths are 20 ps apart there
+PULSE_WIDTHS = (0.08e-9, 0.1e-9, 0.12e-9, 0.14e-9, 0.16e-9, 0.18e-9, 0.2e-9, 0.25e-9, 0.3e-9, 0.45e-9, 0.7e-9, 1.0e-9)
 PULSE_SLOT = 5e-9
 PULSE_START = 10e-9
 

@@ -11,6 +11,7 @@ GAIN_CYCLES = 256
 GAIN_DESIGN_X2000 = 487 * GAIN_CYCLES  # 0.25 per volt over the presets' 0.974 V at tt, times 2000
 GAIN_PERMILLE = (810, 850, 895, 944, 1000, 1063, 1133, 1214)  # 17/(21 - code) of code 4, as in cells/cp.spice
 DRIFT = 0.06  # largest drift of a held band over temperature and supply, from the drift bench at tt
+WANDER = 15e-12  # phase wander of the ring in lock
 
 # Design values of the budget at tt, N = 14
 DESIGN = {"icp": 24e-6, "r1": 26e3, "kvco": 175e6, "n": 14}
@@ -93,13 +94,61 @@ def gain_code(fit, band, n):
     return code
 
 
-def pump_current(fit, code, booster=True):
-    """Mean of the up and dn charge rates, in booster mode four firings through the converters."""
+def lock_width(fit, side):
+    """Width that one side's converter replays in lock, the detector's reset delay through the converter."""
+    return fit[f"conv_gain_{side}"] * fit["reset_delay_s"] + fit[f"conv_offset_{side}_s"]
+
+
+def charge_slope(fit, side):
+    """Pump charge per second of input width at the lock width, over the DC current.
+
+    The wider detector pulse in lock is the reset delay plus the error, so each side sees widths
+    from the lock width up. The slope is the chord of the pump's charge table over the width that
+    WANDER of error adds, on the same lines as the model's table.
+    """
+    inputs, charges = fit.get(f"pulse_in_{side}_s"), fit.get(f"pulse_charge_{side}_s")
+    if not inputs or not charges or len(inputs) != len(charges) or len(inputs) < 2:
+        raise ValueError(f"the fit lacks the pump's {side} charge table")
+    width = lock_width(fit, side)
+    if width <= 0:
+        raise ValueError(f"the {side} converter replays no pulse in lock ({width * 1e12:.0f} ps)")
+    wider = width + fit[f"conv_gain_{side}"] * WANDER
+    widths = np.concatenate([[0.0], inputs])
+    carried = np.concatenate([[0.0], np.maximum(charges, 0.0)])
+
+    # The model's table goes on along its last slope beyond the widest pulse
+    def charge(w):
+        if w <= widths[-1]:
+            return float(np.interp(w, widths, carried))
+        return float(carried[-1] + (w - widths[-1]) * (carried[-1] - carried[-2]) / (widths[-1] - widths[-2]))
+
+    return (charge(wider) - charge(width)) / (wider - width)
+
+
+def pump_current(fit, code, booster=True, incremental=True):
+    """Mean of the up and dn charge rates per second of phase error.
+
+    In booster mode four firings pass through the converters, and the incremental rate takes the
+    pump's charge slope at the lock width. The DC rate and the bypass mode take the DC currents.
+    """
     gain = fit["detector_gain"]
     if booster:
-        return gain * 4 * (fit["i_up_quarter"][code] * fit["conv_gain_up"]
-                           + fit["i_dn_quarter"][code] * fit["conv_gain_dn"]) / 2
+        slope = {side: charge_slope(fit, side) if incremental else 1.0 for side in ("up", "dn")}
+        return gain * 4 * (fit["i_up_quarter"][code] * fit["conv_gain_up"] * slope["up"]
+                           + fit["i_dn_quarter"][code] * fit["conv_gain_dn"] * slope["dn"]) / 2
     return gain * (fit["i_up_full"][code] + fit["i_dn_full"][code]) / 2
+
+
+def firing_delays(fit):
+    """Delays of the four firings' charge after the detector's pulse."""
+    first = fit["fire_offset_s"] + fit["fire_to_pump_s"]
+    return [first + k / (4 * REF_HZ) for k in range(4)]
+
+
+def step_loop(fit, n, band, vctrl, code=4):
+    """The linear loop at a held band and vctrl, as oshspur.loopgain takes it."""
+    return {"icp": pump_current(fit, code), "kvco": float(blocks.kvco(fit, band, vctrl)), "n": n,
+            "r1": fit["r1"], "c1": fit["c1"], "c2": fit["c2"], "delays": firing_delays(fit), "period": 1 / REF_HZ}
 
 
 def landing(fit, n, band):

@@ -7,6 +7,7 @@ import pytest
 
 from model import behaviour, linear
 from model import fit as blocks
+from oshspur import loopgain
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -119,13 +120,20 @@ def width_waves(up_lost=50e-12, dn_lost=30e-12, up=6e-6, dn=5e-6, step=2e-12, se
 def test_pump_widths_give_the_charge_of_each_side():
     result = blocks.fit_pump_widths(width_waves(), 1.8, 6e-6, 5e-6)
     assert result["pulse_in_up_s"] == pytest.approx(list(blocks.PULSE_WIDTHS), abs=3e-12)
-    assert result["pulse_charge_up_s"][0] == pytest.approx(50e-12, abs=3e-12)
-    assert result["pulse_charge_up_s"][-1] == pytest.approx(950e-12, abs=3e-12)
-    assert result["pulse_charge_dn_s"][0] == pytest.approx(70e-12, abs=3e-12)
-    assert result["pulse_charge_dn_s"][3] == pytest.approx(270e-12, abs=3e-12)
+    at = {round(width * 1e12): index for index, width in enumerate(blocks.PULSE_WIDTHS)}
+    assert result["pulse_charge_up_s"][at[100]] == pytest.approx(50e-12, abs=3e-12)
+    assert result["pulse_charge_up_s"][at[1000]] == pytest.approx(950e-12, abs=3e-12)
+    assert result["pulse_charge_dn_s"][at[100]] == pytest.approx(70e-12, abs=3e-12)
+    assert result["pulse_charge_dn_s"][at[300]] == pytest.approx(270e-12, abs=3e-12)
     # Read against 1.5 times the DC current, each width carries two thirds
     scaled = blocks.fit_pump_widths(width_waves(), 1.8, 9e-6, 5e-6)
-    assert scaled["pulse_charge_up_s"][-1] == pytest.approx(950e-12 / 1.5, abs=3e-12)
+    assert scaled["pulse_charge_up_s"][at[1000]] == pytest.approx(950e-12 / 1.5, abs=3e-12)
+
+
+def test_pump_widths_are_dense_at_the_lock_widths():
+    widths = np.array(blocks.PULSE_WIDTHS)
+    near = widths[(widths >= 0.1e-9) & (widths <= 0.2e-9)]
+    assert np.all(np.diff(near) <= 20.001e-12) and near[0] == pytest.approx(0.1e-9) and near[-1] == pytest.approx(0.2e-9)
 
 
 def test_pump_widths_reject_a_missing_pulse_a_dead_side_and_a_short_run():
@@ -354,6 +362,62 @@ def test_loop_rejects_a_negative_value():
         linear.bandwidth_and_margin(-24e-6, 175e6, 14, 26e3, 30e-12, 1.25e-12, 0)
 
 
+def pump_fit(reset=0.12e-9, gain_up=1.0, gain_dn=1.0, offset_up=0.0, offset_dn=0.0):
+    """Converters and a pump whose charge table turns on at 0.1 ns with a slope of 2, then 1.2, then 1."""
+    table = {"pulse_in_up_s": [0.1e-9, 0.15e-9, 0.2e-9, 0.3e-9], "pulse_charge_up_s": [0.0, 0.1e-9, 0.16e-9, 0.26e-9]}
+    table |= {"pulse_in_dn_s": table["pulse_in_up_s"], "pulse_charge_dn_s": table["pulse_charge_up_s"]}
+    return table | {"reset_delay_s": reset, "conv_gain_up": gain_up, "conv_gain_dn": gain_dn,
+                    "conv_offset_up_s": offset_up, "conv_offset_dn_s": offset_dn, "detector_gain": 1.0,
+                    "i_up_quarter": [6e-6] * 8, "i_dn_quarter": [5e-6] * 8, "i_up_full": [24e-6] * 8,
+                    "i_dn_full": [20e-6] * 8}
+
+
+def test_lock_width_is_the_reset_delay_through_the_converter():
+    fit = pump_fit(reset=0.18e-9, gain_up=0.96, offset_up=-22e-12, gain_dn=1.0, offset_dn=-42e-12)
+    assert linear.lock_width(fit, "up") == pytest.approx(0.96 * 0.18e-9 - 22e-12)
+    assert linear.lock_width(fit, "dn") == pytest.approx(0.138e-9)
+
+
+def test_charge_slope_from_the_lock_width_up():
+    # Inside the turn-on segment, inside the next, across the node at 0.15 ns, past the table's end
+    assert linear.charge_slope(pump_fit(reset=0.12e-9), "up") == pytest.approx(2.0)
+    assert linear.charge_slope(pump_fit(reset=0.16e-9), "up") == pytest.approx(1.2)
+    assert linear.charge_slope(pump_fit(reset=0.14e-9), "dn") == pytest.approx((0.1 + 0.005 * 1.2 - 0.08) / 0.015)
+    assert linear.charge_slope(pump_fit(reset=0.35e-9), "up") == pytest.approx(1.0)
+    # A converter of half the gain widens the replay by half the wander, which stays short of the node
+    half = pump_fit(reset=0.28e-9, gain_up=0.5)
+    assert linear.lock_width(half, "up") == pytest.approx(0.14e-9)
+    assert linear.charge_slope(half, "up") == pytest.approx(2.0)
+
+
+def test_charge_slope_rejects_a_dead_replay_and_a_missing_table():
+    with pytest.raises(ValueError, match="replays no pulse"):
+        linear.charge_slope(pump_fit(reset=0.1e-9, offset_dn=-0.12e-9), "dn")
+    with pytest.raises(ValueError, match="charge table"):
+        linear.charge_slope({key: value for key, value in pump_fit().items() if key != "pulse_charge_up_s"}, "up")
+
+
+def test_incremental_pump_current_takes_each_side_at_its_lock_width():
+    fit = pump_fit(reset=0.12e-9) | {"pulse_charge_dn_s": [0.0, 0.06e-9, 0.12e-9, 0.22e-9]}
+    # up: slope 2 at 0.12 ns; dn: 1.2 there
+    assert linear.pump_current(fit, 4, incremental=False) == pytest.approx(4 * (6e-6 + 5e-6) / 2)
+    assert linear.pump_current(fit, 4) == pytest.approx(4 * (6e-6 * 2.0 + 5e-6 * 1.2) / 2)
+    assert linear.pump_current(fit, 4, booster=False) == pytest.approx(22e-6)
+    swapped = fit | {"i_up_quarter": [5e-6] * 8, "i_dn_quarter": [6e-6] * 8}
+    assert linear.pump_current(swapped, 4) == pytest.approx(4 * (5e-6 * 2.0 + 6e-6 * 1.2) / 2)
+
+
+def test_step_loop_takes_the_firings_after_the_detector():
+    fit = synthetic_fit() | pump_fit() | {"r1": 26e3, "c1": 30e-12, "c2": 1.25e-12, "fire_offset_s": 2.84e-9,
+                                          "fire_to_pump_s": 1.31e-9}
+    loop = linear.step_loop(fit, 14, 7, 0.9)
+    assert loop["delays"] == pytest.approx([4.15e-9, 9.15e-9, 14.15e-9, 19.15e-9])
+    assert np.mean(loop["delays"]) == pytest.approx(2.84e-9 + 1.31e-9 + 3 * 20e-9 / 8)
+    assert loop["kvco"] == pytest.approx(680e6 * 0.25)
+    assert loop["icp"] == pytest.approx(linear.pump_current(fit, 4))
+    assert (loop["n"], loop["r1"], loop["period"]) == (14, 26e3, pytest.approx(20e-9))
+
+
 def synthetic_fit(k1=0.25):
     fit = blocks.fit_band_map(band_table(k1=k1, k2=0.0), 1.8)
     fit |= {"vdd": 1.8, "vpre": 0.9, "vlo": 0.374, "vhi": 1.350}
@@ -447,6 +511,64 @@ def test_lock_figures_without_lock():
     assert bench.lock_figures({"logic_lock": np.array([]), "ref_d": np.array([1e-9])}, 1e-6) == (None, None)
 
 
+# SPEED
+
+SPEED_LOG = """Transient timepoints = 789
+Total analysis time (seconds) = 36.0965
+Transient analysis time = {seconds}
+AC analysis time = 0
+"""
+
+
+def test_transient_seconds_leave_out_the_operating_point():
+    bench = bench_module()
+    assert bench.transient_seconds(SPEED_LOG.format(seconds="26.6671")) == pytest.approx(26.6671)
+    with pytest.raises(RuntimeError, match="no transient analysis time"):
+        bench.transient_seconds("Total analysis time (seconds) = 36.0965\n")
+
+
+def speed_run(bench, monkeypatch, frequency, seconds="26.6"):
+    seen = {}
+
+    def run(folder, deck, name):
+        seen.update(deck=deck, name=name)
+        (folder / f"{name}.log").write_text(SPEED_LOG.format(seconds=seconds))
+        t = np.arange(0, bench.TOP_RUN, 1e-12)
+        return {"time": t, "v(xpll.ph0)": 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)}
+
+    monkeypatch.setattr(bench.loop_bench, "run", run)
+    return seen
+
+
+def test_top_speed_times_the_top_at_the_fitted_landing(tmp_path, monkeypatch):
+    bench = bench_module()
+    fit = synthetic_fit()
+    seen = speed_run(bench, monkeypatch, 700e6)
+    per_us, band, vctrl = bench.top_speed(tmp_path / "top", "h.spice", "c.spice", "tt", 1.8, fit)
+    assert per_us == pytest.approx(26.6 / 0.02)
+    assert band == linear.search_band(fit, 14) and vctrl == pytest.approx(linear.landing(fit, 14, band)[0])
+    assert seen["name"] == "top_speed"
+    assert f".ic v(vctrl)={vctrl:.6f}" in seen["deck"]
+    assert "xpll " in seen["deck"] and "ring_model" not in seen["deck"]
+    step = float(next(line for line in seen["deck"].splitlines() if line.startswith(".tran")).split()[1])
+    assert step == pytest.approx(20e-9 / 14 / 50, rel=1e-3)
+
+
+def test_top_speed_takes_the_ring_steps_at_ff(tmp_path, monkeypatch):
+    bench = bench_module()
+    seen = speed_run(bench, monkeypatch, 650e6)
+    bench.top_speed(tmp_path / "top", "h.spice", "c.spice", "ff", 1.89, synthetic_fit() | {"vdd": 1.89})
+    step = float(next(line for line in seen["deck"].splitlines() if line.startswith(".tran")).split()[1])
+    assert step == pytest.approx(20e-9 / 13 / 100, rel=1e-3)
+
+
+def test_top_speed_refuses_a_ring_off_its_target(tmp_path, monkeypatch):
+    bench = bench_module()
+    speed_run(bench, monkeypatch, 560e6)
+    with pytest.raises(RuntimeError, match="560.0 MHz"):
+        bench.top_speed(tmp_path / "top", "h.spice", "c.spice", "tt", 1.8, synthetic_fit())
+
+
 def test_budget_design_gain_is_one():
     design = linear.DESIGN
     assert design["icp"] * design["r1"] * design["kvco"] / design["n"] == pytest.approx(7.8e6)
@@ -472,17 +594,13 @@ def test_model_step_follows_the_transistor_start():
         bench.model_step(np.array([]))
 
 
-def test_step_error_in_percent_of_the_step():
+def test_step_error_is_the_largest_gain_difference():
     bench = loop_module()
-    transistor = np.array([-500e-12] * 3 + [-300e-12, -100e-12] + [0.0] * 6)
-    model = transistor.copy()
-    model[4] += 60e-12
-    assert bench.step_error(model, transistor, 0.5e-9) == pytest.approx(12.0)
-    model[7] -= 80e-12
-    assert bench.step_error(model, transistor, 0.5e-9) == pytest.approx(16.0)
-    assert bench.step_error(transistor, model, 0.5e-9) == pytest.approx(16.0)
-    with pytest.raises(ValueError, match="common reference cycles"):
-        bench.step_error(model[:5], transistor, 0.5e-9)
+    assert bench.step_error(1.0, 1.08) == pytest.approx(8.0)
+    assert bench.step_error(1.08, 1.0) == pytest.approx(8.0)
+    assert bench.step_error(0.95, 1.0) == pytest.approx(100 * (1 / 0.95 - 1))
+    assert bench.step_error(1.0, 0.95) == pytest.approx(5.0)
+    assert bench.step_error(0.85, 0.87) == pytest.approx(15.0)
 
 
 def test_stored_comparison_fails_without_a_band_or_a_run(tmp_path, capsys):
@@ -491,35 +609,50 @@ def test_stored_comparison_fails_without_a_band_or_a_run(tmp_path, capsys):
         bench.compare_stored("tt", tmp_path, None, tmp_path / "out")
     with pytest.raises(SystemExit, match="phase_error"):
         bench.compare_stored("tt", tmp_path, 4, tmp_path / "out")
+    (tmp_path / "phase_error.txt").write_text("# ref_edge_s phase_error_s\n1e-7 -5e-10 3\n1.2e-7 -4e-10 3\n")
+    with pytest.raises(SystemExit, match="two columns"):
+        bench.compare_stored("tt", tmp_path, 4, tmp_path / "out")
     assert "cpu_minutes" in capsys.readouterr().out
 
 
-def test_compare_model_starts_from_the_transistor_step(tmp_path, monkeypatch, capsys):
+STEP_LOOP = {"icp": 24e-6, "kvco": 187e6, "n": 14, "r1": 26e3, "c1": 30e-12, "c2": 1.25e-12,
+             "delays": [4.15e-9 + k * 5e-9 for k in range(4)]}
+
+
+def test_compare_model_fits_the_loop_gain_of_both_runs(tmp_path, monkeypatch, capsys):
     bench = loop_module()
     monkeypatch.setattr(bench, "model_vctrl", lambda fit, band, target: 0.9)
+    monkeypatch.setattr(bench.linear, "step_loop", lambda fit, n, band, vctrl: STEP_LOOP)
+    ref_edges = 130e-9 + 20e-9 * np.arange(38)
+    transistor = loopgain.step_response(STEP_LOOP, ref_edges - ref_edges[0], -511e-12, settled=5e-12, gain=1.04)
     seen = {}
 
     class Behaviour:
         @staticmethod
         def step_response(fit, n, band, vctrl, step, span, folder, pump_lead):
             seen.update(step=step, span=span, band=band, vctrl=vctrl, pump_lead=pump_lead)
-            return np.arange(12) * 20e-9, np.concatenate([[-511e-12, -300e-12], np.full(10, -100e-12)])
+            edges = 19e-9 + 20e-9 * np.arange(38)
+            return edges, loopgain.step_response(STEP_LOOP, edges - edges[0], -step, gain=0.92)
 
-    transistor = np.concatenate([[-511e-12, -250e-12], np.full(10, -100e-12)])
-    bench.compare_model(Behaviour, {}, 14, 4, transistor, 240e-9, tmp_path)
-    assert seen == {"step": pytest.approx(511e-12), "span": 240e-9, "band": 4, "vctrl": 0.9, "pump_lead": bench.PUMP_LEAD}
+    bench.compare_model(Behaviour, {}, 14, 4, ref_edges, transistor, tmp_path)
+    assert seen == {"step": pytest.approx(511e-12), "span": pytest.approx(760e-9), "band": 4, "vctrl": 0.9,
+                    "pump_lead": bench.PUMP_LEAD}
     stored = np.loadtxt(tmp_path / "model_phase_error.txt")
-    assert stored[1] == pytest.approx([20e-9, -300e-12])
+    assert stored[0] == pytest.approx([19e-9, -511e-12])
     printed = capsys.readouterr().out
     assert "model_step_ps = 511.0" in printed
-    assert "step_error_pct = 10.00" in printed
+    assert "gain_transistor = 1.0400" in printed
+    assert "gain_model = 0.9200" in printed
+    assert "settled_transistor_ps = 5.0" in printed
+    assert "gain_model_vs_transistor_pct = 11.54" in printed
+    assert "step_error_pct = 11.54" in printed
 
 
 def test_compare_model_refuses_a_run_far_from_the_step(tmp_path, monkeypatch):
     bench = loop_module()
     monkeypatch.setattr(bench, "model_vctrl", lambda fit, band, target: 0.9)
-    with pytest.raises(ValueError):
-        bench.compare_model(None, {}, 14, 4, np.array([-100e-12, 0.0]), 40e-9, tmp_path)
+    with pytest.raises(ValueError, match="off lock"):
+        bench.compare_model(None, {}, 14, 4, np.array([0.0, 20e-9]), np.array([-100e-12, 0.0]), tmp_path)
 
 
 # START OF A RUN
