@@ -12,7 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from oshspur import measure, sim, spectrum  # noqa: E402
+from model import behaviour, linear  # noqa: E402
+from model import fit as blocks  # noqa: E402
+from oshspur import loopgain, measure, sim, spectrum  # noqa: E402
 from oshspur.top import CELLS, PORTS, codes  # noqa: E402
 
 REF_PERIOD = 20e-9
@@ -481,37 +483,48 @@ def model_step(errors):
     return step
 
 
-def step_error(model_errors, errors, step):
-    """Largest difference of two phase-step responses, cycle by cycle from the first reference edge, in percent of the step."""
-    count = min(len(model_errors), len(errors))
-    if count < 10:
-        raise ValueError(f"only {count} common reference cycles in the model and transistor runs")
-    return float(np.max(np.abs(np.asarray(model_errors[:count]) - np.asarray(errors[:count]))) / step * 100)
+def step_error(transistor, model):
+    """Largest difference of the fitted loop gains in percent: model against transistors, and each against the linear loop."""
+    return max(loopgain.gain_differences(transistor, model).values())
 
 
-def compare_model(behaviour, fit, n, band, errors, span, folder):
-    """The model's response to the transistor run's own step over span, written beside the run, with its figures printed."""
+def compare_model(behaviour, fit, n, band, ref_edges, errors, folder):
+    """The model's response to the transistor run's own step, written beside the run, and the loop gain fitted to each run."""
     step = model_step(errors)
+    span = ref_edges[-1] - ref_edges[0] + REF_PERIOD
     vctrl = model_vctrl(fit, band, n / REF_PERIOD)
     model_ref, model_errors = behaviour.step_response(fit, n, band, vctrl, step, span, folder / "model_step", pump_lead=PUMP_LEAD)
     np.savetxt(folder / "model_phase_error.txt", np.column_stack([model_ref, model_errors]), header="ref_edge_s phase_error_s")
     print(f"model_step_ps = {step * 1e12:.1f}")
-    print(f"step_error_pct = {step_error(model_errors, errors, PHASE_STEP):.2f}")
+
+    # LOOP GAIN FITTED TO EACH RUN
+    loop = linear.step_loop(fit, n, band, vctrl)
+    fitted = {"transistor": loopgain.fit_gain(loop, ref_edges, errors, PHASE_STEP),
+              "model": loopgain.fit_gain(loop, model_ref, model_errors, PHASE_STEP)}
+    print(f"linear_icp_ua = {loop['icp'] * 1e6:.2f}")
+    print(f"linear_kvco_mhz_per_v = {loop['kvco'] / 1e6:.1f}")
+    for name, result in fitted.items():
+        print(f"gain_{name} = {result['gain']:.4f}")
+        print(f"settled_{name}_ps = {result['settled_s'] * 1e12:.1f}")
+        print(f"fit_residual_{name}_ps = {result['residual_s'] * 1e12:.1f}")
+    differences = loopgain.gain_differences(fitted["transistor"]["gain"], fitted["model"]["gain"])
+    for name, value in differences.items():
+        print(f"gain_{name}_pct = {value:.2f}")
+    print(f"step_error_pct = {max(differences.values()):.2f}")
 
 
 def compare_stored(corner, run, band, folder):
     """The step comparison alone, against the transistor phase errors and the cells that a finished run left in its folder."""
-    api = model_api()
     run, folder = run.resolve(), folder.resolve()
     try:
-        if api is None or corner not in SETUP or band is None or not 0 <= band < 16:
-            raise ValueError("a stored comparison needs the model, a known corner and the run's band")
-        blocks, behaviour = api
+        if corner not in SETUP or band is None or not 0 <= band < 16:
+            raise ValueError("a stored comparison needs a known corner and the run's band")
         stored = np.loadtxt(run / "phase_error.txt", ndmin=2)
-        ref_edges, errors = stored[:, 0], stored[:, 1]
+        if stored.shape[1] != 2:
+            raise ValueError(f"{run / 'phase_error.txt'} does not hold two columns")
         n = SETUP[corner]["n"]
         fit = blocks.fit_blocks(corner, run / "header.spice", run / "cells.spice", folder / "fit", n=n)
-        compare_model(behaviour, fit, n, band, errors, ref_edges[-1] - ref_edges[0] + REF_PERIOD, folder)
+        compare_model(behaviour, fit, n, band, stored[:, 0], stored[:, 1], folder)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"cpu_minutes = {cpu_minutes():.1f}")
         sys.exit(str(error))
@@ -524,14 +537,8 @@ def print_figures(figures, digits=5):
 
 
 def model_api():
-    """The model's block fit and behavioural loop, or None while they are not in the tree."""
-    try:
-        from model import behaviour, fit as blocks
-    except ImportError:
-        return None
-    needed = (hasattr(blocks, "fit_blocks") and hasattr(behaviour, "ring_subcircuit")
-              and hasattr(behaviour, "ring_initial") and hasattr(behaviour, "step_response"))
-    return (blocks, behaviour) if needed else None
+    """The model's block fit and behavioural loop."""
+    return blocks, behaviour
 
 
 def main():
@@ -579,7 +586,7 @@ def main():
         # SETTLING RUN, FITTED RING, DIVIDER AND TAPS
         else:
             if api is None:
-                raise SimulationError("the settling run needs the model's fit_blocks and ring_subcircuit, which are not in the tree")
+                raise SimulationError("the settling run needs the model, which --no-model leaves out")
             blocks, behaviour = api
             fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd, n)
             vctrl = model_vctrl(fit, preset["band"], n / REF_PERIOD)
@@ -607,7 +614,7 @@ def main():
             blocks, behaviour = api
             if whole:
                 fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd, n)
-            compare_model(behaviour, fit, n, preset["band"], errors, ref_edges[len(errors) - 1] - ref_edges[0] + REF_PERIOD, folder)
+            compare_model(behaviour, fit, n, preset["band"], ref_edges[:len(errors)], errors, folder)
     except (SimulationError, RuntimeError, ValueError) as error:
         print(f"cpu_minutes = {cpu_minutes():.1f}")
         sys.exit(str(error))

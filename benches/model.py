@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 
 import argparse
+import importlib.util
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,14 +18,17 @@ from model import fit as blocks  # noqa: E402
 from oshspur import measure, sim  # noqa: E402
 from oshspur.top import CELLS  # noqa: E402
 
+_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
+loop_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop_bench)
+
 LOCK_N = (12, 14, 16)
 LOCK_RUN = 40e-6
 SETTLED_WINDOW = 1e-6  # the last stretch of the run, after lock has held for SETTLED_RUN
 SETTLED_ERROR = 150e-12  # the lock rows' own figure for a settled loop
 
-# The whole transistor top at tt, from the loop bench's own run (doc/loop.md): about 1.3 s of CPU
-# per simulated nanosecond at 50 steps a VCO cycle.
-TRANSISTOR_CPU_PER_US = 1.3e3
+TOP_RUN = 20e-9  # whole transistor top timed for the speed ratio
+TOP_PUMP, TOP_REFERENCE = 2e-9, 3e-9
 
 
 def lock_figures(edges, t_stop):
@@ -39,6 +44,34 @@ def lock_figures(edges, t_stop):
     return float(lock[0] - behaviour.RESET_RELEASE), float(np.max(np.abs(errors)))
 
 
+def transient_seconds(log):
+    """ngspice's own CPU time of the transient analysis, which leaves out loading and the operating point."""
+    found = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)
+    if not found:
+        raise RuntimeError("ngspice printed no transient analysis time")
+    return float(found[-1])
+
+
+def top_speed(folder, header, netlist, corner, vdd, fit):
+    """Transient CPU seconds per simulated microsecond of the whole transistor top, at the band and vctrl the fit gives for the target."""
+    n = blocks.CORNER_N[corner]
+    band = linear.search_band(fit, n)
+    vctrl, _, _ = linear.landing(fit, n, band)
+    preset = {"band": band, "vctrl": vctrl}
+    deck = loop_bench.top_deck(header, netlist, corner, vdd, preset, TOP_PUMP, TOP_REFERENCE, TOP_RUN,
+                               f"oshspur top speed {corner}", ["v(xpll.ph0)", "v(fb)"])
+    folder.mkdir(parents=True, exist_ok=True)
+    waves = loop_bench.run(folder, deck, "top_speed")
+
+    # The ring must run near the target, or the deck timed something else
+    settled = waves["time"] > TOP_RUN / 2
+    frequency = measure.frequency(waves["time"][settled], waves["v(xpll.ph0)"][settled], vdd / 2)
+    if abs(frequency / (n * linear.REF_HZ) - 1) > 0.1:
+        raise RuntimeError(f"the timed top runs at {frequency / 1e6:.1f} MHz, not near {n * linear.REF_HZ / 1e6:.0f} MHz")
+    seconds = transient_seconds((folder / "top_speed.log").read_text())
+    return seconds / (TOP_RUN * 1e6), band, vctrl
+
+
 def main():
     parser = argparse.ArgumentParser(description="Behavioural loop model: block fits, linear loop, noise budget, lock from reset")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -49,12 +82,13 @@ def main():
     if corner not in blocks.CORNER_N:
         sys.exit(f"no model setup for corner {corner}")
     folder, header, netlist, vdd = sim.bench_setup(corner, args.out, f"model/bench_{corner}", CELLS)
-    failed = []
+    failed, cost = [], {}
+    mark = sim.cpu_minutes()
 
     # BLOCK FITS
     fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd=vdd)
+    cost["fits"], mark = sim.cpu_minutes() - mark, sim.cpu_minutes()
     print(f"kvco_band7_mhz_per_v = {blocks.kvco(fit, 7, fit['vpre']) / 1e6:.1f}")
-    print(f"icp_booster_code4_ua = {linear.pump_current(fit, 4) * 1e6:.2f}")
     print(f"icp_bypass_code4_ua = {linear.pump_current(fit, 4, booster=False) * 1e6:.2f}")
     print(f"r1_kohm = {fit['r1'] / 1e3:.2f}")
     print(f"c1_pf = {fit['c1'] * 1e12:.2f}")
@@ -66,6 +100,15 @@ def main():
     # Input width in excess of the detector's own pulse that the converters swallow
     dead = max(-fit[f"conv_offset_{side}_s"] / fit[f"conv_gain_{side}"] for side in ("up", "dn")) - fit["reset_delay_s"]
     print(f"conv_dead_zone_ps = {dead * 1e12:.0f}")
+
+    # PUMP GAIN AT THE LOCK WIDTH
+    for side in ("up", "dn"):
+        print(f"lock_width_{side}_ps = {linear.lock_width(fit, side) * 1e12:.1f}")
+        print(f"charge_slope_{side} = {linear.charge_slope(fit, side):.3f}")
+    incremental, dc = linear.pump_current(fit, 4), linear.pump_current(fit, 4, incremental=False)
+    print(f"icp_booster_code4_ua = {dc * 1e6:.2f}")
+    print(f"icp_incremental_code4_ua = {incremental * 1e6:.2f}")
+    print(f"icp_incremental_ratio = {incremental / dc:.3f}")
 
     # LINEAR LOOP
     rows = linear.analyse(fit)
@@ -94,7 +137,7 @@ def main():
         if row["end"] == "low":
             rising = blocks.frequency(fit, row["band"], fit["vhi"]) - blocks.frequency(fit, row["band"], fit["vlo"])
             kvco_per_f = float(rising) / (row["n"] * linear.REF_HZ) / (fit["vhi"] - fit["vlo"])
-            ratio = linear.pump_current(fit, row["code"]) / linear.pump_current(fit, 4)
+            ratio = linear.pump_current(fit, row["code"], incremental=False) / linear.pump_current(fit, 4, incremental=False)
             residues.append(abs(ratio * kvco_per_f / 0.25 - 1))
     print(f"trim_residue_pct = {100 * max(residues):.2f}")
 
@@ -110,14 +153,15 @@ def main():
                 "f_ref": linear.REF_HZ, "f_vco": n * linear.REF_HZ, "band": band}
         result = noise.budget(corner, header, netlist, folder / "noise", loop)
         print(f"jitter_ps = {result['jitter_ps']:.3f}")
+    cost["noise"], mark = sim.cpu_minutes() - mark, sim.cpu_minutes()
 
     # LOCK FROM RESET WITH THE LOGIC
     model_cpu, simulated, lock_times = 0.0, 0.0, []
     for n in LOCK_N:
         run_folder = folder / f"lock_n{n}"
-        edges, cpu, _ = behaviour.lock_run(fit, n, run_folder, LOCK_RUN)
+        edges, _, log = behaviour.lock_run(fit, n, run_folder, LOCK_RUN)
         t_stop = max(max(times) for times in edges.values() if len(times))
-        model_cpu, simulated = model_cpu + cpu, simulated + t_stop
+        model_cpu, simulated = model_cpu + transient_seconds(log), simulated + t_stop
         lock_time, settled_error = lock_figures(edges, t_stop)
         if lock_time is None:
             failed.append(f"N = {n}: the logic never asserted lock in {LOCK_RUN * 1e6:.0f} us")
@@ -132,10 +176,21 @@ def main():
     if len(lock_times) == len(LOCK_N):
         print(f"lock_us = {max(lock_times) * 1e6:.2f}")
 
-    # SPEED AND COST
+    cost["lock"], mark = sim.cpu_minutes() - mark, sim.cpu_minutes()
+
+    # SPEED AGAINST THE WHOLE TRANSISTOR TOP
+    top_per_us, top_band, top_vctrl = top_speed(folder / "top", header, netlist, corner, vdd, fit)
+    cost["top"] = sim.cpu_minutes() - mark
     per_us = model_cpu / (simulated * 1e6)
+    print(f"top_band = {top_band}")
+    print(f"top_vctrl = {top_vctrl:.4f}")
+    print(f"top_cpu_s_per_us = {top_per_us:.1f}")
     print(f"model_cpu_s_per_us = {per_us:.3f}")
-    print(f"model_speedup = {TRANSISTOR_CPU_PER_US / per_us:.0f}")
+    print(f"model_speedup = {top_per_us / per_us:.0f}")
+
+    # COST
+    for part, minutes in cost.items():
+        print(f"cpu_{part}_minutes = {minutes:.2f}")
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
 
     if failed:
