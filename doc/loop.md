@@ -31,7 +31,7 @@ The run lasts 0.75 us after the first reference edge at 50 time steps a VCO cycl
 
 ## Step comparison with the model
 
-`model.behaviour.step_response` runs the behavioural loop from the same band, the vctrl of the fitted map at the target and a 0.5 ns step. `step_error_pct` is the largest difference of the two phase-error sequences, reference cycle by reference cycle from the first edge, in percent of the step. The transistor side is the whole loop at tt and the settling run at ss and ff.
+`model.behaviour.step_response` runs the behavioural loop from the same band, the vctrl of the fitted map at the target and the transistor run's own first error. The linear loop's gain is then fitted by least squares to every reference cycle of each run (doc/model.md), and `step_error_pct` is the largest of three differences in percent: the model's fitted gain against the transistors', and each against the linear loop's own gain of 1. The transistor side is the whole loop at tt and the settling run at ss and ff.
 
 ## Figures
 
@@ -40,7 +40,8 @@ The run lasts 0.75 us after the first reference edge at 50 time steps a VCO cycl
 | lock_error_ps | whole loop (tt), settling (ss, ff) | largest abs(fb - ref) over the last 16 reference cycles |
 | peak_error_ns | the same | largest abs(fb - ref) over the run |
 | first_error_ps | the same | fb - ref at the first reference edge, about -500 ps |
-| step_error_pct | the same against the model | largest difference of the step responses, percent of the step |
+| step_error_pct | the same against the model | largest difference of the loop gains fitted to both runs and of the linear loop's, in percent |
+| gain_transistor, gain_model | the same against the model | loop gain, over the linear loop's, fitted to each run |
 | fire_count_min, fire_count_max | whole loop (tt), ten cycles (ss, ff) | fewest and most rising edges of `fire` in a reference cycle, over ten cycles |
 | period_count_min, period_count_max, periods_ok | the same | ph0 periods in each feedback cycle, and 1 when every cycle holds exactly N |
 | filter_charge_fc, cycles_mean_error_ps, charge_sign_ok | the same | net charge into C1 and C2 over the ten cycles, the mean phase error, and 1 when both have the same sign |
