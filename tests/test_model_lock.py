@@ -69,7 +69,7 @@ def test_trim_residue_of_a_known_ring_and_pump(monkeypatch, kvco_per_f, code_rat
         return target * (1 + kvco_per_f * (vctrl - 0.9)) * (1 + 0.1 * band)
 
     monkeypatch.setattr(bench.blocks, "frequency", frequency)
-    monkeypatch.setattr(bench.linear, "pump_current", lambda fit, code, booster=True: 24e-6 * (code_ratio if code == 1 else 1.0))
+    monkeypatch.setattr(bench.linear, "pump_current", lambda fit, code, booster=True, incremental=True: 24e-6 * (code_ratio if code == 1 else 1.0))
     fit = {"vlo": low, "vhi": high}
     assert bench.trim_residue(fit, n, 0, 1) == pytest.approx(expected, abs=1e-9)
     # Band 1 runs 10 % faster per volt here, so its Kvco/f is 10 % higher
