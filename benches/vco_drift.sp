@@ -276,5 +276,6 @@ while direction < 2
   let direction = direction + 1
 end
 rusage all
+shell python3 $ROOT/oshspur/ngspice_cpu.py --name ngspice_cpu_minutes
 .endc
 .end

@@ -48,3 +48,15 @@ def target_band(table, target_mhz=TARGET_MHZ):
         return abs(np.interp((vctrl.min() + vctrl.max()) / 2, vctrl[order], f_mhz[order]) - target_mhz)
 
     return min(bands, key=error)
+
+
+def map_difference(table, reference):
+    """Largest |f / f_reference - 1| in percent over the points of two maps, and its (band, vctrl)."""
+    points = {(band, round(vctrl, 4)): f_mhz for band, rows in table.items() for vctrl, f_mhz in rows}
+    others = {(band, round(vctrl, 4)): f_mhz for band, rows in reference.items() for vctrl, f_mhz in rows}
+    if not points or points.keys() != others.keys():
+        raise ValueError("the two maps do not hold the same bands and points")
+    if any(f_mhz <= 0 for f_mhz in others.values()):
+        raise ValueError("a reference frequency is zero or negative")
+    worst = max(points, key=lambda point: abs(points[point] / others[point] - 1))
+    return 100 * abs(points[worst] / others[worst] - 1), worst

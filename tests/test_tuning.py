@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from oshspur.tuning import band_kvco, kvco_over_f, kvco_spread, target_band
+from oshspur.tuning import band_kvco, kvco_over_f, kvco_spread, map_difference, target_band
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = np.linspace(0.35, 1.45, 7)
@@ -110,7 +110,7 @@ def test_target_band_nearest_mid(order):
 
 # POST SCRIPT
 
-def write_run(folder, table, log="Total elapsed time (seconds) = 150.0 \n"):
+def write_run(folder, table, log="Total elapsed time (seconds) = 900.0\nngspice_cpu_minutes = 2.50\n"):
     rows = ["band vctrl f_mhz"] + [f"{band} {v} {f}" for band, points in table.items() for v, f in points]
     (folder / "vco_freq.txt").write_text("\n".join(rows) + "\n")
     (folder / "run.log").write_text(log)
@@ -137,21 +137,24 @@ def test_post_figures(tmp_path):
     assert values["kvco_spread_pct"] == pytest.approx(100 * (1 / (1 - 0.25 * 0.55) - 1), abs=0.06)
     assert values["kvco_mid_per_v"] == pytest.approx(0.25, rel=1e-2)
     assert values["f_min_mhz"] == pytest.approx(500 * math.exp(-0.25 * 0.55), rel=1e-3)
-    assert values["cpu_minutes"] == pytest.approx(2.5)
+    assert 2.5 <= values["cpu_minutes"] < 2.6
+    assert "map_difference_pct" not in values
 
 
 def test_post_time_only(tmp_path):
-    (tmp_path / "run.log").write_text("Total CPU time (seconds) = 90.0\n")
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 300.0\nngspice_cpu_minutes = 1.50\n")
     done = post(tmp_path, "--time-only")
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"cpu_minutes": 1.5}
+    assert list(figures(done.stdout)) == ["cpu_minutes"]
+    assert 1.5 <= figures(done.stdout)["cpu_minutes"] < 1.6
 
 
-def test_post_missing_time(tmp_path):
-    write_run(tmp_path, {band: exponential(500, 0.25) for band in range(16)}, log="no time here\n")
+@pytest.mark.parametrize("log", ["Total elapsed time (seconds) = 150.0\n", "ngspice_cpu_minutes = soon\n"])
+def test_post_missing_or_garbled_time(tmp_path, log):
+    write_run(tmp_path, {band: exponential(500 * 1.05**band, 0.25) for band in range(16)}, log=log)
     done = post(tmp_path)
     assert done.returncode != 0
-    assert "rusage" in done.stderr
+    assert "ngspice_cpu_minutes" in done.stderr
 
 
 def test_post_short_band(tmp_path):
@@ -164,7 +167,7 @@ def test_post_short_band(tmp_path):
 
 
 def test_post_missing_map(tmp_path):
-    (tmp_path / "run.log").write_text("Total CPU time (seconds) = 90.0\n")
+    (tmp_path / "run.log").write_text("ngspice_cpu_minutes = 1.50\n")
     done = post(tmp_path)
     assert done.returncode != 0
     assert "vco_freq.txt" in done.stderr
@@ -174,12 +177,60 @@ def test_post_writes_band_map(tmp_path):
     table = {band: exponential(500 * 1.05**band, 0.25) for band in range(16)}
     write_run(tmp_path, table)
     out = tmp_path / "map.csv"
-    done = post(tmp_path, "--csv", out)
+    done = post(tmp_path, "--csv", out, "--source", "vco bench at tt")
     assert done.returncode == 0, done.stderr
     lines = out.read_text().splitlines()
-    assert lines[0].startswith("# written by signoff sim") and "schematic" in lines[0]
+    assert lines[0] == "# generated file, do not edit: vco bench at tt"
     assert lines[1] == "band,vctrl,f_mhz"
     assert len(lines) == 2 + 16 * len(WINDOW)
     band, vctrl, f_mhz = lines[2].split(",")
     assert (band, vctrl) == ("0", "0.3500")
     assert float(f_mhz) == pytest.approx(500 * math.exp(-0.25 * 0.55), abs=0.01)
+
+
+def test_post_csv_needs_source(tmp_path):
+    write_run(tmp_path, {band: exponential(500 * 1.05**band, 0.25) for band in range(16)})
+    done = post(tmp_path, "--csv", tmp_path / "map.csv")
+    assert done.returncode != 0
+    assert not (tmp_path / "map.csv").exists()
+
+
+def test_post_against_written_map(tmp_path):
+    table = {band: exponential(500 * 1.05**band, 0.25) for band in range(16)}
+    write_run(tmp_path, table)
+    assert post(tmp_path, "--csv", tmp_path / "map.csv", "--source", "first run").returncode == 0
+    table[6] = [(v, f * (1.002 if i == 3 else 1)) for i, (v, f) in enumerate(table[6])]
+    write_run(tmp_path, table)
+    done = post(tmp_path, "--against", tmp_path / "map.csv")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["map_difference_pct"] == pytest.approx(0.2, abs=0.002)
+    assert (values["map_difference_band"], values["map_difference_vctrl"]) == (6, pytest.approx(0.9))
+
+
+# MAP DIFFERENCE
+
+@pytest.mark.parametrize("scale", [1.003, 0.997])
+def test_map_difference_either_sign(scale):
+    reference = {0: exponential(600, 0.25), 1: exponential(650, 0.25)}
+    table = {0: exponential(600, 0.25), 1: [(v, f * (scale if v > 1.4 else 1)) for v, f in exponential(650, 0.25)]}
+    difference, (band, vctrl) = map_difference(table, reference)
+    assert difference == pytest.approx(0.3, rel=1e-6)
+    assert (band, vctrl) == (1, pytest.approx(1.45))
+
+
+@pytest.mark.parametrize("order", [(1.001, 1.004), (1.004, 1.001)])
+def test_map_difference_picks_the_larger(order):
+    reference = {0: exponential(600, 0.25), 1: exponential(650, 0.25)}
+    table = {band: [(v, f * order[band]) for v, f in reference[band]] for band in (0, 1)}
+    difference, (band, _) = map_difference(table, reference)
+    assert difference == pytest.approx(0.4, rel=1e-6)
+    assert band == order.index(1.004)
+
+
+def test_map_difference_needs_the_same_points():
+    reference = {0: exponential(600, 0.25)}
+    with pytest.raises(ValueError):
+        map_difference({0: exponential(600, 0.25)[:-1]}, reference)
+    with pytest.raises(ValueError):
+        map_difference({1: exponential(600, 0.25)}, reference)
