@@ -1,98 +1,123 @@
 #!/usr/bin/env python3
-"""CPU time of every bench run in a sign-off output folder, and the total."""
-
 import argparse
 import re
 import sys
 from pathlib import Path
 
-PRINTED = re.compile(r"(?m)^\s*cpu_minutes\s*=\s*([-+0-9.eE]+)\s*$")
-ANALYSIS = re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)")
+PRINTED = re.compile(r"(?m)^\s*cpu_minutes\s*=\s*(\S+)\s*$")
+
+# A post script's figure includes the deck's, and a command bench has no run.log.
+LOGS = ("post.log", "command.log", "run.log")
 
 
-def run_seconds(folder):
-    """Seconds from the oldest to the newest file in one run folder, or None for a folder with fewer than two files."""
-    times = [path.stat().st_mtime for path in Path(folder).rglob("*") if path.is_file()]
+class MissingTime(ValueError):
+    pass
+
+
+def span_seconds(folders):
+    """Seconds from the oldest to the newest file in the folders, or None with fewer than two files."""
+    times = [path.stat().st_mtime for folder in folders for path in Path(folder).rglob("*") if path.is_file()]
     return max(times) - min(times) if len(times) > 1 else None
 
 
 def run_cpu(folder):
-    """CPU seconds of one run and where the figure comes from.
-
-    A command bench prints cpu_minutes itself (command.log). A plain deck leaves ngspice's
-    analysis times in run.log. A run with neither is timed by the span of its files, which equals its CPU time only
-    while every run has a core of its own, so it is marked wall.
-    """
-    logs = [Path(folder) / name for name in ("command.log", "run.log", "post.log")]
-    text = "".join(log.read_text(errors="replace") for log in logs if log.is_file())
-    log = Path(folder)
-    printed = PRINTED.findall(text)
-    if not printed and re.search(r"(?m)^\s*cpu_minutes\b", text):
-        raise ValueError(f"{log}: a cpu_minutes line that is not a number")
-    if printed:
-        return float(printed[-1]) * 60, "cpu"
-    analyses = ANALYSIS.findall(text)
-    if analyses:
-        return sum(float(value) for value in analyses), "cpu"
-    seconds = run_seconds(folder)
-    return seconds, "wall"
+    """CPU seconds of one run, from the last cpu_minutes line of its first log that prints one."""
+    folder = Path(folder)
+    for name in LOGS:
+        log = folder / name
+        if not log.is_file():
+            continue
+        found = PRINTED.findall(log.read_text(errors="replace"))
+        if not found:
+            continue
+        try:
+            minutes = float(found[-1])
+        except ValueError:
+            raise MissingTime(f"{log}: cpu_minutes is '{found[-1]}', not a number") from None
+        if not minutes >= 0:
+            raise MissingTime(f"{log}: cpu_minutes is {found[-1]}")
+        return minutes * 60
+    raise MissingTime(f"{folder}: no cpu_minutes line in {', '.join(LOGS)}")
 
 
-def table(spec_folder):
-    rows = []
-    for run in sorted(Path(spec_folder).glob("*/*")):
-        if run.is_dir():
-            seconds, source = run_cpu(run)
-            rows.append((run.parent.name, run.name, seconds, source))
-    return rows
+def runs(spec_folder):
+    """(bench, run, folder) of every run folder under a spec folder."""
+    return [(run.parent.name, run.name, run) for run in sorted(Path(spec_folder).glob("*/*")) if run.is_dir()]
 
 
-def fault_rows(faults_folder):
-    """Runs of every planted fault, each a copy of the project that reruns the benches of its row."""
-    rows = []
+def fault_runs(faults_folder):
+    """(fault, bench and run, folder) of every rerun of the planted faults."""
+    found = []
     for spec in sorted(Path(faults_folder).glob("*/run/spec")):
-        for bench, point, seconds, source in table(spec):
-            rows.append((spec.parent.parent.name, f"{bench} {point}", seconds, source))
-    return rows
+        found += [(spec.parent.parent.name, f"{bench} {point}", folder) for bench, point, folder in runs(spec)]
+    return found
 
 
-def print_rows(rows, first):
-    total = 0.0
-    per_group = {}
-    for group, point, seconds, source in rows:
-        minutes = None if seconds is None else seconds / 60
-        print(f"{group:<{first}} {point:<28} {'none' if minutes is None else f'{minutes:.1f}':>8}  {source}")
-        if minutes is not None:
-            total += minutes
-            per_group[group] = per_group.get(group, 0.0) + minutes
+def table(rows):
+    """Rows of (group, run, cpu seconds or None, wall seconds or None), group lines, and the failures."""
+    lines, failures, groups = [], [], {}
+    for group, point, folder in rows:
+        try:
+            cpu = run_cpu(folder)
+        except MissingTime as error:
+            cpu = None
+            failures.append(str(error))
+        lines.append((group, point, cpu, span_seconds([folder])))
+        groups.setdefault(group, []).append((cpu, folder))
+    totals = []
+    for group, entries in groups.items():
+        cpu = None if any(seconds is None for seconds, _ in entries) else sum(seconds for seconds, _ in entries)
+        totals.append((group, "all runs", cpu, span_seconds([folder for _, folder in entries])))
+    return lines, totals, failures
+
+
+def minutes(seconds):
+    return "none" if seconds is None else f"{seconds / 60:.1f}"
+
+
+def show(title, rows, width):
+    lines, totals, failures = table(rows)
+    print(f"{title:<{width}} {'run':<28} {'cpu_min':>8} {'wall_min':>9}")
+    for group, point, cpu, wall in lines:
+        print(f"{group:<{width}} {point:<28} {minutes(cpu):>8} {minutes(wall):>9}")
     print()
-    for group, minutes in per_group.items():
-        print(f"{group:<{first}} {'all runs':<28} {minutes:>8.1f}")
-    return total
+    for group, point, cpu, wall in totals:
+        print(f"{group:<{width}} {point:<28} {minutes(cpu):>8} {minutes(wall):>9}")
+    cpu = None if failures else sum(seconds for _, _, seconds, _ in lines)
+    wall = span_seconds([folder for _, _, folder in rows])
+    print(f"{'all':<{width}} {'':<28} {minutes(cpu):>8} {minutes(wall):>9}")
+    return cpu, failures
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="CPU time of every bench run and fault rerun of a sign-off run.")
     parser.add_argument("folder", nargs="?", default="build/signoff/oshspur/spec")
     parser.add_argument("--faults", help="the run's faults folder, whose reruns count towards the total")
     args = parser.parse_args()
-    rows = table(args.folder)
-    if not rows:
+
+    benches = runs(args.folder)
+    if not benches:
         sys.exit(f"no bench runs under {args.folder}")
-    print(f"{'bench':<10} {'run':<28} {'minutes':>8}  source")
-    total = print_rows(rows, 10)
-    print(f"{'total':<10} {'':<28} {total:>8.1f}")
-    if args.faults is None:
-        return
-    faults = fault_rows(args.faults)
-    if not faults:
-        sys.exit(f"no fault runs under {args.faults}")
-    width = max(len(row[0]) for row in faults)
+    faults = []
+    if args.faults is not None:
+        faults = fault_runs(args.faults)
+        if not faults:
+            sys.exit(f"no fault runs under {args.faults}")
+
+    # The wall column is the span of each run's files, so runs that overlapped are not added up.
+    bench_cpu, failures = show("bench", benches, 10)
+    fault_cpu = 0.0
+    if faults:
+        print()
+        fault_cpu, more = show("fault", faults, max(len(fault) for fault, _, _ in faults))
+        failures += more
+
+    if failures:
+        sys.exit("runs with no CPU figure, so the total is not given:\n" + "\n".join(failures))
     print()
-    print(f"{'fault':<{width}} {'run':<28} {'minutes':>8}  source")
-    fault_total = print_rows(faults, width)
-    print(f"{'faults':<{width}} {'':<28} {fault_total:>8.1f}")
-    print(f"sign-off CPU minutes, benches and faults: {total + fault_total:.1f}")
+    print(f"sign-off CPU minutes, benches and fault reruns: {(bench_cpu + fault_cpu) / 60:.1f}")
+    everything = [folder for _, _, folder in benches + faults]
+    print(f"sign-off wall minutes, span of every run folder: {minutes(span_seconds(everything))}")
 
 
 if __name__ == "__main__":
