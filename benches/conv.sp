@@ -188,5 +188,6 @@ echo "bypass_delay_ps = $&bypass_ps"
 echo "bypass_width_error_ps = $&bypass_width_ps"
 echo "power_mw = $&power_mw"
 echo "failed_measurements = $&failures"
+shell python3 $ROOT/oshspur/ngspice_cpu.py
 .endc
 .end

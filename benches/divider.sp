@@ -105,5 +105,6 @@ foreach ratio 12 16
 end
 echo "div_ok = $&all_ok"
 echo "fb_period_err = $&worst_err"
+shell python3 $ROOT/oshspur/ngspice_cpu.py
 .endc
 .end

@@ -234,5 +234,6 @@ echo "spacing_err_ps = $&worst"
 echo "firings = $&firings"
 echo "last_fire_margin_ns = $&margin"
 echo "last_fire_lead_ns = $&lead"
+shell python3 $ROOT/oshspur/ngspice_cpu.py
 .endc
 .end

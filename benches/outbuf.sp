@@ -170,5 +170,6 @@ let chop_ok = chop_ok*(v(dutyc)[length(v(dutyc)) - 1] gt half)
 echo "chop_ok = $&chop_ok"
 echo "code_below = $&below"
 rusage time
+shell python3 $ROOT/oshspur/ngspice_cpu.py
 .endc
 .end
