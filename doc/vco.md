@@ -45,23 +45,25 @@ Phase to ring node: ph0 and ph4 come from stage 1 (pos1, neg1), ph1 and ph5 from
 
 ## Band map
 
-The testbench benches/vco.sp feeds ibvco from the bias cell, loads each phase with its next stage (ph0, ck0 and ck4 20 fF, the other phases 12 fF), drives vctrl through 26 kohm with 1.25 pF on the node, and feeds the band bits through 1 kohm. It runs every band at seven points spread evenly over the window. Each point is a transient from the operating point, 50 steps a period, measured over three periods of ph0 from the fifth rising edge. benches/vco_post.py reduces the map.
+The testbench benches/vco.sp feeds ibvco from the bias cell, loads each phase with its next stage (ph0, ck0 and ck4 20 fF, the other phases 12 fF), drives vctrl through 26 kohm with 1.25 pF on the node, and feeds the band bits through 1 kohm. It measures every band at seven points spread evenly over the window.
+
+Each vctrl point is one transient from the operating point, 12 ns of start-up for band 0, then the band code stepped from 0 to 15 with 4 ns of settling after each step. Three periods of ph0 are timed in each band, counted from a falling edge, and must end before the next step. The window of each band is sized from the same band's frequency at the point below, and the time step from band 15's, so band 15 runs about 50 steps a period and the lower bands more. vctrl is not stepped inside a run, because the square-law fold of the tuning path takes 30 to 50 ns to follow a step (doc/notes/vco-fold-settling.md). The structure and its agreement with the earlier map of one run a point are in doc/notes/vco-band-stepped-map.md. benches/vco_post.py reduces the map.
 
 Kvco/f at each point is the derivative of a second-order fit through neighbouring points, divided by the frequency. The spread is the largest |Kvco/f(v) / Kvco/f(mid) - 1| over the window. The target band is the band whose mid-window frequency is nearest 700 MHz.
 
-The figures below come from `signoff sim -j 1 signoff/oshspur.toml vco --corner C`, one corner a run, on the schematic, with the estimated wire loads in the cell and the kit's resistor and capacitor corners. CPU time is the bench's own cpu_minutes figure, taken on a machine shared with other runs.
+The figures below come from `python3 tools/vco_bandmaps.py`, which runs `signoff sim signoff/oshspur.toml vco --corner C` one corner at a time on the schematic (estimated wire loads in the cell, the kit's resistor and capacitor corners, cells at commit 12c2414) and copies each map into tests/cases/vco_bandmap_tt.csv, _ss.csv and _ff.csv. Those files are generated and name their run on the first line. CPU is the bench's cpu_minutes, the CPU time of ngspice and the post script on a machine shared with other runs.
 
 | Corner | f_min (MHz) | f_max (MHz) | Least overlap (%) | Target band | Kvco/f at mid, target band (1/V) | Kvco/f at mid, all bands (1/V) | Spread, target band (%) | Spread, bands covering 600 to 800 MHz (%) | Spread, worst band (%) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 444.7 | 1276.0 | 72.5 | 4 | 0.270 | 0.223 to 0.293 | 3.1 | 7.4 (bands 0 to 8) | 8.3 (band 12) | 5.3 |
-| ss, 1.71 V, 125 C, R and C high | 399.8 | 1034.8 | 72.5 | 7 | 0.236 | 0.205 to 0.262 | 3.8 | 9.0 (bands 2 to 13) | 9.0 (band 12) | 5.2 |
-| ff, 1.89 V, -40 C, R and C low | 501.4 | 1527.8 | 74.9 | 2 | 0.302 | 0.221 to 0.316 | 8.3 | 8.3 (bands 0 to 5) | 12.4 (band 12) | 8.9 |
+| tt, 1.8 V, 27 C | 445.7 | 1268.7 | 72.6 | 4 | 0.270 | 0.228 to 0.294 | 3.3 | 4.2 (bands 0 to 8) | 5.5 (band 15) | 3.35 |
+| ss, 1.71 V, 125 C, R and C high | 401.3 | 1031.0 | 72.4 | 7 | 0.235 | 0.209 to 0.262 | 5.8 | 7.8 (bands 2 to 13) | 7.8 (band 13) | 3.05 |
+| ff, 1.89 V, -40 C, R and C low | 501.8 | 1521.0 | 75.0 | 2 | 0.298 | 0.233 to 0.314 | 5.4 | 5.8 (bands 0 to 5) | 8.0 (band 14) | 4.06 |
 
-The maps are kept in tests/cases/vco_bandmap_tt.csv, _ss.csv and _ff.csv, and doc/plots/tuning.png shows them with Kvco/f against its mid-window value. The ring started by itself at every one of the 336 points.
+doc/plots/tuning.png shows the three maps with Kvco/f against its mid-window value. The ring started by itself in each of the 21 runs, and every band step kept it running.
 
-The range rows hold with the plan's margins. At ss the top band reaches 1035 MHz, 18 % above the 880 MHz that 800 MHz plus 10 % asks for. At ff the bottom band starts at 501 MHz, 7 % below the 540 MHz that 600 MHz less 10 % asks for. An extracted ring runs slower than its schematic, so the ss margin must be checked again once the cell is drawn.
+The range rows hold with the plan's margins. At ss the top band reaches 1031 MHz, 17 % above the 880 MHz that 800 MHz plus 10 % asks for. At ff the bottom band starts at 502 MHz, 7 % below the 540 MHz that 600 MHz less 10 % asks for. An extracted ring runs slower than its schematic, so the ss margin must be checked again once the cell is drawn.
 
-The row vco_kvco_flat (at most 7 %) is missed at every corner, with 8.3 % at tt, 9.0 % at ss and 12.4 % at ff. At tt and ss, 12 of the 16 bands stay within 5.5 %. The worst readings come from band 5 at tt (7.4 %) and bands 12 to 15, whose points alternate in sign from one step to the next. That points to the measurement noise of the end points (about 2 % of Kvco/f) more than to the tuning curve. At ff (cold) the second square-law NMOS starts later, so most bands read 4 to 8 % low at both ends of the window. Kvco/f at mid window moves with temperature (0.302 at ff and -40 C against 0.236 at ss and 125 C for the target bands), and the pump's gain trim must take out that spread.
+The row vco_kvco_flat (at most 7 %) is met at tt with 5.5 % and missed at ss with 7.8 % and at ff with 8.0 %. At every corner Kvco/f is low at the bottom of the window (3 to 5.5 % below its mid value at tt, 4.5 to 7.8 % at ss, 3.7 to 4.7 % at ff), where the long NMOS of the fold has not yet started. At the top of the window it falls again in the upper bands, most at ff (5 to 8 % low at 1.54 V in every band), because the NMOS on the diode starts later when cold. The curves are smooth from point to point, so these are properties of the tuning path and not of the measurement. Kvco/f at mid window moves with temperature (0.298 at ff and -40 C against 0.235 at ss and 125 C for the target bands), and the pump's gain trim must take out that spread.
 
 ## Drift after lock
 
