@@ -447,5 +447,6 @@ set wr_vecnames
 option numdgt=9
 wrdata duty_out.txt v(out)
 rusage time
+shell python3 $ROOT/oshspur/ngspice_cpu.py --name ngspice_cpu_minutes
 .endc
 .end

@@ -13,14 +13,22 @@ from oshspur.measure import read_wrdata  # noqa: E402
 TARGETS_MHZ = (600, 800)
 FREQUENCY_TOLERANCE = 0.02
 ANALYSIS = re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)")
+# ngspice's analysis time is wall-clock, so the deck prints its own CPU from /proc (oshspur/ngspice_cpu.py).
+NGSPICE_CPU = re.compile(r"(?m)^ngspice_cpu_minutes = (\S+)$")
 
 
 def figures(folder):
     """Figures of every target the deck trimmed, and the reasons for those it could not."""
     log = (folder / "run.log").read_text(errors="replace")
-    analyses = ANALYSIS.findall(log)
-    if not analyses:
+    if not ANALYSIS.search(log):
         raise ValueError("run.log holds no analysis time, so the transient did not finish")
+    cpu = NGSPICE_CPU.findall(log)
+    if not cpu:
+        raise ValueError("run.log holds no ngspice_cpu_minutes line, so the deck's CPU time is unknown")
+    try:
+        ngspice_minutes = float(cpu[-1])
+    except ValueError:
+        raise ValueError(f"ngspice_cpu_minutes is {cpu[-1]!r}, not a number") from None
 
     search = duty.read_search(folder / "duty_search.txt")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -63,8 +71,7 @@ def figures(folder):
                   f"trial{target}_ns = {found['trial_ns']:.1f}",
                   f"outbuf_power{target}_mw = {found['power_mw']:.3f}"]
 
-    ngspice_seconds = sum(float(value) for value in analyses)
-    lines.append(f"cpu_minutes = {(ngspice_seconds + time.process_time()) / 60:.2f}")
+    lines.append(f"cpu_minutes = {ngspice_minutes + time.process_time() / 60:.2f}")
     return lines, failures
 
 

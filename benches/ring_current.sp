@@ -159,5 +159,6 @@ let ratio_tune_legs = tune_legs[0]/tune_legs[1]
 let share_fixed = fixed_legs[1]/rail[1]
 print ratio_ibvco ratio_reference ratio_fixed ratio_correction ratio_unit ratio_tune_linear ratio_tune_square ratio_tune ratio_fixed_legs ratio_tune_legs share_fixed
 rusage all
+shell python3 $ROOT/oshspur/ngspice_cpu.py --name ngspice_cpu_minutes
 .endc
 .end

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -180,3 +182,20 @@ def test_search_failure_raises_on_garbled_results(found):
 def test_search_failure_raises_on_a_bad_tolerance():
     with pytest.raises(ValueError):
         duty.search_failure(800, REACHED, 0)
+
+
+def test_duty_post_needs_the_deck_cpu_line(tmp_path, monkeypatch):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("duty_post", Path(__file__).resolve().parent.parent / "benches/duty_post.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    with pytest.raises(ValueError, match="ngspice_cpu_minutes"):
+        post.figures(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\nngspice_cpu_minutes = fast\n")
+    with pytest.raises(ValueError, match="not a number"):
+        post.figures(tmp_path)
+    (tmp_path / "run.log").write_text("ngspice_cpu_minutes = 0.2\n")
+    with pytest.raises(ValueError, match="did not finish"):
+        post.figures(tmp_path)
