@@ -313,3 +313,88 @@ def kvco(points):
         raise ValueError("every point has the same vctrl, so the slope is undefined")
     slope, _ = np.polyfit(vctrl, f_mhz, 1)
     return float(slope)
+
+
+# LOOP CYCLES
+
+def matched_feedback(ref_edges, fb_edges):
+    """The feedback edge within half a reference period of each reference edge, one each."""
+    ref = _edges("ref_edges", ref_edges)
+    fb = _edges("fb_edges", fb_edges)
+    if ref.size < 2:
+        raise ValueError("need at least 2 reference edges to know the period")
+    period = float(np.median(np.diff(ref)))
+    errors = phase_errors(ref, fb)
+    missing = np.abs(errors) >= period / 2
+    if np.any(missing):
+        index = int(np.argmax(missing))
+        raise ValueError(f"no feedback edge within half a period of reference edge {index} at {ref[index]:.6g} s")
+    matched = ref + errors
+    if np.any(np.diff(matched) <= 0):
+        index = int(np.argmax(np.diff(matched) <= 0))
+        raise ValueError(f"reference edges {index} and {index + 1} share one feedback edge")
+    return matched
+
+
+def cycle_counts(time, fire, ph0, ref_edges, fb_edges, level, cycles):
+    """Rising edges of fire in each reference cycle and of ph0 in each feedback cycle, over the first cycles.
+
+    A reference cycle runs from 1 ns before its edge to 1 ns before the next, so that a firing
+    placed just ahead of the next reference edge still counts in its own cycle. A feedback cycle
+    runs from the feedback edge matched to its reference edge to the next one.
+    """
+    if not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    ref = _edges("ref_edges", ref_edges)
+    if ref.size < cycles + 1:
+        raise ValueError(f"{ref.size} reference edges, need {cycles + 1}")
+    ref = ref[:cycles + 1]
+    fb = matched_feedback(ref, fb_edges)
+    fires = crossings(time, fire, level, "rise")
+    rises = crossings(time, ph0, level, "rise")
+    firings, periods = [], []
+    for k in range(cycles):
+        start, stop = ref[k] - 1e-9, ref[k + 1] - 1e-9
+        firings.append(int(np.count_nonzero((fires >= start) & (fires < stop))))
+        periods.append(int(np.count_nonzero((rises > fb[k]) & (rises <= fb[k + 1]))))
+    return firings, periods
+
+
+def filter_charge(time, vctrl, zero, t_from, t_to, c_zero, c_vctrl):
+    """Net charge into the loop filter between two times, from the voltages on its two capacitors."""
+    time, vctrl = _waveform(time, vctrl)
+    _, zero = _waveform(time, zero)
+    t_from, t_to = _scalar("t_from", t_from), _scalar("t_to", t_to)
+    if not time[0] <= t_from < t_to <= time[-1]:
+        raise ValueError(f"{t_from:.4g} to {t_to:.4g} s is not inside the waveform's {time[0]:.4g} to {time[-1]:.4g} s")
+    c_zero, c_vctrl = _scalar("c_zero", c_zero), _scalar("c_vctrl", c_vctrl)
+    if c_zero <= 0 or c_vctrl <= 0:
+        raise ValueError(f"filter capacitors {c_zero} and {c_vctrl} F must be positive")
+    at = np.interp([t_from, t_to], time, vctrl)
+    zero_at = np.interp([t_from, t_to], time, zero)
+    return float(c_zero * (zero_at[1] - zero_at[0]) + c_vctrl * (at[1] - at[0]))
+
+
+def same_sign(charge, error):
+    """1 when the filter charge and the phase error have one sign and neither is zero, else 0."""
+    charge, error = _scalar("charge", charge), _scalar("error", error)
+    return int(np.sign(charge) == np.sign(error) != 0)
+
+
+def mean_power(time, current, vdd, t_from, t_to):
+    """Mean power (W) that a supply source of vdd delivers between two times.
+
+    ngspice gives a source's current into its positive terminal, so a supply that delivers power
+    reads negative.
+    """
+    time, current = _waveform(time, current)
+    vdd = _scalar("vdd", vdd)
+    t_from, t_to = _scalar("t_from", t_from), _scalar("t_to", t_to)
+    if vdd <= 0:
+        raise ValueError(f"supply {vdd} V must be positive")
+    if not time[0] <= t_from < t_to <= time[-1]:
+        raise ValueError(f"{t_from:.4g} to {t_to:.4g} s is not inside the waveform's {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > t_from) & (time < t_to)
+    grid = np.concatenate([[t_from], time[inside], [t_to]])
+    samples = np.interp(grid, time, current)
+    return float(-np.trapezoid(samples, grid) / (t_to - t_from) * vdd)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from oshspur.spectrum import tone_pp
+from oshspur.spectrum import tone_pp, tones_pp
 
 
 def waveform():
@@ -33,3 +33,37 @@ def test_garbled_input():
     value[100] = np.nan
     with pytest.raises(ValueError):
         tone_pp(time, value, 50e6, 80e-9, 400e-9)
+
+
+def drifting(periods=2):
+    time = np.linspace(0, periods * 20e-9 + 10e-9, 20001)
+    value = (0.9 + 3e-3 * (time / 50e-9) ** 2 + 30e-6 * np.sin(2 * np.pi * 50e6 * time + 0.3)
+             + 10e-6 * np.sin(2 * np.pi * 200e6 * time - 1.1))
+    return time, value
+
+
+@pytest.mark.parametrize("periods", [2, 4])
+def test_tones_fitted_beside_a_drift(periods):
+    time, value = drifting(periods)
+    found = tones_pp(time, value, [50e6, 200e6], 5e-9, 5e-9 + periods * 20e-9, drift_order=4)
+    assert found[50e6] == pytest.approx(60e-6, rel=0.01)
+    assert found[200e6] == pytest.approx(20e-6, rel=0.01)
+
+
+def test_drift_reads_as_a_tone_without_its_terms():
+    time, value = drifting(2)
+    found = tones_pp(time, value, [50e6, 200e6], 5e-9, 45e-9, drift_order=0)
+    assert abs(found[50e6] - 60e-6) > 30e-6
+
+
+def test_tones_pp_refuses_bad_input():
+    time, value = drifting(2)
+    with pytest.raises(ValueError):
+        tones_pp(time, value, [50e6], 5e-9, 40e-9)
+    with pytest.raises(ValueError):
+        tones_pp(time, value, [50e6], 5e-9, 45e-9, drift_order=-1)
+    with pytest.raises(ValueError):
+        tones_pp(time, value, [], 5e-9, 45e-9)
+    value[50] = np.nan
+    with pytest.raises(ValueError):
+        tones_pp(time, value, [50e6], 5e-9, 45e-9)
