@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole transistor top started in lock: spurs on clk_out from both edges, their floor, and the macro's power."""
+"""Whole transistor top started 0.2 ns off lock: counts and charge sign over its first ten cycles, then spurs, their floor and the macro's power."""
 
 import argparse
 import os
@@ -15,11 +15,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from oshspur import measure, spectrum, spur  # noqa: E402
 
-SETTLE = 100e-9
-CYCLES = 16
+SETTLE_CYCLES = 18  # first reference edge to the spur window
+CYCLES = 2  # spur window
 TONES = [50e6, 100e6, 150e6, 200e6]
 DRIFT_ORDER = 4  # polynomial phase wander fitted beside the tones
-VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.ph0)", "v(vctrl)", "i(vsupply)"]
+VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.ph0)", "v(xpll.fire)", "v(vctrl)", "v(xpll.xlpf.zero)",
+           "v(xpll.ibvco)", "i(vsupply)"]
 
 
 def edges(t, value, level, window):
@@ -34,8 +35,18 @@ def clock_spurs(t, value, level, window, drift_order=DRIFT_ORDER):
     return spur.timing_spurs_dbc(rising, falling, TONES, drift_order)
 
 
+def floor_limited(spurs, floor):
+    """Each spur as judged, the larger of the spur and the floor of its run, and whether the floor set it."""
+    floor = measure._scalar("floor", floor)
+    judged = {}
+    for frequency, level in spurs.items():
+        level = measure._scalar(f"spur at {frequency:g} Hz", level)
+        judged[frequency] = (max(level, floor), int(level <= floor))
+    return judged
+
+
 def in_lock_figures(waves, t_ref, window, vdd, kvco):
-    """Phase error, spurs from the clock edges and from vctrl, and supply power over the window."""
+    """Phase error, spurs from the clock edges and from vctrl, band-bias ripple and supply power over the window."""
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
@@ -45,20 +56,15 @@ def in_lock_figures(waves, t_ref, window, vdd, kvco):
     spurs = clock_spurs(t, waves["v(clk_out)"], vdd / 2, window)
     phase_spurs = clock_spurs(t, waves["v(xpll.ph0)"], vdd / 2, window)
     plain = clock_spurs(t, waves["v(clk_out)"], vdd / 2, window, drift_order=0)
-    inside = (t >= window[0]) & (t <= window[1])
-    power = -np.trapezoid(waves["i(vsupply)"][inside], t[inside]) / (window[1] - window[0]) * vdd
-
-    # The loop's own settling is taken off vctrl before its tones, as for the edges.
-    scaled = 2 * (t - window[0]) / (window[1] - window[0]) - 1
-    settling = np.polyfit(scaled[inside], waves["v(vctrl)"][inside], DRIFT_ORDER)
-    ripple = {f: spectrum.tone_pp(t, waves["v(vctrl)"] - np.polyval(settling, scaled), f, *window) for f in (50e6, 200e6)}
+    ripple = spectrum.tones_pp(t, waves["v(vctrl)"], [50e6, 200e6], *window, drift_order=DRIFT_ORDER)
+    band_ripple = spectrum.tones_pp(t, waves["v(xpll.ibvco)"], [50e6], *window, drift_order=DRIFT_ORDER)[50e6]
 
     figures = {
         "first_error_ps": start_error * 1e12,
         "lock_error_ps": np.max(np.abs(errors)) * 1e12,
         "mean_error_ps": np.mean(errors) * 1e12,
-        "spur50_dbc": spurs[50e6],
-        "spur200_dbc": spurs[200e6],
+        "spur50_raw_dbc": spurs[50e6],
+        "spur200_raw_dbc": spurs[200e6],
         "spur100_dbc": spurs[100e6],
         "spur150_dbc": spurs[150e6],
         "spur50_plain_dbc": plain[50e6],
@@ -69,7 +75,8 @@ def in_lock_figures(waves, t_ref, window, vdd, kvco):
     for f, pp in ripple.items():
         figures[f"vctrl_ripple{f / 1e6:.0f}_uv"] = pp * 1e6
         figures[f"vctrl_spur{f / 1e6:.0f}_dbc"] = spur.ripple_spur_dbc(pp, kvco, f)
-    figures["power_mw"] = power * 1e3
+    figures["band_ripple_uv"] = band_ripple * 1e6
+    figures["power_mw"] = measure.mean_power(t, waves["i(vsupply)"], vdd, *window) * 1e3
     return figures
 
 
@@ -77,12 +84,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--steps", type=int, help="time steps a VCO cycle (default: the loop bench's for the corner)")
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="reference cycles before the spur window")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles in the spur window")
     parser.add_argument("--netlist", help="cells to simulate in place of cells/*.spice, outside sign-off")
     parser.add_argument("--out", help="run folder outside sign-off")
     args = parser.parse_args()
     corner = args.corner
     if corner not in loop.SETUP:
         sys.exit(f"no setup for corner {corner}")
+    if args.settle < loop.CYCLES or args.cycles < 1:
+        sys.exit(f"the spur window must follow the {loop.CYCLES} counted cycles and hold at least one cycle")
     n = loop.SETUP[corner]["n"]
     steps = args.steps or loop.RING_STEPS[corner]
     folder, header, netlist, vdd = loop.prepare(corner, args.out, args.netlist, "inlock")
@@ -91,24 +102,29 @@ def main():
         # RING-ONLY PRESET
         # Every deck takes the same step, so the in-lock run repeats the timing run up to the release.
         preset = loop.ring_preset(folder, header, netlist, corner, vdd, log=lambda text: print(f"* {text}"), steps=steps)
+        capacitors = loop.filter_capacitors(folder, header, netlist)
 
         # IN-LOCK RUN
+        # The reference starts 0.2 ns after a feedback edge, so the first ten cycles must correct a
+        # known error, and the spur window opens once the loop has settled from it.
         fb, top_frequency = loop.timing_run(folder, header, netlist, corner, vdd, preset, steps)
-        t_ref, t_pump = loop.reference_start(fb, 0.0)
-        window = (t_ref + SETTLE, t_ref + SETTLE + CYCLES * loop.REF_PERIOD)
+        t_ref, t_pump = loop.reference_start(fb, loop.CYCLES_STEP)
+        window = (t_ref + args.settle * loop.REF_PERIOD, t_ref + (args.settle + args.cycles) * loop.REF_PERIOD)
         deck = loop.top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, window[1] + 1e-9,
                              f"oshspur in lock {corner}", VECTORS, steps=steps)
         waves = loop.run(folder, deck, "inlock")
+        cycles = loop.cycle_figures(waves, t_ref, vdd, n, capacitors)
         figures = in_lock_figures(waves, t_ref, window, vdd, preset["kvco"])
 
         # FLOOR: the ring and output buffer alone, vctrl held, same time step and reference breakpoints.
         # Its window opens once the ring has settled: with nothing to lock it needs no loop settling.
-        floor_window = (loop.RING_SETTLED, loop.RING_SETTLED + CYCLES * loop.REF_PERIOD)
+        floor_window = (loop.RING_SETTLED, loop.RING_SETTLED + args.cycles * loop.REF_PERIOD)
         floor_deck = loop.ring_deck(header, netlist, [(preset["band"], preset["vctrl"])], n, floor_window[1] + 1e-9,
                                     f"oshspur spur floor {corner}", output=True, ref=True, steps=steps)
         floor_waves = loop.run(folder, floor_deck, "floor")
-        floor = clock_spurs(floor_waves["time"], floor_waves["v(clk_out_0)"], vdd / 2, floor_window)
-    except (loop.SimulationError, ValueError) as error:
+        floor = max(clock_spurs(floor_waves["time"], floor_waves["v(clk_out_0)"], vdd / 2, floor_window).values())
+        judged = floor_limited({50e6: figures["spur50_raw_dbc"], 200e6: figures["spur200_raw_dbc"]}, floor)
+    except (OSError, RuntimeError, ValueError) as error:
         print(f"cpu_minutes = {loop.cpu_minutes():.1f}")
         sys.exit(str(error))
 
@@ -117,9 +133,17 @@ def main():
     print(f"preset_vctrl = {preset['vctrl']:.4f}")
     print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.1f}")
     print(f"top_preset_error_pct = {(top_frequency * loop.REF_PERIOD / n - 1) * 100:.3f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    print(f"spur_floor_dbc = {max(floor.values()):.2f}")
+    print(f"filter_c1_pf = {capacitors[0] * 1e12:.3f}")
+    print(f"filter_c2_pf = {capacitors[1] * 1e12:.4f}")
+    loop.print_figures(cycles)
+    print(f"window_start_ns = {args.settle * loop.REF_PERIOD * 1e9:.0f}")
+    print(f"window_cycles = {args.cycles}")
+    loop.print_figures(figures)
+    print(f"spur_floor_dbc = {floor:.2f}")
+    for frequency, (level, on_floor) in judged.items():
+        print(f"spur{frequency / 1e6:.0f}_dbc = {level:.2f}")
+        print(f"spur{frequency / 1e6:.0f}_on_floor = {on_floor}")
+    print("* deck cpu_s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in loop.sim.CPU_SECONDS.items()))
     print(f"cpu_minutes = {loop.cpu_minutes():.1f}")
 
 

@@ -17,7 +17,7 @@ from oshspur.top import CELLS, PORTS, codes  # noqa: E402
 
 REF_PERIOD = 20e-9
 PHASE_STEP = 0.5e-9
-CYCLES_STEP = 0.2e-9  # start of the ten transistor cycles at ss and ff
+CYCLES_STEP = 0.2e-9  # start of the ten transistor cycles of the in-lock run
 CYCLES = 10
 LOOP_RUN = {"tt": 0.75e-6, "ss": 0.9e-6, "ff": 0.9e-6}
 LAST_CYCLES = 16
@@ -28,8 +28,6 @@ STEPS_PER_CYCLE = 50
 # 0.65 (doc/notes/ff-cold-time-step.md). At tt and ss the finer step cost 1.5 to 1.7 times more.
 RING_STEPS = {"tt": STEPS_PER_CYCLE, "ss": STEPS_PER_CYCLE, "ff": 2 * STEPS_PER_CYCLE}
 TIMING_RUN = 60e-9  # holds two feedback edges after 20 ns wherever the ring's start puts them
-C1 = 30e-12
-C2 = 1.25e-12
 
 # Ring-only preset
 RING_SETTLED = 40e-9  # band DAC and ring settled after start, for the floor window and the timing run
@@ -307,30 +305,38 @@ def reference_start(fb, offset):
     return fb[-1] + offset - 50e-12, fb[-2] + 3e-9
 
 
-def cycle_counts(t, fire, ph0, fb_edges, ref_edges, vdd, cycles):
-    """Firings in each reference cycle and ph0 periods in each feedback cycle, over the first cycles."""
-    fires = measure.crossings(t, fire, vdd / 2, "rise")
-    rises = measure.crossings(t, ph0, vdd / 2, "rise")
-    firings, periods = [], []
-    for k in range(cycles):
-        start, stop = ref_edges[k] - 1e-9, ref_edges[k + 1] - 1e-9
-        firings.append(int(np.count_nonzero((fires >= start) & (fires < stop))))
-        after = fb_edges[fb_edges > ref_edges[k] - REF_PERIOD / 2]
-        if len(after) < 2:
-            raise ValueError(f"no whole feedback cycle after reference edge {k}")
-        periods.append(int(np.count_nonzero((rises > after[0]) & (rises <= after[1]))))
-    return firings, periods
+# FILTER CAPACITORS
+
+FILTER_PROBE = 1e6
 
 
-def filter_charge(t, vctrl, zero, t_from, t_to):
-    """Net charge into the filter between two times, from both capacitor voltages."""
-    at = np.interp([t_from, t_to], t, vctrl)
-    zero_at = np.interp([t_from, t_to], t, zero)
-    return C1 * (zero_at[1] - zero_at[0]) + C2 * (at[1] - at[0])
+def filter_capacitor_deck(header, netlist):
+    """The lpf cell alone, both capacitor nodes driven by one AC source each at mid supply, preset off."""
+    lines = ["oshspur filter capacitors", f'.include "{header}"', f'.include "{netlist}"', "",
+             "vsupply vdd 0 {vdd}", "vpre vpre 0 {vdd/2}", "vlo vlo 0 {vdd/4}", "vhi vhi 0 {3*vdd/4}",
+             "vpreset preset 0 0", "vsel0 preset_sel0 0 0", "vsel1 preset_sel1 0 0",
+             "xlpf vdd 0 vctrl vpre vlo vhi preset preset_sel0 preset_sel1 lpf", "",
+             "* Both nodes swing together, so no AC current flows through R1.",
+             "vzero xlpf.zero 0 dc {vdd/2} ac 1", "vvctrl vctrl 0 dc {vdd/2} ac 1", "",
+             ".control", f"ac lin 1 {FILTER_PROBE:g} {FILTER_PROBE:g}",
+             f"let c_zero = -imag(i(vzero)) / (2 * pi * {FILTER_PROBE:g})",
+             f"let c_vctrl = -imag(i(vvctrl)) / (2 * pi * {FILTER_PROBE:g})",
+             'echo "c_zero c_vctrl" > @DATA@', 'echo "$&c_zero $&c_vctrl" >> @DATA@', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_capacitors(folder, header, netlist, name="filter_caps"):
+    """Capacitance (F) of the filter cell on its inner node (C1 side) and on vctrl (C2 side), from the netlist at the corner."""
+    sim.run(folder, name, filter_capacitor_deck(header, netlist).replace("@DATA@", f"{name}.txt"))
+    table = measure.read_table(folder / f"{name}.txt", ["c_zero", "c_vctrl"])
+    c_zero, c_vctrl = float(table["c_zero"][0]), float(table["c_vctrl"][0])
+    if not (c_zero > 0 and c_vctrl > 0):
+        raise SimulationError(f"the filter cell reads {c_zero:.4g} and {c_vctrl:.4g} F on its capacitor nodes")
+    return c_zero, c_vctrl
 
 
 def loop_figures(waves, t_ref, vdd):
-    """Lock figures of a loop run, counts and charge over its first ten cycles, band-bias ripple."""
+    """Lock figures of a loop run, with the band-bias ripple and the power over its last cycles."""
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
@@ -344,22 +350,22 @@ def loop_figures(waves, t_ref, vdd):
         "lock_error_ps": measure.lock_error(ref_edges, fb_edges, LAST_CYCLES) * 1e12,
         "vctrl_end": np.mean(waves["v(vctrl)"][tail]),
         "band_ripple_uv": spectrum.tone_pp(t, waves["v(xpll.ibvco)"], 1 / REF_PERIOD, *window) * 1e6,
-        "loop_power_mw": -np.trapezoid(waves["i(vsupply)"][tail], t[tail]) / (t[tail][-1] - t[tail][0]) * vdd * 1e3,
+        "loop_power_mw": measure.mean_power(t, waves["i(vsupply)"], vdd, *window) * 1e3,
     }
     return figures, errors, ref_edges
 
 
-def cycle_figures(waves, t_ref, vdd, n, cycles=CYCLES):
+def cycle_figures(waves, t_ref, vdd, n, capacitors, cycles=CYCLES):
     """Counts of firings and VCO periods in every cycle, and the sign of the filter charge against the phase error."""
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > t_ref - 1e-9]
     fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
-    if len(ref_edges) < cycles + 1:
-        raise ValueError(f"{len(ref_edges)} reference edges, need {cycles + 1}")
-    firings, periods = cycle_counts(t, waves["v(xpll.fire)"], waves["v(xpll.ph0)"], fb_edges, ref_edges, vdd, cycles)
+    firings, periods = measure.cycle_counts(t, waves["v(xpll.fire)"], waves["v(xpll.ph0)"], ref_edges, fb_edges,
+                                            vdd / 2, cycles)
     errors = measure.phase_errors(ref_edges[:cycles], fb_edges)
-    charge = filter_charge(t, waves["v(vctrl)"], waves["v(xpll.xlpf.zero)"], ref_edges[0] - 1e-9, ref_edges[cycles] - 1e-9)
+    charge = measure.filter_charge(t, waves["v(vctrl)"], waves["v(xpll.xlpf.zero)"], ref_edges[0] - 1e-9,
+                                   ref_edges[cycles] - 1e-9, *capacitors)
     mean_error = float(np.mean(errors))
     return {
         "fire_count_min": min(firings),
@@ -369,7 +375,7 @@ def cycle_figures(waves, t_ref, vdd, n, cycles=CYCLES):
         "periods_ok": int(all(count == n for count in periods)),
         "cycles_mean_error_ps": mean_error * 1e12,
         "filter_charge_fc": charge * 1e15,
-        "charge_sign_ok": int(np.sign(charge) == np.sign(mean_error) != 0),
+        "charge_sign_ok": measure.same_sign(charge, mean_error),
     }
 
 
@@ -534,6 +540,12 @@ def model_api():
     return (blocks, behaviour) if needed else None
 
 
+def fitted_band(fit, target):
+    """Band whose fitted mid-window frequency is nearest the target, as the ring preset picks it."""
+    middle = np.asarray(fit["f_mid_hz"], float)
+    return int(np.argmin(np.abs(np.log(target / middle))))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -552,25 +564,27 @@ def main():
     if corner not in SETUP:
         sys.exit(f"no loop setup for corner {corner}")
     n = SETUP[corner]["n"]
+    target = n / REF_PERIOD
     whole = corner == "tt" or args.full
     folder, header, netlist, vdd = prepare(corner, args.out, args.netlist, "loop_full" if args.full else "loop")
     api = None if args.no_model else model_api()
 
     try:
-        # RING-ONLY PRESET
-        preset = ring_preset(folder, header, netlist, corner, vdd, log=lambda text: print(f"* {text}"))
         print(f"n = {n}")
-        print(f"band = {preset['band']}")
-        print(f"preset_vctrl = {preset['vctrl']:.4f}")
-        print(f"preset_mhz = {preset['frequency'] / 1e6:.3f}")
-        print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.1f}")
 
-        # WHOLE TRANSISTOR LOOP
+        # WHOLE TRANSISTOR LOOP FROM THE RING-ONLY PRESET
         if whole:
+            preset = ring_preset(folder, header, netlist, corner, vdd, log=lambda text: print(f"* {text}"))
+            band = preset["band"]
+            print(f"band = {band}")
+            print(f"preset_vctrl = {preset['vctrl']:.4f}")
+            print(f"preset_mhz = {preset['frequency'] / 1e6:.3f}")
+            print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.1f}")
             stop = args.stop or (2e-6 if args.full else LOOP_RUN[corner])
             waves, t_ref, top_frequency = whole_loop(folder, header, netlist, corner, vdd, preset, PHASE_STEP, stop, "loop")
             figures, errors, ref_edges = loop_figures(waves, t_ref, vdd)
-            figures |= cycle_figures(waves, t_ref, vdd, n)
+            # The counts and the charge sign of the rows come from the in-lock bench; these are the same over this run's first ten cycles.
+            figures |= cycle_figures(waves, t_ref, vdd, n, filter_capacitors(folder, header, netlist))
             np.savetxt(folder / "phase_error.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s phase_error_s")
             print("run_whole_loop = 1")
             print(f"top_preset_error_pct = {(top_frequency * REF_PERIOD / n - 1) * 100:.3f}")
@@ -582,33 +596,26 @@ def main():
                 raise SimulationError("the settling run needs the model's fit_blocks and ring_subcircuit, which are not in the tree")
             blocks, behaviour = api
             fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd, n)
-            vctrl = model_vctrl(fit, preset["band"], n / REF_PERIOD)
-            deck, t_ref = settling_deck(header, netlist, corner, vdd, fit, preset["band"], vctrl, 25e-9,
+            band = fitted_band(fit, target)
+            vctrl = model_vctrl(fit, band, target)
+            deck, t_ref = settling_deck(header, netlist, corner, vdd, fit, band, vctrl, 25e-9,
                                         args.stop or LOOP_RUN[corner], f"oshspur loop settling {corner}")
             waves = run(folder, deck, "settling")
             figures, errors, ref_edges = loop_figures(waves, t_ref, vdd)
             np.savetxt(folder / "phase_error.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s phase_error_s")
             print("run_settling = 1")
+            print(f"band = {band}")
             print(f"model_vctrl = {vctrl:.4f}")
+            print(f"model_kvco_mhz_per_v = {blocks.kvco(fit, band, vctrl) / 1e6:.1f}")
             print_figures({name: figures[name] for name in ("first_error_ps", "peak_error_ns", "lock_error_ps", "vctrl_end")})
-
-            # TEN CYCLES OF THE WHOLE TOP, 0.2 NS OFF LOCK
-            waves, t_ref, top_frequency = whole_loop(folder, header, netlist, corner, vdd, preset, CYCLES_STEP,
-                                                     (CYCLES + 0.5) * REF_PERIOD, "cycles")
-            cycles = cycle_figures(waves, t_ref, vdd, n)
-            window = (t_ref, t_ref + CYCLES * REF_PERIOD)
-            cycles["band_ripple_uv"] = spectrum.tone_pp(waves["time"], waves["v(xpll.ibvco)"], 1 / REF_PERIOD, *window) * 1e6
-            print("run_cycles = 1")
-            print(f"top_preset_error_pct = {(top_frequency * REF_PERIOD / n - 1) * 100:.3f}")
-            print_figures(cycles)
 
         # STEP COMPARISON WITH THE MODEL
         if api is not None:
             blocks, behaviour = api
             if whole:
                 fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd, n)
-            compare_model(behaviour, fit, n, preset["band"], errors, ref_edges[len(errors) - 1] - ref_edges[0] + REF_PERIOD, folder)
-    except (SimulationError, RuntimeError, ValueError) as error:
+            compare_model(behaviour, fit, n, band, errors, ref_edges[len(errors) - 1] - ref_edges[0] + REF_PERIOD, folder)
+    except (OSError, RuntimeError, ValueError) as error:
         print(f"cpu_minutes = {cpu_minutes():.1f}")
         sys.exit(str(error))
     print(f"cpu_minutes = {cpu_minutes():.1f}")
