@@ -43,7 +43,7 @@ test: build pytest signoff
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 
-# Spurs and power started in lock, every corner
+# Ten cycles from 0.2 ns off lock, then spurs and power once settled, every corner
 inlock: setup
 	signoff sim $(CONFIG) inlock --corner tt,ss,ff
 

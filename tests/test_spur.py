@@ -138,3 +138,12 @@ def test_phase_dbc():
     assert phase_dbc(2e-3) == pytest.approx(-60.0)
     with pytest.raises(ValueError):
         phase_dbc(-1e-3)
+
+
+def test_two_reference_cycles_resolve_the_tones_beside_a_wander():
+    # The in-lock window: 40 ns of a 700 MHz clock, 50 ps of 1.5 MHz wander under 1 ps at 50 MHz and 2 ps at 200 MHz
+    rising, falling = clock(cycles=28, modulation=[(1e-12, 50e6, 0.5), (2e-12, 200e6, 0.0), (50e-12, 1.5e6, 0.7)])
+    spurs = timing_spurs_dbc(rising, falling, [50e6, 100e6, 150e6, 200e6], drift_order=4)
+    assert spurs[50e6] == pytest.approx(-53.17, abs=0.2)
+    assert spurs[200e6] == pytest.approx(-47.15, abs=0.2)
+    assert max(spurs[100e6], spurs[150e6]) < -90

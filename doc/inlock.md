@@ -1,6 +1,6 @@
 # In-lock bench
 
-The in-lock bench (`benches/inlock.py`, bench `inlock` of `signoff/oshspur.toml`) runs the whole transistor top `cells/pll.spice` in lock with the booster engaged and measures the spurs on clk_out and the supply power of the macro. Every figure comes from the schematic (hand-written cells with estimated wire loads).
+The in-lock bench (`benches/inlock.py`, bench `inlock` of `signoff/oshspur.toml`) runs the whole transistor top `cells/pll.spice` with the booster engaged, started 0.2 ns off lock. Its first ten reference cycles are the ten transistor cycles of the specification's two-run form and give the counts and the charge sign at every corner. Once the loop has settled, two more reference cycles give the spurs on clk_out, the band-bias ripple and the supply power of the macro. Every figure comes from the schematic (hand-written cells with estimated wire loads).
 
 | Corner | N | Target |
 |---|---|---|
@@ -11,62 +11,82 @@ The in-lock bench (`benches/inlock.py`, bench `inlock` of `signoff/oshspur.toml`
 ## Procedure
 
 - The band and vctrl are found from short runs of the ring and bias cells alone, exactly as in the loop bench (doc/loop.md). The ring's Kvco at that point is measured from two runs 30 mV either side.
+- An AC run of the lpf cell alone at the corner, both capacitor nodes driven together so that no current flows through R1, gives the cell's capacitance on the zero node (C1 side) and on vctrl (C2 side). These go into the filter charge, so the charge follows the kit's capacitor corner and whatever the netlist holds.
 - A timing run of the whole top with the pump and reference held off gives the feedback edges.
-- The in-lock run repeats that deck, enables the pump 3 ns after one feedback edge and starts the reference on the next, so fb and ref are aligned and vctrl is at the target. It runs 100 ns of settling and then 16 reference cycles (320 ns) at 50 time steps a VCO cycle, 100 at ff (doc/notes/ff-cold-time-step.md).
-- A floor run holds the ring's vctrl with a source and drives the output buffer from the ring alone, with the same time step and a 50 MHz pulse source on a dummy load so that the time-step pattern repeats at the reference rate as in the top. Its 16 cycles start at 40 ns, once the ring has settled: with no loop it needs no settling of its own.
+- The in-lock run repeats that deck, enables the pump 3 ns after one feedback edge and starts the reference 0.2 ns after the next one, with vctrl at the preset. It runs 18 reference cycles (360 ns) and then the spur window of 2 reference cycles (40 ns), at 50 time steps a VCO cycle, 100 at ff (doc/notes/ff-cold-time-step.md).
+- A floor run holds the ring's vctrl with a source and drives the output buffer from the ring alone, with the same time step and a 50 MHz pulse source on a dummy load so that the time-step pattern repeats at the reference rate as in the top. Its window of 2 cycles starts at 40 ns, once the ring has settled: with no loop it needs no settling of its own.
 - Every deck holds the output buffer's inputs low and high over its first nanosecond, and every run stops with an error when its initial transient solution holds a node outside -0.5 to 2.5 V (doc/notes/outbuf-false-operating-point.md).
 - The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), at the time step of the in-lock run.
 
-## Spur measurement
+## Ten cycles off lock
 
-The spurs are taken from the edge times of clk_out, both edges, over the 16 cycles (`oshspur/spur.py`). The rising and falling edges are put on a common grid of one period with an offset of their own, so a duty cycle away from 50 % does not read as a spur. The grid and tones at 50, 100, 150 and 200 MHz are fitted together by least squares. A timing tone of peak Δt is a phase modulation of peak φ = 2π f_vco Δt, and its sideband is 20 log10(φ/2) dBc. Edge lists that do not alternate, miss an edge or hold a non-finite value are refused.
+A reference late by 0.2 ns is a negative phase error (fb - ref), so the pump must take charge off the filter and the net charge over the ten cycles must be negative. Started exactly in lock, the mean error would be a few ps set by static offsets and wander, and its sign would be a coin flip.
 
-As a cross-check, the vctrl tone at 50 and 200 MHz is turned into a sideband through the measured Kvco (β = Kvco · V_peak / f_m, 20 log10(β/2)). That figure covers the ripple on the control voltage only. The edge figure also holds what reaches clk_out by other paths, such as supply and load coupling of the flops on ph0 (design review row 27).
+- `fire_count_min` and `fire_count_max` count the rising edges of `fire` in each reference cycle, from 1 ns before its edge to 1 ns before the next.
+- `period_count_min` and `period_count_max` count the rising edges of ph0 in each feedback cycle, between the feedback edges matched to consecutive reference edges. A reference edge with no feedback edge within half a period stops the bench with an error. `periods_ok` is 1 when every cycle holds exactly N.
+- `filter_charge_fc` is the C1-side capacitance times the change of the zero node plus the C2-side capacitance times the change of vctrl, from 1 ns before the first to 1 ns before the eleventh reference edge. `charge_sign_ok` is 1 when it has the sign of `cycles_mean_error_ps`, the mean phase error over the ten cycles, and neither is zero.
 
-We checked the floor of the edge measurement on the ring and buffer alone at tt. It is set by the time step, because ngspice interpolates each edge between time points.
+## Spur window
 
-| Time steps a VCO cycle | Worst tone on clk_out (50 to 200 MHz) |
-|---|---|
-| 50 | -72.5 dBc |
-| 100 | -93.1 dBc |
+The window opens after 18 reference cycles, once the loop has settled from the 0.2 ns start, and holds two. The phase error at the two reference edges of the window reads -23 and -24 ps at tt, -42 and -43 ps at ss, and -24 and -21 ps at ff. doc/notes/inlock-window.md gives the whole error sequence and the choice of both numbers: the floor does not fall with a longer window, and two cycles read the ss spurs within 1 dB of four and eight.
 
-At 50 steps the floor lies more than 30 dB below the -40 dBc stretch limit, so the bench runs at 50 steps to stay near 15 CPU minutes a corner. At ff it runs at 100, which costs less there: at -40 C the ring's restore latches make Newton creep at the longer step (doc/notes/ff-cold-time-step.md). Every run prints its own floor as `spur_floor_dbc`, the worst of the four tones in the floor run.
+The spurs are taken from the edge times of clk_out, both edges, over the window (`oshspur/spur.py`). The rising and falling edges are put on a common grid of one period with an offset of their own, so a duty cycle away from 50 % does not read as a spur. The grid, a phase wander up to the fourth power of time, and tones at 50, 100, 150 and 200 MHz are fitted together by least squares (doc/notes/inlock-spur-wander.md). A timing tone of peak Δt is a phase modulation of peak φ = 2π f_vco Δt, and its sideband is 20 log10(φ/2) dBc. Edge lists that do not alternate, miss an edge or hold a non-finite value are refused.
+
+The floor of the measurement is set by the time step, because ngspice interpolates each edge between time points. `spur_floor_dbc` is the worst of the four tones in the floor run. A spur under that floor is not resolved, so the figures that the rows judge, `spur50_dbc` and `spur200_dbc`, are the larger of the raw spur and the floor, and `spur50_on_floor` and `spur200_on_floor` are 1 where the floor set the figure. The raw spurs are printed as `spur50_raw_dbc` and `spur200_raw_dbc`.
+
+As a cross-check, the vctrl tones at 50 and 200 MHz are fitted beside the same drift terms and turned into a sideband through the measured Kvco (β = Kvco · V_peak / f_m, 20 log10(β/2)). That figure covers the ripple on the control voltage only. The edge figure also holds what reaches clk_out by other paths, such as supply and load coupling of the flops on ph0 (design review row 27).
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| spur50_dbc, spur200_dbc | sidebands at 50 and 200 MHz on clk_out from both edges (spur100_dbc and spur150_dbc for information) |
+| fire_count_min, fire_count_max | fewest and most firings in a reference cycle, first ten cycles |
+| period_count_min, period_count_max, periods_ok | ph0 periods in each feedback cycle of those ten, and 1 when every one holds N |
+| filter_charge_fc, cycles_mean_error_ps, charge_sign_ok | net filter charge and mean phase error over those ten, and 1 when their signs agree |
+| filter_c1_pf, filter_c2_pf | capacitance of the lpf cell on its zero node and on vctrl, from its AC run |
+| first_error_ps | phase error at the first reference edge, about -200 ps |
+| lock_error_ps, mean_error_ps | largest and mean phase error over the spur window |
+| spur50_dbc, spur200_dbc | sidebands at 50 and 200 MHz on clk_out as judged, the larger of the raw spur and the floor |
+| spur50_raw_dbc, spur200_raw_dbc, spur50_on_floor, spur200_on_floor | the raw fit, and 1 where the floor set the judged figure |
+| spur100_dbc, spur150_dbc | raw sidebands at 100 and 150 MHz, for information |
+| spur50_plain_dbc, spur200_plain_dbc | the fit without the drift terms, for information |
 | ph0_spur50_dbc, ph0_spur200_dbc | the same measurement on ph0, which clocks the divider and the firing timing |
-| vctrl_ripple50_uv, vctrl_ripple200_uv | peak-to-peak tone of vctrl over the 16 cycles |
-| vctrl_spur50_dbc, vctrl_spur200_dbc | sidebands predicted from those tones and Kvco |
+| vctrl_ripple50_uv, vctrl_ripple200_uv, vctrl_spur50_dbc, vctrl_spur200_dbc | peak-to-peak vctrl tones over the window and the sidebands predicted from them and Kvco |
+| band_ripple_uv | peak-to-peak 50 MHz tone on ibvco over the window |
 | spur_floor_dbc | worst tone of the floor run |
-| power_mw | mean supply power of the whole macro over the 16 cycles |
-| first_error_ps, lock_error_ps, mean_error_ps | phase error (fb - ref) at the first reference edge, and largest and mean over the 16 cycles |
+| power_mw | mean supply power of the whole macro over the window |
 | cpu_minutes | CPU time of the script and every ngspice run |
 
 ## Results
 
-Every figure below comes from the schematic, from the sign-off run of commit 5c353df (`signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone). The ff decks ran at 100 time steps a VCO cycle, tt and ss at 50.
+Every figure below comes from the schematic, from hand runs of this bench on the cells of commit a57c2a9 (`python3 benches/inlock.py --corner C --out build/run/inlock_C`). The ff decks ran at 100 time steps a VCO cycle, tt and ss at 50.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | band, preset vctrl (V) | 4, 0.8132 | 8, 0.9013 | 1, 0.8727 | |
 | Kvco at the preset (MHz/V) | 187.0 | 172.6 | 198.5 | |
 | top_preset_error_pct | -0.019 | 0.003 | 0.004 | |
-| first_error_ps | -8.4 | -10.0 | -10.2 | |
-| lock_error_ps, mean_error_ps (measured cycles) | 27.2, -6.6 | 60.5, -50.7 | 13.8, -13.1 | |
-| spur50_dbc | -70.5 | -74.4 | -85.5 | at most -35 (stretch -40) |
-| spur200_dbc | -74.0 | -80.8 | -84.6 | at most -35 (stretch -40) |
-| spur50_plain_dbc, spur200_plain_dbc | -73.9, -77.6 | -62.4, -77.3 | -84.7, -84.5 | |
-| ph0_spur50_dbc, ph0_spur200_dbc | -72.1, -61.8 | -65.1, -65.7 | -69.7, -71.9 | |
-| vctrl_spur50_dbc, vctrl_spur200_dbc | -94.9, -95.7 | -112.2, -102.7 | -127.2, -119.0 | |
-| spur_floor_dbc | -64.8 | -69.3 | -78.8 | |
-| power_mw | 5.50 | 5.47 | 5.94 | at most 14 (tt) |
-| cpu_minutes | 13.9 | 12.5 | 21.3 | |
+| filter_c1_pf, filter_c2_pf | 30.03, 1.264 | 33.69, 1.419 | 26.56, 1.118 | |
+| fire_count_min, fire_count_max | 4, 4 | 4, 4 | 4, 4 | 4 |
+| period_count_min, period_count_max, periods_ok | 14, 14, 1 | 15, 15, 1 | 13, 13, 1 | N, 1 |
+| cycles_mean_error_ps, filter_charge_fc | -83.4, -22.4 | -131.5, -35.1 | -71.2, -24.5 | same sign |
+| charge_sign_ok | 1 | 1 | 1 | 1 |
+| first_error_ps | -208.3 | -209.8 | -210.2 | |
+| lock_error_ps, mean_error_ps (window) | 24.0, -23.7 | 43.4, -42.6 | 24.4, -22.9 | |
+| spur50_raw_dbc, spur200_raw_dbc | -65.3, -68.6 | -72.1, -78.1 | -78.7, -87.5 | |
+| spur_floor_dbc | -66.2 | -68.6 | -77.5 | |
+| spur50_dbc (on the floor) | -65.3 (no) | -68.6 (yes) | -77.5 (yes) | at most -35 (stretch -40) |
+| spur200_dbc (on the floor) | -66.2 (yes) | -68.6 (yes) | -77.5 (yes) | at most -35 (stretch -40) |
+| spur100_dbc, spur150_dbc | -68.7, -68.7 | -74.6, -77.1 | -85.3, -91.2 | |
+| spur50_plain_dbc, spur200_plain_dbc | -63.5, -69.7 | -68.0, -79.0 | -78.2, -85.7 | |
+| ph0_spur50_dbc, ph0_spur200_dbc | -67.4, -59.9 | -65.6, -65.2 | -65.7, -72.6 | |
+| vctrl_spur50_dbc, vctrl_spur200_dbc | -109.9, -102.6 | -102.5, -105.1 | -112.6, -106.2 | |
+| band_ripple_uv | 0.0003 | 0.0005 | 0.0002 | at most 40 |
+| power_mw | 5.49 | 5.47 | 5.94 | at most 14 (tt) |
+| cpu_minutes | 12.1 | 9.6 | 17.7 | |
 
-Both spurs meet the limit and the stretch limit at every corner. Since the pump keeps its bias while pump_en is low (doc/notes/cp-enable-biased.md), the loop stays near lock over the measured cycles: within 27 ps at tt and 14 ps at ff. At ss the mean error over the window is -51 ps and the largest 61 ps, so the loop is still moving there. What holds it off zero was not traced. A hand run with every deck at 100 steps a cycle read the same at ss (-49.8 ps mean, 58.2 ps largest) and -20.3 ps mean at tt (step_convergence on `signoff/pending`, doc/notes/ff-cold-time-step.md). The fit's polynomial terms take the slow part off (doc/notes/inlock-spur-wander.md). Without them the fit reads -62.4 dBc or lower at 50 MHz and -77.3 dBc or lower at 200 MHz. At tt the 200 MHz spur on clk_out lies 12 dB below the same tone on ph0, so the separate restore stage for the output buffer does its work (design review row 27). The ff figures of the run of d1632c9 (-64.5 and -60.5 dBc, 93 ps of error) came from 50-step decks whose edges carried a numerical error (doc/notes/ff-cold-time-step.md).
+Both spurs meet the limit and the stretch limit at every corner. Only the 50 MHz spur at tt reads above its floor, by 0.9 dB. Every other judged spur is the floor of its run, so the rows hold the measurement's resolution there, 26 dB or more under the stretch limit. At tt the 200 MHz tone on ph0 reads -59.9 dBc, 6 dB above the floor at which clk_out reads, so the separate restore stage for the output buffer still does its work (design review row 27). The band-bias ripple is a few nV because the supply is ideal, so the figure is printed as it is (`as_printed`).
 
 ## CPU time
 
-In the sign-off run of 5c353df the bench took 13.9 CPU minutes at tt, 12.5 at ss and 21.3 at ff, out of 47.7 for its three corners (61.4 in the run of d1632c9, when the ff decks ran at 50 steps a cycle and needed about twice the Newton iterations a time point of tt; doc/notes/ff-cold-time-step.md).
+Before this form the bench started in lock, settled 100 ns and measured 16 cycles, with the ten cycles run separately by the loop bench at ss and ff. It took 13.9, 12.5 and 21.3 CPU minutes at tt, ss and ff in the sign-off run of 5c353df. The runs above took 12.1, 9.6 and 17.7. The in-lock deck took 553, 444 and 796 s of them, the timing run 74, 65 and 126 s, the nine preset decks 82, 52 and 123 s and the floor run 15, 16 and 19 s. The tt run shared the machine with more simulations than the others: the same deck of the study run at tt took 0.98 s of CPU a simulated ns, against 1.25 s here.
