@@ -583,7 +583,7 @@ def main():
             stop = args.stop or (2e-6 if args.full else LOOP_RUN[corner])
             waves, t_ref, top_frequency = whole_loop(folder, header, netlist, corner, vdd, preset, PHASE_STEP, stop, "loop")
             figures, errors, ref_edges = loop_figures(waves, t_ref, vdd)
-            # The counts and the charge sign of the rows come from the in-lock bench; these are the same over this run's first ten cycles.
+            # For information. The rows read the counts and the charge sign from the in-lock bench.
             figures |= cycle_figures(waves, t_ref, vdd, n, filter_capacitors(folder, header, netlist))
             np.savetxt(folder / "phase_error.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s phase_error_s")
             print("run_whole_loop = 1")
