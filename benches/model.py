@@ -141,10 +141,16 @@ def main():
     for side in ("up", "dn"):
         print(f"lock_width_{side}_ps = {linear.lock_width(fit, side) * 1e12:.1f}")
         print(f"charge_slope_{side} = {linear.charge_slope(fit, side):.3f}")
-    incremental, dc = linear.pump_current(fit, 4), linear.pump_current(fit, 4, incremental=False)
+    table, dc = linear.table_current(fit, 4), linear.pump_current(fit, 4, incremental=False)
     print(f"icp_booster_code4_ua = {dc * 1e6:.2f}")
-    print(f"icp_incremental_code4_ua = {incremental * 1e6:.2f}")
-    print(f"icp_incremental_ratio = {incremental / dc:.3f}")
+    print(f"icp_incremental_code4_ua = {table * 1e6:.2f}")
+    print(f"icp_incremental_ratio = {table / dc:.3f}")
+
+    # CHAIN SLOPE AT ZERO ERROR, THE LINEAR LOOP'S PUMP GAIN
+    chain = linear.pump_current(fit, 4)
+    print(f"chain_slope_code4_ua = {chain * 1e6:.2f}")
+    print(f"chain_ratio = {chain / dc:.3f}")
+    print(f"chain_charge_zero_fc = {np.interp(0.0, fit['chain_error_s'], fit['chain_charge_c']) * 1e15:.2f}")
 
     # LINEAR LOOP
     rows = linear.analyse(fit)

@@ -131,6 +131,23 @@ def pulse_charge(fit, side, width):
     return f"pwl({width}, " + ", ".join(f"{w:.6g}, {c:.6g}" for w, c in points) + ")"
 
 
+def chain_charge(fit, error):
+    """B-source expression of one firing's share of the chain's net charge per cycle, in A ns, at code 4.
+
+    error is an expression in ns. The current between pulses, which the model adds on its own,
+    is taken out of the chain's charge. Beyond the widest errors the table goes on along its
+    last slope.
+    """
+    errors, charges = fit.get("chain_error_s"), fit.get("chain_charge_c")
+    if not errors or not charges or len(errors) != len(charges) or len(errors) < 3:
+        raise ValueError("the fit lacks the chain's charge table; fit the blocks again")
+    if any(b <= a for a, b in zip(errors, errors[1:])):
+        raise ValueError("the chain's charge table needs rising errors")
+    quiet = fit["start_quiet_a"][-1] * REF_PERIOD
+    points = [(e * 1e9, (q - quiet) / 4 * 1e9) for e, q in zip(errors, charges)]
+    return f"pwl({error}, " + ", ".join(f"{e:.6g}, {q:.6g}" for e, q in points) + ")"
+
+
 def preset_source(fit, vdd):
     """B-source expression of the fitted source resistance of the preset level that preset_sel picks."""
     needed = ("preset_r_mid", "preset_r_bottom", "preset_r_top", "preset_r_switch")
@@ -159,6 +176,8 @@ def core(fit, n):
     dn_full = _table([scale * i for i in fit["i_dn_full"]], "v(code)")
     up_quarter = _table([scale * i for i in fit["i_up_quarter"]], "v(code)")
     dn_quarter = _table([scale * i for i in fit["i_dn_quarter"]], "v(code)")
+    code4 = scale * (fit["i_up_quarter"][4] + fit["i_dn_quarter"][4])
+    pulse = FIRE_PULSE / 1e-9
     up_room = f"(1/(1+exp((v(vctrl)-{vdd - 0.15:.4f})/0.025)))"
     dn_room = "(1/(1+exp((0.15-v(vctrl))/0.025)))"
     lines = [
@@ -218,12 +237,18 @@ def core(fit, n):
         f"bupsource up_source 0 v=v(qtr_a)*{up_quarter}+(1-v(qtr_a))*{up_full}",
         f"bdnsource dn_source 0 v=v(qtr_a)*{dn_quarter}+(1-v(qtr_a))*{dn_full}",
         "* Each firing carries the charge that the pump delivers for the converter's replayed width.",
-        f"bupwidth up_rate 0 v=v(byp_a)*v(up_a)+(1-v(byp_a))*v(firing_a)/{FIRE_PULSE / 1e-9:.4g}"
-        f"*{pulse_charge(fit, 'up', replay('up', 'hu'))}",
-        f"bdnwidth dn_rate 0 v=v(byp_a)*v(dn_a)+(1-v(byp_a))*v(firing_a)/{FIRE_PULSE / 1e-9:.4g}"
-        f"*{pulse_charge(fit, 'dn', replay('dn', 'hd'))}",
+        f"bupcharge up_charge 0 v={pulse_charge(fit, 'up', replay('up', 'hu'))}",
+        f"bdncharge dn_charge 0 v={pulse_charge(fit, 'dn', replay('dn', 'hd'))}",
+        f"bupwidth up_rate 0 v=v(byp_a)*v(up_a)+(1-v(byp_a))*v(firing_a)/{pulse:.4g}*v(up_charge)",
+        f"bdnwidth dn_rate 0 v=v(byp_a)*v(dn_a)+(1-v(byp_a))*v(firing_a)/{pulse:.4g}*v(dn_charge)",
+        "* Both sides together deliver the chain run's net charge at the held error once both",
+        "* have started, because near lock the sides' own tables miss how the narrower pulse",
+        "* shrinks and both replays sit on the pump's turn-on.",
+        f"bchain chain_rate 0 v=(1-v(byp_a))*v(firing_a)/{pulse:.4g}*((v(up_source)+v(dn_source))/{code4:.6g}"
+        f"*{chain_charge(fit, 'v(hd)-v(hu)')}-(v(up_source)*v(up_charge)-v(dn_source)*v(dn_charge)))",
         f"bpump 0 vctrl i=v(en_a)*(v(up_source)*v(up_rate)*v(up_start)*{up_room}"
-        f"-v(dn_source)*v(dn_rate)*v(dn_start)*{dn_room}+v(quiet_start))",
+        f"-v(dn_source)*v(dn_rate)*v(dn_start)*{dn_room}+v(quiet_start)"
+        f"+v(chain_rate)*min(v(up_start),v(dn_start))*{up_room}*{dn_room})",
         "amodes [en_d byp_d qtr_d] [en_a byp_a qtr_a] to_unit",
         "",
         "* PUMP START-UP",

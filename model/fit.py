@@ -525,31 +525,43 @@ def fit_preset(waves, r1, c1, c2):
     return result
 
 
-# DETECTOR AND CONVERTERS
+# DETECTOR, CONVERTERS AND PUMP
 
-PHASE_ERRORS = (-0.6e-9, -0.3e-9, 0.3e-9, 0.6e-9)  # ref minus fb, one per cycle
-FIRE_DELAY = 1.4e-9  # fire after fb in the converter run, as booster_fire places it
+PHASE_ERRORS = (-0.6e-9, -0.3e-9, 0.3e-9, 0.6e-9)  # ref minus fb, the cycles that the converter line is fitted to
+# The errors are swept in one direction with 20 ps steps about zero. A cycle carries about 4 %
+# of the step from the error before it, which then shifts the small errors alike and leaves the
+# slope at zero as it is.
+CHAIN_ERRORS = (-1e-9, -0.6e-9, -0.3e-9, -150e-12, -80e-12, -40e-12, -20e-12, 0.0, 20e-12, 40e-12, 80e-12, 150e-12,
+                0.3e-9, 0.6e-9, 1e-9)
+CHAIN_LEAD = 1e-9  # each cycle's charge is counted from this long before its first firing
+FIRE_DELAY = 1.4e-9  # first firing after fb where the fit gives no firing offset
 
 
-def converter_deck(header, netlist, vdd, n):
-    """Detector and converters with the fire pulses of N at 50 MHz, one phase error a cycle."""
+def chain_sequence(errors=CHAIN_ERRORS, repeat=1):
+    """Phase error of every cycle of the chain run: the first error once to start the converters, then each error repeat times."""
+    return (errors[0],) + tuple(error for error in errors for _ in range(repeat))
+
+
+def converter_deck(header, netlist, vdd, n, fire_offset=FIRE_DELAY, errors=None):
+    """Detector, converters and pump into a held vctrl, with the fire pulses of N at 50 MHz, one phase error a cycle."""
+    errors = chain_sequence() if errors is None else errors
     t_vco = REF_PERIOD / n
-    lines = _head("oshspur model fit: detector and converters", header, netlist)
+    lines = _head("oshspur model fit: detector, converters and pump", header, netlist)
     lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0", "ibn1", "ibp0"))
     first = 5e-9
     fb_points, ref_points, fire_points = ["0 0"], ["0 0"], ["0 0"]
-    for cycle, error in enumerate(PHASE_ERRORS):
+    for cycle, error in enumerate(errors):
         t_fb = first + cycle * REF_PERIOD
         t_ref = t_fb + error
-        fb_points += [f"{t_fb - 50e-12:.4e} 0", f"{t_fb + 50e-12:.4e} {{vdd}}",
-                      f"{t_fb + t_vco - 50e-12:.4e} {{vdd}}", f"{t_fb + t_vco + 50e-12:.4e} 0"]
-        ref_points += [f"{t_ref - 50e-12:.4e} 0", f"{t_ref + 50e-12:.4e} {{vdd}}",
-                       f"{t_ref + REF_PERIOD / 2 - 50e-12:.4e} {{vdd}}", f"{t_ref + REF_PERIOD / 2 + 50e-12:.4e} 0"]
+        fb_points += [f"{t_fb - 50e-12:.5e} 0", f"{t_fb + 50e-12:.5e} {{vdd}}",
+                      f"{t_fb + t_vco - 50e-12:.5e} {{vdd}}", f"{t_fb + t_vco + 50e-12:.5e} 0"]
+        ref_points += [f"{t_ref - 50e-12:.5e} 0", f"{t_ref + 50e-12:.5e} {{vdd}}",
+                       f"{t_ref + REF_PERIOD / 2 - 50e-12:.5e} {{vdd}}", f"{t_ref + REF_PERIOD / 2 + 50e-12:.5e} 0"]
         for k in range(4):
-            t_fire = t_fb + FIRE_DELAY + k * REF_PERIOD / 4
-            fire_points += [f"{t_fire - 25e-12:.4e} 0", f"{t_fire + 25e-12:.4e} {{vdd}}",
-                            f"{t_fire + 2 * t_vco - 25e-12:.4e} {{vdd}}", f"{t_fire + 2 * t_vco + 25e-12:.4e} 0"]
-    t_stop = first + len(PHASE_ERRORS) * REF_PERIOD
+            t_fire = t_fb + fire_offset + k * REF_PERIOD / 4
+            fire_points += [f"{t_fire - 25e-12:.5e} 0", f"{t_fire + 25e-12:.5e} {{vdd}}",
+                            f"{t_fire + 2 * t_vco - 25e-12:.5e} {{vdd}}", f"{t_fire + 2 * t_vco + 25e-12:.5e} 0"]
+    t_stop = first + len(errors) * REF_PERIOD + fire_offset
     lines += ["* CLOCKS THROUGH 200 OHM",
               "vref ref_src 0 pwl(" + " ".join(ref_points) + ")", "rref ref_src ref 200",
               "vfb fb_src 0 pwl(" + " ".join(fb_points) + ")", "rfb fb_src fb 200",
@@ -560,7 +572,7 @@ def converter_deck(header, netlist, vdd, n):
               "xconv vdd 0 up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv",
               "cwup up 0 8f", "cwupb upb 0 8f", "cwdn dn 0 8f", "cwdnb dnb 0 8f",
               "cwfire fire 0 16f", "cwup4 up4 0 10f", "cwdn4 dn4 0 10f", "",
-              "* PUMP AS THE LOAD, QUARTER MODE AT CODE 4",
+              "* PUMP INTO A HELD VCTRL, QUARTER MODE AT CODE 4",
               "* With 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop.",
               "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500",
               "vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2_src 0 {vdd}", "rgain2 gain2_src gain2 500",
@@ -568,8 +580,53 @@ def converter_deck(header, netlist, vdd, n):
               "xcp vdd 0 up4 dn4 pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
               f".tran 5p {t_stop:.4e} 0 30p",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "wrdata converters.txt v(ref) v(fb) v(up) v(dn) v(fire) v(up4) v(dn4)", ".endc", ".end"]
+              "wrdata converters.txt v(ref) v(fb) v(up) v(dn) v(fire) v(up4) v(dn4) i(vout)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _cycle_edges(waves, vdd, errors):
+    t = waves["time"]
+    fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    if fb_edges.size != len(errors):
+        raise ValueError(f"converter run shows {fb_edges.size} fb edges, expected {len(errors)}")
+    return fb_edges
+
+
+def fit_chain(waves, vdd, fire_offset, errors=None):
+    """Net charge into vctrl of every reference cycle against its phase error, and the slope at zero error.
+
+    A cycle's charge is counted over one reference period from CHAIN_LEAD before its first
+    firing, so it holds exactly the four replays of that cycle's sample. The slope is the chord
+    over the two smallest errors on either side of zero, given as a positive charge rate (A).
+    """
+    errors = chain_sequence() if errors is None else tuple(errors)
+    if "i(vout)" not in waves:
+        raise ValueError("the converter run did not record the pump's output current")
+    t, current = np.asarray(waves["time"], float), np.asarray(waves["i(vout)"], float)
+    fb_edges = _cycle_edges(waves, vdd, errors)
+    if t[-1] < fb_edges[-1] + fire_offset - CHAIN_LEAD + REF_PERIOD * 0.999:
+        raise ValueError("the converter run ended before the last cycle's firings")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    starts = fb_edges + fire_offset - CHAIN_LEAD
+    per_cycle = np.interp(starts + REF_PERIOD, t, charge) - np.interp(starts, t, charge)
+
+    # The first cycle only starts the converters
+    table = {}
+    for error, value in zip(errors[1:], per_cycle[1:]):
+        table.setdefault(round(error * 1e15), []).append(value)
+    points = sorted((key * 1e-15, float(np.mean(values))) for key, values in table.items())
+    error_table, charge_table = np.array(points).T
+    below, above = error_table[error_table < 0], error_table[error_table > 0]
+    if below.size == 0 or above.size == 0:
+        raise ValueError("the chain run needs errors on both sides of zero")
+    low, high = below.max(), above.min()
+    slope = -(np.interp(high, error_table, charge_table) - np.interp(low, error_table, charge_table)) / (high - low)
+    if not slope > 0:
+        raise ValueError(f"the chain's charge does not fall as the reference comes later (slope {slope * 1e6:.2f} uA)")
+    ends = charge_table[[0, -1]]
+    if not (ends[0] > 0 > ends[1]):
+        raise ValueError(f"the chain's charge at the widest errors has the wrong sign: {ends * 1e15} fC")
+    return {"chain_error_s": error_table.tolist(), "chain_charge_c": charge_table.tolist(), "chain_slope_a": float(slope)}
 
 
 def _pulses(time, value, vdd):
@@ -583,12 +640,11 @@ def _pulses(time, value, vdd):
     return pairs
 
 
-def fit_converters(waves, vdd):
-    """Detector reset delay and gain, converter gains and offsets, fire to pump delay."""
+def fit_converters(waves, vdd, errors=None):
+    """Detector reset delay and gain, converter gains and offsets, fire to pump delay, from the cycles at PHASE_ERRORS."""
+    errors = chain_sequence() if errors is None else tuple(errors)
     t = waves["time"]
-    fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
-    if fb_edges.size != len(PHASE_ERRORS):
-        raise ValueError(f"converter run shows {fb_edges.size} fb edges, expected {len(PHASE_ERRORS)}")
+    fb_edges = _cycle_edges(waves, vdd, errors)
     up, dn = _pulses(t, waves["v(up)"], vdd), _pulses(t, waves["v(dn)"], vdd)
     outputs = {"up": _pulses(t, waves["v(up4)"], vdd), "dn": _pulses(t, waves["v(dn4)"], vdd)}
     fire = np.array([start for start, _ in _pulses(t, waves["v(fire)"], vdd)])
@@ -596,7 +652,11 @@ def fit_converters(waves, vdd):
     # Firings 1 to 3 of each cycle replay that cycle's sample. A firing with no pulse
     # behind it (a width inside the converters' dead zone) is left out of the line.
     widths, points, delays = [], {"up": [], "dn": []}, []
-    for t_fb, error in zip(fb_edges, PHASE_ERRORS):
+    fitted = set()
+    for t_fb, error in zip(fb_edges, errors):
+        if error not in PHASE_ERRORS or error in fitted:
+            continue
+        fitted.add(error)
         cycle = {name: [p for p in pulses if t_fb - 2e-9 <= p[0] < t_fb + 2e-9] for name, pulses in (("up", up), ("dn", dn))}
         if len(cycle["up"]) != 1 or len(cycle["dn"]) != 1:
             raise ValueError(f"cycle at {t_fb * 1e9:.1f} ns holds {len(cycle['up'])} up and {len(cycle['dn'])} dn pulses")
@@ -611,6 +671,8 @@ def fit_converters(waves, vdd):
                     points[name].append((cycle[name][0][1], replay[0][1]))
                     delays.append(replay[0][0] - t_fire)
 
+    if len(fitted) != len(PHASE_ERRORS):
+        raise ValueError(f"the converter run lacks the errors {sorted(set(PHASE_ERRORS) - fitted)}")
     errors = np.array([w[0] for w in widths])
     up_w, dn_w = np.array([w[1] for w in widths]), np.array([w[2] for w in widths])
 
@@ -717,15 +779,18 @@ def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
     run_deck(folder, "fit_preset", preset_deck(header, netlist))
     fit |= fit_preset(measure.read_wrdata(folder / "preset.txt"), fit["r1"], fit["c1"], fit["c2"])
 
-    run_deck(folder, "fit_converters", converter_deck(header, netlist, vdd, n))
-    fit |= fit_converters(measure.read_wrdata(folder / "converters.txt"), vdd)
-
     run_deck(folder, "fit_firing", firing_deck(header, netlist, vdd, n))
     fit |= fit_firing(measure.read_wrdata(folder / "firing.txt"), vdd, n)
 
+    # The chain run places its firings where the firing run found them
+    run_deck(folder, "fit_converters", converter_deck(header, netlist, vdd, n, fit["fire_offset_s"]))
+    waves = measure.read_wrdata(folder / "converters.txt")
+    fit |= fit_converters(waves, vdd)
+    fit |= fit_chain(waves, vdd, fit["fire_offset_s"])
+
     fit["latency_s"] = latency(fit)
-    decks = ("fit_ring", "fit_pump", "fit_pump_width", "fit_pump_start", "fit_filter", "fit_preset", "fit_converters",
-             "fit_firing")
+    decks = ("fit_ring", "fit_pump", "fit_pump_width", "fit_pump_start", "fit_filter", "fit_preset", "fit_firing",
+             "fit_converters")
     fit["cpu_s"] = {name: round(sim.CPU_SECONDS[name], 1) for name in decks}
     (folder / "model_fit.json").write_text(json.dumps(fit, indent=1))
     return fit

@@ -125,17 +125,33 @@ def charge_slope(fit, side):
     return (charge(wider) - charge(width)) / (wider - width)
 
 
-def pump_current(fit, code, booster=True, incremental=True):
-    """Mean of the up and dn charge rates per second of phase error.
+def table_current(fit, code):
+    """Mean of the up and dn charge rates per second of phase error from each side's own tables at its lock width."""
+    slope = {side: charge_slope(fit, side) for side in ("up", "dn")}
+    return fit["detector_gain"] * 4 * (fit["i_up_quarter"][code] * fit["conv_gain_up"] * slope["up"]
+                                       + fit["i_dn_quarter"][code] * fit["conv_gain_dn"] * slope["dn"]) / 2
 
-    In booster mode four firings pass through the converters, and the incremental rate takes the
-    pump's charge slope at the lock width. The DC rate and the bypass mode take the DC currents.
+
+def chain_current(fit, code):
+    """Charge per second of phase error in lock from the chain run, carried from code 4 to code by the quarter currents."""
+    if "chain_slope_a" not in fit:
+        raise ValueError("the fit lacks the chain's charge table; fit the blocks again")
+    at_code = fit["i_up_quarter"][code] + fit["i_dn_quarter"][code]
+    return fit["chain_slope_a"] * at_code / (fit["i_up_quarter"][4] + fit["i_dn_quarter"][4])
+
+
+def pump_current(fit, code, booster=True, incremental=True):
+    """Charge per second of phase error that the loop sees.
+
+    In booster mode the incremental rate is the slope at zero error of the charge that detector,
+    converters and pump deliver together in a reference cycle. The DC rate takes four firings of
+    the DC currents through the converters, and the bypass mode the full currents.
     """
+    if booster and incremental:
+        return chain_current(fit, code)
     gain = fit["detector_gain"]
     if booster:
-        slope = {side: charge_slope(fit, side) if incremental else 1.0 for side in ("up", "dn")}
-        return gain * 4 * (fit["i_up_quarter"][code] * fit["conv_gain_up"] * slope["up"]
-                           + fit["i_dn_quarter"][code] * fit["conv_gain_dn"] * slope["dn"]) / 2
+        return gain * 4 * (fit["i_up_quarter"][code] * fit["conv_gain_up"] + fit["i_dn_quarter"][code] * fit["conv_gain_dn"]) / 2
     return gain * (fit["i_up_full"][code] + fit["i_dn_full"][code]) / 2
 
 

@@ -227,7 +227,8 @@ def test_step_deck_enables_the_pump_before_the_step():
                              "i_dn_quarter": [6e-6] * 8, "conv_gain_up": 1.0, "conv_gain_dn": 1.0,
                              "conv_offset_up_s": 0.0, "conv_offset_dn_s": 0.0, "r1": 26e3, "c1": 30e-12,
                              "c2": 1.25e-12, "fb_width_s": 1.4e-9, "fire_offset_s": 2.8e-9, "fire_width_s": 2.8e-9,
-                             "preset_r_mid": 5e3, "preset_r_bottom": 2e3, "preset_r_top": 6e3, "preset_r_switch": 1.5e3}
+                             "preset_r_mid": 5e3, "preset_r_bottom": 2e3, "preset_r_top": 6e3, "preset_r_switch": 1.5e3,
+                             "chain_error_s": [-1e-9, 0.0, 1e-9], "chain_charge_c": [40e-15, 0.0, -40e-15]}
     text = behaviour.step_deck(fit, 14, 7, 0.9, 0.5e-9, 1e-6, pump_lead=17e-9)
     pump = [line for line in text.split("\n") if line.startswith("vpump ")][0]
     reference = [line for line in text.split("\n") if line.startswith("vref ")][0]
@@ -236,6 +237,11 @@ def test_step_deck_enables_the_pump_before_the_step():
     assert float(reference.split()[5]) == pytest.approx(19.5e-9 - 0.5e-12, abs=1e-15)
     phase = float([line for line in text.split("\n") if line.startswith(".ic v(p)=")][0].split("=")[1])
     assert phase == pytest.approx(1 - (19e-9 - behaviour.EDGE_DELAY) * 680e6 / 14, abs=1e-6)
+    # The chain's charge is keyed by dn less up, ref minus fb, and carried once both sides have started
+    chain = [line for line in text.split("\n") if line.startswith("bchain ")][0]
+    assert "pwl(v(hd)-v(hu), -1, 1e-05, 0, 0, 1, -1e-05)" in chain
+    assert "/1.2e-05*" in chain
+    assert "v(chain_rate)*min(v(up_start),v(dn_start))" in [line for line in text.split("\n") if line.startswith("bpump ")][0]
 
 
 # FILTER
@@ -297,7 +303,7 @@ def converter_waves(reset=0.2e-9, gain_up=1.1, gain_dn=0.9, offset=20e-12, delay
 
 
 def test_converter_fit_recovers_gains_and_delays():
-    result = blocks.fit_converters(converter_waves(), 1.8)
+    result = blocks.fit_converters(converter_waves(), 1.8, blocks.PHASE_ERRORS)
     assert result["reset_delay_s"] == pytest.approx(0.2e-9, abs=2e-12)
     assert result["detector_gain"] == pytest.approx(1.0, abs=0.01)
     assert result["conv_gain_up"] == pytest.approx(1.1, abs=0.01)
@@ -308,7 +314,7 @@ def test_converter_fit_recovers_gains_and_delays():
 
 def test_converter_fit_leaves_out_a_dead_zone():
     # Widths under 0.25 ns give no output, so only the 0.5 and 0.8 ns samples carry the line
-    result = blocks.fit_converters(converter_waves(offset=-0.25e-9), 1.8)
+    result = blocks.fit_converters(converter_waves(offset=-0.25e-9), 1.8, blocks.PHASE_ERRORS)
     assert result["conv_gain_up"] == pytest.approx(1.1, abs=0.01)
     assert result["conv_offset_dn_s"] == pytest.approx(-0.25e-9, abs=5e-12)
 
@@ -317,7 +323,84 @@ def test_converter_fit_rejects_a_converter_with_no_output():
     waves = converter_waves()
     waves["v(dn4)"] = np.zeros_like(waves["time"])
     with pytest.raises(ValueError, match="dn4 pulses"):
-        blocks.fit_converters(waves, 1.8)
+        blocks.fit_converters(waves, 1.8, blocks.PHASE_ERRORS)
+
+
+def test_converter_fit_needs_every_fitted_error():
+    errors = blocks.PHASE_ERRORS[:3] + (0.0,)
+    with pytest.raises(ValueError, match="lacks the errors"):
+        blocks.fit_converters(converter_waves(), 1.8, errors)
+
+
+# CHAIN RUN
+
+def chain_waves(charge, errors, fire_offset=2.8e-9, quiet=-10e-9, t_end=None):
+    """fb edges every 20 ns from 5 ns, and each cycle's charge in four equal pulses of 0.2 ns after its firings."""
+    step = 5e-12
+    t = np.arange(0, t_end or 5e-9 + len(errors) * 20e-9 + fire_offset, step)
+    current = np.full_like(t, quiet)
+    fb = []
+    for cycle, error in enumerate(errors):
+        t_fb = 5e-9 + cycle * 20e-9
+        fb.append((t_fb, 1.4e-9))
+        for k in range(4):
+            # Edges half a step off the grid, so every pulse holds exactly 40 samples
+            start = t_fb + fire_offset + 0.2e-9 + k * 5e-9 + step / 2
+            current[(t >= start) & (t < start + 0.2e-9)] += charge(error) / 4 / 0.2e-9
+    return {"time": t, "v(fb)": pulse_wave(t, fb), "i(vout)": current}
+
+
+def chain_charge(error):
+    # 30 uA per second of error near lock, 12 uA beyond 100 ps, and an offset of 0.2 fC
+    near = np.clip(error, -100e-12, 100e-12)
+    return 0.2e-15 - 30e-6 * near - 12e-6 * (error - near)
+
+
+def test_chain_fit_gives_each_error_its_cycle_charge_and_the_slope_at_zero():
+    errors = blocks.chain_sequence()
+    result = blocks.fit_chain(chain_waves(chain_charge, errors), 1.8, 2.8e-9, errors)
+    assert result["chain_slope_a"] == pytest.approx(30e-6, rel=0.01)
+    table = dict(zip(np.round(np.array(result["chain_error_s"]) * 1e12), result["chain_charge_c"]))
+    assert sorted(table) == sorted(round(error * 1e12) for error in set(errors))
+    quiet = -10e-9 * 20e-9
+    assert table[0] == pytest.approx(0.2e-15 + quiet, abs=0.02e-15)
+    assert table[1000] == pytest.approx(chain_charge(1e-9) + quiet, abs=0.02e-15)
+    assert table[-80] == pytest.approx(chain_charge(-80e-12) + quiet, abs=0.02e-15)
+
+
+def test_chain_fit_takes_the_smallest_errors_in_either_order():
+    # Unequal slopes on the two sides give the chord over -20 and 20 ps whichever comes first
+    def charge(error):
+        return -(40e-6 if error > 0 else 20e-6) * error
+
+    for errors in ((0.0, 20e-12, -20e-12, 1e-9, -1e-9), (0.0, -1e-9, -20e-12, 1e-9, 20e-12)):
+        result = blocks.fit_chain(chain_waves(charge, errors), 1.8, 2.8e-9, errors)
+        assert result["chain_slope_a"] == pytest.approx(30e-6, rel=0.01)
+
+
+def test_chain_fit_rejects_a_reversed_sign_a_short_run_and_no_current():
+    errors = blocks.chain_sequence()
+    with pytest.raises(ValueError, match="does not fall"):
+        blocks.fit_chain(chain_waves(lambda error: -chain_charge(error), errors), 1.8, 2.8e-9, errors)
+    with pytest.raises(ValueError, match="ended before"):
+        blocks.fit_chain(chain_waves(chain_charge, errors, t_end=5e-9 + len(errors) * 20e-9), 1.8, 2.8e-9, errors)
+    waves = chain_waves(chain_charge, errors)
+    del waves["i(vout)"]
+    with pytest.raises(ValueError, match="output current"):
+        blocks.fit_chain(waves, 1.8, 2.8e-9, errors)
+    with pytest.raises(ValueError, match="fb edges"):
+        blocks.fit_chain(chain_waves(chain_charge, errors), 1.8, 2.8e-9, errors[:-1])
+
+
+def test_chain_charge_per_firing_without_the_quiet_current():
+    fit = {"chain_error_s": [-1e-9, 0.0, 1e-9], "chain_charge_c": [40e-15, 0.0, -40e-15], "start_quiet_a": [0.0, -10e-9]}
+    text = behaviour.chain_charge(fit, "v(e)")
+    # -10 nA over 20 ns is -0.2 fC a cycle, so each firing carries 0.05 fC more than a quarter of the table
+    assert text.startswith("pwl(v(e), -1, 1.005e-05, 0, 5e-08, 1, -9.95e-06)")
+    with pytest.raises(ValueError, match="chain"):
+        behaviour.chain_charge({key: fit[key] for key in ("chain_error_s", "start_quiet_a")}, "v(e)")
+    with pytest.raises(ValueError, match="rising errors"):
+        behaviour.chain_charge(fit | {"chain_error_s": [0.0, -1e-9, 1e-9]}, "v(e)")
 
 
 # FIRING RUN
@@ -398,18 +481,28 @@ def test_charge_slope_rejects_a_dead_replay_and_a_missing_table():
         linear.charge_slope({key: value for key, value in pump_fit().items() if key != "pulse_charge_up_s"}, "up")
 
 
-def test_incremental_pump_current_takes_each_side_at_its_lock_width():
+def test_table_current_takes_each_side_at_its_lock_width():
     fit = pump_fit(reset=0.12e-9) | {"pulse_charge_dn_s": [0.0, 0.06e-9, 0.12e-9, 0.22e-9]}
     # up: slope 2 at 0.12 ns; dn: 1.2 there
-    assert linear.pump_current(fit, 4, incremental=False) == pytest.approx(4 * (6e-6 + 5e-6) / 2)
-    assert linear.pump_current(fit, 4) == pytest.approx(4 * (6e-6 * 2.0 + 5e-6 * 1.2) / 2)
-    assert linear.pump_current(fit, 4, booster=False) == pytest.approx(22e-6)
+    assert linear.table_current(fit, 4) == pytest.approx(4 * (6e-6 * 2.0 + 5e-6 * 1.2) / 2)
     swapped = fit | {"i_up_quarter": [5e-6] * 8, "i_dn_quarter": [6e-6] * 8}
-    assert linear.pump_current(swapped, 4) == pytest.approx(4 * (5e-6 * 2.0 + 6e-6 * 1.2) / 2)
+    assert linear.table_current(swapped, 4) == pytest.approx(4 * (5e-6 * 2.0 + 6e-6 * 1.2) / 2)
+
+
+def test_incremental_pump_current_is_the_chain_slope_carried_to_the_code():
+    fit = pump_fit() | {"chain_slope_a": 33e-6, "i_up_quarter": [3e-6, 4e-6, 5e-6, 5.5e-6, 6e-6, 6.5e-6, 7e-6, 8e-6],
+                        "i_dn_quarter": [2e-6, 3e-6, 4e-6, 4.5e-6, 5e-6, 5.5e-6, 6e-6, 7e-6]}
+    assert linear.pump_current(fit, 4) == pytest.approx(33e-6)
+    assert linear.pump_current(fit, 0) == pytest.approx(33e-6 * 5 / 11)
+    assert linear.pump_current(fit, 7) == pytest.approx(33e-6 * 15 / 11)
+    assert linear.pump_current(fit, 4, incremental=False) == pytest.approx(4 * (6e-6 + 5e-6) / 2)
+    assert linear.pump_current(fit, 4, booster=False) == pytest.approx(22e-6)
+    with pytest.raises(ValueError, match="chain"):
+        linear.pump_current(pump_fit(), 4)
 
 
 def test_step_loop_takes_the_firings_after_the_detector():
-    fit = synthetic_fit() | pump_fit() | {"r1": 26e3, "c1": 30e-12, "c2": 1.25e-12, "fire_offset_s": 2.84e-9,
+    fit = synthetic_fit() | pump_fit() | {"chain_slope_a": 30e-6, "r1": 26e3, "c1": 30e-12, "c2": 1.25e-12, "fire_offset_s": 2.84e-9,
                                           "fire_to_pump_s": 1.31e-9}
     loop = linear.step_loop(fit, 14, 7, 0.9)
     assert loop["delays"] == pytest.approx([4.15e-9, 9.15e-9, 14.15e-9, 19.15e-9])
