@@ -533,6 +533,9 @@ PHASE_ERRORS = (-0.6e-9, -0.3e-9, 0.3e-9, 0.6e-9)  # ref minus fb, the cycles th
 # slope at zero as it is.
 CHAIN_ERRORS = (-1e-9, -0.6e-9, -0.3e-9, -150e-12, -80e-12, -40e-12, -20e-12, 0.0, 20e-12, 40e-12, 80e-12, 150e-12,
                 0.3e-9, 0.6e-9, 1e-9)
+# At ff the narrower side's replay jumps by 20 to 70 ps between neighbouring small errors, so
+# the slope at zero is a line through five errors, not the chord over the nearest two.
+SLOPE_SPAN = 40e-12
 CHAIN_LEAD = 1e-9  # each cycle's charge is counted from this long before its first firing
 FIRE_DELAY = 1.4e-9  # first firing after fb where the fit gives no firing offset
 
@@ -596,8 +599,9 @@ def fit_chain(waves, vdd, fire_offset, errors=None):
     """Net charge into vctrl of every reference cycle against its phase error, and the slope at zero error.
 
     A cycle's charge is counted over one reference period from CHAIN_LEAD before its first
-    firing, so it holds exactly the four replays of that cycle's sample. The slope is the chord
-    over the two smallest errors on either side of zero, given as a positive charge rate (A).
+    firing, so it holds exactly the four replays of that cycle's sample. The slope is that of a
+    least-squares line through the errors within SLOPE_SPAN of zero, given as a positive charge
+    rate (A).
     """
     errors = chain_sequence() if errors is None else tuple(errors)
     if "i(vout)" not in waves:
@@ -616,11 +620,10 @@ def fit_chain(waves, vdd, fire_offset, errors=None):
         table.setdefault(round(error * 1e15), []).append(value)
     points = sorted((key * 1e-15, float(np.mean(values))) for key, values in table.items())
     error_table, charge_table = np.array(points).T
-    below, above = error_table[error_table < 0], error_table[error_table > 0]
-    if below.size == 0 or above.size == 0:
-        raise ValueError("the chain run needs errors on both sides of zero")
-    low, high = below.max(), above.min()
-    slope = -(np.interp(high, error_table, charge_table) - np.interp(low, error_table, charge_table)) / (high - low)
+    near = np.abs(error_table) <= SLOPE_SPAN * (1 + 1e-6)
+    if np.sum(near & (error_table < 0)) < 2 or np.sum(near & (error_table > 0)) < 2:
+        raise ValueError(f"the chain run needs two errors on each side of zero within {SLOPE_SPAN * 1e12:.0f} ps")
+    slope = -np.polyfit(error_table[near], charge_table[near], 1)[0]
     if not slope > 0:
         raise ValueError(f"the chain's charge does not fall as the reference comes later (slope {slope * 1e6:.2f} uA)")
     ends = charge_table[[0, -1]]

@@ -368,14 +368,20 @@ def test_chain_fit_gives_each_error_its_cycle_charge_and_the_slope_at_zero():
     assert table[-80] == pytest.approx(chain_charge(-80e-12) + quiet, abs=0.02e-15)
 
 
-def test_chain_fit_takes_the_smallest_errors_in_either_order():
-    # Unequal slopes on the two sides give the chord over -20 and 20 ps whichever comes first
+def test_chain_fit_takes_the_errors_near_zero_in_either_order():
+    # Unequal slopes on the two sides give their mean over -40 to 40 ps whichever comes first,
+    # and the slope of 5 uA beyond 40 ps is left out
     def charge(error):
-        return -(40e-6 if error > 0 else 20e-6) * error
+        near = np.clip(error, -40e-12, 40e-12)
+        return -(40e-6 if error > 0 else 20e-6) * near - 5e-6 * (error - near)
 
-    for errors in ((0.0, 20e-12, -20e-12, 1e-9, -1e-9), (0.0, -1e-9, -20e-12, 1e-9, 20e-12)):
+    for errors in ((0.0, 20e-12, -20e-12, 40e-12, -40e-12, 1e-9, -1e-9),
+                   (0.0, -1e-9, -40e-12, -20e-12, 1e-9, 40e-12, 20e-12)):
         result = blocks.fit_chain(chain_waves(charge, errors), 1.8, 2.8e-9, errors)
         assert result["chain_slope_a"] == pytest.approx(30e-6, rel=0.01)
+    with pytest.raises(ValueError, match="two errors on each side"):
+        errors = (0.0, 20e-12, -20e-12, 80e-12, -40e-12, 1e-9, -1e-9)
+        blocks.fit_chain(chain_waves(charge, errors), 1.8, 2.8e-9, errors)
 
 
 def test_chain_fit_rejects_a_reversed_sign_a_short_run_and_no_current():
