@@ -8,6 +8,7 @@ The model is an ngspice deck built by `model/behaviour.py` from parameters that 
 | Firing taps | Four arcs of the same phase, every quarter reference cycle | fbdiv and booster_fire from quadrature sources |
 | Detector | XSPICE flip-flops and a reset AND gate | pfd with booster_conv as its load |
 | Booster converters | Integrator, hold and clear per side, one charge packet per firing | pfd and booster_conv with the pump as load |
+| Detector, converters and pump together | Net charge per reference cycle against the phase error, which the pump's source delivers once both sides have started | pfd, booster_conv and cp into a held vctrl, one cycle at each of 15 errors from -1 to 1 ns |
 | Pump | B-source of the measured up and dn currents, per gain code and mode, with the charge of each width and the start-up after pump_en | bias and cp: DC at mid window, pulses of 0.08 to 1 ns, a start from pump_en at the preset level |
 | Filter | Verilog-A `oshspur_lpf` (model/lpf.va) with its preset switch, each preset level behind its own source resistance | `.ac` of lpf; bias and lpf of benches/preset.sp, stepped through the three levels |
 | Logic | pll_ctrl through d_cosim, built by Verilator | rtl/ |
@@ -22,9 +23,17 @@ The firing offset is measured at the corner's own N (14 at tt, 15 at ss, 13 at f
 
 ## Detector, booster and pump
 
-The detector's reset gate has the fitted reset delay, so the narrower pulse in lock has the transistor detector's width. The booster integrates each detector pulse at 1 V/ns, hands the value to a hold node once both pulses have ended, and clears the integrator. Each firing then replays the width g w + o, where w is the held width and g and o are the converter gain and offset fitted from the up4 and dn4 widths against the detector's pulses. The fit uses firings 1 to 3 of four cycles with the reference 0.6 and 0.3 ns early and late, so each side sees widths of about 0.18, 0.48 and 0.78 ns. The converters drive the pump itself in that run (quarter mode, code 4, output held at mid window), because with 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop. A firing that sends no pulse (a width inside the converters' dead zone) is left out of the line, and the bench prints the excess width that the converters swallow beyond the detector's own pulse as conv_dead_zone_ps.
+The detector's reset gate has the fitted reset delay, so the narrower pulse in lock has the transistor detector's width. The booster integrates each detector pulse at 1 V/ns, hands the value to a hold node once both pulses have ended, and clears the integrator. Each firing then replays the width g w + o, where w is the held width and g and o are the converter gain and offset fitted from the up4 and dn4 widths against the detector's pulses. The fit uses firings 1 to 3 of the chain run's cycles (below) with the reference 0.6 and 0.3 ns early and late, so each side sees widths of about 0.18, 0.48 and 0.78 ns. The converters drive the pump itself in that run (quarter mode, code 4, output held at mid window), because with 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop. A firing that sends no pulse (a width inside the converters' dead zone) is left out of the line, and the bench prints the excess width that the converters swallow beyond the detector's own pulse as conv_dead_zone_ps.
 
 The pump does not deliver charge in proportion to width. At tt a 0.1 ns dn pulse at its input carries almost nothing, a 0.14 ns pulse carries about 0.11 ns worth of its DC current, and above 0.3 ns each further nanosecond carries about 0.92 ns worth. A run of bias and pump with up and dn pulses of 0.08 to 1 ns (20 ps apart up to 0.2 ns, where the replays of lock sit) gives each side a table of width in against charge over the DC current at code 4, and every replayed width passes through that table. Near lock the replays are 0.08 to 0.23 ns, depending on the corner, and the table's slope there is 1.1 to 3, so the loop corrects small errors harder than a straight line would say. The charge is carried by a 0.3 ns pulse of the pump source, so it is exact whatever the time step. In bypass the detector's pulses drive the full pump currents directly. The currents fall away within 0.15 V of either rail.
+
+### The chain near lock
+
+The tables above hold each side alone, and near lock they miss what the chain does with both sides firing. As the error grows from zero the detector's narrower pulse shrinks by 10 to 20 ps, and both replays sit on the pump's turn-on, so the narrowing side loses charge while the widening side gains it. We therefore run detector, converters and pump together into a held vctrl (vdd/2, quarter mode, code 4), with fb at 50 MHz, the fire pulses of the corner's N placed at the fitted firing offset, and one reference cycle at each error. The errors are swept once from -1 ns to 1 ns (0, ±20, ±40, ±80, ±150, ±300, ±600 ps and ±1 ns), after a first cycle at -1 ns that only starts the converters. A cycle's charge is the integral of the pump's output current over one reference period from 1 ns before its first firing.
+
+A cycle keeps about 4 % of the charge difference of the cycle before it (two cycles at each error read 4 to 8 % apart at tt). The sweep keeps neighbouring errors close, and the equal 20 ps steps about zero shift the small errors alike, so the slope at zero keeps its value.
+
+In the behavioural pump every firing carries a quarter of the chain's charge at the held error (dn less up width, which is the reference less fb), less the current between pulses that the model adds on its own. The sides' own tables still drive the start-up: the correction to the chain's charge is weighted by the smaller of the two start-up scales, so once both sides have started the pump delivers exactly the chain's charge per cycle. Other gain codes and the full mode scale the chain's charge by the sum of the up and dn currents over their sum at code 4 in quarter mode. Beyond ±1 ns the table goes on along its last slope. At ff the table is not monotonic near zero (the charge at 20 ps has the wrong sign), and the model keeps it as measured.
 
 ### Pump start-up
 
@@ -52,9 +61,11 @@ For each N the bench repeats the logic's band search on the fitted map (successi
 
 L(s) = Icp Kvco Z(s) exp(-s latency) / (N s)
 
-with Z the filter's impedance, Icp the incremental charge rate of the pump at that code (below), and the latency the mean delay of the four firings' charge after the detector pulse (first firing after fb, plus fire to pump, plus 3/8 of a reference cycle). The bandwidth is the -3 dB point of |L/(1 + L)|, and the phase margin is taken where |L| = 1.
+with Z the filter's impedance, Icp the incremental charge rate of the chain at that code (below), and the latency the mean delay of the four firings' charge after the detector pulse (first firing after fb, plus fire to pump, plus 3/8 of a reference cycle). The bandwidth is the -3 dB point of |L/(1 + L)|, and the phase margin is taken where |L| = 1.
 
-The pump's current in L(s) is its incremental charge per second of phase error in lock, not its DC current. In lock the detector's narrower pulse is its reset delay, and each converter replays it as g t_reset + o, the lock width. An error e widens one side's pulse to t_reset + e, so each side sees widths from the lock width up. The slope of that side's charge table is taken as the chord from the lock width to the width that 15 ps more of error gives (the ring's wander in lock), on the same lines as the model's table. Icp is then the detector's gain times four firings times the mean over both sides of the quarter-mode current at the code, the converter gain and that slope. The DC figure takes a slope of 1. The trim residue takes the ratio of two codes, in which the slope cancels, and the logic's trim rule is unchanged.
+The pump's current in L(s) is the chain's incremental charge per second of phase error in lock, not the DC current. It is the slope of a least-squares line through the chain's charge per cycle at the errors within 40 ps of zero (five points), carried to the code by the quarter-mode currents. The chord over ±20 ps alone would do at tt and ss, but at ff the narrower side's replay jumps by 20 to 70 ps between neighbouring small errors. The DC figure takes four firings of the DC currents through the converters. The trim residue takes the ratio of two codes, in which the slope cancels, and the logic's trim rule is unchanged.
+
+The bench also prints the earlier estimate from each side's own table (icp_incremental_code4_ua). Each converter replays the narrower pulse in lock as g t_reset + o, the lock width, and the slope of that side's charge table is taken as the chord from the lock width to the width that 15 ps more of error gives. That estimate holds the narrower pulse fixed, and it reads 0.50 to 0.75 of the chain's slope.
 
 A lock can sit anywhere the band search and the later drift leave it. We take the mid preset vpre plus and minus the sum of half the frequency step to the neighbouring band and a drift of 6% of the frequency, both converted to vctrl with the band's Kvco there and clipped to the window. The 6% is the largest drift of a held band in the drift bench's run at tt, +4.6% from cold to hot and -6.0% from hot to cold (doc/vco.md). Kvco is taken at both ends of that span, so each N gives two bandwidths and two margins.
 
@@ -65,8 +76,10 @@ A lock can sit anywhere the band search and the later drift leave it. We take th
 | pm_deg | lowest phase margin over N and both ends |
 | lock_width_up_ps, lock_width_dn_ps | replayed width of each side in lock |
 | charge_slope_up, charge_slope_dn | slope of each side's charge table from its lock width up, over the DC current |
-| icp_booster_code4_ua, icp_incremental_code4_ua, icp_incremental_ratio | DC and incremental charge rate in booster mode at code 4, and their ratio |
-| loop_gain_low_end, loop_gain_high_end | Icp R1 Kvco / N, with the incremental Icp, over its design value (24 uA, 26 kohm, 175 MHz/V, N = 14) at each end of the span, the N farthest from 1 |
+| icp_booster_code4_ua, icp_incremental_code4_ua, icp_incremental_ratio | DC charge rate in booster mode at code 4, the estimate from each side's own table, and its ratio to DC |
+| chain_slope_code4_ua, chain_ratio | the chain's slope at zero error at code 4, which the linear loop takes, and its ratio to DC |
+| chain_charge_zero_fc | the chain's charge per cycle at zero error |
+| loop_gain_low_end, loop_gain_high_end | Icp R1 Kvco / N, with the chain's Icp, over its design value (24 uA, 26 kohm, 175 MHz/V, N = 14) at each end of the span, the N farthest from 1 |
 | nN_band, nN_gain_code | band and gain code the logic reaches at N |
 | trim_residue_pct | largest \|Icp(code) Kvco/f / (Icp(4) x 0.25 per volt) - 1\| over N, in percent, with Kvco/f between the fitted presets and Icp the booster-mode DC charge rate, the worse of the logic's rule on the fitted map (rule_trim_residue_pct) and the band and code held at lock in the runs from reset (lock_trim_residue_pct) |
 | latency_ns | booster latency |
@@ -87,48 +100,49 @@ model_speedup is the transient CPU time per simulated microsecond of the whole t
 
 ## Results
 
-The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), from `signoff sim signoff/oshspur.toml model --corner C`, one corner at a time, with the linear loop on the incremental pump current. The machine was shared with other simulations (load 6 to 9), which slows CPU figures but not the ratio of two decks timed in the same run.
+The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), from `signoff sim signoff/oshspur.toml model --corner C`, one corner at a time, with the linear loop on the chain's slope at zero error. The machine was shared with other simulations, which slows CPU figures but not the ratio of two decks timed in the same run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lock_width_up_ps, lock_width_dn_ps | 149.8, 138.3 | 227.7, 221.0 | 93.7, 84.6 | |
-| charge_slope_up, charge_slope_dn | 1.142, 1.537 | 1.187, 1.282 | 1.289, 2.958 | |
-| icp_booster_code4_ua (DC) | 24.10 | 27.14 | 25.05 | |
-| icp_incremental_code4_ua | 32.39 | 33.54 | 53.42 | |
-| icp_incremental_ratio | 1.344 | 1.235 | 2.132 | |
-| bw_low_mhz | 2.334 | 2.156 | 3.986 | at least 1.5 |
-| bw_high_mhz | 3.061 | 2.754 | 5.021 | at most 2.5 |
-| pm_deg | 57.30 | 58.59 | 48.89 | at least 45 |
-| loop_gain_low_end | 1.276 | 1.162 | 2.004 | |
-| loop_gain_high_end | 1.509 | 1.358 | 2.481 | |
-| trim_residue_pct | 3.56 | 2.62 | 3.00 | at most 4 |
-| lock_us | 26.72 | 26.74 | 28.34 | at most 30 |
-| lock at N = 12, 14, 16, us | 26.66, 26.72, 26.72 | 26.70, 26.74, 26.70 | 28.34, 26.68, 26.70 | |
-| Largest settled phase error, ps | 10.1 | 12.9 | 5.9 | at most 150 (the bench's own check) |
-| jitter_ps (model/noise.py) | 26.35 | 30.49 | 24.48 | at most 12 |
-| top_cpu_s_per_us | 1333 | 1472 | 2219 | |
-| model_cpu_s_per_us | 0.813 | 0.959 | 0.698 | |
-| model_speedup | 1641 | 1535 | 3180 | at least 200 |
-| cpu_fits_minutes, cpu_noise_minutes, cpu_lock_minutes, cpu_top_minutes | 1.85, 1.28, 1.04, 0.59 | 1.61, 1.79, 1.10, 0.54 | 3.31, 1.84, 1.02, 1.27 | |
-| cpu_minutes | 4.76 | 5.05 | 7.44 | |
+| lock_width_up_ps, lock_width_dn_ps | 145.2, 134.2 | 220.8, 219.4 | 72.5, 75.1 | |
+| charge_slope_up, charge_slope_dn | 1.150, 1.676 | 1.187, 1.282 | 0.993, 2.086 | |
+| icp_booster_code4_ua (DC) | 24.00 | 27.43 | 25.12 | |
+| icp_incremental_code4_ua (each side's table) | 34.07 | 33.86 | 38.57 | |
+| chain_slope_code4_ua | 62.03 | 67.85 | 51.15 | |
+| chain_ratio | 2.585 | 2.474 | 2.036 | |
+| bw_low_mhz | 4.493 | 4.451 | 3.814 | at least 1.5 |
+| bw_high_mhz | 5.463 | 5.299 | 4.833 | at most 2.5 |
+| pm_deg | 43.20 | 44.02 | 49.97 | at least 45 |
+| loop_gain_low_end | 2.444 | 2.351 | 1.919 | |
+| loop_gain_high_end | 2.890 | 2.748 | 2.376 | |
+| trim_residue_pct | 3.56 | 2.62 | 4.55 | at most 4 |
+| lock_us | 26.40 | 26.42 | 26.42 | at most 30 |
+| Largest settled phase error, ps | 4.9 | 7.0 | 28.1 | at most 150 (the bench's own check) |
+| jitter_ps (model/noise.py) | 20.54 | 23.73 | 24.89 | at most 12 |
+| model_speedup | 1638 | 715 | 2501 | at least 200 |
+| cpu_minutes | 7.00 | 6.04 | 8.76 | |
 
-bandwidth_max is missed at every corner, and by a factor of two at ff, where the dn side's lock width sits on the steepest part of the pump's turn-on (doc/notes/model-incremental-gain.md). With the DC current, the sign-off run of d1632c9 read 1.667 to 2.206, 1.693 to 2.168 and 1.721 to 2.290 MHz and a margin of 61.1 to 61.3 degrees. The jitter estimate falls because the wider loop filters more of the ring's noise. In the sign-off run of 5c353df the bench took 5.2, 4.9 and 6.3 CPU minutes at tt, ss and ff, so the top deck and the finer pump table add about 0.6 to 1.3 minutes a corner. The ff fits take twice the CPU of tt, 105 s of it in the band-map deck. That deck at 100 steps a period in place of 40 took 91 s against 84 s at ff, so its step was kept.
+bandwidth_max is missed at every corner by about a factor of two, and phase_margin at tt and ss, because the chain in lock gives 2.0 to 2.6 times the DC current per second of error (doc/notes/model-chain-near-lock.md). With each side's own table the same cells read 2.2 to 5.0 MHz and 48.9 to 58.6 degrees. The jitter estimate falls because the wider loop filters more of the ring's noise.
+
+At ff the logic kept band 3 and gain code 1 at N = 16, where the rule on the fitted map gives band 4, and that trim misses by 4.55 %. A hand run of the same lock deck with the chain's correction set to zero kept the same band and code (build/scratch/ff_n16_nochain), so the chain does not cause that miss. The ff settled error of 22 to 28 ps comes from the chain's table, which is not monotonic within 20 ps of zero there.
+
+The chain run costs 47, 54 and 66 s of CPU at tt, ss and ff, against 18, 16 and 23 s for the converter run it replaces, and every fit of the model and the loop bench runs it. The model bench took 7.00, 6.04 and 8.76 CPU minutes against 4.76, 5.05 and 7.44 in the runs before it. Its lock runs took 2.0 to 2.2 minutes a corner against 1.0 to 1.1, at 0.82 to 0.91 s of CPU per simulated us against 0.70 to 0.96. The rate per simulated microsecond barely moved, and we did not trace why the lock runs' share doubled.
 
 | Fitted value | tt | ss | ff |
 |---|---|---|---|
 | Kvco of band 7 at vpre, MHz/V | 213.4 | 165.6 | 258.9 |
-| Pump at code 4 in booster mode (DC) and in bypass, uA | 24.10, 24.55 | 27.14, 27.89 | 25.05, 25.45 |
+| Pump at code 4 in booster mode (DC) and in bypass, uA | 24.00, 24.60 | 27.43, 27.91 | 25.12, 25.43 |
 | R1, kohm / C1, pF / C2, pF | 25.90 / 30.03 / 1.264 | 22.81 / 33.69 / 1.420 | 25.75 / 26.56 / 1.118 |
-| Detector reset delay, ps | 180 | 243 | 142 |
-| Converter gain up / dn | 0.960 / 1.003 | 0.953 / 0.993 | 0.975 / 0.994 |
-| Booster latency, ns | 11.65 | 12.28 | 11.52 |
+| Detector reset delay, ps | 179 | 241 | 142 |
+| Converter gain up / dn | 0.950 / 1.001 | 0.980 / 0.985 | 0.996 / 0.980 |
+| Booster latency, ns | 11.61 | 12.25 | 11.45 |
 | Gain codes at N = 12 to 16 | 1, 2, 2, 3, 4 | 4, 5, 5, 6, 6 | 0, 0, 0, 0, 1 |
 
 The filter's `.ac` sweep starts at 10 kHz, because the off preset switches leak about 1.6 nS at ss and 125 C.
 
 ## Planted fault
 
-tests/faults/model_c1_tiles.patch builds C1 of lpf from 4 MIM tiles in place of 16. The filter fit of a patched copy read C1 = 7.5 pF at tt (8.4 and 6.7 pF at ss and ff) and, with the DC current, a phase margin of 36.9, 36.2 and 34.7 degrees, so the [[fault]] entry expects spec:phase_margin to fail. With the incremental current, `linear.analyse` on the fits of the runs above with C1 set to those values gives 40.0, 39.1 and 37.7 degrees, still under 45. The patched copy was not rerun with the incremental current.
+tests/faults/model_c1_tiles.patch builds C1 of lpf from 4 MIM tiles in place of 16. The filter fit of a patched copy read C1 = 7.5 pF at tt (8.4 and 6.7 pF at ss and ff) and, with the DC current, a phase margin of 36.9, 36.2 and 34.7 degrees, so the [[fault]] entry expects spec:phase_margin to fail. With the chain's slope, `linear.analyse` on the fits of the runs above with C1 set to those values gives 35.4, 35.5 and 38.2 degrees, still under 45. The patched copy was not rerun with the chain's slope.
 
 ## Step comparison with the transistor loop
 
@@ -147,16 +161,15 @@ The linear loop of the bandwidth rows is run in time as the sampled loop it stan
 
 A fit fails on a run of fewer than 20 cycles, reference edges not one period apart, a value that is not a number, a first error not within 20 % of the late-reference step, or a best gain at either end of 0.25 to 4. `--compare RUN --band B` repeats the comparison alone against the phase_error.txt, header and cells that a finished run left in its folder.
 
-| Corner | Transistor run | gain_transistor | gain_model | step_error_pct |
-|---|---|---|---|---|
-| tt, N = 14, band 4 | whole loop | 0.962 | 0.760 | 23.98 |
-| tt, N = 14, band 4 | settling run (fitted ring), for comparison | 0.924 | 0.761 | 23.92 |
-| ss, N = 15, band 8 | settling run | 1.013 | 0.840 | 17.08 |
-| ff, N = 13, band 1 | settling run | 0.589 | 0.497 | 50.34 |
+| Corner | Transistor run | Linear Icp, uA | gain_transistor | gain_model | Model against transistors, % | step_error_pct |
+|---|---|---|---|---|---|---|
+| tt, N = 14, band 4 | whole loop | 62.03 | 0.502 | 0.475 | 5.52 | 52.53 |
+| ss, N = 15, band 8 | settling run | 67.85 | 0.501 | 0.498 | 0.52 | 50.20 |
+| ff, N = 13, band 1 | settling run | 51.15 | 0.616 | 0.641 | 4.10 | 38.45 |
 
-The tt whole loop is the run `python3 benches/loop.py --corner tt --out build/run/loop_tt`, compared by `--compare build/run/loop_tt --band 4`; ss and ff are the runs `python3 benches/loop.py --corner C` of the same cells, which compare at their end. The tt settling run was built from the loop bench's own functions for this comparison and is not part of the bench. The cycle-by-cycle difference that this method replaces read 14.22, 11.97 and 17.01 % in the sign-off run of 5c353df.
+The tt whole loop is the run `python3 benches/loop.py --corner tt --out build/run/loop_tt`, and ss and ff are the runs `python3 benches/loop.py --corner C` of the same cells. Each was compared again by `--compare build/run/loop_C --band B --out build/run/cmp_C` with the chain run in the fit, at 3.0, 3.0 and 3.5 CPU minutes.
 
-Both fitted gains fall short of the linear loop's at tt and ff, and the model is 16 to 21 % slower than the transistors at every corner. The pump gives less charge per ps at the step's large errors than at the lock width, and near lock the transistor detector, converters and pump give 1.5 to 2.3 times the charge per ps that the model's tables give (doc/notes/model-gain-fit-agreement.md).
+The model now follows the transistors within 0.5 to 5.5 % (16 to 21 % with the separate tables). Both fall to about half the linear loop's gain, because the linear loop runs at the chain's slope at zero error, which the 0.5 ns step reaches only in its last cycles. At the step's larger errors the chain gives a third to a half of that rate (doc/notes/model-chain-near-lock.md). The miss is the loop's own nonlinearity, with the lock widths on the pump's turn-on, and not a difference between model and transistors.
 
 ## Programming interface
 
@@ -170,10 +183,11 @@ The loop bench and the model bench share this interface (`import model`).
 | `ring_initial(instance, fit, n, band, vctrl, t_fb)` | `.ic` line that places the first fb rising edge of that instance at t_fb for a held vctrl (instance such as `"xring."`) |
 | `step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4, pump_lead=17e-9)` | arrays of reference edge times and phase errors (fb - ref, s) of the model |
 | `linear.step_loop(fit, n, band, vctrl, code=4)` | the linear loop at a held band and vctrl, as `oshspur.loopgain` takes it |
-| `linear.pump_current(fit, code, booster=True, incremental=True)` | charge rate per second of phase error; the incremental rate takes the slope at the lock width |
+| `linear.pump_current(fit, code, booster=True, incremental=True)` | charge rate per second of phase error; the incremental rate is the chain's slope at zero error |
+| `linear.table_current(fit, code)` | the incremental rate estimated from each side's own table at its lock width |
 | `oshspur.loopgain.fit_gain(loop, ref_edges, errors, step)` | fitted gain, settled error, rms residual and cycle count of a step run |
 
-`fit_blocks` takes the corner name, the sign-off header and netlist (or the same files written by `tools/simrun.py`), and a folder to work in. It runs seven short transistor decks there and raises on any ngspice error or a measurement that cannot be made. `n` defaults to the corner's own N.
+`fit_blocks` takes the corner name, the sign-off header and netlist (or the same files written by `tools/simrun.py`), and a folder to work in. It runs eight short transistor decks there and raises on any ngspice error or a measurement that cannot be made. `n` defaults to the corner's own N.
 
 `ring_subcircuit` stands in for vco, fbdiv and booster_fire in the settling run. Its band is fixed, fb and fire leave through 200 ohm, and ibvco is loaded by a diode of the ring's band reference size. The ring's frequency does not follow ibvco. fire rises fire_offset after fb, as booster_fire places it, and lasts two VCO periods.
 
@@ -191,6 +205,8 @@ The loop bench and the model bench share this interface (`import model`).
 | reset_delay_s, detector_gain | narrower detector pulse in lock, slope of up - dn against the phase error |
 | conv_gain_up, conv_gain_dn, conv_offset_up_s, conv_offset_dn_s | converter width out against width in |
 | fire_to_pump_s | fire rising edge to the pump pulse |
+| chain_error_s, chain_charge_c | phase error (reference less fb) of each cycle of the chain run and its net charge into vctrl (C) at code 4 |
+| chain_slope_a | the chain's charge per second of phase error at zero error, positive (A) |
 | pulse_in_up_s, pulse_charge_up_s, pulse_in_dn_s, pulse_charge_dn_s | pump input width against the width of DC current at code 4 that carries the same charge |
 | start_s, start_up, start_dn, start_quiet_a | start of each 5 ns slot after pump_en, charge of its up and dn pulse over the settled value, current between pulses (A) |
 | start_pulse_up_a, start_pulse_dn_a | settled charge of a 0.6 ns pulse over 0.6 ns |
