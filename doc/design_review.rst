@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn, by working concrete cases through it by hand. A second reading of the plan added cases 15 to 18, and the review of the first closed loop added cases 19 to 27. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. A row whose test still misses its limit stands on ``signoff/pending`` with its best figure.
+The plan was reviewed against the requirements before any circuit was drawn, by working concrete cases through it by hand. A second reading of the plan added cases 15 to 18, the review of the first closed loop added cases 19 to 27, and the review of the calibrating loop added cases 28 to 48. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. A row whose test still misses its limit stands on ``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - A duty corrector specified in percent cannot reach 6 % at 600 MHz with switched loads.
      - medium
      - Specified in time: 100 ps in 32 steps of 6.25 ps, chopped mean rounded.
-     - ``outbuf`` bench, rows ``dcc_reach_up``, ``dcc_reach_down``, ``dcc_decision`` and ``dcc_chop`` at every corner. ``duty`` bench, rows ``duty_600m`` and ``duty_800m`` with 6 mismatch samples at every corner, its band search on measured frequencies. ff sample 5 gives no figure, because its ring cannot reach 600 MHz (doc/notes/duty-ring-reach.md). The trim reach misses 100 ps at three crossings (doc/notes/crossings-outbuf.md).
+     - ``outbuf`` bench, rows ``dcc_reach_up``, ``dcc_reach_down``, ``dcc_decision`` and ``dcc_chop`` at every corner. ``duty`` bench, rows ``duty_600m`` and ``duty_800m`` with 6 mismatch samples at every corner, its band search on measured frequencies. With mult = m on every device all 18 samples reach 600 and 800 MHz (doc/notes/duty-ring-reach.md). The trim reach misses 100 ps at three crossings (``crossings/crossings.toml``, doc/notes/crossings-outbuf.md).
    * - 14
      - The static phase budget left out the converters' gain mismatch, 20 to 35 ps.
      - low
@@ -105,13 +105,13 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - 19
      - CI took 65 minutes and about 170 CPU minutes with 5 of 23 binding rows built, and the remaining benches would take it past its limit. The ten transistor cycles of the two-run form had no figure, so a wrong count or correction sign could not fail.
      - high
-     - The whole transistor loop runs at tt alone (0.75 us from a ring-only preset, about 30 CPU minutes). ss and ff use the two-run form: a settling run with the model's fitted ring, divider and firing taps beside the transistor detector, converters, pump, filter and bias, then ten cycles of the whole transistor top started 0.2 ns off lock. Every bench prints cpu_minutes.
-     - ``loop`` bench, rows ``lock_typical``, ``lock``, ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner. ``.ci/run`` prints the CPU table. The sign-off run of 5c353df took 226.6 CPU minutes with its fault reruns, within 240, and 46 minutes on 8 cores against the aim of about 35. A run of 2d38f2e with the same benches took 282.7 and 55 minutes on a slower machine (``ci_budget`` on ``signoff/pending``). The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), and the ff decks with the transistor ring take 100 steps a VCO cycle, which halved their Newton iterations and removed a numerical error of their edges (doc/notes/ff-cold-time-step.md). ``make loop-full`` locks to 46.5 ps at ss and 20.5 ps at ff over 2 us (doc/runs/).
+     - The whole transistor loop runs at tt alone (0.75 us from a ring-only preset, about 30 CPU minutes). ss and ff use the two-run form: a settling run with the model's fitted ring, divider and firing taps beside the transistor detector, converters, pump, filter and bias, and the first ten cycles of the in-lock run of the whole transistor top, started 0.2 ns off lock. Every bench prints cpu_minutes.
+     - ``loop`` bench, rows ``lock_typical`` and ``lock``; ``inlock`` bench, rows ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner (rows 40 and 46 for the budget). ``.ci/run`` prints the CPU table. The sign-off run of 5c353df took 226.6 CPU minutes with its fault reruns, within 240, and 46 minutes on 8 cores against the aim of about 35. A run of 2d38f2e with the same benches took 282.7 and 55 minutes on a slower machine (``ci_budget`` on ``signoff/pending``). The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), and the ff decks with the transistor ring take 100 steps a VCO cycle, which halved their Newton iterations and removed a numerical error of their edges (doc/notes/ff-cold-time-step.md). ``make loop-full`` locks to 46.5 ps at ss and 20.5 ps at ff over 2 us (doc/runs/).
    * - 20
      - The ring's tuning was flat over the bottom fifth of the window, so a lock there had a third of the loop gain and a band chosen hot could not be pulled down cold.
      - high
      - The tuning part has a native follower, an n+ diffusion resistor and its own unit diode at four times its old current, so its knee lies below the window. A square-law part adds the upper slope.
-     - ``vco`` bench, row ``vco_kvco_flat`` (worst band 6.0 % tt, 9.7 % ss, 8.2 % ff against 7 %, timed on the settled ring in the sign-off runs of 12c2414 and d1632c9; ss and ff missed and listed). ``drift`` rows met. ``model`` bench, ``bw_low_mhz`` and ``bw_high_mhz`` at both ends of the reachable span.
+     - ``vco`` bench, row ``vco_kvco_flat`` (worst band 5.5 % tt, 7.8 % ss, 8.0 % ff against 7 % in the band-stepped bench, tools/vco_bandmaps.py; ss and ff missed and listed). ``drift`` rows met. ``model`` bench, ``bw_low_mhz`` and ``bw_high_mhz`` at both ends of the reachable span.
    * - 21
      - The first firing rose 1.43 ns after fb while the converters finish sharing 0.9 to 1.2 ns after the detector pulse, so with a late reference one firing in four replayed a stale sample.
      - medium
@@ -146,4 +146,109 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - ph0's rising edges moved by about 1 ps with the firing period from the flops it clocks, a 200 MHz spur near -52 dBc that outbuf passed on.
      - medium
      - outbuf is driven by a restore stage of its own (ck0, ck4) on ring stage 1, and stages 2 to 4 carry a dummy restore stage so every ring node sees the same load.
-     - ``inlock`` bench, rows ``spur_50m`` and ``spur_200m`` on clk_out from both edges, with the floor of the measurement printed (tt: -61.4 and -72.2 dBc, floor -69.1 dBc, while ph0 reads -63.6 dBc at 200 MHz).
+     - ``inlock`` bench, rows ``spur_50m`` and ``spur_200m`` on clk_out from both edges, each judged as the larger of the spur and the floor of its own run (hand runs at tt: -65.3 dBc at 50 MHz, 0.9 dB above its floor, and the 200 MHz spur on the floor at -66.2 dBc, while ph0 reads -59.9 dBc at 200 MHz; doc/inlock.md).
+   * - 28
+     - The kit scales its mismatch with 1/sqrt(l·w·mult), and ngspice's m does not set mult, so every hand-written device with m > 1 carried one finger's mismatch (thirty nfet_01v8 of w=1 l=0.9 m=8 read 4.26 mV of Vgs sigma, 1.81 mV with mult=8).
+     - high
+     - Every kit device with m > 1 carries mult = m, as the kit's schematic symbols write it.
+     - ``tests/test_cells.py`` reads every cell and bench deck and fails on a kit device whose m > 1 has no equal mult. The top's operating point at tt is unchanged to the last digit (``tools/check_netlist.py``, 3935 values), because the kit uses mult in its mismatch terms alone. ``duty`` rows with 6 samples at every corner: all 18 samples reach 600 and 800 MHz and meet 48 to 52 %. ``offset`` row ``static_phase`` is still missed (doc/notes/cells-mismatch-mult.md).
+   * - 29
+     - The ring's current feed sets the jitter: 30.4, 38.3 and 36.9 ps at tt, ss and ff against 12 ps, with the ring stages alone at 7.5, 5.7 and 8.4 ps.
+     - high
+     - Open. DAC gates filtered below about 30 kHz with a settle switch held by the logic through calibration, cascoded DAC legs. Waits for the redesign of the circuits, which follows once every part of the specification is built.
+     - ``model`` bench, row ``jitter`` (missed, on ``signoff/pending``).
+   * - 30
+     - The converters' comparators (4/0.15 PMOS pairs, 11 mV offset sigma) against a 0.2 mV/ps hold slope make the up and dn replays differ by about 78 ps rms, and in some draws a replay is lost.
+     - high
+     - Open. Pair area by Pelgrom's rule with the converter's capacitors and currents scaled, or comparators chopped between firings. Waits for the redesign of the circuits, which follows once every part of the specification is built.
+     - ``offset`` bench, row ``static_phase`` with its samples (missed, on ``signoff/pending``).
+   * - 31
+     - In booster mode the pump's fixed charge errors (idle drain capacitance on the switch nodes, oversized switches, mixed drive gate types) are as large as a 6 uA firing: -76, 6 and +56 ps across the window at tt.
+     - high
+     - Open. Firings through a switch pair sized for 6 uA, the other legs steered into the buffer, equal drive gate types. Waits for the redesign of the circuits, which follows once every part of the specification is built.
+     - ``pump`` bench pulse offsets; ``offset`` bench, row ``static_phase``.
+   * - 32
+     - The replays in lock (about 0.14 ns) sit on the pump's turn-on, where its charge per ps is 1.1 to 2.4 times its DC current, while the bandwidth and phase-margin rows took the DC current.
+     - high
+     - The linear loop takes the pump's incremental charge per ps at the widths the converters replay in lock, times the converters' gain. Moving the lock widths above the turn-on (a longer reset delay) is part of the circuit redesign that waits with rows 29 to 31.
+     - ``model`` bench prints the lock widths, the pump's charge slope there and its ratio to the DC current. Rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner (``bandwidth_max`` missed, on ``signoff/pending``; doc/notes/model-incremental-gain.md).
+   * - 33
+     - The step comparison took the largest cycle-by-cycle difference against 20 %, which a loop gain of 0.7 or 1.4 passes.
+     - medium
+     - Replaced by the loop-gain fit of row 45.
+     - ``oshspur/loopgain.py`` with ``tests/test_loopgain.py`` (gains of 0.8 and 1.25 fail and the right gain passes under 15 ps of wander). ``loop`` bench, rows ``model_agreement`` and ``model_gain_agreement`` at every corner (doc/notes/model-gain-fit-agreement.md).
+   * - 34
+     - Lock chatters on a ring 0.5 to 1.5 % off its target: at 1 % it rose 51 times in 200 us and engaged the booster each time, with no new search, because a drop restarted the acquisition timer.
+     - high
+     - The acquisition timer keeps counting through drops, and a second drop within it starts a new band search.
+     - ``logic`` bench, cases ``chatter_tt_0p5pct``, ``chatter_tt_1p0pct``, ``chatter_tt_1p5pct``, the same three on the ff map, ``chatter_tt_1p0pct_late``, ``drop_once_tt`` and ``slow2pct_tt``: a new search follows 6 to 16 us after the drift, with one or two lock rises in 200 us, where the earlier logic rose 12 to 49 times (doc/notes/logic-lock-chatter.md).
+   * - 35
+     - A stopped fb went unseen: lock still read 1 after 50 us with the pump on, and a dead ring from reset cycled the sequencer for ever.
+     - high
+     - A snapshot unacknowledged for 8 reference cycles clears lock. A search window that times out sets cal_fail and fb_dead with the pump off.
+     - ``logic`` bench, cases ``fbstop_tt`` (lock clears 300 ns after fb stops, fb_dead at 2.3 us, a relock after a write of N) and ``deadring_tt`` (fb_dead at 2.9 us, the pump never on) (doc/notes/logic-stopped-fb.md).
+   * - 36
+     - Writing enable low and high skipped the bias start-up, so the first window counted a ring at a fraction of its current (tt, N = 14 locked on band 7 instead of 4; ff, N = 12 took 68.8 us).
+     - high
+     - The bias wait repeats after enable rises.
+     - ``logic`` bench, cases ``reenable_tt_n14``, ``reenable_ff_n12`` and ``reenable_ff_n16`` with the ring's bias start-up modelled after enable: the same band as from reset, lock 26.4, 24.6 and 26.4 us after enable (doc/notes/logic-reenable-bias.md).
+   * - 37
+     - The trim's top window opened 16 cycles after the preset moved, with vctrl still 211 mV short at tt, and the model hid it behind an assumed 2 kohm preset switch.
+     - medium
+     - 64 reference cycles of settling before each preset window, and the model's preset switch fitted from benches/preset.sp.
+     - ``model`` bench with the preset fitted from ``benches/preset.sp`` (``tests/test_preset_fit.py``), rows ``trim_residue`` and ``lock_time`` at every corner. vctrl is 2.8, 6.1 and 0.6 mV short at tt, ss and ff when the windows open (doc/notes/logic-preset-settling.md).
+   * - 38
+     - R1 is an xhigh_po of 1.25 um2 with 4.2 % mismatch sigma, which the loop-gain trim cannot see, against a bandwidth margin of 9 to 11 %.
+     - medium
+     - Open. R1 from a wide xhigh_po of about 1 % sigma. Waits for the redesign of the circuits, which follows once every part of the specification is built.
+     - Bandwidth rows with the R1 spread in the model's worst case, once built. None yet.
+   * - 39
+     - The duty corrector's step is an xhigh_po times a MIM capacitor, which spans about 3.2 times over the crossings (dcc_reach_up 0 ps at ss, 1.71 V, -40 C), and the same resistors admit a false DC solution.
+     - high
+     - Open. A step that follows the buffer's own delay (binary driver fingers) and no xhigh_po between nodes that only junctions bound. Waits for the redesign of the circuits, which follows once every part of the specification is built.
+     - ``outbuf`` and ``duty`` rows at every corner; the crossing configuration (misses listed on ``signoff/pending``).
+   * - 40
+     - The sign-off took 227 and 283 CPU minutes in two clean-clone runs of the same benches, past CI's 120-minute limit on a 2-core machine.
+     - high
+     - At most 150 CPU minutes, cut by structure: the ten transistor cycles are the first ten of the in-lock run, the in-lock window as short as its floor allows, one transient a band in the band map, faults on their shortest bench.
+     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md).
+   * - 41
+     - Figures not made where they claimed: model_speed divided by a fixed transistor cost, the results table dropped failed samples, the CPU table left out untimed runs, the logic bench's band maps predated the ring's current bench, lock and model_agreement at ss and ff were labelled schematic with a fitted ring, and the crossings were judged by the project's own code.
+     - medium
+     - Each figure is made in its own run and labelled with its source, and signoff judges the crossings.
+     - ``model`` bench times 20 ns of the whole transistor top beside the model in the same run. ``tools/results_table.py`` counts each row's samples and reads a row with a missing sample as missed (``tests/test_results_table.py``). ``tools/vco_bandmaps.py`` writes tests/cases/vco_bandmap_*.csv from the vco bench with a first line naming the run. ``crossings/crossings.toml`` is judged by signoff (``make crossings``, doc/runs/crossings.md). ``tools/bench_times.py`` fails on an untimed run.
+   * - 42
+     - With the lock widths moved above the pump's turn-on, the trim still aims the DC current at the design value, so the tt loop gain at the window's low end falls to about 0.807 (about 1.50 MHz).
+     - high
+     - Open. The trim's design value becomes the pump's incremental charge per ps at the lock width times Kvco/f. Waits with the reset-delay change of row 32, for the redesign of the circuits once every part of the specification is built.
+     - ``model`` bench, rows ``bandwidth_min`` and ``trim_residue``.
+   * - 43
+     - The jitter budget gave the filtered ring feed under 3 ps, but the tuning chain and DAC legs stay (6.4 ps at ff in the best trial), and the pump's share rises to about 4.6 ps with its longer conduction.
+     - high
+     - Open. Budget lines of 4 ps for the tuning chain and DAC legs and 4.6 ps for the pump, RSS 10.6 ps. Waits for the redesign of the circuits, which follows once every part of the specification is built.
+     - ``model`` bench, row ``jitter`` with the noise budget's table by source.
+   * - 44
+     - 64 cycles of preset settling before the end-band recount and both trim windows would take the ff, N = 12 lock time from 28.3 to about 31.2 us.
+     - high
+     - The end-band recount is the first part of the trim's window at the same preset, and the early search steps count over fewer cycles.
+     - ``model`` bench, row ``lock_time``, worst over N = 12 to 16 with the end bands: 26.40, 26.42 and 26.42 us at tt, ss and ff in runs of the bench by hand (ff, N = 12: 24.60 us).
+   * - 45
+     - A step comparison by the first zero crossing cannot resolve 10 %: the ring's wander of about 15 ps moves the crossing by about 30 ns of 306.
+     - medium
+     - The linear loop's gain is fitted by least squares to every reference cycle of each run (the transistor loop and the simulated model), and the fitted gains agree with each other and with the linear loop's within 10 %.
+     - ``oshspur/loopgain.py`` with ``tests/test_loopgain.py`` (gains of 0.8 and 1.25 fail and the right gain passes under 15 ps of wander). ``loop`` bench, rows ``model_agreement`` and ``model_gain_agreement`` at every corner (doc/notes/model-gain-fit-agreement.md).
+   * - 46
+     - The plan's bench table alone summed to about 203 CPU minutes, over the 150 that two cores need.
+     - high
+     - The budget is rebuilt bench by bench from the measured table of a clean-clone run, naming each cut.
+     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md).
+   * - 47
+     - A duty step that follows the buffer's own delay shrinks at ff (an early corrector of that kind reached -69 and +60 ps there, against 100).
+     - medium
+     - Open. The step is sized at ff and at the crossings, with the corrector of row 39. Waits for the redesign of the circuits, which follows once every part of the specification is built.
+     - ``outbuf`` rows ``dcc_reach_up`` and ``dcc_reach_down`` at every corner and at the crossings.
+   * - 48
+     - With the resistor's coefficient in place the ring is fastest at ff, 1.71 V, 125 C with low passives, where band 0 bottoms out at 594.9 MHz, 0.9 % inside 600 MHz, and a mismatch draw 1.34 times fast already lost 600 MHz at ff.
+     - high
+     - Open. Band 0 reaches 10 % below 600 MHz at the fastest crossing, set together with the ring's feed redesign of row 29. Waits for the redesign of the circuits, which follows once every part of the specification is built.
+     - ``ring_current`` bench, row ``ring_current_mismatch`` at every corner with 6 samples: the ring's rail current at band 8 and mid window against the same sample with its mismatch switched off, 8.3, 10.8 and 7.6 % worst in runs of the bench by hand, missed at tt and ss (doc/notes/vco-rail-current-mismatch.md). ``range_low`` in ``crossings/crossings.toml``.

@@ -142,7 +142,7 @@ The filter's `.ac` sweep starts at 10 kHz, because the off preset switches leak 
 
 ## Planted fault
 
-tests/faults/model_c1_tiles.patch builds C1 of lpf from 4 MIM tiles in place of 16. The filter fit of a patched copy read C1 = 7.5 pF at tt (8.4 and 6.7 pF at ss and ff) and, with the DC current, a phase margin of 36.9, 36.2 and 34.7 degrees, so the [[fault]] entry expects spec:phase_margin to fail. With the chain's slope, `linear.analyse` on the fits of the runs above with C1 set to those values gives 35.4, 35.5 and 38.2 degrees, still under 45. The patched copy was not rerun with the chain's slope.
+tests/faults/model_r1_type.patch draws R1 of lpf in high_po in place of xhigh_po at the same size. The filter fit of a patched copy at ff read R1 = 4.38 kohm and a bandwidth of 1.203 to 1.395 MHz with a phase margin of 24.8 degrees (`signoff sim` of the model bench on the patched copy, ff), so the [[fault]] entry expects spec:bandwidth_min to fail. It replaces a fault that built C1 from 4 MIM tiles in place of 16 and expected spec:phase_margin to fail: with the chain's slope in lock the phase margin is missed at tt and ss without any fault, so that fault could not show there (doc/notes/model-fault-r1.md).
 
 ## Step comparison with the transistor loop
 
