@@ -124,6 +124,8 @@ make loop       # main job: the whole transistor loop at tt, printing its lock f
 bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on every configuration in signoff/
 ```
 
+`bash .ci/run --setup-only` installs what is missing, checks the tools and the kit, and stops.
+
 | Target | What it does |
 |---|---|
 | `make build` | Python packages, the model's Verilog-A and co-simulated logic, and the operating point of the top and the pump at tt, ss and ff |
@@ -133,7 +135,9 @@ bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on e
 | `make inlock` | In-lock run of the whole transistor top at tt, ss and ff (spurs and power) |
 | `make loop-full` | Whole transistor loop from a 0.5 ns step at ss and ff, recorded in doc/runs/ |
 | `make fire-corners`, `make conv-corners`, `make transfer-corners` | Block benches at the corners that CI leaves out, recorded in doc/runs/ |
-| `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.71 V, and both opposite passive ends, recorded in doc/runs/crossings.txt |
+| `make crossings` | `signoff run crossings/crossings.toml`: each block's shortest bench at slow and cold, fast and hot at 1.71 V, and both opposite passive ends, recorded in doc/runs/crossings.txt |
+| `make results-table` | The results table below, written from the sign-off run in build/signoff/oshspur |
+| `python3 tools/vco_bandmaps.py` | The band maps of tests/cases, generated from the vco bench at tt, ss and ff |
 | `make noise-budget` | Noise budget at every corner and doc/plots/phase_noise.png |
 | `make tables`, `make plots` | Sizing tables, tuning and lock plots |
 
@@ -143,8 +147,9 @@ bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on e
 | rtl/, tb/ | pll_ctrl and its Verilator and Icarus benches |
 | model/ | Verilog-A ring and filter, model deck builder, linear loop and noise budget |
 | benches/ | ngspice decks and bench scripts |
-| oshspur/ | Measurement code used by the benches |
-| tools/ | Sizing tables, netlist check, CPU table, crossings, plots |
+| oshspur/ | The ngspice runner and the measurement code that the benches and the model share |
+| tools/ | Sizing tables, netlist check, CPU table, results table, band maps, crossings bench, plots |
+| crossings/ | The crossing configuration, run by `make crossings` outside CI |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Design review table, block notes, design notes, runs and plots |
 | tests/ | pytest tests, tests/cases/ (inputs the project writes) and tests/faults/ (planted faults) |
