@@ -54,23 +54,16 @@ def trim_residue(fit, n, band, code):
 
 def codes_at(path, time):
     """Band and gain code that the logic drives at a time, from the levels in a VCD file written by eprvcd."""
-    text = Path(path).read_text()
-    scale = re.search(r"\$timescale\s+(\d+)\s*(\w+)\s+\$end", text)
-    if not scale:
-        raise ValueError(f"{path}: no timescale")
-    unit = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]] * int(scale[1])
-    names = dict(re.findall(r"\$var\s+\w+\s+\d+\s+(\S+)\s+(\S+)", text))
+    names, changes = behaviour.vcd_changes(path)
     bits = {"band": [f"logic_band{bit}" for bit in range(4)], "gain": [f"logic_gain{bit}" for bit in range(3)]}
-    missing = [name for group in bits.values() for name in group if name not in names.values()]
+    missing = [name for group in bits.values() for name in group if name not in names]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     levels = {}
-    for token in text.split("$enddefinitions $end", 1)[-1].split():
-        if token.startswith("#"):
-            if int(token[1:]) * unit > time:
-                break
-        elif token[0] in "01xzXZ" and token[1:] in names:
-            levels[names[token[1:]]] = token[0]
+    for moment, name, level in changes:
+        if moment > time:
+            break
+        levels[name] = level
     codes = {}
     for group, names_of_bits in bits.items():
         values = [levels.get(name) for name in names_of_bits]

@@ -274,26 +274,32 @@ def core(fit, n):
     return lines
 
 
-def read_vcd(path):
-    """Rising-edge times (s) of every signal in a VCD file written by eprvcd."""
+def vcd_changes(path):
+    """Signal names and every change (time in s, name, level) of a VCD file written by eprvcd, in time order."""
     text = Path(path).read_text()
     scale = re.search(r"\$timescale\s+(\d+)\s*(\w+)\s+\$end", text)
     if not scale:
         raise ValueError(f"{path}: no timescale")
     unit = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]] * int(scale[1])
     names = dict(re.findall(r"\$var\s+\w+\s+\d+\s+(\S+)\s+(\S+)", text))
-    body = text.split("$enddefinitions $end", 1)[-1]
-    edges = {name: [] for name in names.values()}
-    levels = {name: None for name in names.values()}
-    time = 0.0
-    for token in body.split():
+    changes, time = [], 0.0
+    for token in text.split("$enddefinitions $end", 1)[-1].split():
         if token.startswith("#"):
             time = int(token[1:]) * unit
         elif token[0] in "01xzXZ" and token[1:] in names:
-            name = names[token[1:]]
-            if token[0] == "1" and levels[name] != "1":
-                edges[name].append(time)
-            levels[name] = token[0]
+            changes.append((time, names[token[1:]], token[0]))
+    return set(names.values()), changes
+
+
+def read_vcd(path):
+    """Rising-edge times (s) of every signal in a VCD file written by eprvcd."""
+    names, changes = vcd_changes(path)
+    edges = {name: [] for name in names}
+    levels = {name: None for name in names}
+    for time, name, level in changes:
+        if level == "1" and levels[name] != "1":
+            edges[name].append(time)
+        levels[name] = level
     return {name: np.array(times) for name, times in edges.items()}
 
 
