@@ -233,8 +233,11 @@ def main():
         print(f"cpu_{part}_minutes = {minutes:.2f}")
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
 
-    if failed:
-        sys.exit("model bench: " + "; ".join(failed))
+    # A loop that does not lock or settle is a result, not a failed simulation: its reasons are
+    # printed, row model_lock_runs counts them, and lock_time has no figure.
+    for reason in failed:
+        print(f"* lock run failed: {reason}")
+    print(f"lock_runs_failed = {len(failed)}")
 
 
 if __name__ == "__main__":

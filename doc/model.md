@@ -92,7 +92,7 @@ The fit runs the circuit of benches/preset.sp (bias cell, lpf and the ring's loa
 
 ### Lock from reset
 
-Each run starts with the logic in reset and the filter at the mid preset, and stops 3 us after the logic asserts lock (a 3 us delay on the lock flag stops the transient), or at 40 us. lock_us is the time from the reset release to the lock flag, worst over N = 12 to 16. Each run also prints the band and gain code that the logic drives at lock and the trim residue of that code on that band (lock_n12_trim_residue_pct and so on, largest as lock_trim_residue_pct), which enters trim_residue_pct. A run counts only when lock is asserted and the largest phase error over the last microsecond, with lock held, is at most 150 ps. Otherwise no lock_us is printed and the bench exits with an error after printing its other figures, so the lock row fails.
+Each run starts with the logic in reset and the filter at the mid preset, and stops 3 us after the logic asserts lock (a 3 us delay on the lock flag stops the transient), or at 40 us. lock_us is the time from the reset release to the lock flag, worst over N = 12 to 16. Each run also prints the band and gain code that the logic drives at lock and the trim residue of that code on that band (lock_n12_trim_residue_pct and so on, largest as lock_trim_residue_pct), which enters trim_residue_pct. A run counts only when lock is asserted and the largest phase error over the last microsecond, with lock held, is at most 150 ps. Otherwise no lock_us is printed, so the lock_time row has no figure and fails, and lock_runs_failed (row model_lock_runs, at most 0) counts the runs with their reasons printed. The bench still prints its other figures and exits without an error, because the simulations ran; an ngspice failure stops it with an error.
 
 ### Speed
 
