@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Sized for a 2 MHz crossover, the closed-loop bandwidth lands at 2.6 to 5 MHz over corners and booster latency, above the 2.5 MHz row.
      - high
      - Sized for a closed-loop 2 MHz: Icp 24 uA, R1 26 kohm, C1 30 pF, C2 1.25 pF, latency under 15 ns, loop gain within 15 % over corners.
-     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``). The bench prints ``bw_mhz`` for both ends of the span, so both rows judge both. The sign-off run of d1632c9 reads 1.667 to 2.206 MHz at tt, 1.693 to 2.168 at ss and 1.721 to 2.290 at ff, with at least 61.0 degrees of phase margin.
+     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``). The bench prints ``bw_mhz`` for both ends of the span, so both rows judge both. With the pump's gain taken as the charge per second of phase error that the detector, converters and pump deliver in lock (row 32), the clean-clone sign-off run reads 4.49 to 5.46 MHz at tt, 4.45 to 5.30 at ss and 3.81 to 4.83 at ff, with 43.2, 44.0 and 50.0 degrees: ``bandwidth_max`` and ``phase_margin`` (tt, ss) are missed and stand on ``signoff/pending``. Against the DC current the same loop read 1.667 to 2.290 MHz in the run of d1632c9.
    * - 2
      - Band and lock counters sampling fb in the reference domain see no edges in lock, so lock never asserts and band search misreads.
      - high
@@ -211,7 +211,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The sign-off took 227 and 283 CPU minutes in two clean-clone runs of the same benches, past CI's 120-minute limit on a 2-core machine.
      - high
      - At most 150 CPU minutes, cut by structure: the ten transistor cycles are the first ten of the in-lock run, the in-lock window as short as its floor allows, one transient a band in the band map, faults on their shortest bench.
-     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md).
+     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md). Two clean-clone runs of the same benches took 190.4 and 241.5 CPU minutes with their fault reruns (48 and 57 minutes on 8 cores), against 226.6 and 282.7 before: the 150 is not met, and ``ci_budget`` stands on ``signoff/pending``.
    * - 41
      - Figures not made where they claimed: model_speed divided by a fixed transistor cost, the results table dropped failed samples, the CPU table left out untimed runs, the logic bench's band maps predated the ring's current bench, lock and model_agreement at ss and ff were labelled schematic with a fitted ring, and the crossings were judged by the project's own code.
      - medium
@@ -241,7 +241,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The plan's bench table alone summed to about 203 CPU minutes, over the 150 that two cores need.
      - high
      - The budget is rebuilt bench by bench from the measured table of a clean-clone run, naming each cut.
-     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md).
+     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md). Two clean-clone runs of the same benches took 190.4 and 241.5 CPU minutes with their fault reruns (48 and 57 minutes on 8 cores), against 226.6 and 282.7 before: the 150 is not met, and ``ci_budget`` stands on ``signoff/pending``.
    * - 47
      - A duty step that follows the buffer's own delay shrinks at ff (an early corrector of that kind reached -69 and +60 ps there, against 100).
      - medium

@@ -36,42 +36,61 @@ ref 50M --->| pfd  |-------->| booster_conv     |-------->| cp |----+--->| vco |
 
 The analog top `cells/pll.spice` instantiates the cells with estimated wire loads on every net between them. The logic's ports and registers are in `doc/logic.md`, the model in `doc/model.md`, and the design review in `doc/design_review.rst`.
 
+## Key figures
+
+Worst corner of the clean-clone sign-off run of commit bd5db01, from the table below.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Output range over the pump's window | 401.3 to 1521 MHz, bands overlapping by 72.4 % or more | 600 to 800 MHz, 40 % overlap | schematic |
+| Spurs at 50 and 200 MHz, in lock | -65.29 dBc or lower (tt) | -35 dBc | schematic |
+| Power in lock | 5.49 mW (tt) | 14 mW | schematic |
+| Duty cycle after trim, 18 mismatch samples | 49.38 to 50.44 % | 48 to 52 % | schematic |
+| Static phase error, mismatch | 127.2 ps, 6 of 18 samples without a figure | 100 ps | schematic, missed |
+| Closed-loop bandwidth, phase margin | 3.81 to 5.46 MHz, 43.2 deg | 1.5 to 2.5 MHz, 45 deg | model, missed |
+| Lock from reset, N = 12 to 16 | 26.42 us | 30 us | model |
+| Random jitter, 10 kHz to 25 MHz | 24.89 ps (estimate) | 12 ps | model, missed |
+| Lock on transistors, 0.5 ns step | 25.63 ps | 150 ps | schematic (tt), fitted ring (ss, ff) |
+
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 5c353df (written by `tools/results_table.py` from the run's values.csv, with the rows that have mismatch samples filled in from each sample's log, because values.csv leaves out a row with a failed sample). Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. Nothing is from an extracted layout yet. Where a row has mismatch samples, the worst sample is given. A row marked missed stands on `signoff/pending` with its reason. That run ended SIGNOFF OPEN with its three planted faults caught, and took 226.6 CPU minutes (benches 209.6, fault reruns 17.0), within the 240 of the budget, and 46 minutes on 8 cores against an aim of about 35. A second clean-clone run, of commit 2d38f2e with the same benches and cells, gave the same figures but took 282.7 CPU minutes and 55 minutes, every bench 1.1 to 1.65 times slower, so the budget is not met with margin (ci_budget on `signoff/pending`). Its ff in-lock and ten-cycle figures come from decks at 100 time steps a VCO cycle (doc/notes/ff-cold-time-step.md). The duty and static_phase rows are those of the run of d1632c9 as well, because their benches and cells did not change and the runs repeated them to the last digit. The static_phase samples are other draws than in earlier runs, because the pump's cell changed (doc/notes/cp-enable-biased.md).
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit bd5db01. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. Nothing is from an extracted layout yet. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught. It took 241.5 CPU minutes (benches 215.1, fault reruns 26.4) and 57 minutes on 8 cores, and a clean-clone run of the same benches an hour earlier took 190.4 (162.8 and 27.6) and 48 minutes, so the budget of 150 CPU minutes is not met (ci_budget on `signoff/pending`).
 
+<!-- results table: written by tools/results_table.py -->
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 444.1 | 399.7 | 500.1 | vco | schematic |
+| range_low | at most 600 MHz | 445.7 | 401.3 | 501.8 | vco | schematic |
 | range_high | at least 800 MHz | 1269 | 1031 | 1521 | vco | schematic |
-| band_overlap | at least 40 % | 72.2 | 72.5 | 74.5 | vco | schematic |
-| spur_50m | at most -35 dBc | -70.48 | -74.42 | -85.53 | inlock | schematic |
-| spur_200m | at most -35 dBc | -74.03 | -80.83 | -84.6 | inlock | schematic |
-| spur_50m_stretch | at most -40 dBc (stretch) | -70.48 | -74.42 | -85.53 | inlock | schematic |
-| spur_200m_stretch | at most -40 dBc (stretch) | -74.03 | -80.83 | -84.6 | inlock | schematic |
-| power | at most 14 mW | 5.497 |  |  | inlock | schematic |
-| duty_600m | 48 to 52 % | 49.76 to 50.07, 6 samples | 49.66 to 50.39, 6 samples | 49.78 to 49.93 in 5 samples; sample 5 none (missed) | duty | schematic |
-| duty_800m | 48 to 52 % | 49.31 to 50.38, 6 samples | 49.65 to 50.35, 6 samples | 49.49 to 49.91 in 6 post logs; sample 5's run fails (missed) | duty | schematic |
-| static_phase | at most 100 ps | 216.5 (missed), worst of 5; sample 1 none | 119.1 (missed), worst of 3; samples 1, 4, 5 none | 224.7 (missed), worst of 4; samples 1, 4 none | offset | schematic |
-| bandwidth_min | at least 1.5 MHz | 1.667, worst of 2 | 1.693, worst of 2 | 1.721, worst of 2 | model | model |
-| bandwidth_max | at most 2.5 MHz | 2.206, worst of 2 | 2.168, worst of 2 | 2.29, worst of 2 | model | model |
-| phase_margin | at least 45 deg | 61.12 | 61.06 | 61.32 | model | model |
-| lock_time | at most 30 us | 26.72 | 26.74 | 28.34 | model | model |
-| jitter | at most 12 ps | 30.48 (missed) | 33.62 (missed) | 35.25 (missed) | model | model |
+| band_overlap | at least 40 % | 72.6 | 72.4 | 75 | vco | schematic |
+| spur_50m | at most -35 dBc | -65.29 | -68.55 | -77.53 | inlock | schematic |
+| spur_200m | at most -35 dBc | -66.15 | -68.55 | -77.53 | inlock | schematic |
+| spur_50m_stretch | at most -40 dBc (stretch) | -65.29 | -68.55 | -77.53 | inlock | schematic |
+| spur_200m_stretch | at most -40 dBc (stretch) | -66.15 | -68.55 | -77.53 | inlock | schematic |
+| power | at most 14 mW | 5.494 |  |  | inlock | schematic |
+| duty_600m | 48 to 52 % | 49.8 to 50.1 in 6 of 6 samples | 49.71 to 50.38 in 6 of 6 samples | 49.77 to 49.99 in 6 of 6 samples | duty | schematic |
+| duty_800m | 48 to 52 % | 49.38 to 50.44 in 6 of 6 samples | 49.74 to 50.36 in 6 of 6 samples | 49.54 to 49.93 in 6 of 6 samples | duty | schematic |
+| static_phase | at most 100 ps | 26.74 to 127.2 in 5 of 6 samples (missed); 1 without a figure (missed) | 32.74 to 60.31 in 3 of 6 samples; 3 without a figure (missed) | 23.4 to 102.9 in 4 of 6 samples (missed); 2 without a figure (missed) | offset | schematic |
+| bandwidth_min | at least 1.5 MHz | 4.493, worst of 2 | 4.451, worst of 2 | 3.814, worst of 2 | model | model |
+| bandwidth_max | at most 2.5 MHz | 5.463 (missed), worst of 2 | 5.299 (missed), worst of 2 | 4.833 (missed), worst of 2 | model | model |
+| phase_margin | at least 45 deg | 43.2 (missed) | 44.02 (missed) | 49.97 | model | model |
+| lock_time | at most 30 us | 26.4 | 26.42 | 26.42 | model | model |
+| jitter | at most 12 ps | 20.54 (missed) | 23.73 (missed) | 24.89 (missed) | model | model |
 | lock_typical | at most 150 ps | 9.149 |  |  | loop | schematic |
-| lock | at most 150 ps | 9.149 | 25.66 | 36.76 | loop | schematic |
-| model_agreement | at most 20 % | 14.22 | 11.97 | 17.01 | loop | schematic |
-| logic_cases | at least 10 | 32 |  |  | logic | RTL |
+| lock | at most 150 ps | 9.149 | 25.63 | 23.63 | loop | schematic, fitted ring at ss and ff |
+| model_agreement | at most 20 % | 52.53 (missed) | 50.2 (missed) | 38.45 (missed) | loop | schematic, fitted ring at ss and ff |
+| logic_cases | at least 10 | 45 |  |  | logic | RTL |
 | logic_failures | at most 0 | 0 |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
 | flow_violations | at most 0 | not run |  |  | flow |  |
 | flow_setup | at least 0 ns | not run |  |  | flow |  |
 | flow_hold | at least 0 ns | not run |  |  | flow |  |
-| crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | configured |
-| crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | configured |
-| crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | configured |
-| model_speed | at least 200 | 1957 | 1950 | 1980 | model | model |
-| trim_residue | at most 4 % | 3.56 | 2.62 | 3 | model | model |
+| crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | schematic |
+| crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | schematic |
+| crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | schematic |
+| model_speed | at least 200 | 1626 | 1435 | 2237 | model | model |
+| model_gain_agreement | at most 10 % | 52.53 (missed) | 50.2 (missed) | 38.45 (missed) | loop | schematic, fitted ring at ss and ff |
+| model_lock_runs | at most 0 | 0 | 0 | 0 | model | model |
+| trim_residue | at most 4 % | 3.56 | 2.62 | 4.55 (missed) | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
 | fire_count | 4 to 4 | 4 |  |  | fire | schematic |
 | divider_fast | at least 1 | 1 | 1 | 1 | divider | schematic |
@@ -82,12 +101,12 @@ The table holds every row of the specification and of the project at every corne
 | transfer_share_margin | at least 0.3 ns | 0.8519 | 0.707 | 1.2 | transfer | schematic |
 | transfer_trip_margin | at least 0.3 ns | 0.9409 | 0.6397 | 0.8567 | transfer | schematic |
 | transfer_width | at most 50 ps | 27.86 | 44.13 | 23.49 | transfer | schematic |
-| loop_step_range | at most 1 ns | 0.5083 | 0.507 | 0.5044 | loop | schematic |
-| band_bias_ripple | at most 40 uV | 0.000255 | 0.0005428 | 0.0001923 | loop | schematic |
-| loop_fire_count_min | at least 4 | 4 | 4 | 4 | loop | schematic |
-| loop_fire_count_max | at most 4 | 4 | 4 | 4 | loop | schematic |
-| loop_periods | at least 1 | 1 | 1 | 1 | loop | schematic |
-| loop_charge_sign | at least 1 | 1 | 1 | 1 | loop | schematic |
+| loop_step_range | at most 1 ns | 0.5083 | 0.507 | 0.5044 | loop | schematic, fitted ring at ss and ff |
+| band_bias_ripple | at most 40 uV | 0.0002752 | 0.0004822 | 0.0002212 | inlock | schematic |
+| loop_fire_count_min | at least 4 | 4 | 4 | 4 | inlock | schematic |
+| loop_fire_count_max | at most 4 | 4 | 4 | 4 | inlock | schematic |
+| loop_periods | at least 1 | 1 | 1 | 1 | inlock | schematic |
+| loop_charge_sign | at least 1 | 1 | 1 | 1 | inlock | schematic |
 | pump_window | at most 2 % | 0.2449 | 0.4423 | 0.2762 | pump | schematic |
 | pump_mismatch | at most 5 % | 0.3366 | 0.5065 | 0.3966 | pump | schematic |
 | bias_ir1 | at most 3 % | 0.479 | 2.875 | 2.76 | bias | schematic |
@@ -95,18 +114,22 @@ The table holds every row of the specification and of the project at every corne
 | band_bias_supply_ripple | at most 40 uV | 12.02 | 10.76 | 17.13 | bias | schematic |
 | band_holds_hot | at least 1 | 1 |  |  | drift | schematic |
 | band_holds_cold | at least 1 | 1 |  |  | drift | schematic |
-| vco_kvco_flat | at most 7 % | 6 | 9.7 (missed) | 8.2 (missed) | vco | schematic |
+| vco_kvco_flat | at most 7 % | 5.5 | 7.8 (missed) | 8 (missed) | vco | schematic |
 | dcc_reach_up | at least 100 ps | 140.8 | 158.5 | 103.5 | outbuf | schematic |
 | dcc_reach_down | at least 100 ps | 184.3 | 210.2 | 134 | outbuf | schematic |
 | dcc_decision | at most 150 ns | 32.2 | 35.78 | 38.02 | outbuf | schematic |
 | dcc_chop | at least 1 | 1 | 1 | 1 | outbuf | schematic |
+| ring_current_mismatch | at most 8 % | 1.681 to 8.294 in 6 of 6 samples (missed) | 0.6463 to 10.77 in 6 of 6 samples (missed) | 0.9891 to 7.577 in 6 of 6 samples | ring_current | schematic |
 | outbuf_power | at most 1.5 mW | 1.1 |  |  | outbuf | schematic |
+<!-- end of results table -->
 
-Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends: 1.667 to 2.206 MHz at tt, 1.693 to 2.168 at ss and 1.721 to 2.290 at ff in the run above.
+Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. The linear loop behind them takes the charge per second of phase error that the detector, converters and pump deliver together in lock, 2.0 to 2.6 times the pump's DC current, because the lock widths sit on the pump's turn-on (doc/notes/model-chain-near-lock.md). That gives 4.49 to 5.46 MHz at tt, 4.45 to 5.30 at ss and 3.81 to 4.83 at ff. The behavioural model follows the transistors within 0.5 to 5.5 % of loop gain on the 0.5 ns step, but both loops are 0.47 to 0.64 times as fast as the linear loop there, so model_agreement is missed on the linear loop's part. Moving the lock widths off the pump's turn-on is part of the circuit redesign that follows once every part of the specification is built (doc/design_review.rst, rows 32 and 42).
 
-At ff the whole top's DC operating point fails while booster_fire's output is free, so the loop and inlock decks hold fire low, and vctrl and the filter zero at the preset, through bench switches for the first nanosecond (doc/notes/loop-ff-start.md). They hold the output buffer's inputs at the rails over that nanosecond too, because with them mid-rail the kit's xhigh_po admits a DC solution with the buffer's gate nodes at tens of volts, and every loop and inlock run stops with an error if a node of its starting point lies outside -0.5 to 2.5 V (doc/notes/outbuf-false-operating-point.md). The pump now keeps its bias while pump_en is low, so it works from its first pulse (doc/notes/cp-enable-biased.md): the in-lock runs above held 26, 61 and 93 ps of phase error over their window at tt, ss and ff, where the run of 12c2414 drifted to 201 to 335 ps while the pump's bias recovered.
+The spur rows read the larger of the spur and the floor of its own run. In this run only spur_50m at tt (-65.29 dBc) is the spur itself, 0.9 dB above its floor. spur_200m at tt and both spurs at ss and ff are the floor of their runs, so the spurs lie at or under those figures. The spurs are measured over two settled reference cycles after 18, from a start 0.2 ns off lock whose first ten cycles give the count and charge-sign rows (doc/inlock.md, doc/notes/inlock-window.md).
 
-`make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff (doc/runs/loop_full_ss.txt, loop_full_ff.txt, schematic cells of commit 1e37f30): lock 46.5 ps at ss and 20.5 ps at ff, with four firings and 15 or 13 VCO periods in each of the ten reference cycles counted, at 48.6 and 133.2 CPU minutes. `make crossings` ran every block's shortest bench at four crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
+At ff the whole top's DC operating point fails while booster_fire's output is free, so the loop and inlock decks hold fire low, and vctrl and the filter zero at the preset, through bench switches for the first nanosecond (doc/notes/loop-ff-start.md). They hold the output buffer's inputs at the rails over that nanosecond too, because with them mid-rail the kit's xhigh_po admits a DC solution with the buffer's gate nodes at tens of volts, and every loop and inlock run stops with an error if a node of its starting point lies outside -0.5 to 2.5 V (doc/notes/outbuf-false-operating-point.md).
+
+`make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff (doc/runs/loop_full_ss.txt, loop_full_ff.txt, schematic cells of commit 1e37f30): lock 46.5 ps at ss and 20.5 ps at ff, at 48.6 and 133.2 CPU minutes. It has not been rerun on the present cells. `make crossings` runs `signoff` on crossings/crossings.toml, whose corners are four crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
 
 The jitter row is an estimate from simulated sensitivities and device noise (`model/noise.py`), not a random jitter read from any run. `doc/plots/tuning.png` shows the band map, `doc/plots/lock.png` the tt lock transient and `doc/plots/phase_noise.png` the phase noise by source.
 
