@@ -54,7 +54,7 @@ Worst corner of the clean-clone sign-off run of commit bd5db01, from the table b
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit bd5db01. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. Nothing is from an extracted layout yet. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught. It took 241.5 CPU minutes (benches 215.1, fault reruns 26.4) and 57 minutes on 8 cores, and a clean-clone run of the same benches an hour earlier took 190.4 (162.8 and 27.6) and 48 minutes, so the budget of 150 CPU minutes is not met (ci_budget on `signoff/pending`).
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit bd5db01. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. Nothing is from an extracted layout yet. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught. It took 241.5 CPU minutes (benches 215.1, fault reruns 26.4) and 57 minutes on 8 cores, and a clean-clone run of the same benches an hour earlier (commit 22efee4) took 190.4 (162.8 and 27.6) and 48 minutes, and ended SIGNOFF FAIL because its planted model fault stopped the model bench before it printed a figure (mended in bd5db01), so the budget of 150 CPU minutes is not met (ci_budget on `signoff/pending`).
 
 <!-- results table: written by tools/results_table.py -->
 | Row | Limit | tt | ss | ff | Bench | Source |
