@@ -513,10 +513,10 @@ def compare_model(behaviour, fit, n, band, ref_edges, errors, folder):
         print(f"gain_{name} = {result['gain']:.4f}")
         print(f"settled_{name}_ps = {result['settled_s'] * 1e12:.1f}")
         print(f"fit_residual_{name}_ps = {result['residual_s'] * 1e12:.1f}")
-    differences = loopgain.gain_differences(fitted["transistor"]["gain"], fitted["model"]["gain"])
-    for name, value in differences.items():
+    gains = fitted["transistor"]["gain"], fitted["model"]["gain"]
+    for name, value in loopgain.gain_differences(*gains).items():
         print(f"gain_{name}_pct = {value:.2f}")
-    print(f"step_error_pct = {max(differences.values()):.2f}")
+    print(f"step_error_pct = {step_error(*gains):.2f}")
 
 
 def compare_stored(corner, run, band, folder):
