@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole transistor top started 0.2 ns off lock: counts and charge sign over its first ten cycles, then spurs, their floor and the macro's power."""
+"""Whole transistor top started off lock: counts and charge sign over its first ten cycles, then spurs, their floor and the macro's power."""
 
 import argparse
 import os
@@ -19,8 +19,12 @@ SETTLE_CYCLES = 18  # first reference edge to the spur window
 CYCLES = 2  # spur window
 TONES = [50e6, 100e6, 150e6, 200e6]
 DRIFT_ORDER = 4  # polynomial phase wander fitted beside the tones
-VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.ph0)", "v(xpll.fire)", "v(vctrl)", "v(xpll.xlpf.zero)",
-           "v(xpll.ibvco)", "i(vsupply)"]
+VECTORS = loop.TOP_VECTORS
+
+# At tt the loop bench runs the whole transistor loop from a 0.5 ns step, which settles well inside
+# its 0.75 us. The in-lock figures there come from that run, read from the deck store, and the spur
+# window holds its last whole cycles.
+WHOLE_LOOP_CORNERS = ("tt",)
 
 
 def edges(t, value, level, window):
@@ -84,7 +88,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--steps", type=int, help="time steps a VCO cycle (default: the loop bench's for the corner)")
-    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="reference cycles before the spur window")
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="reference cycles before the spur window (ss and ff)")
+    parser.add_argument("--own-run", action="store_true", help="at tt too, run from 0.2 ns off lock in place of the loop bench's whole loop")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles in the spur window")
     parser.add_argument("--netlist", help="cells to simulate in place of cells/*.spice, outside sign-off")
     parser.add_argument("--out", help="run folder outside sign-off")
@@ -105,14 +110,25 @@ def main():
         capacitors = loop.filter_capacitors(folder, header, netlist)
 
         # IN-LOCK RUN
-        # The reference starts 0.2 ns after a feedback edge, so the first ten cycles must correct a
-        # known error, and the spur window opens once the loop has settled from it.
-        fb, top_frequency = loop.timing_run(folder, header, netlist, corner, vdd, preset, steps)
-        t_ref, t_pump = loop.reference_start(fb, loop.CYCLES_STEP)
-        window = (t_ref + args.settle * loop.REF_PERIOD, t_ref + (args.settle + args.cycles) * loop.REF_PERIOD)
-        deck = loop.top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, window[1] + 1e-9,
-                             f"oshspur in lock {corner}", VECTORS, steps=steps)
-        waves = loop.run(folder, deck, "inlock")
+        # The reference starts 0.2 ns after a feedback edge (0.5 ns in the whole loop at tt), so the
+        # first ten cycles must correct a known error, and the spur window opens once the loop has
+        # settled from it.
+        if corner in WHOLE_LOOP_CORNERS and not args.own_run:
+            stop = loop.LOOP_RUN[corner]
+            waves, t_ref, top_frequency = loop.whole_loop(folder, header, netlist, corner, vdd, preset, loop.PHASE_STEP,
+                                                          stop, "loop", steps)
+            settle = int((stop - 1e-9) / loop.REF_PERIOD) - args.cycles
+            start_step = loop.PHASE_STEP
+        else:
+            fb, top_frequency = loop.timing_run(folder, header, netlist, corner, vdd, preset, steps)
+            t_ref, t_pump = loop.reference_start(fb, loop.CYCLES_STEP)
+            settle = args.settle
+            deck = loop.top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref,
+                                 t_ref + (settle + args.cycles) * loop.REF_PERIOD + 1e-9, f"oshspur in lock {corner}",
+                                 VECTORS, steps=steps)
+            waves = loop.run(folder, deck, "inlock")
+            start_step = loop.CYCLES_STEP
+        window = (t_ref + settle * loop.REF_PERIOD, t_ref + (settle + args.cycles) * loop.REF_PERIOD)
         cycles = loop.cycle_figures(waves, t_ref, vdd, n, capacitors)
         figures = in_lock_figures(waves, t_ref, window, vdd, preset["kvco"])
 
@@ -136,7 +152,8 @@ def main():
     print(f"filter_c1_pf = {capacitors[0] * 1e12:.3f}")
     print(f"filter_c2_pf = {capacitors[1] * 1e12:.4f}")
     loop.print_figures(cycles)
-    print(f"window_start_ns = {args.settle * loop.REF_PERIOD * 1e9:.0f}")
+    print(f"start_step_ps = {start_step * 1e12:.0f}")
+    print(f"window_start_ns = {settle * loop.REF_PERIOD * 1e9:.0f}")
     print(f"window_cycles = {args.cycles}")
     loop.print_figures(figures)
     print(f"spur_floor_dbc = {floor:.2f}")
@@ -144,6 +161,8 @@ def main():
         print(f"spur{frequency / 1e6:.0f}_dbc = {level:.2f}")
         print(f"spur{frequency / 1e6:.0f}_on_floor = {on_floor}")
     print("* deck cpu_s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in loop.sim.CPU_SECONDS.items()))
+    for line in loop.sim.stored_lines():
+        print(line)
     print(f"cpu_minutes = {loop.cpu_minutes():.1f}")
 
 

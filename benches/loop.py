@@ -381,14 +381,17 @@ def cycle_figures(waves, t_ref, vdd, n, capacitors, cycles=CYCLES):
     }
 
 
-TOP_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ph0)", "v(xpll.fire)", "v(vctrl)", "v(xpll.xlpf.zero)", "v(xpll.ibvco)", "i(vsupply)"]
+# The in-lock bench reads its tt figures from this same run, so both benches write the same vectors
+TOP_VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.ph0)", "v(xpll.fire)", "v(vctrl)", "v(xpll.xlpf.zero)",
+               "v(xpll.ibvco)", "i(vsupply)"]
 
 
-def whole_loop(folder, header, netlist, corner, vdd, preset, offset, stop, name):
+def whole_loop(folder, header, netlist, corner, vdd, preset, offset, stop, name, steps=None):
     """The whole transistor top, released with the reference offset after a feedback edge."""
-    fb, top_frequency = timing_run(folder, header, netlist, corner, vdd, preset)
+    fb, top_frequency = timing_run(folder, header, netlist, corner, vdd, preset, steps)
     t_ref, t_pump = reference_start(fb, offset)
-    deck = top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_ref + stop, f"oshspur loop {name} {corner}", TOP_VECTORS)
+    deck = top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_ref + stop, f"oshspur loop {name} {corner}",
+                    TOP_VECTORS, steps)
     return run(folder, deck, name), t_ref, top_frequency
 
 
@@ -625,6 +628,8 @@ def main():
     except (OSError, RuntimeError, ValueError) as error:
         print(f"cpu_minutes = {cpu_minutes():.1f}")
         sys.exit(str(error))
+    for line in sim.stored_lines():
+        print(line)
     print(f"cpu_minutes = {cpu_minutes():.1f}")
 
 

@@ -231,6 +231,8 @@ def main():
     # COST
     for part, minutes in cost.items():
         print(f"cpu_{part}_minutes = {minutes:.2f}")
+    for line in sim.stored_lines():
+        print(line)
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
 
     # A loop that does not lock or settle is a result, not a failed simulation: its reasons are
