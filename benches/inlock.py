@@ -105,7 +105,6 @@ def main():
 
     try:
         # RING-ONLY PRESET
-        # Every deck takes the same step, so the in-lock run repeats the timing run up to the release.
         preset = loop.ring_preset(folder, header, netlist, corner, vdd, log=lambda text: print(f"* {text}"), steps=steps)
         capacitors = loop.filter_capacitors(folder, header, netlist)
 
@@ -120,13 +119,10 @@ def main():
             settle = int((stop - 1e-9) / loop.REF_PERIOD) - args.cycles
             start_step = loop.PHASE_STEP
         else:
-            fb, top_frequency = loop.timing_run(folder, header, netlist, corner, vdd, preset, steps)
-            t_ref, t_pump = loop.reference_start(fb, loop.CYCLES_STEP)
             settle = args.settle
-            deck = loop.top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref,
-                                 t_ref + (settle + args.cycles) * loop.REF_PERIOD + 1e-9, f"oshspur in lock {corner}",
-                                 VECTORS, steps=steps)
-            waves = loop.run(folder, deck, "inlock")
+            waves, t_ref, top_frequency = loop.released_run(folder, header, netlist, corner, vdd, preset, loop.CYCLES_STEP,
+                                                            (settle + args.cycles) * loop.REF_PERIOD + 1e-9, "inlock",
+                                                            f"oshspur in lock {corner}", VECTORS, steps)
             start_step = loop.CYCLES_STEP
         window = (t_ref + settle * loop.REF_PERIOD, t_ref + (settle + args.cycles) * loop.REF_PERIOD)
         cycles = loop.cycle_figures(waves, t_ref, vdd, n, capacitors)

@@ -29,10 +29,14 @@ STEPS_PER_CYCLE = 50
 # and rejected one point in seven; at 15 ps the ff top ran in 0.62 of the CPU and a preset deck in
 # 0.65 (doc/notes/ff-cold-time-step.md). At tt and ss the finer step cost 1.5 to 1.7 times more.
 RING_STEPS = {"tt": STEPS_PER_CYCLE, "ss": STEPS_PER_CYCLE, "ff": 2 * STEPS_PER_CYCLE}
-TIMING_RUN = 60e-9  # holds two feedback edges after 20 ns wherever the ring's start puts them
+
+# Release from the top's own feedback edges
+RELEASE_AFTER = 20e-9  # the first edge after this enables the pump, the next one places the reference
+RELEASE_LIMIT = 60e-9  # holds both edges wherever the ring's start puts them
+PUMP_DELAY = 3e-9
 
 # Ring-only preset
-RING_SETTLED = 40e-9  # band DAC and ring settled after start, for the floor window and the timing run
+RING_SETTLED = 40e-9  # band DAC and ring settled after start, for the floor window
 # The preset decks measure 35 ns after 20 ns. From 15 ns on, a ring alone reads within 0.003 % of
 # its frequency from 40 to 75 ns at every corner (doc/notes/ring-preset-single-decks.md).
 PRESET_SETTLED = 20e-9
@@ -63,7 +67,7 @@ def prepare(corner, out=None, netlist_file=None, name="loop"):
 
 def run(folder, text, name):
     """Run one deck in the folder and read the vectors that it writes to NAME.txt."""
-    log = sim.run(folder, name, text.replace("@DATA@", f"{name}.txt"))
+    log = sim.run(folder, name, text.replace("@DATA@", f"{name}.txt").replace("@START@", f"{name}.start"))
     outside = start_outside(log)
     if outside:
         shown = ", ".join(f"{node} {value:.3g} V" for node, value in outside[:4])
@@ -265,46 +269,149 @@ def preset_hold(vctrl):
             "sholdck0 xpll.ck0 0 hold_on 0 benchswitch", "sholdck4 xpll.ck4 vdd hold_on 0 benchswitch"]
 
 
-def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title, vectors, steps=None):
-    """The analog top at the preset band and vctrl, pump enabled at t_pump and the reference starting at t_ref."""
-    n = SETUP[corner]["n"]
-    static = codes(n, preset["band"])
+def top_circuit(header, netlist, corner, preset, title, pump, reference):
+    """The analog top at the preset band and vctrl, with the source lines of the pump enable and the reference."""
+    static = codes(SETUP[corner]["n"], preset["band"])
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/cells/pll.spice"', ""]
     lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
     lines += ["* PRESET FILTER VOLTAGE", f".ic v(vctrl)={preset['vctrl']:.6f} v(xpll.xlpf.zero)={preset['vctrl']:.6f}"]
     lines += preset_hold(preset["vctrl"]) + [""]
     lines += ["* STATIC CODES"] + static_sources(static)
-    lines += ["", "* PUMP ENABLE", "vpreset preset_src 0 0", "rpreset preset_src preset 500"]
-    lines.append(f"vpump pump_src 0 pwl(0 0 {t_pump:.5e} 0 {t_pump + 100e-12:.5e} {{vdd}})")
-    lines.append("rpump pump_src pump_en 500")
-    lines += ["", "* REFERENCE, 100 ps edges through 200 ohm"]
-    lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} 100p 100p 9.9n 20n)")
-    lines += ["rref ref_src ref 200", "cpadref ref 0 50f", ""]
+    lines += ["", "* PUMP ENABLE", "vpreset preset_src 0 0", "rpreset preset_src preset 500", pump, "rpump pump_src pump_en 500"]
+    lines += ["", "* REFERENCE, 100 ps edges through 200 ohm", reference, "rref ref_src ref 200", "cpadref ref 0 50f", ""]
     lines += ["* LOADS", "cload clk_out 0 50f", "cdutyc dutyc 0 5f", ""]
     lines.append(f"xpll {PORTS.replace('vss', '0', 1)} pll")
-    return "\n".join(lines + control(vectors, time_step(n, steps or RING_STEPS[corner]), t_stop)) + "\n"
+    return lines
 
 
-def timing_run(folder, header, netlist, corner, vdd, preset, steps=None):
-    """Feedback edges of the top with the pump off, to place the reference; the later runs repeat it exactly."""
-    never = 10 * TIMING_RUN
-    waves = run(folder, top_deck(header, netlist, corner, vdd, preset, never, never, TIMING_RUN,
-                                 f"oshspur top timing {corner}", ["v(fb)", "v(xpll.ph0)"], steps), "top_timing")
-    fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > RING_SETTLED / 2]
-    if len(fb) < 2:
-        raise SimulationError(f"the top gave {len(fb)} feedback edges in {TIMING_RUN * 1e9:.0f} ns with the pump off")
-    settled = waves["time"] > fb[0]
-    frequency = measure.frequency(waves["time"][settled], waves["v(xpll.ph0)"][settled], vdd / 2, skip=1)
-    return fb, frequency
+def top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_stop, title, vectors, steps=None):
+    """The analog top at the preset band and vctrl, pump enabled at t_pump and the reference starting at t_ref."""
+    pump = f"vpump pump_src 0 pwl(0 0 {t_pump:.5e} 0 {t_pump + 100e-12:.5e} {{vdd}})"
+    reference = f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} 100p 100p 9.9n 20n)"
+    lines = top_circuit(header, netlist, corner, preset, title, pump, reference)
+    step = time_step(SETUP[corner]["n"], steps or RING_STEPS[corner])
+    return "\n".join(lines + control(vectors, step, t_stop)) + "\n"
 
 
-def reference_start(fb, offset):
-    """Reference start that puts its first edge offset after the last feedback edge of the timing run.
+# RELEASE FROM THE TOP'S OWN FEEDBACK EDGES
 
-    The pulse source's 100 ps edge crosses half supply 50 ps after its start.
+START_TIMES = ("fb_first", "fb_second", "t_pump", "t_ref")
+
+
+def release_control(vectors, step, vdd, offset, stop):
+    """.control block that runs to the feedback edges, places the pump enable and the reference from them and runs on.
+
+    ngspice arms a source's next breakpoint only once the last one has passed, so the pump and the
+    reference are plain DC sources until they are altered: a pulse or PWL given in the deck would
+    keep its far first corner and the new edges would get no time point.
     """
-    return fb[-1] + offset - 50e-12, fb[-2] + 3e-9
+    half = f"{vdd / 2:.6g}"
+    level = f"{vdd:.6g}"
+    limit = f"{RELEASE_LIMIT:.4e}"
+
+    def to_edge(condition, start="resume"):
+        return ["delete all", f"stop when {condition}", f"stop when time gt {limit}", start,
+                f"if time[length(time) - 1] gt {limit}",
+                f'echo "Error: no feedback edge between {RELEASE_AFTER * 1e9:.0f} and {RELEASE_LIMIT * 1e9:.0f} ns"',
+                "quit", "end"]
+
+    def crossing(name):
+        return ["let last = length(time) - 1",
+                f"let {name} = time[last - 1] + ({half} - v(fb)[last - 1]) * (time[last] - time[last - 1])"
+                " / (v(fb)[last] - v(fb)[last - 1])"]
+
+    def wave(source, kind, name, values):
+        return [f"let {name} = vector({len(values)})"] + [f"let {name}[{index}] = {value}" for index, value in enumerate(values)] \
+            + [f"alter @{source}[{kind}] = {name}"]
+
+    lines = ["", f".tran {step:.4e} {RELEASE_LIMIT + offset + stop:.5e} 0 {step:.4e}", ".save " + " ".join(vectors),
+             ".control", OPERATING_POINT]
+
+    # First feedback edge, pump enable
+    lines += to_edge(f"time gt {RELEASE_AFTER:.4e} when v(fb) lt {half}", "run") + to_edge(f"v(fb) ge {half}")
+    lines += crossing("fb_first") + [f"let t_pump = fb_first + {PUMP_DELAY:.4e}"]
+    lines += wave("vpump", "pwl", "pump_wave", ["t_pump", "0", "t_pump + 100p", level])
+
+    # Next feedback edge, reference and end
+    # The pulse's 100 ps edge crosses half supply 50 ps after its start. The preset source, low
+    # throughout, gets a PWL whose first corner puts a time point on the end.
+    lines += to_edge(f"v(fb) lt {half}") + to_edge(f"v(fb) ge {half}") + crossing("fb_second")
+    lines += [f"let t_ref = fb_second + {offset - 50e-12:.6e}"]
+    lines += wave("vref", "pulse", "ref_wave", ["0", level, "t_ref", "100p", "100p", "9.9n", "20n"])
+    lines += [f"let t_end = t_ref + {stop:.6e}"]
+    lines += wave("vpreset", "pwl", "end_wave", ["t_end", "0", "t_end + 1n", "0"])
+
+    # The end's breakpoint can land an ulp early, so the last stop allows 1 fs. ngspice turns a stop
+    # on time into a breakpoint of its own, which it reads only from a number, so time goes second.
+    lines += ["delete all", "let t_last = t_end - 1f", "stop when t_last le time", "resume"]
+    lines += ["rusage all", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "wrdata @DATA@ " + " ".join(vectors), "print " + " ".join(START_TIMES) + " > @START@", ".endc", ".end"]
+    return lines
+
+
+def release_deck(header, netlist, corner, vdd, preset, offset, stop, title, vectors, steps=None):
+    """The analog top released from its own feedback edges: the pump 3 ns after the first one after 20 ns,
+    the reference offset after the next one, and the run ending stop after the reference starts."""
+    lines = top_circuit(header, netlist, corner, preset, title, "vpump pump_src 0 0", "vref ref_src 0 0")
+    step = time_step(SETUP[corner]["n"], steps or RING_STEPS[corner])
+    return "\n".join(lines + release_control(vectors, step, vdd, offset, stop)) + "\n"
+
+
+def read_start(path):
+    """Feedback edges and source starts that a released deck printed, in seconds by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no start times at {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match[2]) if match else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise ValueError(f"{path}:{number}: unreadable start time {line.strip()!r}")
+        if match[1] in found:
+            raise ValueError(f"{path}:{number}: {match[1]} given twice")
+        found[match[1]] = value
+    missing = [name for name in START_TIMES if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in START_TIMES}
+
+
+def check_start(start, waves, vdd, offset, stop):
+    """The start times against the feedback edges of the run's own waveform, and the ring's frequency between them.
+
+    The pump must rise PUMP_DELAY after the first feedback edge after RELEASE_AFTER, the reference
+    must cross half supply offset after the next one, and the run must end stop after the reference
+    starts, each to 1 ps.
+    """
+    t = waves["time"]
+    fb = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > RELEASE_AFTER]
+    if len(fb) < 2 or fb[1] > RELEASE_LIMIT:
+        raise SimulationError(f"the top gave {len(fb)} feedback edges after {RELEASE_AFTER * 1e9:.0f} ns, "
+                              f"the second at {fb[1] * 1e9 if len(fb) > 1 else float('nan'):.2f} ns")
+    expected = {"fb_first": fb[0], "fb_second": fb[1], "t_pump": fb[0] + PUMP_DELAY, "t_ref": fb[1] + offset - 50e-12}
+    for name, value in expected.items():
+        if abs(start[name] - value) > 1e-12:
+            raise SimulationError(f"the deck placed {name} at {start[name] * 1e9:.4f} ns, its waveform says {value * 1e9:.4f} ns")
+    if abs(t[-1] - (start["t_ref"] + stop)) > 1e-12:
+        raise SimulationError(f"the run ends at {t[-1] * 1e9:.4f} ns, not {stop * 1e9:.1f} ns after the reference start")
+    between = (t > fb[0]) & (t < fb[1])
+    return measure.frequency(t[between], waves["v(xpll.ph0)"][between], vdd / 2, skip=1)
+
+
+def released_run(folder, header, netlist, corner, vdd, preset, offset, stop, name, title, vectors=None, steps=None):
+    """Waves of a released deck, the reference start and the ring's frequency before the release."""
+    vectors = vectors or TOP_VECTORS
+    waves = run(folder, release_deck(header, netlist, corner, vdd, preset, offset, stop, title, vectors, steps), name)
+    start = read_start(Path(folder) / f"{name}.start")
+    frequency = check_start(start, waves, vdd, offset, stop)
+    return waves, start["t_ref"], frequency
 
 
 # FILTER CAPACITORS
@@ -388,11 +495,8 @@ TOP_VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.ph0)", "v(xpll.fire)", "
 
 def whole_loop(folder, header, netlist, corner, vdd, preset, offset, stop, name, steps=None):
     """The whole transistor top, released with the reference offset after a feedback edge."""
-    fb, top_frequency = timing_run(folder, header, netlist, corner, vdd, preset, steps)
-    t_ref, t_pump = reference_start(fb, offset)
-    deck = top_deck(header, netlist, corner, vdd, preset, t_pump, t_ref, t_ref + stop, f"oshspur loop {name} {corner}",
-                    TOP_VECTORS, steps)
-    return run(folder, deck, name), t_ref, top_frequency
+    return released_run(folder, header, netlist, corner, vdd, preset, offset, stop, name, f"oshspur loop {name} {corner}",
+                        steps=steps)
 
 
 # SETTLING RUN WITH THE FITTED RING
@@ -475,14 +579,14 @@ def settling_deck(header, netlist, corner, vdd, fit, band, vctrl, t_fb, stop, ti
 
 
 # Both transistor decks raise pump_en 3 ns after the fb edge before the stepped one.
-PUMP_LEAD = REF_PERIOD - 3e-9
+PUMP_LEAD = REF_PERIOD - PUMP_DELAY
 
 
 def model_step(errors):
     """The transistor run's own first phase error, as a step for the model (s, positive for a late reference).
 
-    The reference is placed from the timing run, so the first error misses PHASE_STEP by about
-    10 ps, which the model would otherwise carry as a difference through every cycle.
+    The ref node follows its source through 200 ohm and the pad about 10 ps late, so the first
+    error misses PHASE_STEP by that much, which the model would otherwise carry through every cycle.
     """
     if len(errors) == 0:
         raise ValueError("the transistor run has no phase error to start the model from")
