@@ -12,8 +12,7 @@ The in-lock bench (`benches/inlock.py`, bench `inlock` of `signoff/oshspur.toml`
 
 - The band and vctrl are found from short runs of the ring and bias cells alone, exactly as in the loop bench (doc/loop.md). The ring's Kvco at that point is measured from two runs 30 mV either side.
 - An AC run of the lpf cell alone at the corner, both capacitor nodes driven together so that no current flows through R1, gives the cell's capacitance on the zero node (C1 side) and on vctrl (C2 side). These go into the filter charge, so the charge follows the kit's capacitor corner and whatever the netlist holds.
-- A timing run of the whole top with the pump and reference held off gives the feedback edges.
-- The in-lock run repeats that deck, enables the pump 3 ns after one feedback edge and starts the reference 0.2 ns after the next one, with vctrl at the preset. It runs 18 reference cycles (360 ns) and then the spur window of 2 reference cycles (40 ns), at 50 time steps a VCO cycle, 100 at ff (doc/notes/ff-cold-time-step.md).
+- The in-lock run starts the whole top with vctrl at the preset and the pump and reference held low. Within the same deck it enables the pump 3 ns after the first feedback edge after 20 ns and starts the reference 0.2 ns after the next one, as the loop bench does (doc/loop.md). It runs 18 reference cycles (360 ns) and then the spur window of 2 reference cycles (40 ns), at 50 time steps a VCO cycle, 100 at ff (doc/notes/ff-cold-time-step.md). At tt the figures come from the loop bench's whole loop, which starts 0.5 ns off lock.
 - A floor run holds the ring's vctrl with a source and drives the output buffer from the ring alone, with the same time step and a 50 MHz pulse source on a dummy load so that the time-step pattern repeats at the reference rate as in the top. Its window of 2 cycles starts at 40 ns, once the ring has settled: with no loop it needs no settling of its own.
 - Every deck holds the output buffer's inputs low and high over its first nanosecond, and every run stops with an error when its initial transient solution holds a node outside -0.5 to 2.5 V (doc/notes/outbuf-false-operating-point.md).
 - The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), at the time step of the in-lock run.
@@ -89,4 +88,4 @@ Both spurs meet the limit and the stretch limit at every corner. Only the 50 MHz
 
 ## CPU time
 
-Before this form the bench started in lock, settled 100 ns and measured 16 cycles, with the ten cycles run separately by the loop bench at ss and ff. It took 13.9, 12.5 and 21.3 CPU minutes at tt, ss and ff in the sign-off run of 5c353df. The runs above took 12.1, 9.6 and 17.7. The in-lock deck took 553, 444 and 796 s of them, the timing run 74, 65 and 126 s, the nine preset decks 82, 52 and 123 s and the floor run 15, 16 and 19 s. The tt run shared the machine with more simulations than the others: the same deck of the study run at tt took 0.98 s of CPU a simulated ns, against 1.25 s here.
+Before this form the bench started in lock, settled 100 ns and measured 16 cycles, with the ten cycles run separately by the loop bench at ss and ff. It took 13.9, 12.5 and 21.3 CPU minutes at tt, ss and ff in the sign-off run of 5c353df. The runs above took 12.1, 9.6 and 17.7. The in-lock deck took 553, 444 and 796 s of them, the timing run 74, 65 and 126 s, the nine preset decks 82, 52 and 123 s and the floor run 15, 16 and 19 s. The tt run shared the machine with more simulations than the others: the same deck of the study run at tt took 0.98 s of CPU a simulated ns, against 1.25 s here. The timing run is now part of the in-lock deck itself. At ss that saved its 84 s and left every figure within 0.7 ps, 0.2 fC and 0.03 dB of the run with the separate deck (doc/notes/loop-release-in-deck.md).

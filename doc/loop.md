@@ -12,13 +12,13 @@ Every static code (N, band, taps, phase selects, trim, gain, mode bits) comes fr
 
 ## Preset from the ring alone
 
-The whole-loop run (tt, and `--full` at any corner) and the in-lock bench start from a preset found from the ring alone. The band and vctrl are found from short runs (55 ns) of independent copies of the ring and bias cells, each with its own held vctrl and band code and the top's wire loads on its phases. The frequency is measured on ph0 over the 35 ns after 20 ns. These decks and the timing run take 50 time steps a VCO cycle at tt and ss and 100 at ff, where the longer step makes Newton creep on the ring's restore latches (doc/notes/ff-cold-time-step.md). The settling run keeps 50.
+The whole-loop run (tt, and `--full` at any corner) and the in-lock bench start from a preset found from the ring alone. The band and vctrl are found from short runs (55 ns) of independent copies of the ring and bias cells, each with its own held vctrl and band code and the top's wire loads on its phases. The frequency is measured on ph0 over the 35 ns after 20 ns. These decks and the whole-top runs take 50 time steps a VCO cycle at tt and ss and 100 at ff, where the longer step makes Newton creep on the ring's restore latches (doc/notes/ff-cold-time-step.md). The settling run keeps 50.
 
 - Three bands are run at mid window. Where the band nearest the target is at the edge of those scanned, the next scan is centred on the band that a straight line through the scanned bands puts at the target.
 - The band whose mid-window frequency is nearest the target is kept. Three points of vctrl around the estimate from a Kvco/f of 0.25 per volt are fitted by a parabola, which gives vctrl at the target.
 - Check runs at that vctrl and 30 mV either side give the frequency and the local Kvco. They are repeated, with a Newton step, until the ring is within 0.1 % of the target. A tighter tolerance is not useful, because the 35 ns measured in each short run leave the frequency uncertain by about 0.08 % at ff (doc/notes/loop-preset-tolerance.md).
 
-A timing run of the whole top at that band and vctrl, with the pump and reference held off, gives the feedback edges and the top's own frequency (`top_preset_error_pct`, the top against the target). The loop run repeats that deck exactly up to the release. The pump is enabled 3 ns after the second-last feedback edge and the reference starts 0.5 ns after the last one (doc/notes/loop-restart-alignment.md).
+The whole top then starts at that band and vctrl with the pump enable and the reference held low, and places both from its own feedback edges within the same deck. The `.control` block stops the transient at the first feedback edge after 20 ns and enables the pump 3 ns later. It stops again at the next feedback edge and starts the reference 0.5 ns after it, and the run ends 0.75 us after the reference starts. Both sources keep their 100 ps edges behind 500 and 200 ohm. The edges, the pump start and the reference start are written beside the waveforms (`loop.start`), and the bench checks them against the feedback edges of the waveform to 1 ps. `top_preset_error_pct` is the top's own frequency on ph0 between those two feedback edges, against the target (doc/notes/loop-release-in-deck.md).
 
 ## Whole transistor loop at tt
 
@@ -26,7 +26,7 @@ The run lasts 0.75 us after the first reference edge at 50 time steps a VCO cycl
 
 ## Settling run at ss and ff
 
-The settling run (`run_settling = 1`) keeps the detector, both booster converter cells, pump, filter and bias as transistors. The ring, feedback divider and firing taps are the model's behavioural ring (`model/ring.va` through `model.behaviour.ring_subcircuit`), fitted by `model.fit.fit_blocks` to block runs at the same corner in the same bench. The top is `cells/pll.spice` with the ring, divider, firing timing and output buffer taken out, and with the wire loads of the nets that remain. The band is the one whose fitted mid-window frequency lies nearest the target, by the rule of the ring-only preset, and the ring model is preset to the vctrl at which the fitted map gives the target. Its first fb edge is placed by an initial condition. The release is the same 0.5 ns step, and the run lasts 0.9 us. lock_error_ps and peak_error_ns come from this run. At ss and ff the bench runs no deck of the whole transistor top, so it needs neither the ring-only preset nor a timing run there.
+The settling run (`run_settling = 1`) keeps the detector, both booster converter cells, pump, filter and bias as transistors. The ring, feedback divider and firing taps are the model's behavioural ring (`model/ring.va` through `model.behaviour.ring_subcircuit`), fitted by `model.fit.fit_blocks` to block runs at the same corner in the same bench. The top is `cells/pll.spice` with the ring, divider, firing timing and output buffer taken out, and with the wire loads of the nets that remain. The band is the one whose fitted mid-window frequency lies nearest the target, by the rule of the ring-only preset, and the ring model is preset to the vctrl at which the fitted map gives the target. Its first fb edge is placed by an initial condition. The release is the same 0.5 ns step, and the run lasts 0.9 us. lock_error_ps and peak_error_ns come from this run. At ss and ff the bench runs no deck of the whole transistor top, so it needs no ring-only preset there.
 
 ## Step comparison with the model
 
@@ -52,7 +52,7 @@ The counts and the charge are measured as in the in-lock bench. From a 0.5 ns la
 
 ## Results
 
-The figures below come from hand runs of this bench on the cells of commit a57c2a9 (`python3 benches/loop.py --corner C --out build/run/loop_C`). The tt run is the whole transistor loop (schematic), 0.75 us long, with its preset and timing decks at 50 time steps a VCO cycle. The ss and ff runs are the settling run, whose detector, converters, pump, filter and bias are schematic and whose ring, divider and firing taps are the model fitted at the corner.
+The figures below come from hand runs of this bench on the cells of commit a57c2a9 (`python3 benches/loop.py --corner C --out build/run/loop_C`). The tt run is the whole transistor loop (schematic), 0.75 us long, with its preset decks at 50 time steps a VCO cycle. That run still placed the reference from a separate timing run of the top. The ss and ff runs are the settling run, whose detector, converters, pump, filter and bias are schematic and whose ring, divider and firing taps are the model fitted at the corner.
 
 | Figure | tt (whole loop) | ss (settling) | ff (settling) | Limit |
 |---|---|---|---|---|
