@@ -146,7 +146,7 @@ tests/faults/model_r1_type.patch draws R1 of lpf in high_po in place of xhigh_po
 
 ## Step comparison with the transistor loop
 
-The loop bench compares the model's response to the 0.5 ns phase step with the transistor loop's by the loop gain itself. The model is fitted to the same cells at the corner and starts at the vctrl where its fitted ring runs at the target. Its pump_en rises 17 ns before the stepped fb edge, as in both transistor decks, and its step is the transistor run's own first error (printed as model_step_ps), which misses 0.5 ns by about 10 ps because the reference is placed from a timing run.
+The loop bench compares the model's response to the 0.5 ns phase step with the transistor loop's by the loop gain itself. The model is fitted to the same cells at the corner and starts at the vctrl where its fitted ring runs at the target. Its pump_en rises 17 ns before the stepped fb edge, as in both transistor decks, and its step is the transistor run's own first error (printed as model_step_ps), which misses 0.5 ns by about 10 ps because the ref node follows its source through 200 ohm and the pad by about 10 ps.
 
 The linear loop of the bandwidth rows is run in time as the sampled loop it stands for (oshspur/loopgain.py). Each reference cycle's error gives four equal charge packets of Icp e / 4 at the firings' delays after the detector (fire_offset + fire_to_pump + k/4 of a reference cycle), the filter's impulse response turns them into vctrl, and the ring moves fb by Kvco/f times the integral of vctrl. Icp and Kvco are those of the linear loop at code 4 and at the model's start vctrl. One scale factor on the loop gain and the settled error are then fitted by least squares to every reference cycle of each run, with the run's own first error as the start. The settled error is fitted because a charge offset moves the lock point without changing the dynamics. A single zero crossing or undershoot moves by about 10 % of its time with the ring's wander of about 15 ps, while the fitted gain spreads by about 5.5 % rms under a 15 ps random walk, so the test of the fit shows that gains of 0.8 and 1.25 fail 10 % and the right gain passes.
 
