@@ -1,6 +1,6 @@
 # In-lock bench
 
-The in-lock bench (`benches/inlock.py`, bench `inlock` of `signoff/oshspur.toml`) runs the whole transistor top `cells/pll.spice` with the booster engaged, started 0.2 ns off lock. Its first ten reference cycles are the ten transistor cycles of the specification's two-run form and give the counts and the charge sign at every corner. Once the loop has settled, two more reference cycles give the spurs on clk_out, the band-bias ripple and the supply power of the macro. Every figure comes from the schematic (hand-written cells with estimated wire loads).
+The in-lock bench (`benches/inlock.py`, bench `inlock` of `signoff/oshspur.toml`) runs the whole transistor top `cells/pll.spice` with the booster engaged, started 0.2 ns off lock at ss and ff. At tt it reads the loop bench's whole transistor loop, started 0.5 ns off lock, from the deck store of the same sign-off run (doc/notes/deck-store.md), so that the one deck serves both benches. Its first ten reference cycles are the ten transistor cycles of the specification's two-run form and give the counts and the charge sign at every corner. Once the loop has settled, two more reference cycles give the spurs on clk_out, the band-bias ripple and the supply power of the macro. Every figure comes from the schematic (hand-written cells with estimated wire loads).
 
 | Corner | N | Target |
 |---|---|---|
@@ -27,7 +27,7 @@ A reference late by 0.2 ns is a negative phase error (fb - ref), so the pump mus
 
 ## Spur window
 
-The window opens after 18 reference cycles, once the loop has settled from the 0.2 ns start, and holds two. The phase error at the two reference edges of the window reads -23 and -24 ps at tt, -42 and -43 ps at ss, and -24 and -21 ps at ff. doc/notes/inlock-window.md gives the whole error sequence and the choice of both numbers: the floor does not fall with a longer window, and two cycles read the ss spurs within 1 dB of four and eight.
+The window opens after 18 reference cycles, once the loop has settled from the 0.2 ns start, and holds two. At tt it holds the last two whole cycles of the loop bench's 0.75 us run, 700 to 740 ns after the reference starts. The phase error at the two reference edges of the window reads -23 and -24 ps at tt, -42 and -43 ps at ss, and -24 and -21 ps at ff. doc/notes/inlock-window.md gives the whole error sequence and the choice of both numbers: the floor does not fall with a longer window, and two cycles read the ss spurs within 1 dB of four and eight.
 
 The spurs are taken from the edge times of clk_out, both edges, over the window (`oshspur/spur.py`). The rising and falling edges are put on a common grid of one period with an offset of their own, so a duty cycle away from 50 % does not read as a spur. The grid, a phase wander up to the fourth power of time, and tones at 50, 100, 150 and 200 MHz are fitted together by least squares (doc/notes/inlock-spur-wander.md). A timing tone of peak Δt is a phase modulation of peak φ = 2π f_vco Δt, and its sideband is 20 log10(φ/2) dBc. Edge lists that do not alternate, miss an edge or hold a non-finite value are refused.
 
@@ -58,7 +58,7 @@ As a cross-check, the vctrl tones at 50 and 200 MHz are fitted beside the same d
 
 ## Results
 
-Every figure below comes from the schematic, from hand runs of this bench on the cells of commit a57c2a9 (`python3 benches/inlock.py --corner C --out build/run/inlock_C`). The ff decks ran at 100 time steps a VCO cycle, tt and ss at 50.
+Every figure below comes from the schematic, from hand runs of this bench on the cells of commit a57c2a9 (`python3 benches/inlock.py --corner C --out build/run/inlock_C`). The ff decks ran at 100 time steps a VCO cycle, tt and ss at 50. These tt figures are from the bench's own run from 0.2 ns with the window after 18 cycles, as ss and ff still run. With the loop bench's whole loop at tt (`signoff sim signoff/oshspur.toml model loop inlock --corner tt`, commit 9ac8c3a) the tt figures read: first_error_ps -508.3, cycles_mean_error_ps -263.2, filter_charge_fc -68.2, counts 4, 4, 14, 14 and charge_sign_ok 1, lock_error_ps 5.5 and mean_error_ps -4.7 over the window, spur50_raw_dbc -63.25 and spur200_raw_dbc -68.0 against a floor of -66.15, so spur50_dbc -63.25 (above the floor) and spur200_dbc -66.15 (on the floor), power_mw 5.50.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
