@@ -15,10 +15,12 @@ SOURCES = {"ring": ROOT / "model/ring.va", "lpf": ROOT / "model/lpf.va"}
 BUILD = ROOT / "build/model"
 REF_PERIOD = blocks.REF_PERIOD
 FIRE_PULSE = 0.3e-9  # width of the behavioural pump pulse that carries one firing's charge
-EDGE_RC = 10e-12  # RC after each behavioural edge, in front of the adc_bridge
-EDGE_DELAY = EDGE_RC * math.log(2) + 1e-12  # ring edge to the detector's digital edge, through that RC and the bridge
-MAX_STEP = 500e-12
+EDGE_LAND = 2e-12  # ring.va's t_land: a time point falls within this span after every rising edge
+EDGE_DELAY = EDGE_LAND / 2 + 1e-12  # ring edge to the detector's digital edge, the landing and the bridge's delay
+MAX_STEP = 2e-9
 PUMP_LEAD = 17e-9  # pump_en before the fb edge of a phase step, as in the loop bench's decks
+STEP_PUMP = 2e-9  # pump_en rises here in a phase-step run
+REFERENCE_FILE = "reference.txt"
 
 
 def osdi(name):
@@ -45,14 +47,15 @@ def osdi_control():
 def ring_model_card(fit, n, name="ring_fit", edge_steps=True):
     """A .model card of oshspur_ring for the fitted map at divide ratio n.
 
-    edge_steps holds the time step short at the rising edges, which the adc_bridge needs and a
-    transistor detector does not.
+    edge_steps lands a time point just after every rising edge of fb and fire, which the
+    adc_bridge needs and a transistor detector does not.
     """
     values = {f"f{b}": fit["f_mid_hz"][b] / 1e6 for b in range(blocks.BANDS)}
     values |= {f"k{order}{power}": fit[f"k{order}"][power] for order in (1, 2) for power in range(3)}
     values |= {"vmid": fit["vmid"], "ulow": fit["u_low"], "uhigh": fit["u_high"], "n": n,
                "fb_width": fit["fb_width_s"] / REF_PERIOD, "fire_offset": fit["fire_offset_s"] / REF_PERIOD,
-               "fire_width": fit["fire_width_s"] / REF_PERIOD, "vdd": fit["vdd"], "edge_steps": int(edge_steps)}
+               "fire_width": fit["fire_width_s"] / REF_PERIOD, "vdd": fit["vdd"], "edge_steps": int(edge_steps),
+               "t_land": EDGE_LAND, "t_stride": MAX_STEP}
     text = " ".join(f"{key}={value:.9g}" for key, value in values.items())
     return f".model {name} oshspur_ring {text}"
 
@@ -159,8 +162,38 @@ def preset_source(fit, vdd):
             f"(v(preset_sel1)>{vdd / 2}?{fit['preset_r_top']:.6g}:{fit['preset_r_mid']:.6g}))")
 
 
+def band_filters():
+    """RC from each band bit bandB to the ring's input band_rcB.
+
+    The truncation error of these nodes shortens the step across a band change. Without them
+    the ring ran the whole step after the logic's event at its old frequency, which moved fb by
+    up to 40 ps a band change at 2 ns steps.
+    """
+    return [line for bit in range(4) for line in (f"rband{bit} band{bit} band_rc{bit} 1k", f"cband{bit} band_rc{bit} 0 10f")]
+
+
+def reference_file(folder, first_edge, t_stop):
+    """Write the reference's edges for d_source: rising at first_edge and every period after it, to t_stop.
+
+    The edges reach the detector and the logic at exactly those times. A pulse source in front
+    of an adc_bridge cost about 17 time points an edge, from a tenth of a picosecond and
+    doubling, and ngspice dropped the breakpoint at the end of its rise often enough that one
+    reference edge in nine reached the detector 50 ps late.
+    """
+    if not first_edge < t_stop:
+        raise ValueError(f"no reference edge before {t_stop:.4e} s")
+    lines = ["0 0s"]
+    rise = first_edge
+    while rise < t_stop:
+        lines += [f"{rise:.12e} 1s", f"{rise + REF_PERIOD / 2:.12e} 0s"]
+        rise += REF_PERIOD
+    path = Path(folder) / REFERENCE_FILE
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def core(fit, n):
-    """Ring, filter, detector, booster and pump of the model, driven by analog control nets."""
+    """Reference, ring, filter, detector, booster and pump of the model, driven by analog control nets."""
     vdd = fit["vdd"]
     start_up, start_dn, start_quiet = start_tables(fit)
 
@@ -196,12 +229,16 @@ def core(fit, n):
         ".model high d_pullup(load=1e-12)",
         ".model switch sw(vt=0.5 vh=0 ron=1 roff=1e12)",
         "",
+        "* REFERENCE, ITS EDGES IN A FILE THAT THE RUN WRITES",
+        "* The file name stands apart from the bracket, so that the deck store keys the file.",
+        "aref [ref_d] reference_clock",
+        f'.model reference_clock d_source(input_file = "{REFERENCE_FILE}" )',
+        "",
         "* RING, DIVIDER AND FIRINGS",
         f"bfiring fire_en 0 v=(v(pump_en)>{vdd / 2} && v(bypass)<{vdd / 2})?{vdd}:0",
-        "nring vctrl band0 band1 band2 band3 fire_en p fb_int fire_int ring_fit",
-        "rfb fb_int fb_rc 1k", f"cfb fb_rc 0 {EDGE_RC / 1e3:.3e}",
-        "rfire fire_int fire_rc 1k", f"cfire fire_rc 0 {EDGE_RC / 1e3:.3e}",
-        "afb [fb_rc fire_rc ref pump_en bypass quarter] [fb_d fire_d ref_d en_d byp_d qtr_d] to_digital",
+        "nring vctrl band_rc0 band_rc1 band_rc2 band_rc3 fire_en p fb_int fire_int ring_fit",
+        *band_filters(),
+        "afb [fb_int fire_int pump_en bypass quarter] [fb_d fire_d en_d byp_d qtr_d] to_digital",
         "",
         "* DETECTOR",
         "aone one high",
@@ -306,10 +343,11 @@ def read_vcd(path):
 def step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=4, pump_lead=PUMP_LEAD):
     """Behavioural loop held at vctrl0 and released with the reference step_s after an fb edge.
 
-    pump_en rises pump_lead before that fb edge, and the run lasts t_stop after it.
+    pump_en rises pump_lead before that fb edge, and the run lasts t_stop after it. The first
+    reference edge of the run's reference file comes step_s after that fb edge.
     """
     vdd = fit["vdd"]
-    t_pump = 2e-9
+    t_pump = STEP_PUMP
     t_fb = t_pump + pump_lead
     lines = [f"oshspur model: phase step of {step_s * 1e12:.0f} ps, N = {n}, band {band}", ""]
     lines += core(fit, n)
@@ -323,8 +361,6 @@ def step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=4, pump_lead=PUMP_
               f"vpre_level vpre_hold 0 {vctrl0:.6f}",
               "* The preset holds both plates at vctrl0 for the operating point and lets go at once.",
               f"vpreset preset 0 pwl(0 {vdd} 1p 0)",
-              "* The first reference edge comes step_s after the first fb edge that the detector sees.",
-              f"vref ref 0 pulse(0 {vdd} {t_fb + step_s - 0.5e-12:.6e} 1p 1p {REF_PERIOD / 2:.4e} {REF_PERIOD:.4e})",
               ring_initial("", fit, n, band, vctrl0, t_fb - EDGE_DELAY),
               f".ic v(vctrl)={vctrl0:.6f}",
               "", ".control"] + osdi_control() + [
@@ -348,6 +384,9 @@ def run_model(folder, name, text):
 def step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4, pump_lead=PUMP_LEAD):
     """Reference edge times and phase errors (fb - ref, s) of the model after a phase step."""
     text = step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=gain_code, pump_lead=pump_lead)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    t_fb = STEP_PUMP + pump_lead
+    reference_file(folder, t_fb + step_s, t_fb + t_stop)
     run_model(folder, f"step_n{n}", text)
     edges = read_vcd(Path(folder) / "edges.vcd")
     ref, fb = edges.get("ref_d"), edges.get("fb_d")
@@ -366,6 +405,9 @@ VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
 RESET_RELEASE = 20e-9
 WRITE_EDGE = 205e-9  # the register clock edge that takes the write of CTRL
 SETTLED_RUN = 3e-6  # run on after lock asserts, to see that it holds and the phase error settles
+REGISTER_START = WRITE_EDGE - 160e-9  # first rising edge of reg_clk
+REGISTER_PERIOD = 20e-9
+REGISTER_CYCLES = 20  # the write, the reset synchroniser and the CTRL handshake, with room to spare
 
 
 def logic_library():
@@ -423,16 +465,29 @@ def ctrl_word(n):
             | fields["gain_override"] << 12 | fields["gain"] << 13 | fields["trim_override"] << 16 | fields["trim"] << 17)
 
 
+def register_clock(vdd):
+    """The register bus clock, which stops after REGISTER_CYCLES.
+
+    The reference domain takes CTRL through a toggle handshake, and nothing that the model
+    drives depends on the register domain once the transfer is done.
+    """
+    points = ["0 0"]
+    for cycle in range(REGISTER_CYCLES):
+        rise = REGISTER_START + cycle * REGISTER_PERIOD
+        points += [f"{rise:.6e} 0", f"{rise + 1e-12:.6e} {vdd}", f"{rise + REGISTER_PERIOD / 2:.6e} {vdd}",
+                   f"{rise + REGISTER_PERIOD / 2 + 1e-12:.6e} 0"]
+    return f"vregclk reg_clk 0 pwl({' '.join(points)})"
+
+
 def lock_deck(fit, n, t_stop):
     """The model from reset with pll_ctrl co-simulated: N written over the register bus, run to lock."""
     vdd = fit["vdd"]
     word = ctrl_word(n)
     lines = [f"oshspur model: lock from reset with the logic, N = {n}", ""]
     lines += core(fit, n)
-    lines += ["", "* REFERENCE AND REGISTER BUS",
-              f"vref ref 0 pulse(0 {vdd} {REF_PERIOD - 0.5e-12:.6e} 1p 1p {REF_PERIOD / 2:.4e} {REF_PERIOD:.4e})",
+    lines += ["", "* REGISTER BUS",
               f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-12:.4e} {vdd})",
-              f"vregclk reg_clk 0 pulse(0 {vdd} {WRITE_EDGE - 160e-9:.4e} 1p 1p 10n 20n)",
+              register_clock(vdd),
               f"vwrite reg_write 0 pwl(0 0 {WRITE_EDGE - 10e-9:.6e} 0 {WRITE_EDGE - 9.99e-9:.6e} {vdd} "
               f"{WRITE_EDGE + 10e-9:.6e} {vdd} {WRITE_EDGE + 10.01e-9:.6e} 0)",
               "abus [rst_n reg_clk reg_write] [rst_d reg_clk_d write_d] to_digital",
@@ -469,6 +524,8 @@ def lock_deck(fit, n, t_stop):
 
 def lock_run(fit, n, folder, t_stop=40e-6):
     """Rising edges of the recorded digital nets, the CPU seconds and the log of one co-simulated run."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    reference_file(folder, REF_PERIOD, t_stop)
     log, cpu = run_model(folder, f"lock_n{n}", lock_deck(fit, n, t_stop))
     edges = read_vcd(Path(folder) / "edges.vcd")
     return edges, cpu, log

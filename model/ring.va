@@ -44,10 +44,12 @@ module oshspur_ring(vctrl, band0, band1, band2, band3, fire_en, p, fb, fire);
     parameter real fire_width = 0.1428;
     parameter real vdd = 1.8;
     parameter real t_edge = 30e-12;  // 10 to 90 % of fb and fire
+    parameter real t_land = 2e-12;  // span after each rising edge in which a time point lands
+    parameter real t_stride = 500e-12;  // longest step, the transient's own limit
     parameter integer edge_steps = 1;  // 0 leaves the time step to the solver, for transistor loads
 
     real b, u, uc, f_band, k1, k2, f_vco, w, theta, xn, yn, a, level, co, so, xr, yr, c2, s2, c4, s4;
-    real cycle, quarter, ahead, behind, fine;
+    real cycle, quarter, ahead;
 
     analog begin
         // BAND CODE
@@ -96,24 +98,23 @@ module oshspur_ring(vctrl, band0, band1, band2, band3, fire_en, p, fb, fire);
 
         // TIME STEP AT THE RISING EDGES
         // The adc_bridge sees an edge only at a time point, and the solver stepped over whole
-        // edges in 80 to 120 ps, so the detector saw fb up to 60 ps late. The step is held to
-        // t_edge/10 around every rising edge of fb and fire, and reaches the next in one stride.
+        // edges in 80 to 120 ps, so the detector saw fb up to 60 ps late. Each step is bounded so
+        // that the solver arrives t_land/2 after the next rising edge of fb or fire, in equal
+        // strides of at most t_stride, as the phase and the present frequency place the edge.
+        // The bound must not shrink on the way, because the solver rejects a step whose bound
+        // afterwards is much shorter and then comes back by doubling from that short step.
         cycle = V(p) + f_ref * $abstime;
         cycle = cycle - floor(cycle);
         ahead = (1 - cycle) * n / f_vco;
-        behind = cycle * n / f_vco;
         if (V(fire_en) > vdd/2) begin
             quarter = 4 * (cycle - fire_offset);
             quarter = quarter - floor(quarter);
             ahead = min(ahead, (1 - quarter) * n / (4 * f_vco));
-            behind = min(behind, quarter * n / (4 * f_vco));
         end
-        fine = t_edge / 10;
+        ahead = ahead + t_land / 2;
         if (edge_steps == 0)
             $bound_step(1.0);
-        else if (ahead < 0.5 * t_edge || behind < t_edge)
-            $bound_step(fine);
         else
-            $bound_step(max(fine, ahead - 0.5 * t_edge));
+            $bound_step(ahead / max(-floor(1e-6 - ahead / t_stride), 1.0));
     end
 endmodule

@@ -231,10 +231,8 @@ def test_step_deck_enables_the_pump_before_the_step():
                              "chain_error_s": [-1e-9, 0.0, 1e-9], "chain_charge_c": [40e-15, 0.0, -40e-15]}
     text = behaviour.step_deck(fit, 14, 7, 0.9, 0.5e-9, 1e-6, pump_lead=17e-9)
     pump = [line for line in text.split("\n") if line.startswith("vpump ")][0]
-    reference = [line for line in text.split("\n") if line.startswith("vref ")][0]
     assert "2.00000e-09 0 2.10000e-09" in pump
-    # First reference edge 0.5 ns after the fb edge at 2 + 17 ns, a late reference
-    assert float(reference.split()[5]) == pytest.approx(19.5e-9 - 0.5e-12, abs=1e-15)
+    assert 'd_source(input_file = "reference.txt" )' in text
     phase = float([line for line in text.split("\n") if line.startswith(".ic v(p)=")][0].split("=")[1])
     assert phase == pytest.approx(1 - (19e-9 - behaviour.EDGE_DELAY) * 680e6 / 14, abs=1e-6)
     # The chain's charge is keyed by dn less up, ref minus fb, and carried once both sides have started
