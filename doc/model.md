@@ -15,7 +15,7 @@ The model is an ngspice deck built by `model/behaviour.py` from parameters that 
 
 ## Ring and divider
 
-The divider is folded into the ring. The Verilog-A state `p` is the feedback phase in cycles less the phase of an ideal 50 MHz reference, and it is integrated from f(band, vctrl)/N - 50 MHz. In lock `p` stays near a constant, so the solver's relative tolerance never acts on a large number, and the trapezoidal rule integrates it exactly for a rate that is linear over each step. fb is high on the arc from phase 0 for the fitted fb width (one VCO period), and fire is high for the fitted fire width (two VCO periods) from each of the four instants fire_offset + k/4 (k = 0 to 3, in reference cycles). The edges are smooth (`t_edge`, 30 ps) and pass an RC of 10 ps before the adc_bridge. The adc_bridge sees an edge only at a time point, and the solver stepped over whole edges in 80 to 120 ps, so ring.va bounds the time step with `$bound_step`. It takes one stride to half an edge time before each rising edge of fb and fire, then steps of t_edge/10 (3 ps) until one edge time after it. The detector therefore sees fb within about 3 ps of the ring's phase. The falling edges are not bounded, since nothing in the model acts on them. The settling run's ring drives a transistor detector and sets edge_steps = 0, which leaves the time step to the solver.
+The divider is folded into the ring. The Verilog-A state `p` is the feedback phase in cycles less the phase of an ideal 50 MHz reference, and it is integrated from f(band, vctrl)/N - 50 MHz. In lock `p` stays near a constant, so the solver's relative tolerance never acts on a large number, and the trapezoidal rule integrates it exactly for a rate that is linear over each step. fb is high on the arc from phase 0 for the fitted fb width (one VCO period), and fire is high for the fitted fire width (two VCO periods) from each of the four instants fire_offset + k/4 (k = 0 to 3, in reference cycles). The edges are smooth (`t_edge`, 30 ps) and go straight to the adc_bridge, which sees an edge only at a time point. The solver stepped over whole edges in 80 to 120 ps, so ring.va bounds the time step with `$bound_step`. From the phase and the present frequency it gives the time to the next rising edge of fb or fire, and the bound lets the solver arrive 1 ps (`t_land`/2) after that edge in equal strides of at most the transient's own limit, 2 ns. The detector therefore sees fb 1 to 2.5 ps after the ring's phase crosses zero. A bound that shrank near the edge would cost more, because the solver rejects a step after which the bound is much shorter and comes back by doubling from that short step. The falling edges are not bounded, since nothing in the model acts on them. Each band bit reaches the ring through 1 kohm and 10 fF, whose truncation error keeps the step short across a band change (doc/notes/model-lock-run-steps.md). The settling run's ring drives a transistor detector and sets edge_steps = 0, which leaves the time step to the solver.
 
 The band map is f_band(band) x (1 + k1 u + k2 u^2) with u = vctrl - vdd/2. f_band is the measured mid-window frequency of each of the 16 bands, and k1 and k2 are quadratics in the band code through bands 0, 7 and 15, each measured at 0.35 V, mid window and vdd - 0.35 V. Outside the window the map goes on along its end slope.
 
@@ -43,7 +43,7 @@ pump_en now gates only the pump's switch drives, and its mirrors stay biased whi
 
 ## Logic
 
-pll_ctrl runs inside the deck through d_cosim. `make model` builds it with Verilator (ngspice's vlnggen script) from rtl/ and model/pll_ctrl_model.sv, a wrapper whose ports are at most 8 bits wide, into build/model/pll_ctrl.so. The bench builds it again when a source is newer. The logic sees the model's reference and fb edges, and a register write of CTRL with the run's N at 205 ns after the reset is released at 20 ns. Its band, gain, preset, preset select, pump enable, bypass and quarter outputs drive the model through dac_bridge. The taps and phase selects are left open, as noted above.
+pll_ctrl runs inside the deck through d_cosim. `make model` builds it with Verilator (ngspice's vlnggen script) from rtl/ and model/pll_ctrl_model.sv, a wrapper whose ports are at most 8 bits wide, into build/model/pll_ctrl.so. The bench builds it again when a source is newer. The logic sees the model's reference and fb edges, and a register write of CTRL with the run's N at 205 ns after the reset is released at 20 ns. The reference is a d_source that reads its edges from the run's reference.txt, so the detector and the logic see them exactly at the reference period. The register clock runs for 20 cycles, which take the write through the reset synchroniser and the handshake into the reference domain, and then stops. Its band, gain, preset, preset select, pump enable, bypass and quarter outputs drive the model through dac_bridge. The taps and phase selects are left open, as noted above.
 
 ## The model bench
 
@@ -117,16 +117,16 @@ The figures below come from the model fitted to the schematic (hand-written cell
 | loop_gain_high_end | 2.890 | 2.748 | 2.376 | |
 | trim_residue_pct | 3.56 | 2.62 | 4.55 | at most 4 |
 | lock_us | 26.40 | 26.42 | 26.42 | at most 30 |
-| Largest settled phase error, ps | 4.9 | 7.0 | 28.1 | at most 150 (the bench's own check) |
+| Largest settled phase error, ps | 4.8 | 6.5 | 26.7 | at most 150 (the bench's own check) |
 | jitter_ps (model/noise.py) | 20.54 | 23.73 | 24.89 | at most 12 |
-| model_speedup | 1638 | 715 | 2501 | at least 200 |
-| cpu_minutes | 7.00 | 6.04 | 8.76 | |
+| model_speedup | 5414 | 6522 | 7921 | at least 200 |
+| cpu_minutes | 4.76 | 4.40 | 6.80 | |
 
 bandwidth_max is missed at every corner by about a factor of two, and phase_margin at tt and ss, because the chain in lock gives 2.0 to 2.6 times the DC current per second of error (doc/notes/model-chain-near-lock.md). With each side's own table the same cells read 2.2 to 5.0 MHz and 48.9 to 58.6 degrees. The jitter estimate falls because the wider loop filters more of the ring's noise.
 
-At ff the logic kept band 3 and gain code 1 at N = 16, where the rule on the fitted map gives band 4, and that trim misses by 4.55 %. A hand run of the same lock deck with the chain's correction set to zero kept the same band and code (build/scratch/ff_n16_nochain), so the chain does not cause that miss. The ff settled error of 22 to 28 ps comes from the chain's table, which is not monotonic within 20 ps of zero there.
+At ff the logic kept band 3 and gain code 1 at N = 16, where the rule on the fitted map gives band 4, and that trim misses by 4.55 %. A hand run of the same lock deck with the chain's correction set to zero kept the same band and code (build/scratch/ff_n16_nochain), so the chain does not cause that miss. The ff settled error of 20 to 27 ps comes from the chain's table, which is not monotonic within 20 ps of zero there. That part of the table comes from the chain run's 30 ps steps and is gone at 15 ps (doc/notes/model-chain-time-step.md).
 
-The chain run costs 47, 54 and 66 s of CPU at tt, ss and ff, against 18, 16 and 23 s for the converter run it replaces, and every fit of the model and the loop bench runs it. The model bench took 7.00, 6.04 and 8.76 CPU minutes against 4.76, 5.05 and 7.44 in the runs before it. Its lock runs took 2.0 to 2.2 minutes a corner against 1.0 to 1.1, at 0.82 to 0.91 s of CPU per simulated us against 0.70 to 0.96. The rate per simulated microsecond barely moved, and we did not trace why the lock runs' share doubled.
+The chain run costs 47, 54 and 66 s of CPU at tt, ss and ff, against 18, 16 and 23 s for the converter run it replaces, and every fit of the model and the loop bench runs it. The lock runs took 2.1 to 2.6 CPU minutes a corner in the sign-off run of bd5db01, most of it in short steps after the edges of pulse sources and in the windows of 3 ps steps at the ring's edges. Since the ring lands one step after each edge and the reference comes from a d_source, they take 0.33 to 0.43 minutes, with 5.3 to 5.6 times fewer Newton iterations (doc/notes/model-lock-run-steps.md). The settled errors, model_speedup and cpu_minutes in the table come from that change, `signoff sim signoff/oshspur.toml model --corner tt,ss,ff -j 2`, in which every other figure of the table read as before.
 
 | Fitted value | tt | ss | ff |
 |---|---|---|---|
@@ -191,7 +191,7 @@ The loop bench and the model bench share this interface (`import model`).
 
 `ring_subcircuit` stands in for vco, fbdiv and booster_fire in the settling run. Its band is fixed, fb and fire leave through 200 ohm, and ibvco is loaded by a diode of the ring's band reference size. The ring's frequency does not follow ibvco. fire rises fire_offset after fb, as booster_fire places it, and lasts two VCO periods.
 
-`step_response` holds the filter at vctrl0 with the preset and releases it at once, with the booster engaged (quarter mode) at gain_code. pump_en rises at 2 ns, the detector sees the first fb edge pump_lead later, and the first reference edge comes step_s after that. The ring's edge is placed 8 ps early to allow for the RC and the adc_bridge in front of the detector. A positive step is a late reference, so the first error is -step_s, as in the transistor loop bench.
+`step_response` holds the filter at vctrl0 with the preset and releases it at once, with the booster engaged (quarter mode) at gain_code. pump_en rises at 2 ns, the detector sees the first fb edge pump_lead later, and the first reference edge comes step_s after that. The ring's edge is placed 2 ps early to allow for the landing after the edge and the adc_bridge in front of the detector, and the reference edges are written to reference.txt in the run's folder. A positive step is a late reference, so the first error is -step_s, as in the transistor loop bench.
 
 ## Fitted parameters
 
