@@ -64,6 +64,8 @@ The loop bench's step comparison, run by hand on the fits and transistor phase e
 | ss | 0.4980 | 0.4978 | 0.4981 | 50.20 | 50.22 |
 | ff | 0.6407 | 0.6409 | 0.6416 | 38.45 | 38.45 |
 
+`python3 benches/loop.py --corner ss --out build/run/loop_ss` of this change, the whole bench with its own fits and settling run, read the same: every transistor figure as in bd5db01, gain_model 0.4978, settled_model_ps -28.1 (-28.0 before), fit_residual_model_ps 10.1 (10.3), gain_model_vs_transistor_pct 0.56 (0.52) and step_error_pct 50.22 (50.20).
+
 ## Weighed and kept
 
 - SETTLED_RUN (3 us). The lock-held part is now about 45 % of a run's points. The settled error still creeps by about 1 ps over the second and third microsecond after lock at tt and ss (from the edges of the run of bd5db01), so a 2 us run would read up to 1.5 ps less (ss, N = 14: 4.3 against 5.8 ps) and at ss, N = 16, 0.9 ps more. Not cut.
