@@ -30,7 +30,8 @@ def osdi(name):
         BUILD.mkdir(parents=True, exist_ok=True)
         # Corners may run side by side, so each compiles to its own file and renames it into place.
         scratch = BUILD / f"{name}.{os.getpid()}.osdi"
-        done = subprocess.run(["openvaf", str(source), "-o", str(scratch)], capture_output=True, text=True)
+        done = subprocess.run(["openvaf", "--target_cpu", "generic", str(source), "-o", str(scratch)], capture_output=True,
+                              text=True)
         if done.returncode or not scratch.exists():
             raise RuntimeError(f"openvaf failed on {source}: {done.stdout}{done.stderr}")
         os.replace(scratch, target)
