@@ -112,6 +112,7 @@ module oshspur_ring(vctrl, band0, band1, band2, band3, fire_en, p, fb, fire);
             ahead = min(ahead, (1 - quarter) * n / (4 * f_vco));
         end
         ahead = ahead + t_land / 2;
+        // OpenVAF crashes on ceil(), so -floor(-x) stands in for it.
         if (edge_steps == 0)
             $bound_step(1.0);
         else
