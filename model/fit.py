@@ -581,7 +581,7 @@ def converter_deck(header, netlist, vdd, n, fire_offset=FIRE_DELAY, errors=None)
               "vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2_src 0 {vdd}", "rgain2 gain2_src gain2 500",
               f"vout vctrl 0 {vdd / 2}",
               "xcp vdd 0 up4 dn4 pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
-              f".tran 5p {t_stop:.4e} 0 30p",
+              f".tran 5p {t_stop:.4e} 0 15p",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata converters.txt v(ref) v(fb) v(up) v(dn) v(fire) v(up4) v(dn4) i(vout)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

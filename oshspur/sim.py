@@ -213,7 +213,7 @@ def _logical_lines(text):
 
 
 def _existing(folder, token):
-    token = token.strip().strip('"').strip("'")
+    token = token.strip().strip("()[],").strip('"').strip("'")
     if not token or len(token) > 4096:
         return None
     path = Path(token) if token.startswith("/") else Path(folder) / token

@@ -172,3 +172,12 @@ def test_concurrent_runs_of_one_deck_simulate_it_once(tmp_path, monkeypatch):
     assert all(run.returncode == 0 for run in runs)
     assert said.count("ran") == 1
     assert [text for text in said if text != "ran"][0].endswith(("/spec/one/tt", "/spec/two/tt"))
+
+
+def test_the_store_keys_on_a_file_named_inside_brackets(tmp_path, monkeypatch):
+    folder = signoff_folder(tmp_path / "run", "one", monkeypatch)
+    (folder / "edges.txt").write_text("0 1\n")
+    (folder / "deck.sp").write_text('data check\n.model source d_source(input_file="edges.txt")\n.end\n')
+    key = sim.deck_key(folder, "deck")
+    (folder / "edges.txt").write_text("0 0\n")
+    assert sim.deck_key(folder, "deck") != key
