@@ -21,4 +21,20 @@ The charges settle from 20 ps down, and at 30 ps the small errors carry about 1 
 
 At ff the table at 15 ps is monotonic through zero (-0.43 fC at +20 ps). The charge of the wrong sign at +20 ps, which doc/model.md gives as the cause of the ff settled error of 20 to 27 ps, comes from the step.
 
-Fix, not made in this change: `.tran 5p ... 0 15p` in `converter_deck`. The deck then takes 23 100 points in place of 12 350 at tt, about 50 s more CPU a corner, paid once a corner because model and loop share it through the deck store. It moves bw_mhz, pm_deg, the loop gain figures, the model's lock runs and the loop bench's step comparison, and phase_margin at ff would read 44.3 degrees against its 45. The fix needs the chain figures of doc/model.md and the step comparison of the loop bench run again at every corner.
+Fix: `converter_deck` now runs `.tran 5p ... 0 15p`. The deck takes 23 100 points in place of 12 350 at tt, about 50 s more CPU a corner, paid once a corner because model and loop share it through the deck store.
+
+`signoff sim signoff/oshspur.toml model loop --corner tt,ff --out build/signoff/chain15` (schematic) with the fix:
+
+| Figure | tt, 30 ps | tt, 15 ps | ff, 30 ps | ff, 15 ps |
+|---|---|---|---|---|
+| chain_slope_code4_ua | 62.03 | 84.97 | 51.15 | 64.39 |
+| bw_mhz | 4.493 to 5.463 | 5.741 to 6.782 | 3.814 to 4.833 | 4.744 to 5.834 |
+| pm_deg | 43.20 | 34.35 | 49.97 | 44.27 |
+| jitter_ps | 20.54 | 19.12 | 24.9 | 22.88 |
+| lock_us | 26.40 | 26.40 | 26.42 | 26.42 |
+| settled_n12 to n16_ps | 3.8 to 4.8 | 8.6 to 9.2 | 20.5 to 26.7 | 0.9 to 1.3 |
+| gain_transistor, gain_model | 0.5024, 0.4750 | 0.3703, 0.3610 | 0.5143, 0.6409 | 0.4890, 0.5105 |
+| gain_model_vs_transistor_pct | 5.5 | 2.5 | 4.1 | 4.4 |
+| step_error_pct | 52.5 | 63.9 | 38.5 | 51.1 |
+
+The gains are fitted as fractions of the linear loop's, which itself moved with the chain slope. With the converged table the model follows the transistors within 2.5 and 4.4 %, and the ff lock runs settle within 1.3 ps, since the charge of the wrong sign at +20 ps is gone. phase_margin now misses at ff too (44.27 degrees against 45), as it already did at tt, and bandwidth_max and model_agreement miss by more: the lock widths sit on the pump's turn-on, where the chain's slope is 2.6 to 3.6 times the DC current (design review rows 32 and 42).
