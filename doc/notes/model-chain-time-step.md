@@ -25,6 +25,8 @@ Fix: `converter_deck` now runs `.tran 5p ... 0 15p`. The deck takes 23 100 point
 
 `signoff sim signoff/oshspur.toml model loop --corner tt,ff --out build/signoff/chain15` (schematic) with the fix:
 
+The 30 ps columns are from the sign-off run of bd5db01, with the settled errors and gain_model of the model bench after its lock-run steps changed (doc/notes/model-lock-run-steps.md).
+
 | Figure | tt, 30 ps | tt, 15 ps | ff, 30 ps | ff, 15 ps |
 |---|---|---|---|---|
 | chain_slope_code4_ua | 62.03 | 84.97 | 51.15 | 64.39 |
@@ -32,8 +34,8 @@ Fix: `converter_deck` now runs `.tran 5p ... 0 15p`. The deck takes 23 100 point
 | pm_deg | 43.20 | 34.35 | 49.97 | 44.27 |
 | jitter_ps | 20.54 | 19.12 | 24.9 | 22.88 |
 | lock_us | 26.40 | 26.40 | 26.42 | 26.42 |
-| settled_n12 to n16_ps | 3.8 to 4.8 | 8.6 to 9.2 | 20.5 to 26.7 | 0.9 to 1.3 |
-| gain_transistor, gain_model | 0.5024, 0.4750 | 0.3703, 0.3610 | 0.5143, 0.6409 | 0.4890, 0.5105 |
+| settled_n12 to n16_ps | 3.7 to 4.8 | 8.6 to 9.2 | 20.5 to 26.7 | 0.9 to 1.3 |
+| gain_transistor, gain_model | 0.5024, 0.4750 | 0.3703, 0.3610 | 0.6155, 0.6409 | 0.4890, 0.5105 |
 | gain_model_vs_transistor_pct | 5.5 | 2.5 | 4.1 | 4.4 |
 | step_error_pct | 52.5 | 63.9 | 38.5 | 51.1 |
 
