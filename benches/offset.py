@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,24 +25,43 @@ POINTS_PER_PERIOD = 50
 MIN_SLOPE = 10e-6  # C/s, a seventh of the nominal tt fall of the charge with the offset
 EDGE_SHARPNESS = 12.5  # 10 to 90 % in 2.8 % of the period
 
-# Reference edge against its feedback edge in each cycle, ps. The first cycle starts the
-# converters and the firing pipeline and is not measured. The other two bracket the zero
-# closely, because the charge is not linear in the offset once one pulse is a runt.
-OFFSETS = (30, -30, 90)
+# Reference edge against its feedback edge in each cycle, ps. The two bracket the zero closely,
+# because the charge is not linear in the offset once one pulse is a runt.
+OFFSETS = (-30, 90)
 
 # Feedback edge after the ph0 edge that clocks it. The offsets are measured in the run, so
 # this only places the reference edges.
 FB_DELAY = {"tt": 0.29e-9, "ss": 0.35e-9, "ff": 0.24e-9}
 
+# The divider starts five counts short of N, so that its first feedback edge follows ph0 edge 4
+# and the last firing of the cycle before still comes in its place.
+START_SHORT = 5
+PLAN_TOLERANCE = 0.1e-9
 
-def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS_PER_PERIOD):
+# The firings of a cycle start 3.9 to 5.0 ns after its feedback edge, and the last firing of the
+# cycle before can start just after that edge (ss), so cycles are split from 2 ns after it on.
+FIRING_LEAD = 2e-9
+FIRST_FIRING = 6e-9
+
+# An initial condition on a node that the netlist lacks is only a warning in ngspice
+FAILED = re.compile(sim.FAILED.pattern + r"|IC on non-existent node")
+
+
+def feedback_plan(n, fb_delay, count):
+    """Planned times of the first count feedback edges."""
+    period = REF_PERIOD / n
+    first = PHASE_START + 25e-12 + (START_SHORT - 1) * period + fb_delay
+    return first + REF_PERIOD * np.arange(count)
+
+
+def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS_PER_PERIOD, offsets=OFFSETS):
     period = REF_PERIOD / n
     taps, selects = firing_codes(n)
     levels = {f"n{bit}": (n >> bit) & 1 for bit in range(5)}
     for k in range(4):
         levels |= {f"tap{k}_{bit}": (taps[k] >> bit) & 1 for bit in range(4)}
         levels |= {f"sel{k}_{bit}": (selects[k] >> bit) & 1 for bit in range(2)}
-    levels |= {"gain0": 0, "gain1": 0, "gain2": 1, "quarter": 1, "bypass": 0, "pump_en": 1}
+    levels |= {"gain0": 0, "gain1": 0, "gain2": 1, "quarter": 1, "bypass": 0, "pump_en": 1, "en": 1}
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
 
@@ -60,14 +80,28 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
     for name, level in levels.items():
         lines.append(f"v{name} {name}_src 0 {'{vdd}' if level else '0'}")
         lines.append(f"r{name} {name}_src {name} 500")
-    lines += ["", "* DIVIDER ENABLE, just after ph0 edge 0 so that edge 1 counts first"]
-    lines += [f"ven en_src 0 pulse(0 {{vdd}} {PHASE_START + 100e-12:.4e} 100p 100p 1 2)", "ren en_src en 500"]
+
+    # The detector is held in reset until the phases run. One of its flip-flops can settle set in
+    # the operating point and then holds up or dn high until the first feedback edge, which
+    # saturated the first replays in five of the eighteen mismatch samples.
+    lines += ["", "* DETECTOR ENABLE"]
+    rise = PHASE_START + 100e-12
+    lines += [f"vpfd_en pfd_en_src 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} {{vdd}})", "rpfd_en pfd_en_src pfd_en 500"]
+
+    # The divider's flops and the firing retiming flops are clocked by the phases, which are low
+    # in the operating point, so their outputs float there and hold these values until their
+    # first clock edge. Left floating, the retiming flops settled high and held fire on, with the
+    # ramp at the rail, until the first count wrap. The count registers hold the complement.
+    start = n - START_SHORT
+    lines += ["", f"* DIVIDER FROM COUNT {start}, NO FIRING"]
+    states = [f"v(xdiv.c{bit}b)={0 if (start >> bit) & 1 else '{vdd}'}" for bit in range(4)]
+    lines += [".ic " + " ".join(states) + " v(xdiv.tcb)={vdd} v(xdiv.fbb)={vdd}"]
+    lines += [".ic " + " ".join(f"v(xfire.fire{k})=0" for k in range(4))]
 
     lines += ["", "* REFERENCE, 100 ps edges through 200 ohm"]
     points = ["0 0"]
-    for cycle, shift in enumerate(OFFSETS):
-        edge = PHASE_START + 25e-12 + (n - 1) * period + fb_delay + cycle * REF_PERIOD + shift * 1e-12
-        start = edge - 50e-12
+    for edge, shift in zip(feedback_plan(n, fb_delay, len(offsets)), offsets):
+        start = edge + shift * 1e-12 - 50e-12
         points += [f"{start:.5e} 0", f"{start + 100e-12:.5e} {{vdd}}",
                    f"{start + REF_PERIOD / 2:.5e} {{vdd}}", f"{start + REF_PERIOD / 2 + 100e-12:.5e} 0"]
     lines.append(f"vref ref_src 0 pwl({' '.join(points)})")
@@ -88,7 +122,7 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
               "xsink_conv ibp0 ref_sink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ""]
 
     lines += ["* BLOCKS",
-              "xpfd vdd 0 ref fb pump_en up upb dn dnb pfd",
+              "xpfd vdd 0 ref fb pfd_en up upb dn dnb pfd",
               "xconv vdd 0 up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv",
               "xfire vdd 0 ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3",
               "+ " + " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(4)),
@@ -106,8 +140,8 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
               "cwph0 ph0 0 10f", "cwph2 ph2 0 8f", "cwph4 ph4 0 8f", "cwph6 ph6 0 8f",
               "cwibn1 ibn1 0 15f", "cwibp0 ibp0 0 15f", ""]
 
-    # The run ends once the firings of the last cycle have started, so that its bound exists.
-    stop = PHASE_START + n * period + len(OFFSETS) * REF_PERIOD + 4e-9
+    # The run ends once the first firing after the last cycle has started, so that its bound exists
+    stop = feedback_plan(n, fb_delay, len(offsets) + 1)[-1] + FIRST_FIRING
     # A fiftieth of the period moved the static phase by 1.6 ps at most against a hundredth
     # (nominal tt, 29.2 against 27.9 ps), at three quarters of the CPU time.
     step = period / points_per_period
@@ -126,7 +160,7 @@ def fail(message):
 
 def simulate(folder, name, text):
     try:
-        sim.run(folder, name, text)
+        sim.run(folder, name, text, FAILED)
     except sim.SimulationError as error:
         fail(str(error))
     data = measure.read_wrdata(folder / "offset.txt")
@@ -134,20 +168,27 @@ def simulate(folder, name, text):
     return data
 
 
-def cycles(waves, vdd):
-    """Measured reference-to-feedback offset and charge of every cycle after the first, at each held level."""
+def cycles(waves, vdd, plan, offsets=OFFSETS):
+    """Measured reference-to-feedback offset and charge of every cycle, at each held level.
+
+    plan holds the planned feedback edges, one more than there are cycles.
+    """
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
-    count = len(OFFSETS)
-    if len(fb_edges) < count or len(ref_edges) < count:
-        raise ValueError(f"{len(ref_edges)} reference and {len(fb_edges)} feedback edges, {count} needed")
-    bounds = offset.cycle_bounds(t, waves["v(up4)"], waves["v(dn4)"], fb_edges[:count + 1], vdd)
+    count = len(offsets)
+    if len(fb_edges) < count + 1 or len(ref_edges) < count:
+        raise ValueError(f"{len(ref_edges)} reference and {len(fb_edges)} feedback edges, {count} and {count + 1} needed")
+    fb_edges = fb_edges[:count + 1]
+    late = np.abs(fb_edges - plan[:count + 1])
+    if np.max(late) > PLAN_TOLERANCE:
+        raise ValueError(f"feedback edge {np.argmax(late)} lies {np.max(late) * 1e12:.0f} ps off its plan: the divider did not start at its set count")
+    bounds = offset.cycle_bounds(t, waves["v(up4)"], waves["v(dn4)"], fb_edges, vdd, FIRING_LEAD)
     if len(bounds) != count + 1:
         raise ValueError(f"{len(bounds)} cycle bounds found, {count + 1} needed")
     shifts = ref_edges[:count] - fb_edges[:count]
-    charges = {name: offset.cycle_charges(t, waves[f"i(vhold_{name})"], bounds[1:]) for name in POINTS}
-    return shifts[1:], charges
+    charges = {name: offset.cycle_charges(t, waves[f"i(vhold_{name})"], bounds) for name in POINTS}
+    return shifts, charges
 
 
 def main():
@@ -172,7 +213,7 @@ def main():
     title = f"oshspur offset {corner} N = {n}, pump outputs held at " + ", ".join(f"{value:.3f}" for value in levels_v) + " V"
     waves = simulate(folder, "offset", deck(header, netlist, n, levels_v, FB_DELAY[corner], title, args.points))
     try:
-        shifts, charges = cycles(waves, vdd)
+        shifts, charges = cycles(waves, vdd, feedback_plan(n, FB_DELAY[corner], len(OFFSETS) + 1))
         errors = []
         for name, value in zip(POINTS, levels_v):
             for shift, charge in zip(shifts, charges[name]):

@@ -3,22 +3,25 @@ import numpy as np
 from .measure import _edges, _series, _waveform, crossings
 
 
-def cycle_bounds(time, up, dn, fb_edges, vdd):
+def cycle_bounds(time, up, dn, fb_edges, vdd, lead=0.0):
     """Times that split the pump's firings into reference cycles.
 
-    Each bound lies halfway across the quiet gap before the first firing after a feedback
-    edge, from the last falling edge of up or dn (or the start of the waveform, before the
-    first firing of all) to the first rising edge of either.
+    Each bound lies halfway across the quiet gap before the first firing that starts more
+    than lead after a feedback edge, from the last falling edge of up or dn (or the start of
+    the waveform, before the first firing of all) to the first rising edge of either. A
+    firing that starts within lead of the edge belongs to the cycle before.
     """
     time, up = _waveform(time, up)
     _, dn = _waveform(time, dn)
     fb_edges = _edges("fb_edges", fb_edges)
+    if not (np.isfinite(lead) and lead >= 0):
+        raise ValueError(f"lead must be finite and not negative, got {lead}")
     half = float(vdd) / 2
     rises = np.sort(np.concatenate([crossings(time, up, half, "rise"), crossings(time, dn, half, "rise")]))
     falls = np.sort(np.concatenate([crossings(time, up, half, "fall"), crossings(time, dn, half, "fall")]))
     bounds = []
     for edge in fb_edges:
-        later = rises[rises > edge]
+        later = rises[rises > edge + lead]
         if later.size == 0:
             break
         first = later[0]

@@ -39,6 +39,31 @@ def test_bounds_take_the_later_line_either_way():
     assert first[1] == pytest.approx((18.61e-9 + 23.01e-9) / 2, abs=2e-12)
 
 
+def test_bounds_give_a_firing_just_after_the_edge_to_the_cycle_before():
+    time = np.arange(0, 60e-9, 1e-12)
+    # the fourth firing of the first cycle starts 0.1 ns after the feedback edge at 20 ns
+    firings = [3e-9, 8e-9, 13e-9, 20.1e-9, 23e-9, 28e-9, 33e-9, 40.1e-9, 43e-9]
+    up = pulses(time, firings, 0.3e-9)
+    dn = pulses(time, firings, 0.2e-9)
+    bounds = offset.cycle_bounds(time, up, dn, [0.0, 20e-9, 40e-9], VDD, lead=2e-9)
+    assert bounds[1] == pytest.approx((20.41e-9 + 23.01e-9) / 2, abs=2e-12)
+    assert bounds[2] == pytest.approx((40.41e-9 + 43.01e-9) / 2, abs=2e-12)
+    early = offset.cycle_bounds(time, up, dn, [0.0, 20e-9, 40e-9], VDD)
+    assert early[1] == pytest.approx((13.31e-9 + 20.11e-9) / 2, abs=2e-12)
+    charges = offset.cycle_charges(time, up - dn, bounds)
+    assert charges[0] == pytest.approx(4 * 0.1e-9 * VDD, rel=0.01)
+    assert charges[1] == pytest.approx(4 * 0.1e-9 * VDD, rel=0.01)
+
+
+def test_bounds_reject_a_negative_lead():
+    time = np.arange(0, 30e-9, 1e-12)
+    up = pulses(time, [3e-9, 23e-9], 0.3e-9)
+    with pytest.raises(ValueError, match="lead"):
+        offset.cycle_bounds(time, up, up, [0.0, 20e-9], VDD, lead=-1e-9)
+    with pytest.raises(ValueError, match="lead"):
+        offset.cycle_bounds(time, up, up, [0.0, 20e-9], VDD, lead=float("nan"))
+
+
 def test_bounds_stop_where_the_firings_stop():
     time = np.arange(0, 30e-9, 1e-12)
     up = pulses(time, [3e-9, 8e-9], 0.3e-9)
