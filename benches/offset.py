@@ -25,17 +25,19 @@ POINTS_PER_PERIOD = 50
 MIN_SLOPE = 10e-6  # C/s, a seventh of the nominal tt fall of the charge with the offset
 EDGE_SHARPNESS = 12.5  # 10 to 90 % in 2.8 % of the period
 
-# Reference edge against its feedback edge in each cycle, ps. The two bracket the zero closely,
-# because the charge is not linear in the offset once one pulse is a runt.
-OFFSETS = (-30, 90)
+# Reference edge against its feedback edge in each cycle, ps. The first cycle is not measured,
+# because a pump's charge depends on the firings of the cycle before (doc/notes/offset-bench-start.md).
+# The other two bracket the zero closely, because the charge is not linear in the offset once
+# one pulse is a runt.
+OFFSETS = (30, -30, 90)
 
 # Feedback edge after the ph0 edge that clocks it. The offsets are measured in the run, so
 # this only places the reference edges.
 FB_DELAY = {"tt": 0.29e-9, "ss": 0.35e-9, "ff": 0.24e-9}
 
-# The divider starts five counts short of N, so that its first feedback edge follows ph0 edge 4
-# and the last firing of the cycle before still comes in its place.
-START_SHORT = 5
+# The divider starts two counts short of N, so that its first feedback edge follows ph0 edge 1
+# rather than edge N - 1, with no firing before it.
+START_SHORT = 2
 PLAN_TOLERANCE = 0.1e-9
 
 # The firings of a cycle start 3.9 to 5.0 ns after its feedback edge, and the last firing of the
@@ -169,7 +171,7 @@ def simulate(folder, name, text):
 
 
 def cycles(waves, vdd, plan, offsets=OFFSETS):
-    """Measured reference-to-feedback offset and charge of every cycle, at each held level.
+    """Measured reference-to-feedback offset and charge of every cycle after the first, at each held level.
 
     plan holds the planned feedback edges, one more than there are cycles.
     """
@@ -187,8 +189,8 @@ def cycles(waves, vdd, plan, offsets=OFFSETS):
     if len(bounds) != count + 1:
         raise ValueError(f"{len(bounds)} cycle bounds found, {count + 1} needed")
     shifts = ref_edges[:count] - fb_edges[:count]
-    charges = {name: offset.cycle_charges(t, waves[f"i(vhold_{name})"], bounds) for name in POINTS}
-    return shifts, charges
+    charges = {name: offset.cycle_charges(t, waves[f"i(vhold_{name})"], bounds[1:]) for name in POINTS}
+    return shifts[1:], charges
 
 
 def main():

@@ -48,9 +48,9 @@ def waves(fb_edges, ref_edges, up_width, dn_width, stop):
 
 # FEEDBACK PLAN
 
-def test_plan_starts_after_ph0_edge_4():
+def test_plan_starts_after_ph0_edge_1():
     plan = OFFSET.feedback_plan(14, 0.29e-9, 3)
-    first = OFFSET.PHASE_START + 25e-12 + 4 * 20e-9 / 14 + 0.29e-9
+    first = OFFSET.PHASE_START + 25e-12 + 20e-9 / 14 + 0.29e-9
     assert plan[0] == pytest.approx(first, abs=1e-15)
     assert np.diff(plan) == pytest.approx([20e-9, 20e-9], abs=1e-15)
 
@@ -61,8 +61,8 @@ def deck_text(n):
     return OFFSET.deck("header.spice", "cells.spice", n, (0.35, 0.9, 1.45), 0.29e-9, "title")
 
 
-@pytest.mark.parametrize("n, bits", [(14, "1001"), (15, "1010"), (13, "1000")])
-def test_divider_starts_five_counts_short(n, bits):
+@pytest.mark.parametrize("n, bits", [(14, "1100"), (15, "1101"), (13, "1011")])
+def test_divider_starts_two_counts_short(n, bits):
     line = next(line for line in deck_text(n).splitlines() if line.startswith(".ic v(xdiv."))
     for bit, value in enumerate(reversed(bits)):
         assert f"v(xdiv.c{bit}b)={'0' if value == '1' else '{vdd}'}" in line
@@ -80,13 +80,14 @@ def test_deck_starts_without_firing_and_with_the_detector_reset():
 
 def test_deck_places_the_reference_and_the_stop_from_the_plan():
     text = deck_text(14)
-    plan = OFFSET.feedback_plan(14, 0.29e-9, 3)
+    plan = OFFSET.feedback_plan(14, 0.29e-9, 4)
     points = re.search(r"^vref ref_src 0 pwl\((.*)\)$", text, re.M)[1].split()
     times = [float(value) for value in points[0::2]]
+    assert len(times) == 1 + 4 * len(OFFSET.OFFSETS)
     for cycle, shift in enumerate(OFFSET.OFFSETS):
         assert times[1 + 4 * cycle] == pytest.approx(plan[cycle] + shift * 1e-12 - 50e-12, abs=1e-13)
     stop = float(re.search(r"^\.tran \S+ (\S+) ", text, re.M)[1])
-    assert stop == pytest.approx(plan[2] + OFFSET.FIRST_FIRING, abs=1e-13)
+    assert stop == pytest.approx(plan[3] + OFFSET.FIRST_FIRING, abs=1e-13)
 
 
 def test_failures_include_an_ignored_initial_condition():
@@ -97,10 +98,13 @@ def test_failures_include_an_ignored_initial_condition():
 
 # CYCLES
 
-def test_cycles_read_both_cycles_from_the_first():
-    plan = OFFSET.feedback_plan(14, 0.29e-9, 3)
-    ref = plan[:2] + np.array([-30e-12, 90e-12])
-    data = waves(plan + 5e-12, ref, 0.3e-9, 0.2e-9, plan[2] + OFFSET.FIRST_FIRING)
+def test_cycles_leave_out_the_first():
+    plan = OFFSET.feedback_plan(14, 0.29e-9, 4)
+    ref = plan[:3] + np.array([30e-12, -30e-12, 90e-12])
+    data = waves(plan + 5e-12, ref, 0.3e-9, 0.2e-9, plan[3] + OFFSET.FIRST_FIRING)
+    extra = (data["time"] > plan[0] + 10e-9) & (data["time"] < plan[0] + 11e-9)
+    for name in OFFSET.POINTS:
+        data[f"i(vhold_{name})"] = data[f"i(vhold_{name})"] + 1e-6 * extra  # 1 fC in the first cycle only
     shifts, charges = OFFSET.cycles(data, VDD, plan)
     assert shifts == pytest.approx([-35e-12, 85e-12], abs=0.5e-12)
     for name in OFFSET.POINTS:
@@ -108,29 +112,29 @@ def test_cycles_read_both_cycles_from_the_first():
 
 
 def test_cycles_keep_the_sign_of_the_charge():
-    plan = OFFSET.feedback_plan(14, 0.29e-9, 3)
-    data = waves(plan, plan[:2], 0.2e-9, 0.5e-9, plan[2] + OFFSET.FIRST_FIRING)
+    plan = OFFSET.feedback_plan(14, 0.29e-9, 4)
+    data = waves(plan, plan[:3], 0.2e-9, 0.5e-9, plan[3] + OFFSET.FIRST_FIRING)
     _, charges = OFFSET.cycles(data, VDD, plan)
     assert charges["mid"] == pytest.approx([-4 * 6e-6 * 0.3e-9] * 2, rel=0.02)
 
 
 def test_cycles_reject_a_divider_that_started_elsewhere():
-    plan = OFFSET.feedback_plan(14, 0.29e-9, 3)
+    plan = OFFSET.feedback_plan(14, 0.29e-9, 4)
     late = plan + 20e-9 / 14
-    data = waves(late, late[:2], 0.3e-9, 0.2e-9, late[2] + OFFSET.FIRST_FIRING)
+    data = waves(late, late[:3], 0.3e-9, 0.2e-9, late[3] + OFFSET.FIRST_FIRING)
     with pytest.raises(ValueError, match="did not start"):
         OFFSET.cycles(data, VDD, plan)
 
 
 def test_cycles_reject_a_run_without_the_closing_firing():
-    plan = OFFSET.feedback_plan(14, 0.29e-9, 3)
-    data = waves(plan, plan[:2], 0.3e-9, 0.2e-9, plan[2] + 3e-9)
+    plan = OFFSET.feedback_plan(14, 0.29e-9, 4)
+    data = waves(plan, plan[:3], 0.3e-9, 0.2e-9, plan[3] + 3e-9)
     with pytest.raises(ValueError, match="bounds"):
         OFFSET.cycles(data, VDD, plan)
 
 
 def test_cycles_reject_a_missing_feedback_edge():
-    plan = OFFSET.feedback_plan(14, 0.29e-9, 3)
-    data = waves(plan[:2], plan[:2], 0.3e-9, 0.2e-9, plan[2] + OFFSET.FIRST_FIRING)
+    plan = OFFSET.feedback_plan(14, 0.29e-9, 4)
+    data = waves(plan[:3], plan[:3], 0.3e-9, 0.2e-9, plan[3] + OFFSET.FIRST_FIRING)
     with pytest.raises(ValueError, match="feedback edges"):
         OFFSET.cycles(data, VDD, plan)
