@@ -25,11 +25,11 @@ POINTS_PER_PERIOD = 50
 MIN_SLOPE = 10e-6  # C/s, a seventh of the nominal tt fall of the charge with the offset
 EDGE_SHARPNESS = 12.5  # 10 to 90 % in 2.8 % of the period
 
-# Reference edge against its feedback edge in each cycle, ps. The first cycle is not measured,
-# because a pump's charge depends on the firings of the cycle before (doc/notes/offset-bench-start.md).
-# The other two bracket the zero closely, because the charge is not linear in the offset once
-# one pulse is a runt.
-OFFSETS = (30, -30, 90)
+# Reference edge against its feedback edge in each cycle, ps. A pump's charge depends on the
+# firings of the cycle before (doc/notes/offset-bench-start.md), so the first cycle is not
+# measured and repeats the second, as a cycle in lock does. The two measured cycles bracket the
+# zero closely, because the charge is not linear in the offset once one pulse is a runt.
+OFFSETS = (-30, -30, 90)
 
 # Feedback edge after the ph0 edge that clocks it. The offsets are measured in the run, so
 # this only places the reference edges.

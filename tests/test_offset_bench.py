@@ -100,7 +100,7 @@ def test_failures_include_an_ignored_initial_condition():
 
 def test_cycles_leave_out_the_first():
     plan = OFFSET.feedback_plan(14, 0.29e-9, 4)
-    ref = plan[:3] + np.array([30e-12, -30e-12, 90e-12])
+    ref = plan[:3] + np.array([-30e-12, -30e-12, 90e-12])
     data = waves(plan + 5e-12, ref, 0.3e-9, 0.2e-9, plan[3] + OFFSET.FIRST_FIRING)
     extra = (data["time"] > plan[0] + 10e-9) & (data["time"] < plan[0] + 11e-9)
     for name in OFFSET.POINTS:
