@@ -185,12 +185,12 @@ def cycles(waves, vdd, plan, offsets=OFFSETS):
     late = np.abs(fb_edges - plan[:count + 1])
     if np.max(late) > PLAN_TOLERANCE:
         raise ValueError(f"feedback edge {np.argmax(late)} lies {np.max(late) * 1e12:.0f} ps off its plan: the divider did not start at its set count")
-    bounds = offset.cycle_bounds(t, waves["v(up4)"], waves["v(dn4)"], fb_edges, vdd, FIRING_LEAD)
-    if len(bounds) != count + 1:
-        raise ValueError(f"{len(bounds)} cycle bounds found, {count + 1} needed")
-    shifts = ref_edges[:count] - fb_edges[:count]
-    charges = {name: offset.cycle_charges(t, waves[f"i(vhold_{name})"], bounds[1:]) for name in POINTS}
-    return shifts[1:], charges
+    bounds = offset.cycle_bounds(t, waves["v(up4)"], waves["v(dn4)"], fb_edges[1:], vdd, FIRING_LEAD)
+    if len(bounds) != count:
+        raise ValueError(f"{len(bounds)} cycle bounds found, {count} needed")
+    shifts = ref_edges[1:count] - fb_edges[1:count]
+    charges = {name: offset.cycle_charges(t, waves[f"i(vhold_{name})"], bounds) for name in POINTS}
+    return shifts, charges
 
 
 def main():

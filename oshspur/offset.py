@@ -53,8 +53,9 @@ def zero_offset(offsets, charges, min_slope=0.0):
     """Reference-to-feedback offset at which the charge of a cycle is zero, from a straight-line fit.
 
     A later reference (a larger offset) shortens the up pulse, so the charge must fall as the
-    offset rises. A rising fit means the pump or detector polarity is swapped and raises. A
-    fall slower than min_slope (C/s) means the pump hardly delivered charge and also raises.
+    offset rises. A slope under min_slope (C/s) either way means the pump hardly delivered
+    charge and raises. A rising fit means the pump or detector polarity is swapped and also
+    raises.
     """
     offsets = _series("offsets", offsets)
     charges = _series("charges", charges)
@@ -63,10 +64,10 @@ def zero_offset(offsets, charges, min_slope=0.0):
     if np.ptp(offsets) <= 0:
         raise ValueError("need at least two different offsets")
     slope, intercept = np.polyfit(offsets, charges, 1)
+    if abs(slope) < min_slope:
+        raise ValueError(f"charge changes by {slope:.3e} C/s, under {min_slope:.3e} C/s: the pump delivered almost no charge")
     if not slope < 0:
         raise ValueError(f"charge rises with the offset (slope {slope:.3e} C/s): polarity is swapped")
-    if -slope < min_slope:
-        raise ValueError(f"charge falls at {-slope:.3e} C/s, under {min_slope:.3e} C/s: the pump delivered almost no charge")
     return -intercept / slope
 
 

@@ -146,6 +146,10 @@ def test_zero_rejects_a_pump_that_delivers_no_charge():
     assert offset.zero_offset(offsets, charges, min_slope=10e-6) == pytest.approx(30e-12, abs=1e-15)
     with pytest.raises(ValueError, match="no charge"):
         offset.zero_offset(offsets, charges, min_slope=48e-6)
+    with pytest.raises(ValueError, match="no charge"):
+        offset.zero_offset(offsets, weak[::-1], min_slope=10e-6)  # a faint rise is no charge either
+    with pytest.raises(ValueError, match="polarity"):
+        offset.zero_offset(offsets, -charges, min_slope=10e-6)
 
 
 def test_zero_rejects_bad_points():

@@ -30,13 +30,14 @@ def edges(time, rises, width):
     return VDD * wave
 
 
-def waves(fb_edges, ref_edges, up_width, dn_width, stop):
+def waves(fb_edges, ref_edges, up_width, dn_width, stop, first=True):
     """Feedback, reference and four firings after each feedback edge, the last one 19 ns after it.
 
-    The pump current is 6 uA while up4 is high and -6 uA while dn4 is high.
+    The pump current is 6 uA while up4 is high and -6 uA while dn4 is high. With first False
+    the first cycle has no firing.
     """
     time = np.arange(0, stop, STEP)
-    firings = [edge + delay for edge in fb_edges for delay in (4e-9, 9e-9, 14e-9, 19e-9)]
+    firings = [edge + delay for edge in fb_edges[0 if first else 1:] for delay in (4e-9, 9e-9, 14e-9, 19e-9)]
     firings = [fb_edges[0] - 1e-9] + [firing for firing in firings if firing < stop - 1e-9]
     up = edges(time, firings, up_width)
     dn = edges(time, firings, dn_width)
@@ -109,6 +110,13 @@ def test_cycles_leave_out_the_first():
     assert shifts == pytest.approx([-35e-12, 85e-12], abs=0.5e-12)
     for name in OFFSET.POINTS:
         assert charges[name] == pytest.approx([4 * 6e-6 * 0.1e-9] * 2, rel=0.02)
+
+
+def test_cycles_need_no_firing_in_the_first():
+    plan = OFFSET.feedback_plan(14, 0.29e-9, 4)
+    data = waves(plan, plan[:3], 0.3e-9, 0.2e-9, plan[3] + OFFSET.FIRST_FIRING, first=False)
+    _, charges = OFFSET.cycles(data, VDD, plan)
+    assert charges["low"] == pytest.approx([4 * 6e-6 * 0.1e-9] * 2, rel=0.02)
 
 
 def test_cycles_keep_the_sign_of_the_charge():
