@@ -3,22 +3,25 @@ import numpy as np
 from .measure import _edges, _series, _waveform, crossings
 
 
-def cycle_bounds(time, up, dn, fb_edges, vdd):
+def cycle_bounds(time, up, dn, fb_edges, vdd, lead=0.0):
     """Times that split the pump's firings into reference cycles.
 
-    Each bound lies halfway across the quiet gap before the first firing after a feedback
-    edge, from the last falling edge of up or dn (or the start of the waveform, before the
-    first firing of all) to the first rising edge of either.
+    Each bound lies halfway across the quiet gap before the first firing that starts more
+    than lead after a feedback edge, from the last falling edge of up or dn (or the start of
+    the waveform, before the first firing of all) to the first rising edge of either. A
+    firing that starts within lead of the edge belongs to the cycle before.
     """
     time, up = _waveform(time, up)
     _, dn = _waveform(time, dn)
     fb_edges = _edges("fb_edges", fb_edges)
+    if not (np.isfinite(lead) and lead >= 0):
+        raise ValueError(f"lead must be finite and not negative, got {lead}")
     half = float(vdd) / 2
     rises = np.sort(np.concatenate([crossings(time, up, half, "rise"), crossings(time, dn, half, "rise")]))
     falls = np.sort(np.concatenate([crossings(time, up, half, "fall"), crossings(time, dn, half, "fall")]))
     bounds = []
     for edge in fb_edges:
-        later = rises[rises > edge]
+        later = rises[rises > edge + lead]
         if later.size == 0:
             break
         first = later[0]
@@ -50,8 +53,9 @@ def zero_offset(offsets, charges, min_slope=0.0):
     """Reference-to-feedback offset at which the charge of a cycle is zero, from a straight-line fit.
 
     A later reference (a larger offset) shortens the up pulse, so the charge must fall as the
-    offset rises. A rising fit means the pump or detector polarity is swapped and raises. A
-    fall slower than min_slope (C/s) means the pump hardly delivered charge and also raises.
+    offset rises. A slope under min_slope (C/s) either way means the pump hardly delivered
+    charge and raises. A rising fit means the pump or detector polarity is swapped and also
+    raises.
     """
     offsets = _series("offsets", offsets)
     charges = _series("charges", charges)
@@ -60,10 +64,10 @@ def zero_offset(offsets, charges, min_slope=0.0):
     if np.ptp(offsets) <= 0:
         raise ValueError("need at least two different offsets")
     slope, intercept = np.polyfit(offsets, charges, 1)
+    if abs(slope) < min_slope:
+        raise ValueError(f"charge changes by {slope:.3e} C/s, under {min_slope:.3e} C/s: the pump delivered almost no charge")
     if not slope < 0:
         raise ValueError(f"charge rises with the offset (slope {slope:.3e} C/s): polarity is swapped")
-    if -slope < min_slope:
-        raise ValueError(f"charge falls at {-slope:.3e} C/s, under {min_slope:.3e} C/s: the pump delivered almost no charge")
     return -intercept / slope
 
 
