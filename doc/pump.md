@@ -89,11 +89,11 @@ vlo and vhi are ratios of the supply (0.207 and 0.791 at tt), so they track the 
 
 ## Static phase error
 
-benches/offset.py runs the detector, both booster cells, the divider and the pump as transistors at the corner's N (14 at tt, 15 at ss, 13 at ff). The ring's four phases and the reference come from sources with 50 ps and 100 ps edges through 200 ohm. Three pumps hang on up4 and dn4, one for each held output level (0.35 V, mid window, vdd - 0.35 V), and each is fed from a stand-in reference through a PMOS mirror. The first reference cycle starts the converters and is not used. The next two put the reference about 30 ps before and 90 ps after its feedback edge, which brackets the zero closely because the charge is not linear in the offset once one pulse is a runt, and the charge of each cycle is integrated at each held output between the quiet gaps that precede the first firing of each cycle. The offset at which a straight line through the two charges crosses zero is the static phase error at that level, and the worst of the three is static_phase_ps.
+benches/offset.py runs the detector, both booster cells, the divider and the pump as transistors at the corner's N (14 at tt, 15 at ss, 13 at ff). The ring's four phases and the reference come from sources with 50 ps and 100 ps edges through 200 ohm. Three pumps hang on up4 and dn4, one for each held output level (0.35 V, mid window, vdd - 0.35 V), and each is fed from a stand-in reference through a PMOS mirror. The divider starts two counts short of N and the detector is held in reset until the phases run. The first reference cycle, at -30 ps, is not used, because a pump's charge depends on the firings before it (doc/notes/offset-bench-start.md). The next two put the reference about 30 ps before and 90 ps after its feedback edge, which brackets the zero closely because the charge is not linear in the offset once one pulse is a runt, and the charge of each cycle is integrated at each held output between the quiet gaps that precede the first firing more than 2 ns after each feedback edge. The offset at which a straight line through the two charges crosses zero is the static phase error at that level, and the worst of the three is static_phase_ps.
 
 Note that the two extra pumps add about 5 fF to the 10 fF wire load of up4 and dn4, equally on both, and that under mismatch each level has a pump of its own, which is the pessimistic case.
 
-The nominal figures (no mismatch) come from `python3 benches/offset.py --corner C` on the schematic. A positive error means that the reference must lag the feedback edge for zero charge.
+The nominal figures (no mismatch) come from `python3 benches/offset.py --corner C` on the schematic. The table below was run before the start described above; with it the nominal runs read 35.61 ps at tt, 50.69 at ss and 17.08 at ff (doc/notes/offset-bench-start.md). A positive error means that the reference must lag the feedback edge for zero charge.
 
 | Corner | N | 0.35 V, ps | Mid window, ps | vdd - 0.35 V, ps | static_phase_ps | CPU minutes |
 |---|---|---|---|---|---|---|
