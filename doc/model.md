@@ -142,7 +142,7 @@ The filter's `.ac` sweep starts at 10 kHz, because the off preset switches leak 
 
 ## Planted fault
 
-tests/faults/model_r1_type.patch draws R1 of lpf in high_po in place of xhigh_po at the same size. The filter fit of a patched copy at ff read R1 = 4.38 kohm and a bandwidth of 1.203 to 1.395 MHz with a phase margin of 24.8 degrees (`signoff sim` of the model bench on the patched copy, ff), so the [[fault]] entry expects spec:bandwidth_min to fail. It replaces a fault that built C1 from 4 MIM tiles in place of 16 and expected spec:phase_margin to fail: with the chain's slope in lock the phase margin is missed at tt and ss without any fault, so that fault could not show there (doc/notes/model-fault-r1.md).
+tests/faults/model_r1_type.patch draws R1 of lpf in high_po in place of xhigh_po at the same size. The filter fit of a patched copy at ff read R1 = 4.38 kohm and a bandwidth of 1.203 to 1.395 MHz with a phase margin of 24.8 degrees (`signoff sim` of the model bench on the patched copy, ff; 1.378 to 1.607 MHz and 27.5 degrees with the chain run at 15 ps steps), so the [[fault]] entry expects spec:bandwidth_min to fail. It replaces a fault that built C1 from 4 MIM tiles in place of 16 and expected spec:phase_margin to fail: with the chain's slope in lock the phase margin is missed at tt and ss without any fault, so that fault could not show there (doc/notes/model-fault-r1.md).
 
 ## Step comparison with the transistor loop
 
