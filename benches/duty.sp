@@ -91,9 +91,9 @@ let highest = vsup - 0.35
 let mid = vsup/2
 
 * SEARCH SETTINGS
-* A probe measures two periods of ck0 after the new setting has settled. It lasts 3.3 periods
-* at 90 % of the expected frequency. A probe that misses its third edge is extended, and one
-* that misses it again ends the search.
+* A probe measures two periods of ck0 after the new setting has settled and ends on the third
+* rising edge. One that has not seen it 3.3 periods at 90 % of the expected frequency after the
+* settling is extended, and one that misses it again ends the search.
 let band_settle = 3e-9
 let vctrl_settle = 3e-9
 let tolerance = 0.008
@@ -108,16 +108,24 @@ let most_probes = 14
 * about an eighth of a trim step to come. With half a step of overdrive the first stage slews
 * at 20 mV/ns or more, so a comparator on its way to a flip is not taken for one at rest.
 * The chop and the last probe kick the averages through a turning point, so the first trial
-* of each pass cannot end before 15 ns. No decision lasts longer than 40 ns.
+* of each pass cannot end before 15 ns from the chop or from the last probe's new setting. No
+* decision lasts longer than 40 ns.
+* Near balance the first stage can creep towards a flip for the whole 40 ns. Once the inputs
+* are at rest, such a trial also ends when the first stage, at its present rate, could not
+* come within 0.15 V of 0.7 V before the 40 ns are up. At every corner dutyc flips with the
+* first stage's average near 0.7 V (doc/notes/duty-bench-cost.md).
 let input_rate = 0.5e6
 let first_rate = 4e6
+let trip_level = 0.7
+let trip_margin = 0.15
 let shortest_trial = 5e-9
 let shortest_first_trial = 15e-9
 let longest_trial = 40e-9
 let confirm = 1e-9
 
 * FINAL WINDOW
-let final_settle = 3e-9
+* The output's duty settles within a cycle of a code change.
+let final_settle = 1e-9
 let final_cycles = 6
 
 * START
@@ -166,23 +174,48 @@ foreach target 600 800
     alter VCTRL dc = $&vc
 
     * PROBE
+    let changed = now
     let start = now + settle
-    let now = start + 3.3/(0.9*f_expect)
-    let probe_span = 0
+    delete all
+    stop when time > $&start
+    resume
+    let now = time[length(time) - 1]
+    let limit = start + 3.3/(0.9*f_expect)
+    let level = v(ck0)[length(v(ck0)) - 1] gt half
+    let rises = 0
     let attempts = 0
-    while probe_span le 0 and attempts lt 2
+
+    * Follow ck0 to its third rise
+    while rises lt 3 and attempts lt 2
       delete all
-      stop when time > $&now
+      stop when time > $&limit
+      if level = 1
+        stop when v(ck0) < $&half
+      else
+        stop when v(ck0) > $&half
+      end
       resume
+      let now = time[length(time) - 1]
+      let reading = v(ck0)[length(v(ck0)) - 1] gt half
+      if reading ne level
+        let level = reading
+        if level = 1
+          let rises = rises + 1
+        end
+      end
+      if rises lt 3 and now ge limit
+        let limit = limit + 3.3/(0.5*f_expect)
+        let attempts = attempts + 1
+      end
+    end
+    let probe_span = 0
+    if rises ge 3
       meas tran probe_span trig v(ck0) val=$&half rise=1 td=$&start targ v(ck0) val=$&half rise=3 td=$&start > /dev/null
-      let now = now + 3.3/(0.5*f_expect)
-      let attempts = attempts + 1
     end
     if probe_span le 0
       echo "$target no_clock $&band" >> duty_search.txt
       break
     end
-    let now = now - 3.3/(0.5*f_expect)
     let f_meas = 2/probe_span
     let probes = probes + 1
     let settle = vctrl_settle
@@ -326,6 +359,12 @@ foreach target 600 800
         * The chop and the last probe can flip dutyc for a few ns before the averages turn, so
         * the first trial of a pass follows dutyc until it is at rest and never ends on a flip.
         let begin = now
+        * The straight pass starts on the code the search ran with, so its first trial counts
+        * from the last probe's setting.
+        let since = begin
+        if first_of_pass = 1 and chopped = 0
+          let since = changed
+        end
         let held = v(dutyc)[length(v(dutyc)) - 1] gt half
         let towards = 1 - 2*held
         let compared = 0
@@ -345,14 +384,20 @@ foreach target 600 800
           let now = time[length(time) - 1]
           let reading = v(dutyc)[length(v(dutyc)) - 1] gt half
           if reading = held
-            if now - begin ge earliest
+            if now - since ge earliest
               let from = now - ring_period
               let difference = v(xout.plus) - v(xout.minus)
               meas tran input_mean avg difference from=$&from to=$&now > /dev/null
               meas tran first_mean avg v(xout.first) from=$&from to=$&now > /dev/null
               if compared = 1
-                if (input_mean - input_before)*towards lt rest_input and (first_mean - first_before)*towards lt rest_first
-                  let decided = 1
+                let input_moves = (input_mean - input_before)*towards
+                let first_moves = (first_mean - first_before)*towards
+                let distance = (trip_level - first_mean)*towards - trip_margin
+                let polls_left = (longest_trial - (now - begin))/poll
+                if input_moves lt rest_input
+                  if first_moves lt rest_first or first_moves*polls_left lt distance
+                    let decided = 1
+                  end
                 end
               end
               let input_before = input_mean
