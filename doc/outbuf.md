@@ -40,21 +40,21 @@ The trim figures come from `signoff sim -j 1 signoff/oshspur.toml outbuf --corne
 
 The steps shrink toward the top of the range, and the ff corner sets the reach (dcc_reach_up, at least 100 ps). The power includes the comparator and the averages. The bench takes 52, 64 and 77 CPU seconds at tt, ss and ff.
 
-The duty rows come from `signoff sim signoff/oshspur.toml duty --corner C --samples 6` (benches/duty.sp and benches/duty_post.py), six mismatch samples at each corner on the schematic, as in CI, with every device carrying mult equal to its m. Each run drives the ring (cells/vco.spice) from a 10 uA stand-in of the bias cell's ring branch through the same 2:1 PMOS mirror and 2 pF. It searches the band by bisection on measured frequencies at mid window and then vctrl between the nearest probes, first for 600 MHz and then for 800 MHz. Each probe reads two periods after 3 ns of settling. The trim sequence above then runs with decisions that end on a flip of dutyc that still holds 1 ns later, or once the comparator is at rest, and never last longer than 40 ns (doc/notes/duty-decision-rest.md). The duty of out is measured over six cycles at the kept code. out carries 50 fF of pin and 10 fF of wire. The buffer has its own supply in the deck, so its power is read apart from the ring's.
+The duty rows come from `signoff sim signoff/oshspur.toml duty --corner C --samples 6` (benches/duty.sp and benches/duty_post.py), six mismatch samples at each corner on the schematic, as in CI, with every device carrying mult equal to its m. Each run drives the ring (cells/vco.spice) from a 10 uA stand-in of the bias cell's ring branch through the same 2:1 PMOS mirror and 2 pF. It searches the band by bisection on measured frequencies at mid window and then vctrl between the nearest probes, first for 600 MHz and then for 800 MHz. Each probe reads two periods after 3 ns of settling and ends on the third rising edge. The trim sequence above then runs with decisions that end on a flip of dutyc that still holds 1 ns later, once the comparator is at rest, or once its first stage creeps too slowly to reach a flip in time, and never last longer than 40 ns (doc/notes/duty-decision-rest.md, doc/notes/duty-bench-cost.md). The duty of out is measured over six cycles from 1 ns after the kept code is set. out carries 50 fF of pin and 10 fF of wire. The buffer has its own supply in the deck, so its power is read apart from the ring's.
 
 | Corner | Samples with a figure | Duty at 600 MHz, % | Duty at 800 MHz, % | Band for 600 MHz | CPU minutes a sample |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6 | 49.80 to 50.10 | 49.38 to 50.44 | 1 to 3 | 0.79 to 1.13 |
-| ss, 1.71 V, 125 C | 6 | 49.71 to 50.38 | 49.74 to 50.36 | 3 to 5 | 0.77 to 1.38 |
-| ff, 1.89 V, -40 C | 6 | 49.77 to 49.99 | 49.54 to 49.93 | 0 to 1 | 1.40 to 2.09 |
+| tt, 1.8 V, 27 C | 6 | 49.80 to 50.11 | 49.57 to 50.45 | 1 to 3 | 0.61 to 0.68 |
+| ss, 1.71 V, 125 C | 6 | 49.72 to 50.37 | 49.76 to 50.38 | 3 to 5 | 0.68 to 0.79 |
+| ff, 1.89 V, -40 C | 6 | 49.76 to 50.00 | 49.60 to 49.95 | 0 to 1 | 0.86 to 0.96 |
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| tt, 600 and 800 MHz, % | 50.10, 49.64 | 50.09, 50.44 | 49.81, 49.38 | 50.01, 49.60 | 49.84, 49.53 | 49.80, 49.64 |
-| ss, 600 and 800 MHz, % | 50.24, 50.36 | 50.23, 49.74 | 50.18, 49.81 | 49.76, 50.12 | 49.71, 49.95 | 50.38, 50.10 |
-| ff, 600 and 800 MHz, % | 49.84, 49.75 | 49.92, 49.93 | 49.78, 49.86 | 49.99, 49.86 | 49.95, 49.54 | 49.77, 49.65 |
+| tt, 600 and 800 MHz, % | 50.11, 49.58 | 50.08, 50.45 | 49.86, 50.17 | 49.99, 49.59 | 49.84, 49.57 | 49.80, 49.64 |
+| ss, 600 and 800 MHz, % | 50.24, 50.38 | 50.22, 49.76 | 50.19, 49.81 | 49.76, 50.17 | 49.72, 49.96 | 50.37, 50.12 |
+| ff, 600 and 800 MHz, % | 49.84, 49.72 | 50.00, 49.91 | 49.76, 49.95 | 49.93, 49.87 | 49.96, 49.71 | 49.86, 49.60 |
 
-The frequencies landed at 596.7 to 604.5 MHz and 795.2 to 805.5 MHz, in one to five probes. The three corners took 5.7, 5.8 and 10.8 CPU minutes, on a machine shared with other runs. Before every device carried mult, ff sample 5 ran about a third faster than the nominal ff ring and 600 MHz was out of its reach (doc/notes/duty-ring-reach.md). The bench still fails a run whose ring cannot reach a target, with the reached frequency in its message, rather than trim at the wrong frequency.
+The frequencies landed at 595.3 to 604.5 MHz and 794.9 to 805.5 MHz, in one to five probes. The three corners took 3.9, 4.4 and 5.4 CPU minutes, on a machine shared with fewer runs than the sign-off run of bd5db01, where they took 7.3, 6.3 and 11.1. Run side by side with the earlier deck, the present one simulates about 10 % less and takes about 10 % less CPU. A decision at the comparator's balance can go either way with the trajectory, so a sample's kept code at 800 MHz can move by one between decks or with a 0.1 ns shift of the start (doc/notes/duty-bench-cost.md). Before every device carried mult, ff sample 5 ran about a third faster than the nominal ff ring and 600 MHz was out of its reach (doc/notes/duty-ring-reach.md). The bench still fails a run whose ring cannot reach a target, with the reached frequency in its message, rather than trim at the wrong frequency.
 
 ## Notes
 
