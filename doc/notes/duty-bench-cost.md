@@ -22,7 +22,7 @@ Flips and rests are set by the comparator. Its averages settle with a slow pole 
 - A probe ends on the third rising edge of ck0 after its 3 ns of settling, instead of 3.3 periods of 90 % of the expected frequency later. It reads the same two periods, and a missing edge is still extended once and then ends the search.
 - The straight pass starts on code 16, which the buffer has had through the whole search. Its first trial now counts its 15 ns from the last probe's new setting, the kick it waits out, rather than from the end of that probe.
 - The final window starts 1 ns after the kept code is set instead of 3 ns. In the saved output of the 21 old runs, six cycles from 1 ns differ from six cycles from 3 ns by at most 0.021 % of duty.
-- Near balance the first stage can creep towards a flip for the whole 40 ns while the inputs are at rest. Such a trial now also ends when the first stage, at its present rate, could not come within 0.15 V of 0.7 V before the 40 ns are up. The creep decelerates once the inputs rest, so its present rate bounds what is left. In the 420 old trials this test would never have ended a trial that went on to flip (176 flips, the latest at 37.1 ns). It would not have with no margin either, and with the margin at -0.1 V it would have cut 5 flips.
+- Near balance the first stage can creep towards a flip for the whole 40 ns while the inputs are at rest. Such a trial now also ends when the first stage, at its present rate, could not come within 0.15 V of 0.7 V before the 40 ns are up. We expect the creep to slow once the inputs rest, so that its present rate bounds what is left, and the old runs bear this out. In their 420 trials this test would never have ended a trial that went on to flip (176 flips, the latest at 37.1 ns). It would not have with no margin either, and with the margin at -0.1 V it would have cut 5 flips.
 
 We kept the 3 ns of settling. Over the 139 old probes, two periods read from 1.5 ns after the new setting differ from two periods read from 3 ns by a median of 0.13 % and up to 1.7 %, so an earlier read would be a worse one. Note that the ring goes on drifting after the probe: during the final window it ran up to 0.85 % away from the printed f600_mhz and f800_mhz. We also kept the 15 ns after the chop, the 40 ns limit, the rest rates and the 1 ns confirm. No flip reversed within the confirm in the old runs, but it guards against the clock ripple on the first stage.
 
@@ -60,7 +60,7 @@ With the same codes the duty moved by up to 0.17 % (ff sample 5 at 800 MHz, wher
 
 ## Cost
 
-The old and new decks ran side by side, two runs at a time on the same machine (CPU of ngspice and the script).
+The old and new decks ran side by side, two runs at a time on the same machine (CPU of ngspice).
 
 | Corner | Simulated, ns a run, before | After | Change | CPU minutes of 7 runs, before | After | Change |
 |---|---|---|---|---|---|---|
