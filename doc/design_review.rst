@@ -76,7 +76,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - A duty corrector specified in percent cannot reach 6 % at 600 MHz with switched loads.
      - medium
      - Specified in time: 100 ps in 32 steps of 6.25 ps, chopped mean rounded.
-     - ``outbuf`` bench, rows ``dcc_reach_up``, ``dcc_reach_down``, ``dcc_decision`` and ``dcc_chop`` at every corner. ``duty`` bench, rows ``duty_600m`` and ``duty_800m`` with 6 mismatch samples at every corner, its band search on measured frequencies. With mult = m on every device all 18 samples reach 600 and 800 MHz (doc/notes/duty-ring-reach.md). The trim reach misses 100 ps at three crossings (``crossings/crossings.toml``, doc/notes/crossings-outbuf.md).
+     - ``outbuf`` bench, rows ``dcc_reach_up``, ``dcc_reach_down``, ``dcc_decision`` and ``dcc_chop`` at every corner. ``duty`` bench, rows ``duty_600m`` and ``duty_800m`` with 6 mismatch samples at every corner, its band search on measured frequencies. With mult = m on every device all 18 samples reach 600 and 800 MHz (doc/notes/duty-ring-reach.md). The trim reach misses 100 ps at three crossings (``crossings/crossings.toml``, doc/notes/crossings-outbuf.md). A duty decision ends on a flip, at rest, once the first stage creeps too slowly to reach a flip by 40 ns, or at 40 ns. A decision at the comparator's balance follows the trajectory, so a sample's kept code at 800 MHz can move by one with a 0.1 ns shift of the start (doc/notes/duty-bench-cost.md).
    * - 14
      - The static phase budget left out the converters' gain mismatch, 20 to 35 ps.
      - low
@@ -252,3 +252,8 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - high
      - Open. Band 0 reaches 10 % below 600 MHz at the fastest crossing, set together with the ring's feed redesign of row 29. Waits for the redesign of the circuits, which follows once every part of the specification is built.
      - ``ring_current`` bench, row ``ring_current_mismatch`` at every corner with 6 samples: the ring's rail current at band 8 and mid window against the same sample with its mismatch switched off, 8.3, 10.8 and 7.6 % worst in runs of the bench by hand, missed at tt and ss (doc/notes/vco-rail-current-mismatch.md). ``range_low`` in ``crossings/crossings.toml``.
+   * - 49
+     - The static phase figure depends on the firings before the measured cycles: at nominal tt the high level's charge is still moving after three cycles (36.6 to 26.0 ps), and ff sample 2 reads 103.8 or 139.5 ps with the first cycle at -30 or +30 ps. A detector that started set gave 1.0 to 1.3 ns first replays in five of the 18 samples.
+     - medium
+     - The divider starts two counts short of N, the detector is held in reset until the phases run, and the unmeasured first cycle repeats the first measured offset, as a cycle in lock does. A settled reading needs more cycles or a pump with a shorter memory, which comes with the pump's redesign of row 31.
+     - ``offset`` bench, row ``static_phase`` with 6 samples at every corner (doc/notes/offset-bench-start.md).
