@@ -38,23 +38,23 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 
 ## Key figures
 
-Worst corner of the clean-clone sign-off run of commit bd5db01, from the table below.
+Worst corner of the clean-clone sign-off run of commit 1fe5068, from the table below.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | Output range over the pump's window | 401.3 to 1521 MHz, bands overlapping by 72.4 % or more | 600 to 800 MHz, 40 % overlap | schematic |
-| Spurs at 50 and 200 MHz, in lock | -65.29 dBc or lower (tt) | -35 dBc | schematic |
-| Power in lock | 5.49 mW (tt) | 14 mW | schematic |
-| Duty cycle after trim, 18 mismatch samples | 49.38 to 50.44 % | 48 to 52 % | schematic |
-| Static phase error, mismatch | 127.2 ps, 6 of 18 samples without a figure | 100 ps | schematic, missed |
-| Closed-loop bandwidth, phase margin | 3.81 to 5.46 MHz, 43.2 deg | 1.5 to 2.5 MHz, 45 deg | model, missed |
+| Spurs at 50 and 200 MHz, in lock | -63.04 dBc or lower (tt) | -35 dBc | schematic |
+| Power in lock | 5.50 mW (tt) | 14 mW | schematic |
+| Duty cycle after trim, 18 mismatch samples | 49.57 to 50.45 % | 48 to 52 % | schematic |
+| Static phase error, mismatch | 128.0 ps, 6 of 18 samples without a figure | 100 ps | schematic, missed |
+| Closed-loop bandwidth, phase margin | 4.54 to 6.78 MHz, 34.4 deg | 1.5 to 2.5 MHz, 45 deg | model, missed |
 | Lock from reset, N = 12 to 16 | 26.42 us | 30 us | model |
-| Random jitter, 10 kHz to 25 MHz | 24.89 ps (estimate) | 12 ps | model, missed |
+| Random jitter, 10 kHz to 25 MHz | 23.59 ps (estimate) | 12 ps | model, missed |
 | Lock on transistors, 0.5 ns step | 25.63 ps | 150 ps | schematic (tt), fitted ring (ss, ff) |
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit bd5db01. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. Nothing is from an extracted layout yet. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught. It took 241.5 CPU minutes (benches 215.1, fault reruns 26.4) and 57 minutes on 8 cores, and a clean-clone run of the same benches an hour earlier (commit 22efee4) took 190.4 (162.8 and 27.6) and 48 minutes, and ended SIGNOFF FAIL because its planted model fault stopped the model bench before it printed a figure (mended in bd5db01), so the budget of 150 CPU minutes is not met (ci_budget on `signoff/pending`).
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 1fe5068. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. The in-lock rows at tt read the loop bench's whole transistor loop from its 0.5 ns step, through the deck store of the same run. Nothing is from an extracted layout yet. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught. It took 89.0 CPU minutes (benches 85.9, fault reruns 3.0) and 13 minutes on 8 cores, within the sign-off budget of 150 CPU minutes. The benches whose decks did not change since the run of bd5db01 (vco, ring_current, bias, outbuf, pump, divider, drift, conv, fire, crossings) took 19.8 CPU minutes against 32.5 there, so the machine ran about 1.6 times faster. At the speed of that run this one would have taken about 146 (doc/notes/deck-store.md).
 
 <!-- results table: written by tools/results_table.py -->
 | Row | Limit | tt | ss | ff | Bench | Source |
@@ -62,22 +62,22 @@ The table holds every row of the specification and of the project at every corne
 | range_low | at most 600 MHz | 445.7 | 401.3 | 501.8 | vco | schematic |
 | range_high | at least 800 MHz | 1269 | 1031 | 1521 | vco | schematic |
 | band_overlap | at least 40 % | 72.6 | 72.4 | 75 | vco | schematic |
-| spur_50m | at most -35 dBc | -65.29 | -68.55 | -77.53 | inlock | schematic |
-| spur_200m | at most -35 dBc | -66.15 | -68.55 | -77.53 | inlock | schematic |
-| spur_50m_stretch | at most -40 dBc (stretch) | -65.29 | -68.55 | -77.53 | inlock | schematic |
-| spur_200m_stretch | at most -40 dBc (stretch) | -66.15 | -68.55 | -77.53 | inlock | schematic |
-| power | at most 14 mW | 5.494 |  |  | inlock | schematic |
-| duty_600m | 48 to 52 % | 49.8 to 50.1 in 6 of 6 samples | 49.71 to 50.38 in 6 of 6 samples | 49.77 to 49.99 in 6 of 6 samples | duty | schematic |
-| duty_800m | 48 to 52 % | 49.38 to 50.44 in 6 of 6 samples | 49.74 to 50.36 in 6 of 6 samples | 49.54 to 49.93 in 6 of 6 samples | duty | schematic |
-| static_phase | at most 100 ps | 26.74 to 127.2 in 5 of 6 samples (missed); 1 without a figure (missed) | 32.74 to 60.31 in 3 of 6 samples; 3 without a figure (missed) | 23.4 to 102.9 in 4 of 6 samples (missed); 2 without a figure (missed) | offset | schematic |
-| bandwidth_min | at least 1.5 MHz | 4.493, worst of 2 | 4.451, worst of 2 | 3.814, worst of 2 | model | model |
-| bandwidth_max | at most 2.5 MHz | 5.463 (missed), worst of 2 | 5.299 (missed), worst of 2 | 4.833 (missed), worst of 2 | model | model |
-| phase_margin | at least 45 deg | 43.2 (missed) | 44.02 (missed) | 49.97 | model | model |
+| spur_50m | at most -35 dBc | -63.04 | -68.55 | -77.53 | inlock | schematic |
+| spur_200m | at most -35 dBc | -63.8 | -68.55 | -77.53 | inlock | schematic |
+| spur_50m_stretch | at most -40 dBc (stretch) | -63.04 | -68.55 | -77.53 | inlock | schematic |
+| spur_200m_stretch | at most -40 dBc (stretch) | -63.8 | -68.55 | -77.53 | inlock | schematic |
+| power | at most 14 mW | 5.497 |  |  | inlock | schematic |
+| duty_600m | 48 to 52 % | 49.8 to 50.11 in 6 of 6 samples | 49.72 to 50.37 in 6 of 6 samples | 49.76 to 50 in 6 of 6 samples | duty | schematic |
+| duty_800m | 48 to 52 % | 49.57 to 50.45 in 6 of 6 samples | 49.76 to 50.38 in 6 of 6 samples | 49.6 to 49.95 in 6 of 6 samples | duty | schematic |
+| static_phase | at most 100 ps | 24.16 to 124.3 in 4 of 6 samples (missed); 2 without a figure (missed) | 22.8 to 128 in 4 of 6 samples (missed); 2 without a figure (missed) | 21.7 to 103.8 in 4 of 6 samples (missed); 2 without a figure (missed) | offset | schematic |
+| bandwidth_min | at least 1.5 MHz | 5.741, worst of 2 | 4.539, worst of 2 | 4.744, worst of 2 | model | model |
+| bandwidth_max | at most 2.5 MHz | 6.782 (missed), worst of 2 | 5.392 (missed), worst of 2 | 5.834 (missed), worst of 2 | model | model |
+| phase_margin | at least 45 deg | 34.35 (missed) | 43.41 (missed) | 44.27 (missed) | model | model |
 | lock_time | at most 30 us | 26.4 | 26.42 | 26.42 | model | model |
-| jitter | at most 12 ps | 20.54 (missed) | 23.73 (missed) | 24.89 (missed) | model | model |
-| lock_typical | at most 150 ps | 9.149 |  |  | loop | schematic |
-| lock | at most 150 ps | 9.149 | 25.63 | 23.63 | loop | schematic, fitted ring at ss and ff |
-| model_agreement | at most 20 % | 52.53 (missed) | 50.2 (missed) | 38.45 (missed) | loop | schematic, fitted ring at ss and ff |
+| jitter | at most 12 ps | 19.11 (missed) | 23.59 (missed) | 22.88 (missed) | model | model |
+| lock_typical | at most 150 ps | 9.337 |  |  | loop | schematic |
+| lock | at most 150 ps | 9.337 | 25.63 | 23.63 | loop | schematic, fitted ring at ss and ff |
+| model_agreement | at most 20 % | 63.9 (missed) | 51.08 (missed) | 51.1 (missed) | loop | schematic, fitted ring at ss and ff |
 | logic_cases | at least 10 | 45 |  |  | logic | RTL |
 | logic_failures | at most 0 | 0 |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
@@ -87,8 +87,8 @@ The table holds every row of the specification and of the project at every corne
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | schematic |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | schematic |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | schematic |
-| model_speed | at least 200 | 1626 | 1435 | 2237 | model | model |
-| model_gain_agreement | at most 10 % | 52.53 (missed) | 50.2 (missed) | 38.45 (missed) | loop | schematic, fitted ring at ss and ff |
+| model_speed | at least 200 | 4442 | 3730 | 6875 | model | model |
+| model_gain_agreement | at most 10 % | 63.9 (missed) | 51.08 (missed) | 51.1 (missed) | loop | schematic, fitted ring at ss and ff |
 | model_lock_runs | at most 0 | 0 | 0 | 0 | model | model |
 | trim_residue | at most 4 % | 3.56 | 2.62 | 4.55 (missed) | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
@@ -98,11 +98,11 @@ The table holds every row of the specification and of the project at every corne
 | conv_gain_up | 0.97 to 1.03 | 1 |  |  | conv | schematic |
 | conv_gain_dn | 0.97 to 1.03 | 1.005 |  |  | conv | schematic |
 | conv_gain_match | at most 2 % | 0.4546 |  |  | conv | schematic |
-| transfer_share_margin | at least 0.3 ns | 0.8519 | 0.707 | 1.2 | transfer | schematic |
-| transfer_trip_margin | at least 0.3 ns | 0.9409 | 0.6397 | 0.8567 | transfer | schematic |
-| transfer_width | at most 50 ps | 27.86 | 44.13 | 23.49 | transfer | schematic |
-| loop_step_range | at most 1 ns | 0.5083 | 0.507 | 0.5044 | loop | schematic, fitted ring at ss and ff |
-| band_bias_ripple | at most 40 uV | 0.0002752 | 0.0004822 | 0.0002212 | inlock | schematic |
+| transfer_share_margin | at least 0.3 ns | 0.853 | 0.7047 | 1.202 | transfer | schematic |
+| transfer_trip_margin | at least 0.3 ns | 0.9409 | 0.6376 | 0.8601 | transfer | schematic |
+| transfer_width | at most 50 ps | 25.87 | 42.08 | 20.59 | transfer | schematic |
+| loop_step_range | at most 1 ns | 0.5104 | 0.507 | 0.5044 | loop | schematic, fitted ring at ss and ff |
+| band_bias_ripple | at most 40 uV | 0.0002733 | 0.0004829 | 0.0002225 | inlock | schematic |
 | loop_fire_count_min | at least 4 | 4 | 4 | 4 | inlock | schematic |
 | loop_fire_count_max | at most 4 | 4 | 4 | 4 | inlock | schematic |
 | loop_periods | at least 1 | 1 | 1 | 1 | inlock | schematic |
@@ -143,7 +143,7 @@ The project needs ngspice 45 with KLU and XSPICE, the sky130A PDK under `$PDK_RO
 On a fresh machine, these two commands do all the set-up:
 
 ```
-make loop       # main job: the whole transistor loop at tt, printing its lock figures (about 25 CPU minutes)
+make loop       # main job: the whole transistor loop at tt, printing its lock figures (about 16 CPU minutes)
 bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on every configuration in signoff/
 ```
 
