@@ -40,7 +40,7 @@ The clean-clone run of commit 1fe5068 (`.ci/run`) took 89.0 CPU minutes with its
 | vco | 11.2 | 7.3 |
 | transfer | 9.7 | 1.7 |
 | ring_current | 5.0 | 2.6 |
-| others | 16.6 | 9.9 |
+| others | 16.6 | 10.0 |
 | benches | 215.1 | 85.9 |
 | fault reruns | 26.4 (model_r1_type 24.6) | 3.0 (model_r1_type 1.9) |
 | total | 241.5 | 89.0 |
