@@ -70,7 +70,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - 12
      - The CI budget left out the duty bench's real length, the fault reruns and the drawn booster.
      - medium
-     - Every bench reports its run time, and the fault reruns are counted. The sign-off run of 5c353df took 226.6 CPU minutes, 209.6 of them in the benches and 17.0 in the fault reruns (260.1 in the run of d1632c9). A run of 2d38f2e with the same benches took 282.7 on a slower machine, so the budget holds without margin (``ci_budget`` on ``signoff/pending``).
+     - Every bench reports its run time, and the fault reruns are counted. The sign-off run of 5c353df took 226.6 CPU minutes, 209.6 of them in the benches and 17.0 in the fault reruns (260.1 in the run of d1632c9). A run of 2d38f2e with the same benches took 282.7 on a slower machine. The clean-clone run of 1fe5068 took 89.0 CPU minutes with its fault reruns (benches 85.9, faults 3.0) and 13 minutes on 8 cores, on a machine about 1.6 times faster than in the run of bd5db01 by the benches that did not change, so about 146 at that speed (doc/notes/deck-store.md).
      - ``.ci/run`` prints the CPU time of every bench run and the total (``tools/bench_times.py``).
    * - 13
      - A duty corrector specified in percent cannot reach 6 % at 600 MHz with switched loads.
@@ -106,7 +106,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - CI took 65 minutes and about 170 CPU minutes with 5 of 23 binding rows built, and the remaining benches would take it past its limit. The ten transistor cycles of the two-run form had no figure, so a wrong count or correction sign could not fail.
      - high
      - The whole transistor loop runs at tt alone (0.75 us from a ring-only preset, about 30 CPU minutes). ss and ff use the two-run form: a settling run with the model's fitted ring, divider and firing taps beside the transistor detector, converters, pump, filter and bias, and the first ten cycles of the in-lock run of the whole transistor top, started 0.2 ns off lock. Every bench prints cpu_minutes.
-     - ``loop`` bench, rows ``lock_typical`` and ``lock``; ``inlock`` bench, rows ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner (rows 40 and 46 for the budget). ``.ci/run`` prints the CPU table. The sign-off run of 5c353df took 226.6 CPU minutes with its fault reruns, within 240, and 46 minutes on 8 cores against the aim of about 35. A run of 2d38f2e with the same benches took 282.7 and 55 minutes on a slower machine (``ci_budget`` on ``signoff/pending``). The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), and the ff decks with the transistor ring take 100 steps a VCO cycle, which halved their Newton iterations and removed a numerical error of their edges (doc/notes/ff-cold-time-step.md). ``make loop-full`` locks to 46.5 ps at ss and 20.5 ps at ff over 2 us (doc/runs/).
+     - ``loop`` bench, rows ``lock_typical`` and ``lock``; ``inlock`` bench, rows ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner (rows 40 and 46 for the budget). ``.ci/run`` prints the CPU table. The sign-off run of 5c353df took 226.6 CPU minutes with its fault reruns, within 240, and 46 minutes on 8 cores against the aim of about 35. A run of 2d38f2e with the same benches took 282.7 and 55 minutes on a slower machine. The clean-clone run of 1fe5068 took 89.0 CPU minutes with its fault reruns (benches 85.9, faults 3.0) and 13 minutes on 8 cores, on a machine about 1.6 times faster than in the run of bd5db01 by the benches that did not change, so about 146 at that speed (doc/notes/deck-store.md). At tt the in-lock bench reads the loop bench's whole loop from the deck store. The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), and the ff decks with the transistor ring take 100 steps a VCO cycle, which halved their Newton iterations and removed a numerical error of their edges (doc/notes/ff-cold-time-step.md). ``make loop-full`` locks to 46.5 ps at ss and 20.5 ps at ff over 2 us (doc/runs/).
    * - 20
      - The ring's tuning was flat over the bottom fifth of the window, so a lock there had a third of the loop gain and a band chosen hot could not be pulled down cold.
      - high
@@ -211,7 +211,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The sign-off took 227 and 283 CPU minutes in two clean-clone runs of the same benches, past CI's 120-minute limit on a 2-core machine.
      - high
      - At most 150 CPU minutes, cut by structure: the ten transistor cycles are the first ten of the in-lock run, the in-lock window as short as its floor allows, one transient a band in the band map, faults on their shortest bench.
-     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md). Two clean-clone runs of the same benches took 190.4 and 241.5 CPU minutes with their fault reruns (48 and 57 minutes on 8 cores), against 226.6 and 282.7 before: the 150 is not met, and ``ci_budget`` stands on ``signoff/pending``.
+     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md). Two clean-clone runs of bd5db01 and 22efee4 took 190.4 and 241.5 CPU minutes. A deck store in ``oshspur/sim.py`` then let a sign-off run simulate each deck once (the block fits of model and loop, the ring preset and whole loop of loop and inlock at tt, and every deck of the model fault's rerun that does not hold the faulted cell; doc/notes/deck-store.md). The whole-top decks place their own reference (doc/notes/loop-release-in-deck.md), the offset bench starts its divider near its count (doc/notes/offset-bench-start.md), the duty bench simulates 10 % less (doc/notes/duty-bench-cost.md), the model's lock runs step to the ring's edges (doc/notes/model-lock-run-steps.md) and the transfer bench's phases are clipped sines (doc/notes/transfer-phase-sources.md). The clean-clone run of 1fe5068 took 89.0 CPU minutes with its fault reruns (benches 85.9, faults 3.0) and 13 minutes on 8 cores, on a machine about 1.6 times faster than in the run of bd5db01 by the benches that did not change, so about 146 at that speed (doc/notes/deck-store.md).
    * - 41
      - Figures not made where they claimed: model_speed divided by a fixed transistor cost, the results table dropped failed samples, the CPU table left out untimed runs, the logic bench's band maps predated the ring's current bench, lock and model_agreement at ss and ff were labelled schematic with a fitted ring, and the crossings were judged by the project's own code.
      - medium
@@ -241,7 +241,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The plan's bench table alone summed to about 203 CPU minutes, over the 150 that two cores need.
      - high
      - The budget is rebuilt bench by bench from the measured table of a clean-clone run, naming each cut.
-     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md). Two clean-clone runs of the same benches took 190.4 and 241.5 CPU minutes with their fault reruns (48 and 57 minutes on 8 cores), against 226.6 and 282.7 before: the 150 is not met, and ``ci_budget`` stands on ``signoff/pending``.
+     - ``tools/bench_times.py`` in ``.ci/run`` prints each bench's CPU per corner, the fault reruns and the total, with wall time apart, and fails on a run without a printed CPU figure. The ten cycles are the first ten of the ``inlock`` run (started 0.2 ns off lock) and the spur window is two settled cycles after 18, whose floor is set by the time-step pattern (doc/notes/inlock-window.md). The ``loop`` bench at ss and ff runs no deck of the whole top. The band map steps the band within one transient a vctrl point (doc/notes/vco-band-stepped-map.md). Two clean-clone runs of bd5db01 and 22efee4 took 190.4 and 241.5 CPU minutes. A deck store in ``oshspur/sim.py`` then let a sign-off run simulate each deck once (the block fits of model and loop, the ring preset and whole loop of loop and inlock at tt, and every deck of the model fault's rerun that does not hold the faulted cell; doc/notes/deck-store.md). The whole-top decks place their own reference (doc/notes/loop-release-in-deck.md), the offset bench starts its divider near its count (doc/notes/offset-bench-start.md), the duty bench simulates 10 % less (doc/notes/duty-bench-cost.md), the model's lock runs step to the ring's edges (doc/notes/model-lock-run-steps.md) and the transfer bench's phases are clipped sines (doc/notes/transfer-phase-sources.md). The clean-clone run of 1fe5068 took 89.0 CPU minutes with its fault reruns (benches 85.9, faults 3.0) and 13 minutes on 8 cores, on a machine about 1.6 times faster than in the run of bd5db01 by the benches that did not change, so about 146 at that speed (doc/notes/deck-store.md).
    * - 47
      - A duty step that follows the buffer's own delay shrinks at ff (an early corrector of that kind reached -69 and +60 ps there, against 100).
      - medium
