@@ -73,9 +73,9 @@ A lock can sit anywhere the band search and the later drift leave it. We take th
 |---|---|
 | bw_low_mhz, bw_high_mhz | lowest and highest bandwidth over N and both ends |
 | bw_mhz | printed twice, first bw_low_mhz and then bw_high_mhz |
-| pm_deg | lowest phase margin over N and both ends |
-| lock_width_up_ps, lock_width_dn_ps | replayed width of each side in lock |
-| charge_slope_up, charge_slope_dn | slope of each side's charge table from its lock width up, over the DC current |
+| pm_deg | 34.35 | 43.41 | 44.27 | at least 45 |
+| lock_width_up_ps, lock_width_dn_ps | 139.3, 137.8 | 214.7, 216.2 | 70.1, 72.7 | |
+| charge_slope_up, charge_slope_dn | 1.161, 1.556 | 1.187, 1.282 | 0.874, 1.628 | |
 | icp_booster_code4_ua, icp_incremental_code4_ua, icp_incremental_ratio | DC charge rate in booster mode at code 4, the estimate from each side's own table, and its ratio to DC |
 | chain_slope_code4_ua, chain_ratio | the chain's slope at zero error at code 4, which the linear loop takes, and its ratio to DC |
 | chain_charge_zero_fc | the chain's charge per cycle at zero error |
@@ -100,29 +100,29 @@ model_speedup is the transient CPU time per simulated microsecond of the whole t
 
 ## Results
 
-The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), from `signoff sim signoff/oshspur.toml model --corner C`, one corner at a time, with the linear loop on the chain's slope at zero error. The machine was shared with other simulations, which slows CPU figures but not the ratio of two decks timed in the same run.
+The figures below come from the model fitted to the schematic (hand-written cells with estimated wire loads), from the clean-clone sign-off run of commit 1fe5068, with the linear loop on the chain's slope at zero error and the chain fit at 15 ps steps (doc/notes/model-chain-time-step.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lock_width_up_ps, lock_width_dn_ps | 145.2, 134.2 | 220.8, 219.4 | 72.5, 75.1 | |
-| charge_slope_up, charge_slope_dn | 1.150, 1.676 | 1.187, 1.282 | 0.993, 2.086 | |
-| icp_booster_code4_ua (DC) | 24.00 | 27.43 | 25.12 | |
-| icp_incremental_code4_ua (each side's table) | 34.07 | 33.86 | 38.57 | |
-| chain_slope_code4_ua | 62.03 | 67.85 | 51.15 | |
-| chain_ratio | 2.585 | 2.474 | 2.036 | |
-| bw_low_mhz | 4.493 | 4.451 | 3.814 | at least 1.5 |
-| bw_high_mhz | 5.463 | 5.299 | 4.833 | at most 2.5 |
-| pm_deg | 43.20 | 44.02 | 49.97 | at least 45 |
-| loop_gain_low_end | 2.444 | 2.351 | 1.919 | |
-| loop_gain_high_end | 2.890 | 2.748 | 2.376 | |
+| lock_width_up_ps, lock_width_dn_ps | 139.3, 137.8 | 214.7, 216.2 | 70.1, 72.7 | |
+| charge_slope_up, charge_slope_dn | 1.161, 1.556 | 1.187, 1.282 | 0.874, 1.628 | |
+| icp_booster_code4_ua (DC) | 23.77 | 27.52 | 24.62 | |
+| icp_incremental_code4_ua (each side's table) | 32.37 | 33.97 | 30.81 | |
+| chain_slope_code4_ua | 84.97 | 69.44 | 64.39 | |
+| chain_ratio | 3.575 | 2.523 | 2.616 | |
+| bw_low_mhz | 5.741 | 4.539 | 4.744 | at least 1.5 |
+| bw_high_mhz | 6.782 | 5.392 | 5.834 | at most 2.5 |
+| pm_deg | 34.35 | 43.41 | 44.27 | at least 45 |
+| loop_gain_low_end | 3.347 | 2.407 | 2.416 | |
+| loop_gain_high_end | 3.959 | 2.812 | 2.991 | |
 | trim_residue_pct | 3.56 | 2.62 | 4.55 | at most 4 |
 | lock_us | 26.40 | 26.42 | 26.42 | at most 30 |
-| Largest settled phase error, ps | 4.8 | 6.5 | 26.7 | at most 150 (the bench's own check) |
-| jitter_ps (model/noise.py) | 20.54 | 23.73 | 24.89 | at most 12 |
-| model_speedup | 5414 | 6522 | 7921 | at least 200 |
-| cpu_minutes | 4.76 | 4.40 | 6.80 | |
+| Largest settled phase error, ps | 9.2 | 7.4 | 1.3 | at most 150 (the bench's own check) |
+| jitter_ps (model/noise.py) | 19.12 | 23.59 | 22.88 | at most 12 |
+| model_speedup | 4442 | 3730 | 6875 | at least 200 |
+| cpu_minutes | 3.91 | 3.62 | 4.25 | |
 
-bandwidth_max is missed at every corner by about a factor of two, and phase_margin at tt and ss, because the chain in lock gives 2.0 to 2.6 times the DC current per second of error (doc/notes/model-chain-near-lock.md). With each side's own table the same cells read 2.2 to 5.0 MHz and 48.9 to 58.6 degrees. The jitter estimate falls because the wider loop filters more of the ring's noise.
+bandwidth_max is missed at every corner by about a factor of two to three, and phase_margin at every corner, because the chain in lock gives 2.5 to 3.6 times the DC current per second of error (doc/notes/model-chain-near-lock.md). With each side's own table the same cells read 2.2 to 5.0 MHz and 48.9 to 58.6 degrees. The jitter estimate falls because the wider loop filters more of the ring's noise.
 
 At ff the logic kept band 3 and gain code 1 at N = 16, where the rule on the fitted map gives band 4, and that trim misses by 4.55 %. A hand run of the same lock deck with the chain's correction set to zero kept the same band and code (build/scratch/ff_n16_nochain), so the chain does not cause that miss. The ff settled error of 20 to 27 ps comes from the chain's table, which is not monotonic within 20 ps of zero there. That part of the table comes from the chain run's 30 ps steps and is gone at 15 ps (doc/notes/model-chain-time-step.md).
 
@@ -131,7 +131,7 @@ The chain run costs 47, 54 and 66 s of CPU at tt, ss and ff, against 18, 16 and 
 | Fitted value | tt | ss | ff |
 |---|---|---|---|
 | Kvco of band 7 at vpre, MHz/V | 213.4 | 165.6 | 258.9 |
-| Pump at code 4 in booster mode (DC) and in bypass, uA | 24.00, 24.60 | 27.43, 27.91 | 25.12, 25.43 |
+| Pump at code 4 in booster mode (DC) and in bypass, uA | 23.77, 24.49 | 27.52, 27.99 | 24.62, 25.50 |
 | R1, kohm / C1, pF / C2, pF | 25.90 / 30.03 / 1.264 | 22.81 / 33.69 / 1.420 | 25.75 / 26.56 / 1.118 |
 | Detector reset delay, ps | 179 | 241 | 142 |
 | Converter gain up / dn | 0.950 / 1.001 | 0.980 / 0.985 | 0.996 / 0.980 |
@@ -163,13 +163,13 @@ A fit fails on a run of fewer than 20 cycles, reference edges not one period apa
 
 | Corner | Transistor run | Linear Icp, uA | gain_transistor | gain_model | Model against transistors, % | step_error_pct |
 |---|---|---|---|---|---|---|
-| tt, N = 14, band 4 | whole loop | 62.03 | 0.502 | 0.475 | 5.52 | 52.53 |
-| ss, N = 15, band 8 | settling run | 67.85 | 0.501 | 0.498 | 0.52 | 50.20 |
-| ff, N = 13, band 1 | settling run | 51.15 | 0.616 | 0.641 | 4.10 | 38.45 |
+| tt, N = 14, band 4 | whole loop | 84.97 | 0.370 | 0.361 | 2.51 | 63.90 |
+| ss, N = 15, band 8 | settling run | 69.44 | 0.489 | 0.492 | 0.55 | 51.08 |
+| ff, N = 13, band 1 | settling run | 64.39 | 0.489 | 0.511 | 4.40 | 51.10 |
 
-The tt whole loop is the run `python3 benches/loop.py --corner tt --out build/run/loop_tt`, and ss and ff are the runs `python3 benches/loop.py --corner C` of the same cells. Each was compared again by `--compare build/run/loop_C --band B --out build/run/cmp_C` with the chain run in the fit, at 3.0, 3.0 and 3.5 CPU minutes.
+The table is from the loop bench in the clean-clone sign-off run of commit 1fe5068, with the chain fit at 15 ps steps: the whole transistor loop at tt, the settling run with the fitted ring at ss and ff.
 
-The model now follows the transistors within 0.5 to 5.5 % (16 to 21 % with the separate tables). Both fall to about half the linear loop's gain, because the linear loop runs at the chain's slope at zero error, which the 0.5 ns step reaches only in its last cycles. At the step's larger errors the chain gives a third to a half of that rate (doc/notes/model-chain-near-lock.md). The miss is the loop's own nonlinearity, with the lock widths on the pump's turn-on, and not a difference between model and transistors.
+The model follows the transistors within 0.6 to 4.4 % (16 to 21 % with the separate tables, in earlier runs at 30 ps steps). Both fall to 0.36 to 0.51 of the linear loop's gain, because the linear loop runs at the chain's slope at zero error, which the 0.5 ns step reaches only in its last cycles. At the step's larger errors the chain gives a third to a half of that rate (doc/notes/model-chain-near-lock.md). The miss is the loop's own nonlinearity, with the lock widths on the pump's turn-on, and not a difference between model and transistors.
 
 ## Programming interface
 
