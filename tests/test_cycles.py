@@ -1,11 +1,10 @@
-import importlib.util
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from oshspur import measure
+from tests import bench_modules
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 20e-9
@@ -15,11 +14,7 @@ STEP = 2e-12
 
 
 def bench(name):
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / f"benches/{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_modules.load(name)
 
 
 def square(time, rises, width):

@@ -1,27 +1,18 @@
-import importlib.util
-import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from oshspur import measure, sim
+from tests import bench_modules
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 STEP = 25e-12
 VECTORS = ["v(fb)", "v(xpll.ph0)", "v(pump_src)", "v(ref_src)"]
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
 def loop_bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_modules.load("loop")
 
 
 def stand_in(bench, fb_delay, offset, stop, fb="pulse"):
@@ -40,7 +31,6 @@ def released(tmp_path, bench, fb_delay, offset, stop):
     return waves, bench.read_start(tmp_path / "release.start")
 
 
-@needs_ngspice
 @pytest.mark.parametrize("fb_delay, offset", [(7.3e-9, 0.2e-9), (19.0e-9, 0.5e-9)])
 def test_release_places_the_pump_and_reference_from_the_feedback_edges(tmp_path, fb_delay, offset):
     bench = loop_bench()
@@ -66,7 +56,6 @@ def test_release_places_the_pump_and_reference_from_the_feedback_edges(tmp_path,
     assert frequency == pytest.approx(14 / 20e-9, rel=1e-6)
 
 
-@needs_ngspice
 def test_release_without_feedback_edges_fails(tmp_path):
     bench = loop_bench()
     with pytest.raises(sim.SimulationError, match="ngspice failed in release"):

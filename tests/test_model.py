@@ -1,4 +1,3 @@
-import importlib.util
 import math
 from pathlib import Path
 
@@ -8,15 +7,13 @@ import pytest
 from model import behaviour, linear
 from model import fit as blocks
 from oshspur import loopgain
+from tests import bench_modules
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def bench_module():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_modules.load("model")
 
 
 # BAND MAP
@@ -676,10 +673,7 @@ def test_budget_design_gain_is_one():
 # STEP COMPARISON
 
 def loop_module():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_modules.load("loop")
 
 
 def test_model_step_follows_the_transistor_start():

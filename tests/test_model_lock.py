@@ -1,16 +1,14 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from tests import bench_modules
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def bench_module():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_modules.load("model")
 
 
 def write_vcd(path, changes, scale="1 ps"):

@@ -1,10 +1,10 @@
-import importlib.util
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from tests import bench_modules
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -12,11 +12,7 @@ STEP = 2e-12
 
 
 def bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches/offset.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_modules.load("offset")
 
 
 OFFSET = bench()
