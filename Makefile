@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
-CELLS := bias pfd booster_conv booster_fire cp lpf vco fbdiv outbuf
+CELLS := bias pfd booster_conv booster_seq booster_fire cp lpf vco fbdiv outbuf
 
 .PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots clean
 

@@ -1,5 +1,6 @@
 booster_conv gain, linearity, offset and bypass delay
 .include ../cells/booster_conv.spice
+.include ../cells/booster_seq.spice
 
 .param wu=0.25e-9 wd=0.25e-9 byp=0
 .option method=trap
@@ -27,7 +28,14 @@ RFIRE firesrc fire 200
 VBYP bypsrc 0 {byp*vdd}
 RBYP bypsrc bypass 200
 
-XDUT vdd 0 up dn fire bypass vbp vbn up4 dn4 booster_conv
+* BOOSTER
+xconv vdd 0 vbp vbn up_s up_sb dn_s dn_sb csreset chreset share f1 f2 kref kup kdn booster_conv
+xseq vdd 0 up dn fire bypass up4 dn4 up_s up_sb dn_s dn_sb csreset chreset share f1 f2 kref kup kdn booster_seq
+CWCHR chreset 0 4f $ 30 um of met1 to three converters
+CWSHR share 0 4f $ 30 um of met1 to three converters
+CWCSR csreset 0 4f $ 30 um of met1 to three converters
+CWF1 f1 0 4f $ 30 um of met1 to the ramp and three comparators
+CWF2 f2 0 4f $ 30 um of met1 to three comparators and two gates
 
 * PUMP SWITCH LOADS
 CPUMPUP up4 0 10f

@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oshspur import measure, offset, sim  # noqa: E402
-from oshspur.top import firing_codes  # noqa: E402
+from oshspur.top import booster, firing_codes  # noqa: E402
 
-CELLS = ("pfd", "booster_conv", "booster_fire", "fbdiv", "cp")
+CELLS = ("pfd", "booster_conv", "booster_seq", "booster_fire", "fbdiv", "cp")
 POINTS = ("low", "mid", "high")
 REF_PERIOD = 20e-9
 PHASE_START = 1e-9
@@ -124,9 +124,9 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
               "xsink_conv ibp0 ref_sink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ""]
 
     lines += ["* BLOCKS",
-              "xpfd vdd 0 ref fb pfd_en up upb dn dnb pfd",
-              "xconv vdd 0 up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv",
-              "xfire vdd 0 ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3",
+              "xpfd vdd 0 ref fb pfd_en up upb dn dnb pfd"]
+    lines += booster("0", "ibp0", "ibn1")
+    lines += ["xfire vdd 0 ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3",
               "+ " + " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(4)),
               "+ " + " ".join(f"sel{k}_{bit}" for k in range(4) for bit in range(2)) + " fire booster_fire",
               "xdiv vdd 0 ph0 n0 n1 n2 n3 n4 en fb cnt0 cnt1 cnt2 cnt3 fbdiv"]

@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oshspur import measure, offset, sim, transfer  # noqa: E402
-from oshspur.top import firing_codes  # noqa: E402
+from oshspur.top import booster, firing_codes  # noqa: E402
 
-CELLS = ("pfd", "booster_conv", "booster_fire", "fbdiv", "cp")
+CELLS = ("pfd", "booster_conv", "booster_seq", "booster_fire", "fbdiv", "cp")
 REF_PERIOD = 20e-9
 PHASE_START = 1e-9
 STEP = 20e-12
@@ -36,8 +36,8 @@ ERROR_TOLERANCE = 0.1e-9
 
 PROBES = {
     "ref": "v(ref)", "fb": "v(fb)", "up": "v(up)", "dn": "v(dn)", "up4": "v(up4)", "dn4": "v(dn4)",
-    "fire": "v(fire)", "share": "v(xconv.share)", "chreset": "v(xconv.chreset)", "ramp": "v(xconv.ramp)",
-    "vh_ref": "v(xconv.vh_ref)", "kup": "v(xconv.kup)", "kdn": "v(xconv.kdn)",
+    "fire": "v(fire)", "share": "v(share)", "chreset": "v(chreset)", "ramp": "v(xconv.ramp)",
+    "vh_ref": "v(xconv.vh_ref)", "kup": "v(kup)", "kdn": "v(kdn)",
 }
 
 
@@ -84,9 +84,9 @@ def deck(header, netlist, n, errors, fb_delay, title):
     lines += ["rref ref_src ref 200", "cpadref ref 0 50f", ""]
 
     lines += ["* BLOCKS",
-              "xpfd vdd 0 ref fb pfd_en up upb dn dnb pfd",
-              "xconv vdd 0 up dn fire bypass vbp vbn up4 dn4 booster_conv",
-              "xfire vdd 0 ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3",
+              "xpfd vdd 0 ref fb pfd_en up upb dn dnb pfd"]
+    lines += booster("0", "vbp", "vbn")
+    lines += ["xfire vdd 0 ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3",
               "+ " + " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(4)),
               "+ " + " ".join(f"sel{k}_{bit}" for k in range(4) for bit in range(2)) + " fire booster_fire",
               "xdiv vdd 0 ph0 n0 n1 n2 n3 n4 en fb cnt0 cnt1 cnt2 cnt3 fbdiv", ""]

@@ -10,7 +10,13 @@ xbias vdd vss en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias
 xpfd vdd vss ref fb pump_en up upb dn dnb pfd
 
 * BOOSTER
-xconv vdd vss up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv
+xconv vdd vss ibp0 ibn1 up_s up_sb dn_s dn_sb csreset chreset share f1 f2 kref kup kdn booster_conv
+xseq vdd vss up dn fire bypass up4 dn4 up_s up_sb dn_s dn_sb csreset chreset share f1 f2 kref kup kdn booster_seq
+CWCHR chreset vss 4f $ 30 um of met1 to three converters
+CWSHR share vss 4f $ 30 um of met1 to three converters
+CWCSR csreset vss 4f $ 30 um of met1 to three converters
+CWF1 f1 vss 4f $ 30 um of met1 to the ramp and three comparators
+CWF2 f2 vss 4f $ 30 um of met1 to three comparators and two gates
 xfire vdd vss ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3
 + tap0_0 tap0_1 tap0_2 tap0_3 tap1_0 tap1_1 tap1_2 tap1_3 tap2_0 tap2_1 tap2_2 tap2_3 tap3_0 tap3_1 tap3_2 tap3_3
 + sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 fire booster_fire

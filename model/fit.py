@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from oshspur import measure, sim
-from oshspur.top import codes
+from oshspur.top import booster, codes
 
 BANDS = 16
 SLOPE_BANDS = (0, 7, 15)
@@ -571,9 +571,9 @@ def converter_deck(header, netlist, vdd, n, fire_offset=FIRE_DELAY, errors=None)
               "vfire fire_src 0 pwl(" + " ".join(fire_points) + ")", "rfire fire_src fire 200",
               "vpen pen_src 0 {vdd}", "rpen pen_src pump_en 500",
               "vbyp byp_src 0 0", "rbyp byp_src bypass 500", "",
-              "xpfd vdd 0 ref fb pump_en up upb dn dnb pfd",
-              "xconv vdd 0 up dn fire bypass ibp0 ibn1 up4 dn4 booster_conv",
-              "cwup up 0 8f", "cwupb upb 0 8f", "cwdn dn 0 8f", "cwdnb dnb 0 8f",
+              "xpfd vdd 0 ref fb pump_en up upb dn dnb pfd"]
+    lines += booster("0", "ibp0", "ibn1")
+    lines += ["cwup up 0 8f", "cwupb upb 0 8f", "cwdn dn 0 8f", "cwdnb dnb 0 8f",
               "cwfire fire 0 16f", "cwup4 up4 0 10f", "cwdn4 dn4 0 10f", "",
               "* PUMP INTO A HELD VCTRL, QUARTER MODE AT CODE 4",
               "* With 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop.",

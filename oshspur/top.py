@@ -1,12 +1,28 @@
 """Port order and static codes of the analog top, cells/pll.spice."""
 
-CELLS = ("bias", "pfd", "booster_conv", "booster_fire", "cp", "lpf", "vco", "fbdiv", "outbuf")
+CELLS = ("bias", "pfd", "booster_conv", "booster_seq", "booster_fire", "cp", "lpf", "vco", "fbdiv", "outbuf")
 
 PORTS = ("vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 "
          + "band0 band1 band2 band3 n0 n1 n2 n3 n4 "
          + " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(4)) + " "
          + " ".join(f"sel{k}_{bit}" for k in range(4) for bit in range(2)) + " "
          + "trim0 trim1 trim2 trim3 trim4 chop clk_out dutyc vctrl fb")
+
+# Nets between booster_seq and booster_conv, in the port order of both cells
+BOOSTER_LINKS = ("up_s", "up_sb", "dn_s", "dn_sb", "csreset", "chreset", "share", "f1", "f2", "kref", "kup", "kdn")
+BOOSTER_WIRES = (("CWCHR", "chreset", "4f", "30 um of met1 to three converters"),
+                 ("CWSHR", "share", "4f", "30 um of met1 to three converters"),
+                 ("CWCSR", "csreset", "4f", "30 um of met1 to three converters"),
+                 ("CWF1", "f1", "4f", "30 um of met1 to the ramp and three comparators"),
+                 ("CWF2", "f2", "4f", "30 um of met1 to three comparators and two gates"))
+
+
+def booster(vss="vss", vbp="vbp", vbn="vbn"):
+    """Lines that place booster_conv and booster_seq on up, dn, fire, bypass, up4 and dn4, with the wire loads between them."""
+    links = " ".join(BOOSTER_LINKS)
+    lines = [f"xconv vdd {vss} {vbp} {vbn} {links} booster_conv",
+             f"xseq vdd {vss} up dn fire bypass up4 dn4 {links} booster_seq"]
+    return lines + [f"{name} {net} {vss} {value} $ {words}" for name, net, value, words in BOOSTER_WIRES]
 
 
 # Offset of every firing in quarter VCO periods, per N. The first firing must wait for the
