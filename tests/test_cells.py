@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from oshspur.top import BOOSTER_LINKS, BOOSTER_WIRES, booster
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_DEVICE = re.compile(r"(?i)^sky130_fd_pr__\w+$")
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)")
@@ -69,7 +71,7 @@ DECKS = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches").glob
 
 def test_cells_are_there():
     names = {path.stem for path in CELL_FILES}
-    assert {"bias", "cp", "vco", "outbuf", "booster_conv"} <= names
+    assert {"bias", "cp", "vco", "outbuf", "booster_conv", "booster_seq"} <= names
     assert sum(len(kit_instances(path.read_text())) for path in CELL_FILES) > 500
 
 
@@ -87,6 +89,92 @@ def test_deck_builders():
                 for literal in re.findall(r"\"([^\"]*sky130_fd_pr__[^\"]*)\"", line):
                     faults += [f"{path.name}: {fault}" for fault in mult_faults(literal)]
     assert faults == []
+
+
+# THE BOOSTER'S TWO CELLS
+
+SPICE_FILES = CELL_FILES + DECKS
+DECK_BUILDERS = [path for folder in ("benches", "model", "tools", "oshspur", "crossings")
+                 for path in sorted((ROOT / folder).glob("*.py"))]
+BOOSTER_CALL = re.compile(r"""(?im)^[ \t]*(?:.*["'])?(x\S*[ \t][^"'$;\n]*[ \t]booster_conv)(?=[ \t]*(?:["'$;]|$))""")
+
+
+def subcircuit_ports(text, name):
+    for line in statements(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            return tuple(word for word in words[2:] if "=" not in word)
+    raise AssertionError(f"no subcircuit {name}")
+
+
+def booster_faults(text, builder=False):
+    """Placements of booster_conv that the shared lines of oshspur.top do not give.
+
+    A SPICE file must hold those lines for its own ground and supply nets, and a deck builder
+    must take them from booster() rather than spell out an instance.
+    """
+    faults = []
+    for match in BOOSTER_CALL.finditer(text):
+        words = match.group(1).split()
+        if builder or len(words) != 6 + len(BOOSTER_LINKS):
+            faults.append(f"placed by hand: {match.group(1).strip()}")
+            continue
+        lines = booster(words[2], words[3], words[4])
+        if lines[0] != " ".join(words) or not all(line in text for line in lines):
+            faults.append(f"without the shared lines: {match.group(1).strip()}")
+    return faults
+
+
+def test_the_two_cells_meet_on_the_shared_nets():
+    core = subcircuit_ports((ROOT / "cells/booster_conv.spice").read_text(), "booster_conv")
+    sequence = subcircuit_ports((ROOT / "cells/booster_seq.spice").read_text(), "booster_seq")
+    assert core == ("vdd", "vss", "vbp", "vbn") + BOOSTER_LINKS
+    assert sequence == ("vdd", "vss", "up", "dn", "fire", "bypass", "up4", "dn4") + BOOSTER_LINKS
+    assert {net for _, net, _, _ in BOOSTER_WIRES} <= set(BOOSTER_LINKS)
+
+
+def test_each_cell_keeps_its_own_subcircuits():
+    core = (ROOT / "cells/booster_conv.spice").read_text()
+    sequence = (ROOT / "cells/booster_seq.spice").read_text()
+    assert "booster_seq_" not in core and "booster_conv_" not in sequence
+    assert re.search(r"(?m)^X\S+ .* booster_conv_cmp$", core)
+    assert re.search(r"(?m)^X\S+ .* booster_seq_stretch ", sequence)
+
+
+def test_the_top_places_both_cells():
+    top = (ROOT / "cells/pll.spice").read_text()
+    assert "\n".join(booster("vss", "ibp0", "ibn1")) in top
+    assert booster_faults(top) == []
+
+
+@pytest.mark.parametrize("path", SPICE_FILES, ids=lambda path: path.name)
+def test_no_deck_places_the_one_cell_booster(path):
+    assert booster_faults(path.read_text()) == []
+
+
+def test_no_deck_builder_places_the_booster_by_hand():
+    faults = [f"{path.name}: {fault}" for path in DECK_BUILDERS if path.name != "top.py"
+              for fault in booster_faults(path.read_text(), builder=True)]
+    assert faults == []
+
+
+def test_the_conv_bench_places_both_cells():
+    assert "\n".join(booster("0", "vbp", "vbn")) in (ROOT / "benches/conv.sp").read_text()
+
+
+def test_the_one_cell_booster_is_caught():
+    old = "XDUT vdd 0 up dn fire bypass vbp vbn up4 dn4 booster_conv\n"
+    assert booster_faults(old) == ["placed by hand: XDUT vdd 0 up dn fire bypass vbp vbn up4 dn4 booster_conv"]
+    assert len(booster_faults(f'    lines = ["{old.strip()}",\n')) == 1
+
+
+def test_a_placement_without_its_wires_is_caught():
+    lines = booster("0", "vbp", "vbn")
+    assert booster_faults("\n".join(lines) + "\n") == []
+    assert len(booster_faults("\n".join(lines[:-1]) + "\n")) == 1
+    assert len(booster_faults("\n".join(lines), builder=True)) == 1
+    swapped = lines[0].replace("kup kdn", "kdn kup")
+    assert len(booster_faults("\n".join([swapped] + lines[1:]) + "\n")) == 1
 
 
 # THE READER ITSELF
