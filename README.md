@@ -27,6 +27,7 @@ ref 50M --->| pfd  |-------->| booster_conv     |-------->| cp |----+--->| vco |
 | bias | Resistor-defined current reference, filtered band bias for the ring, preset levels from a copy of the reference current |
 | pfd | Three-state NAND detector with a reset delay of about 200 ps |
 | booster_conv | Time-to-voltage converters with sampling and hold MIM capacitors, voltage-to-time converter with a shared reference ramp and comparator |
+| booster_seq | Logic of the converters: input buffers, hold reset, share and sample reset after each pulse, fire buffers, width gates and bypass mux |
 | booster_fire | Four firings per feedback cycle from the divider count, each retimed on its selected quadrature phase, with a per-N offset of whole quarter periods |
 | cp | Current-steering pump, 24 uA (6 uA per firing in booster mode), three-bit gain code, unity-gain buffer on the idle switch nodes |
 | lpf | R1 = 26 kohm, C1 = 30 pF, C2 = 1.25 pF, preset switch to one of three levels |

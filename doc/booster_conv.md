@@ -6,7 +6,11 @@ On each rising edge of fire a 40 uA ramp charges Cr = Cs + Ch from 0 V. The refe
 
 While fire is low the ramp is held at 0 V, the width gates are closed, and a switch pair pulls each comparator back to its released state. The falling edge of fire reaches these three through a stretch cell, so that a 1.4 ns replay still ends inside a two-period firing at 800 MHz (doc/notes/booster_conv-clipped-replay.md, doc/notes/booster_conv-comparator-release.md). With bypass high the detector pulses pass straight to up4 and dn4.
 
-The netlist keeps the analog core (bias, V0, converters, ramp, comparators) apart from the logic (input buffers, share and reset sequence, fire buffers, width gates, bypass mux). The core's inputs from the logic are csreset, chreset, share, f1, f2 and the steering inputs, and its outputs are kref, kup and kdn.
+## Cell boundary
+
+The converters are built as two cells, so that the analog part can be drawn while the logic stays a schematic. booster_conv holds the analog core: the shared bias leg, the reset level V0, the three converters with Cs and Ch and their source, steering and reset switches, the ramp with Cr, and the three comparators. booster_seq holds the logic that drives it (input buffers, share and reset sequence, fire buffers, width gates, bypass mux), described in doc/booster_seq.md. Together they form the booster's converter stage between the detector and the pump.
+
+The two cells meet on twelve nets. Five of them run to all three converters or comparators, and their wire estimates (4 fF each, 30 um of met1) sit at the level that places both cells: cells/pll.spice, and every bench through `oshspur.top.booster`, which returns the two instance lines and these loads. The hold levels and the ramp stay inside booster_conv because only its own comparators read them, so booster_seq sees each conversion as a comparator trip.
 
 ## Timing
 
@@ -25,15 +29,21 @@ The first firing must start late enough for the share to be complete, which sets
 
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.8 V nominal |
-| up, dn | input | detector pulses |
-| fire | input | four firings per feedback cycle from booster_fire, each two VCO periods |
-| bypass | input | 1 passes up and dn straight to the outputs, static |
-| vbp | bias | 10 uA drawn from the cell's PMOS diode, the leg of every source |
-| vbn | bias | 10 uA into the cell's NMOS diode, for the comparators |
-| up4, dn4 | output | replayed widths to the pump, 5 fF of wire each |
+| Port | Direction | Function | Wire load above |
+|---|---|---|---|
+| vdd, vss | supply | 1.8 V nominal | |
+| vbp | bias | 10 uA drawn from the cell's PMOS diode, the leg of every source | |
+| vbn | bias | 10 uA into the cell's NMOS diode, for the comparators | |
+| up_s, up_sb | input | buffered up pulse and its complement; up_sb low steers the up source into Cs | |
+| dn_s, dn_sb | input | the same for the dn converter | |
+| csreset | input | high holds every Cs at V0 | 4 fF |
+| chreset | input | high resets every Ch to vss | 4 fF |
+| share | input | high connects each Cs to its Ch | 4 fF |
+| f1 | input | fire inverted, its rising edge held back after fire falls; high holds the ramp at 0 V and pulls each comparator back to its released state | 4 fF |
+| f2 | input | fire, its falling edge held back; low steers the ramp source to vss and pulls the comparator outputs high | 4 fF |
+| kref, kup, kdn | output | comparator outputs, falling when the ramp passes the reference, up or dn hold level | |
+
+The detector pulses, fire, bypass, up4 and dn4 are ports of booster_seq.
 
 ## Results
 
@@ -51,7 +61,7 @@ The rows conv_gain_up and conv_gain_dn hold each gain to 1 +/- 3 %, conv_gain_ma
 
 ## Transfer bench
 
-benches/transfer.py runs the detector, booster_conv, booster_fire and fbdiv as transistors, with the pump's switch drives as the load of up4 and dn4 and the top's wire estimates on every net between them. The ring's phases come from PULSE sources (50 ps edges, 200 ohm) at 50·N MHz, and the reference from a PWL source (100 ps edges, 200 ohm, 50 fF) whose edges are placed at set phase errors against the expected fb edges. The errors are measured in the run (ref minus fb at the detector's inputs, positive for a late reference) and must lie within 0.1 ns of the plan. Each cycle has its own error, and consecutive errors differ by up to 2 ns, so a first firing that replayed the previous sample would stand out by that much.
+benches/transfer.py runs the detector, booster_conv with booster_seq, booster_fire and fbdiv as transistors, with the pump's switch drives as the load of up4 and dn4 and the top's wire estimates on every net between them. The ring's phases come from PULSE sources (50 ps edges, 200 ohm) at 50·N MHz, and the reference from a PWL source (100 ps edges, 200 ohm, 50 fF) whose edges are placed at set phase errors against the expected fb edges. The errors are measured in the run (ref minus fb at the detector's inputs, positive for a late reference) and must lie within 0.1 ns of the plan. Each cycle has its own error, and consecutive errors differ by up to 2 ns, so a first firing that replayed the previous sample would stand out by that much.
 
 | Figure | Definition | Row and limit |
 |---|---|---|
