@@ -12,6 +12,8 @@ The converters are built as two cells, so that the analog part can be drawn whil
 
 The two cells meet on twelve nets. Five of them run to all three converters or comparators, and their wire estimates (4 fF each, 30 um of met1) sit at the level that places both cells: cells/pll.spice, and every bench through `oshspur.top.booster`, which returns the two instance lines and these loads. The hold levels and the ramp stay inside booster_conv because only its own comparators read them, so booster_seq sees each conversion as a comparator trip.
 
+The split moved no figure. At commit f457da4 the conv, transfer and loop benches at tt (schematic, `signoff sim signoff/oshspur.toml BENCH --corner tt`) printed every figure to the last digit as in the clean-clone sign-off run of 1fe5068, and the transfer run's waveforms and the whole transistor loop's were the same byte for byte. Two mismatch samples of the offset bench at tt also read as before (sample 2 at 124.31 ps, sample 1 with no firing in a cycle), so the split left the mismatch draws where they were.
+
 ## Timing
 
 The figures below come from a hand-run deck of the cell alone (schematic, tools/simrun.py) with firings of 800 MHz width and 600 MHz spacing, at the two corners that bound it. Times are from the end of the detector pulse, or from the edge of fire.
