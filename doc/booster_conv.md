@@ -1,6 +1,6 @@
 # Booster converters (booster_conv)
 
-The cell samples each detector pulse on a capacitor and replays it on every firing. Three time-to-voltage converters (up, dn and a reference converter with its input tied low) share one bias leg. During a pulse a 40 uA source charges Cs (100 fF) from the reset level V0. After the pulse Ch (100 fF) is reset to vss, Cs is shared onto it, and Cs is then held at V0 until the next pulse starts. Ch holds its level until the next pulse has ended, so a late fourth firing still reads its own sample.
+The converter stage (booster_conv with booster_seq) samples each detector pulse on a capacitor and replays it on every firing. Three time-to-voltage converters (up, dn and a reference converter with its input tied low) share one bias leg. During a pulse a 40 uA source charges Cs (100 fF) from the reset level V0. After the pulse Ch (100 fF) is reset to vss, Cs is shared onto it, and Cs is then held at V0 until the next pulse starts. Ch holds its level until the next pulse has ended, so a late fourth firing still reads its own sample.
 
 On each rising edge of fire a 40 uA ramp charges Cr = Cs + Ch from 0 V. The reference comparator trips when the ramp passes the reference converter's hold level and starts up4 and dn4 together. The up and dn comparators end them. The common comparator delay and V0 therefore cancel, and the replayed width is the sampled width times the ratio of the two currents and the two capacitances. The up, dn and reference capacitors and both halves of Cr are meant for one common-centroid array.
 
