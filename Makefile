@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots layout layout-plot clean
 
 all: build
 
@@ -100,6 +100,13 @@ noise-budget:
 	$(PYTHON) model/noise.py --corner ss --json build/run/noise/ss.json
 	$(PYTHON) model/noise.py --corner ff --json build/run/noise/ff.json
 	$(PYTHON) model/noise.py --corner tt --json build/run/noise/tt.json --plot doc/plots/phase_noise.png
+
+# Drawn booster_conv and its picture
+layout: setup
+	$(PYTHON) layout/booster_conv.py --out build/layout/booster_conv.gds
+
+layout-plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py build/layout/booster_conv.gds --out doc/plots/booster_conv_layout.png
 
 clean:
 	rm -rf build
