@@ -115,7 +115,7 @@ class Drawing:
 def contact_rows(low, high, side, pitch, edge):
     span = high - low - 2 * edge
     count = max(1, int(math.floor((span - side) / pitch + 1e-9)) + 1)
-    first = low + (high - low - (count - 1) * pitch - side) / 2
+    first = snap(low + (high - low - (count - 1) * pitch - side) / 2)
     return [first + k * pitch for k in range(count)]
 
 
@@ -176,7 +176,7 @@ def transistor(library, name, kind, width, length, gates, diffs):
     places = []
     x = 0.26
     while len(places) < len(nets):
-        if all(abs(x - other) >= CONN_PITCH - 1e-9 for other in taken):
+        if all(abs(x - other) >= CONN_PITCH - 1e-9 for other in taken + places):
             places.append(x)
         x += CONN_PITCH / 2
     for net, x in zip(nets, places):
