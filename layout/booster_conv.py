@@ -74,6 +74,7 @@ BAR_PITCH = 0.6
 BAR_FIRST = -1.1
 TRACK = 0.28          # met2 track, via2 0.2 with 0.04 each side
 TRACK_PITCH = 0.5
+QUIET_PITCH = 1.5    # around the ramp, hold and Cs tracks
 IMPLANT = 0.125
 WELL = 0.18
 TAP_WIDTH = 0.34
@@ -302,7 +303,8 @@ def groups():
 CORE = [["cs_up", "ramp", "vh_dn"],
         ["vh_ref", None, "cs_ref"],
         ["cs_dn", "ramp", "vh_up"]]
-MIM_GAP = 2.4
+MIM_GAP = 3.6
+LANE_PITCH = 1.0
 MIM_PLATE = 1.0       # met3 bottom plate past the outer capm
 
 
@@ -345,7 +347,7 @@ def mim_array(draw, x0, y0):
                 continue
             # lines in the gap right of the column, lowest row nearest
             lane = size - 2 - row
-            line_x = ux + unit + 0.55 + lane * 0.7
+            line_x = ux + unit + 0.6 + lane * LANE_PITCH
             draw.rect(MET4, center_x, center_y - 0.2, line_x + 0.2, center_y + 0.2)
             drops.append((net, line_x, center_y))
     draw.rect(MET3, x0, y0, plate_right, y0 + size * pitch - MIM_GAP + 2 * MIM_PLATE)
@@ -448,15 +450,24 @@ def build(path):
     n_tracks = order_tracks({net for _, info, _ in placed["n"] for net, _ in info["connectors"]}
                             | {"vss"}, False)
     middle_gap = 1.0
-    upper_height = len(p_tracks) * TRACK_PITCH
-    lower_height = len(n_tracks) * TRACK_PITCH
-    channel_top = upper_height + middle_gap + lower_height + 1.0
+    def offsets(tracks):
+        # wider spacing next to every sensitive track
+        place, at = [], 0.0
+        for k, net in enumerate(tracks):
+            if k:
+                quiet = net in SENSITIVE or tracks[k - 1] in SENSITIVE
+                at += QUIET_PITCH if quiet else TRACK_PITCH
+            place.append(at)
+        return place
+
+    upper, lower = offsets(p_tracks), offsets(n_tracks)
     channel_bottom = 0.0
+    channel_top = 0.5 + lower[-1] + middle_gap + upper[-1] + 0.5
     track_y = {}
-    for k, net in enumerate(p_tracks):
-        track_y[("p", net)] = channel_top - 0.5 - k * TRACK_PITCH
-    for k, net in enumerate(n_tracks):
-        track_y[("n", net)] = channel_bottom + 0.5 + (len(n_tracks) - 1 - k) * TRACK_PITCH
+    for net, at in zip(p_tracks, upper):
+        track_y[("p", net)] = channel_top - 0.5 - at
+    for net, at in zip(n_tracks, lower):
+        track_y[("n", net)] = channel_bottom + 0.5 + lower[-1] - at
     p_base = channel_top + 0.6
     n_base = channel_bottom - 0.6
     track_x = {}
