@@ -122,6 +122,8 @@ def contact_rows(low, high, side, pitch, edge):
 
 def transistor(library, name, kind, width, length, gates, diffs):
     """One diffusion with len(gates) fingers; every net leaves on a met3 connector at the bottom."""
+    if len(gates) != len(diffs) - 1 or not gates:
+        raise SystemExit(f"{name}: {len(gates)} gates need {len(gates) + 1} diffusions, not {len(diffs)}")
     cell = library.new_cell(name)
     draw = Drawing(cell)
     fingers = len(gates)
@@ -416,8 +418,6 @@ def build(path):
         key = (kind_name, tuple(gates), tuple(diffs))
         if key not in made:
             name = f"{kind_name}_{len(made)}"
-            if len(gates) != len(diffs) - 1:
-                raise SystemExit(f"{name}: gates and diffusions disagree")
             made[key] = transistor(library, name, kind, width, length, gates, diffs)
         return made[key]
 

@@ -100,3 +100,20 @@ The offset bench reads the static phase error of the detector, booster, divider 
 | ff | no figure, no firing in a cycle | 102.9 | 29.5 | no figure, no firing in a cycle | 37.4 | 23.4 |
 
 The same samples give no figure as in the sign-off run of d1632c9 (tt 1, ss 1, 4 and 5, ff 1 and 4). The comparators are single devices, so mult left their draws as they were, which points to their offset. With mult the pump's mirrors and references spread less, and the worst figures fell from 216.5, 119.1 and 224.7 ps to 127.2, 60.3 and 102.9 ps. The runs took 7.7, 4.0 and 7.3 CPU minutes for the samples with a figure at tt, ss and ff, and the failed samples printed no CPU time (3.2, 7.8 and 7.1 minutes of elapsed time on a shared machine). The bench now prints cpu_minutes before it stops on a failed sample.
+
+## Layout
+
+The analog core is drawn by layout/booster_conv.py with gdstk (`make layout` writes build/layout/booster_conv.gds). Every transistor size and the MIM unit side and counts come from the tables at the top of the script.
+
+- The PMOS devices sit in one row inside a single n-well and the NMOS devices in a row below, with a routing channel between them. Each net leaves its device on a met3 column and runs along the channel on met2.
+- Cs, Ch and the two Cr halves form one 5 by 5 array of 7 um units. Each converter's Cs and Ch sit on opposite sides of the centre, as do the two Cr halves, and the outer ring and the centre unit are dummies tied to vss. The V0 reservoir and the two bias decoupling capacitors stand beside the array.
+- The up, dn and reference converters are the same cells placed side by side.
+- The input pairs and the current mirrors of the comparators are interdigitated as ABBA, two fingers a side. Each comparator has an n-tap ring around its PMOS devices and a p-tap ring around its NMOS devices.
+- In the channel the ramp, hold and Cs tracks meet in the middle at 1.5 um pitch. The switch controls run at the outer edges, and the bias and supply tracks lie between the two groups.
+
+![booster_conv layout](plots/booster_conv_layout.png)
+
+The picture is drawn from the GDS by tools/plot_layout.py (`make layout-plot`). The cell measures 231.1 by 107.8 um, or 24,924 um2 (booster_conv.area_um2 from signoff's LVS).
+
+The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules. LVS matches 66 devices and 16 ports against the analog core alone. Extraction (capacitance only) puts 4 to 7 fF between the hold and Cs nets of different converters and 3.1 fF between f1 and the ramp. These figures come from the extracted layout, before any bench was run on it.
+
