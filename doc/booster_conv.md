@@ -115,5 +115,7 @@ The analog core is drawn by layout/booster_conv.py with gdstk (`make layout` wri
 
 The picture is drawn from the GDS by tools/plot_layout.py (`make layout-plot`). The cell measures 231.1 by 107.8 um, or 24,924 um2 (booster_conv.area_um2 from signoff's LVS).
 
-The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules. LVS matches 66 devices and 16 ports against the analog core alone. Extraction (capacitance only) puts 4 to 7 fF between the hold and Cs nets of different converters and 3.1 fF between f1 and the ramp. These figures come from the extracted layout, before any bench was run on it.
+The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules (`signoff run signoff/booster_conv.toml --only drc,lvs,pex`). LVS was run against the analog core of the split schematic with its 17 wire-estimate capacitors left out, and 66 devices and 16 ports match. Those capacitors must leave the drawn cell's schematic before LVS can pass in sign-off, because LVS refuses ideal elements.
+
+Extraction (capacitance only, `signoff extract`) puts 1.5 to 6.9 fF between the hold and Cs nets of different converters, the largest between vh_up and the reference Cs, where two array lanes run side by side. It gives 3.1 fF between f1 and the ramp. These figures come from the extracted layout. No bench has been run on it yet.
 
