@@ -328,6 +328,15 @@ def plate_via(draw, xc, yc):
 
 def mim_array(draw, x0, y0):
     """Draws the array with its corner at (x0, y0); returns the met4 drops and the far right edge."""
+    counts = {}
+    for line in CORE:
+        for net in line:
+            if net:
+                role = "cr" if net == "ramp" else net.split("_")[0].replace("vh", "ch")
+                counts[(role, net)] = counts.get((role, net), 0) + 1
+    for (role, net), count in counts.items():
+        if count != MIM_UNITS[role]:
+            raise SystemExit(f"{net}: {count} units in the array, the table asks for {MIM_UNITS[role]}")
     unit, pitch = MIM_UNIT, MIM_UNIT + MIM_GAP
     size = len(CORE) + 2
     drops = []

@@ -107,3 +107,11 @@ def test_unknown_net_has_no_track():
     module = load()
     with pytest.raises(SystemExit):
         module.order_tracks({"vdd", "nokit_net"}, True)
+
+
+def test_array_refuses_unit_counts_it_does_not_draw():
+    module = load()
+    module.MIM_UNITS["cr"] = 4
+    library = gdstk.Library()
+    with pytest.raises(SystemExit):
+        module.mim_array(module.Drawing(library.new_cell("array")), 0, 0)
