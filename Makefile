@@ -12,7 +12,7 @@ setup:
 # Every cell and the analog top must parse and find an operating point inside the rails at each corner
 CORNERS := tt ss ff
 
-build: setup model
+build: setup model layout
 	$(MAKE) -j3 $(CORNERS:%=build/netlist_%/op.log)
 
 build/netlist_%/op.log: $(CELLS:%=cells/%.spice) cells/pll.spice tools/check_netlist.py

@@ -129,5 +129,15 @@ The picture is drawn from the GDS by tools/plot_layout.py (`make layout-plot`). 
 
 The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules (`signoff run signoff/booster_conv.toml --only drc,lvs,pex`). LVS was run against the analog core of the split schematic with its 17 wire-estimate capacitors left out, and 66 devices and 16 ports match. Those capacitors must leave the drawn cell's schematic before LVS can pass in sign-off, because LVS refuses ideal elements.
 
-Extraction (capacitance only, `signoff extract`) puts 1.5 to 6.9 fF between the hold and Cs nets of different converters, the largest between vh_up and the reference Cs, where two array lanes run side by side. It gives 3.1 fF between f1 and the ramp. These figures come from the extracted layout. No bench has been run on it yet.
+Extraction (capacitance only, `signoff extract`) puts 1.5 to 6.9 fF between the hold and Cs nets of different converters, the largest between vh_up and the reference Cs, where two array lanes run side by side. It gives 3.1 fF between f1 and the ramp. These figures come from the extracted layout.
+
+signoff/booster_conv.toml runs the conv bench (benches/conv.sp, with booster_seq as a schematic beside the core) on the extracted core at tt, ss and ff. Linearity and gain match hold, but the gain of both converter pairs falls out of its 0.97 to 1.03:
+
+| Figure, extracted core | tt | ss | ff | Schematic (tt, ss, ff) |
+|---|---|---|---|---|
+| conv_gain_up | 0.934 | 0.904 | 0.904 | 1.000, 1.006, 0.993 |
+| conv_gain_dn | 0.927 | 0.904 | 0.895 | 1.005, 1.014, 0.996 |
+| conv_gain_match_pct | 0.80 | 0.02 | 0.95 | 0.45, 0.73, 0.28 |
+
+The routing adds 30 to 35 fF on each Cs node, 33 to 38 fF on each hold node and 53 fF on the ramp, where the schematic's wire estimates hold 2 to 5 fF. The gain is the ramp's capacitance over the sum of Cs and Ch, so it falls to about 0.94 with these totals. The next layout step shortens those routes and balances the ramp against the hold side. Until then the main configuration simulates the schematic with its wire estimates, and the rows stand on signoff/pending. These figures come from the extracted layout (`signoff run signoff/booster_conv.toml`, commit of the split and the first layout). No bench has been run on it yet.
 
