@@ -139,5 +139,5 @@ signoff/booster_conv.toml runs the conv bench (benches/conv.sp, with booster_seq
 | conv_gain_dn | 0.927 | 0.904 | 0.895 | 1.005, 1.014, 0.996 |
 | conv_gain_match_pct | 0.80 | 0.02 | 0.95 | 0.45, 0.73, 0.28 |
 
-The routing adds 30 to 35 fF on each Cs node, 33 to 38 fF on each hold node and 53 fF on the ramp, where the schematic's wire estimates hold 2 to 5 fF. The gain is the ramp's capacitance over the sum of Cs and Ch, so it falls to about 0.94 with these totals. The next layout step shortens those routes and balances the ramp against the hold side. Until then the main configuration simulates the schematic with its wire estimates, and the rows stand on signoff/pending. These figures come from the extracted layout (`signoff run signoff/booster_conv.toml`, commit of the split and the first layout). No bench has been run on it yet.
+The routing adds 30 to 35 fF on each Cs node, 33 to 38 fF on each hold node and 53 fF on the ramp, where the schematic's wire estimates hold 2 to 5 fF. The gain is the ramp's capacitance over the sum of Cs and Ch, so it falls to about 0.94 with these totals. The next layout step shortens those routes and balances the ramp against the hold side. Until then the main configuration simulates the schematic with its wire estimates, and the rows stand on signoff/pending. These figures come from the extracted layout (`signoff run signoff/booster_conv.toml` on commit e5f2f83). No bench has been run on it yet.
 
