@@ -75,6 +75,7 @@ BAR_FIRST = -1.1
 TRACK = 0.28          # met2 track, via2 0.2 with 0.04 each side
 TRACK_PITCH = 0.5
 QUIET_PITCH = 1.5    # around the ramp, hold and Cs tracks
+QUIET_GAP = 1.5      # met3 joins beside ramp, hold and Cs columns
 IMPLANT = 0.125
 WELL = 0.18
 TAP_WIDTH = 0.34
@@ -175,11 +176,13 @@ def transistor(library, name, kind, width, length, gates, diffs):
         draw.square(VIA1, x0 + SD / 2, bar_y[net], 0.15)
 
     # connector places, clear of the gate connectors
-    taken = [x for _, x, _ in connectors]
+    taken = [(net, x) for net, x, _ in connectors]
     places = []
     x = 0.26
     while len(places) < len(nets):
-        if all(abs(x - other) >= CONN_PITCH - 1e-9 for other in taken + places):
+        net = nets[len(places)]
+        if all(abs(x - other) >= max(CONN_PITCH, spacing(net, other_net)) - 1e-9
+               for other_net, other in taken + list(zip(nets, places))):
             places.append(x)
         x += CONN_PITCH / 2
     for net, x in zip(nets, places):
@@ -289,6 +292,7 @@ def groups():
                ("level_load", ["vdd"], ["vss", "v0"])], False)]
     for side in ("up", "dn", "ref"):
         found.append((f"tvc_{side}", *converter_devices(side), False))
+    found.append(("array", [], [], False))
     found.append(("ramp",
                   [("ramp_source", ["vbp"] * 4, ["vdd", "rsrc", "vdd", "rsrc", "vdd"]),
                    ("ramp_steer", ["f1", "f2"], ["ramp", "rsrc", "vss"])],
@@ -308,6 +312,8 @@ CORE = [["cs_up", "ramp", "vh_dn"],
 MIM_GAP = 3.6
 LANE_PITCH = 1.0
 MIM_PLATE = 1.0       # met3 bottom plate past the outer capm
+RAMP_TAIL = 62.0      # ramp track past the last comparator
+ARRAY_WIDTH = (len(CORE) + 2) * (MIM_UNIT + MIM_GAP) - MIM_GAP + 2 * MIM_PLATE
 
 
 def mim_top_vias(draw, x0, y0, side):
@@ -389,6 +395,7 @@ SWITCHING = ["up_s", "up_sb", "dn_s", "dn_sb", "csreset", "chreset", "share", "f
 STATIC = ["vdd", "vss", "vbp", "vbn", "vbc", "v0", "rsrc", "src_up", "src_dn", "src_ref",
           "tail_ref", "tail_up", "tail_dn", "d1_ref", "d1_up", "d1_dn", "d2_ref", "d2_up", "d2_dn"]
 SENSITIVE = ["cs_up", "cs_dn", "cs_ref", "vh_up", "vh_dn", "vh_ref", "ramp"]
+FIRST_STAGE = ["d2_ref", "d2_up", "d2_dn"]
 
 
 def order_tracks(nets, upper):
@@ -400,14 +407,21 @@ def order_tracks(nets, upper):
     return chosen if upper else chosen[::-1]
 
 
+def spacing(net, other):
+    # met3 columns keep a quiet gap from the ramp, hold and Cs columns and from the comparators'
+    # first-stage outputs of other nets
+    quiet = net != other and bool({net, other} & set(SENSITIVE + FIRST_STAGE))
+    return CONN + (QUIET_GAP if quiet else 0.3)
+
+
 def free_column(verticals, track_x, net, low, high):
-    """Nearest x to the middle of the net's tracks where a met3 join meets no other vertical."""
+    """Nearest x to the middle of the net's tracks where a met3 join keeps its spacing to every vertical."""
     spans = [track_x[(half, net)] for half in ("p", "n") if (half, net) in track_x]
     middle = (max(span[0] for span in spans) + min(span[1] for span in spans)) / 2
     for step in range(4000):
         x = snap(middle + (step // 2 + step % 2) * 0.05 * (1 if step % 2 else -1))
-        clear = all(abs(x - other) >= CONN + 0.3 or high < bottom - 0.3 or low > top + 0.3
-                    for other, bottom, top in verticals)
+        clear = all(abs(x - other) >= spacing(net, other_net) or high < bottom - 0.3 or low > top + 0.3
+                    for other, bottom, top, other_net in verticals)
         if clear:
             return x
     raise SystemExit(f"no free column for {net}")
@@ -434,6 +448,10 @@ def build(path):
     rings = []
     x = 2.0
     for name, p_devices, n_devices, ringed in groups():
+        if name == "array":
+            cap_x = x + 1.6
+            x = cap_x + ARRAY_WIDTH + 3.0
+            continue
         start = x + (1.2 if ringed else 0)
         widths = []
         for row, entries in (("p", p_devices), ("n", n_devices)):
@@ -495,7 +513,7 @@ def build(path):
                 gx = offset + cx
                 ty = track_y[(row, net)]
                 draw.rect(MET3, gx - CONN / 2, base, gx + CONN / 2, ty - sign * (PAD / 2))
-                verticals.append((gx, min(base, ty - sign * PAD / 2), max(base, ty - sign * PAD / 2)))
+                verticals.append((gx, min(base, ty - sign * PAD / 2), max(base, ty - sign * PAD / 2), net))
                 draw.square(VIA2, gx, ty, 0.2)
                 draw.rect(MET2, gx - 0.185, ty - TRACK / 2, gx + 0.185, ty + TRACK / 2)
                 reach(row, net, gx)
@@ -517,18 +535,16 @@ def build(path):
         draw.stack(gx, y, bottom="met1")
         ty = track_y[(row, net)]
         draw.rect(MET3, gx - CONN / 2, min(y, ty) - PAD / 2, gx + CONN / 2, max(y, ty) + PAD / 2)
-        verticals.append((gx, min(y, ty) - PAD / 2, max(y, ty) + PAD / 2))
+        verticals.append((gx, min(y, ty) - PAD / 2, max(y, ty) + PAD / 2, net))
         draw.square(VIA2, gx, ty, 0.2)
         draw.rect(MET2, gx - 0.185, ty - TRACK / 2, gx + 0.185, ty + TRACK / 2)
         reach(row, net, gx)
 
     # CAPACITORS
-    cap_x = row_right + 3.0
     cap_y = p_base + 3.0
-    drops, array_right = mim_array(draw, cap_x, cap_y)
-    reserve_x = array_right + 2.0 + MIM_PLATE
-    drops += single_mim(draw, reserve_x, cap_y + MIM_PLATE, MIM_RESERVE, "v0", "vss", False)
-    draw.rect(MET3, array_right - 0.5, cap_y, reserve_x + MIM_RESERVE + MIM_PLATE, cap_y + MIM_RESERVE + 2 * MIM_PLATE)
+    drops, _ = mim_array(draw, cap_x, cap_y)
+    reserve_x = row_right + 3.0 + MIM_PLATE
+    drops += single_mim(draw, reserve_x, cap_y + MIM_PLATE, MIM_RESERVE, "v0", "vss", True)
     bias_x = reserve_x + MIM_RESERVE + MIM_PLATE + 2.5 + MIM_PLATE
     drops += single_mim(draw, bias_x, cap_y + MIM_PLATE, MIM_BIAS, "vdd", "vbp", True)
     drops += single_mim(draw, bias_x + MIM_BIAS + 2 * MIM_PLATE + 2.5, cap_y + MIM_PLATE, MIM_BIAS, "vdd", "vbc", True)
@@ -539,7 +555,7 @@ def build(path):
         draw.rect(MET4, dx - 0.2, ty - 0.2, dx + 0.2, dy)
         draw.square(VIA3, dx, ty, 0.2)
         draw.rect(MET3, dx - 0.2, ty - 0.35, dx + 0.2, ty + 0.35)
-        verticals.append((dx, ty - 0.35, ty + 0.35))
+        verticals.append((dx, ty - 0.35, ty + 0.35, net))
         draw.square(VIA2, dx, ty, 0.2)
         draw.rect(MET2, dx - 0.185, ty - TRACK / 2, dx + 0.185, ty + TRACK / 2)
         reach("p", net, dx)
@@ -549,11 +565,14 @@ def build(path):
     for net in shared:
         upper, lower = track_y[("p", net)], track_y[("n", net)]
         gx = free_column(verticals, track_x, net, lower - PAD / 2, upper + PAD / 2)
-        verticals.append((gx, lower - PAD / 2, upper + PAD / 2))
+        verticals.append((gx, lower - PAD / 2, upper + PAD / 2, net))
         draw.rect(MET3, gx - CONN / 2, lower - PAD / 2, gx + CONN / 2, upper + PAD / 2)
         for half, ty in (("p", upper), ("n", lower)):
             draw.square(VIA2, gx, ty, 0.2)
             reach(half, net, gx)
+    # The ramp track runs on to both ends, so its wiring matches a converter's Cs and hold wiring.
+    _, high = track_x[("p", "ramp")]
+    track_x[("p", "ramp")] = (row_left, high + RAMP_TAIL)
     for (half, net), (low, high) in track_x.items():
         ty = track_y[(half, net)]
         draw.rect(MET2, low - 0.185, ty - TRACK / 2, high + 0.185, ty + TRACK / 2)
@@ -568,6 +587,7 @@ def build(path):
         top.add(gdstk.Label(net, (low, ty), layer=LABEL[MET2][0], texttype=LABEL[MET2][1]))
         draw.rect(PIN[MET2], low - 0.185, ty - TRACK / 2, low + 0.185, ty + TRACK / 2)
 
+    build.verticals = verticals
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
     x0, y0 = top.bounding_box()[0]

@@ -115,3 +115,32 @@ def test_array_refuses_unit_counts_it_does_not_draw():
     library = gdstk.Library()
     with pytest.raises(SystemExit):
         module.mim_array(module.Drawing(library.new_cell("array")), 0, 0)
+
+
+# ROUTING
+
+def test_array_sits_between_converters_and_comparators():
+    module = load()
+    names = [name for name, *_ in module.groups()]
+    assert names.index("tvc_ref") < names.index("array") < names.index("cmp_ref")
+
+
+def test_quiet_columns_keep_their_gap():
+    module = load()
+    normal = module.spacing("kup", "f1")
+    assert module.spacing("ramp", "kup") - normal >= 1.0
+    assert module.spacing("kup", "ramp") == module.spacing("ramp", "kup")
+    assert module.spacing("d2_up", "kup") - normal >= 1.0
+    assert module.spacing("d2_up", "tail_up") == normal
+    assert module.spacing("vh_up", "vh_up") == normal
+
+
+def test_sensitive_device_columns_stand_apart(layout):
+    module, _ = layout
+    kind, width, length, _ = module.TRANSISTORS["cmp_pair"]
+    cell, info = module.transistor(gdstk.Library(), "pair", kind, width, length,
+                                   ["ramp", "vh_up", "vh_up", "ramp"], ["d1", "tail", "d2", "tail", "d1"])
+    places = dict(info["connectors"])
+    for net in ("d1", "tail", "d2"):
+        assert abs(places[net] - places["ramp"]) >= module.CONN + module.QUIET_GAP - 1e-9
+        assert abs(places[net] - places["vh_up"]) >= module.CONN + module.QUIET_GAP - 1e-9
