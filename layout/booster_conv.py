@@ -312,7 +312,8 @@ CORE = [["cs_up", "ramp", "vh_dn"],
 MIM_GAP = 3.6
 LANE_PITCH = 1.0
 MIM_PLATE = 1.0       # met3 bottom plate past the outer capm
-RAMP_TAIL = 62.0      # ramp track past the last comparator
+RAMP_TAIL = 62.0      # p-side ramp track past the last comparator
+RAMP_TRACK = 0.6      # ramp track width
 ARRAY_WIDTH = (len(CORE) + 2) * (MIM_UNIT + MIM_GAP) - MIM_GAP + 2 * MIM_PLATE
 
 
@@ -570,12 +571,16 @@ def build(path):
         for half, ty in (("p", upper), ("n", lower)):
             draw.square(VIA2, gx, ty, 0.2)
             reach(half, net, gx)
-    # The ramp track runs on to both ends, so its wiring matches a converter's Cs and hold wiring.
+    # The ramp tracks are wider and run on past their last taps, so the ramp's wiring matches
+    # a converter's Cs and hold wiring and the comparator kicks that are not in the schematic.
     _, high = track_x[("p", "ramp")]
     track_x[("p", "ramp")] = (row_left, high + RAMP_TAIL)
+    _, high = track_x[("n", "ramp")]
+    track_x[("n", "ramp")] = (row_left, high)
     for (half, net), (low, high) in track_x.items():
         ty = track_y[(half, net)]
-        draw.rect(MET2, low - 0.185, ty - TRACK / 2, high + 0.185, ty + TRACK / 2)
+        width = RAMP_TRACK if net == "ramp" else TRACK
+        draw.rect(MET2, low - 0.185, ty - width / 2, high + 0.185, ty + width / 2)
 
     # PORTS
     for net in PORTS:
