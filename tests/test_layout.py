@@ -131,7 +131,7 @@ def test_quiet_columns_keep_their_gap():
     assert module.spacing("ramp", "kup") - normal >= 1.0
     assert module.spacing("kup", "ramp") == module.spacing("ramp", "kup")
     assert module.spacing("d2_up", "kup") - normal >= 1.0
-    assert module.spacing("d2_up", "tail_up") == normal
+    assert module.spacing("tail_up", "d1_up") == normal
     assert module.spacing("vh_up", "vh_up") == normal
 
 
