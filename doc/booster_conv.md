@@ -118,26 +118,41 @@ The same samples give no figure as in the sign-off run of d1632c9 (tt 1, ss 1, 4
 The analog core is drawn by layout/booster_conv.py with gdstk (`make layout` writes build/layout/booster_conv.gds). Every transistor size and the MIM unit side and counts come from the tables at the top of the script.
 
 - The PMOS devices sit in one row inside a single n-well and the NMOS devices in a row below, with a routing channel between them. Each net leaves its device on a met3 column and runs along the channel on met2.
-- Cs, Ch and the two Cr halves form one 5 by 5 array of 7 um units. Each converter's Cs and Ch sit on opposite sides of the centre, as do the two Cr halves, and the outer ring and the centre unit are dummies tied to vss. The V0 reservoir and the two bias decoupling capacitors stand beside the array.
+- From left to right the rows hold the bias leg, the up, dn and reference converters, the MIM array, the ramp and the three comparators. The array stands in a gap of the rows above the channel, so the Cs and hold tracks run only from their converters to the array and on to their comparators.
+- Cs, Ch and the two Cr halves form one 5 by 5 array of 7 um units. Each converter's Cs and Ch sit on opposite sides of the centre, as do the two Cr halves, and the outer ring and the centre unit are dummies tied to vss. The V0 reservoir and the two bias decoupling capacitors stand right of the rows.
 - The up, dn and reference converters are the same cells placed side by side.
 - The input pairs and the current mirrors of the comparators are interdigitated as ABBA, two fingers a side. Each comparator has an n-tap ring around its PMOS devices and a p-tap ring around its NMOS devices.
 - In the channel the ramp, hold and Cs tracks meet in the middle at 1.5 um pitch. The switch controls run at the outer edges, and the bias and supply tracks lie between the two groups.
+- Every met3 column keeps 1.5 um from a ramp, hold, Cs or first-stage output (d2) column of another net, inside a transistor and across the channel. A comparator that trips would otherwise kick the ramp and shift every later trip.
+- The ramp tracks are 0.6 um wide and run from the left edge of the rows to 62 um past the last comparator. Their length sets the ramp's wiring against the Cs and hold wiring of one converter, which keeps the gain at every capacitor corner.
 
 ![booster_conv layout](plots/booster_conv_layout.png)
 
-The picture is drawn from the GDS by tools/plot_layout.py (`make layout-plot`). The cell measures 231.1 by 107.8 um, or 24,924 um2 (booster_conv.area_um2 from signoff's LVS).
+The picture is drawn from the GDS by tools/plot_layout.py (`make layout-plot`). The cell measures 262.4 by 107.8 um, or 28,299 um2 (booster_conv.area_um2 from signoff's LVS).
 
-The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules (`signoff run signoff/booster_conv.toml --only drc,lvs,pex`). LVS was run against the analog core of the split schematic with its 17 wire-estimate capacitors left out, and 66 devices and 16 ports match. Those capacitors must leave the drawn cell's schematic before LVS can pass in sign-off, because LVS refuses ideal elements.
+The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules. LVS matches the schematic (81 devices, 38 nets and 16 ports in netgen's count), which holds no wire estimate, so the cell's wiring in every simulation comes from the extraction.
 
-Extraction (capacitance only, `signoff extract`) puts 1.5 to 6.9 fF between the hold and Cs nets of different converters, the largest between vh_up and the reference Cs, where two array lanes run side by side. It gives 3.1 fF between f1 and the ramp. These figures come from the extracted layout.
+The extraction (capacitance only) gives these totals on the nets that set the gain:
 
-signoff/booster_conv.toml runs the conv bench (benches/conv.sp, with booster_seq as a schematic beside the core) on the extracted core at tt, ss and ff. Linearity and gain match hold, but the gain of both converter pairs falls out of its 0.97 to 1.03:
+| Net | Extracted wiring (fF) |
+|---|---|
+| Cs of up, dn, reference | 29.0, 23.2, 28.1 |
+| hold of up, dn, reference (vh_up, vh_dn, vh_ref) | 30.3, 36.3, 29.5 |
+| ramp | 64.6 |
 
-| Figure, extracted core | tt | ss | ff | Schematic (tt, ss, ff) |
-|---|---|---|---|---|
-| conv_gain_up | 0.934 | 0.904 | 0.904 | 1.000, 1.006, 0.993 |
-| conv_gain_dn | 0.927 | 0.904 | 0.895 | 1.005, 1.014, 0.996 |
-| conv_gain_match_pct | 0.80 | 0.02 | 0.95 | 0.45, 0.73, 0.28 |
+Between the hold and Cs nets of different converters it puts 1.5 to 4.6 fF, the largest between vh_up and the reference Cs where two array lanes run side by side, and 1.6 fF between f1 and the ramp.
 
-The routing adds 30 to 35 fF on each Cs node, 33 to 38 fF on each hold node and 53 fF on the ramp, where the schematic's wire estimates hold 2 to 5 fF. The gain is the ramp's capacitance over the sum of Cs and Ch, so it falls to about 0.94 with these totals. The next layout step shortens those routes and balances the ramp against the hold side. Until then the main configuration simulates the schematic with its wire estimates, and the rows stand on signoff/pending. These figures come from the extracted layout (`signoff run signoff/booster_conv.toml` on commit e5f2f83). No bench has been run on it yet.
+The gain is the ramp's total capacitance over the sum of the Cs and Ch totals. The ramp holds about 5 fF more wiring than the Cs and hold nets of the up or dn converter together. That margin makes up for the kicks that a tripping comparator still gives the ramp through its devices and the remaining wiring (doc/notes/booster_conv-layout-gain.md).
 
+signoff/booster_conv.toml runs the conv bench (benches/conv.sp, with booster_seq as a schematic beside the core) on the extracted core at tt, ss and ff:
+
+| Figure, extracted core | tt | ss | ff | First drawn core (tt, ss, ff) | Schematic (tt, ss, ff) |
+|---|---|---|---|---|---|
+| conv_gain_up | 1.019 | 0.988 | 1.002 | 0.934, 0.904, 0.904 | 1.000, 1.006, 0.993 |
+| conv_gain_dn | 1.006 | 0.978 | 0.986 | 0.927, 0.904, 0.895 | 1.005, 1.014, 0.996 |
+| conv_gain_match_pct | 1.29 | 0.94 | 1.60 | 0.80, 0.02, 0.95 | 0.45, 0.73, 0.28 |
+| conv_linear (ps) | 7.5 | 20.8 | 13.6 | | |
+
+These figures come from the extracted layout (`signoff run signoff/booster_conv.toml -j 2`, 4.3 CPU minutes for the three conv runs). The first drawn core's figures come from the same run on commit e5f2f83.
+
+The main configuration (signoff/oshspur.toml) gives booster_conv its layout, so every bench that includes the cell simulates the extracted netlist. Its conv bench at tt reads the same figures as above. Its transfer bench at tt gives a trip margin of 0.29993 ns (at least 0.3) and a width error of 70 ps (at most 50), against 0.941 ns and 25.9 ps on the schematic, because the comparators trip later on the extraction (doc/notes/booster_conv-extracted-transfer.md). The ss and ff transfer runs and the loop benches have not been run on the extraction.
