@@ -155,4 +155,4 @@ signoff/booster_conv.toml runs the conv bench (benches/conv.sp, with booster_seq
 
 These figures come from the extracted layout (`signoff run signoff/booster_conv.toml -j 2`, 4.3 CPU minutes for the three conv runs). The first drawn core's figures come from the same run on commit e5f2f83.
 
-The main configuration (signoff/oshspur.toml) gives booster_conv its layout, so every bench that includes the cell simulates the extracted netlist. Its conv bench at tt reads the same figures as above. Its transfer bench at tt gives a trip margin of 0.29993 ns (at least 0.3) and a width error of 70 ps (at most 50), against 0.941 ns and 25.9 ps on the schematic, because the comparators trip later on the extraction (doc/notes/booster_conv-extracted-transfer.md). The ss and ff transfer runs and the loop benches have not been run on the extraction.
+The main configuration (signoff/oshspur.toml) gives booster_conv its layout, so every bench that includes the cell simulates the extracted netlist. Its conv bench at tt reads the same figures as above. Its transfer bench at tt gives a trip margin of 0.29993 ns (at least 0.3) and a width error of 70 ps (at most 50), against 0.941 ns and 25.9 ps on the schematic, because the comparators trip later on the extraction, slowed by the wiring of their own nets (doc/notes/booster_conv-extracted-transfer.md). The ss and ff transfer runs and the loop benches have not been run on the extraction.
