@@ -257,3 +257,8 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - medium
      - The divider starts two counts short of N, the detector is held in reset until the phases run, and the unmeasured first cycle repeats the first measured offset, as a cycle in lock does. A settled reading needs more cycles or a pump with a shorter memory, which comes with the pump's redesign of row 31.
      - ``offset`` bench, row ``static_phase`` with 6 samples at every corner (doc/notes/offset-bench-start.md).
+   * - 50
+     - The drawn comparators' internal nets cross the shared routing channel and carry 11 to 16 fF each, which delays every trip by about 0.6 ns against the end of the firing (transfer trip margin 0.29993 ns, width error 70 ps at tt on the extraction).
+     - medium
+     - Open. Each comparator's d1, d2, tail and output are routed inside its guard rings, or the comparator-local tracks share channel rows.
+     - ``transfer`` bench at tt, ss and ff on the extraction (doc/notes/booster_conv-extracted-transfer.md).
