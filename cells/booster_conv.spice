@@ -14,6 +14,8 @@ XM5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XM6 out vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA pull-up
 XMRD d2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRO out rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWD2 d2 vss 2f $ wire estimate, 15 um of met1
+CWOUT out vss 2f $ wire estimate, 15 um of met1
 .ends booster_conv_cmp
 
 * TIME-TO-VOLTAGE CONVERTER
@@ -29,6 +31,9 @@ XMRS cs csreset v0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMSH cs share vh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 time constants in the share window
 XCH vh vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Ch 100 fF
 XMRH vh chreset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWCS cs vss 2f $ wire estimate, 15 um of met1
+CWSRC src vss 2f $ wire estimate, 15 um of met1
+CWVH vh vss 3f $ wire estimate, 25 um of met1 to the comparator
 .ends booster_conv_tvc
 
 * CONVERTER PAIR
@@ -70,6 +75,8 @@ XMRD rsrc f2 vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XCR1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Cr = Cs + Ch
 XCR2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMRR ramp f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset while fire is low
+CWRAMP ramp vss 5f $ wire estimate, 40 um of met1 to three comparators
+CWRSRC rsrc vss 2f $ wire estimate, 15 um of met1
 
 * COMPARATORS
 XKR ramp vh_ref kref vbc f1 f2 vdd vss booster_conv_cmp
