@@ -130,7 +130,7 @@ The analog core is drawn by layout/booster_conv.py with gdstk (`make layout` wri
 
 The picture is drawn from the GDS by tools/plot_layout.py (`make layout-plot`). The cell measures 262.4 by 107.8 um, or 28,299 um2 (booster_conv.area_um2 from signoff's LVS).
 
-The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules. LVS matches the schematic (81 devices, 38 nets and 16 ports in netgen's count), which holds no wire estimate, so the cell's wiring in every simulation comes from the extraction.
+The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules. LVS matched the schematic without its wire estimates (81 devices, 38 nets and 16 ports in netgen's count, run of commit 5cae982). The schematic keeps those estimates while the main configuration simulates it, so LVS in signoff/booster_conv.toml stands on signoff/pending.
 
 The extraction (capacitance only) gives these totals on the nets that set the gain:
 
@@ -155,4 +155,4 @@ signoff/booster_conv.toml runs the conv bench (benches/conv.sp, with booster_seq
 
 These figures come from the extracted layout (`signoff run signoff/booster_conv.toml -j 2`, 4.3 CPU minutes for the three conv runs). The first drawn core's figures come from the same run on commit e5f2f83.
 
-The main configuration (signoff/oshspur.toml) gives booster_conv its layout, so every bench that includes the cell simulates the extracted netlist. Its conv bench at tt reads the same figures as above. Its transfer bench at tt gives a trip margin of 0.29993 ns (at least 0.3) and a width error of 70 ps (at most 50), against 0.941 ns and 25.9 ps on the schematic, because the comparators trip later on the extraction, slowed by the wiring of their own nets (doc/notes/booster_conv-extracted-transfer.md). The ss and ff transfer runs and the loop benches have not been run on the extraction.
+A sign-off run with the extraction in the main configuration (commit 5cae982) failed: the comparators, slowed by the wiring of their own nets, trip after the firing has ended at ss (transfer trip margin -0.571 ns), the fitted latency pushed the fourth firing's charge past one reference period in the loop bench's linear loop, and the fault booster_ramp_units, a schematic patch, no longer showed. The main configuration therefore simulates the schematic. doc/notes/booster_conv-extracted-signoff.md gives every row that moved in that run, and doc/notes/booster_conv-extracted-transfer.md the comparators' wiring.
