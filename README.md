@@ -39,7 +39,7 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 
 ## Key figures
 
-Worst corner of the clean-clone sign-off run of commit 1fe5068, from the table below.
+Worst corner of the clean-clone sign-off run of commit 3564639, from the table below.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
@@ -55,7 +55,7 @@ Worst corner of the clean-clone sign-off run of commit 1fe5068, from the table b
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 1fe5068. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. The in-lock rows at tt read the loop bench's whole transistor loop from its 0.5 ns step, through the deck store of the same run. Nothing is from an extracted layout yet. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught. It took 89.0 CPU minutes (benches 85.9, fault reruns 3.0) and 13 minutes on 8 cores, within the sign-off budget of 150 CPU minutes. The benches whose decks did not change since the run of bd5db01 (vco, ring_current, bias, outbuf, pump, divider, drift, conv, fire, crossings) took 19.8 CPU minutes against 32.5 there, so the machine ran about 1.6 times faster. At the speed of that run this one would have taken about 146 (doc/notes/deck-store.md).
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 3564639. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. The in-lock rows at tt read the loop bench's whole transistor loop from its 0.5 ns step, through the deck store of the same run. Nothing is from an extracted layout yet. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught. It took 85.2 CPU minutes with its fault reruns, and signoff/booster_conv.toml 4.0 more, 14 minutes on 8 cores in all, within the sign-off budget of 150 CPU minutes. A run of 1fe5068, before the booster was split, took 89.0 and gave the same figures except the timed model_speed. The benches whose decks did not change since the run of bd5db01 (vco, ring_current, bias, outbuf, pump, divider, drift, conv, fire, crossings) took 19.8 CPU minutes against 32.5 there, so the machine ran about 1.6 times faster. At the speed of that run the run of 1fe5068 would have taken about 146 (doc/notes/deck-store.md).
 
 <!-- results table: written by tools/results_table.py -->
 | Row | Limit | tt | ss | ff | Bench | Source |
@@ -88,7 +88,7 @@ The table holds every row of the specification and of the project at every corne
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | schematic |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | schematic |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | schematic |
-| model_speed | at least 200 | 4442 | 3730 | 6875 | model | model |
+| model_speed | at least 200 | 3960 | 3455 | 5954 | model | model |
 | model_gain_agreement | at most 10 % | 63.9 (missed) | 51.08 (missed) | 51.1 (missed) | loop | schematic, fitted ring at ss and ff |
 | model_lock_runs | at most 0 | 0 | 0 | 0 | model | model |
 | trim_residue | at most 4 % | 3.56 | 2.62 | 4.55 (missed) | model | model |
