@@ -23,7 +23,6 @@ WINDOW_MARGIN = 0.35
 SETUP = {"tt": 14, "ss": 15, "ff": 13}
 POINTS_PER_PERIOD = 50
 MIN_SLOPE = 10e-6  # C/s, a seventh of the nominal tt fall of the charge with the offset
-EDGE_SHARPNESS = 12.5  # 10 to 90 % in 2.8 % of the period
 
 # Reference edge against its feedback edge in each cycle, ps. A pump's charge depends on the
 # firings of the cycle before (doc/notes/offset-bench-start.md), so the first cycle is not
@@ -67,16 +66,7 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
 
-    # The phases are clipped sines with 40 ps edges (10 to 90 %), not PULSE sources. Every
-    # PULSE corner is a breakpoint that cuts the step, and 16 of them in each VCO period
-    # cost 2.2 times the CPU. Each source stays low until the middle of its first low half.
-    lines += ["* RING PHASES, 40 ps edges through 200 ohm"]
-    for phase in range(4):
-        crossing = PHASE_START + 25e-12 + phase * period / 4
-        start = offset.phase_start(crossing, period)
-        wave = offset.phase_wave(crossing, period, EDGE_SHARPNESS)
-        lines.append(f"bph{2 * phase} ph{2 * phase}_src 0 v = time > {start:.5e} ? {wave} : 0")
-        lines.append(f"rph{2 * phase} ph{2 * phase}_src ph{2 * phase} 200")
+    lines += ["* RING PHASES, 40 ps edges through 200 ohm"] + offset.phase_sources(PHASE_START + 25e-12, period)
 
     lines += ["", "* STATIC CODES, each through a driver's output resistance"]
     for name, level in levels.items():

@@ -16,7 +16,6 @@ CELLS = ("pfd", "booster_conv", "booster_seq", "booster_fire", "fbdiv", "cp")
 REF_PERIOD = 20e-9
 PHASE_START = 1e-9
 STEP = 20e-12
-EDGE_SHARPNESS = 12.5  # 10 to 90 % in 2.8 % of the period, 40 ps at N = 14
 
 # Each error is one reference edge against its feedback edge (ns, positive for a late
 # reference). The last one only brings the hold reset that ends the cycle before it, and
@@ -52,16 +51,7 @@ def deck(header, netlist, n, errors, fb_delay, title):
     lines += ["* SUPPLY AND BIAS", "vsupply vdd 0 {vdd}", "ibn 0 vbn 10u", "ibp vbp 0 10u",
               "cwvbn vbn 0 15f", "cwvbp vbp 0 15f", ""]
 
-    # Clipped sines with 40 ps edges (10 to 90 %) in place of PULSE sources, whose 16 corners a
-    # VCO period are breakpoints that cut the time step. Each stays low until the middle of its
-    # first low half.
-    lines += ["* RING PHASES, 40 ps edges through 200 ohm"]
-    for phase in range(4):
-        crossing = PHASE_START + 25e-12 + phase * period / 4
-        start = offset.phase_start(crossing, period)
-        wave = offset.phase_wave(crossing, period, EDGE_SHARPNESS)
-        lines.append(f"bph{2 * phase} ph{2 * phase}_src 0 v = time > {start:.5e} ? {wave} : 0")
-        lines.append(f"rph{2 * phase} ph{2 * phase}_src ph{2 * phase} 200")
+    lines += ["* RING PHASES, 40 ps edges through 200 ohm"] + offset.phase_sources(PHASE_START + 25e-12, period)
 
     lines += ["", "* STATIC CODES AND ENABLES, each through a driver's output resistance"]
     for name, level in levels.items():

@@ -231,7 +231,6 @@ def core(fit, n):
         ".model switch sw(vt=0.5 vh=0 ron=1 roff=1e12)",
         "",
         "* REFERENCE, ITS EDGES IN A FILE THAT THE RUN WRITES",
-        "* The file name stands apart from the bracket, so that the deck store keys the file.",
         "aref [ref_d] reference_clock",
         f'.model reference_clock d_source(input_file = "{REFERENCE_FILE}" )',
         "",

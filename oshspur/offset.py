@@ -2,6 +2,8 @@ import numpy as np
 
 from .measure import _edges, _series, _waveform, crossings
 
+EDGE_SHARPNESS = 12.5  # 10 to 90 % in 2.8 % of the period, 40 ps at N = 14
+
 
 def cycle_bounds(time, up, dn, fb_edges, vdd, lead=0.0):
     """Times that split the pump's firings into reference cycles.
@@ -89,6 +91,22 @@ def phase_wave(crossing, period, sharpness):
     if period <= 0 or sharpness <= 0:
         raise ValueError(f"period and sharpness must be positive, got {period} and {sharpness}")
     return f"{{vdd}}/2*(1+tanh({sharpness:g}*sin(2*pi*(time-{crossing:.5e})/{period:.5e})))"
+
+
+def phase_sources(first_crossing, period, sharpness=EDGE_SHARPNESS):
+    """B sources through 200 ohm for ph0, ph2, ph4 and ph6, ph0 rising through vdd/2 at first_crossing.
+
+    Clipped sines in place of PULSE sources, whose 16 corners a VCO period are breakpoints that
+    cut the time step (2.2 times the CPU). Each stays low until the middle of its first low half.
+    """
+    lines = []
+    for phase in range(4):
+        crossing = first_crossing + phase * period / 4
+        start = phase_start(crossing, period)
+        wave = phase_wave(crossing, period, sharpness)
+        lines.append(f"bph{2 * phase} ph{2 * phase}_src 0 v = time > {start:.5e} ? {wave} : 0")
+        lines.append(f"rph{2 * phase} ph{2 * phase}_src ph{2 * phase} 200")
+    return lines
 
 
 def phase_start(crossing, period):

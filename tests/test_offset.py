@@ -222,3 +222,15 @@ def test_phase_sources_reject_bad_input():
         offset.phase_wave(float("nan"), 1.4e-9, 12.5)
     with pytest.raises(ValueError):
         offset.phase_start(1e-9, -1.4e-9)
+
+
+def test_phase_sources_place_four_phases_a_quarter_period_apart():
+    import re
+    period = 20e-9 / 14
+    lines = offset.phase_sources(1.025e-9, period)
+    assert [line.split()[0] for line in lines] == ["bph0", "rph0", "bph2", "rph2", "bph4", "rph4", "bph6", "rph6"]
+    crossings = [float(re.search(r"time-([0-9.e+-]+)\)", line)[1]) for line in lines[::2]]
+    assert np.allclose(np.diff(crossings), period / 4)
+    assert crossings[0] == pytest.approx(1.025e-9)
+    starts = [float(re.search(r"time > ([0-9.e+-]+) \?", line)[1]) for line in lines[::2]]
+    assert np.allclose(np.array(crossings) - starts, period / 4)
