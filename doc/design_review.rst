@@ -261,4 +261,4 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The drawn comparators' internal nets cross the shared routing channel and carry 11 to 16 fF each, which delays every trip by about 0.6 ns against the end of the firing (transfer trip margin 0.29993 ns, width error 70 ps at tt on the extraction).
      - medium
      - Open. Each comparator's d1, d2, tail and output are routed inside its guard rings, or the comparator-local tracks share channel rows.
-     - ``transfer`` bench at tt, ss and ff on the extraction (doc/notes/booster_conv-extracted-transfer.md).
+     - None in CI yet: the main configuration simulates the schematic. The clean-clone run of commit 5cae982 ran the ``transfer`` bench at tt, ss and ff on the extraction (doc/notes/booster_conv-extracted-transfer.md, booster_conv-extracted-signoff.md).

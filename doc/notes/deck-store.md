@@ -24,6 +24,8 @@ To share the whole loop, the in-lock bench at tt now takes its figures from the 
 
 The machine carried other simulations during both runs, so only the sum's size is meant. Every figure that the loop and model benches print at tt read the same as in the sign-off run of bd5db01 (lock_error_ps 9.1488, gain_transistor 0.5024, gain_model 0.4747, bw 4.493 to 5.463 MHz), except the timed ones: model_speedup read 1179 against 1626, its top deck having run beside other simulations. The in-lock figures moved with the new window: spur50_dbc -65.29 to -63.25 (raw, above the floor now), spur200_dbc -66.15 (on the floor in both), mean_error_ps -23.7 to -4.7, first_error_ps -208.3 to -508.3, cycles_mean_error_ps -83.4 to -263.2, power_mw 5.49 to 5.50.
 
+The first key missed a file named inside brackets, as in `d_source(input_file="edges.txt")`, so an edit of that file would have read a stale run. Tokens are now stripped of brackets and commas before they are looked up, and a test holds it.
+
 Tests in tests/test_sim.py hold a deck read back from another bench's folder, the key's response to an edit of a used and of an unused subcircuit and of a data file, a failed deck that is not stored, the fault rerun's store, and two concurrent runs of one deck that simulate it once.
 
 ## Sign-off run
