@@ -5,7 +5,7 @@
 * rstb pulls out up, because the 10 uA pull-up alone took 1.1 ns to release at ss,
 * longer than the gap between firings at 600 MHz.
 .subckt booster_conv_cmp inp inn out vbc rst rstb vdd vss
-XMT tail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, the decision time is slope-limited
+XMT tail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=6 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 uA: the slope-limited decision on the drawn d2 (8 fF of wiring) trips 0.37 ns before the next hold reset at ss (0.22 at 40 uA); 80 uA would trip earlier still but raises the converter's slope at ss 4 % more than at ff
 XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L keeps the tail in saturation at 0.45 V input
 XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS leaves the pair saturated at 0 V input
@@ -14,8 +14,6 @@ XM5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XM6 out vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA pull-up
 XMRD d2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRO out rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CWD2 d2 vss 2f $ wire estimate, 15 um of met1
-CWOUT out vss 2f $ wire estimate, 15 um of met1
 .ends booster_conv_cmp
 
 * TIME-TO-VOLTAGE CONVERTER
@@ -31,9 +29,6 @@ XMRS cs csreset v0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMSH cs share vh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 time constants in the share window
 XCH vh vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Ch 100 fF
 XMRH vh chreset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWCS cs vss 2f $ wire estimate, 15 um of met1
-CWSRC src vss 2f $ wire estimate, 15 um of met1
-CWVH vh vss 3f $ wire estimate, 25 um of met1 to the comparator
 .ends booster_conv_tvc
 
 * CONVERTER PAIR
@@ -41,6 +36,8 @@ CWVH vh vss 3f $ wire estimate, 25 um of met1 to the comparator
 .subckt booster_conv vdd vss vbp vbn up_s up_sb dn_s dn_sb csreset chreset share f1 f2 kref kup kdn
 
 * The nets to booster_seq carry their wire loads at the level that places both cells.
+* The core's own wiring is drawn (layout/booster_conv.py): every bench simulates the
+* extracted netlist, so the schematic carries no wire estimates.
 
 * BIAS
 XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared leg for Is and Ir, 10 uA
@@ -75,8 +72,6 @@ XMRD rsrc f2 vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XCR1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Cr = Cs + Ch
 XCR2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMRR ramp f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset while fire is low
-CWRAMP ramp vss 5f $ wire estimate, 40 um of met1 to three comparators
-CWRSRC rsrc vss 2f $ wire estimate, 15 um of met1
 
 * COMPARATORS
 XKR ramp vh_ref kref vbc f1 f2 vdd vss booster_conv_cmp

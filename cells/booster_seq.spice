@@ -70,7 +70,7 @@ XID4 dn_sb dn_s vdd vss booster_seq_inv
 XPN up dn pulseb vdd vss booster_seq_nor2
 XPI pulseb pulse vdd vss booster_seq_inv
 XSA pulse pa vdd vss booster_seq_stretch plength=0.25 nlength=0.25
-XSB pa pb vdd vss booster_seq_stretch plength=0.35 nlength=0.35
+XSB pa pb vdd vss booster_seq_stretch plength=0.45 nlength=0.45 $ share window: with the drawn share line (10 fF) at ss, 0.35 left Cs 4 % short of sharing
 XSC pb pc vdd vss booster_seq_stretch plength=0.15 nlength=0.15
 XPAB pa pab vdd vss booster_seq_inv
 XPA2 pab pa2 vdd vss booster_seq_inv
@@ -89,7 +89,7 @@ XCSD csreset_b csreset vdd vss booster_seq_inv wn=1 wp=2
 * The falling edge of fire is held back about 0.6 ns at ss, so that a 1.4 ns replay still
 * ends inside a two-period firing at 800 MHz and ss.
 XFS fire fire_s vdd vss booster_seq_stretch plength=0.6 nlength=0.6
-XIF1 fire_s f1 vdd vss booster_seq_inv wn=1 wp=2
+XIF1 fire_s f1 vdd vss booster_seq_inv wn=2 wp=4 $ f1 starts the ramp: the drawn f1 line carries 25 fF, and wn=1 started it late enough to cost 0.13 ns of trip margin at ss
 XIF2 f1 f2 vdd vss booster_seq_inv
 
 * WIDTH LOGIC

@@ -260,5 +260,5 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - 50
      - The drawn comparators' internal nets cross the shared routing channel and carry 11 to 16 fF each, which delays every trip by about 0.6 ns against the end of the firing (transfer trip margin 0.29993 ns, width error 70 ps at tt on the extraction).
      - medium
-     - Open. Each comparator's d1, d2, tail and output are routed inside its guard rings, or the comparator-local tracks share channel rows.
-     - None in CI yet: the main configuration simulates the schematic. The clean-clone run of commit 5cae982 ran the ``transfer`` bench at tt, ss and ff on the extraction (doc/notes/booster_conv-extracted-transfer.md, booster_conv-extracted-signoff.md).
+     - Each comparator's NMOS sit in a row above its PMOS. The tail, d1, d2 and output run in a six-row local channel between the two, and the same net of the three comparators shares a row. This gives 8.0 fF on d2, against 13.9 in the shared channel. The tail is 60 uA, the share window is longer, and the f1 driver is stronger (doc/notes/booster_conv-comparator-local-channel.md, booster_conv-share-and-ramp-start.md).
+     - ``transfer`` bench on the extracted booster_conv in the main configuration, rows ``transfer_trip_margin`` (0.704, 0.353 and 0.644 ns at tt, ss and ff) and ``transfer_width`` (17.3, 32.5 and 20.9 ps). ``conv`` bench in signoff/booster_conv.toml; its slope rows stand on ``signoff/pending`` (doc/notes/booster_conv-slope.md).

@@ -21,7 +21,7 @@ TRANSISTORS = {
     "ramp_source": ("p", 4, 1, 4),
     "ramp_steer": ("p", 1, 0.15, 1),
     "ramp_reset": ("n", 2, 0.15, 1),
-    "cmp_tail": ("p", 4, 0.5, 4),
+    "cmp_tail": ("p", 4, 0.5, 6),         # 60 uA
     "cmp_pair": ("p", 2, 0.15, 2),        # fingers a side, interdigitated ABBA
     "cmp_mirror": ("n", 2, 0.3, 2),       # fingers a side, interdigitated ABBA
     "cmp_out": ("n", 2, 0.15, 1),
@@ -80,6 +80,15 @@ IMPLANT = 0.125
 WELL = 0.18
 TAP_WIDTH = 0.34
 GRID = 0.005
+UP_FIRST = 0.8        # strap top to the first raised bar
+
+# LOCAL CHANNEL OF THE COMPARATORS, bottom to top, by the role of the net: each comparator's
+# own nets share a row with the same nets of the others (their spans do not overlap); d1 and
+# d2 lie nearest the top row, which holds most of their taps; vss and f1 leave on two
+# columns down to the main channel
+LOCAL_ROWS = ["tail", "k", "f1", "vss", "d1", "d2"]
+LOCAL_PITCH = {"d2": 1.0}   # the first-stage output keeps a wider gap
+EXITS = ["vss", "f1"]
 
 
 def snap(value):
@@ -121,8 +130,9 @@ def contact_rows(low, high, side, pitch, edge):
     return [first + k * pitch for k in range(count)]
 
 
-def transistor(library, name, kind, width, length, gates, diffs):
-    """One diffusion with len(gates) fingers; every net leaves on a met3 connector at the bottom."""
+def transistor(library, name, kind, width, length, gates, diffs, up=()):
+    """One diffusion with len(gates) fingers. Every net leaves on a met3 connector at the bottom,
+    except the diffusion nets in up, which leave at the top, over the upper gate strap."""
     if len(gates) != len(diffs) - 1 or not gates:
         raise SystemExit(f"{name}: {len(gates)} gates need {len(gates) + 1} diffusions, not {len(diffs)}")
     cell = library.new_cell(name)
@@ -157,9 +167,11 @@ def transistor(library, name, kind, width, length, gates, diffs):
         connectors.append((bottom_net, contact_x, strap_y))
 
     # source and drain columns
-    nets = list(dict.fromkeys(diffs))
+    nets = list(dict.fromkeys(net for net in diffs if net not in up))
+    raised = list(dict.fromkeys(net for net in diffs if net in up))
     bar_y = {net: BAR_FIRST - BAR_PITCH * k for k, net in enumerate(nets)}
-    floor = bar_y[nets[-1]] - 0.2
+    bar_y.update({net: width + STRAP_GAP + STRAP + UP_FIRST + BAR_PITCH * k for k, net in enumerate(raised)})
+    floor = (bar_y[nets[-1]] if nets else BAR_FIRST) - 0.2
     licons = contact_rows(0, width, 0.17, 0.34, 0.06)
     li_low, li_high = licons[0] - 0.08, licons[-1] + 0.17 + 0.08
     mcons = contact_rows(li_low, li_high, 0.17, 0.36, 0)
@@ -172,7 +184,10 @@ def transistor(library, name, kind, width, length, gates, diffs):
         draw.rect(LI, x0 + 0.06, li_low, x0 + 0.23, li_high)
         for y in mcons:
             draw.rect(MCON, x0 + 0.06, y, x0 + 0.23, y + 0.17)
-        draw.rect(MET1, x0 + 0.015, floor, x0 + 0.275, mcons[-1] + 0.17 + 0.06)
+        if net in up:
+            draw.rect(MET1, x0 + 0.015, mcons[0] - 0.06, x0 + 0.275, bar_y[net] + 0.2)
+        else:
+            draw.rect(MET1, x0 + 0.015, floor, x0 + 0.275, mcons[-1] + 0.17 + 0.06)
         draw.square(VIA1, x0 + SD / 2, bar_y[net], 0.15)
 
     # connector places, clear of the gate connectors
@@ -191,13 +206,31 @@ def transistor(library, name, kind, width, length, gates, diffs):
         draw.stack(x, bar_y[net], bottom="met2")
         connectors.append((net, x, bar_y[net]))
 
+    # raised connectors over the diffusion, clear of each other
+    risers = []
+    for net in raised:
+        xs = [column_x[j] for j, other in enumerate(diffs) if other == net]
+        x = xs[0]
+        while not all(abs(x - other) >= max(CONN_PITCH, spacing(net, other_net)) - 1e-9
+                      for other_net, other in risers):
+            x = snap(x + CONN_PITCH / 2)
+        risers.append((net, x))
+        xs.append(x)
+        draw.rect(MET2, min(xs) - 0.16, bar_y[net] - BAR / 2, max(xs) + 0.16, bar_y[net] + BAR / 2)
+        draw.stack(x, bar_y[net], bottom="met2")
+
     bottom = floor - 1.4
     for net, x, y in connectors:
         draw.rect(MET3, x - CONN / 2, bottom, x + CONN / 2, y + PAD / 2)
-    left = min(-IMPLANT, min(x for _, x, _ in connectors) - CONN / 2)
-    right_edge = max(right + IMPLANT, max(x for _, x, _ in connectors) + CONN / 2)
     top = width + STRAP_GAP + STRAP + 0.1
-    return cell, {"connectors": [(net, x) for net, x, _ in connectors],
+    if raised:
+        top = bar_y[raised[-1]] + PAD / 2 + 0.3
+    for net, x in risers:
+        draw.rect(MET3, x - CONN / 2, bar_y[net] - PAD / 2, x + CONN / 2, top)
+    xs = [x for _, x, _ in connectors] + [x for _, x in risers]
+    left = min(-IMPLANT, min(xs) - CONN / 2)
+    right_edge = max(right + IMPLANT, max(xs) + CONN / 2)
+    return cell, {"connectors": [(net, x) for net, x, _ in connectors], "risers": risers,
                   "box": (left, bottom, right_edge, top), "kind": kind}
 
 
@@ -258,11 +291,17 @@ def guard_ring(draw, x0, y0, x1, y1, kind, open_side):
 
 # NETLIST OF THE DRAWN CORE
 
+def source(kind_name, gate, out):
+    """A current source of the table's fingers, drains between vdd columns."""
+    fingers = TRANSISTORS[kind_name][3]
+    return (kind_name, [gate] * fingers, [("vdd", out)[k % 2] for k in range(fingers + 1)])
+
+
 def converter_devices(side):
     steer_s, steer_sb = ("vss", "vdd") if side == "ref" else (f"{side}_s", f"{side}_sb")
     src, cs, vh = f"src_{side}", f"cs_{side}", f"vh_{side}"
     return (
-        [("tvc_source", ["vbp"] * 4, ["vdd", src, "vdd", src, "vdd"]),
+        [source("tvc_source", "vbp", src),
          ("tvc_steer", [steer_sb, steer_s], [cs, src, "vss"])],
         [("tvc_reset", ["csreset"], ["v0", cs]),
          ("tvc_share", ["share", "chreset"], [cs, vh, "vss"])],
@@ -270,13 +309,16 @@ def converter_devices(side):
 
 
 def comparator_devices(side):
+    """The PMOS sit in the lower row and raise the comparator's own nets (tail, d1, d2, out)
+    into the local channel above them; the NMOS sit in the top row over that channel."""
     out, inn = {"ref": "kref", "up": "kup", "dn": "kdn"}[side], f"vh_{side}"
     tail, d1, d2 = f"tail_{side}", f"d1_{side}", f"d2_{side}"
+    local = (tail, d1, d2, out)
     return (
-        [("cmp_tail", ["vbc"] * 4, ["vdd", tail, "vdd", tail, "vdd"]),
-         ("cmp_pair", ["ramp", inn, inn, "ramp"], [d1, tail, d2, tail, d1]),
-         ("cmp_pullup", ["vbc"], ["vdd", out]),
-         ("cmp_preset", ["f2"], ["vdd", out])],
+        [source("cmp_tail", "vbc", tail) + (local,),
+         ("cmp_pair", ["ramp", inn, inn, "ramp"], [d1, tail, d2, tail, d1], local),
+         ("cmp_pullup", ["vbc"], ["vdd", out], local),
+         ("cmp_preset", ["f2"], ["vdd", out], local)],
         [("cmp_mirror", [d1] * 4, [d1, "vss", d2, "vss", d1]),
          ("cmp_out", [d2], ["vss", out]),
          ("cmp_release", ["f1"], ["vss", d2])],
@@ -294,7 +336,7 @@ def groups():
         found.append((f"tvc_{side}", *converter_devices(side), False))
     found.append(("array", [], [], False))
     found.append(("ramp",
-                  [("ramp_source", ["vbp"] * 4, ["vdd", "rsrc", "vdd", "rsrc", "vdd"]),
+                  [source("ramp_source", "vbp", "rsrc"),
                    ("ramp_steer", ["f1", "f2"], ["ramp", "rsrc", "vss"])],
                   [("ramp_reset", ["f1"], ["ramp", "vss"])], False))
     for side in ("ref", "up", "dn"):
@@ -428,6 +470,38 @@ def free_column(verticals, track_x, net, low, high):
     raise SystemExit(f"no free column for {net}")
 
 
+def local_role(net):
+    return "k" if net in ("kref", "kup", "kdn") else net.split("_")[0]
+
+
+def local_rows():
+    """Height of each row of the comparators' local channel above its lowest row."""
+    rows, at = {}, 0.0
+    for k, role in enumerate(LOCAL_ROWS):
+        if k:
+            at += max(LOCAL_PITCH.get(role, TRACK_PITCH), LOCAL_PITCH.get(LOCAL_ROWS[k - 1], TRACK_PITCH))
+        rows[role] = at
+    return rows
+
+
+def local_clash(cells, start, risers):
+    """True where a top-row connector would pass a riser of another net: a riser runs up to its
+    row, a top-row connector down to its row, so the two meet in height unless the top-row row
+    lies a pad and a met3 gap above the riser's."""
+    rows = local_rows()
+    cursor = start
+    for _, info in cells:
+        left, _, right, _ = info["box"]
+        for net, cx in info["connectors"]:
+            gx = cursor - left + cx
+            for other, rx in risers:
+                meet = rows[local_role(net)] - rows[local_role(other)] < PAD + 0.3
+                if net != other and meet and abs(gx - rx) < CONN + 0.3:
+                    return True
+        cursor += right - left + 1.0
+    return False
+
+
 def build(path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell("booster_conv")
@@ -436,31 +510,42 @@ def build(path):
     # DEVICES
     made = {}
 
-    def device(entry, flip):
-        kind_name, gates, diffs = entry
+    def device(entry):
+        kind_name, gates, diffs, *raised = entry
+        up = tuple(raised[0]) if raised else ()
         kind, width, length, fingers = TRANSISTORS[kind_name]
-        key = (kind_name, tuple(gates), tuple(diffs))
+        key = (kind_name, tuple(gates), tuple(diffs), up)
         if key not in made:
             name = f"{kind_name}_{len(made)}"
-            made[key] = transistor(library, name, kind, width, length, gates, diffs)
+            made[key] = transistor(library, name, kind, width, length, gates, diffs, up)
         return made[key]
 
-    placed = {"p": [], "n": []}
+    placed = {"p": [], "n": [], "t": []}
     rings = []
+    exit_x = []
     x = 2.0
     for name, p_devices, n_devices, ringed in groups():
         if name == "array":
             cap_x = x + 1.6
             x = cap_x + ARRAY_WIDTH + 3.0
             continue
+        if ringed and not exit_x:
+            # the local channel's vss and f1 leave here, down to the main channel
+            exit_x = [x + k * 1.0 for k in range(len(EXITS))]
+            x = exit_x[-1] + 1.5
         start = x + (1.2 if ringed else 0)
         widths = []
-        for row, entries in (("p", p_devices), ("n", n_devices)):
-            cursor = start
-            for entry in entries:
-                cell, info = device(entry, row == "n")
+        risers = []
+        for row, entries in (("p", p_devices), ("t" if ringed else "n", n_devices)):
+            cells = [device(entry) for entry in entries]
+            shift = 0.0
+            while row == "t" and local_clash(cells, start + shift, risers):
+                shift = snap(shift + 0.05)
+            cursor = start + shift
+            for cell, info in cells:
                 left, bottom, right, _ = info["box"]
                 placed[row].append((cell, info, cursor - left))
+                risers += [(net, cursor - left + rx) for net, rx in info["risers"]]
                 cursor += right - left + 1.0
             widths.append(cursor - 1.0)
         end = max(widths)
@@ -498,6 +583,16 @@ def build(path):
         track_y[("n", net)] = channel_bottom + 0.5 + lower[-1] - at
     p_base = channel_top + 0.6
     n_base = channel_bottom - 0.6
+    p_top = p_base + max(p_heights) + 0.6
+    local_bottom = p_top + TAP_WIDTH + WELL + 1.0
+    rows = local_rows()
+    local_nets = ({net for _, info, _ in placed["t"] for net, _ in info["connectors"]}
+                  | {net for _, info, _ in placed["p"] for net, _ in info["risers"]} | set(EXITS))
+    for net in sorted(local_nets):
+        if local_role(net) not in rows:
+            raise SystemExit(f"no local row for {net}")
+        track_y[("t", net)] = local_bottom + rows[local_role(net)]
+    t_base = local_bottom + max(local_rows().values()) + 0.8
     track_x = {}
     verticals = []
 
@@ -505,7 +600,20 @@ def build(path):
         low, high = track_x.get((half, net), (x, x))
         track_x[(half, net)] = (min(low, x), max(high, x))
 
-    for row, base, sign in (("p", p_base, 1), ("n", n_base, -1)):
+    vias = {}
+
+    def landing(half, net, gx, ty):
+        # a column that lands next to a via of its own track joins that via on met3
+        near = [x for x in vias.get((half, net), []) if abs(x - gx) < 0.6]
+        if near:
+            draw.rect(MET3, min(near[0], gx) - CONN / 2, ty - PAD / 2, max(near[0], gx) + CONN / 2, ty + PAD / 2)
+        else:
+            draw.square(VIA2, gx, ty, 0.2)
+            vias.setdefault((half, net), []).append(gx)
+        draw.rect(MET2, gx - 0.185, ty - TRACK / 2, gx + 0.185, ty + TRACK / 2)
+        reach(half, net, gx)
+
+    for row, base, sign in (("p", p_base, 1), ("n", n_base, -1), ("t", t_base, 1)):
         for cell, info, offset in placed[row]:
             bottom = info["box"][1]
             origin_y = base - sign * bottom
@@ -515,31 +623,43 @@ def build(path):
                 ty = track_y[(row, net)]
                 draw.rect(MET3, gx - CONN / 2, base, gx + CONN / 2, ty - sign * (PAD / 2))
                 verticals.append((gx, min(base, ty - sign * PAD / 2), max(base, ty - sign * PAD / 2), net))
-                draw.square(VIA2, gx, ty, 0.2)
-                draw.rect(MET2, gx - 0.185, ty - TRACK / 2, gx + 0.185, ty + TRACK / 2)
-                reach(row, net, gx)
+                landing(row, net, gx, ty)
+            for net, rx in info["risers"]:
+                # up from the device's top into the local channel
+                gx, low, ty = offset + rx, origin_y + info["box"][3], track_y[("t", net)]
+                draw.rect(MET3, gx - CONN / 2, low, gx + CONN / 2, ty + PAD / 2)
+                verticals.append((gx, low, ty + PAD / 2, net))
+                landing("t", net, gx, ty)
+    for net, gx in zip(EXITS, exit_x):
+        low, high = track_y[("p", net)], track_y[("t", net)]
+        draw.rect(MET3, gx - CONN / 2, low - PAD / 2, gx + CONN / 2, high + PAD / 2)
+        verticals.append((gx, low - PAD / 2, high + PAD / 2, net))
+        landing("p", net, gx, low)
+        landing("t", net, gx, high)
 
     # WELLS AND TAPS
     row_left = 1.0
     row_right = max([offset + info["box"][2] for row in placed for _, info, offset in placed[row]]
                     + [right for _, right in rings]) + 1.0
-    p_top = p_base + max(p_heights) + 0.6
     n_bottom = n_base - max(n_heights) - 0.6
+    t_heights = [info["box"][3] - info["box"][1] for _, info, _ in placed["t"]]
+    t_top = t_base + max(t_heights) + 0.6
+    ring_left, ring_right = rings[0][0], rings[-1][1]
     tap_strip(draw, row_left, p_top, row_right, p_top + TAP_WIDTH, "n")
     tap_strip(draw, row_left, n_bottom - TAP_WIDTH, row_right, n_bottom, "p")
+    tap_strip(draw, ring_left, t_top, ring_right, t_top + TAP_WIDTH, "p")
     for left, right in rings:
         guard_ring(draw, left, p_base + 0.3, right, p_top, "n", "top")
-        guard_ring(draw, left, n_bottom, right, n_base - 0.3, "p", "bottom")
+        guard_ring(draw, left, t_base + 0.3, right, t_top, "p", "top")
     draw.rect(NWELL, row_left - WELL - 0.2, p_base - 0.1, row_right + WELL + 0.2, p_top + TAP_WIDTH + WELL + 0.2)
-    for row, y, net in (("p", p_top + TAP_WIDTH / 2, "vdd"), ("n", n_bottom - TAP_WIDTH / 2, "vss")):
-        gx = row_left + 0.3
-        draw.stack(gx, y, bottom="met1")
+    for row, x, y, net in (("p", row_left + 0.3, p_top + TAP_WIDTH / 2, "vdd"),
+                           ("n", row_left + 0.3, n_bottom - TAP_WIDTH / 2, "vss"),
+                           ("t", ring_left + 0.3, t_top + TAP_WIDTH / 2, "vss")):
+        draw.stack(x, y, bottom="met1")
         ty = track_y[(row, net)]
-        draw.rect(MET3, gx - CONN / 2, min(y, ty) - PAD / 2, gx + CONN / 2, max(y, ty) + PAD / 2)
-        verticals.append((gx, min(y, ty) - PAD / 2, max(y, ty) + PAD / 2, net))
-        draw.square(VIA2, gx, ty, 0.2)
-        draw.rect(MET2, gx - 0.185, ty - TRACK / 2, gx + 0.185, ty + TRACK / 2)
-        reach(row, net, gx)
+        draw.rect(MET3, x - CONN / 2, min(y, ty) - PAD / 2, x + CONN / 2, max(y, ty) + PAD / 2)
+        verticals.append((x, min(y, ty) - PAD / 2, max(y, ty) + PAD / 2, net))
+        landing(row, net, x, ty)
 
     # CAPACITORS
     cap_y = p_base + 3.0
@@ -584,8 +704,8 @@ def build(path):
 
     # PORTS
     for net in PORTS:
-        half = "p" if ("p", net) in track_x else "n"
-        if (half, net) not in track_x:
+        half = next((half for half in ("p", "n", "t") if (half, net) in track_x), None)
+        if half is None:
             raise SystemExit(f"port {net} has no track")
         low, _ = track_x[(half, net)]
         ty = track_y[(half, net)]

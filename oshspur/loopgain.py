@@ -8,6 +8,10 @@ GAIN_RANGE = (0.25, 4.0)
 GRID = 121
 STEP_TOLERANCE = 0.2  # the first error may miss the nominal step by this fraction
 LOOP_KEYS = ("icp", "kvco", "n", "r1", "c1", "c2", "delays")
+# A firing's charge may land after the next reference edge (the booster's last firing lands
+# up to 21 ns after its own edge on the extracted core); it then moves only the edges after
+# that one. A charge two periods late would mean a converter that holds a sample too long.
+MAX_DELAY_PERIODS = 2
 
 
 def _loop(loop):
@@ -19,15 +23,17 @@ def _loop(loop):
         raise ValueError(f"linear loop values must be positive and finite: {values}")
     delays = np.asarray(loop["delays"], float)
     period = float(loop.get("period", PERIOD))
-    if delays.ndim != 1 or delays.size == 0 or np.any(~np.isfinite(delays)) or np.any(delays < 0) or np.any(delays >= period):
-        raise ValueError(f"charge delays must lie inside one reference period: {loop['delays']}")
+    if (delays.ndim != 1 or delays.size == 0 or np.any(~np.isfinite(delays)) or np.any(delays < 0)
+            or np.any(delays >= MAX_DELAY_PERIODS * period)):
+        raise ValueError(f"charge delays must lie inside {MAX_DELAY_PERIODS} reference periods: {loop['delays']}")
     return values, delays, period
 
 
 def response_matrix(loop, times):
     """Edge shift at each reference edge per coulomb of each earlier cycle's charge, in s per C at unit loop gain.
 
-    A cycle's charge lands in equal parts at each of the loop's delays after its reference edge.
+    A cycle's charge lands in equal parts at each of the loop's delays after its reference edge;
+    a part whose delay passes the next edge counts from the first edge after it lands.
     The filter is R1 in series with C1, beside C2, and the ring moves fb by -Kvco/f times the
     integral of vctrl.
     """

@@ -77,8 +77,60 @@ def test_core_pairs_share_the_centre():
 def test_interdigitated_pair_alternates_abba():
     module = load()
     devices, _ = module.comparator_devices("up")
-    gates = dict((name, gates) for name, gates, _ in devices)["cmp_pair"]
+    gates = dict((name, gates) for name, gates, *_ in devices)["cmp_pair"]
     assert gates == ["ramp", "vh_up", "vh_up", "ramp"]
+
+
+def test_comparator_nets_stay_local():
+    # the PMOS raise tail, d1, d2 and the output; the NMOS sit in the top row
+    module = load()
+    p_devices, n_devices = module.comparator_devices("up")
+    for name, gates, diffs, raised in p_devices:
+        assert set(raised) == {"tail_up", "d1_up", "d2_up", "kup"}
+    top_nets = {net for _, gates, diffs in n_devices for net in gates + diffs}
+    assert top_nets == {"d1_up", "d2_up", "kup", "vss", "f1"}
+
+
+def test_source_fingers_follow_the_table():
+    module = load()
+    name, gates, diffs = module.source("cmp_tail", "vbc", "tail_up")
+    fingers = module.TRANSISTORS["cmp_tail"][3]
+    assert gates == ["vbc"] * fingers and len(diffs) == fingers + 1
+    assert diffs[0] == "vdd" and diffs[1] == "tail_up"
+    assert diffs.count("tail_up") == fingers // 2 + fingers % 2
+
+
+def test_raised_nets_leave_at_the_top():
+    module = load()
+    kind, width, length, _ = module.TRANSISTORS["cmp_pair"]
+    cell, info = module.transistor(gdstk.Library(), "pair", kind, width, length,
+                                   ["ramp", "vh_up", "vh_up", "ramp"], ["d1", "tail", "d2", "tail", "d1"],
+                                   up=("d1", "tail", "d2"))
+    assert sorted(net for net, _ in info["connectors"]) == ["ramp", "vh_up"]
+    assert sorted(net for net, _ in info["risers"]) == ["d1", "d2", "tail"]
+    places = [x for _, x in info["risers"]]
+    assert min(abs(a - b) for a in places for b in places if a != b) >= module.CONN_PITCH - 1e-9
+    # the risers' met3 ends at the box top, above the upper gate strap
+    top = info["box"][3]
+    met3 = [p.bounding_box() for p in cell.get_polygons(layer=module.MET3[0], datatype=module.MET3[1])]
+    assert sum(1 for (x0, y0), (x1, y1) in met3 if abs(y1 - top) < 1e-6) == 3
+    assert top > width + module.STRAP_GAP + module.STRAP
+
+
+def test_local_clash_sees_a_riser_under_a_lower_row():
+    module = load()
+    kind, width, length, _ = module.TRANSISTORS["cmp_out"]
+    cell, info = module.transistor(gdstk.Library(), "out", kind, width, length, ["d2_up"], ["vss", "kup"])
+    left = info["box"][0]
+    x = dict(info["connectors"])["kup"] - left
+    rows = module.local_rows()
+    assert rows["d2"] - rows["k"] >= module.PAD + 0.3
+    # a d2 riser runs up past the k row, so a k connector right over it clashes
+    assert module.local_clash([(cell, info)], 0.0, [("d2_up", x)])
+    # the same riser one connector pitch and a gap away does not
+    assert not module.local_clash([(cell, info)], 0.0, [("d2_up", x + 5.0)])
+    # nor does a riser of the connector's own net
+    assert not module.local_clash([(cell, info)], 0.0, [("kup", x)])
 
 
 def test_gate_width_and_length_follow_the_table(tmp_path):

@@ -59,12 +59,32 @@ def test_late_feedback_is_pulled_in():
 
 
 def test_charge_lands_after_its_own_edge():
-    # Packets delayed past the next edge would not move it; a delay inside the period must
+    # A delay inside the period moves the next edge, less the later the charge lands
     early = loopgain.unit_response(LOOP | {"delays": [1e-9]}, np.array([0.0, PERIOD]))
     late = loopgain.unit_response(LOOP | {"delays": [19e-9]}, np.array([0.0, PERIOD]))
     assert early[1] < late[1] < 1.0
-    with pytest.raises(ValueError, match="inside one reference period"):
-        loopgain.unit_response(LOOP | {"delays": [21e-9]}, np.array([0.0, PERIOD]))
+
+
+def test_charge_past_the_next_edge_moves_only_later_edges():
+    times = np.array([0.0, PERIOD, 2 * PERIOD])
+    past = loopgain.unit_response(LOOP | {"delays": [21e-9]}, times)
+    assert past[1] == 1.0
+    assert past[2] < 1.0
+    # the same charge landing 1 ns later moves the third edge less
+    later = loopgain.unit_response(LOOP | {"delays": [22e-9]}, times)
+    assert past[2] < later[2] < 1.0
+    # delays of 19 and 21 ns in both orders give the same loop
+    both = loopgain.unit_response(LOOP | {"delays": [19e-9, 21e-9]}, times)
+    swapped = loopgain.unit_response(LOOP | {"delays": [21e-9, 19e-9]}, times)
+    assert both == pytest.approx(swapped)
+    assert 1.0 > both[1] > loopgain.unit_response(LOOP | {"delays": [19e-9]}, times)[1]
+
+
+def test_charge_two_periods_late_is_refused():
+    with pytest.raises(ValueError, match="inside 2 reference periods"):
+        loopgain.unit_response(LOOP | {"delays": [40e-9]}, np.array([0.0, PERIOD]))
+    with pytest.raises(ValueError, match="inside 2 reference periods"):
+        loopgain.unit_response(LOOP | {"delays": [-1e-9]}, np.array([0.0, PERIOD]))
 
 
 def test_settled_error_is_the_end_point():

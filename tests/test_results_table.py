@@ -219,6 +219,14 @@ def test_settling_run_is_named_in_the_source(tmp_path):
     assert line_of(text, "phase_margin").endswith("| model | model |")
 
 
+def test_drawn_cell_of_a_schematic_bench_is_named(tmp_path):
+    config, run = write_run(tmp_path)
+    config.write_text("[[cell]]\nname = \"vco\"\nlayout = \"build/vco.gds\"\n" + config.read_text())
+    assert line_of(table(config, run), "lock").endswith("| loop | schematic with vco extracted, fitted ring at ss |")
+    # a bench without the drawn cell keeps the plain source
+    assert line_of(table(config, run), "static_phase").endswith("| offset | schematic |")
+
+
 def test_loop_log_without_its_run_form_fails(tmp_path):
     config, run = write_run(tmp_path)
     (run / "spec/loop/ss/command.log").write_text("lock_error_ps = 25.66\n")

@@ -219,10 +219,14 @@ def source(row, figured, benches, laid_out, netlists, spec):
         return ""
     if netlists - set(NETLISTS):
         raise ValueError(f"bench {bench} gives netlist {sorted(netlists - set(NETLISTS))}, whose source the table does not know")
+    drawn = sorted(set(benches[bench].get("cell", [])) & laid_out)
     if netlists:
         text = ", ".join(NETLISTS[netlist] for netlist in sorted(netlists))
+        # signoff names a bench's netlist "schematic" while any of its cells is one
+        if drawn and "layout" not in netlists:
+            text += f" with {', '.join(drawn)} extracted"
     else:
-        text = "extracted layout" if set(benches[bench].get("cell", [])) & laid_out else "schematic"
+        text = "extracted layout" if drawn else "schematic"
     if row["figure"] in SETTLING:
         fitted = [corner for corner in figured if run_form(spec / bench / point_folder(corner)) == "settling"]
         if fitted:

@@ -35,7 +35,7 @@ ref 50M --->| pfd  |-------->| booster_conv     |-------->| cp |----+--->| vco |
 | fbdiv | TSPC synchronous counter, terminal count decoded a cycle early |
 | outbuf | CMOS output buffer with switched-load duty corrector and its comparator |
 
-The analog top `cells/pll.spice` instantiates the cells with estimated wire loads on every net between them. booster_conv is drawn by `layout/booster_conv.py` (gdstk, `make layout`, 262.4 by 107.8 um, 28,299 um2) and passes DRC and the conv rows on its extraction in `signoff/booster_conv.toml`. The benches of the main configuration still simulate its schematic, because their first run on the extraction failed (doc/notes/booster_conv-extracted-signoff.md). The logic's ports and registers are in `doc/logic.md`, the model in `doc/model.md`, and the design review in `doc/design_review.rst`.
+The analog top `cells/pll.spice` instantiates the cells with estimated wire loads on every net between them. booster_conv is drawn by `layout/booster_conv.py` (gdstk, `make layout`, 251.6 by 97.3 um, 24,490 um2, 790 fF of extracted wiring). It passes DRC (KLayout deck and Magic's full rules) and LVS in `signoff/booster_conv.toml`, and every bench of the main configuration that holds it simulates its extraction (capacitance only) beside the other cells' schematics (doc/booster_conv.md, doc/notes/booster_conv-extracted-signoff.md). The other blocks are not drawn. The logic's ports and registers are in `doc/logic.md`, the model in `doc/model.md`, and the design review in `doc/design_review.rst`.
 
 ## Key figures
 

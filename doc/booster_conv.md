@@ -115,44 +115,46 @@ The same samples give no figure as in the sign-off run of d1632c9 (tt 1, ss 1, 4
 
 ## Layout
 
-The analog core is drawn by layout/booster_conv.py with gdstk (`make layout` writes build/layout/booster_conv.gds). Every transistor size and the MIM unit side and counts come from the tables at the top of the script.
+The analog core is drawn by layout/booster_conv.py with gdstk (`make layout` writes build/layout/booster_conv.gds). Every transistor size and the MIM unit side and counts come from the tables at the top of the script, and a source's fingers follow its table entry.
 
-- The PMOS devices sit in one row inside a single n-well and the NMOS devices in a row below, with a routing channel between them. Each net leaves its device on a met3 column and runs along the channel on met2.
+- The PMOS devices sit in one row inside a single n-well and the NMOS devices of the bias, converters and ramp in a row below, with a routing channel between them. Each net leaves its device on a met3 column and runs along the channel on met2.
 - From left to right the rows hold the bias leg, the up, dn and reference converters, the MIM array, the ramp and the three comparators. The array stands in a gap of the rows above the channel, so the Cs and hold tracks run only from their converters to the array and on to their comparators.
 - Cs, Ch and the two Cr halves form one 5 by 5 array of 7 um units. Each converter's Cs and Ch sit on opposite sides of the centre, as do the two Cr halves, and the outer ring and the centre unit are dummies tied to vss. The V0 reservoir and the two bias decoupling capacitors stand right of the rows.
 - The up, dn and reference converters are the same cells placed side by side.
-- The input pairs and the current mirrors of the comparators are interdigitated as ABBA, two fingers a side. Each comparator has an n-tap ring around its PMOS devices and a p-tap ring around its NMOS devices.
+- Each comparator keeps its own nets local. Its PMOS (tail, input pair, pull-up, preset) sit in the PMOS row and bring the tail, d1, d2 and the output out at the top of the device. Its NMOS (mirror, output, release) sit in a third row above, outside the n-well. A six-row local channel lies between the two, and the same net of the three comparators shares a row. vss and f1 come down to the main channel on two columns left of the first comparator (doc/notes/booster_conv-comparator-local-channel.md).
+- The input pairs and the current mirrors are interdigitated as ABBA, two fingers a side. Each comparator has an n-tap ring around its PMOS and a p-tap ring around its NMOS.
 - In the channel the ramp, hold and Cs tracks meet in the middle at 1.5 um pitch. The switch controls run at the outer edges, and the bias and supply tracks lie between the two groups.
-- Every met3 column keeps 1.5 um from a ramp, hold, Cs or first-stage output (d2) column of another net, inside a transistor and across the channel. A comparator that trips would otherwise kick the ramp and shift every later trip.
-- The ramp tracks are 0.6 um wide and run from the left edge of the rows to 62 um past the last comparator. Their length sets the ramp's wiring against the Cs and hold wiring of one converter, which keeps the gain at every capacitor corner.
+- Every met3 column keeps 1.5 um from a ramp, hold, Cs or first-stage output (d2) column of another net. A comparator that trips would otherwise kick the ramp and shift every later trip.
+- The ramp tracks are 0.6 um wide and run from the left edge of the rows to 62 um past the last comparator.
 
 ![booster_conv layout](plots/booster_conv_layout.png)
 
-The picture is drawn from the GDS by tools/plot_layout.py (`make layout-plot`). The cell measures 262.4 by 107.8 um, or 28,299 um2 (booster_conv.area_um2 from signoff's LVS).
+The picture is drawn from the GDS by tools/plot_layout.py (`make layout-plot`). The cell measures 251.6 by 97.3 um, or 24,490 um2 (booster_conv.area_um2 from signoff's LVS). The first drawn core, with the comparators' nets in the shared channel, measured 262.4 by 107.8 um (28,299 um2).
 
-The drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules. LVS matched the schematic without its wire estimates (81 devices, 38 nets and 16 ports in netgen's count, run of commit 5cae982). The schematic keeps those estimates while the main configuration simulates it, so LVS in signoff/booster_conv.toml stands on signoff/pending.
+In signoff/booster_conv.toml the drawn cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic, which carries no wire estimates. The planted fault layout_ramp_unit_left_out (tests/faults/), a patch to the script that draws one ramp unit of the array as a dummy, is caught by LVS.
 
-The extraction (capacitance only) gives these totals on the nets that set the gain:
+The extraction (capacitance only) holds 790.3 fF of wiring (booster_conv.wiring_fF from signoff's pex). On the nets that set the gain and the trips (`signoff extract signoff/booster_conv.toml booster_conv`, summed over every capacitor of the net):
 
 | Net | Extracted wiring (fF) |
 |---|---|
-| Cs of up, dn, reference | 29.0, 23.2, 28.1 |
-| hold of up, dn, reference (vh_up, vh_dn, vh_ref) | 30.3, 36.3, 29.5 |
-| ramp | 64.6 |
+| Cs of up, dn, reference | 27.3, 21.3, 25.8 |
+| hold of up, dn, reference (vh_up, vh_dn, vh_ref) | 27.9, 33.6, 27.7 |
+| ramp | 59.3 |
+| comparator d1, d2, tail, output (up comparator) | 8.8, 8.0, 8.4, 5.4 |
+| share, chreset, f1, f2 | 10.3, 10.6, 24.9, 17.7 |
 
-Between the hold and Cs nets of different converters it puts 1.5 to 4.6 fF, the largest between vh_up and the reference Cs where two array lanes run side by side, and 1.6 fF between f1 and the ramp.
+The main configuration gives booster_conv its layout key, so every bench that holds the cell simulates this extraction beside the other cells' schematics. The figures of the final core, from the sign-off runs of signoff/oshspur.toml and signoff/booster_conv.toml on the working tree that became this commit (doc/notes/booster_conv-extracted-signoff.md gives every row before and after):
 
-The gain is the ramp's total capacitance over the sum of the Cs and Ch totals. The ramp holds about 5 fF more wiring than the Cs and hold nets of the up or dn converter together. That margin makes up for the kicks that a tripping comparator still gives the ramp through its devices and the remaining wiring (doc/notes/booster_conv-layout-gain.md).
+| Figure, extracted core | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| transfer_trip_margin (ns) | 0.704 | 0.353 | 0.644 | at least 0.3 |
+| transfer_width (ps) | 17.3 | 32.5 | 20.9 | at most 50 |
+| transfer_share_margin (ns) | 0.948 | 0.833 | 1.291 | at least 0.3 |
+| conv_gain_up | 1.057 | 1.078 | 1.037 | 0.97 to 1.03, missed |
+| conv_gain_dn | 1.050 | 1.082 | 1.026 | 0.97 to 1.03, missed at tt and ss |
+| conv_gain_match (%) | 0.74 | 0.31 | 1.09 | at most 2 |
+| conv_linear (ps) | 7.8 | 7.3 | 10.8 | at most 25 |
 
-signoff/booster_conv.toml runs the conv bench (benches/conv.sp, with booster_seq as a schematic beside the core) on the extracted core at tt, ss and ff:
+Three changes to the circuit came with the drawn core (doc/notes/booster_conv-share-and-ramp-start.md): the comparator tail is 60 uA (six 4/0.5 fingers), the share window's stretch stage in booster_seq uses 0.45 um devices, and the f1 driver is twice as strong. The converter's slope stays above 1.03; three attempts to bring it down each moved transfer_width past its limit or left ss over (doc/notes/booster_conv-slope.md), so conv_gain_up and conv_gain_dn stand on signoff/pending.
 
-| Figure, extracted core | tt | ss | ff | First drawn core (tt, ss, ff) | Schematic (tt, ss, ff) |
-|---|---|---|---|---|---|
-| conv_gain_up | 1.019 | 0.988 | 1.002 | 0.934, 0.904, 0.904 | 1.000, 1.006, 0.993 |
-| conv_gain_dn | 1.006 | 0.978 | 0.986 | 0.927, 0.904, 0.895 | 1.005, 1.014, 0.996 |
-| conv_gain_match_pct | 1.29 | 0.94 | 1.60 | 0.80, 0.02, 0.95 | 0.45, 0.73, 0.28 |
-| conv_linear (ps) | 7.5 | 20.8 | 13.6 | | |
-
-These figures come from the extracted layout (`signoff run signoff/booster_conv.toml -j 2`, 4.3 CPU minutes for the three conv runs). The first drawn core's figures come from the same run on commit e5f2f83.
-
-A sign-off run with the extraction in the main configuration (commit 5cae982) failed: the comparators, slowed by the wiring of their own nets, trip after the firing has ended at ss (transfer trip margin -0.571 ns), the fitted latency pushed the fourth firing's charge past one reference period in the loop bench's linear loop, and the fault booster_ramp_units, a schematic patch, no longer showed. The main configuration therefore simulates the schematic. doc/notes/booster_conv-extracted-signoff.md gives every row that moved in that run, and doc/notes/booster_conv-extracted-transfer.md the comparators' wiring.
+The first sign-off run with the extraction in the main configuration (commit 5cae982) had failed: the comparators, slowed by the wiring of their own nets in the shared channel, tripped after the firing had ended at ss (transfer trip margin -0.571 ns), the fitted latency pushed the fourth firing's charge past one reference period, which the loop bench's linear loop then refused, and the fault booster_ramp_units, a schematic patch, no longer showed. The local channel, the three circuit changes, a linear loop that lets a firing's charge land after the next reference edge (oshspur/loopgain.py, up to two periods; at ss the fourth firing lands 20.0 ns after its edge), and the ramp fault patched into both the schematic and the layout table closed these (doc/notes/booster_conv-extracted-signoff.md).

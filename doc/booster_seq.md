@@ -10,9 +10,9 @@ Each detector pulse passes four inverters to become up_s and up_sb (dn_s and dn_
 - share from there until the second stretch output falls, which moves the sample from Cs onto Ch;
 - csreset from the fall of the third stretch output until the next pulse starts, which holds Cs at V0.
 
-A stretch cell passes rising edges through two fast gates and holds falling edges back with its long-channel devices (0.25, 0.35 and 0.15 um in the chain, 0.6 um on fire), so a 0.1 ns input pulse is never swallowed.
+A stretch cell passes rising edges through two fast gates and holds falling edges back with its long-channel devices (0.25, 0.45 and 0.15 um in the chain, 0.6 um on fire; the share window's 0.45 um stage was 0.35 until the drawn share line left Cs 4 % short of sharing at ss, doc/notes/booster_conv-share-and-ramp-start.md), so a 0.1 ns input pulse is never swallowed.
 
-fire passes a stretch cell and two inverters to become f1 (inverted) and f2. The width gates are NAND3 gates of the inverted reference trip, the buffered up or dn trip and f2, so up4 runs from the reference trip to the up trip while fire is high, and dn4 the same with the dn trip. The gate on f2 is needed because the falling ramp releases the up comparator before the reference one. With bypass high the output mux passes up and dn straight to up4 and dn4.
+fire passes a stretch cell and two inverters to become f1 (inverted) and f2. The f1 inverter is twice the others' f2 size (wn=2, wp=4): f1 starts the ramp, and its drawn line carries 25 fF. The width gates are NAND3 gates of the inverted reference trip, the buffered up or dn trip and f2, so up4 runs from the reference trip to the up trip while fire is high, and dn4 the same with the dn trip. The gate on f2 is needed because the falling ramp releases the up comparator before the reference one. With bypass high the output mux passes up and dn straight to up4 and dn4.
 
 ## Ports
 
