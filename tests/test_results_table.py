@@ -227,6 +227,21 @@ def test_drawn_cell_of_a_schematic_bench_is_named(tmp_path):
     assert line_of(table(config, run), "static_phase").endswith("| offset | schematic |")
 
 
+def test_drawn_cell_of_a_row_without_values_is_named(tmp_path):
+    # static_phase has no value in values.csv here, so its source comes from the bench's cells
+    config, run = write_run(tmp_path)
+    values = "\n".join(line for line in (run / "spec/values.csv").read_text().splitlines()
+                       if not line.startswith("static_phase,")) + "\n"
+    (run / "spec/values.csv").write_text(values)
+    config.write_text(config.read_text().replace('cell = ["cp"]\n\n[[bench]]\nname = "loop"',
+                                                 'cell = ["cp", "vco"]\n\n[[bench]]\nname = "loop"'))
+    config.write_text("[[cell]]\nname = \"vco\"\nlayout = \"build/vco.gds\"\n" + config.read_text())
+    assert line_of(table(config, run), "static_phase").endswith("| offset | schematic with vco extracted |")
+    config.write_text(config.read_text().replace('cell = ["cp", "vco"]\n\n[[bench]]\nname = "loop"',
+                                                 'cell = ["vco"]\n\n[[bench]]\nname = "loop"'))
+    assert line_of(table(config, run), "static_phase").endswith("| offset | extracted layout |")
+
+
 def test_loop_log_without_its_run_form_fails(tmp_path):
     config, run = write_run(tmp_path)
     (run / "spec/loop/ss/command.log").write_text("lock_error_ps = 25.66\n")
@@ -295,3 +310,12 @@ def test_project_configuration_has_its_corners_and_rows():
     assert corners == ["tt", "ss", "ff"]
     assert {"static_phase", "lock", "crossing_preset_cold"} <= {row["name"] for row in rows}
     assert "loop" in benches and "crossings" in benches
+
+
+def test_deck_cells_come_from_its_includes(tmp_path):
+    deck = tmp_path / "conv.sp"
+    deck.write_text("title\n.include ../cells/booster_conv.spice\n.INCLUDE ../cells/booster_seq.spice\n"
+                    ".include firing_codes.spice\n* .include ../cells/vco.spice\n")
+    assert results_table.deck_cells(deck) == ["booster_conv", "booster_seq"]
+    with pytest.raises(OSError):
+        results_table.deck_cells(tmp_path / "missing.sp")

@@ -38,10 +38,18 @@ def configuration(config):
     rows = [row for part in parts for row in part.get("spec", [])]
     corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
     benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
+    for bench in benches.values():
+        if "deck" in bench and "cell" not in bench:
+            bench["cell"] = deck_cells(ROOT / bench["deck"])
     laid_out = {cell["name"] for part in parts for cell in part.get("cell", []) if "layout" in cell or "extracted" in cell}
     if not rows or not corners:
         raise ValueError(f"{config}: no [[spec]] rows or no [[corner]] entries")
     return rows, corners, benches, laid_out
+
+
+def deck_cells(deck):
+    """Cells a deck bench reads, from its .include lines of the cells folder."""
+    return re.findall(r"(?im)^\.include\s+\S*cells/(\w+)\.spice\s*$", Path(deck).read_text())
 
 
 # RUN FOLDER
@@ -225,8 +233,10 @@ def source(row, figured, benches, laid_out, netlists, spec):
         # signoff names a bench's netlist "schematic" while any of its cells is one
         if drawn and "layout" not in netlists:
             text += f" with {', '.join(drawn)} extracted"
+    elif drawn and set(drawn) == set(benches[bench].get("cell", [])):
+        text = "extracted layout"
     else:
-        text = "extracted layout" if drawn else "schematic"
+        text = f"schematic with {', '.join(drawn)} extracted" if drawn else "schematic"
     if row["figure"] in SETTLING:
         fitted = [corner for corner in figured if run_form(spec / bench / point_folder(corner)) == "settling"]
         if fitted:

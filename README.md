@@ -55,7 +55,7 @@ Worst corner of the clean-clone sign-off run of commit 3564639, from the table b
 
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 3564639. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the schematic (hand-written cells with estimated wire loads) or from the behavioural model fitted to it in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. The in-lock rows at tt read the loop bench's whole transistor loop from its 0.5 ns step, through the deck store of the same run. Nothing is from an extracted layout yet. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught. It took 85.2 CPU minutes with its fault reruns, and signoff/booster_conv.toml 4.0 more, 14 minutes on 8 cores in all, within the sign-off budget of 150 CPU minutes. A run of 1fe5068, before the booster was split, took 89.0 and gave the same figures except the timed model_speed. The benches whose decks did not change since the run of bd5db01 (vco, ring_current, bias, outbuf, pump, divider, drift, conv, fire, crossings) took 19.8 CPU minutes against 32.5 there, so the machine ran about 1.6 times faster. At the speed of that run the run of 1fe5068 would have taken about 146 (doc/notes/deck-store.md).
+The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 69fd27c. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the hand-written schematics of every cell except booster_conv, whose extracted layout (capacitance only) every bench that holds it simulates, or from the behavioural model fitted to them in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. The in-lock rows at tt read the loop bench's whole transistor loop from its 0.5 ns step, through the deck store of the same run. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught, and signoff/booster_conv.toml SIGNOFF OPEN with DRC, LVS and its layout fault passed and its two slope rows on `signoff/pending`. It took 87.6 CPU minutes with its fault reruns, and signoff/booster_conv.toml 4.0 more, 15 minutes on 8 cores in all, within the sign-off budget of 150 CPU minutes. doc/notes/booster_conv-extracted-signoff.md gives every row that moved against the schematic run of 94f991a.
 
 <!-- results table: written by tools/results_table.py -->
 | Row | Limit | tt | ss | ff | Bench | Source |
@@ -63,22 +63,22 @@ The table holds every row of the specification and of the project at every corne
 | range_low | at most 600 MHz | 445.7 | 401.3 | 501.8 | vco | schematic |
 | range_high | at least 800 MHz | 1269 | 1031 | 1521 | vco | schematic |
 | band_overlap | at least 40 % | 72.6 | 72.4 | 75 | vco | schematic |
-| spur_50m | at most -35 dBc | -63.04 | -68.55 | -77.53 | inlock | schematic |
-| spur_200m | at most -35 dBc | -63.8 | -68.55 | -77.53 | inlock | schematic |
-| spur_50m_stretch | at most -40 dBc (stretch) | -63.04 | -68.55 | -77.53 | inlock | schematic |
-| spur_200m_stretch | at most -40 dBc (stretch) | -63.8 | -68.55 | -77.53 | inlock | schematic |
-| power | at most 14 mW | 5.497 |  |  | inlock | schematic |
+| spur_50m | at most -35 dBc | -63.06 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
+| spur_200m | at most -35 dBc | -66.15 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
+| spur_50m_stretch | at most -40 dBc (stretch) | -63.06 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
+| spur_200m_stretch | at most -40 dBc (stretch) | -66.15 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
+| power | at most 14 mW | 5.642 |  |  | inlock | schematic with booster_conv extracted |
 | duty_600m | 48 to 52 % | 49.8 to 50.11 in 6 of 6 samples | 49.72 to 50.37 in 6 of 6 samples | 49.76 to 50 in 6 of 6 samples | duty | schematic |
 | duty_800m | 48 to 52 % | 49.57 to 50.45 in 6 of 6 samples | 49.76 to 50.38 in 6 of 6 samples | 49.6 to 49.95 in 6 of 6 samples | duty | schematic |
-| static_phase | at most 100 ps | 24.16 to 124.3 in 4 of 6 samples (missed); 2 without a figure (missed) | 22.8 to 128 in 4 of 6 samples (missed); 2 without a figure (missed) | 21.7 to 103.8 in 4 of 6 samples (missed); 2 without a figure (missed) | offset | schematic |
-| bandwidth_min | at least 1.5 MHz | 5.741, worst of 2 | 4.539, worst of 2 | 4.744, worst of 2 | model | model |
-| bandwidth_max | at most 2.5 MHz | 6.782 (missed), worst of 2 | 5.392 (missed), worst of 2 | 5.834 (missed), worst of 2 | model | model |
-| phase_margin | at least 45 deg | 34.35 (missed) | 43.41 (missed) | 44.27 (missed) | model | model |
+| static_phase | at most 100 ps | 38.37 to 371.2 in 3 of 6 samples (missed); 3 without a figure (missed) | 74.38 to 330.5 in 3 of 6 samples (missed); 3 without a figure (missed) | 41.52 to 75.23 in 2 of 6 samples; 4 without a figure (missed) | offset | schematic with booster_conv extracted |
+| bandwidth_min | at least 1.5 MHz | 4.615, worst of 2 | 5.402, worst of 2 | 5.23, worst of 2 | model | model |
+| bandwidth_max | at most 2.5 MHz | 5.591 (missed), worst of 2 | 6.292 (missed), worst of 2 | 6.346 (missed), worst of 2 | model | model |
+| phase_margin | at least 45 deg | 42.18 (missed) | 37 (missed) | 41 (missed) | model | model |
 | lock_time | at most 30 us | 26.4 | 26.42 | 26.42 | model | model |
-| jitter | at most 12 ps | 19.11 (missed) | 23.59 (missed) | 22.88 (missed) | model | model |
-| lock_typical | at most 150 ps | 9.337 |  |  | loop | schematic |
-| lock | at most 150 ps | 9.337 | 25.63 | 23.63 | loop | schematic, fitted ring at ss and ff |
-| model_agreement | at most 20 % | 63.9 (missed) | 51.08 (missed) | 51.1 (missed) | loop | schematic, fitted ring at ss and ff |
+| jitter | at most 12 ps | 20.41 (missed) | 22.69 (missed) | 22.16 (missed) | model | model |
+| lock_typical | at most 150 ps | 18.73 |  |  | loop | schematic with booster_conv extracted |
+| lock | at most 150 ps | 18.73 | 10.16 | 16.89 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| model_agreement | at most 20 % | 53.42 (missed) | 59.21 (missed) | 64.25 (missed) | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | logic_cases | at least 10 | 45 |  |  | logic | RTL |
 | logic_failures | at most 0 | 0 |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
@@ -88,26 +88,26 @@ The table holds every row of the specification and of the project at every corne
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | schematic |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | schematic |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | schematic |
-| model_speed | at least 200 | 3960 | 3455 | 5954 | model | model |
-| model_gain_agreement | at most 10 % | 63.9 (missed) | 51.08 (missed) | 51.1 (missed) | loop | schematic, fitted ring at ss and ff |
+| model_speed | at least 200 | 5805 | 4878 | 6120 | model | model |
+| model_gain_agreement | at most 10 % | 53.42 (missed) | 59.21 (missed) | 64.25 (missed) | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | model_lock_runs | at most 0 | 0 | 0 | 0 | model | model |
 | trim_residue | at most 4 % | 3.56 | 2.62 | 4.55 (missed) | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
 | fire_count | 4 to 4 | 4 |  |  | fire | schematic |
 | divider_fast | at least 1 | 1 | 1 | 1 | divider | schematic |
-| conv_linear | at most 25 ps | 7.98 |  |  | conv | schematic |
-| conv_gain_up | 0.97 to 1.03 | 1 |  |  | conv | schematic |
-| conv_gain_dn | 0.97 to 1.03 | 1.005 |  |  | conv | schematic |
-| conv_gain_match | at most 2 % | 0.4546 |  |  | conv | schematic |
-| transfer_share_margin | at least 0.3 ns | 0.853 | 0.7047 | 1.202 | transfer | schematic |
-| transfer_trip_margin | at least 0.3 ns | 0.9409 | 0.6376 | 0.8601 | transfer | schematic |
-| transfer_width | at most 50 ps | 25.87 | 42.08 | 20.59 | transfer | schematic |
-| loop_step_range | at most 1 ns | 0.5104 | 0.507 | 0.5044 | loop | schematic, fitted ring at ss and ff |
-| band_bias_ripple | at most 40 uV | 0.0002733 | 0.0004829 | 0.0002225 | inlock | schematic |
-| loop_fire_count_min | at least 4 | 4 | 4 | 4 | inlock | schematic |
-| loop_fire_count_max | at most 4 | 4 | 4 | 4 | inlock | schematic |
-| loop_periods | at least 1 | 1 | 1 | 1 | inlock | schematic |
-| loop_charge_sign | at least 1 | 1 | 1 | 1 | inlock | schematic |
+| conv_linear | at most 25 ps | 7.823 |  |  | conv | schematic with booster_conv extracted |
+| conv_gain_up | 0.97 to 1.03 | 1.057 (missed) |  |  | conv | schematic with booster_conv extracted |
+| conv_gain_dn | 0.97 to 1.03 | 1.05 (missed) |  |  | conv | schematic with booster_conv extracted |
+| conv_gain_match | at most 2 % | 0.7425 |  |  | conv | schematic with booster_conv extracted |
+| transfer_share_margin | at least 0.3 ns | 0.9482 | 0.8326 | 1.291 | transfer | schematic with booster_conv extracted |
+| transfer_trip_margin | at least 0.3 ns | 0.7037 | 0.3534 | 0.6441 | transfer | schematic with booster_conv extracted |
+| transfer_width | at most 50 ps | 17.27 | 32.51 | 20.88 | transfer | schematic with booster_conv extracted |
+| loop_step_range | at most 1 ns | 0.5104 | 0.507 | 0.5104 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| band_bias_ripple | at most 40 uV | 0.00101 | 0.001462 | 0.001035 | inlock | schematic with booster_conv extracted |
+| loop_fire_count_min | at least 4 | 4 | 4 | 4 | inlock | schematic with booster_conv extracted |
+| loop_fire_count_max | at most 4 | 4 | 4 | 4 | inlock | schematic with booster_conv extracted |
+| loop_periods | at least 1 | 1 | 1 | 1 | inlock | schematic with booster_conv extracted |
+| loop_charge_sign | at least 1 | 1 | 1 | 1 | inlock | schematic with booster_conv extracted |
 | pump_window | at most 2 % | 0.2449 | 0.4423 | 0.2762 | pump | schematic |
 | pump_mismatch | at most 5 % | 0.3366 | 0.5065 | 0.3966 | pump | schematic |
 | bias_ir1 | at most 3 % | 0.479 | 2.875 | 2.76 | bias | schematic |

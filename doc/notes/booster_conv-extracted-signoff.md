@@ -79,7 +79,7 @@ Fixes, each with its own note:
 - The fault booster_ramp_units patches the ramp source in both the schematic and the layout table. Its build step redraws the cell, so the benches simulate the faulty extraction. It is now judged by transfer_width, because conv_gain_up misses without it.
 - signoff/booster_conv.toml carries the layout fault layout_ramp_unit_left_out, caught by LVS.
 
-`signoff run signoff/oshspur.toml` on the working tree of these changes ended with every failing item on signoff/pending, once the conv_gain rows were added there. The planted faults read 3 of 3 caught. The run took 103.0 CPU minutes with its fault reruns, on a machine that also ran hand simulations. `signoff run signoff/booster_conv.toml` passed DRC, LVS and pex and caught its fault, and conv_gain_up and conv_gain_dn missed (doc/notes/booster_conv-slope.md).
+`signoff run signoff/oshspur.toml` on the working tree of these changes ended with every failing item on signoff/pending, once the conv_gain rows were added there. The planted faults read 3 of 3 caught. The clean-clone run of commit 69fd27c (`.ci/run`) gave the same values.csv, except the timed model_speed. It ended SIGNOFF OPEN in both configurations and took 87.6 CPU minutes with its fault reruns, plus 4.0 for signoff/booster_conv.toml, against 81.7 and 3.9 for the schematic run of 94f991a. `signoff run signoff/booster_conv.toml` passed DRC, LVS and pex and caught its fault, and conv_gain_up and conv_gain_dn missed (doc/notes/booster_conv-slope.md).
 
 Every row that moved against the schematic run of commit 94f991a (the clean-clone run in .ci/run), from the values.csv of both runs. Ranges are over N and the two ends of the vctrl span, or over samples:
 
