@@ -262,3 +262,23 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - medium
      - Each comparator's NMOS sit in a row above its PMOS. The tail, d1, d2 and output run in a six-row local channel between the two, and the same net of the three comparators shares a row. This gives 8.0 fF on d2, against 13.9 in the shared channel. The tail is 60 uA, the share window is longer, and the f1 driver is stronger (doc/notes/booster_conv-comparator-local-channel.md, booster_conv-share-and-ramp-start.md).
      - ``transfer`` bench on the extracted booster_conv in the main configuration, rows ``transfer_trip_margin`` (0.704, 0.353 and 0.644 ns at tt, ss and ff) and ``transfer_width`` (17.3, 32.5 and 20.9 ps). ``conv`` bench in signoff/booster_conv.toml; its slope rows stand on ``signoff/pending`` (doc/notes/booster_conv-slope.md).
+   * - 51
+     - At tt and ss the ring and top decks run at 50 steps a VCO cycle, where the ring's frequency at a given vctrl reads about 0.1 % (tt) and 0.2 % (ss) away from a run at 100 steps.
+     - low
+     - Open. At 100 steps the ring-only preset moved 2.4 and 7.8 mV and the in-lock mean error read -6.6 against -20.3 ps at tt (-50.7 against -49.8 ps at ss), and the spurs kept their margins. 100 steps cost 1.5 to 1.8 times the CPU, beyond the sign-off budget, so the benches stay at 50 (doc/notes/ff-cold-time-step.md).
+     - Hand runs of the ``vco`` and ``inlock`` decks at 50 and 100 steps at tt and ss. Not in CI.
+   * - 52
+     - The whole top's DC operating point at ff fails with fire free: booster_fire's output sits mid-rail with the ring at its DC point, which leaves the fire stretch of the converter stage without a single solution.
+     - low
+     - Open. The loop and inlock decks hold fire low for the first ns and then converge. The netlist check still takes the 20 ns transient operating point at ff (doc/notes/loop-ff-start.md).
+     - ``loop`` and ``inlock`` benches at ff, which stop on any start node outside -0.5 to 2.5 V.
+   * - 53
+     - With its input mid-rail the output buffer has a DC solution with its gate nodes at tens of volts, through the kit's xhigh_po body, whose voltage factor turns negative beyond the rails.
+     - medium
+     - Open. The loop, inlock and duty decks hold the buffer's inputs at the rails over the first ns. The trim's resistors should sit where junctions to the rails bound both ends (doc/notes/outbuf-false-operating-point.md).
+     - ``loop`` and ``inlock`` benches, which stop on any start node outside -0.5 to 2.5 V.
+   * - 54
+     - The square-law fold of the ring's tuning path settles in 4 to 112 ns (knee_low to 63 %, vctrl 1.08 to 0.55 V, tt), a pole on part of Kvco that the model leaves out.
+     - low
+     - Open. The fold's share of Kvco has a pole near 8 MHz at 0.72 V and 22 MHz at 0.9 V, which lags that share by about 13 and 5 degrees at a 2 MHz bandwidth. The model takes Kvco as static, so only the runs with the transistor ring in the loop hold the lag (doc/notes/vco-fold-settling.md).
+     - Hand runs of the ring with 5 mV vctrl steps at tt (doc/notes/vco-fold-settling.md). Not in CI.
