@@ -66,7 +66,7 @@ Hand in-lock runs at 100 steps (`python3 benches/inlock.py --corner C --steps 10
 | spur_floor_dbc | -64.8 | -83.0 | -69.3 | -90.0 |
 | cpu_minutes | 13.9 | 24.6 | 12.5 | 25.1 |
 
-The ring's frequency at a given vctrl depends on the step by about 0.1 % at tt and 0.2 % at ss, so the preset moved by 2.4 and 7.8 mV. The in-lock figures hold their margins at both steps. A first pair of such runs took the `--steps` option into the in-lock and floor decks only, while the preset and timing decks kept 50 steps. Their in-lock run then did not repeat the timing run, and at ss vctrl fell 9.4 mV over the window with up to 228 ps of error. `--steps` now reaches every deck of the bench (step_convergence on `signoff/pending`).
+The ring's frequency at a given vctrl depends on the step by about 0.1 % at tt and 0.2 % at ss, so the preset moved by 2.4 and 7.8 mV. The in-lock figures hold their margins at both steps. A first pair of such runs took the `--steps` option into the in-lock and floor decks only, while the preset and timing decks kept 50 steps. Their in-lock run then did not repeat the timing run, and at ss vctrl fell 9.4 mV over the window with up to 228 ps of error. `--steps` now reaches every deck of the bench (design review row 51).
 
 ## What was not kept
 
