@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_seq booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots layout layout-plot clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table datasheet plots layout layout-plot clean
 
 all: build
 
@@ -86,6 +86,18 @@ crossings:
 # The README's results table, written from the last sign-off run
 results-table:
 	$(PYTHON) tools/results_table.py --readme README.md
+
+# Datasheet and the README's results table, from a sign-off run and the runs recorded in doc/runs
+RUN ?= build/signoff/oshspur
+datasheet:
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	for corner in $(CORNERS); do SIGNOFF_DIR=$(RUN)/spec/vco/$$corner $(PYTHON) benches/vco_post.py \
+		--csv build/datasheet/vco_bandmap_$$corner.csv --source "vco bench at $$corner of $(RUN)" || exit 1; done
+	$(PYTHON) tools/plot_tuning.py --cases build/datasheet --out doc/plots/bandmap.png \
+		--title "Band map, vco bench of the sign-off run (schematic)"
+	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop --out doc/plots/step_response.png \
+		--title "Phase step of 0.5 ns, loop bench of the sign-off run (booster_conv extracted)"
+	$(PYTHON) tools/datasheet.py --run $(RUN) --readme README.md
 
 build/run/loop_tt/loop.txt:
 	$(PYTHON) benches/loop.py --corner tt --no-model --out build/run/loop_tt

@@ -182,6 +182,9 @@ def main():
                 "f_ref": linear.REF_HZ, "f_vco": n * linear.REF_HZ, "band": band}
         result = noise.budget(corner, header, netlist, folder / "noise", loop)
         print(f"jitter_ps = {result['jitter_ps']:.3f}")
+        for name, value in result["by_source"].items():
+            print(f"jitter_{name}_ps = {value:.4g}")
+        (folder / "noise" / "budget.json").write_text(json.dumps(result, indent=1))
     cost["noise"], mark = sim.cpu_minutes() - mark, sim.cpu_minutes()
 
     # LOCK FROM RESET WITH THE LOGIC

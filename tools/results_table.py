@@ -35,7 +35,8 @@ def configuration(config):
     parts = [data]
     if "include" in data:
         parts.insert(0, tomllib.loads((ROOT / data["include"]).read_text()))
-    rows = [row for part in parts for row in part.get("spec", [])]
+    files = [ROOT / data["include"], Path(config)] if "include" in data else [Path(config)]
+    rows = [dict(row, file=str(file)) for part, file in zip(parts, files) for row in part.get("spec", [])]
     corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
     benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
     for bench in benches.values():
@@ -181,11 +182,11 @@ def sample_folders(bench_folder, corner):
 def logged_cells(row, corners, spec, fault):
     """Cells of a row that values.csv leaves out, from each point's logs and the run's count of runs without a value.
 
-    Returns the cells and the corners with a figure.
+    Returns the cells, the corners with a figure and the worst figure at each of them.
     """
     bench, _, quantity = row["figure"].partition(".")
     if not (spec / bench).is_dir():
-        return {corners[0]: "not run"}, []
+        return {corners[0]: "not run"}, [], {}
     counted = RUNS_WITHOUT_VALUE.match(fault)
     named = (counted[3], int(counted[4]) if counted[4] else None) if counted else None
     points = {}
@@ -206,16 +207,19 @@ def logged_cells(row, corners, spec, fault):
     if voided < 0:
         raise ValueError(f"row {row['name']}: {lacking} runs without a figure in their logs, where sign-off counts {counted[1]}")
     note = f"; sign-off took no figure from {voided} of {counted[2]} runs of the row (missed)" if voided else ""
-    cells = {}
+    cells, worsts = {}, {}
     for corner in corners:
         mine = {sample: values for (place, sample), values in points.items() if place == corner}
+        found = [value for values in mine.values() for value in values]
+        if found:
+            worsts[corner] = worst(row, found)
         if row.get("samples"):
             cells[corner] = sample_cell(row, mine, row["samples"])
         else:
             cells[corner] = plain_cell(row, mine[None])
         if any(mine.values()):
             cells[corner] += note
-    return cells, [corner for corner in corners if any(values for (place, _), values in points.items() if place == corner)]
+    return cells, list(worsts), worsts
 
 
 def source(row, figured, benches, laid_out, netlists, spec):
@@ -244,13 +248,22 @@ def source(row, figured, benches, laid_out, netlists, spec):
     return text
 
 
-def table(config, run):
+def run_folders(row, corner, spec):
+    """Run folders of a row at a corner, relative to the sign-off run."""
+    bench = row["figure"].partition(".")[0]
+    if row.get("samples"):
+        return f"spec/{bench}/{point_folder(corner)}_sample_1..{row['samples']}"
+    return f"spec/{bench}/{point_folder(corner)}"
+
+
+def entries(config, run):
+    """Each row with its limit, the text and worst figure at each corner, its bench, source and run folders."""
     rows, all_corners, benches, laid_out = configuration(config)
     spec = Path(run) / "spec"
     values = read_values(spec / "values.csv")
     statuses = read_statuses(spec / "table.md")
     faults = None
-    lines = [f"| Row | Limit | {' | '.join(all_corners)} | Bench | Source |", "|---" * (len(all_corners) + 4) + "|"]
+    found_rows = []
     for row in rows:
         listed = statuses.get(row.get("about") or row["name"])
         if not listed:
@@ -261,26 +274,37 @@ def table(config, run):
         if status.startswith("not measured") == bool(found):
             raise ValueError(f"row {row['name']}: table.md says {status!r}, values.csv holds {len(found)} corners")
         if found:
-            cells = {}
-            for corner, entries in found.items():
+            cells, worsts = {}, {}
+            for corner, entries_at in found.items():
+                worsts[corner] = worst(row, [value for _, value, _ in entries_at])
                 if row.get("samples"):
                     by_sample = {}
-                    for sample, value, _ in entries:
+                    for sample, value, _ in entries_at:
                         by_sample.setdefault(sample, []).append(value)
                     cells[corner] = sample_cell(row, by_sample, row["samples"])
                 else:
-                    cells[corner] = plain_cell(row, [value for _, value, _ in entries])
+                    cells[corner] = plain_cell(row, [value for _, value, _ in entries_at])
+            figured = list(found)
         else:
             if faults is None:
                 faults = read_faults(Path(run) / "report.json")
-            cells, figured = logged_cells(row, corners, spec, faults.get(row["name"], ""))
-        if found:
-            figured = list(found)
-        netlists = {netlist for entries in found.values() for _, _, netlist in entries}
-        origin = source(row, figured, benches, laid_out, netlists, spec)
-        bench = row["figure"].partition(".")[0]
-        shown = " | ".join(cells.get(corner, "") for corner in all_corners)
-        lines.append(f"| {row['name']} | {limit_text(row)} | {shown} | {bench} | {origin} |")
+            cells, figured, worsts = logged_cells(row, corners, spec, faults.get(row["name"], ""))
+        netlists = {netlist for entries_at in found.values() for _, _, netlist in entries_at}
+        found_rows.append({"row": row, "corners": corners, "cells": cells, "worst": worsts,
+                           "bench": row["figure"].partition(".")[0],
+                           "source": source(row, figured, benches, laid_out, netlists, spec),
+                           "sources": {corner: source(row, [corner], benches, laid_out, netlists, spec) for corner in figured},
+                           "runs": {corner: run_folders(row, corner, spec) for corner in figured}})
+    return found_rows, all_corners
+
+
+def table(config, run):
+    found_rows, all_corners = entries(config, run)
+    lines = [f"| Row | Limit | {' | '.join(all_corners)} | Bench | Source |", "|---" * (len(all_corners) + 4) + "|"]
+    for entry in found_rows:
+        row = entry["row"]
+        shown = " | ".join(entry["cells"].get(corner, "") for corner in all_corners)
+        lines.append(f"| {row['name']} | {limit_text(row)} | {shown} | {entry['bench']} | {entry['source']} |")
     return "\n".join(lines) + "\n"
 
 
