@@ -319,3 +319,28 @@ def test_deck_cells_come_from_its_includes(tmp_path):
     assert results_table.deck_cells(deck) == ["booster_conv", "booster_seq"]
     with pytest.raises(OSError):
         results_table.deck_cells(tmp_path / "missing.sp")
+
+
+# ENTRIES FOR THE DATASHEET
+
+def test_entries_give_the_worst_figure_source_and_run_of_each_corner(tmp_path):
+    found, corners = results_table.entries(*write_run(tmp_path))
+    by_name = {entry["row"]["name"]: entry for entry in found}
+    assert corners == ["tt", "ss"]
+    assert by_name["duty_800m"]["worst"] == {"tt": 49.76, "ss": 50.39}
+    assert by_name["duty_800m"]["runs"]["ss"] == "spec/duty/ss_sample_1..3"
+    assert by_name["lock"]["sources"] == {"tt": "schematic", "ss": "schematic, fitted ring at ss"}
+    assert by_name["lock"]["runs"] == {"tt": "spec/loop/tt", "ss": "spec/loop/ss"}
+    assert by_name["flow_hold"]["worst"] == {} and by_name["flow_hold"]["runs"] == {}
+
+
+def test_entries_of_a_row_read_from_its_logs_give_the_worst_sample(tmp_path):
+    found, _ = results_table.entries(*write_run(tmp_path))
+    static_phase = next(entry for entry in found if entry["row"]["name"] == "static_phase")
+    assert static_phase["worst"] == {"tt": 216.5, "ss": 60.0}
+
+
+def test_rows_name_the_file_that_holds_them(tmp_path):
+    config, run = write_run(tmp_path)
+    found, _ = results_table.entries(config, run)
+    assert {entry["row"]["file"] for entry in found} == {str(config)}

@@ -51,7 +51,7 @@ def key_values(path, keys):
     A missing key, a value that is not a number or a line of another form fails.
     """
     lines = Path(path).read_text().splitlines()
-    if not lines or not COMMIT_LINE.search(lines[0]) or "=" in lines[0]:
+    if not lines or not COMMIT_LINE.search(lines[0]) or re.fullmatch(rf"\s*\w+\s*=\s*{NUMBER}\s*", lines[0]):
         raise ValueError(f"{path}: the first line must name the command and the commit")
     values = {}
     for line in lines[1:]:
@@ -244,7 +244,7 @@ def pins(spice_text, logic_text):
             direction = {"out": "in", "in": "out"}[logic[base][0]]
             function = logic[base][1]
         else:
-            raise ValueError(f"pin {port} of the analog top is neither a port of pll_ctrl nor a known analog pin")
+            raise ValueError(f"pin {shown} of the analog top is neither a port of pll_ctrl nor a known analog pin")
         rows.append((shown, direction, width, function))
     return rows
 
