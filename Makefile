@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_seq booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table datasheet plots layout layout-plot clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings datasheet plots layout layout-plot clean
 
 all: build
 
@@ -82,10 +82,6 @@ crossings:
 		$(PYTHON) tools/bench_times.py build/signoff/crossings/spec || status=1; \
 		echo; echo "CPU, user and system, of this shell and then of signoff with every run it started:"; times; } > doc/runs/crossings.txt 2>&1; \
 		cat doc/runs/crossings.txt; exit $$status
-
-# The README's results table, written from the last sign-off run
-results-table:
-	$(PYTHON) tools/results_table.py --readme README.md
 
 # Datasheet and the README's results table, from a sign-off run and the runs recorded in doc/runs
 RUN ?= build/signoff/oshspur

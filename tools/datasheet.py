@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import results_table  # noqa: E402
+from tools import bench_times, results_table  # noqa: E402
 from tools.results_table import NUMBER, limit_text, logged_values, margin, point_folder  # noqa: E402
 
 CELLS = ["bias", "pfd", "booster_conv", "booster_seq", "booster_fire", "cp", "lpf", "vco", "fbdiv", "outbuf"]
@@ -407,12 +407,14 @@ def write(args):
 
     # SPURS
     lines += spur_section(Path(args.runs)) + noise_section(run, args) + area_section(run, conv_run, args)
-    lines += power_section(Path(args.runs), run, args)
+    lines += power_section(Path(args.runs), run, args) + time_section(run, args)
 
     text = "\n".join(lines).rstrip() + "\n"
     Path(args.out).write_text(text)
     if args.readme:
-        Path(args.readme).write_text(results_table.into_readme(args.readme, results_table.table(args.config, run)))
+        lead = (f"From the sign-off run in {args.run_name}, verdict SIGNOFF {verdict}, at commit {commit}"
+                + (" with uncommitted changes" if dirty else "") + ". doc/datasheet.md gives each figure's margin and run.\n\n")
+        Path(args.readme).write_text(results_table.into_readme(args.readme, lead + results_table.table(args.config, run)))
 
 
 def spur_section(runs):
@@ -513,6 +515,29 @@ def power_section(runs, run, args):
     lines += [f"Supply power of each analog block in lock at tt, recorded in doc/runs/power_blocks.txt ({first}). "
               f"pll_ctrl is not in the analog deck and is left out. The sign-off run's power row reads {total_text}.", ""]
     return lines + table_lines(["Block", "Power (mW)"], rows) + [""]
+
+
+def time_section(run, args):
+    """CPU of every bench and of the planted faults' reruns, from the cpu_minutes lines of the run's logs."""
+    benches = bench_times.runs(Path(run) / "spec")
+    faults = bench_times.fault_runs(Path(run) / "faults")
+    if not benches:
+        raise ValueError(f"{run}/spec holds no bench runs")
+    rows, missing = [], []
+    for title, group in (("bench", benches), ("fault rerun", faults)):
+        _, totals, failures = bench_times.table(group)
+        missing += failures
+        rows += [(f"{name} ({title})", len([1 for member, _, _ in group if member == name]), bench_times.minutes(cpu))
+                 for name, _, cpu, _ in totals]
+    lines = ["## Sign-off run time", "",
+             f"CPU of each bench over its corners and samples, and of each planted fault's reruns, from the cpu_minutes "
+             f"line that every run of {args.run_name} prints (tools/bench_times.py). A run that reads a deck from the deck "
+             f"store does not count that deck's CPU again.", ""]
+    lines += table_lines(["Bench or fault", "Runs", "CPU (min)"], rows) + [""]
+    if missing:
+        return lines + [f"{len(missing)} runs print no CPU figure, so no total is given: {'; '.join(missing)}", ""]
+    total = sum(bench_times.run_cpu(folder) for _, _, folder in benches + faults) / 60
+    return lines + [f"In all {total:.1f} CPU minutes, against the sign-off budget of 150.", ""]
 
 
 def main():

@@ -37,27 +37,13 @@ ref 50M --->| pfd  |-------->| booster_conv     |-------->| cp |----+--->| vco |
 
 The analog top `cells/pll.spice` instantiates the cells with estimated wire loads on every net between them. booster_conv is drawn by `layout/booster_conv.py` (gdstk, `make layout`, 251.6 by 97.3 um, 24,490 um2, 790 fF of extracted wiring). It passes DRC (KLayout deck and Magic's full rules) and LVS in `signoff/booster_conv.toml`, and every bench of the main configuration that holds it simulates its extraction (capacitance only) beside the other cells' schematics (doc/booster_conv.md, doc/notes/booster_conv-extracted-signoff.md). The other blocks are not drawn. The logic's ports and registers are in `doc/logic.md`, the model in `doc/model.md`, and the design review in `doc/design_review.rst`.
 
-## Key figures
-
-Worst corner of the clean-clone sign-off run of commit 3564639, from the table below.
-
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| Output range over the pump's window | 401.3 to 1521 MHz, bands overlapping by 72.4 % or more | 600 to 800 MHz, 40 % overlap | schematic |
-| Spurs at 50 and 200 MHz, in lock | -63.04 dBc or lower (tt) | -35 dBc | schematic |
-| Power in lock | 5.50 mW (tt) | 14 mW | schematic |
-| Duty cycle after trim, 18 mismatch samples | 49.57 to 50.45 % | 48 to 52 % | schematic |
-| Static phase error, mismatch | 128.0 ps, 6 of 18 samples without a figure | 100 ps | schematic, missed |
-| Closed-loop bandwidth, phase margin | 4.54 to 6.78 MHz, 34.4 deg | 1.5 to 2.5 MHz, 45 deg | model, missed |
-| Lock from reset, N = 12 to 16 | 26.42 us | 30 us | model |
-| Random jitter, 10 kHz to 25 MHz | 23.59 ps (estimate) | 12 ps | model, missed |
-| Lock on transistors, 0.5 ns step | 25.63 ps | 150 ps | schematic (tt), fitted ring (ss, ff) |
-
 ## Results
 
-The table holds every row of the specification and of the project at every corner it is judged at, from `signoff run signoff/oshspur.toml` in `.ci/run` on a clean clone of commit 69fd27c. It is written by `make results-table` from the run's values.csv, table.md and report.json; a row with mismatch samples gives the range over its samples and says how many gave no figure, and such a row reads missed. Figures are from the hand-written schematics of every cell except booster_conv, whose extracted layout (capacitance only) every bench that holds it simulates, or from the behavioural model fitted to them in the same run. The lock, model_agreement, model_gain_agreement and loop_step_range rows at ss and ff come from the settling run, whose ring, divider and firing taps are the model's fitted ring. The in-lock rows at tt read the loop bench's whole transistor loop from its 0.5 ns step, through the deck store of the same run. A row marked missed stands on `signoff/pending` with its reason. The run ended SIGNOFF OPEN with its three planted faults caught, and signoff/booster_conv.toml SIGNOFF OPEN with DRC, LVS and its layout fault passed and its two slope rows on `signoff/pending`. It took 87.6 CPU minutes with its fault reruns, and signoff/booster_conv.toml 4.0 more, 15 minutes on 8 cores in all, within the sign-off budget of 150 CPU minutes. doc/notes/booster_conv-extracted-signoff.md gives every row that moved against the schematic run of 94f991a.
+The table below holds every row of the specification and of the project at every corner it is judged at. It is written by `make datasheet` from the values of the last sign-off run, together with doc/datasheet.md, which adds each figure's margin and run folder, the pins and registers, the band map, the step response, the spurs with the booster engaged and bypassed, the jitter estimate, the area and the power by block. A row with mismatch samples gives the range over its samples and says how many gave no figure. The source column says whether a figure comes from the model, the schematic (with booster_conv's extracted layout where the bench holds it) or the RTL. A row marked missed stands on `signoff/pending` with its reason. doc/results.md explains how some of the rows are read.
 
 <!-- results table: written by tools/results_table.py -->
+From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit 69fd27c. doc/datasheet.md gives each figure's margin and run.
+
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 445.7 | 401.3 | 501.8 | vco | schematic |
@@ -124,17 +110,6 @@ The table holds every row of the specification and of the project at every corne
 | outbuf_power | at most 1.5 mW | 1.1 |  |  | outbuf | schematic |
 <!-- end of results table -->
 
-Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. The linear loop behind them takes the charge per second of phase error that the detector, converters and pump deliver together in lock, 2.0 to 2.6 times the pump's DC current, because the lock widths sit on the pump's turn-on (doc/notes/model-chain-near-lock.md). That gives 4.49 to 5.46 MHz at tt, 4.45 to 5.30 at ss and 3.81 to 4.83 at ff. The behavioural model follows the transistors within 0.5 to 5.5 % of loop gain on the 0.5 ns step, but both loops are 0.47 to 0.64 times as fast as the linear loop there, so model_agreement is missed on the linear loop's part. Moving the lock widths off the pump's turn-on is part of the circuit redesign that follows once every part of the specification is built (doc/design_review.rst, rows 32 and 42).
-
-The spur rows read the larger of the spur and the floor of its own run. In this run only spur_50m at tt (-65.29 dBc) is the spur itself, 0.9 dB above its floor. spur_200m at tt and both spurs at ss and ff are the floor of their runs, so the spurs lie at or under those figures. The spurs are measured over two settled reference cycles after 18, from a start 0.2 ns off lock whose first ten cycles give the count and charge-sign rows (doc/inlock.md, doc/notes/inlock-window.md).
-
-At ff the whole top's DC operating point fails while booster_fire's output is free, so the loop and inlock decks hold fire low, and vctrl and the filter zero at the preset, through bench switches for the first nanosecond (doc/notes/loop-ff-start.md). They hold the output buffer's inputs at the rails over that nanosecond too, because with them mid-rail the kit's xhigh_po admits a DC solution with the buffer's gate nodes at tens of volts, and every loop and inlock run stops with an error if a node of its starting point lies outside -0.5 to 2.5 V (doc/notes/outbuf-false-operating-point.md).
-
-`make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff (doc/runs/loop_full_ss.txt, loop_full_ff.txt, schematic cells of commit 1e37f30): lock 46.5 ps at ss and 20.5 ps at ff, at 48.6 and 133.2 CPU minutes. It has not been rerun on the present cells. `make crossings` runs `signoff` on crossings/crossings.toml, whose corners are four crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
-
-The jitter row is an estimate from simulated sensitivities and device noise (`model/noise.py`), not a random jitter read from any run. `doc/plots/tuning.png` shows the band map, `doc/plots/lock.png` the tt lock transient and `doc/plots/phase_noise.png` the phase noise by source.
-
-
 ## Tools
 
 The project needs ngspice 45 with KLU and XSPICE, the sky130A PDK under `$PDK_ROOT`, OpenVAF, Verilator 5 and Icarus Verilog (the logic bench and the model's co-simulation), Python 3.11 with the packages in `requirements.txt`, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/oshspur.toml` runs every bench at every corner and judges each figure against the locked limits in `signoff/oshspur.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the list of open items, `signoff/pending`.
@@ -160,7 +135,7 @@ bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on e
 | `make loop-full` | Whole transistor loop from a 0.5 ns step at ss and ff, recorded in doc/runs/ |
 | `make fire-corners`, `make conv-corners`, `make transfer-corners` | Block benches at the corners that CI leaves out, recorded in doc/runs/ |
 | `make crossings` | `signoff run crossings/crossings.toml`: each block's shortest bench at slow and cold, fast and hot at 1.71 V, and both opposite passive ends, recorded in doc/runs/crossings.txt |
-| `make results-table` | The results table below, written from the sign-off run in build/signoff/oshspur |
+| `make datasheet` | doc/datasheet.md, its plots and the results table above, written from the sign-off run in build/signoff/oshspur (`RUN=` names another) |
 | `python3 tools/vco_bandmaps.py` | The band maps of tests/cases, generated from the vco bench at tt, ss and ff |
 | `make noise-budget` | Noise budget at every corner and doc/plots/phase_noise.png |
 | `make tables`, `make plots` | Sizing tables, tuning and lock plots |
@@ -175,5 +150,5 @@ bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on e
 | tools/ | Sizing tables, netlist check, CPU table, results table, band maps, crossings bench, plots |
 | crossings/ | The crossing configuration, run by `make crossings` outside CI |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
-| doc/ | Design review table, block notes, design notes, runs and plots |
+| doc/ | Datasheet, design review table, block notes, design notes, runs and plots |
 | tests/ | pytest tests, tests/cases/ (inputs the project writes) and tests/faults/ (planted faults) |

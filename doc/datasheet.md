@@ -309,3 +309,32 @@ booster_conv's area is that of its drawn layout (/tmp/clean/build/signoff/booste
 ## Power by block
 
 Not run yet: doc/runs/power_blocks.txt is not there. The whole macro draws 5.642 mW in lock at tt (row power of /tmp/clean/build/signoff/oshspur).
+
+## Sign-off run time
+
+CPU of each bench over its corners and samples, and of each planted fault's reruns, from the cpu_minutes line that every run of /tmp/clean/build/signoff/oshspur prints (tools/bench_times.py). A run that reads a deck from the deck store does not count that deck's CPU again.
+
+| Bench or fault | Runs | CPU (min) |
+|---|---|---|
+| bias (bench) | 3 | 1.4 |
+| conv (bench) | 1 | 1.2 |
+| crossings (bench) | 1 | 1.5 |
+| divider (bench) | 3 | 0.6 |
+| drift (bench) | 1 | 1.0 |
+| duty (bench) | 18 | 13.8 |
+| fire (bench) | 1 | 0.8 |
+| inlock (bench) | 3 | 20.8 |
+| logic (bench) | 1 | 0.1 |
+| loop (bench) | 3 | 6.1 |
+| model (bench) | 3 | 10.8 |
+| offset (bench) | 18 | 11.7 |
+| outbuf (bench) | 3 | 1.8 |
+| pump (bench) | 3 | 1.1 |
+| ring_current (bench) | 18 | 2.4 |
+| transfer (bench) | 3 | 1.7 |
+| vco (bench) | 3 | 6.9 |
+| booster_ramp_units (fault rerun) | 3 | 1.6 |
+| logic_one_sided_search (fault rerun) | 1 | 0.1 |
+| model_r1_type (fault rerun) | 3 | 2.1 |
+
+In all 87.6 CPU minutes, against the sign-off budget of 150.
