@@ -280,3 +280,18 @@ def test_garbled_phase_errors_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         plot_step.phase_errors(path)
+
+
+# JITTER
+
+def test_jitter_by_source_from_the_model_bench(tmp_path):
+    run = tmp_path / "run"
+    for corner, value in (("tt", 20.4), ("ss", 22.7)):
+        folder = run / "spec/model" / corner
+        (folder / "noise").mkdir(parents=True)
+        (folder / "command.log").write_text(f"jitter_ps = {value}\ncpu_minutes = 3\n")
+    (run / "spec/model/ss/noise/budget.json").write_text('{"by_source": {"ring": 4.5, "ring_bias": 21.9}}')
+    text = "\n".join(datasheet.noise_section(run, type("Args", (), {"run_name": "run"})))
+    assert "| tt | 20.4 |" in text and "| ss | 22.7 |" in text and "| ff | no figure |" in text
+    assert "| ring_bias |  | 21.9 |  |" in text
+    assert "make noise-budget" in text  # no budget at tt, so no plot of the run
