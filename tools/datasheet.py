@@ -467,7 +467,7 @@ def noise_section(run, args):
     if "tt" in results:
         from model import noise
         noise.plot(results["tt"], ROOT / "doc/plots/jitter_budget.png",
-                   f"Phase noise estimate by source, tt, model bench of {args.run_name}, schematic cells, fitted loop")
+                   f"Phase noise estimate by source, tt, model bench of {args.run_name} (booster_conv extracted), fitted loop")
         lines += ["![Phase noise by source](plots/jitter_budget.png)", ""]
     else:
         lines += [f"The run's model bench did not keep its budget by source ({args.run_name}/spec/model/tt/noise has no "
