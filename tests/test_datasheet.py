@@ -1,4 +1,5 @@
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -295,3 +296,28 @@ def test_jitter_by_source_from_the_model_bench(tmp_path):
     assert "| tt | 20.4 |" in text and "| ss | 22.7 |" in text and "| ff | no figure |" in text
     assert "| ring_bias |  | 21.9 |  |" in text
     assert "make noise-budget" in text  # no budget at tt, so no plot of the run
+
+
+def write_loop_corner(folder, form, gain=0.5):
+    folder.mkdir(parents=True)
+    edges = 40e-9 + 20e-9 * np.arange(30)
+    errors = -5e-10 * np.exp(-np.arange(30) / 5)
+    for name in ("phase_error.txt", "model_phase_error.txt"):
+        np.savetxt(folder / name, np.column_stack([edges, errors]), header="ref_edge_s phase_error_s")
+    (folder / "command.log").write_text(f"run_{form} = 1\ngain_transistor = {gain}\ngain_model = 0.47\n"
+                                        "gain_model_vs_transistor_pct = 6.0\nstep_error_pct = 50.0\n")
+
+
+def test_step_plot_is_drawn_and_fails_without_a_model_run(tmp_path):
+    write_loop_corner(tmp_path / "loop/tt", "whole_loop")
+    write_loop_corner(tmp_path / "loop/ss", "settling")
+    out = tmp_path / "step.png"
+    command = [sys.executable, str(datasheet.ROOT / "tools/plot_step.py"), str(tmp_path / "loop"), "--corners", "tt", "ss",
+               "--out", str(out)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert out.stat().st_size > 1000
+    (tmp_path / "loop/ss/model_phase_error.txt").unlink()
+    out.unlink()
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode != 0 and "model_phase_error.txt" in done.stderr and not out.exists()
