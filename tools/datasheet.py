@@ -390,7 +390,7 @@ def write(args):
     for corner in CORNERS:
         folder = run / "spec/loop" / corner
         figures = [bench_figure(run, "loop", corner, name) for name in
-                   ("lock_error_ps", "gain_transistor", "gain_model", "gain_model_vs_transistor_pct", "step_error_pct")]
+                   ("n", "lock_error_ps", "gain_transistor", "gain_model", "gain_model_vs_transistor_pct", "step_error_pct")]
         if None in figures:
             raise ValueError(f"{folder}: the loop bench's step figures are not all there")
         form = results_table.run_form(folder)
@@ -398,13 +398,13 @@ def write(args):
                           *(number(value) for value in figures)))
     lines += ["## Step response", "",
               "![Phase step](plots/step_response.png)", "",
-              f"The loop's response to a 0.5 ns phase step at N = 14 (tt) and the corner's own N elsewhere, transistors "
-              f"against the behavioural model, drawn by `tools/plot_step.py` from the loop bench's phase_error.txt and "
+              f"The loop's response to a 0.5 ns phase step, transistors against the behavioural model, drawn by `tools/plot_step.py` from the loop bench's phase_error.txt and "
               f"model_phase_error.txt in {args.run_name}/spec/loop. At tt the transistor curve is the whole transistor loop "
               f"with booster_conv extracted. At ss and ff it is the settling run, whose ring, divider and firing taps are "
-              f"the model's fitted ring. Each loop gain is fitted to the linear loop, and step_error is the largest of "
-              f"the differences of the model, the transistors and the linear loop.", ""]
-    lines += table_lines(["Corner", "Run", "Lock error (ps)", "Gain, transistors", "Gain, model",
+              f"the model's fitted ring. Each gain is the factor on the linear loop's gain that best fits that run's "
+              f"response, and step_error is the largest difference among the model, the transistors and the linear "
+              f"loop.", ""]
+    lines += table_lines(["Corner", "Run", "N", "Lock error (ps)", "Gain, transistors", "Gain, model",
                           "Model against transistors (%)", "step_error (%)"], step_rows) + [""]
 
     # SPURS
@@ -452,7 +452,7 @@ def noise_section(run, args):
         rows.append((corner, number(value) if value is not None else "no figure"))
     lines = ["## Jitter estimate", "",
              "Random jitter from 10 kHz to 25 MHz is an estimate, from the ring's impulse sensitivity in transient runs and "
-             "the device noise of `.noise` runs of the schematic cells, through the linear loop (model/noise.py). ngspice "
+             "the device noise of `.noise` runs of the run's cells, through the linear loop (model/noise.py). ngspice "
              "has no periodic noise analysis, and no run here gives a random jitter. The model bench of the run computes "
              "it with the loop fitted at each corner.", ""]
     lines += table_lines(["Corner", "Jitter (ps rms)"], rows) + [""]

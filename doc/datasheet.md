@@ -261,13 +261,13 @@ The ring's sixteen bands over the pump's output window at tt, ss and ff, drawn b
 
 ![Phase step](plots/step_response.png)
 
-The loop's response to a 0.5 ns phase step at N = 14 (tt) and the corner's own N elsewhere, transistors against the behavioural model, drawn by `tools/plot_step.py` from the loop bench's phase_error.txt and model_phase_error.txt in /tmp/clean/build/signoff/oshspur/spec/loop. At tt the transistor curve is the whole transistor loop with booster_conv extracted. At ss and ff it is the settling run, whose ring, divider and firing taps are the model's fitted ring. Each loop gain is fitted to the linear loop, and step_error is the largest of the differences of the model, the transistors and the linear loop.
+The loop's response to a 0.5 ns phase step, transistors against the behavioural model, drawn by `tools/plot_step.py` from the loop bench's phase_error.txt and model_phase_error.txt in /tmp/clean/build/signoff/oshspur/spec/loop. At tt the transistor curve is the whole transistor loop with booster_conv extracted. At ss and ff it is the settling run, whose ring, divider and firing taps are the model's fitted ring. Each gain is the factor on the linear loop's gain that best fits that run's response, and step_error is the largest difference among the model, the transistors and the linear loop.
 
-| Corner | Run | Lock error (ps) | Gain, transistors | Gain, model | Model against transistors (%) | step_error (%) |
-|---|---|---|---|---|---|---|
-| tt | whole transistor loop | 18.73 | 0.5044 | 0.4658 | 7.65 | 53.42 |
-| ss | settling run, fitted ring | 10.16 | 0.4168 | 0.4079 | 2.15 | 59.21 |
-| ff | settling run, fitted ring | 16.89 | 0.3575 | 0.385 | 7.68 | 64.25 |
+| Corner | Run | N | Lock error (ps) | Gain, transistors | Gain, model | Model against transistors (%) | step_error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | whole transistor loop | 14 | 18.73 | 0.5044 | 0.4658 | 7.65 | 53.42 |
+| ss | settling run, fitted ring | 15 | 10.16 | 0.4168 | 0.4079 | 2.15 | 59.21 |
+| ff | settling run, fitted ring | 13 | 16.89 | 0.3575 | 0.385 | 7.68 | 64.25 |
 
 ## Spurs, booster engaged and bypassed
 
@@ -275,7 +275,7 @@ Not run yet: doc/runs/spurs_booster.txt and doc/runs/spurs_bypassed.txt are not 
 
 ## Jitter estimate
 
-Random jitter from 10 kHz to 25 MHz is an estimate, from the ring's impulse sensitivity in transient runs and the device noise of `.noise` runs of the schematic cells, through the linear loop (model/noise.py). ngspice has no periodic noise analysis, and no run here gives a random jitter. The model bench of the run computes it with the loop fitted at each corner.
+Random jitter from 10 kHz to 25 MHz is an estimate, from the ring's impulse sensitivity in transient runs and the device noise of `.noise` runs of the run's cells, through the linear loop (model/noise.py). ngspice has no periodic noise analysis, and no run here gives a random jitter. The model bench of the run computes it with the loop fitted at each corner.
 
 | Corner | Jitter (ps rms) |
 |---|---|
