@@ -470,9 +470,12 @@ def noise_section(run, args):
                    f"Phase noise estimate by source, tt, model bench of {args.run_name} (booster_conv extracted), fitted loop")
         lines += ["![Phase noise by source](plots/jitter_budget.png)", ""]
     else:
+        drawn = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h", "--", "doc/plots/phase_noise.png"],
+                               capture_output=True, text=True).stdout.strip() or "not committed"
         lines += [f"The run's model bench did not keep its budget by source ({args.run_name}/spec/model/tt/noise has no "
                   f"budget.json). The plot below is `make noise-budget` at tt with the nominal loop values, outside "
-                  f"sign-off, and names its own total.", "", "![Phase noise by source](plots/phase_noise.png)", ""]
+                  f"sign-off, as last committed ({drawn}), and names its own total.", "",
+                  "![Phase noise by source](plots/phase_noise.png)", ""]
     return lines
 
 

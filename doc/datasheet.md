@@ -283,7 +283,7 @@ Random jitter from 10 kHz to 25 MHz is an estimate, from the ring's impulse sens
 | ss | 22.69 |
 | ff | 22.16 |
 
-The run's model bench did not keep its budget by source (/tmp/clean/build/signoff/oshspur/spec/model/tt/noise has no budget.json). The plot below is `make noise-budget` at tt with the nominal loop values, outside sign-off, and names its own total.
+The run's model bench did not keep its budget by source (/tmp/clean/build/signoff/oshspur/spec/model/tt/noise has no budget.json). The plot below is `make noise-budget` at tt with the nominal loop values, outside sign-off, as last committed (c65e8f1), and names its own total.
 
 ![Phase noise by source](plots/phase_noise.png)
 
