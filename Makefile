@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_seq booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots layout layout-plot clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full power-blocks vco fire-corners conv-corners crossings results-table plots layout layout-plot clean
 
 all: build
 
@@ -52,6 +52,11 @@ loop-full: setup
 	@status=0; for corner in ss ff; do \
 		$(PYTHON) benches/loop.py --corner $$corner --full --no-model --out build/run/loop_full_$$corner \
 			> doc/runs/loop_full_$$corner.txt 2>&1 || status=1; cat doc/runs/loop_full_$$corner.txt; done; exit $$status
+
+# Supply power of every analog block in lock at tt, booster_conv extracted, recorded whether it passes or not
+power-blocks: setup layout
+	signoff extract signoff/booster_conv.toml booster_conv
+	$(PYTHON) tools/power_blocks.py --out build/run/power_blocks --record doc/runs/power_blocks.txt --command "make power-blocks"
 
 vco:
 	signoff sim $(CONFIG) vco --corner tt,ss,ff
