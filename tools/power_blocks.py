@@ -36,7 +36,8 @@ def main():
     parser.add_argument("--cycles", type=int, default=inlock.CYCLES, help="whole reference cycles averaged, ending where the in-lock window ends")
     args = parser.parse_args()
     command = args.command or " ".join(["python3", "tools/power_blocks.py"] + sys.argv[1:])
-    title = f"{command}, {commit()}, schematic cells with booster_conv extracted, {CORNER}, power in mW"
+    title = (f"{command}, {commit()}, {CORNER}, schematic cells with booster_conv extracted, "
+             "power in mW, pll_ctrl not in the analog deck")
     stop = loop.LOOP_RUN[CORNER]
     settled = int((stop - 1e-9) / loop.REF_PERIOD)
 

@@ -86,6 +86,28 @@ Every figure below comes from the schematic, from hand runs of this bench on the
 
 Both spurs meet the limit and the stretch limit at every corner. Only the 50 MHz spur at tt reads above its floor, by 0.9 dB. Every other judged spur is the floor of its run, so the rows hold the measurement's resolution there, 26 dB or more under the stretch limit. At tt the 200 MHz tone on ph0 reads -59.9 dBc, 6 dB above the floor at which clk_out reads, so the separate restore stage for the output buffer still does its work (design review row 27). The band-bias ripple is a few nV because the supply is ideal, so the figure is printed as it is (`as_printed`).
 
+## Power by block
+
+`make power-blocks` (`tools/power_blocks.py`) splits the macro's power in lock among its analog blocks. It runs the deck that this bench reads at tt, the loop bench's whole loop from the 0.5 ns step, on the schematic cells with booster_conv's extraction (`signoff extract signoff/booster_conv.toml booster_conv`). The run writes its own copy of the top in which every block's vdd pin is a net of its own, fed from vdd through a zero-volt source (`oshspur/power.py`), and puts that copy in place of cells/pll.spice in its own deck. Nothing else of the deck changes. The sign-off decks are built by the same code as before and keep their text, so the deck store is not affected. Each block's power is its source's mean over the spur window, the last two whole reference cycles (700 to 740 ns after the reference starts). The blocks must add up to the macro's own supply within 1 %, or the run fails. pll_ctrl is not in the analog deck, so its power is not included.
+
+Each figure is the power that enters the block's vdd pin. The reference currents that bias sources into ibn0, ibn1 and ibvco are therefore counted at bias, and the current that it sinks from ibp0 at booster_conv. About 0.56 mW of bias is the preset ladder's 310 uA, which flows in lock too. The lpf cell's vdd feeds only the logic of its preset switch.
+
+| Block | Power (mW) | Share (%) |
+|---|---|---|
+| bias | 0.715 | 12.7 |
+| pfd | 0.042 | 0.7 |
+| booster_conv | 0.676 | 12.0 |
+| booster_seq | 0.167 | 3.0 |
+| booster_fire | 0.473 | 8.4 |
+| cp | 0.170 | 3.0 |
+| lpf | 0.000 (0.9 nW) | 0.0 |
+| vco | 1.977 | 35.0 |
+| fbdiv | 0.455 | 8.1 |
+| outbuf | 0.968 | 17.2 |
+| total | 5.644 | |
+
+These figures come from doc/runs/power_blocks.txt (schematic cells with booster_conv extracted, tt). The blocks add up to the macro's supply of the same run, 5.6436 mW, to the last digit printed. The sign-off run of 69fd27c read 5.6422 mW on the deck without the block sources. The extra sources change the time points a little, and the lock error over the window read 15.0 ps against 15.8. The run took 8.7 CPU minutes, 478 s of them in the loop deck.
+
 ## CPU time
 
 Before this form the bench started in lock, settled 100 ns and measured 16 cycles, with the ten cycles run separately by the loop bench at ss and ff. It took 13.9, 12.5 and 21.3 CPU minutes at tt, ss and ff in the sign-off run of 5c353df. The runs above took 12.1, 9.6 and 17.7. The in-lock deck took 553, 444 and 796 s of them, the timing run 74, 65 and 126 s, the nine preset decks 82, 52 and 123 s and the floor run 15, 16 and 19 s. The tt run shared the machine with more simulations than the others: the same deck of the study run at tt took 0.98 s of CPU a simulated ns, against 1.25 s here. The timing run is now part of the in-lock deck itself. At ss that saved its 84 s and left every figure within 0.7 ps, 0.2 fC and 0.03 dB of the run with the separate deck (doc/notes/loop-release-in-deck.md).
