@@ -106,7 +106,7 @@ Each figure is the power that enters the block's vdd pin. The reference currents
 | outbuf | 0.968 | 17.2 |
 | total | 5.644 | |
 
-These figures come from doc/runs/power_blocks.txt (schematic cells with booster_conv extracted, tt). The blocks add up to the macro's supply of the same run, 5.6436 mW, to the last digit printed. The sign-off run of 69fd27c read 5.6422 mW on the deck without the block sources. The extra sources change the time points a little, and the lock error over the window read 15.0 ps against 15.8. The run took 8.7 CPU minutes, 478 s of them in the loop deck.
+These figures come from `make power-blocks` on commit 5187e95 (doc/runs/power_blocks.txt, schematic cells with booster_conv extracted, tt). The blocks add up to the macro's supply of the same run, 5.6436 mW, to the last digit printed. The sign-off run of 69fd27c read 5.6422 mW on the deck without the block sources. The extra sources change the time points a little, and the lock error over the window read 15.0 ps against 15.8. The run took 7.7 CPU minutes, 422 s of them in the loop deck. An earlier run of the same deck gave the same figures in 8.7 CPU minutes.
 
 ## CPU time
 
