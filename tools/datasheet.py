@@ -67,7 +67,7 @@ def key_values(path, keys):
     missing = [key for key in keys if key not in values]
     if missing:
         raise ValueError(f"{path}: no line for {', '.join(missing)}")
-    return lines[0].strip(), values
+    return lines[0].strip().lstrip("#*").strip(), values
 
 
 def recorded(path, keys):

@@ -308,7 +308,22 @@ booster_conv's area is that of its drawn layout (/tmp/clean/build/signoff/booste
 
 ## Power by block
 
-Not run yet: doc/runs/power_blocks.txt is not there. The whole macro draws 5.642 mW in lock at tt (row power of /tmp/clean/build/signoff/oshspur).
+Supply power of each analog block in lock at tt, recorded in doc/runs/power_blocks.txt (# make power-blocks, commit 5187e95, tt, schematic cells with booster_conv extracted, power in mW, pll_ctrl not in the analog deck). pll_ctrl is not in the analog deck and is left out. The sign-off run's power row reads 5.642 mW.
+
+| Block | Power (mW) |
+|---|---|
+| bias | 0.7151 |
+| pfd | 0.0416 |
+| booster_conv | 0.6762 |
+| booster_seq | 0.1673 |
+| booster_fire | 0.4729 |
+| cp | 0.1702 |
+| lpf | 0 |
+| vco | 1.977 |
+| fbdiv | 0.4552 |
+| outbuf | 0.9679 |
+| total | 5.644 |
+| sum of the blocks | 5.644 |
 
 ## Sign-off run time
 
