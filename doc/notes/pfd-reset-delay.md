@@ -12,7 +12,7 @@ The detector's part was not known before. A hand-run deck of the pfd alone (elev
 |---|---|---|---|---|---|
 | as in 69fd27c | tt | 182.7 | 1.454 | 1.389 | 1.015 |
 | attempt 1 (0.3 um delay) | tt, ss, ff | 366.0, 555.2, 279.0 | 1.023, 1.008, 1.029 | 1.020, 1.008, 1.022 | 1.001, 1.000, 1.000 |
-| attempt 2 (0.2 um delay) | tt, ss, ff | 297.6, 448 (chain run), 252 (chain run) | 1.078, 1.036, 1.049 | 1.067, 1.033, 1.038 | 1.002 |
+| attempt 2 (0.2 um delay) | tt, ss, ff | 297.6, 448 (chain run), 252 (chain run) | 1.078, 1.036, 1.049 | 1.067, 1.033, 1.038 | 1.002, 1.002, 1.001 |
 | attempt 3 (0.2 um delay, faster outputs) | tt, ss, ff | 336.4, 453.2, 256.4 | 1.012, 1.012, 1.017 | 1.011, 1.011, 1.014 | 1.001, 1.001, 1.000 |
 
 In the old cell the reset reached the later side about 100 ps before that side's output had risen (tt), so the later pulse was cut by an amount that depended on how close the two edges were. The narrower pulse fell from 182.7 ps at zero error to 171 ps at 40 ps. Held back until both outputs are up, the reset ends both pulses alike and the difference follows the error. In the chain run, where the detector drives booster_seq, the narrower pulse still shrinks by about 8 ps from zero to 40 ps of error with every version, and the detector's gain there is 1.02 to 1.03.
@@ -35,9 +35,9 @@ The same inverters at 0.2 um (`signoff sim signoff/oshspur.toml model --corner C
 
 transfer at ss held (share margin 0.635 ns, trip margin 0.350 ns, width 46.8 ps). bandwidth_max was missed at ss by 6 kHz.
 
-On top of it we tried C2 at 0.68 pF in place of 1.25 pF, which the linear loop on these fits put at 1.63 to 2.36 MHz over the corners. The model bench at tt (build/run/c2_model_tt, 4.09 CPU minutes) read 1.647 to 2.193 MHz and 66.79 degrees, but at ss the model's preset fit missed vctrl by 10.3 % of a step against its 10 % limit, so the bench gave no figure. The lumped switch resistance of the model's preset cannot follow the faster first 40 ns on a smaller C2 (doc/notes/logic-preset-settling.md). C2 was put back.
+On top of it we tried C2 at 0.68 pF in place of 1.25 pF. The linear loop on these fits with C2 halved had put the corners at 1.63 to 2.36 MHz. The model bench at tt (build/run/c2_model_tt, 4.09 CPU minutes) read 1.647 to 2.193 MHz and 66.79 degrees, but at ss the model's preset fit missed vctrl by 10.3 % of a step against its 10 % limit, so the bench gave no figure. The lumped switch resistance of the model's preset cannot follow the faster first 40 ns on a smaller C2 (doc/notes/logic-preset-settling.md). C2 was put back.
 
-A third delay, 0.25 um, failed the transfer bench at ss outright. The detector's up side came out of the operating point set, the first fb edge reset it, and the reset, whose release is as slow as its onset, swallowed the first reference edge 1 ns later, so the bench found no up pulse ("no pulse rises within 0.60 ns after 20.731 ns", build/run/d25_transfer_ss).
+A third delay, 0.25 um, failed the transfer bench at ss outright. The first fb edge gave a 496 ps dn pulse with no reference edge before it, so the detector's up side had come out of the operating point set, the first fb edge reset it, and the reset, whose release is as slow as its onset, swallowed the first reference edge 1 ns later, so the bench found no up pulse ("no pulse rises within 0.60 ns after 20.731 ns", build/run/d25_transfer_ss).
 
 ## Attempt 3: 0.2 um delay and faster output stages
 
