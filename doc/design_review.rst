@@ -170,8 +170,8 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - 32
      - The replays in lock (about 0.14 ns) sit on the pump's turn-on, where its charge per ps is 1.1 to 2.4 times its DC current, while the bandwidth and phase-margin rows took the DC current.
      - high
-     - The linear loop takes the pump's incremental charge per ps at the widths the converters replay in lock, times the converters' gain. Moving the lock widths above the turn-on (a longer reset delay) is part of the circuit redesign that waits with rows 29 to 31.
-     - ``model`` bench prints the lock widths, the pump's charge slope there and its ratio to the DC current. Rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner (``bandwidth_max`` missed, on ``signoff/pending``; doc/notes/model-incremental-gain.md).
+     - The linear loop takes the pump's incremental charge per ps at the widths the converters replay in lock, times the converters' gain. The detector's reset is held back by two 0.2 um inverters and its first two output stages are doubled, so the reset reaches both sides after the later output has risen. The lock widths are then 250 to 460 ps, clear of the turn-on, and the chain gives 1.05 to 1.12 times its DC rate near lock, against 2.6 to 3.0 before. A 0.3 um delay broke the booster's share window at ss (doc/notes/pfd-reset-delay.md, loop-gain-candidates.md).
+     - ``model`` bench prints the lock widths, the pump's charge slope there and its ratio to the DC current. Rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner, and ``model_agreement`` and ``model_gain_agreement`` from the ``loop`` bench (``model_gain_agreement`` missed at ss, on ``signoff/pending``).
    * - 33
      - The step comparison took the largest cycle-by-cycle difference against 20 %, which a loop gain of 0.7 or 1.4 passes.
      - medium

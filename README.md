@@ -25,7 +25,7 @@ ref 50M --->| pfd  |-------->| booster_conv     |-------->| cp |----+--->| vco |
 | Cell | Function |
 |---|---|
 | bias | Resistor-defined current reference, filtered band bias for the ring, preset levels from a copy of the reference current |
-| pfd | Three-state NAND detector with a reset delay of about 200 ps |
+| pfd | Three-state NAND detector whose reset is held back until both outputs have risen (330 ps at tt, 255 to 441 ps over corners) |
 | booster_conv | Time-to-voltage converters with sampling and hold MIM capacitors, voltage-to-time converter with a shared reference ramp and comparator |
 | booster_seq | Logic of the converters: input buffers, hold reset, share and sample reset after each pulse, fire buffers, width gates and bypass mux |
 | booster_fire | Four firings per feedback cycle from the divider count, each retimed on its selected quadrature phase, with a per-N offset of whole quarter periods |

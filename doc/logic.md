@@ -77,7 +77,7 @@ A search that ends on band 0 or 15 is judged by the trim's second window, which 
 
 Once the pump is on, a snapshot is taken every 32 cycles. The count of each window is subtracted from 32 and added to a running difference. The windows are contiguous, so each window edge's crossing error cancels in the sum and the running difference of a locked loop stays within plus or minus one. Lock is asserted after four windows in a row within that bound, and dropped as soon as the difference moves further. A difference that leaves the bound is cleared and counting starts again. A ring 2% slow moves it by 0.64 a window and drops lock within three windows.
 
-When lock asserts the booster is engaged (bypass = 0, quarter = 1) unless CTRL.bypass is set. The two mode flops are clocked by the reference edge, which in lock coincides with the fb edge. The mode therefore changes one clock-to-output delay after the detector pulse starts. The flow must keep that delay above the detector's 200 ps reset delay and below the delay from fb to the first firing, which is at least 1.4 ns. If lock drops, the booster is bypassed again.
+When lock asserts the booster is engaged (bypass = 0, quarter = 1) unless CTRL.bypass is set. The two mode flops are clocked by the reference edge, which in lock coincides with the fb edge. The mode therefore changes one clock-to-output delay after the detector pulse starts. The flow must keep that delay above the detector's reset delay (255 to 441 ps over corners) and below the delay from fb to the first firing, which is at least 1.4 ns. If lock drops, the booster is bypassed again.
 
 The acquisition timer starts when the pump is turned on and runs for 1024 cycles (20.5 us) through every drop of lock. The band search is repeated when lock has not asserted by the end of the timer, or when lock drops a second time within it. A lock that returns after a drop leaves the booster bypassed until the timer ends, because a ring that cannot reach its target can still pass four windows, at any phase error. A drop after the timer has ended starts it again. After two searches started this way without a lock that lasts to the end of the timer, the next failure sets cal_fail.
 

@@ -73,3 +73,5 @@ The rows that the detector also reaches, from `signoff sim signoff/oshspur.toml 
 The lock figure is larger because the loop is 2.5 times slower and the 0.5 ns step has not settled as far by the end of the run. The step comparison now passes, since the chain no longer has one gain near lock and another a few hundred ps away.
 
 The static phase error moved both ways. Every draw now gives a figure, and the worst figure at tt and ss is lower. We take that to be the longer replays staying clear of the short widths at which a firing vanished, but did not check it draw by draw. Draws that gave a figure before are now two to five times larger (tt draw 6 from 38.4 to 200.8 ps, ff draw 4 from 75.2 to 146.2 ps). The comparators' offset is the same charge per cycle as before, but the chain now turns it into phase at its DC rate instead of at 2.6 to 3 times that rate. The row is missed either way and waits for the comparator redesign (design review rows 30, 31 and 49).
+
+model_gain_agreement, which holds the same step comparison to 10 %, reads 7.57, 10.49 and 9.43 % at tt, ss and ff (`f_loop_ssff`), so it is still missed at ss and stays on signoff/pending with that figure. What would close it is equal up and dn replay gains near lock, or a trim aimed at the chain's slope (design review row 42).
