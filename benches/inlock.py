@@ -91,6 +91,9 @@ def main():
     parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="reference cycles before the spur window (ss and ff)")
     parser.add_argument("--own-run", action="store_true", help="at tt too, run from 0.2 ns off lock in place of the loop bench's whole loop")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles in the spur window")
+    parser.add_argument("--offset-ps", type=float,
+                        help="with --own-run, reference start after the feedback edge (default: 200 ps off lock)")
+    parser.add_argument("--bypass", action="store_true", help="booster bypassed, the detector driving the pump at full current")
     parser.add_argument("--netlist", help="cells to simulate in place of cells/*.spice, outside sign-off")
     parser.add_argument("--out", help="run folder outside sign-off")
     args = parser.parse_args()
@@ -99,6 +102,8 @@ def main():
         sys.exit(f"no setup for corner {corner}")
     if args.settle < loop.CYCLES or args.cycles < 1:
         sys.exit(f"the spur window must follow the {loop.CYCLES} counted cycles and hold at least one cycle")
+    if (args.offset_ps is not None or args.bypass) and corner in WHOLE_LOOP_CORNERS and not args.own_run:
+        sys.exit(f"--offset-ps and --bypass need --own-run at {corner}, whose whole loop is the loop bench's")
     n = loop.SETUP[corner]["n"]
     steps = args.steps or loop.RING_STEPS[corner]
     folder, header, netlist, vdd = loop.prepare(corner, args.out, args.netlist, "inlock")
@@ -120,10 +125,11 @@ def main():
             start_step = loop.PHASE_STEP
         else:
             settle = args.settle
-            waves, t_ref, top_frequency = loop.released_run(folder, header, netlist, corner, vdd, preset, loop.CYCLES_STEP,
+            start_step = loop.CYCLES_STEP if args.offset_ps is None else args.offset_ps * 1e-12
+            title = f"oshspur in lock {corner}" + (" booster bypassed" if args.bypass else "")
+            waves, t_ref, top_frequency = loop.released_run(folder, header, netlist, corner, vdd, preset, start_step,
                                                             (settle + args.cycles) * loop.REF_PERIOD + 1e-9, "inlock",
-                                                            f"oshspur in lock {corner}", VECTORS, steps)
-            start_step = loop.CYCLES_STEP
+                                                            title, VECTORS, steps, args.bypass)
         window = (t_ref + settle * loop.REF_PERIOD, t_ref + (settle + args.cycles) * loop.REF_PERIOD)
         cycles = loop.cycle_figures(waves, t_ref, vdd, n, capacitors)
         figures = in_lock_figures(waves, t_ref, window, vdd, preset["kvco"])

@@ -269,9 +269,15 @@ def preset_hold(vctrl):
             "sholdck0 xpll.ck0 0 hold_on 0 benchswitch", "sholdck4 xpll.ck4 vdd hold_on 0 benchswitch"]
 
 
-def top_circuit(header, netlist, corner, preset, title, pump, reference):
-    """The analog top at the preset band and vctrl, with the source lines of the pump enable and the reference."""
+def top_circuit(header, netlist, corner, preset, title, pump, reference, bypass=False):
+    """The analog top at the preset band and vctrl, with the source lines of the pump enable and the reference.
+
+    With bypass set the detector drives the pump straight, at full current, as the logic's
+    bypass mode does (bypass high, quarter low).
+    """
     static = codes(SETUP[corner]["n"], preset["band"])
+    if bypass:
+        static |= {"bypass": 1, "quarter": 0}
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/cells/pll.spice"', ""]
     lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
     lines += ["* PRESET FILTER VOLTAGE", f".ic v(vctrl)={preset['vctrl']:.6f} v(xpll.xlpf.zero)={preset['vctrl']:.6f}"]
@@ -349,10 +355,10 @@ def release_control(vectors, step, vdd, offset, stop):
     return lines
 
 
-def release_deck(header, netlist, corner, vdd, preset, offset, stop, title, vectors, steps=None):
+def release_deck(header, netlist, corner, vdd, preset, offset, stop, title, vectors, steps=None, bypass=False):
     """The analog top released from its own feedback edges: the pump 3 ns after the first one after 20 ns,
     the reference offset after the next one, and the run ending stop after the reference starts."""
-    lines = top_circuit(header, netlist, corner, preset, title, "vpump pump_src 0 0", "vref ref_src 0 0")
+    lines = top_circuit(header, netlist, corner, preset, title, "vpump pump_src 0 0", "vref ref_src 0 0", bypass)
     step = time_step(SETUP[corner]["n"], steps or RING_STEPS[corner])
     return "\n".join(lines + release_control(vectors, step, vdd, offset, stop)) + "\n"
 
@@ -405,10 +411,11 @@ def check_start(start, waves, vdd, offset, stop):
     return measure.frequency(t[between], waves["v(xpll.ph0)"][between], vdd / 2, skip=1)
 
 
-def released_run(folder, header, netlist, corner, vdd, preset, offset, stop, name, title, vectors=None, steps=None):
+def released_run(folder, header, netlist, corner, vdd, preset, offset, stop, name, title, vectors=None, steps=None,
+                 bypass=False):
     """Waves of a released deck, the reference start and the ring's frequency before the release."""
     vectors = vectors or TOP_VECTORS
-    waves = run(folder, release_deck(header, netlist, corner, vdd, preset, offset, stop, title, vectors, steps), name)
+    waves = run(folder, release_deck(header, netlist, corner, vdd, preset, offset, stop, title, vectors, steps, bypass), name)
     start = read_start(Path(folder) / f"{name}.start")
     frequency = check_start(start, waves, vdd, offset, stop)
     return waves, start["t_ref"], frequency
