@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_seq booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots layout layout-plot clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots layout layout-plot spurs clean
 
 all: build
 
@@ -82,6 +82,14 @@ crossings:
 		$(PYTHON) tools/bench_times.py build/signoff/crossings/spec || status=1; \
 		echo; echo "CPU, user and system, of this shell and then of signoff with every run it started:"; times; } > doc/runs/crossings.txt 2>&1; \
 		cat doc/runs/crossings.txt; exit $$status
+
+# Whole transistor loop in lock at tt with booster_conv extracted, booster engaged and bypassed, both
+# runs at once on one thread each, recorded in doc/runs whether they pass or not
+SPUR_STEPS := 100
+spurs: layout
+	signoff extract signoff/booster_conv.toml booster_conv
+	$(PYTHON) tools/spurs.py --steps $(SPUR_STEPS) --settle 12 --cycles 8 --out build/run/spurs
+	$(PYTHON) tools/plot_spurs.py --booster build/run/spurs/booster --bypassed build/run/spurs/bypassed --out doc/plots/spur_spectrum.png
 
 # The README's results table, written from the last sign-off run
 results-table:
