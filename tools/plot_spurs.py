@@ -19,11 +19,12 @@ CARRIER_BAND = (400e6, 1000e6)
 
 # SPECTRUM
 
-def clock_spectrum(time, value, t_from, t_to, sample=SAMPLE):
+def clock_spectrum(time, value, t_from, t_to, sample=SAMPLE, pad=4):
     """Frequencies (Hz) and amplitudes of a clock voltage over a window, Blackman-Harris weighted.
 
     The window should hold whole reference cycles, so that the carrier and every reference
-    sideband fall on a bin and read without scalloping.
+    sideband fall on a bin and read without scalloping. Zero padding by a whole factor keeps
+    them on bins and draws the skirts between.
     """
     time, value = _waveform(time, value)
     t_from, t_to, sample = _scalar("t_from", t_from), _scalar("t_to", t_to), _scalar("sample", sample)
@@ -36,8 +37,10 @@ def clock_spectrum(time, value, t_from, t_to, sample=SAMPLE):
     samples = np.interp(uniform, time, value)
     phase = 2 * np.pi * np.arange(count) / count
     window = sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(BLACKMAN_HARRIS))
-    amplitude = np.abs(np.fft.rfft((samples - samples.mean()) * window))
-    return np.fft.rfftfreq(count, sample), amplitude
+    if not isinstance(pad, int) or pad < 1:
+        raise ValueError(f"pad must be a positive integer, got {pad!r}")
+    amplitude = np.abs(np.fft.rfft((samples - samples.mean()) * window, pad * count))
+    return np.fft.rfftfreq(pad * count, sample), amplitude
 
 
 def relative_dbc(frequency, amplitude, band=CARRIER_BAND):
@@ -120,7 +123,7 @@ def main():
         shown = np.abs(frequency - carrier) <= args.span
         lower, upper = sideband_dbc(frequency, level, carrier, 1 / REF_PERIOD)
         axes.plot((frequency[shown] - carrier) / 1e6, level[shown], color=colour, lw=0.9,
-                  label=f"{label}: 50 MHz bins {lower:.1f} / {upper:.1f} dBc, edge fit {figures['spur50_raw_dbc']:.1f} dBc")
+                  label=f"{label}: FFT at -50 / +50 MHz {lower:.1f} / {upper:.1f} dBc, edge fit {figures['spur50_raw_dbc']:.1f} dBc")
         axes.axhline(figures["spur_floor_dbc"], color=colour, ls=":", lw=0.8)
     axes.set_xlabel(f"offset from the carrier ({carrier / 1e6:.1f} MHz), MHz")
     axes.set_ylabel("clk_out, dBc")
