@@ -85,7 +85,7 @@ crossings:
 
 # Whole transistor loop in lock at tt with booster_conv extracted, booster engaged and bypassed, both
 # runs at once on one thread each, recorded in doc/runs whether they pass or not
-SPUR_STEPS := 200
+SPUR_STEPS := 400
 spurs: layout
 	signoff extract signoff/booster_conv.toml booster_conv
 	$(PYTHON) tools/spurs.py --steps $(SPUR_STEPS) --settle 12 --cycles 8 --out build/run/spurs
