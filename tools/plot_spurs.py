@@ -13,14 +13,17 @@ from oshspur.measure import _scalar, _waveform, read_wrdata
 
 REF_PERIOD = 20e-9
 SAMPLE = 0.5e-12  # uniform resampling of the simulator's points
-BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+# A Kaiser window of beta 18 keeps every sidelobe from 7 bins out under -148 dB. Over eight
+# reference cycles the 50 MHz sidebands sit 8 bins from the carrier, past its main lobe of 5.8,
+# where a Blackman-Harris window's sidelobes near -92 dBc would cover spurs of -100 dBc.
+KAISER_BETA = 18
 CARRIER_BAND = (400e6, 1000e6)
 
 
 # SPECTRUM
 
 def clock_spectrum(time, value, t_from, t_to, sample=SAMPLE, pad=4):
-    """Frequencies (Hz) and amplitudes of a clock voltage over a window, Blackman-Harris weighted.
+    """Frequencies (Hz) and amplitudes of a clock voltage over a window, Kaiser weighted.
 
     The window should hold whole reference cycles, so that the carrier and every reference
     sideband fall on a bin and read without scalloping. Zero padding by a whole factor keeps
@@ -35,8 +38,7 @@ def clock_spectrum(time, value, t_from, t_to, sample=SAMPLE, pad=4):
         raise ValueError(f"window of {t_to - t_from:.4g} s holds only {count} samples of {sample:.4g} s")
     uniform = t_from + np.arange(count) * sample
     samples = np.interp(uniform, time, value)
-    phase = 2 * np.pi * np.arange(count) / count
-    window = sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(BLACKMAN_HARRIS))
+    window = np.kaiser(count + 1, KAISER_BETA)[:-1]
     if not isinstance(pad, int) or pad < 1:
         raise ValueError(f"pad must be a positive integer, got {pad!r}")
     amplitude = np.abs(np.fft.rfft((samples - samples.mean()) * window, pad * count))
@@ -132,7 +134,7 @@ def main():
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=7)
     cycles = int(figures["window_cycles"])
-    axes.set_title(f"clk_out in lock at tt, N = 14, {cycles} reference cycles, Blackman-Harris\n"
+    axes.set_title(f"clk_out in lock at tt, N = 14, {cycles} reference cycles, Kaiser window (beta {KAISER_BETA})\n"
                    "schematic with booster_conv extracted, runs of make spurs; dotted: floor of each run's edge fit",
                    fontsize=9)
     figure.tight_layout()
