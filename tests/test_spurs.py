@@ -114,3 +114,12 @@ def test_missing_figure_or_other_window_fails():
         spurs.record_lines(spurs.read_figures(without), 100, 8)
     with pytest.raises(ValueError, match="not 4"):
         spurs.record_lines(spurs.read_figures(BENCH), 100, 4)
+
+
+def test_plot_reads_commit_and_steps_from_a_record(tmp_path):
+    record = tmp_path / "spurs_booster.txt"
+    record.write_text("# make spurs: python3 benches/inlock.py --steps 400, commit abc1234\nsteps_per_cycle = 400\n")
+    assert plot_spurs.record_source(record) == ("abc1234", 400)
+    record.write_text("steps_per_cycle = 400\n# make spurs, commit abc1234\n")
+    with pytest.raises(ValueError, match="no commit"):
+        plot_spurs.record_source(record)

@@ -79,6 +79,16 @@ def bench_figures(path):
     return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)$", path.read_text())}
 
 
+def record_source(path):
+    """Commit and time steps a VCO cycle that a record of make spurs names."""
+    text = path.read_text()
+    commit = re.search(r"(?m)\A# .*, commit (\w+)", text)
+    steps = re.search(r"(?m)^steps_per_cycle = (\d+)$", text)
+    if not commit or not steps:
+        raise ValueError(f"{path} names no commit on its first line or no steps_per_cycle")
+    return commit[1], int(steps[1])
+
+
 def run_spectrum(folder):
     """Spectrum of clk_out over the spur window of an in-lock run, and the bench's edge figures."""
     folder = Path(folder)
@@ -105,6 +115,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the clk_out spectra of the in-lock runs with the booster engaged and bypassed.")
     parser.add_argument("--booster", default=str(ROOT / "build/run/spurs/booster"), help="run folder, booster engaged")
     parser.add_argument("--bypassed", default=str(ROOT / "build/run/spurs/bypassed"), help="run folder, booster bypassed")
+    parser.add_argument("--records", default=str(ROOT / "doc/runs"), help="folder of spurs_booster.txt and spurs_bypassed.txt")
     parser.add_argument("--span", type=float, default=300e6, help="offset from the carrier shown each side (Hz)")
     parser.add_argument("--out", default=str(ROOT / "doc/plots/spur_spectrum.png"))
     args = parser.parse_args()
@@ -112,8 +123,12 @@ def main():
     try:
         runs = {label: run_spectrum(folder) for label, folder in (("booster engaged", args.booster),
                                                                    ("booster bypassed", args.bypassed))}
+        sources = {record_source(Path(args.records) / f"spurs_{mode}.txt") for mode in ("booster", "bypassed")}
     except (OSError, ValueError, KeyError) as error:
         sys.exit(str(error))
+    if len(sources) != 1:
+        sys.exit(f"the two records name different runs: {sorted(sources)}")
+    commit, steps = sources.pop()
 
     import matplotlib
 
@@ -135,7 +150,8 @@ def main():
     axes.legend(loc="upper right", fontsize=7)
     cycles = int(figures["window_cycles"])
     axes.set_title(f"clk_out in lock at tt, N = 14, {cycles} reference cycles, Kaiser window (beta {KAISER_BETA})\n"
-                   "schematic with booster_conv extracted, runs of make spurs; dotted: floor of each run's edge fit",
+                   f"schematic with booster_conv extracted, make spurs at {commit}, {steps} steps a VCO cycle\n"
+                   "dotted: floor of each run's edge fit",
                    fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=120)
