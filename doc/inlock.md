@@ -89,3 +89,31 @@ Both spurs meet the limit and the stretch limit at every corner. Only the 50 MHz
 ## CPU time
 
 Before this form the bench started in lock, settled 100 ns and measured 16 cycles, with the ten cycles run separately by the loop bench at ss and ff. It took 13.9, 12.5 and 21.3 CPU minutes at tt, ss and ff in the sign-off run of 5c353df. The runs above took 12.1, 9.6 and 17.7. The in-lock deck took 553, 444 and 796 s of them, the timing run 74, 65 and 126 s, the nine preset decks 82, 52 and 123 s and the floor run 15, 16 and 19 s. The tt run shared the machine with more simulations than the others: the same deck of the study run at tt took 0.98 s of CPU a simulated ns, against 1.25 s here. The timing run is now part of the in-lock deck itself. At ss that saved its 84 s and left every figure within 0.7 ps, 0.2 fC and 0.03 dB of the run with the separate deck (doc/notes/loop-release-in-deck.md).
+
+## Spurs with the booster engaged and bypassed
+
+`make spurs` runs the whole transistor loop in lock at tt twice, once with the booster engaged and once bypassed. Bypassed means bypass high and quarter low at the top's pins, so the detector drives the pump at full current, as in the logic's bypass mode. Both runs simulate booster_conv's extraction (capacitance only, from `signoff extract signoff/booster_conv.toml booster_conv`) and the schematic of every other cell with its wire estimates. They use the bench's own run (`--own-run`) with the reference started at a feedback edge (`--offset-ps 0`), settle for 12 reference cycles and read the spurs over the next 8 (160 ns), at 400 time steps a VCO cycle. The two runs go in parallel, one thread each. Each is recorded in doc/runs/spurs_booster.txt or doc/runs/spurs_bypassed.txt whether it finishes or not, and tools/plot_spurs.py draws doc/plots/spur_spectrum.png from the two run folders.
+
+The step count comes from the bypassed run, whose 50 MHz spur the floor must clear by 10 dB. The edge fit of that spur followed the floor down to 200 steps, so only 400 steps resolve it (doc/notes/inlock-spur-time-step.md):
+
+| Steps a VCO cycle | 50 | 100 | 200 | 400 |
+|---|---|---|---|---|
+| floor_dbc | -62.2 | -82.7 | -99.1 | -113.7 |
+| bypassed spur50_raw_dbc | -72.4 | -83.6 | -100.5 | -101.0 |
+| in-lock deck, CPU s a simulated ns (bypassed) | 0.58 | 0.89 | 1.65 | 2.87 |
+
+The spectrum is an FFT of clk_out over the same window, resampled at 0.5 ps from the simulator's points, with a Kaiser window of beta 18 and zero padding by four. The window holds whole reference cycles, so the carrier and its 50 MHz sidebands fall on bins.
+
+| Figure | Engaged | Bypassed |
+|---|---|---|
+| spur50_raw_dbc, edge fit | -98.5 | -101.0 |
+| 50 MHz sidebands of the FFT, lower and upper (dBc) | -101.8, -101.9 | -99.9, -99.9 |
+| ripple_spur50_dbc, from the vctrl ripple and Kvco | -102.9 | -99.6 |
+| vctrl_ripple50_uv, vctrl_ripple200_uv | 7.6, 2.5 | 11.1, 2.2 |
+| spur200_raw_dbc | -108.3 | -133.8 (on the floor) |
+| floor_dbc | -113.7 | -113.7 |
+| lock_error_ps, mean_error_ps | 26.5, -23.6 | 22.5, -21.8 |
+| ph0_spur200_dbc | -63.9 | -63.9 |
+| cpu_minutes | 26.2 | 26.7 |
+
+The bypassed loop's 50 MHz spur is about -100 dBc by all three measures. By the FFT and by the vctrl ripple the booster lowers it by 1.9 and 3.3 dB. The edge fit reads the engaged loop 2.5 dB higher than the bypassed one, because the engaged run's slower wander is not all taken up by the drift terms (doc/notes/inlock-spur-time-step.md). In lock the booster changes the 50 MHz ripple on vctrl only from 11.1 to 7.6 uV, so at this static phase error most of the 50 MHz ripple does not come from the pump pulses that the booster spreads. Both modes lie 58 dB or more under the -40 dBc stretch limit. The supply is ideal, so the figures hold no supply coupling.
