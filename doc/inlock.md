@@ -116,4 +116,4 @@ The spectrum is an FFT of clk_out over the same window, resampled at 0.5 ps from
 | ph0_spur200_dbc | -63.9 | -63.9 |
 | cpu_minutes | 26.2 | 26.7 |
 
-The bypassed loop's 50 MHz spur is about -100 dBc by all three measures. By the FFT and by the vctrl ripple the booster lowers it by 1.9 and 3.3 dB. The edge fit reads the engaged loop 2.5 dB higher than the bypassed one, because the engaged run's slower wander is not all taken up by the drift terms (doc/notes/inlock-spur-time-step.md). In lock the booster changes the 50 MHz ripple on vctrl only from 11.1 to 7.6 uV, so at this static phase error most of the 50 MHz ripple does not come from the pump pulses that the booster spreads. Both modes lie 58 dB or more under the -40 dBc stretch limit. The supply is ideal, so the figures hold no supply coupling.
+The bypassed loop's 50 MHz spur is about -100 dBc by all three measures. By the FFT and by the vctrl ripple the booster lowers it by 1.9 and 3.3 dB. The edge fit reads the engaged loop 2.5 dB higher than the bypassed one. The engaged run holds a slower wander that the fourth-order drift terms do not take up over 8 cycles, and with sixth to tenth order the same edges read -104.7 to -105.6 dBc engaged and -101.0 to -101.9 bypassed (doc/notes/inlock-spur-time-step.md). In lock the booster changes the 50 MHz ripple on vctrl only from 11.1 to 7.6 uV, so most of that ripple survives it. We have not traced where it comes from. Both modes lie 58 dB or more under the -40 dBc stretch limit. The supply is ideal, so the figures hold no supply coupling.
