@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_seq booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full power-blocks vco fire-corners conv-corners crossings datasheet plots layout layout-plot clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full power-blocks vco fire-corners conv-corners crossings datasheet plots layout layout-plot spurs clean
 
 all: build
 
@@ -99,6 +99,14 @@ datasheet:
 	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop --out doc/plots/step_response.png \
 		--title "Phase step of 0.5 ns, loop bench of the sign-off run (booster_conv extracted)"
 	$(PYTHON) tools/datasheet.py --run $(RUN) --readme README.md
+
+# Whole transistor loop in lock at tt with booster_conv extracted, booster engaged and bypassed, both
+# runs at once on one thread each, recorded in doc/runs whether they pass or not
+SPUR_STEPS := 400
+spurs: layout
+	signoff extract signoff/booster_conv.toml booster_conv
+	$(PYTHON) tools/spurs.py --steps $(SPUR_STEPS) --settle 12 --cycles 8 --out build/run/spurs
+	$(PYTHON) tools/plot_spurs.py --booster build/run/spurs/booster --bypassed build/run/spurs/bypassed --out doc/plots/spur_spectrum.png
 
 build/run/loop_tt/loop.txt:
 	$(PYTHON) benches/loop.py --corner tt --no-model --out build/run/loop_tt
