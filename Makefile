@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_seq booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full vco fire-corners conv-corners crossings results-table plots layout layout-plot clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full loop-full-ss loop-full-ff vco fire-corners conv-corners crossings results-table plots layout layout-plot clean
 
 all: build
 
@@ -47,11 +47,23 @@ loop: setup
 inlock: setup
 	signoff sim $(CONFIG) inlock --corner tt,ss,ff
 
-# Whole transistor loop from a 0.5 ns step at ss and ff, 2 us each, recorded whether it passes or not
-loop-full: setup
-	@status=0; for corner in ss ff; do \
-		$(PYTHON) benches/loop.py --corner $$corner --full --no-model --out build/run/loop_full_$$corner \
-			> doc/runs/loop_full_$$corner.txt 2>&1 || status=1; cat doc/runs/loop_full_$$corner.txt; done; exit $$status
+# Whole transistor loop from a 0.5 ns step at ss and ff, 2 us each, recorded whether it passes or not.
+# booster_conv is simulated from its extraction, as in sign-off; make -j2 loop-full runs both corners at once.
+EXTRACTED := build/extracted/booster_conv.spice
+
+$(EXTRACTED): build/layout/booster_conv.gds signoff/booster_conv.toml
+	signoff extract signoff/booster_conv.toml booster_conv
+
+build/layout/booster_conv.gds: layout/booster_conv.py
+	$(PYTHON) layout/booster_conv.py --out $@
+
+loop-full: loop-full-ss loop-full-ff
+
+loop-full-ss loop-full-ff: loop-full-%: setup $(EXTRACTED)
+	@command="$(PYTHON) benches/loop.py --corner $* --full --no-model --cell booster_conv=$(EXTRACTED) --out build/run/loop_full_$*"; \
+		{ echo "# make loop-full, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches oshspur layout || echo ' with local changes'), $$(date -u +%Y-%m-%d)"; \
+		echo "# $$command"; $$command; status=$$?; echo "exit_status = $$status"; exit $$status; } > doc/runs/loop_full_$*.txt 2>&1; \
+		status=$$?; cat doc/runs/loop_full_$*.txt; exit $$status
 
 vco:
 	signoff sim $(CONFIG) vco --corner tt,ss,ff

@@ -59,9 +59,32 @@ SETUP = {
 SimulationError = sim.SimulationError
 
 
-def prepare(corner, out=None, netlist_file=None, name="loop"):
+def cell_sources(netlist_file=None, replacements=()):
+    """The netlist file of each cell of a hand run: cells/CELL.spice unless a CELL=FILE replacement names another."""
+    if netlist_file:
+        if replacements:
+            raise ValueError("--netlist holds every cell, so it takes no --cell replacement")
+        return {cell: Path(netlist_file).resolve() for cell in CELLS}
+    sources = {cell: ROOT / "cells" / f"{cell}.spice" for cell in CELLS}
+    for replacement in replacements:
+        cell, separator, file = replacement.partition("=")
+        if not separator or not file:
+            raise ValueError(f"cell replacement {replacement!r} is not CELL=FILE")
+        if cell not in sources:
+            raise ValueError(f"no cell {cell!r} in the top")
+        path = Path(file).resolve()
+        if not path.is_file():
+            raise ValueError(f"no netlist {file} for cell {cell}")
+        if not re.search(rf"(?mi)^\.subckt\s+{cell}\s", path.read_text()):
+            raise ValueError(f"{file} defines no subcircuit {cell}")
+        sources[cell] = path
+    return sources
+
+
+def prepare(corner, out=None, netlist_file=None, name="loop", replacements=()):
     """Run folder, model header, cell netlist and supply, from signoff's environment or for a hand run."""
-    cells = [Path(netlist_file).resolve()] if netlist_file else CELLS
+    sources = cell_sources(netlist_file, replacements)
+    cells = [Path(netlist_file).resolve()] if netlist_file else list(sources.values())
     return sim.bench_setup(corner, out, f"loop/{name}_{corner}", cells)
 
 
@@ -667,6 +690,8 @@ def main():
     parser.add_argument("--full", action="store_true", help="whole transistor loop at any corner, 2 us")
     parser.add_argument("--no-model", action="store_true", help="skip the step comparison with the model (tt, hand runs)")
     parser.add_argument("--netlist", help="cells to simulate in place of cells/*.spice, outside sign-off")
+    parser.add_argument("--cell", action="append", default=[], metavar="CELL=FILE",
+                        help="netlist of one cell in place of cells/CELL.spice, outside sign-off (repeatable)")
     parser.add_argument("--out", help="run folder outside sign-off")
     parser.add_argument("--compare", help="finished run folder: compare the model with its phase_error.txt, run nothing else")
     parser.add_argument("--band", type=int, help="band of that run, with --compare")
@@ -680,7 +705,17 @@ def main():
     n = SETUP[corner]["n"]
     target = n / REF_PERIOD
     whole = corner == "tt" or args.full
-    folder, header, netlist, vdd = prepare(corner, args.out, args.netlist, "loop_full" if args.full else "loop")
+    if "SIGNOFF_NETLIST" in os.environ:
+        if args.netlist or args.cell:
+            sys.exit("under signoff the cells come from its netlist, so --netlist and --cell are refused")
+    else:
+        try:
+            sources = cell_sources(args.netlist, args.cell)
+        except ValueError as error:
+            sys.exit(str(error))
+        for cell, path in sources.items():
+            print(f"* cell {cell} from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    folder, header, netlist, vdd = prepare(corner, args.out, args.netlist, "loop_full" if args.full else "loop", args.cell)
     api = None if args.no_model else model_api()
 
     try:
