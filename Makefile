@@ -87,10 +87,24 @@ transfer-corners:
 		echo "== transfer $$corner"; $(PYTHON) benches/transfer.py --corner $$corner --rest --out build/run/transfer_rest_$$corner || status=1; \
 	done > doc/runs/transfer_corners.txt 2>&1; cat doc/runs/transfer_corners.txt; exit $$status
 
+# Behavioural model's lock from reset at N = 12 to 16 at every corner, from the fits of the model
+# bench, which runs once for the three corners when a fit is missing
+MODEL_FITS := build/signoff/oshspur.sim.model/spec/model
+
+$(CORNERS:%=$(MODEL_FITS)/%/fit/model_fit.json) &:
+	signoff sim -j 2 $(CONFIG) model --corner tt,ss,ff > build/model_fits.log 2>&1 || echo "signoff sim exited non-zero, see build/model_fits.log"
+
+.PHONY: model-n-sweep
+model-n-sweep: model $(CORNERS:%=$(MODEL_FITS)/%/fit/model_fit.json)
+	@$(PYTHON) tools/model_n_sweep.py $(foreach corner,$(CORNERS),--fit $(corner)=$(MODEL_FITS)/$(corner)/fit/model_fit.json) \
+		--out build/run/model_n_sweep > doc/runs/model_n_sweep.txt 2>&1; status=$$?; cat doc/runs/model_n_sweep.txt; exit $$status
+
 # Each block's shortest bench at the crossings of supply, temperature and passives, judged by
 # signoff from crossings/crossings.toml and recorded whether it passes or not
-crossings:
-	@status=0; { echo "commit $$(git rev-parse --short HEAD)"; signoff run crossings/crossings.toml -j 2 || status=1; echo; \
+CROSSINGS_JOBS ?= 2
+
+crossings: layout
+	@status=0; { echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches crossings layout || echo ' with local changes')"; signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) || status=1; echo; \
 		$(PYTHON) tools/bench_times.py build/signoff/crossings/spec || status=1; \
 		echo; echo "CPU, user and system, of this shell and then of signoff with every run it started:"; times; } > doc/runs/crossings.txt 2>&1; \
 		cat doc/runs/crossings.txt; exit $$status
