@@ -247,5 +247,6 @@ end
 let off_max = vecmax(v(upoff) + v(dnoff))
 echo "disabled_max_v = $&off_max"
 rusage totiter
+shell python3 $ROOT/oshspur/ngspice_cpu.py
 .endc
 .end

@@ -61,5 +61,6 @@ echo "settle_low_mv = $&settle_low_mv"
 echo "settle_high_mv = $&settle_high_mv"
 echo "window_mean_mv = $&window_mean_mv"
 rusage cputime
+shell python3 $ROOT/oshspur/ngspice_cpu.py
 .endc
 .end
