@@ -80,4 +80,4 @@ The CPU minutes are those that the bench prints, the script and every ngspice ru
 
 ## Full loop at ss and ff
 
-`make loop-full` runs the whole transistor loop for 2 us from a 0.5 ns step at ss and ff and records each run in doc/runs/loop_full_ss.txt and doc/runs/loop_full_ff.txt, failures included. It last ran on the cells of commit 1e37f30, before the pump kept its bias while disabled: lock 46.5 ps at ss and 20.5 ps at ff, at 48.6 and 133.2 CPU minutes. It has not been rerun on the current cells.
+`make loop-full` runs the whole transistor loop for 2 us from a 0.5 ns step at ss and ff and records each run in doc/runs/loop_full_ss.txt and doc/runs/loop_full_ff.txt, failures included. booster_conv is simulated from its extraction there, as in sign-off. On the cells of commit 20441da it locked to 56.9 ps at ss and 11.9 ps at ff, at 19.1 and 30.2 CPU minutes (doc/runs/loop_full.md compares them with the earlier runs).
