@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/oshspur.toml
 CELLS := bias pfd booster_conv booster_seq booster_fire cp lpf vco fbdiv outbuf
 
-.PHONY: all setup build model tables pytest signoff test loop inlock loop-full power-blocks vco fire-corners conv-corners crossings datasheet plots layout layout-plot spurs clean
+.PHONY: all setup build model tables pytest signoff test loop inlock loop-full loop-full-ss loop-full-ff model-n-sweep power-blocks vco fire-corners conv-corners crossings datasheet plots layout layout-plot spurs clean
 
 all: build
 
@@ -47,11 +47,23 @@ loop: setup
 inlock: setup
 	signoff sim $(CONFIG) inlock --corner tt,ss,ff
 
-# Whole transistor loop from a 0.5 ns step at ss and ff, 2 us each, recorded whether it passes or not
-loop-full: setup
-	@status=0; for corner in ss ff; do \
-		$(PYTHON) benches/loop.py --corner $$corner --full --no-model --out build/run/loop_full_$$corner \
-			> doc/runs/loop_full_$$corner.txt 2>&1 || status=1; cat doc/runs/loop_full_$$corner.txt; done; exit $$status
+# Whole transistor loop from a 0.5 ns step at ss and ff, 2 us each, recorded whether it passes or not.
+# booster_conv is simulated from its extraction, as in sign-off; make -j2 loop-full runs both corners at once.
+EXTRACTED := build/extracted/booster_conv.spice
+
+$(EXTRACTED): build/layout/booster_conv.gds signoff/booster_conv.toml
+	signoff extract signoff/booster_conv.toml booster_conv
+
+build/layout/booster_conv.gds: layout/booster_conv.py
+	$(PYTHON) layout/booster_conv.py --out $@
+
+loop-full: loop-full-ss loop-full-ff
+
+loop-full-ss loop-full-ff: loop-full-%: setup $(EXTRACTED)
+	@command="$(PYTHON) benches/loop.py --corner $* --full --no-model --cell booster_conv=$(EXTRACTED) --out build/run/loop_full_$*"; \
+		{ echo "# make loop-full, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches oshspur layout || echo ' with local changes'), $$(date -u +%Y-%m-%d)"; \
+		echo "# $$command"; $$command; status=$$?; echo "exit_status = $$status"; exit $$status; } > doc/runs/loop_full_$*.txt 2>&1; \
+		status=$$?; cat doc/runs/loop_full_$*.txt; exit $$status
 
 # Supply power of every analog block in lock at tt, booster_conv extracted, recorded whether it passes or not
 power-blocks: setup layout
@@ -80,10 +92,24 @@ transfer-corners:
 		echo "== transfer $$corner"; $(PYTHON) benches/transfer.py --corner $$corner --rest --out build/run/transfer_rest_$$corner || status=1; \
 	done > doc/runs/transfer_corners.txt 2>&1; cat doc/runs/transfer_corners.txt; exit $$status
 
+# Behavioural model's lock from reset at N = 12 to 16 at every corner, from the fits of the model
+# bench, which runs once for the three corners when a fit is missing
+MODEL_FITS := build/signoff/oshspur.sim.model/spec/model
+
+$(CORNERS:%=$(MODEL_FITS)/%/fit/model_fit.json) &:
+	signoff sim -j 2 $(CONFIG) model --corner tt,ss,ff > build/model_fits.log 2>&1 || echo "signoff sim exited non-zero, see build/model_fits.log"
+
+.PHONY: model-n-sweep
+model-n-sweep: model $(CORNERS:%=$(MODEL_FITS)/%/fit/model_fit.json)
+	@$(PYTHON) tools/model_n_sweep.py $(foreach corner,$(CORNERS),--fit $(corner)=$(MODEL_FITS)/$(corner)/fit/model_fit.json) \
+		--out build/run/model_n_sweep > doc/runs/model_n_sweep.txt 2>&1; status=$$?; cat doc/runs/model_n_sweep.txt; exit $$status
+
 # Each block's shortest bench at the crossings of supply, temperature and passives, judged by
 # signoff from crossings/crossings.toml and recorded whether it passes or not
-crossings:
-	@status=0; { echo "commit $$(git rev-parse --short HEAD)"; signoff run crossings/crossings.toml -j 2 || status=1; echo; \
+CROSSINGS_JOBS ?= 2
+
+crossings: layout
+	@status=0; { echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches crossings layout || echo ' with local changes')"; signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) || status=1; echo; \
 		$(PYTHON) tools/bench_times.py build/signoff/crossings/spec || status=1; \
 		echo; echo "CPU, user and system, of this shell and then of signoff with every run it started:"; times; } > doc/runs/crossings.txt 2>&1; \
 		cat doc/runs/crossings.txt; exit $$status
