@@ -1,6 +1,6 @@
 # Corner crossings
 
-Each block's shortest bench runs once at four crossings of process, supply, temperature and passive end that the locked corners leave out. The crossings are the corners of crossings/crossings.toml, a configuration of kind models that `signoff run` judges like the sign-off itself. It lies outside signoff/, so CI does not run it. `make crossings` runs it with two jobs and writes signoff's output, the run times of tools/bench_times.py and the CPU of the whole run to doc/runs/crossings.txt. Every figure here is from the schematic (hand-written cells with estimated wire loads). Nothing is from an extracted layout.
+Each block's shortest bench runs once at four crossings of process, supply, temperature and passive end that the locked corners leave out. The crossings are the corners of crossings/crossings.toml, a configuration of kind models that `signoff run` judges like the sign-off itself. It lies outside signoff/, so CI does not run it. `make crossings` runs it with two jobs (CROSSINGS_JOBS sets another count) and writes signoff's output, the run times of tools/bench_times.py and the CPU of the whole run to doc/runs/crossings.txt. booster_conv carries its layout key, as in signoff/oshspur.toml, so the conv bench simulates its extraction (capacitance only). Every other figure is from the schematic (hand-written cells with estimated wire loads).
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors | xhigh_po_temp |
 |---|---|---|---|---|---|
@@ -27,9 +27,9 @@ The length factor xhigh_po_temp is oshspur.sim.xhigh_po_temp at the crossing's o
 
 The locked file's corners are tt, ss and ff, so this configuration cannot include it. Its rows are copies of the locked rows and of the project's rows in signoff/oshspur.toml, with the same figures and limits, and tests/test_crossings.py holds them equal. The specification sets outbuf_power at the typical corner alone, so here it is a stretch row, printed and not judged. The detector and the filter have no sign-off rows, so they are held to rows of the project: all 14 widths of the detector bench measured, a slope of up minus dn width against the input offset of 0.9 to 1.1, and the filter within 10 mV of each preset level after 2 us. The bias bench takes ibn0 times R1 at the crossing's temperature and at the other end of the range, with the length factor of the crossing's resistor end at both.
 
-## Run of 3552d55
+## Run of 7d16517
 
-Command `make crossings` on commit 3552d55 with a clean tree: SIGNOFF FAIL, since its misses were not yet on signoff/pending, with 18 of 23 items met, 41.0 CPU minutes (user and system of signoff and every run it started) and 22.3 minutes for the spec check on two jobs. The table was written from that run folder by `python3 tools/results_table.py --config crossings/crossings.toml --run build/signoff/crossings`.
+Command `make crossings CROSSINGS_JOBS=1` on commit 7d16517 with a clean tree: SIGNOFF FAIL, with 16 of 23 items met, 24.9 CPU minutes (user and system of signoff and every run it started) and 25.1 minutes for the spec check on one job, because two other simulations of this work ran beside it. An earlier run on 18d457b gave the same figures in every row. It is not kept, because the pfd and preset decks printed no cpu_minutes then and tools/bench_times.py refused the CPU table. The table was written from that run folder by `python3 tools/results_table.py --config crossings/crossings.toml --run build/signoff/crossings`.
 
 | Row | Limit | slow_cold | fast_hot_low_supply | slow_low_passives | fast_high_passives | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -38,19 +38,19 @@ Command `make crossings` on commit 3552d55 with a clean tree: SIGNOFF FAIL, sinc
 | band_bias_supply_ripple | at most 40 uV | 6.41 | 23.62 | 23.48 | 6.497 | bias | schematic |
 | pfd_widths | 14 to 14 | 14 | 14 | 14 | 14 | pfd | schematic |
 | pfd_slope | 0.9 to 1.1 | 1.026 | 1.021 | 1.028 | 1.015 | pfd | schematic |
-| conv_linear | at most 25 ps | 4.257 | 8.094 | 5.623 | 9.99 | conv | schematic |
-| conv_gain_up | 0.97 to 1.03 | 1.003 | 1.003 | 0.9992 | 0.9945 | conv | schematic |
-| conv_gain_dn | 0.97 to 1.03 | 1.007 | 1.008 | 1.008 | 0.9968 | conv | schematic |
-| conv_gain_match | at most 2 % | 0.4073 | 0.5293 | 0.9037 | 0.2262 | conv | schematic |
+| conv_linear | at most 25 ps | 4.409 | 6.11 | 5.364 | 10.41 | conv | schematic with booster_conv extracted |
+| conv_gain_up | 0.97 to 1.03 | 1.049 (missed) | 1.108 (missed) | 1.079 (missed) | 1.033 (missed) | conv | schematic with booster_conv extracted |
+| conv_gain_dn | 0.97 to 1.03 | 1.043 (missed) | 1.103 (missed) | 1.078 (missed) | 1.025 | conv | schematic with booster_conv extracted |
+| conv_gain_match | at most 2 % | 0.6474 | 0.4476 | 0.06471 | 0.7673 | conv | schematic with booster_conv extracted |
 | fire_spacing | at most 20 ps | 4.388 | 2.297 | 4.367 | 2.603 | fire | schematic |
 | fire_count | 4 to 4 | 4 | 4 | 4 | 4 | fire | schematic |
 | pump_window | at most 2 % | 0.262 | 0.3637 | 0.4423 | 0.2762 | pump | schematic |
 | pump_mismatch | at most 5 % | 0.465 | 0.4286 | 0.5065 | 0.3966 | pump | schematic |
 | lpf_preset | at most 10 mV | 8.227 | 0.003 | 0.016 | 0.121 | preset | schematic |
-| range_low | at most 600 MHz | 264.7 | 594.9 | 390.2 | 481.3 | vco | schematic |
-| range_high | at least 800 MHz | 986.9 | 1362 | 1037 | 1460 | vco | schematic |
-| band_overlap | at least 40 % | 83.6 | 59.9 | 75.8 | 72.9 | vco | schematic |
-| vco_kvco_flat | at most 7 % | 18.9 (missed) | 18.6 (missed) | 11.2 (missed) | 19.7 (missed) | vco | schematic |
+| range_low | at most 600 MHz | 264.6 | 596.7 | 391.7 | 482.5 | vco | schematic |
+| range_high | at least 800 MHz | 985.9 | 1362 | 1037 | 1461 | vco | schematic |
+| band_overlap | at least 40 % | 84.2 | 60 | 75.8 | 73.3 | vco | schematic |
+| vco_kvco_flat | at most 7 % | 18.1 (missed) | 18.2 (missed) | 13.4 (missed) | 8 (missed) | vco | schematic |
 | divider_fast | at least 1 | 1 | 1 | 1 | 1 | divider | schematic |
 | dcc_reach_up | at least 100 ps | no figure (missed) | 68.1 (missed) | 88.1 (missed) | 262.4 | outbuf | schematic |
 | dcc_reach_down | at least 100 ps | no figure (missed) | 91.25 (missed) | 116.4 | 263.1 | outbuf | schematic |
@@ -58,12 +58,13 @@ Command `make crossings` on commit 3552d55 with a clean tree: SIGNOFF FAIL, sinc
 | dcc_chop | at least 1 | no figure (missed) | 1 | 1 | 1 | outbuf | schematic |
 | outbuf_power | at most 1.5 mW (stretch) | no figure (missed) | 0.9953 | 0.9784 | 1.212 | outbuf | schematic |
 
-The vco bench took 23.4 of the CPU minutes, 4.5 to 8.5 a crossing. The detector's reset delay, which no row bounds, read 156 to 267 ps. The filter's shortfall 320 ns after a step to vhi, also unbounded here, read 116 to 308 mV, as open at the corners (doc/notes/trim-ladder-settling.md).
+The vco bench took 9.8 of the CPU minutes, 2.1 to 2.8 a crossing, against 23.4 in the run of 3552d55. Since then the vco bench runs one transient a vctrl point with the band stepped from 0 to 15, and the figures of vco_kvco_flat moved with it (18.9, 18.6, 11.2 and 19.7 % then).
 
 What misses:
 
-- vco_kvco_flat misses at every crossing (11.2 to 19.7 % against 7 %), timed on the settled ring. The range rows hold everywhere, with the least margin at fast_hot_low_supply (range_low 594.9 MHz). The tuning curve's flatness misses at ss and ff as well (doc/notes/vco-tuning-knee.md).
-- The output buffer's trim reach misses at both hot crossings with low passives, and at slow_cold the run is voided by failed edge measures, so its four rows and the power have no figure there (doc/notes/crossings-outbuf.md).
+- conv_gain_up and conv_gain_dn miss at every crossing but the dn converter at fast_high_passives (1.025 to 1.108 against 0.97 to 1.03). They are new here, because the conv bench now simulates booster_conv's extraction. It is the slope of the drawn core that sign-off misses on the extraction at tt, ss and ff as well (up 1.037 to 1.078, dn 1.026 to 1.082, the dn converter met at ff), and the cause is in doc/notes/booster_conv-slope.md. The run of 3552d55 on the schematic read 0.995 to 1.008.
+- vco_kvco_flat misses at every crossing (8.0 to 18.2 % against 7 %), timed on the settled ring. The range rows hold everywhere, with the least margin at fast_hot_low_supply (range_low 596.7 MHz). The tuning curve's flatness misses at ss and ff as well (doc/notes/vco-tuning-knee.md).
+- The output buffer's trim reach misses at both hot crossings with low passives, and at slow_cold the run is voided by failed edge measures, so its four rows and the power have no figure there (doc/notes/crossings-outbuf.md). These figures are those of the run of 3552d55.
 
 Their rows on signoff/pending carry the configuration's name, crossings (for example crossings:spec:vco_kvco_flat).
 
