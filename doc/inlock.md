@@ -116,7 +116,7 @@ Before this form the bench started in lock, settled 100 ns and measured 16 cycle
 
 `make spurs` runs the whole transistor loop in lock at tt twice, once with the booster engaged and once bypassed. Bypassed means bypass high and quarter low at the top's pins, so the detector drives the pump at full current, as in the logic's bypass mode. Both runs simulate booster_conv's extraction (capacitance only, from `signoff extract signoff/booster_conv.toml booster_conv`) and the schematic of every other cell with its wire estimates. They use the bench's own run (`--own-run`) with the reference started at a feedback edge (`--offset-ps 0`), settle for 12 reference cycles and read the spurs over the next 8 (160 ns), at 400 time steps a VCO cycle. The two runs go in parallel, one thread each. Each is recorded in doc/runs/spurs_booster.txt or doc/runs/spurs_bypassed.txt whether it finishes or not, and tools/plot_spurs.py draws doc/plots/spur_spectrum.png from the two run folders.
 
-The step count comes from the bypassed run, whose 50 MHz spur the floor must clear by 10 dB. The edge fit of that spur followed the floor down to 200 steps, so only 400 steps resolve it (doc/notes/inlock-spur-time-step.md):
+The step count comes from the bypassed run, whose 50 MHz spur the floor must clear by 10 dB. The trials below ran with the earlier detector (commit adcf91f); with the present one the bypassed spur reads -102.7 dBc at 400 steps, 11.0 dB over the floor. The edge fit of that spur followed the floor down to 200 steps, so only 400 steps resolve it (doc/notes/inlock-spur-time-step.md):
 
 | Steps a VCO cycle | 50 | 100 | 200 | 400 |
 |---|---|---|---|---|
@@ -126,16 +126,21 @@ The step count comes from the bypassed run, whose 50 MHz spur the floor must cle
 
 The spectrum is an FFT of clk_out over the same window, resampled at 0.5 ps from the simulator's points, with a Kaiser window of beta 18 and zero padding by four. The window holds whole reference cycles, so the carrier and its 50 MHz sidebands fall on bins.
 
+The recorded runs are those of commit d77838d, with the detector's held-back reset (doc/notes/pfd-reset-delay.md). The FFT sidebands below come from tools/plot_spurs.py's `sideband_dbc` on the same two run folders.
+
 | Figure | Engaged | Bypassed |
 |---|---|---|
-| spur50_raw_dbc, edge fit | -98.5 | -101.0 |
-| 50 MHz sidebands of the FFT, lower and upper (dBc) | -101.8, -101.9 | -99.9, -99.9 |
-| ripple_spur50_dbc, from the vctrl ripple and Kvco | -102.9 | -99.6 |
-| vctrl_ripple50_uv, vctrl_ripple200_uv | 7.6, 2.5 | 11.1, 2.2 |
-| spur200_raw_dbc | -108.3 | -133.8 (on the floor) |
+| spur50_raw_dbc, edge fit | -121.3 (under the floor) | -102.7 |
+| 50 MHz sidebands of the FFT, lower and upper (dBc) | -120.6, -120.7 | -102.4, -102.4 |
+| ripple_spur50_dbc, from the vctrl ripple and Kvco | -117.8 | -101.0 |
+| vctrl_ripple50_uv, vctrl_ripple200_uv | 1.4, 15.2 | 9.4, 8.5 |
+| spur200_raw_dbc, edge fit | -112.9 | -120.3 (under the floor) |
+| 200 MHz sidebands of the FFT (dBc) | -112.4, -112.4 | -119.5, -118.6 |
 | floor_dbc | -113.7 | -113.7 |
-| lock_error_ps, mean_error_ps | 26.5, -23.6 | 22.5, -21.8 |
-| ph0_spur200_dbc | -63.9 | -63.9 |
-| cpu_minutes | 26.2 | 26.7 |
+| lock_error_ps, mean_error_ps | 17.7, -17.2 | 36.3, -35.3 |
+| ph0_spur200_dbc | -63.8 | -63.9 |
+| cpu_minutes | 26.0 | 25.5 |
 
-The bypassed loop's 50 MHz spur is about -100 dBc by all three measures. By the FFT and by the vctrl ripple the booster lowers it by 1.9 and 3.3 dB. The edge fit reads the engaged loop 2.5 dB higher than the bypassed one. The engaged run holds a slower wander that the fourth-order drift terms do not take up over 8 cycles, and with sixth to tenth order the same edges read -104.7 to -105.6 dBc engaged and -101.0 to -101.9 bypassed (doc/notes/inlock-spur-time-step.md). In lock the booster changes the 50 MHz ripple on vctrl only from 11.1 to 7.6 uV, so most of that ripple survives it. We have not traced where it comes from. Both modes lie 58 dB or more under the -40 dBc stretch limit. The supply is ideal, so the figures hold no supply coupling.
+The booster moves the pump's ripple from 50 to 200 MHz, as it should. The 50 MHz spur falls from -102.4 dBc bypassed to -120.6 dBc engaged by the FFT, 18 dB, and from -101.0 to -117.8 dBc by the vctrl ripple, 17 dB; the engaged edge fit lies under the floor. The 200 MHz spur rises to -112.4 dBc, where the loop filter and the ring's gain leave it far under the stretch limit. Both modes lie 60 dB or more under the -40 dBc stretch limit. The supply is ideal, so the figures hold no supply coupling.
+
+The runs of the earlier detector (commit adcf91f, reset about 180 ps at tt), whose lock widths sat on the pump's turn-on, read -101.8 dBc engaged and -99.9 dBc bypassed by the FFT: there the booster lowered the 50 MHz spur by only 2 dB, and the edge fit read the engaged loop 2.5 dB higher, because of a slow wander that the fourth-order drift terms did not take up (doc/notes/inlock-spur-time-step.md).
