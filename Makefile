@@ -61,6 +61,11 @@ vco:
 logic:
 	$(PYTHON) benches/logic.py
 
+# Stock OpenROAD flow on the logic, sky130hd, slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py --out build/flow
+
 # Recorded sweeps outside CI
 fire-corners:
 	signoff sim -j 1 $(CONFIG) fire --corner ss,ff | tee doc/runs/fire_corners.txt
