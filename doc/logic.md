@@ -77,7 +77,7 @@ A search that ends on band 0 or 15 is judged by the trim's second window, which 
 
 Once the pump is on, a snapshot is taken every 32 cycles. The count of each window is subtracted from 32 and added to a running difference. The windows are contiguous, so each window edge's crossing error cancels in the sum and the running difference of a locked loop stays within plus or minus one. Lock is asserted after four windows in a row within that bound, and dropped as soon as the difference moves further. A difference that leaves the bound is cleared and counting starts again. A ring 2% slow moves it by 0.64 a window and drops lock within three windows.
 
-When lock asserts the booster is engaged (bypass = 0, quarter = 1) unless CTRL.bypass is set. The two mode flops are clocked by the reference edge, which in lock coincides with the fb edge. The mode therefore changes one clock-to-output delay after the detector pulse starts. The flow must keep that delay above the detector's 200 ps reset delay and below the delay from fb to the first firing, which is at least 1.4 ns. If lock drops, the booster is bypassed again.
+When lock asserts the booster is engaged (bypass = 0, quarter = 1) unless CTRL.bypass is set. One mode flop, clocked by the reference edge, drives quarter and, through an inverter, bypass. In lock the reference edge coincides with the fb edge, so the mode changes one clock-to-output delay after the detector pulse starts. The flow must keep that delay above the detector's 200 ps reset delay and 0.3 ns below the first firing, which rises at least 2.81 ns after the fb edge (doc/notes/flow-booster-mode-delay.md). If lock drops, the booster is bypassed again.
 
 The acquisition timer starts when the pump is turned on and runs for 1024 cycles (20.5 us) through every drop of lock. The band search is repeated when lock has not asserted by the end of the timer, or when lock drops a second time within it. A lock that returns after a drop leaves the booster bypassed until the timer ends, because a ring that cannot reach its target can still pass four windows, at any phase error. A drop after the timer has ended starts it again. After two searches started this way without a lock that lasts to the end of the timer, the next failure sets cal_fail.
 
@@ -235,3 +235,59 @@ Every case takes its ideal code. With 128-cycle windows and the pump's earlier t
 The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n13, endband_ff_n12 and drop_once_tt (failures = 3, `python3 benches/logic.py` on a patched copy of this RTL).
 
 The RTL reads in yosys with read_slang, given the arguments of the stock flow's slang front end (SYNTH_HDL_FRONTEND = slang), and `synth -top pll_ctrl -flatten` followed by `check -assert` gives 2245 generic cells and no latch. Yosys's own read_verilog does not take the package import, so the flow must use the slang front end.
+
+## Physical flow
+
+`python3 benches/flow.py` (bench `flow`, also `make flow`) runs flow/run.sh, which takes pll_ctrl from rtl/ through the kit's stock OpenROAD flow ($FLOW_HOME) for sky130hd, from synthesis to the final report, in a fresh folder (build/flow by hand). The flow's own `make lvs` fails as installed and is not run. The bench reads the reports with oshspur/flowreport.py and prints the violations (routing DRC, nets that break the antenna rule, and slew, capacitance and fanout violators of the final report), the worst setup and hold slack over the two corners, the area, the power and its CPU time.
+
+| Setting | Value |
+|---|---|
+| Front end | slang (SYNTH_HDL_FRONTEND) |
+| Slow corner | ss, 100 C, 1.60 V |
+| Fast corner | ff, -40 C, 1.95 V |
+| Derate | 5 %, late paths 1.05 and early paths 0.95, set in the SDC |
+| Floorplan | 35 % core utilisation, square, placement density 0.40 |
+| Repair margins | 0.1 ns for setup and for hold |
+| Ports | not buffered |
+
+The kit has no library at 125 C or at 1.71 V, so each corner takes the nearest library beyond the specification's range. The flow repairs both corners in one session, and a script after its final report (flow/corners.tcl) writes each corner's worst slack and power on the extracted parasitics, because the stock report gives only the worst over both.
+
+### Constraints
+
+flow/pll_ctrl.sdc holds three clocks:
+
+| Clock | Period | Reason |
+|---|---|---|
+| ref_clk | 20 ns | 50 MHz reference |
+| fb | 7.8 ns | the ring's highest frequency in the tt, ss and ff band maps (1521 MHz, ff, band 15 at the top of the window) over the smallest N of 12, rounded down |
+| reg_clk | 25 ns | faster than the 27 to 43 ns periods that the logic bench draws |
+
+The three clocks are unrelated and are declared as asynchronous groups. Every signal between their domains is one of the crossings in the table above: a two-flop synchroniser, a value held under request and acknowledge toggles and read only after the toggle has been synchronised, or the asynchronous assertion of a reset whose release is synchronised. rst_n reaches only reset synchronisers and dutyc only its own synchroniser, so both are false paths.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| reg_write, reg_address, reg_write_data | 0.5 to 2 ns after the falling reg_clk edge | the bus master drives on the falling edge |
+| reg_read_data | 2 ns before the rising reg_clk edge | the master samples on the rising edge |
+| en, pump_en, preset, preset_sel, gain, band, n, taps, sels, trim, chop, lock, cal_fail | 5 ns before the next ref_clk edge | static levels for the analog top |
+| lor | 2 ns before the next fb edge | status level |
+| bypass, quarter | 0.2 to 2.5 ns after the ref_clk edge | after the detector pulse and 0.3 ns before the first firing |
+
+The inputs are driven by a buf_2 and the outputs load 10 fF. The clock ports are driven by a clkbuf_8, which the analog top must provide for ref_clk (doc/notes/flow-booster-mode-delay.md).
+
+### Results
+
+From `signoff sim signoff/oshspur.toml flow` on commit ab95f64 (run folder build/signoff/oshspur.sim.flow), the same figures as `python3 benches/flow.py` on a clean clone of that commit:
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 0.140 ns | 1.576 ns |
+| Worst hold slack | 0.302 ns | 0.073 ns |
+| Power | 2.98 mW | 4.35 mW |
+
+| Figure | Value |
+|---|---|
+| Violations | 0 (routing DRC 0, antenna 0, slew, capacitance and fanout 0) |
+| Cell area | 28,442 um2, 41 % of a 265 by 264 um core in a 268 by 268 um die |
+| CPU | 8.9 minutes, 6.1 of them in detailed routing |
+
+The worst setup path is bypass at the slow corner, 2.26 ns after the ref_clk pin against 2.4 ns (2.5 ns less the clock uncertainty). The earliest mode change is quarter at 0.68 ns at the fast corner. The worst hold slack is the removal check of the register block's reset at the fast corner. The power is the flow's report_power with its default activity, with every clock at its SDC rate (fb at 128 MHz), so it is an upper figure for the logic and not its power in lock. The bench prints the larger of the two corners (power_mw).

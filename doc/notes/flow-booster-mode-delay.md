@@ -1,0 +1,13 @@
+# flow: booster mode pins late at the slow corner
+
+The first run of the stock flow on pll_ctrl (working tree over commit 956c992) routed clean but missed setup at the slow corner by 1.49 ns. The SDC then held bypass and quarter within 1.4 ns of the ref_clk pin, the bound that doc/logic.md gave in its section on lock. bypass arrived at 2.79 ns: 1.44 ns of clock tree (the port and three levels of clkbuf_16 for 335 sinks), 1.12 ns from the clock to the output of its flop with a set (dfstp_1) and 0.22 ns through the port buffer. At ss, 100 C and 1.60 V no flop behind a clock tree gets under 1.4 ns.
+
+The bound of 1.4 ns was not the booster's own. The mode must settle after the detector pulse and before the first firing, and booster_fire fires first (s/4 + 1) VCO periods after the fb edge (doc/booster_fire.md). That is 2.81 ns at N = 16 and more at every other N. The SDC now keeps 0.3 ns of it for the booster's output mux and the pump's mode switch, which have not been simulated against this timing, and holds the pins between 0.2 and 2.5 ns.
+
+With 2.5 ns the flow still missed by 0.35 ns (and 0.39 ns with a placement density of 0.40). We made three changes:
+
+- One flop with a reset to 0 drives quarter, and bypass through an inverter. The set flop is 0.3 ns slower at the slow corner, and the flow cannot swap it for a stronger one because the platform keeps each cell's footprint in repair. Slack -0.19 ns.
+- The ports are not buffered (DONT_BUFFER_PORTS), since every output drives one gate over a short wire. Slack -0.13 ns.
+- The SDC drives the three clock ports from a clkbuf_8 in place of a buf_2, which moves the tree's root 0.27 ns earlier. Slack +0.14 ns.
+
+The last change is a requirement on the analog top: ref_clk must come from a clock buffer of clkbuf_8 strength or more. The logic bench (45 cases, no failure) and the Icarus reset test pass on the changed RTL. The margin of 0.3 ns for the mux and the pump's switch should be checked on the transistors.
