@@ -1,5 +1,4 @@
 #!/bin/sh
-# Stock OpenROAD flow on pll_ctrl for sky130hd, from synthesis to the final report.
 set -e
 
 project=$(cd "$(dirname "$0")/.." && pwd)
