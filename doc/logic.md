@@ -250,7 +250,7 @@ The RTL reads in yosys with read_slang, given the arguments of the stock flow's 
 | Repair margins | 0.1 ns for setup and for hold |
 | Ports | not buffered |
 
-The kit has no library at 125 C or at 1.71 V, so each corner takes the nearest library beyond the specification's range. The flow repairs both corners in one session, and a script after its final report (flow/corners.tcl) writes each corner's worst slack and power on the extracted parasitics, because the stock report gives only the worst over both.
+The kit has no library at 125 C or at 1.71 V, so each corner takes the nearest library beyond the specification's range. The flow repairs both corners together, and a script after its final report (flow/corners.tcl) writes each corner's worst slack and power on the extracted parasitics, because the stock report gives only the worst over both.
 
 ### Constraints
 
