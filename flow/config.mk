@@ -11,11 +11,13 @@ export POST_FINAL_REPORT_TCL = $(PROJECT_HOME)/flow/corners.tcl
 export SYNTH_HDL_FRONTEND = slang
 
 # SLOW AND FAST CORNERS
-# The supply is 1.8 V +- 5 % from -40 to 125 C. Each corner takes the nearest
-# library beyond the range: none is characterised at 125 C or 1.71 V.
+# The supply is 1.8 V +- 5 % from -40 to 125 C. No library is characterised
+# at 125 C or at 1.71 V, so the corners lie beyond the range. At 1.60 V the
+# cold library is the slower one: the path to bypass arrives 0.24 ns later
+# there than at 100 C.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN

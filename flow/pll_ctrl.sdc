@@ -71,6 +71,8 @@ set_output_delay -min 0.0 -clock fb [get_ports lor]
 # first firing rises (s/4 + 1) VCO periods after the fb edge, 2.81 ns at
 # N = 16 and later at every other N. We keep 0.3 ns of that for the
 # booster's output mux and the pump's mode switch, so the delay from the
-# ref_clk pin is held between 0.2 and 2.5 ns.
-set_output_delay -max [expr {20.0 - 2.5}] -clock ref_clk [get_ports {bypass quarter}]
-set_output_delay -min -0.2 -clock ref_clk [get_ports {bypass quarter}]
+# ref_clk pin is held between 0.2 and 2.5 ns. The window is measured from
+# the edge that launches the change, so it is given as path delays, which
+# carry no clock uncertainty.
+set_max_delay 2.5 -from [get_clocks ref_clk] -to [get_ports {bypass quarter}]
+set_min_delay 0.2 -from [get_clocks ref_clk] -to [get_ports {bypass quarter}]

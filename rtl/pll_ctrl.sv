@@ -187,8 +187,8 @@ module pll_ctrl (
   // Registered on the reference edge, which in lock coincides with the fb
   // edge, so the mode changes one clock-to-output delay after the detector
   // pulse starts and before the first firing. One flop with a reset to 0
-  // holds both pins, because the kit's flop with a set is 0.3 ns slower at
-  // the slow corner, where that delay has little margin.
+  // holds both pins, because the kit's flop with a set is 0.3 ns slower to
+  // its output at the slow corner, where that delay has little margin.
   always_ff @(posedge ref_clk or negedge rst_seq_n)
     if (!rst_seq_n)
       quarter <= 1'b0;

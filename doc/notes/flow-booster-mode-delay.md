@@ -6,7 +6,7 @@ The bound of 1.4 ns was not the booster's own. The mode must settle after the de
 
 With 2.5 ns the flow still missed by 0.35 ns (and 0.39 ns with a placement density of 0.40). We made three changes:
 
-- One flop with a reset to 0 drives quarter, and bypass through an inverter. The set flop is 0.3 ns slower at the slow corner, and the flow cannot swap it for a stronger one because the platform keeps each cell's footprint in repair. Slack -0.19 ns, in a run that also tried larger clock-tree clusters, which kept three buffer levels and were dropped.
+- One flop with a reset to 0 drives quarter, and bypass through an inverter. The set flop (dfstp_1) took 1.12 ns from its clock to its output at the slow corner, where the reset flop (dfrtp_1) takes 0.82 ns. Slack -0.19 ns, in a run that also tried larger clock-tree clusters, which kept three buffer levels and were dropped.
 - The ports are not buffered (DONT_BUFFER_PORTS), since every output drives one gate over a short wire. Slack -0.13 ns.
 - The SDC drives the three clock ports from a clkbuf_8 in place of a buf_2, which moves the tree's root 0.27 ns earlier. Slack +0.14 ns.
 
