@@ -243,14 +243,14 @@ The RTL reads in yosys with read_slang, given the arguments of the stock flow's 
 | Setting | Value |
 |---|---|
 | Front end | slang (SYNTH_HDL_FRONTEND) |
-| Slow corner | ss, 100 C, 1.60 V |
+| Slow corner | ss, -40 C, 1.60 V |
 | Fast corner | ff, -40 C, 1.95 V |
 | Derate | 5 %, late paths 1.05 and early paths 0.95, set in the SDC |
 | Floorplan | 35 % core utilisation, square, placement density 0.40 |
 | Repair margins | 0.1 ns for setup and for hold |
 | Ports | not buffered |
 
-The kit has no library at 125 C or at 1.71 V, so each corner takes the nearest library beyond the specification's range. The flow repairs both corners together, and a script after its final report (flow/corners.tcl) writes each corner's worst slack and power on the extracted parasitics, because the stock report gives only the worst over both.
+The kit has no library at 125 C or at 1.71 V, so both corners lie beyond the specification's range. At 1.60 V the cold library is slower than the one at 100 C, by 0.24 ns on the path to bypass, so it is the slow corner. The flow repairs both corners together, and a script after its final report (flow/corners.tcl) writes each corner's worst slack and power on the extracted parasitics, because the stock report gives only the worst over both.
 
 ### Constraints
 
@@ -270,24 +270,24 @@ The three clocks are unrelated and are declared as asynchronous groups. Every si
 | reg_read_data | 2 ns before the rising reg_clk edge | the master samples on the rising edge |
 | en, pump_en, preset, preset_sel, gain, band, n, taps, sels, trim, chop, lock, cal_fail | 5 ns before the next ref_clk edge | static levels for the analog top |
 | lor | 2 ns before the next fb edge | status level |
-| bypass, quarter | 0.2 to 2.5 ns after the ref_clk edge | after the detector pulse and 0.3 ns before the first firing |
+| bypass, quarter | 0.2 to 2.5 ns after the ref_clk edge, as path delays | after the detector pulse and 0.3 ns before the first firing |
 
 The inputs are driven by a buf_2 and the outputs load 10 fF. The clock ports are driven by a clkbuf_8, which the analog top must provide for ref_clk (doc/notes/flow-booster-mode-delay.md).
 
 ### Results
 
-From `signoff sim signoff/oshspur.toml flow` on commit ab95f64 (run folder build/signoff/oshspur.sim.flow), the same figures as `python3 benches/flow.py` on a clean clone of that commit:
+From `signoff sim signoff/oshspur.toml flow` on commit c415a78 (run folder build/signoff/oshspur.sim.flow):
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.140 ns | 1.576 ns |
-| Worst hold slack | 0.302 ns | 0.073 ns |
-| Power | 2.98 mW | 4.35 mW |
+| Worst setup slack | 0.014 ns | 1.680 ns |
+| Worst hold slack | 0.369 ns | 0.090 ns |
+| Power | 2.90 mW | 4.33 mW |
 
 | Figure | Value |
 |---|---|
 | Violations | 0 (routing DRC 0, antenna 0, slew, capacitance and fanout 0) |
-| Cell area | 28,442 um2, 41 % of a 265 by 264 um core in a 268 by 268 um die |
-| CPU | 8.9 minutes, 6.1 of them in detailed routing |
+| Cell area | 28,911 um2, 41 % of a 265 by 264 um core in a 268 by 268 um die |
+| CPU | 9.3 minutes, 6.4 of them in detailed routing |
 
-The worst setup path is bypass at the slow corner, 2.26 ns after the ref_clk pin against 2.4 ns (2.5 ns less the clock uncertainty). The earliest mode change is quarter at 0.68 ns at the fast corner. The worst hold slack is the removal check of the register block's reset at the fast corner. The power is the flow's report_power with its default activity, with every clock at its SDC rate (fb at 128 MHz), so it is an upper figure for the logic and not its power in lock. The bench prints the larger of the two corners (power_mw).
+The worst setup path is bypass at the slow corner, 2.49 ns after the ref_clk pin against 2.5 ns, so the 0.3 ns kept for the booster's mux and the pump's switch has only 14 ps beside it. The earliest mode change is quarter at 0.68 ns at the fast corner. The worst hold slack is a reset removal check at the fast corner. The power is the flow's report_power with its default activity, with every clock at its SDC rate (fb at 128 MHz), so it is an upper figure for the logic and not its power in lock. The bench prints the larger of the two corners (power_mw).

@@ -10,4 +10,6 @@ With 2.5 ns the flow still missed by 0.35 ns (and 0.39 ns with a placement densi
 - The ports are not buffered (DONT_BUFFER_PORTS), since every output drives one gate over a short wire. Slack -0.13 ns.
 - The SDC drives the three clock ports from a clkbuf_8 in place of a buf_2, which moves the tree's root 0.27 ns earlier. Slack +0.14 ns.
 
-The last change is a requirement on the analog top: ref_clk must come from a clock buffer of clkbuf_8 strength or more. The logic bench (45 cases, no failure) and the Icarus reset test pass on the changed RTL, and the model's Verilator library builds from it. The model bench has not been rerun, since bypass is the inverse of quarter in both versions. The margin of 0.3 ns for the mux and the pump's switch should be checked on the transistors.
+These runs timed the slow corner with the library at 100 C and 1.60 V. At 1.60 V the library at -40 C is the slower one (temperature inversion), and the same layout read bypass 0.24 ns later there, 0.10 ns past its bound. The slow corner now uses the -40 C library. The window is measured from the same reference edge that launches the change, so the SDC now gives it as path delays from ref_clk (set_max_delay 2.5 and set_min_delay 0.2), which carry no clock uncertainty, in place of output delays that took 0.1 ns of uncertainty against the next edge. With both, the flow meets the window by 0.014 ns at the slow corner. A clock tree of clkbuf_8 in place of clkbuf_16 (CTS_BUF_LIST) gave -0.19 ns and was dropped.
+
+The clock drive is a requirement on the analog top: ref_clk must come from a clock buffer of clkbuf_8 strength or more. The logic bench (45 cases, no failure) and the Icarus reset test pass on the changed RTL, and the model's Verilator library builds from it. The model bench has not been rerun, since bypass is the inverse of quarter in both versions. The margin of 0.3 ns for the mux and the pump's switch should be checked on the transistors, since the flow leaves only 14 ps beyond it.
