@@ -276,7 +276,7 @@ The inputs are driven by a buf_2 and the outputs load 10 fF. The clock ports are
 
 ### Results
 
-From `signoff sim signoff/oshspur.toml flow` on commit c415a78 (run folder build/signoff/oshspur.sim.flow):
+From `signoff sim signoff/oshspur.toml flow` on commit c415a78 (run folder build/signoff/oshspur.sim.flow). `python3 benches/flow.py` on a clean clone of commit ec933f7 printed the same figures.
 
 | Figure | Slow | Fast |
 |---|---|---|
