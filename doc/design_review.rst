@@ -282,3 +282,8 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - low
      - Open. The fold's share of Kvco has a pole near 8 MHz at 0.72 V and 22 MHz at 0.9 V, which lags that share by about 13 and 5 degrees at a 2 MHz bandwidth. The model takes Kvco as static, so only the runs with the transistor ring in the loop hold the lag (doc/notes/vco-fold-settling.md).
      - Hand runs of the ring with 5 mV vctrl steps at tt (doc/notes/vco-fold-settling.md). Not in CI.
+   * - 55
+     - The booster mode pins must settle after the detector pulse and before the first firing, but the flow's first run put bypass 2.79 ns after the ref_clk pin at the slow corner (1.44 ns of clock tree, 1.12 ns in a flop with a set), against the 1.4 ns bound the plan gave.
+     - medium
+     - The window is 0.5 to 2.5 ns after ref_clk, as path delays: the first firing rises 2.81 ns after fb at N = 16, less 0.3 ns for the booster's mux and the pump's switch, and the detector's reset lasts up to 441 ps. One reset flop drives quarter and, inverted, bypass; the ports are not buffered; the analog top drives ref_clk from a clkbuf_8 or stronger. The 0.3 ns allowance is not simulated on the transistors.
+     - ``flow`` bench, row ``flow_setup`` (0.014 ns at the slow corner, bypass at 2.49 ns, in the run with the lower bound at 0.2 ns; doc/notes/flow-booster-mode-delay.md).
