@@ -132,7 +132,12 @@ bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on e
 | `make vco` | Band map at tt, ss and ff |
 | `make logic` | Verilator bench of pll_ctrl and the Icarus reset test |
 | `make inlock` | In-lock run of the whole transistor top at tt, ss and ff (spurs and power) |
-| `make loop-full` | Whole transistor loop from a 0.5 ns step at ss and ff, recorded in doc/runs/ |
+| `make loop-full` | Whole transistor loop from a 0.5 ns step at ss and ff with booster_conv's extraction, recorded in doc/runs/ |
+| `make model-n-sweep` | The behavioural model's lock from reset at N = 12 to 16 at tt, ss and ff from each corner's fitted blocks, recorded in doc/runs/model_n_sweep.txt |
+| `make spurs` | In-lock runs at tt with the booster engaged and bypassed at 400 steps a VCO cycle, recorded in doc/runs/spurs_*.txt, and doc/plots/spur_spectrum.png |
+| `make power-blocks` | Supply power of each analog block in lock at tt, recorded in doc/runs/power_blocks.txt |
+| `make flow` | The kit's stock OpenROAD flow on pll_ctrl for sky130hd at the slow and fast corners (flow/), as the sign-off bench flow runs it |
+| `make layout`, `make layout-plot` | booster_conv's GDS from layout/booster_conv.py, and doc/plots/booster_conv_layout.png |
 | `make fire-corners`, `make conv-corners`, `make transfer-corners` | Block benches at the corners that CI leaves out, recorded in doc/runs/ |
 | `make crossings` | `signoff run crossings/crossings.toml`: each block's shortest bench at slow and cold, fast and hot at 1.71 V, and both opposite passive ends, recorded in doc/runs/crossings.txt |
 | `make datasheet` | doc/datasheet.md, its plots and the results table above, written from the sign-off run in build/signoff/oshspur (`RUN=` names another) |
@@ -144,6 +149,8 @@ bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on e
 |---|---|
 | cells/ | One SPICE subcircuit per block, and the analog top |
 | rtl/, tb/ | pll_ctrl and its Verilator and Icarus benches |
+| flow/ | The stock OpenROAD flow's configuration, SDC and run script for pll_ctrl |
+| layout/ | booster_conv's gdstk layout script |
 | model/ | Verilog-A ring and filter, model deck builder, linear loop and noise budget |
 | benches/ | ngspice decks and bench scripts |
 | oshspur/ | The ngspice runner and the measurement code that the benches and the model share |
