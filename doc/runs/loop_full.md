@@ -30,3 +30,20 @@ Both corners lock, with 4 firings in every feedback cycle and the right period c
 - The CPU fell to 19.1 and 30.2 minutes. The earlier ff run shared the machine with other simulations, and the ring preset and the release of the whole-top decks have changed since. We did not separate these from the machine's own speed.
 
 Sign-off judges row lock at ss and ff on the settling run with the fitted ring (10.16 and 16.89 ps in the clean-clone run of 69fd27c). The whole transistor loop reads 56.9 ps at ss, more than that run, and still within the 150 ps limit.
+
+## Runs of 726d689, with the detector's held-back reset
+
+The records doc/runs/loop_full_ss.txt and loop_full_ff.txt now hold these runs. The detector's reset is held back until both outputs have risen (doc/notes/pfd-reset-delay.md), which narrows the loop about 2.5 times.
+
+| Figure | ss, 20441da | ss, 726d689 | ff, 20441da | ff, 726d689 |
+|---|---|---|---|---|
+| lock_error_ps (row lock, at most 150) | 56.9 | 63.3 | 11.9 | 6.0 |
+| first_error_ps | -510.4 | -510.4 | -510.4 | -510.4 |
+| cycles_mean_error_ps | -321.6 | -353.8 | -268.5 | -282.2 |
+| filter_charge_fc | -89.1 | -76.8 | -64.8 | -61.2 |
+| vctrl_end (V) | 0.9011 | 0.9013 | 0.8727 | 0.8727 |
+| loop_power_mw | 5.62 | 5.63 | 6.12 | 6.13 |
+| fire and period counts | 4, 15 | 4, 15 | 4, 13 | 4, 13 |
+| cpu_minutes | 19.1 | 17.1 | 30.2 | 29.5 |
+
+Both corners lock with 4 firings in every feedback cycle and the right period count. The slower loop leaves more of the step in the ten cycles after the release (mean error 32 and 14 ps larger) and at ss a larger error at 2 us. At ff the error at 2 us halves.
