@@ -106,7 +106,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - CI took 65 minutes and about 170 CPU minutes with 5 of 23 binding rows built, and the remaining benches would take it past its limit. The ten transistor cycles of the two-run form had no figure, so a wrong count or correction sign could not fail.
      - high
      - The whole transistor loop runs at tt alone (0.75 us from a ring-only preset, about 30 CPU minutes). ss and ff use the two-run form: a settling run with the model's fitted ring, divider and firing taps beside the transistor detector, converters, pump, filter and bias, and the first ten cycles of the in-lock run of the whole transistor top, started 0.2 ns off lock. Every bench prints cpu_minutes.
-     - ``loop`` bench, rows ``lock_typical`` and ``lock``; ``inlock`` bench, rows ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner (rows 40 and 46 for the budget). ``.ci/run`` prints the CPU table. The sign-off run of 5c353df took 226.6 CPU minutes with its fault reruns, within 240, and 46 minutes on 8 cores against the aim of about 35. A run of 2d38f2e with the same benches took 282.7 and 55 minutes on a slower machine. The clean-clone run of 1fe5068 took 89.0 CPU minutes with its fault reruns (benches 85.9, faults 3.0) and 13 minutes on 8 cores, on a machine about 1.6 times faster than in the run of bd5db01 by the benches that did not change, so about 146 at that speed (doc/notes/deck-store.md). At tt the in-lock bench reads the loop bench's whole loop from the deck store. The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), and the ff decks with the transistor ring take 100 steps a VCO cycle, which halved their Newton iterations and removed a numerical error of their edges (doc/notes/ff-cold-time-step.md). ``make loop-full`` locks to 46.5 ps at ss and 20.5 ps at ff over 2 us (doc/runs/).
+     - ``loop`` bench, rows ``lock_typical`` and ``lock``; ``inlock`` bench, rows ``loop_fire_count_min``, ``loop_fire_count_max``, ``loop_periods`` and ``loop_charge_sign`` at every corner (rows 40 and 46 for the budget). ``.ci/run`` prints the CPU table. The sign-off run of 5c353df took 226.6 CPU minutes with its fault reruns, within 240, and 46 minutes on 8 cores against the aim of about 35. A run of 2d38f2e with the same benches took 282.7 and 55 minutes on a slower machine. The clean-clone run of 1fe5068 took 89.0 CPU minutes with its fault reruns (benches 85.9, faults 3.0) and 13 minutes on 8 cores, on a machine about 1.6 times faster than in the run of bd5db01 by the benches that did not change, so about 146 at that speed (doc/notes/deck-store.md). At tt the in-lock bench reads the loop bench's whole loop from the deck store. The ring preset runs one deck a ring (doc/notes/ring-preset-single-decks.md), and the ff decks with the transistor ring take 100 steps a VCO cycle, which halved their Newton iterations and removed a numerical error of their edges (doc/notes/ff-cold-time-step.md). ``make loop-full`` locks to 63.3 ps at ss and 6.0 ps at ff over 2 us, with booster_conv's extraction and the held-back detector (doc/runs/loop_full.md).
    * - 20
      - The ring's tuning was flat over the bottom fifth of the window, so a lock there had a third of the loop gain and a band chosen hot could not be pulled down cold.
      - high

@@ -80,4 +80,4 @@ The CPU minutes are those that the bench prints, the script and every ngspice ru
 
 ## Full loop at ss and ff
 
-`make loop-full` runs the whole transistor loop for 2 us from a 0.5 ns step at ss and ff and records each run in doc/runs/loop_full_ss.txt and doc/runs/loop_full_ff.txt, failures included. booster_conv is simulated from its extraction there, as in sign-off. On the cells of commit 20441da it locked to 56.9 ps at ss and 11.9 ps at ff, at 19.1 and 30.2 CPU minutes (doc/runs/loop_full.md compares them with the earlier runs).
+`make loop-full` runs the whole transistor loop for 2 us from a 0.5 ns step at ss and ff and records each run in doc/runs/loop_full_ss.txt and doc/runs/loop_full_ff.txt, failures included. booster_conv is simulated from its extraction there, as in sign-off. On the cells of commit 726d689, with the detector's held-back reset, it locked to 63.3 ps at ss and 6.0 ps at ff, at 17.1 and 29.5 CPU minutes (doc/runs/loop_full.md compares them with the earlier runs).
