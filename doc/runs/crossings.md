@@ -27,9 +27,9 @@ The length factor xhigh_po_temp is oshspur.sim.xhigh_po_temp at the crossing's o
 
 The locked file's corners are tt, ss and ff, so this configuration cannot include it. Its rows are copies of the locked rows and of the project's rows in signoff/oshspur.toml, with the same figures and limits, and tests/test_crossings.py holds them equal. The specification sets outbuf_power at the typical corner alone, so here it is a stretch row, printed and not judged. The detector and the filter have no sign-off rows, so they are held to rows of the project: all 14 widths of the detector bench measured, a slope of up minus dn width against the input offset of 0.9 to 1.1, and the filter within 10 mV of each preset level after 2 us. The bias bench takes ibn0 times R1 at the crossing's temperature and at the other end of the range, with the length factor of the crossing's resistor end at both.
 
-## Run of 7d16517
+## Run of 9776f7d
 
-Command `make crossings CROSSINGS_JOBS=1` on commit 7d16517 with a clean tree: SIGNOFF FAIL, with 16 of 23 items met, 24.9 CPU minutes (user and system of signoff and every run it started) and 25.1 minutes for the spec check on one job, because two other simulations of this work ran beside it. An earlier run on 18d457b gave the same figures in every row. It is not kept, because the pfd and preset decks printed no cpu_minutes then and tools/bench_times.py refused the CPU table. The table was written from that run folder by `python3 tools/results_table.py --config crossings/crossings.toml --run build/signoff/crossings`.
+Command `make crossings` (two jobs) on commit 9776f7d with a clean tree, with the detector's held-back reset (doc/notes/pfd-reset-delay.md): SIGNOFF OPEN, with 16 of 23 items met and every miss on signoff/pending, 24.6 CPU minutes for the benches and 12.5 minutes of wall time. It gave the figures of the run of 7d16517 (earlier detector, SIGNOFF FAIL before its misses stood on signoff/pending) in every row but pfd_slope, which reads 1.000 to 1.001 against 1.015 to 1.028. The table was written from the run folder by `python3 tools/results_table.py --config crossings/crossings.toml --run build/signoff/crossings`.
 
 | Row | Limit | slow_cold | fast_hot_low_supply | slow_low_passives | fast_high_passives | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Command `make crossings CROSSINGS_JOBS=1` on commit 7d16517 with a clean tree: S
 | preset_levels | at least 1 | 1 | 1 | 1 | 1 | bias | schematic |
 | band_bias_supply_ripple | at most 40 uV | 6.41 | 23.62 | 23.48 | 6.497 | bias | schematic |
 | pfd_widths | 14 to 14 | 14 | 14 | 14 | 14 | pfd | schematic |
-| pfd_slope | 0.9 to 1.1 | 1.026 | 1.021 | 1.028 | 1.015 | pfd | schematic |
+| pfd_slope | 0.9 to 1.1 | 1.001 | 1.001 | 1.001 | 1 | pfd | schematic |
 | conv_linear | at most 25 ps | 4.409 | 6.11 | 5.364 | 10.41 | conv | schematic with booster_conv extracted |
 | conv_gain_up | 0.97 to 1.03 | 1.049 (missed) | 1.108 (missed) | 1.079 (missed) | 1.033 (missed) | conv | schematic with booster_conv extracted |
 | conv_gain_dn | 0.97 to 1.03 | 1.043 (missed) | 1.103 (missed) | 1.078 (missed) | 1.025 | conv | schematic with booster_conv extracted |
