@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import behaviour, linear  # noqa: E402
 from model import fit as blocks  # noqa: E402
 from oshspur import loopgain, measure, sim, spectrum  # noqa: E402
-from oshspur.top import CELLS, PORTS, codes  # noqa: E402
+from oshspur.top import CELLS, PORTS, codes, joined_lines  # noqa: E402
 
 REF_PERIOD = 20e-9
 PHASE_STEP = 0.5e-9
@@ -535,23 +535,13 @@ BEHAVIOURAL = ("xvco", "xdiv", "xfire", "xout")
 SETTLING_PORTS = "vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 vctrl fb"
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def settling_top(ring="ring_model"):
     """cells/pll.spice with the ring, divider, firing taps and output buffer taken out and the fitted ring put in.
 
     Wire loads on nets that no block drives any more are dropped with them.
     """
     body, nets = [], {"vctrl", "ibvco", "fb", "fire", "vdd", "vss"}
-    for line in logical_lines((ROOT / "cells/pll.spice").read_text()):
+    for line in joined_lines((ROOT / "cells/pll.spice").read_text()):
         words = line.split()
         if not words or words[0].startswith("*") or words[0].lower().startswith((".subckt", ".ends")):
             continue

@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from oshspur import measure
-from oshspur.top import CELLS
+from oshspur.top import CELLS, joined_lines
 
 SPLIT_NAME = "pll_supplies"
 TOTAL_TOLERANCE = 0.01
@@ -23,16 +23,6 @@ def vectors(cells=CELLS):
     return [f"i({source_name(cell)})" for cell in cells]
 
 
-def _logical(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def supply_top(text, cells=CELLS, name=SPLIT_NAME):
     """The analog top's text as subcircuit NAME, with one extra port a block that feeds that block's vdd pin.
 
@@ -40,7 +30,7 @@ def supply_top(text, cells=CELLS, name=SPLIT_NAME):
     touch vdd, so the block currents add up to the macro's.
     """
     header, body, found = None, [], {}
-    for line in _logical(text):
+    for line in joined_lines(text):
         words = re.sub(r"\s\$.*$", "", line).split()
         if not words or words[0].startswith("*"):
             if header is not None:

@@ -74,3 +74,14 @@ def codes(n, band, trim=16, gain=4, preset_sel=0):
 if __name__ == "__main__":
     print("* Firing codes by N, written by python3 -m oshspur.top from FIRING_OFFSETS")
     print(firing_params(), end="")
+
+
+def joined_lines(text):
+    """Netlist lines with each continuation joined to the line it continues."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
