@@ -213,6 +213,11 @@ def test_row_with_no_bench_reads_not_run(tmp_path):
     assert line_of(table(*write_run(tmp_path)), "flow_hold") == "| flow_hold | at least 0 ns | not run |  | flow |  |"
 
 
+def test_flow_rows_name_the_routed_logic():
+    benches = {"flow": {"name": "flow", "command": "python3 benches/flow.py"}}
+    assert results_table.source({"figure": "flow.hold_slack_ns"}, [], benches, set(), {"configured"}, None) == "routed logic (stock flow)"
+
+
 def test_settling_run_is_named_in_the_source(tmp_path):
     text = table(*write_run(tmp_path))
     assert line_of(text, "lock").endswith("| 9.149 | 25.66 | loop | schematic, fitted ring at ss |")

@@ -14,7 +14,7 @@ START = "<!-- results table: written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
 
 # Benches whose figures are not a simulation of the cells they hold
-OWN_SOURCES = {"model": "model", "logic": "RTL", "crossings": "schematic"}
+OWN_SOURCES = {"model": "model", "logic": "RTL", "crossings": "schematic", "flow": "routed logic (stock flow)"}
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
 
 # The loop bench at ss and ff takes these from its settling run, whose ring, divider and taps are
@@ -225,10 +225,10 @@ def logged_cells(row, corners, spec, fault):
 def source(row, figured, benches, laid_out, netlists, spec):
     """Where the row's figures come from, by its bench in the configuration and the run's own logs."""
     bench = row["figure"].partition(".")[0]
-    if bench in OWN_SOURCES:
-        return OWN_SOURCES[bench]
     if bench not in benches:
         return ""
+    if bench in OWN_SOURCES:
+        return OWN_SOURCES[bench]
     if netlists - set(NETLISTS):
         raise ValueError(f"bench {bench} gives netlist {sorted(netlists - set(NETLISTS))}, whose source the table does not know")
     drawn = sorted(set(benches[bench].get("cell", [])) & laid_out)

@@ -42,40 +42,40 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 The table below holds every row of the specification and of the project at every corner it is judged at. It is written by `make datasheet` from the values of the last sign-off run, together with doc/datasheet.md, which adds each figure's margin and run folder, the pins and registers, the band map, the step response, the spurs with the booster engaged and bypassed, the jitter estimate, the area and the power by block. A row with mismatch samples gives the range over its samples and says how many gave no figure. The source column says whether a figure comes from the model, the schematic (with booster_conv's extracted layout where the bench holds it) or the RTL. A row marked missed stands on `signoff/pending` with its reason. doc/results.md explains how some of the rows are read.
 
 <!-- results table: written by tools/results_table.py -->
-From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit 69fd27c. doc/datasheet.md gives each figure's margin and run.
+From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit b313186. doc/datasheet.md gives each figure's margin and run.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 445.7 | 401.3 | 501.8 | vco | schematic |
 | range_high | at least 800 MHz | 1269 | 1031 | 1521 | vco | schematic |
 | band_overlap | at least 40 % | 72.6 | 72.4 | 75 | vco | schematic |
-| spur_50m | at most -35 dBc | -63.06 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
+| spur_50m | at most -35 dBc | -61.94 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
 | spur_200m | at most -35 dBc | -66.15 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
-| spur_50m_stretch | at most -40 dBc (stretch) | -63.06 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
+| spur_50m_stretch | at most -40 dBc (stretch) | -61.94 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
 | spur_200m_stretch | at most -40 dBc (stretch) | -66.15 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
-| power | at most 14 mW | 5.642 |  |  | inlock | schematic with booster_conv extracted |
+| power | at most 14 mW | 5.649 |  |  | inlock | schematic with booster_conv extracted |
 | duty_600m | 48 to 52 % | 49.8 to 50.11 in 6 of 6 samples | 49.72 to 50.37 in 6 of 6 samples | 49.76 to 50 in 6 of 6 samples | duty | schematic |
 | duty_800m | 48 to 52 % | 49.57 to 50.45 in 6 of 6 samples | 49.76 to 50.38 in 6 of 6 samples | 49.6 to 49.95 in 6 of 6 samples | duty | schematic |
-| static_phase | at most 100 ps | 38.37 to 371.2 in 3 of 6 samples (missed); 3 without a figure (missed) | 74.38 to 330.5 in 3 of 6 samples (missed); 3 without a figure (missed) | 41.52 to 75.23 in 2 of 6 samples; 4 without a figure (missed) | offset | schematic with booster_conv extracted |
-| bandwidth_min | at least 1.5 MHz | 4.615, worst of 2 | 5.402, worst of 2 | 5.23, worst of 2 | model | model |
-| bandwidth_max | at most 2.5 MHz | 5.591 (missed), worst of 2 | 6.292 (missed), worst of 2 | 6.346 (missed), worst of 2 | model | model |
-| phase_margin | at least 45 deg | 42.18 (missed) | 37 (missed) | 41 (missed) | model | model |
+| static_phase | at most 100 ps | 45.75 to 203.3 in 6 of 6 samples (missed) | 83.3 to 219.5 in 6 of 6 samples (missed) | 35.06 to 148.1 in 6 of 6 samples (missed) | offset | schematic with booster_conv extracted |
+| bandwidth_min | at least 1.5 MHz | 1.767, worst of 2 | 1.91, worst of 2 | 1.692, worst of 2 | model | model |
+| bandwidth_max | at most 2.5 MHz | 2.341, worst of 2 | 2.448, worst of 2 | 2.252, worst of 2 | model | model |
+| phase_margin | at least 45 deg | 60.51 | 59.84 | 61.4 | model | model |
 | lock_time | at most 30 us | 26.4 | 26.42 | 26.42 | model | model |
-| jitter | at most 12 ps | 20.41 (missed) | 22.69 (missed) | 22.16 (missed) | model | model |
-| lock_typical | at most 150 ps | 18.73 |  |  | loop | schematic with booster_conv extracted |
-| lock | at most 150 ps | 18.73 | 10.16 | 16.89 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
-| model_agreement | at most 20 % | 53.42 (missed) | 59.21 (missed) | 64.25 (missed) | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| jitter | at most 12 ps | 29.72 (missed) | 32.05 (missed) | 35.56 (missed) | model | model |
+| lock_typical | at most 150 ps | 73.22 |  |  | loop | schematic with booster_conv extracted |
+| lock | at most 150 ps | 73.22 | 35.35 | 40.3 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| model_agreement | at most 20 % | 7.57 | 10.49 | 9.43 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | logic_cases | at least 10 | 45 |  |  | logic | RTL |
 | logic_failures | at most 0 | 0 |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
-| flow_violations | at most 0 | not run |  |  | flow |  |
-| flow_setup | at least 0 ns | not run |  |  | flow |  |
-| flow_hold | at least 0 ns | not run |  |  | flow |  |
+| flow_violations | at most 0 | 0 |  |  | flow | routed logic (stock flow) |
+| flow_setup | at least 0 ns | 0.0136 |  |  | flow | routed logic (stock flow) |
+| flow_hold | at least 0 ns | 0.0898 |  |  | flow | routed logic (stock flow) |
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | schematic |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | schematic |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | schematic |
-| model_speed | at least 200 | 5805 | 4878 | 6120 | model | model |
-| model_gain_agreement | at most 10 % | 53.42 (missed) | 59.21 (missed) | 64.25 (missed) | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| model_speed | at least 200 | 4586 | 3552 | 6613 | model | model |
+| model_gain_agreement | at most 10 % | 7.57 | 10.49 (missed) | 9.43 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | model_lock_runs | at most 0 | 0 | 0 | 0 | model | model |
 | trim_residue | at most 4 % | 3.56 | 2.62 | 4.55 (missed) | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
@@ -85,11 +85,11 @@ From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN,
 | conv_gain_up | 0.97 to 1.03 | 1.057 (missed) |  |  | conv | schematic with booster_conv extracted |
 | conv_gain_dn | 0.97 to 1.03 | 1.05 (missed) |  |  | conv | schematic with booster_conv extracted |
 | conv_gain_match | at most 2 % | 0.7425 |  |  | conv | schematic with booster_conv extracted |
-| transfer_share_margin | at least 0.3 ns | 0.9482 | 0.8326 | 1.291 | transfer | schematic with booster_conv extracted |
-| transfer_trip_margin | at least 0.3 ns | 0.7037 | 0.3534 | 0.6441 | transfer | schematic with booster_conv extracted |
-| transfer_width | at most 50 ps | 17.27 | 32.51 | 20.88 | transfer | schematic with booster_conv extracted |
+| transfer_share_margin | at least 0.3 ns | 0.8405 | 0.6883 | 1.212 | transfer | schematic with booster_conv extracted |
+| transfer_trip_margin | at least 0.3 ns | 0.6737 | 0.3063 | 0.6137 | transfer | schematic with booster_conv extracted |
+| transfer_width | at most 50 ps | 18.51 | 45.15 | 10.66 | transfer | schematic with booster_conv extracted |
 | loop_step_range | at most 1 ns | 0.5104 | 0.507 | 0.5104 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
-| band_bias_ripple | at most 40 uV | 0.00101 | 0.001462 | 0.001035 | inlock | schematic with booster_conv extracted |
+| band_bias_ripple | at most 40 uV | 0.001468 | 0.001837 | 0.001594 | inlock | schematic with booster_conv extracted |
 | loop_fire_count_min | at least 4 | 4 | 4 | 4 | inlock | schematic with booster_conv extracted |
 | loop_fire_count_max | at most 4 | 4 | 4 | 4 | inlock | schematic with booster_conv extracted |
 | loop_periods | at least 1 | 1 | 1 | 1 | inlock | schematic with booster_conv extracted |

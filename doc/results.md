@@ -1,16 +1,16 @@
 # Reading the results
 
-These notes explain how some rows of the results table (README.md, doc/datasheet.md) are made. Figures quoted here come from the clean-clone sign-off run of commit 69fd27c unless another run is named.
+These notes explain how some rows of the results table (README.md, doc/datasheet.md) are made. Figures quoted here come from the clean-clone sign-off run of commit b313186 (`.ci/run`, 99.5 CPU minutes with its fault reruns and 4.1 for signoff/booster_conv.toml, 22 minutes on 8 cores) unless another run is named.
 
 ## Bandwidth and model agreement
 
-Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. The linear loop behind them takes the charge per second of phase error that the detector, converters and pump deliver together in lock, 2.0 to 2.6 times the pump's DC current, because the lock widths sit on the pump's turn-on (doc/notes/model-chain-near-lock.md).
+Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. The linear loop behind them takes the charge per second of phase error that the detector, converters and pump deliver together in lock. With the detector's reset held back until both outputs have risen, the lock widths (250 to 460 ps) clear the pump's turn-on, and that rate is 1.05 to 1.12 times the pump's DC current (doc/notes/pfd-reset-delay.md). Before that change it was 2.6 to 3.0 times, and both bandwidth rows and the phase margin were missed.
 
-On the 0.5 ns step the behavioural model's fitted loop gain is within 2.2 to 7.7 % of the transistors', but both are 0.36 to 0.50 of the linear loop's, so model_agreement is missed on the linear loop's part. Moving the lock widths off the pump's turn-on is part of the circuit redesign that follows once every part of the specification is built (doc/design_review.rst, rows 32 and 42).
+On the 0.5 ns step the transistors' and the behavioural model's responses differ by 7.57, 10.49 and 9.43 % of the step at tt, ss and ff, so model_agreement (20 %) is met and model_gain_agreement (10 %) is missed at ss. What remains is the converters' unequal gains near lock (doc/notes/booster_conv-slope.md).
 
 ## Spurs
 
-The spur rows read the larger of the spur and the floor of its own run. At tt spur_50m (-63.06 dBc) is the spur itself, 3.1 dB above its floor of -66.15 dBc. spur_200m at tt and both spurs at ss and ff are the floor of their runs, so the spurs lie at or under those figures. The spurs are measured over two settled reference cycles after 18, from a start 0.2 ns off lock whose first ten cycles give the count and charge-sign rows (doc/inlock.md, doc/notes/inlock-window.md).
+The spur rows read the larger of the spur and the floor of its own run. At tt spur_50m (-61.94 dBc) is the spur itself, above its floor of -66.15 dBc. spur_200m at tt and both spurs at ss and ff are the floor of their runs, so the spurs lie at or under those figures. These figures are set by the 50 steps a VCO cycle of the sign-off decks: at 400 steps `make spurs` reads the 50 MHz spur at -102.7 dBc with the booster bypassed and under the -113.7 dBc floor with it engaged (doc/inlock.md, doc/notes/inlock-spur-time-step.md). The sign-off spurs are measured over two settled reference cycles after 18, from a start 0.2 ns off lock whose first ten cycles give the count and charge-sign rows (doc/inlock.md, doc/notes/inlock-window.md).
 
 ## Start of the loop decks at ff
 
@@ -18,7 +18,7 @@ At ff the whole top's DC operating point fails while booster_fire's output is fr
 
 ## Runs outside sign-off
 
-`make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff (doc/runs/loop_full_ss.txt, loop_full_ff.txt, schematic cells of commit 1e37f30): lock 46.5 ps at ss and 20.5 ps at ff, at 48.6 and 133.2 CPU minutes. It has not been rerun on the present cells. `make crossings` runs `signoff` on crossings/crossings.toml, whose corners are four crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
+`make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff with booster_conv's extraction (doc/runs/loop_full.md, commit 726d689): lock 63.3 ps at ss and 6.0 ps at ff, at 17.1 and 29.5 CPU minutes. `make model-n-sweep` runs the model's lock at N = 12 to 16 at every corner (doc/runs/model_n_sweep.md). `make crossings` runs `signoff` on crossings/crossings.toml, whose corners are four crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
 
 ## Jitter
 
