@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Sized for a 2 MHz crossover, the closed-loop bandwidth lands at 2.6 to 5 MHz over corners and booster latency, above the 2.5 MHz row.
      - high
      - Sized for a closed-loop 2 MHz: Icp 24 uA, R1 26 kohm, C1 30 pF, C2 1.25 pF, latency under 15 ns, loop gain within 15 % over corners.
-     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``). The bench prints ``bw_mhz`` for both ends of the span, so both rows judge both. With the pump's gain taken as the charge per second of phase error that the detector, converters and pump deliver in lock (row 32), the clean-clone sign-off run reads 4.49 to 5.46 MHz at tt, 4.45 to 5.30 at ss and 3.81 to 4.83 at ff, with 43.2, 44.0 and 50.0 degrees: ``bandwidth_max`` and ``phase_margin`` (tt, ss) are missed and stand on ``signoff/pending``. Against the DC current the same loop read 1.667 to 2.290 MHz in the run of d1632c9.
+     - ``model`` bench, rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at every corner: the closed-loop -3 dB point of the jitter transfer from the fitted Icp, Kvco, R1, C1, C2 and booster latency, worst over N = 12 to 16 and over both ends of the vctrl span a lock can reach (``bw_low_mhz``, ``bw_high_mhz``). The bench prints ``bw_mhz`` for both ends of the span, so both rows judge both. With the pump's gain taken as the charge per second of phase error that the detector, converters and pump deliver in lock (row 32), the clean-clone sign-off run of b313186, with the detector's held-back reset (row 32), reads 1.767 to 2.341 MHz at tt, 1.910 to 2.448 at ss and 1.692 to 2.252 at ff, with 60.5, 59.8 and 61.4 degrees: all three rows are met. Against the DC current the same loop read 1.667 to 2.290 MHz in the run of d1632c9.
    * - 2
      - Band and lock counters sampling fb in the reference domain see no edges in lock, so lock never asserts and band search misreads.
      - high

@@ -122,7 +122,7 @@ The figures below come from the model fitted to the schematic (hand-written cell
 | model_speedup | 4442 | 3730 | 6875 | at least 200 |
 | cpu_minutes | 3.91 | 3.62 | 4.25 | |
 
-bandwidth_max is missed at every corner by about a factor of two to three, and phase_margin at every corner, because the chain in lock gives 2.5 to 3.6 times the DC current per second of error (doc/notes/model-chain-near-lock.md). With each side's own table the same cells read 2.2 to 5.0 MHz and 48.9 to 58.6 degrees. The jitter estimate falls because the wider loop filters more of the ring's noise.
+In that run bandwidth_max was missed at every corner by about a factor of two to three, and phase_margin at every corner, because the chain in lock gave 2.5 to 3.6 times the DC current per second of error (doc/notes/model-chain-near-lock.md). The detector's reset is now held back until both outputs have risen (doc/notes/pfd-reset-delay.md). In the clean-clone run of b313186, with booster_conv extracted, the lock widths are 313 / 332, 442 / 459 and 250 / 251 ps (up / dn at tt, ss and ff), the chain gives 1.089, 1.117 and 1.052 times the DC current, and the loop reads 1.767 to 2.341, 1.910 to 2.448 and 1.692 to 2.252 MHz with 60.5, 59.8 and 61.4 degrees, so both bandwidth rows and phase_margin are met. The jitter estimate reads 29.7, 32.1 and 35.6 ps, because the narrower loop filters less of the ring's noise. With each side's own table the same cells read 2.2 to 5.0 MHz and 48.9 to 58.6 degrees. The jitter estimate falls because the wider loop filters more of the ring's noise.
 
 At ff the logic kept band 3 and gain code 1 at N = 16, where the rule on the fitted map gives band 4, and that trim misses by 4.55 %. A hand run of the same lock deck with the chain's correction set to zero kept the same band and code (build/scratch/ff_n16_nochain), so the chain does not cause that miss. The ff settled error of 20 to 27 ps comes from the chain's table, which is not monotonic within 20 ps of zero there. That part of the table comes from the chain run's 30 ps steps and is gone at 15 ps (doc/notes/model-chain-time-step.md).
 
