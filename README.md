@@ -42,7 +42,7 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 The table below holds every row of the specification and of the project at every corner it is judged at. It is written by `make datasheet` from the values of the last sign-off run, together with doc/datasheet.md, which adds each figure's margin and run folder, the pins and registers, the band map, the step response, the spurs with the booster engaged and bypassed, the jitter estimate, the area and the power by block. A row with mismatch samples gives the range over its samples and says how many gave no figure. The source column says whether a figure comes from the model, the schematic (with booster_conv's extracted layout where the bench holds it) or the RTL. A row marked missed stands on `signoff/pending` with its reason. doc/results.md explains how some of the rows are read.
 
 <!-- results table: written by tools/results_table.py -->
-From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit b313186. doc/datasheet.md gives each figure's margin and run.
+From the sign-off run in /tmp/clean2/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit f96a5f7. doc/datasheet.md gives each figure's margin and run.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN,
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | schematic |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | schematic |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | schematic |
-| model_speed | at least 200 | 4586 | 3552 | 6613 | model | model |
+| model_speed | at least 200 | 4441 | 3783 | 6825 | model | model |
 | model_gain_agreement | at most 10 % | 7.57 | 10.49 (missed) | 9.43 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | model_lock_runs | at most 0 | 0 | 0 | 0 | model | model |
 | trim_residue | at most 4 % | 3.56 | 2.62 | 4.55 (missed) | model | model |

@@ -1,6 +1,6 @@
 # Reading the results
 
-These notes explain how some rows of the results table (README.md, doc/datasheet.md) are made. Figures quoted here come from the clean-clone sign-off run of commit b313186 (`.ci/run`, 99.5 CPU minutes with its fault reruns and 4.1 for signoff/booster_conv.toml, 22 minutes on 8 cores) unless another run is named.
+These notes explain how some rows of the results table (README.md, doc/datasheet.md) are made. Figures quoted here come from the clean-clone sign-off run of commit b313186 (`.ci/run`, 99.5 CPU minutes with its fault reruns and 4.1 for signoff/booster_conv.toml, 22 minutes on 8 cores) unless another run is named. The run of f96a5f7 gave the same values except the timed model_speed, in 95.9 and 4.0 CPU minutes and 21 minutes.
 
 ## Bandwidth and model agreement
 
