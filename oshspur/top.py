@@ -71,11 +71,6 @@ def codes(n, band, trim=16, gain=4, preset_sel=0):
     return levels | {"chop": 0, "bypass": 0, "quarter": 1, "en": 1}
 
 
-if __name__ == "__main__":
-    print("* Firing codes by N, written by python3 -m oshspur.top from FIRING_OFFSETS")
-    print(firing_params(), end="")
-
-
 def joined_lines(text):
     """Netlist lines with each continuation joined to the line it continues."""
     lines = []
@@ -85,3 +80,9 @@ def joined_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+if __name__ == "__main__":
+    print("* Firing codes by N, written by python3 -m oshspur.top from FIRING_OFFSETS")
+    print(firing_params(), end="")
+

@@ -2,7 +2,6 @@
 import argparse
 import importlib.util
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import behaviour, linear  # noqa: E402
 from oshspur import measure, sim  # noqa: E402
+from tools.stamp import commit  # noqa: E402
 
 N_VALUES = (12, 13, 14, 15, 16)
 LOCK_RUN = 40e-6
@@ -98,12 +98,6 @@ def row_text(corner, n, figures, lock_time, codes, mean, largest):
             f"{figures['bw_low_hz'] / 1e6:.3f} | {figures['bw_high_hz'] / 1e6:.3f} | {figures['pm_deg']:.1f} | {final} |")
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "model", "cells", "rtl", "tools"], cwd=ROOT).returncode
-    return done.stdout.strip() + (" with local changes" if dirty else "")
-
-
 def main():
     parser = argparse.ArgumentParser(description="Behavioural model's lock from reset at N = 12 to 16 from each corner's fitted blocks")
     parser.add_argument("--fit", action="append", required=True, metavar="CORNER=FILE",
@@ -122,7 +116,7 @@ def main():
         sys.exit(str(error))
 
     bench = load_model_bench()
-    print(f"* commit {commit()}")
+    print(f"* commit {commit(('model', 'cells', 'rtl', 'tools'), unknown='')}")
     for corner, (file, _) in fits.items():
         print(f"* fit {corner} from {file}")
     print("")

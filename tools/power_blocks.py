@@ -2,7 +2,6 @@
 """Supply power of every analog block in lock at tt, from the in-lock bench's whole transistor loop with a zero-volt source on each block's vdd pin."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,18 +13,11 @@ import inlock  # noqa: E402
 import loop  # noqa: E402
 from oshspur import measure, power, sim  # noqa: E402
 from oshspur.top import CELLS  # noqa: E402
+from tools.stamp import commit  # noqa: E402
 
 CORNER = "tt"
 EXTRACTED = ROOT / "build/extracted/booster_conv.spice"
 TOP = ROOT / "cells/pll.spice"
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode:
-        return "unknown commit"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    return f"commit {head.stdout.strip()}" + (" with local changes" if changed.stdout.strip() else "")
 
 
 def main():
@@ -36,7 +28,9 @@ def main():
     parser.add_argument("--cycles", type=int, default=inlock.CYCLES, help="whole reference cycles averaged, ending where the in-lock window ends")
     args = parser.parse_args()
     command = args.command or " ".join(["python3", "tools/power_blocks.py"] + sys.argv[1:])
-    title = (f"{command}, {commit()}, {CORNER}, schematic cells with booster_conv extracted, "
+    stamp = commit(unknown=None)
+    source = f"commit {stamp}" if stamp else "unknown commit"
+    title = (f"{command}, {source}, {CORNER}, schematic cells with booster_conv extracted, "
              "power in mW, pll_ctrl not in the analog deck")
     stop = loop.LOOP_RUN[CORNER]
     settled = int((stop - 1e-9) / loop.REF_PERIOD)

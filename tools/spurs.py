@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oshspur.top import CELLS  # noqa: E402
+from tools.stamp import commit  # noqa: E402
 
 EXTRACTED = ROOT / "build/extracted/booster_conv.spice"
 REF_PERIOD_NS = 20
@@ -73,14 +74,6 @@ def record_lines(figures, steps, cycles):
     lines = [f"{name} = {figures[source]:g}" for name, source in COPIED.items()]
     lines += [f"steps_per_cycle = {steps}", f"window_ns = {cycles * REF_PERIOD_NS}"]
     return lines
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode:
-        return "no commit (not a git checkout)"
-    return head.stdout.strip() + (" with local changes" if changed.stdout.strip() else "")
 
 
 def netlist(path):
