@@ -79,7 +79,7 @@ while run lt 2
 
   * A reset forgets the saved vectors.
   save v(ph0)
-  save @m.xvco.xmps8.msky130_fd_pr__pfet_01v8[id]
+  save @m.xvco.xmpsb.msky130_fd_pr__pfet_01v8[id]
   save @m.xvco.xmps3.msky130_fd_pr__pfet_01v8[id]
   save @m.xvco.xmps2.msky130_fd_pr__pfet_01v8[id]
   save @m.xvco.xmps1.msky130_fd_pr__pfet_01v8[id]
@@ -92,16 +92,16 @@ while run lt 2
   save @m.xvco.xmput.msky130_fd_pr__pfet_01v8[id]
   save @m.xvco.xmnvo.msky130_fd_pr__nfet_03v3_nvt[id]
   save @m.xvco.xmnk2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xvco.xmpd8.msky130_fd_pr__pfet_01v8[id]
+  save @m.xvco.xmpdb.msky130_fd_pr__pfet_01v8[id]
   save @m.xvco.xmpd3.msky130_fd_pr__pfet_01v8[id]
-  save @m.xvco.xmpv8.msky130_fd_pr__pfet_01v8[id]
+  save @m.xvco.xmpvb.msky130_fd_pr__pfet_01v8[id]
   save @m.xvco.xmpv3.msky130_fd_pr__pfet_01v8[id]
   tran 15p 30n 0 15p
   meas tran t_first when v(ph0)=$&half rise=$&first_edge > /dev/null
   meas tran t_last when v(ph0)=$&half rise=$&last_edge > /dev/null
-  let total = abs(@m.xvco.xmps8.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmps3.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmps2.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmps1.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmps0.msky130_fd_pr__pfet_01v8[id])
-  let legs_fixed = abs(@m.xvco.xmpd8.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmpd3.msky130_fd_pr__pfet_01v8[id])
-  let legs_tune = abs(@m.xvco.xmpv8.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmpv3.msky130_fd_pr__pfet_01v8[id])
+  let total = abs(@m.xvco.xmpsb.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmps3.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmps2.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmps1.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmps0.msky130_fd_pr__pfet_01v8[id])
+  let legs_fixed = abs(@m.xvco.xmpdb.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmpd3.msky130_fd_pr__pfet_01v8[id])
+  let legs_tune = abs(@m.xvco.xmpvb.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xmpv3.msky130_fd_pr__pfet_01v8[id])
   let i_nb = abs(@m.xvco.xmnb.msky130_fd_pr__nfet_01v8[id])
   let i_pgm = abs(@m.xvco.xmpgm.msky130_fd_pr__pfet_01v8[id])
   let i_nfo = abs(@m.xvco.xmnfo.msky130_fd_pr__nfet_03v3_nvt[id])

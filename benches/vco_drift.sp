@@ -2,6 +2,8 @@ vco drift after lock, band held from -40 C 1.89 V to 125 C 1.71 V and back, from
 .include ../cells/vco.spice
 .include ../cells/bias.spice
 
+.csparam xhigh_po_sheet={sw_sky130_fd_pr__res_xhigh_po_rs}
+
 * SUPPLIES
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -58,8 +60,9 @@ let hot_temp = 125
 let hot_supply = 1.71
 
 * The deck moves its own temperature, so the xhigh_po factor follows the kit's formula at the
-* nominal sheet resistance. It is meant for typical process only.
-let sheet = 2000
+* corner's own sheet resistance, which the kit's resistor end sets.
+let sheet = xhigh_po_sheet
+echo "xhigh_po_sheet_ohms = $&sheet"
 
 * DIRECTION LOOP
 * Direction 0 locks cold and drifts hot, direction 1 the reverse. Each direction searches the band

@@ -34,6 +34,19 @@ XRTUNE tune_follow tune_sense vss sky130_fd_pr__res_generic_nd w=0.42 l=35 $ 10 
 XMNVS tune_sense tune_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNVO tune_unit tune_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* TUNING OFFSET REPLICA
+* The native pair's offset falls by 0.3 to 0.4 V from -40 to 125 C, which doubled the tuning current at
+* the bottom of the window when hot. A copy of the linear part with its gate on vss conducts that shift
+* alone, and it is pushed back into the tuning unit node, so the linear part goes as vctrl over the
+* resistor at every temperature.
+XMNRF vdd vss replica_follow vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same devices as the linear part
+XRREP replica_follow replica_sense vss sky130_fd_pr__res_generic_nd w=0.42 l=35
+XMNRS replica_sense replica_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNRO replica_drain replica_sense vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPRD replica_drain replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to 35 uA hot
+XMPRO tune_unit replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the tuning unit node
+CWREP replica_drain vss 3f $ wire estimate, local
+
 * VCTRL TO CURRENT, SQUARE-LAW PART
 * A long NMOS adds a slope that grows from about 0.55 V, and a second NMOS standing on a diode adds
 * more over the top third, so Kvco/f holds up where the ring's frequency per current flattens. Both
@@ -66,9 +79,9 @@ XMNI3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XMPI3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * BAND DAC
-XMPD8 leg8 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=16 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed 8 units
-XMPV8 leg8 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W 2 keeps its current density near the fixed legs' at the top of the window
-XMPS8 leg8 vss ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the switched legs
+XMPDB leg_base unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=14 m=14 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7 units, band 0 under 540 MHz at ff, 1.89 V and 125 C
+XMPVB leg_base tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W 2 keeps its current density near the fixed legs' at the top of the window
+XMPSB leg_base vss ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=7 m=7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the switched legs
 XMPD0 leg0 unit vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPV0 leg0 tune_unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPS0 leg0 bandb0 ring vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

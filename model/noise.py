@@ -480,7 +480,7 @@ def _ring_run(folder, header, cells, vdd, band, vctrl, target, stage, name):
 def search_vctrl(folder, header, cells, vdd, band, target, stage):
     """Band and vctrl inside the pump's window that put the ring on target.
 
-    The first run at mid-window moves the band in proportion to the ring current, which is 8 + band
+    The first run at mid-window moves the band in proportion to the ring current, which is 7 + band
     units. A secant search on vctrl follows, and a band is stepped whenever vctrl would leave the window.
     """
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
@@ -488,7 +488,7 @@ def search_vctrl(folder, header, cells, vdd, band, target, stage):
     vctrl = vdd / 2
     frequency = _ring_run(folder, header, cells, vdd, band, vctrl, target, stage, "noise_search1")
     tried.append((band, vctrl, frequency))
-    guess = int(np.clip(round((8 + band) * target / frequency - 8), 0, 15))
+    guess = int(np.clip(round((7 + band) * target / frequency - 7), 0, 15))
     if guess != band:
         band = guess
         frequency = _ring_run(folder, header, cells, vdd, band, vctrl, target, stage, "noise_search2")

@@ -28,8 +28,9 @@ def test_garbled_line_is_not_a_figure():
 
 # CONFIGURATION
 
-def test_the_four_crossings():
+def test_the_five_crossings():
     assert CROSSINGS == {"slow_cold": ("ss", 1.71, -40.0, "high"), "fast_hot_low_supply": ("ff", 1.71, 125.0, "low"),
+                         "fast_hot_high_supply": ("ff", 1.89, 125.0, "low"),
                          "slow_low_passives": ("ss", 1.71, 125.0, "low"), "fast_high_passives": ("ff", 1.89, -40.0, "high")}
 
 
@@ -75,7 +76,8 @@ def test_configuration_without_crossings_fails(tmp_path):
 # PLANS
 
 @pytest.mark.parametrize("crossing, factor", [("slow_cold", 1.18171), ("fast_hot_low_supply", 0.79500),
-                                              ("slow_low_passives", 0.79500), ("fast_high_passives", 1.18171)])
+                                              ("fast_hot_high_supply", 0.79500), ("slow_low_passives", 0.79500),
+                                              ("fast_high_passives", 1.18171)])
 def test_command_bench_header_carries_the_crossing(tmp_path, crossing, factor):
     process, vdd, temp, end = CROSSINGS[crossing]
     command, env = plan(BENCHES["pump"], crossing, CROSSINGS[crossing], tmp_path)

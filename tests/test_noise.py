@@ -316,12 +316,12 @@ def test_device_vectors_split():
 
 
 def fake_ring(monkeypatch, per_unit):
-    """Ring whose frequency goes as (8 + band) units and rises 25 % a volt."""
+    """Ring whose frequency goes as (7 + band) units and rises 25 % a volt."""
     runs = []
 
     def run(folder, header, cells, vdd, band, vctrl, target, stage, name):
         runs.append((band, vctrl))
-        return per_unit * (8 + band) * (1 + 0.25 * (vctrl - 0.9))
+        return per_unit * (7 + band) * (1 + 0.25 * (vctrl - 0.9))
     monkeypatch.setattr(noise, "_ring_run", run)
     return runs
 
@@ -329,7 +329,7 @@ def fake_ring(monkeypatch, per_unit):
 def test_search_moves_the_band(monkeypatch):
     runs = fake_ring(monkeypatch, 50e6)
     band, vctrl, frequency, _ = noise.search_vctrl(None, None, None, 1.8, 12, 700e6, None)
-    assert band == 6 and frequency == pytest.approx(700e6, rel=2e-3)
+    assert band == 7 and frequency == pytest.approx(700e6, rel=2e-3)
     assert 0.35 <= vctrl <= 1.45 and runs[0] == (12, 0.9)
 
 
