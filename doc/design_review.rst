@@ -86,7 +86,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The band is chosen once. A ring that drifts more than the window left after band selection, when warmed from -40 C to 125 C or when the supply falls from 1.89 V to 1.71 V after lock, rails vctrl and leaves the clock off frequency.
      - high
      - The ring's temperature and supply drift must fit inside the window left after band selection. The first ring drifted +15 % from cold to hot at a fixed band current and failed. The band current now carries a part that falls when hot.
-     - ``drift`` bench (``benches/vco_drift.sp``, the bias cell included), rows ``band_holds_hot`` and ``band_holds_cold``, from landings half a band step either side of mid window, with xhigh_po_temp set at each temperature.
+     - ``drift`` bench (``benches/vco_drift.sp``, the bias cell included), rows ``band_holds_hot`` and ``band_holds_cold`` at tt, ss and ff, from landings half a band step either side of mid window, with xhigh_po_temp set at each temperature.
    * - 16
      - A lock detector that judges each 32-cycle window alone keeps lock asserted with a 2 % frequency error, because every count is 31 or 32.
      - high
@@ -248,10 +248,10 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Open. The step is sized at ff and at the crossings, with the corrector of row 39. Waits for the redesign of the circuits, which follows once every part of the specification is built.
      - ``outbuf`` rows ``dcc_reach_up`` and ``dcc_reach_down`` at every corner and at the crossings.
    * - 48
-     - With the resistor's coefficient in place the ring is fastest at ff, 1.71 V, 125 C with low passives, where band 0 bottoms out at 594.9 MHz, 0.9 % inside 600 MHz, and a mismatch draw 1.34 times fast already lost 600 MHz at ff.
+     - The ring is fastest at ff, 1.89 V, 125 C with low passives. Band 0 bottomed out at 635 MHz there, because the native pair's offset fell when hot and doubled the tuning current at the window's bottom.
      - high
-     - Open. Band 0 reaches 10 % below 600 MHz at the fastest crossing, set together with the ring's feed redesign of row 29. Waits for the redesign of the circuits, which follows once every part of the specification is built.
-     - ``ring_current`` bench, row ``ring_current_mismatch`` at every corner with 6 samples: the ring's rail current at band 8 and mid window against the same sample with its mismatch switched off, 8.3, 10.8 and 7.6 % worst in runs of the bench by hand, missed at tt and ss (doc/notes/vco-rail-current-mismatch.md). ``range_low`` in ``crossings/crossings.toml``.
+     - A replica of the linear tuning part with its gate on vss takes the shift out, and seven DAC units always conduct: 522 MHz (doc/notes/vco-fast-hot-range.md). The feed's mismatch redesign of row 29 is open.
+     - ``crossing_vco`` bench, rows ``crossing_range_low_fast_hot`` and ``crossing_range_high_fast_hot``. ``ring_current`` bench, row ``ring_current_mismatch`` at every corner with 6 samples, 6.7, 8.8 and 7.4 % worst at tt, ss and ff, missed at ss (doc/notes/vco-rail-current-mismatch.md). ``range_low`` in ``crossings/crossings.toml``.
    * - 49
      - The static phase figure depends on the firings before the measured cycles: at nominal tt the high level's charge is still moving after three cycles (36.6 to 26.0 ps), and ff sample 2 reads 103.8 or 139.5 ps with the first cycle at -30 or +30 ps. A detector that started set gave 1.0 to 1.3 ns first replays in five of the 18 samples.
      - medium
