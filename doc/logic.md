@@ -208,7 +208,8 @@ The bench closes the loop around a behavioural analog part: a ring whose frequen
 | drop_once_tt | Ring held 2% slow for 3 us after 30 us of lock: one drop, lock returns (3.4 us) with the booster bypassed, no search, booster engaged when the restarted timer ends (20.5 us after the drop) | pass |
 | fbstop_tt | fb stopped in lock: lock clears within 1 us (300 ns), cal_fail and fb_dead (2.3 us), pump off for 20 us, STATUS state 7; fb back: no restart by itself; N = 15 written: locks, fb_dead and cal_fail clear | pass |
 | deadring_tt | Ring dead from reset: cal_fail and fb_dead (2.9 us), pump never on, no lor; ring back, enable written low and high: locks 26.4 us after enable rose | pass |
-| reenable_tt_n14, reenable_ff_n12, reenable_ff_n16 | enable written low for 2 us and high in lock: the same band as from reset, lock within 30 us of enable rising (26.4, 24.6 and 26.4 us) | pass |
+| reenable_tt_n14, reenable_ff_n12 | enable written low for 2 us and high in lock: the same band as from reset, lock within 30 us of enable rising (26.4 and 26.4 us) | pass |
+| reenable_ff_n16 | the same at N = 16 on the ff map, where bands 4 and 5 tie at 61.8 and 66.2 counts of 64: band 4 after enable rose, band 5 from reset, lock 26.4 us after enable rose (doc/notes/logic-reenable-band-tie.md) | fail |
 | refstop_tt | 200 us of lock without lor or lock drop; reference stopped for 10 us: lor after 1.6 us with lock, pump and preset right; band search 2 us after the return and lock again | pass |
 | status_refstop_tt | STATUS with the reference stopped reads lock 0, lor 1, state 0 | pass |
 | ctrl_two_writes_tt | N = 13 and N = 15 written with the reference stopped: locks at N = 15 | pass |
@@ -218,7 +219,7 @@ The bench closes the loop around a behavioural analog part: a ring whose frequen
 | bypass_register_tt | CTRL.bypass keeps the booster bypassed in lock, clearing it engages the booster | pass |
 | override_ff | Band and gain overrides reach the pins and the loop locks | pass |
 
-The bench runs 45 cases with no failure. On the RTL before these fixes (commit f2f388e) the same bench failed 13 of them with 67 failed checks: slow2pct_tt searched 4 times in 150 us without cal_fail, the chatter cases rose 25, 49 and 12 times in 200 us at 0.5, 1 and 1.5% with no search, drop_once_tt engaged the booster at once on the relock, fbstop_tt still read lock 1 in state 6, deadring_tt cycled through the sequence with no cal_fail, and reenable_tt_n14 and reenable_ff_n16 chose band 8 and did not lock within 40 us. reenable_ff_n12 passed there, because the first window's band reads fast even at part of the ring's current.
+The bench runs 45 cases, and reenable_ff_n16 fails on the ff map of e3415a2. On the RTL before these fixes (commit f2f388e) the same bench failed 13 of them with 67 failed checks: slow2pct_tt searched 4 times in 150 us without cal_fail, the chatter cases rose 25, 49 and 12 times in 200 us at 0.5, 1 and 1.5% with no search, drop_once_tt engaged the booster at once on the relock, fbstop_tt still read lock 1 in state 6, deadring_tt cycled through the sequence with no cal_fail, and reenable_tt_n14 and reenable_ff_n16 chose band 8 and did not lock within 40 us. reenable_ff_n12 passed there, because the first window's band reads fast even at part of the ring's current.
 
 The end-band and cal_fail cases use scaled copies of the maps, made inside the bench, because the maps as simulated do not miss at the ends.
 
@@ -259,7 +260,7 @@ flow/pll_ctrl.sdc holds three clocks:
 | Clock | Period | Reason |
 |---|---|---|
 | ref_clk | 20 ns | 50 MHz reference |
-| fb | 7.8 ns | the ring's highest frequency in the tt, ss and ff band maps (1521 MHz, ff, band 15 at the top of the window) over the smallest N of 12, rounded down |
+| fb | 7.8 ns | the ring's highest frequency in the tt, ss and ff band maps over the smallest N of 12, rounded down (1521 MHz, ff, band 15 at the top of the window, in the maps before e3415a2; 1469 MHz since, so 7.8 ns is the tighter period) |
 | reg_clk | 25 ns | faster than the 27 to 43 ns periods that the logic bench draws |
 
 The three clocks are unrelated and are declared as asynchronous groups. Every signal between their domains is one of the crossings in the table above: a two-flop synchroniser, a value held under request and acknowledge toggles and read only after the toggle has been synchronised, or the asynchronous assertion of a reset whose release is synchronised. rst_n reaches only reset synchronisers and dutyc only its own synchroniser, so both are false paths.
