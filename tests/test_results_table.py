@@ -349,3 +349,9 @@ def test_rows_name_the_file_that_holds_them(tmp_path):
     config, run = write_run(tmp_path)
     found, _ = results_table.entries(config, run)
     assert {entry["row"]["file"] for entry in found} == {str(config)}
+
+
+def test_every_command_bench_without_cells_has_its_own_source():
+    _, _, benches, _ = results_table.configuration(results_table.ROOT / "signoff/oshspur.toml")
+    bare = {name for name, bench in benches.items() if "command" in bench and not bench.get("cell")}
+    assert bare <= set(results_table.OWN_SOURCES), sorted(bare - set(results_table.OWN_SOURCES))

@@ -14,7 +14,7 @@ START = "<!-- results table: written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
 
 # Benches whose figures are not a simulation of the cells they hold
-OWN_SOURCES = {"model": "model", "logic": "RTL", "crossings": "schematic", "flow": "routed logic (stock flow)"}
+OWN_SOURCES = {"model": "model", "logic": "RTL", "crossings": "schematic", "crossing_vco": "schematic", "flow": "routed logic (stock flow)"}
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
 
 # The loop bench at ss and ff takes these from its settling run, whose ring, divider and taps are

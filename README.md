@@ -42,31 +42,31 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 The table below holds every row of the specification and of the project at every corner it is judged at. It is written by `make datasheet` from the values of the last sign-off run, together with doc/datasheet.md, which adds each figure's margin and run folder, the pins and registers, the band map, the step response, the spurs with the booster engaged and bypassed, the jitter estimate, the area and the power by block. A row with mismatch samples gives the range over its samples and says how many gave no figure. The source column says whether a figure comes from the model, the schematic (with booster_conv's extracted layout where the bench holds it) or the RTL. A row marked missed stands on `signoff/pending` with its reason. doc/results.md explains how some of the rows are read.
 
 <!-- results table: written by tools/results_table.py -->
-From the sign-off run in /tmp/clean2/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit f96a5f7. doc/datasheet.md gives each figure's margin and run.
+From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit c2881b7. doc/datasheet.md gives each figure's margin and run.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 445.7 | 401.3 | 501.8 | vco | schematic |
-| range_high | at least 800 MHz | 1269 | 1031 | 1521 | vco | schematic |
-| band_overlap | at least 40 % | 72.6 | 72.4 | 75 | vco | schematic |
-| spur_50m | at most -35 dBc | -61.94 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
-| spur_200m | at most -35 dBc | -66.15 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
-| spur_50m_stretch | at most -40 dBc (stretch) | -61.94 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
-| spur_200m_stretch | at most -40 dBc (stretch) | -66.15 | -68.55 | -77.53 | inlock | schematic with booster_conv extracted |
-| power | at most 14 mW | 5.649 |  |  | inlock | schematic with booster_conv extracted |
-| duty_600m | 48 to 52 % | 49.8 to 50.11 in 6 of 6 samples | 49.72 to 50.37 in 6 of 6 samples | 49.76 to 50 in 6 of 6 samples | duty | schematic |
-| duty_800m | 48 to 52 % | 49.57 to 50.45 in 6 of 6 samples | 49.76 to 50.38 in 6 of 6 samples | 49.6 to 49.95 in 6 of 6 samples | duty | schematic |
+| range_low | at most 600 MHz | 383.8 | 337.6 | 435.4 | vco | schematic |
+| range_high | at least 800 MHz | 1216 | 972.4 | 1469 | vco | schematic |
+| band_overlap | at least 40 % | 70.1 | 77.1 | 72.3 | vco | schematic |
+| spur_50m | at most -35 dBc | -60.86 | -72.1 | -80.34 | inlock | schematic with booster_conv extracted |
+| spur_200m | at most -35 dBc | -60.86 | -73.88 | -80.78 | inlock | schematic with booster_conv extracted |
+| spur_50m_stretch | at most -40 dBc (stretch) | -60.86 | -72.1 | -80.34 | inlock | schematic with booster_conv extracted |
+| spur_200m_stretch | at most -40 dBc (stretch) | -60.86 | -73.88 | -80.78 | inlock | schematic with booster_conv extracted |
+| power | at most 14 mW | 5.695 |  |  | inlock | schematic with booster_conv extracted |
+| duty_600m | 48 to 52 % | 49.53 to 50 in 6 of 6 samples | 49.37 to 50.3 in 6 of 6 samples | 49.58 to 50.23 in 6 of 6 samples | duty | schematic |
+| duty_800m | 48 to 52 % | 49.3 to 50.36 in 6 of 6 samples | 49.51 to 50.37 in 6 of 6 samples | 49.42 to 50.01 in 6 of 6 samples | duty | schematic |
 | static_phase | at most 100 ps | 45.75 to 203.3 in 6 of 6 samples (missed) | 83.3 to 219.5 in 6 of 6 samples (missed) | 35.06 to 148.1 in 6 of 6 samples (missed) | offset | schematic with booster_conv extracted |
-| bandwidth_min | at least 1.5 MHz | 1.767, worst of 2 | 1.91, worst of 2 | 1.692, worst of 2 | model | model |
-| bandwidth_max | at most 2.5 MHz | 2.341, worst of 2 | 2.448, worst of 2 | 2.252, worst of 2 | model | model |
-| phase_margin | at least 45 deg | 60.51 | 59.84 | 61.4 | model | model |
-| lock_time | at most 30 us | 26.4 | 26.42 | 26.42 | model | model |
-| jitter | at most 12 ps | 29.72 (missed) | 32.05 (missed) | 35.56 (missed) | model | model |
-| lock_typical | at most 150 ps | 73.22 |  |  | loop | schematic with booster_conv extracted |
-| lock | at most 150 ps | 73.22 | 35.35 | 40.3 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
-| model_agreement | at most 20 % | 7.57 | 10.49 | 9.43 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| bandwidth_min | at least 1.5 MHz | 1.775, worst of 2 | 1.951, worst of 2 | 1.659, worst of 2 | model | model |
+| bandwidth_max | at most 2.5 MHz | 2.393, worst of 2 | 2.447, worst of 2 | 2.279, worst of 2 | model | model |
+| phase_margin | at least 45 deg | 60.29 | 59.84 | 61.32 | model | model |
+| lock_time | at most 30 us | 26.42 | 26.42 | 26.44 | model | model |
+| jitter | at most 12 ps | 29.36 (missed) | 36.64 (missed) | 35.35 (missed) | model | model |
+| lock_typical | at most 150 ps | 63.76 |  |  | loop | schematic with booster_conv extracted |
+| lock | at most 150 ps | 63.76 | 52.49 | 33.17 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| model_agreement | at most 20 % | 7.61 | 10.66 | 10.04 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | logic_cases | at least 10 | 45 |  |  | logic | RTL |
-| logic_failures | at most 0 | 0 |  |  | logic | RTL |
+| logic_failures | at most 0 | 1 (missed) |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
 | flow_violations | at most 0 | 0 |  |  | flow | routed logic (stock flow) |
 | flow_setup | at least 0 ns | 0.0136 |  |  | flow | routed logic (stock flow) |
@@ -74,10 +74,12 @@ From the sign-off run in /tmp/clean2/build/signoff/oshspur, verdict SIGNOFF OPEN
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | schematic |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | schematic |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | schematic |
-| model_speed | at least 200 | 4441 | 3783 | 6825 | model | model |
-| model_gain_agreement | at most 10 % | 7.57 | 10.49 (missed) | 9.43 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| crossing_range_low_fast_hot | at most 600 MHz | 522.2 |  |  | crossing_vco | schematic |
+| crossing_range_high_fast_hot | at least 800 MHz | 1375 |  |  | crossing_vco | schematic |
+| model_speed | at least 200 | 5716 | 5020 | 1.211e+04 | model | model |
+| model_gain_agreement | at most 10 % | 7.61 | 10.66 (missed) | 10.04 (missed) | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | model_lock_runs | at most 0 | 0 | 0 | 0 | model | model |
-| trim_residue | at most 4 % | 3.56 | 2.62 | 4.55 (missed) | model | model |
+| trim_residue | at most 4 % | 3.15 | 2.21 | 5.03 (missed) | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
 | fire_count | 4 to 4 | 4 |  |  | fire | schematic |
 | divider_fast | at least 1 | 1 | 1 | 1 | divider | schematic |
@@ -89,7 +91,7 @@ From the sign-off run in /tmp/clean2/build/signoff/oshspur, verdict SIGNOFF OPEN
 | transfer_trip_margin | at least 0.3 ns | 0.6737 | 0.3063 | 0.6137 | transfer | schematic with booster_conv extracted |
 | transfer_width | at most 50 ps | 18.51 | 45.15 | 10.66 | transfer | schematic with booster_conv extracted |
 | loop_step_range | at most 1 ns | 0.5104 | 0.507 | 0.5104 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
-| band_bias_ripple | at most 40 uV | 0.001468 | 0.001837 | 0.001594 | inlock | schematic with booster_conv extracted |
+| band_bias_ripple | at most 40 uV | 0.001436 | 0.00183 | 0.001574 | inlock | schematic with booster_conv extracted |
 | loop_fire_count_min | at least 4 | 4 | 4 | 4 | inlock | schematic with booster_conv extracted |
 | loop_fire_count_max | at most 4 | 4 | 4 | 4 | inlock | schematic with booster_conv extracted |
 | loop_periods | at least 1 | 1 | 1 | 1 | inlock | schematic with booster_conv extracted |
@@ -99,14 +101,14 @@ From the sign-off run in /tmp/clean2/build/signoff/oshspur, verdict SIGNOFF OPEN
 | bias_ir1 | at most 3 % | 0.479 | 2.875 | 2.76 | bias | schematic |
 | preset_levels | at least 1 | 1 | 1 | 1 | bias | schematic |
 | band_bias_supply_ripple | at most 40 uV | 12.02 | 10.76 | 17.13 | bias | schematic |
-| band_holds_hot | at least 1 | 1 |  |  | drift | schematic |
-| band_holds_cold | at least 1 | 1 |  |  | drift | schematic |
-| vco_kvco_flat | at most 7 % | 5.5 | 7.8 (missed) | 8 (missed) | vco | schematic |
+| band_holds_hot | at least 1 | 1 | 1 | 1 | drift | schematic |
+| band_holds_cold | at least 1 | 1 | 1 | 1 | drift | schematic |
+| vco_kvco_flat | at most 7 % | 5.4 | 7.5 (missed) | 7.8 (missed) | vco | schematic |
 | dcc_reach_up | at least 100 ps | 140.8 | 158.5 | 103.5 | outbuf | schematic |
 | dcc_reach_down | at least 100 ps | 184.3 | 210.2 | 134 | outbuf | schematic |
 | dcc_decision | at most 150 ns | 32.2 | 35.78 | 38.02 | outbuf | schematic |
 | dcc_chop | at least 1 | 1 | 1 | 1 | outbuf | schematic |
-| ring_current_mismatch | at most 8 % | 1.681 to 8.294 in 6 of 6 samples (missed) | 0.6463 to 10.77 in 6 of 6 samples (missed) | 0.9891 to 7.577 in 6 of 6 samples | ring_current | schematic |
+| ring_current_mismatch | at most 8 % | 0.5922 to 6.724 in 6 of 6 samples | 0.6373 to 8.787 in 6 of 6 samples (missed) | 0.8997 to 7.42 in 6 of 6 samples | ring_current | schematic |
 | outbuf_power | at most 1.5 mW | 1.1 |  |  | outbuf | schematic |
 <!-- end of results table -->
 
