@@ -98,6 +98,8 @@ let band_settle = 3e-9
 let vctrl_settle = 3e-9
 let tolerance = 0.008
 let kvco_per_f = 0.25
+* the ring's frequency goes about as its always-on DAC units plus band
+let base_units = 7
 let most_probes = 14
 
 * TRIM SETTINGS
@@ -143,7 +145,7 @@ foreach target 600 800
 
   * BAND AND VCTRL SEARCH
   * Bands are bisected on the frequency measured at mid window, each step aimed from the last
-  * probe by the ring's proportion to 7 + band. The vctrl search then interpolates between the
+  * probe by the ring's proportion to base_units + band. The vctrl search then interpolates between the
   * closest probes on either side, or steps by the ring's Kvco/f before it has both. At an end
   * of the window the band moves by one. The target is out of reach when band 0 at the lowest
   * vctrl still runs fast, or band 15 at the highest still runs slow.
@@ -231,7 +233,7 @@ foreach target 600 800
         let above = band
         let f_above = f_meas
       end
-      let next = floor(f_target/f_meas*(7 + band) - 7 + 0.5)
+      let next = floor(f_target/f_meas*(base_units + band) - base_units + 0.5)
       let nearest = (next eq band) or (next lt 0 and band eq 0) or (next gt 15 and band eq 15)
       let next = (next gt below)*next + (next le below)*(below + 1)
       let next = (next lt above)*next + (next ge above)*(above - 1)
@@ -258,7 +260,7 @@ foreach target 600 800
           let moved = 1
         end
       else
-        let f_expect = f_meas*(7 + next)/(7 + band)
+        let f_expect = f_meas*(base_units + next)/(base_units + band)
         let band = next
         let settle = band_settle
         let moved = 1
@@ -477,7 +479,7 @@ foreach target 600 800
 
   * NEXT TARGET
   * Its band is aimed from this one by the same proportion, and the trim restarts at code 16.
-  let band = floor(800e6/f_target*(7 + band) - 7 + 0.5)
+  let band = floor(800e6/f_target*(base_units + band) - base_units + 0.5)
   let band = (band gt 0)*band
   let band = (band lt 15)*band + (band ge 15)*15
   alter VT0 dc = 0

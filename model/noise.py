@@ -30,6 +30,7 @@ SETUP = {"tt": {"n": 14, "band": 6}, "ss": {"n": 15, "band": 12}, "ff": {"n": 13
 REFERENCE_FLOOR_DBC = -150.0  # 50 MHz crystal reference, white floor
 REFERENCE_FLICKER_DBC = -130.0  # at 1 kHz, falling 10 dB a decade
 FIRINGS = 4
+BASE_UNITS = 7  # always-on DAC units of the ring, whose current goes as BASE_UNITS + band
 PUMP_WIDTH_S = 0.2e-9  # each firing in lock lasts about the detector's reset delay
 SAMPLE_CAPACITANCE = 100e-15  # booster_conv Cs
 HOLD_CAPACITANCE = 100e-15  # booster_conv Ch
@@ -480,15 +481,15 @@ def _ring_run(folder, header, cells, vdd, band, vctrl, target, stage, name):
 def search_vctrl(folder, header, cells, vdd, band, target, stage):
     """Band and vctrl inside the pump's window that put the ring on target.
 
-    The first run at mid-window moves the band in proportion to the ring current, which is 7 + band
-    units. A secant search on vctrl follows, and a band is stepped whenever vctrl would leave the window.
+    The first run at mid-window moves the band in proportion to the ring current, which is
+    BASE_UNITS + band units. A secant search on vctrl follows, and a band is stepped whenever vctrl would leave the window.
     """
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
     tried = []
     vctrl = vdd / 2
     frequency = _ring_run(folder, header, cells, vdd, band, vctrl, target, stage, "noise_search1")
     tried.append((band, vctrl, frequency))
-    guess = int(np.clip(round((7 + band) * target / frequency - 7), 0, 15))
+    guess = int(np.clip(round((BASE_UNITS + band) * target / frequency - BASE_UNITS), 0, 15))
     if guess != band:
         band = guess
         frequency = _ring_run(folder, header, cells, vdd, band, vctrl, target, stage, "noise_search2")
