@@ -86,7 +86,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The band is chosen once. A ring that drifts more than the window left after band selection, when warmed from -40 C to 125 C or when the supply falls from 1.89 V to 1.71 V after lock, rails vctrl and leaves the clock off frequency.
      - high
      - The ring's temperature and supply drift must fit inside the window left after band selection. The first ring drifted +15 % from cold to hot at a fixed band current and failed. The band current now carries a part that falls when hot.
-     - ``drift`` bench (``benches/vco_drift.sp``, the bias cell included), rows ``band_holds_hot`` and ``band_holds_cold`` at tt, ss and ff, from landings half a band step either side of mid window, with xhigh_po_temp set at each temperature.
+     - ``drift`` bench (``benches/vco_drift.sp``, the bias cell included), rows ``band_holds_hot`` and ``band_holds_cold`` at tt, ss and ff, from landings half a band step either side of mid window, with xhigh_po_temp set at each temperature. These rows move the supply with the temperature (1.89 V cold, 1.71 V hot) and hold. A warming at a fixed supply is judged by no row: worked on the vco bench's band maps at both ends, the band chosen at -40 C does not hold at 125 C at the low landing of one band at ff and two at ss (doc/vco.md, Drift after lock; ``band_drift_fixed_supply`` on ``signoff/pending``).
    * - 16
      - A lock detector that judges each 32-cycle window alone keeps lock asserted with a 2 % frequency error, because every count is 31 or 32.
      - high

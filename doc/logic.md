@@ -93,6 +93,8 @@ lor asserts the reset of the reference domain's sequencer, lock detector and dut
 
 The trim runs once after the first lock of each sequence, unless CTRL.trim_override is set. It is a binary search on trim[4:0] from code 16, first with chop = 0 and then with chop = 1, which swaps the comparator's inputs and inverts its output. dutyc is synchronised by two flops and sampled 10 cycles (200 ns) after each trim change, which leaves the comparator 160 ns to decide. The trim is the rounded mean of the two codes, (direct + chopped + 1) / 2, and dcc_done is then set.
 
+The code is then held: it does not follow temperature, and a drop and return of lock, or a band search that follows one, does not run the trim again. Only a restart of the sequence clears dcc_done and trims again after the next lock: a CTRL write that changes any field except bypass, trim_override and trim, or a loss and return of the reference. Writing CTRL.trim_override and trim sets a code at once but runs no trim. After a large change of die temperature a user must therefore restart the sequence, for example by writing enable low and then high, and the clock is off frequency until the new lock (26.4 us after enable rises in the logic bench's reenable cases). Without it, the code found at one end of -40 to 125 C can leave the duty at or outside the limits of 48 to 52 % at the other: in the outbuf bench a code found hot stops clk_out once the die cools to -40 C at the slow corner, and a code found at -40 C at the fast corner reads about 47.9 % at 125 C (doc/outbuf.md, Trim sequence).
+
 ### Firing codes
 
 For each firing k = 0 to 3 the quarter count is q = k N + s, the phase select is sel_k = q mod 4 and the tap pins carry (floor(q / 4) - 1) mod N. The offset s comes from pll_pkg (firing_offset) and must equal FIRING_OFFSETS in oshspur/top.py, which the circuits' benches use. The logic bench takes the offsets from oshspur/top.py and fails when the RTL does not follow them. The codes depend on N alone and are static while the loop runs.

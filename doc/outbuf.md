@@ -16,6 +16,13 @@ dutyc is high when the duty cycle of out is above 50 % and chop is low. Chop inv
 
 The logic runs a binary search from the MSB. Each trial code sets its bit, and the bit is kept when dutyc (inverted while chop is high) reads low. The search runs once with chop low and once with chop high, and the code kept is the mean of the two results with a half rounded up, (straight + chopped + 1) / 2. The chopped pass cancels the comparator's offset. A binary search ends on the highest code that still reads below 50 %, so the trimmed duty sits up to one step below 50 %.
 
+The logic runs this trim once after the first lock of each sequence and then holds the code. The code does not follow a later change of temperature, and no row judges a held code at another temperature. The outbuf bench (ideal 800 MHz input, no mismatch, schematic) shows what a large change does to it:
+
+- At ff, 1.89 V, the highest code below 50 % at -40 C is 13 (sign-off run, clean clone of 74a2da5). At 125 C with the same passive end (crossing fast_hot_high_supply, `make crossings` at e3415a2) code 16 sits 11.5 ps below half a period and the steps are 3.7 to 5.6 ps, so code 13 sits 22.6 to 28.3 ps below it: a duty of 47.7 to 48.2 %, about 47.9 % at the mean step of codes 0 to 16. That is at or under the 48 % edge of the duty rows. Code 13 itself was not run at 125 C.
+- At ss, 1.71 V, the highest code below 50 % at 125 C is 18 (same sign-off run). At -40 C with the same passive end (crossing slow_cold, same crossings run) the gate nodes do not complete their edges within half a period even at code 16, and at every code from 17 to 31 out never rises through half the supply in four periods. A code found hot therefore stops clk_out once the die cools to -40 C at the slow corner.
+
+A trim run again at the new temperature ends at code 18 at ff, 125 C, within one step of 3.7 to 5.6 ps (0.3 to 0.45 %) below 50 % in that bench. At ss, -40 C the bench reads code 11 as the highest code below 50 %, but there its steps run from 0 to 295 ps, the codes above 16 give no edge, and its reach and decision rows have no figure (crossings rows dcc_reach_up, dcc_reach_down, dcc_decision and dcc_chop on signoff/pending), so a trim there is not shown to meet the duty rows. The duty rows themselves (duty bench, ring and mismatch) run only at each corner's own temperature. With the logic as it stands, the trim runs again only on a restart of the sequence, so after a large change of temperature a user restarts it, for example by writing CTRL.enable low and then high, which relocks and trims again (doc/logic.md, Duty trim); at ss, -40 C that trim is still not shown to meet the duty rows. This finding stands on signoff/pending as duty_trim_held.
+
 ## Ports
 
 | Port | Direction | Function |

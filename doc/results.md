@@ -4,9 +4,13 @@ These notes explain how some rows of the results table (README.md, doc/datasheet
 
 ## Bandwidth and model agreement
 
-Rows bandwidth_min and bandwidth_max both read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. The linear loop behind them takes the charge per second of phase error that the detector, converters and pump deliver together in lock. With the detector's reset held back until both outputs have risen, the lock widths (250 to 460 ps) clear the pump's turn-on, and that rate is 1.05 to 1.12 times the pump's DC current (doc/notes/pfd-reset-delay.md). Before that change it was 2.6 to 3.0 times, and both bandwidth rows and the phase margin were missed.
+Rows bandwidth_min and bandwidth_max are the closed-loop -3 dB bandwidth of the jitter transfer, the frequency where |L/(1 + L)| falls 3 dB below its low-frequency value (doc/model.md), not the open-loop crossover where |L| = 1. With a phase margin near 60 degrees |L/(1 + L)| is still about 1 at the crossover, so the crossover lies below these figures. Both rows read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. The linear loop behind them takes the charge per second of phase error that the detector, converters and pump deliver together in lock. With the detector's reset held back until both outputs have risen, the lock widths (250 to 460 ps) clear the pump's turn-on, and that rate is 1.05 to 1.12 times the pump's DC current (doc/notes/pfd-reset-delay.md). Before that change it was 2.6 to 3.0 times, and both bandwidth rows and the phase margin were missed.
 
 On the 0.5 ns step the transistors' and the behavioural model's responses differ by 7.57, 10.49 and 9.43 % of the step at tt, ss and ff, so model_agreement (20 %) is met and model_gain_agreement (10 %) is missed at ss. What remains is the converters' unequal gains near lock (doc/notes/booster_conv-slope.md).
+
+## Drift after calibration
+
+Rows band_holds_hot and band_holds_cold come from the drift bench at tt, ss and ff, and hold at all three in the clean-clone sign-off run of c2881b7 behind the results table. Each locks the band nearest 700 MHz at one end of the temperature range, at half a band step either side of that band's mid-window frequency, and moves to the other end with vctrl held: from -40 C at 1.89 V to 125 C at 1.71 V and back. The supply moves with the temperature, and its fall offsets most of the ring's rise when hot, so these rows say nothing of a temperature change at a fixed supply. Worked on the vco bench's band maps, at a fixed supply a band chosen at -40 C fails to hold at 125 C from the low landing of the band for 600 MHz at ff and of the bands for 600 and 700 MHz at ss, where the loop would need vctrl below the 0.35 V bottom of the window. The figures and their runs are in doc/vco.md (Drift after lock), and the finding stands on signoff/pending as band_drift_fixed_supply.
 
 ## Spurs
 

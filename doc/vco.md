@@ -83,6 +83,25 @@ Because the band is chosen once, a temperature and supply change after lock must
 
 Runs: `signoff sim signoff/oshspur.toml drift --corner tt,ff` and `--corner ss` on the schematic at commit e3415a2, 2.2, 2.0 and 3.2 CPU minutes at tt, ss and ff. The least margin is the high landing locked cold at ss and ff, which needs 1.177 and 1.171 V hot against the 1.36 V edge. The supply's fall from 1.89 to 1.71 V takes off about 6 % at a fixed vctrl, which the ring's rise when hot mostly cancels in this direction. Before the tuning replica the same bench read +5.7 % and -8.3 % at tt, and it ran at tt only.
 
+The bench and both rows judge only this pairing of temperature and supply, at 700 MHz. At a fixed supply nothing offsets the temperature's effect, and no row judges that case. The table below works the drift bench's rule (band nearest the target at mid window, half the supply, landings half a band step either side of that band's mid-window frequency, window 0.35 V to the supply less 0.35 V) on the vco bench's band maps at both ends of the temperature range, with the same supply and passive end at both, by linear interpolation between the maps' seven points of vctrl (a working script, not kept). The maps are the sign-off runs of ff and ss in the clean-clone run of 74a2da5 and the crossings fast_hot_high_supply (ff, 1.89 V, 125 C, low passives, as the ff corner) and slow_cold (ss, 1.71 V, -40 C, high passives, as the ss corner) of `make crossings` at e3415a2, all on the schematic with the bias cell. Worked the same way on the maps of the bench's own pairing at ff (the ff corner and fast_hot_low_supply), the rule finds the same band 3 and landings within 3 mV, and vctrl after the drift within 22 mV of the drift bench's row above.
+
+| Corner, supply | Lock at | Target | Band | vctrl at lock, low and high landing | Drift at held vctrl, low and high | vctrl after, low and high | Holds |
+|---|---|---|---|---|---|---|---|
+| ff, 1.89 V | -40 C | 600 MHz | 1 | 0.774 V, 1.104 V | +11.4 %, +7.5 % | below 0.35 V, 0.764 V | no |
+| ff, 1.89 V | -40 C | 700 MHz | 3 | 0.802 V, 1.079 V | +6.9 %, +4.0 % | 0.460 V, 0.887 V | yes |
+| ff, 1.89 V | -40 C | 800 MHz | 5 | 0.826 V, 1.056 V | +3.8 %, +1.7 % | 0.633 V, 0.975 V | yes |
+| ff, 1.89 V | 125 C | 600 MHz | 0 | 0.708 V, 1.161 V | -13.1 %, -8.6 % | 1.137 V, 1.433 V | yes |
+| ff, 1.89 V | 125 C | 700 MHz | 2 | 0.753 V, 1.124 V | -8.6 %, -5.0 % | 1.039 V, 1.286 V | yes |
+| ff, 1.89 V | 125 C | 800 MHz | 4 | 0.789 V, 1.091 V | -5.2 %, -2.5 % | 0.970 V, 1.175 V | yes |
+| ss, 1.71 V | 125 C | 600 MHz | 6 | 0.750 V, 0.956 V | -16.4 %, -13.5 % | 1.172 V, 1.309 V | yes |
+| ss, 1.71 V | 125 C | 700 MHz | 9 | 0.770 V, 0.938 V | -12.9 %, -10.6 % | 1.112 V, 1.222 V | yes |
+| ss, 1.71 V | 125 C | 800 MHz | 12 | 0.786 V, 0.922 V | -10.1 %, -8.4 % | 1.065 V, 1.154 V | yes |
+| ss, 1.71 V | -40 C | 600 MHz | 8 | 0.785 V, 0.920 V | +15.8 %, +13.4 % | below 0.35 V, 0.428 V | no |
+| ss, 1.71 V | -40 C | 700 MHz | 11 | 0.797 V, 0.909 V | +12.0 %, +10.2 % | below 0.35 V, 0.515 V | no |
+| ss, 1.71 V | -40 C | 800 MHz | 15 | 0.806 V, 0.901 V | +8.6 %, +7.3 % | 0.454 V, 0.604 V | yes |
+
+So at a fixed supply a band chosen at -40 C fails to hold at 125 C at the low landing of band 1 at ff and of bands 8 and 11 at ss: the ring runs 11 to 16 % fast at the held vctrl, and the loop would need vctrl below the bottom of the window. Landing exactly on 600 to 800 MHz in steps of 50 MHz, every band holds on these maps, with the least margins 8 mV above the bottom edge (ss, 650 MHz on band 10 chosen at -40 C, 0.358 V at 125 C) and 128 mV under the top edge (ss, 650 MHz on band 7 chosen at 125 C, 1.232 V at -40 C). The half-step landings are the drift bench's bound for a map on which the target falls elsewhere in the band, as mismatch and the passives' spread move it. Where vctrl leaves the window the loop rests on the ring's tuning below 0.35 V, which no row judges, and where that does not reach the target, lock drops and the band search runs again, with clk_out off frequency meanwhile. The logic bench's chatter cases, the mirror case in which the band tops out below the target after lock, show a band search following within 6 to 16 us and lock returning on the new band (doc/logic.md, Verification). This finding stands on signoff/pending as band_drift_fixed_supply.
+
 ## Other figures at tt
 
 These come from one 30 ns transient of band 5 at vctrl = 0.9 V (759 MHz) with the bench loads and the bias cell, on the schematic (a working deck run with tools/simrun.py at tt, not kept).
