@@ -105,17 +105,23 @@ def main():
     parser = argparse.ArgumentParser(description="Behavioural loop model: block fits, linear loop, noise budget, lock from reset")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--out", help="run folder outside sign-off (default build/run/model/bench_CORNER)")
-    parser.add_argument("--skip-noise", action="store_true", help="leave out the noise budget while designing")
+    parser.add_argument("--skip-noise", action="store_true", help="leave out the noise budget")
+    parser.add_argument("--skip-top", action="store_true", help="leave out the timed transistor top")
     args = parser.parse_args()
     corner = args.corner
-    if corner not in blocks.CORNER_N:
+
+    # A crossing fits its blocks at the N of its transistor corner
+    process = os.environ.get("SIGNOFF_PROCESS", corner)
+    if process not in blocks.CORNER_N:
         sys.exit(f"no model setup for corner {corner}")
+    if corner not in blocks.CORNER_N and not (args.skip_noise and args.skip_top):
+        sys.exit(f"the noise budget and the timed top have no setup at {corner}")
     folder, header, netlist, vdd = sim.bench_setup(corner, args.out, f"model/bench_{corner}", CELLS)
     failed, cost = [], {}
     mark = sim.cpu_minutes()
 
     # BLOCK FITS
-    fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd=vdd)
+    fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd=vdd, n=blocks.CORNER_N[process])
     cost["fits"], mark = sim.cpu_minutes() - mark, sim.cpu_minutes()
     print(f"kvco_band7_mhz_per_v = {blocks.kvco(fit, 7, fit['vpre']) / 1e6:.1f}")
     print(f"icp_bypass_code4_ua = {linear.pump_current(fit, 4, booster=False) * 1e6:.2f}")
@@ -222,14 +228,15 @@ def main():
     cost["lock"], mark = sim.cpu_minutes() - mark, sim.cpu_minutes()
 
     # SPEED AGAINST THE WHOLE TRANSISTOR TOP
-    top_per_us, top_band, top_vctrl = top_speed(folder / "top", header, netlist, corner, vdd, fit)
-    cost["top"] = sim.cpu_minutes() - mark
-    per_us = model_cpu / (simulated * 1e6)
-    print(f"top_band = {top_band}")
-    print(f"top_vctrl = {top_vctrl:.4f}")
-    print(f"top_cpu_s_per_us = {top_per_us:.1f}")
-    print(f"model_cpu_s_per_us = {per_us:.3f}")
-    print(f"model_speedup = {top_per_us / per_us:.0f}")
+    if not args.skip_top:
+        top_per_us, top_band, top_vctrl = top_speed(folder / "top", header, netlist, corner, vdd, fit)
+        cost["top"] = sim.cpu_minutes() - mark
+        per_us = model_cpu / (simulated * 1e6)
+        print(f"top_band = {top_band}")
+        print(f"top_vctrl = {top_vctrl:.4f}")
+        print(f"top_cpu_s_per_us = {top_per_us:.1f}")
+        print(f"model_cpu_s_per_us = {per_us:.3f}")
+        print(f"model_speedup = {top_per_us / per_us:.0f}")
 
     # COST
     for part, minutes in cost.items():

@@ -78,12 +78,16 @@ def ring_deck(header, netlist, vdd):
         for bit in range(4):
             lines.append(f"alter vb{bit} dc = {vdd if (band >> bit) & 1 else 0}")
         lines.append(f"alter vctrl dc = {level:.4f}")
+        # Slope points take their run length from the band's own mid-window frequency. At ss,
+        # 1.71 V and -40 C the window's bottom runs at 0.81 of it and its seventh rise came after
+        # a run sized for 0.85, so they allow for half.
+        span = 0.85
         if index >= BANDS:
-            # Slope points take their run length from the band's own mid-window frequency.
             lines.append(f"let guess = const.fmid[{band}]")
+            span = 0.5
         lines += [
             "let tstep = 1/(40*guess)",
-            "let tstop = 1e-9 + 8.5/(0.85*guess)",
+            f"let tstop = 1e-9 + 8.5/({span}*guess)",
             "tran $&tstep $&tstop 0 $&tstep",
             "meas tran period trig v(ph0) val=$&half rise=4 targ v(ph0) val=$&half rise=7",
             "set run_plot = \"$curplot\"",
@@ -754,8 +758,8 @@ def fit_blocks(corner, header, netlist, folder, vdd=None, n=None):
     """Measure every block at the corner and return the model's fitted parameters."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if corner not in sim.CORNERS:
-        raise ValueError(f"no model fit for corner {corner}")
+    if corner not in sim.CORNERS and (vdd is None or n is None):
+        raise ValueError(f"a fit at {corner} needs its supply and N")
     vdd = sim.CORNERS[corner][1] if vdd is None else vdd
     n = CORNER_N[corner] if n is None else n
     fit = {"corner": corner, "vdd": vdd}
