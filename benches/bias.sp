@@ -17,7 +17,7 @@ XDUT vdd 0 en ibn0 ibn1 ibp0 ibvco vpre vlo vhi bias
 * LOADS
 * Diode stand-ins for the pump, the converters and the ring, each behind an ammeter
 VMN0 ibn0 ibn0_load 0
-XLN0 ibn0_load ibn0_load 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pump input at code 4
+XLN0 ibn0_load ibn0_load 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pump input at code 12
 VMN1 ibn1 ibn1_load 0
 XLN1 ibn1_load ibn1_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VMP0 ibp0_load ibp0 0

@@ -28,15 +28,17 @@ CBOOSTDN dn vss 16f
 VG0 g0s 0 0
 VG1 g1s 0 0
 VG2 g2s 0 {vdd}
+VG3 g3s 0 {vdd}
 RG0 g0s gain0 500
 RG1 g1s gain1 500
 RG2 g2s gain2 500
+RG3 g3s gain3 500
 
 * OUTPUT
 * A stiff source in place of the filter, so the pump current is read directly
 VCTL vctrl vss {vdd/2}
 
-XCP vdd vss up dn en quarter gain0 gain1 gain2 vctrl ibn cp
+XCP vdd vss up dn en quarter gain0 gain1 gain2 gain3 vctrl ibn cp
 
 .control
 set wr_singlescale
@@ -73,22 +75,26 @@ wrdata window.txt dc2.iup_full dc3.idn_full dc5.iup_quarter dc4.idn_quarter
 * GAIN CODES
 alter vq dc = 0
 alter vctl dc = $wmid
-foreach bit2 0 1
-  foreach bit1 0 1
-    foreach bit0 0 1
-      alter vg0 dc = $bit0 * $vsupply
-      alter vg1 dc = $bit1 * $vsupply
-      alter vg2 dc = $bit2 * $vsupply
-      op
-      let code = 4 * $bit2 + 2 * $bit1 + $bit0
-      let current = i(vctl) * 1e6
-      echo "gain_code$&code = $&current"
+foreach bit3 0 1
+  foreach bit2 0 1
+    foreach bit1 0 1
+      foreach bit0 0 1
+        alter vg0 dc = $bit0 * $vsupply
+        alter vg1 dc = $bit1 * $vsupply
+        alter vg2 dc = $bit2 * $vsupply
+        alter vg3 dc = $bit3 * $vsupply
+        op
+        let code = 8 * $bit3 + 4 * $bit2 + 2 * $bit1 + $bit0
+        let current = i(vctl) * 1e6
+        echo "gain_code$&code = $&current"
+      end
     end
   end
 end
 alter vg0 dc = 0
 alter vg1 dc = 0
 alter vg2 dc = $vsupply
+alter vg3 dc = $vsupply
 alter vup dc = 0
 
 * PULSE CHARGE

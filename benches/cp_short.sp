@@ -7,12 +7,13 @@ IREF gref 0 10u
 XBPD gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XBPO ibn gref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* CONTROLS, quarter mode at gain code 4
+* CONTROLS, quarter mode at gain code 12
 VEN en 0 {vdd}
 VQ quarter 0 {vdd}
 VG0 gain0 0 0
 VG1 gain1 0 0
 VG2 gain2 0 {vdd}
+VG3 gain3 0 {vdd}
 
 * EQUAL PULSES
 * 60 ps flat and 80 ps edges, about 140 ps at half supply, like the booster's firings in lock
@@ -26,7 +27,7 @@ CDN dn 0 16f
 
 * OUTPUT
 VCTL vctrl 0 {vdd/2}
-XCP vdd 0 up dn en quarter gain0 gain1 gain2 vctrl ibn cp
+XCP vdd 0 up dn en quarter gain0 gain1 gain2 gain3 vctrl ibn cp
 
 .control
 op

@@ -532,7 +532,7 @@ def whole_loop(folder, header, netlist, corner, vdd, preset, offset, stop, name,
 # SETTLING RUN WITH THE FITTED RING
 
 BEHAVIOURAL = ("xvco", "xdiv", "xfire", "xout")
-SETTLING_PORTS = "vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 vctrl fb"
+SETTLING_PORTS = "vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 gain3 vctrl fb"
 
 
 def settling_top(ring="ring_model"):

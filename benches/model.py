@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from model import behaviour, linear  # noqa: E402
 from model import fit as blocks  # noqa: E402
 from oshspur import measure, sim  # noqa: E402
-from oshspur.top import CELLS  # noqa: E402
+from oshspur.top import CELLS, DESIGN_GAIN_CODE, GAIN_BITS  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
 loop_bench = importlib.util.module_from_spec(_spec)
@@ -48,14 +48,14 @@ def trim_residue(fit, n, band, code):
     """Icp(code) x Kvco/f over its design value, less one, with Kvco/f between the presets as the trim counts it."""
     rising = blocks.frequency(fit, band, fit["vhi"]) - blocks.frequency(fit, band, fit["vlo"])
     kvco_per_f = float(rising) / (n * linear.REF_HZ) / (fit["vhi"] - fit["vlo"])
-    ratio = linear.pump_current(fit, code, incremental=False) / linear.pump_current(fit, 4, incremental=False)
+    ratio = linear.pump_current(fit, code, incremental=False) / linear.pump_current(fit, DESIGN_GAIN_CODE, incremental=False)
     return ratio * kvco_per_f / 0.25 - 1
 
 
 def codes_at(path, time):
     """Band and gain code that the logic drives at a time, from the levels in a VCD file written by eprvcd."""
     names, changes = behaviour.vcd_changes(path)
-    bits = {"band": [f"logic_band{bit}" for bit in range(4)], "gain": [f"logic_gain{bit}" for bit in range(3)]}
+    bits = {"band": [f"logic_band{bit}" for bit in range(4)], "gain": [f"logic_gain{bit}" for bit in range(GAIN_BITS)]}
     missing = [name for group in bits.values() for name in group if name not in names]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
@@ -124,7 +124,8 @@ def main():
     fit = blocks.fit_blocks(corner, header, netlist, folder / "fit", vdd=vdd, n=blocks.CORNER_N[process])
     cost["fits"], mark = sim.cpu_minutes() - mark, sim.cpu_minutes()
     print(f"kvco_band7_mhz_per_v = {blocks.kvco(fit, 7, fit['vpre']) / 1e6:.1f}")
-    print(f"icp_bypass_code4_ua = {linear.pump_current(fit, 4, booster=False) * 1e6:.2f}")
+    design = DESIGN_GAIN_CODE
+    print(f"icp_bypass_code{design}_ua = {linear.pump_current(fit, design, booster=False) * 1e6:.2f}")
     print(f"r1_kohm = {fit['r1'] / 1e3:.2f}")
     print(f"c1_pf = {fit['c1'] * 1e12:.2f}")
     print(f"c2_pf = {fit['c2'] * 1e12:.3f}")
@@ -140,14 +141,14 @@ def main():
     for side in ("up", "dn"):
         print(f"lock_width_{side}_ps = {linear.lock_width(fit, side) * 1e12:.1f}")
         print(f"charge_slope_{side} = {linear.charge_slope(fit, side):.3f}")
-    table, dc = linear.table_current(fit, 4), linear.pump_current(fit, 4, incremental=False)
-    print(f"icp_booster_code4_ua = {dc * 1e6:.2f}")
-    print(f"icp_incremental_code4_ua = {table * 1e6:.2f}")
+    table, dc = linear.table_current(fit, design), linear.pump_current(fit, design, incremental=False)
+    print(f"icp_booster_code{design}_ua = {dc * 1e6:.2f}")
+    print(f"icp_incremental_code{design}_ua = {table * 1e6:.2f}")
     print(f"icp_incremental_ratio = {table / dc:.3f}")
 
     # CHAIN SLOPE AT ZERO ERROR, THE LINEAR LOOP'S PUMP GAIN
-    chain = linear.pump_current(fit, 4)
-    print(f"chain_slope_code4_ua = {chain * 1e6:.2f}")
+    chain = linear.pump_current(fit, design)
+    print(f"chain_slope_code{design}_ua = {chain * 1e6:.2f}")
     print(f"chain_ratio = {chain / dc:.3f}")
     print(f"chain_charge_zero_fc = {np.interp(0.0, fit['chain_error_s'], fit['chain_charge_c']) * 1e15:.2f}")
 
@@ -172,7 +173,7 @@ def main():
     print(f"pm_deg = {min(row['pm_deg'] for row in rows):.2f}")
 
     # TRIM RESIDUE
-    # Kvco/f is taken between the presets, as the trim counts it, and the pump's code against its code 4.
+    # Kvco/f is taken between the presets, as the trim counts it, and the pump's code against the design code.
     residues = [abs(trim_residue(fit, row["n"], row["band"], row["code"])) for row in rows if row["end"] == "low"]
     print(f"rule_trim_residue_pct = {100 * max(residues):.2f}")
 

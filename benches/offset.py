@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oshspur import measure, offset, sim  # noqa: E402
-from oshspur.top import booster, firing_codes  # noqa: E402
+from oshspur.top import DESIGN_GAIN_CODE, GAIN_BITS, booster, firing_codes  # noqa: E402
 
 CELLS = ("pfd", "booster_conv", "booster_seq", "booster_fire", "fbdiv", "cp")
 POINTS = ("low", "mid", "high")
@@ -62,7 +62,8 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
     for k in range(4):
         levels |= {f"tap{k}_{bit}": (taps[k] >> bit) & 1 for bit in range(4)}
         levels |= {f"sel{k}_{bit}": (selects[k] >> bit) & 1 for bit in range(2)}
-    levels |= {"gain0": 0, "gain1": 0, "gain2": 1, "quarter": 1, "bypass": 0, "pump_en": 1, "en": 1}
+    levels |= {f"gain{bit}": (DESIGN_GAIN_CODE >> bit) & 1 for bit in range(GAIN_BITS)}
+    levels |= {"quarter": 1, "bypass": 0, "pump_en": 1, "en": 1}
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
 
@@ -120,7 +121,7 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
               "+ " + " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(4)),
               "+ " + " ".join(f"sel{k}_{bit}" for k in range(4) for bit in range(2)) + " fire booster_fire",
               "xdiv vdd 0 ph0 n0 n1 n2 n3 n4 en fb cnt0 cnt1 cnt2 cnt3 fbdiv"]
-    lines += [f"xcp_{name} vdd 0 up4 dn4 pump_en quarter gain0 gain1 gain2 vctrl_{name} ibn_{name} cp" for name in POINTS]
+    lines += [f"xcp_{name} vdd 0 up4 dn4 pump_en quarter gain0 gain1 gain2 gain3 vctrl_{name} ibn_{name} cp" for name in POINTS]
     lines += [f"cwibn_{name} ibn_{name} 0 15f" for name in POINTS]
     lines += [f"cwvctrl_{name} vctrl_{name} 0 20f" for name in POINTS]
     lines += [""]

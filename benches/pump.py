@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oshspur import measure, pump, sim  # noqa: E402
+from oshspur.top import GAIN_CODES  # noqa: E402
 
 DECK = ROOT / "benches/cp.sp"
 WINDOW_MARGIN = 0.35
@@ -63,8 +64,8 @@ def main():
         inside = (idle["v-sweep"] >= low - 1e-9) & (idle["v-sweep"] <= high + 1e-9)
         figures["dummy_error_mv"] = float(np.max(np.abs(idle["dummy_error_mv"][inside])))
 
-        codes = echoed(text, r"gain_code\d")
-        if [name for name, _ in codes] != [f"gain_code{code}" for code in range(8)]:
+        codes = echoed(text, r"gain_code\d+")
+        if [name for name, _ in codes] != [f"gain_code{code}" for code in range(GAIN_CODES)]:
             raise ValueError(f"gain codes printed: {[name for name, _ in codes]}")
         currents = np.array([value for _, value in codes]) * 1e-6
         for code, current in enumerate(currents):

@@ -32,7 +32,7 @@ CWT true vss 2f $ wire estimate, 20 um of met1 to the switch
 CWC comp vss 2f $ wire estimate, 20 um of met1 to the switch
 .ends cp_drive
 
-.subckt cp vdd vss up dn en quarter gain0 gain1 gain2 vctrl ibn
+.subckt cp vdd vss up dn en quarter gain0 gain1 gain2 gain3 vctrl ibn
 
 * CONTROL
 * en gates only the switch drives. The mirrors, cascodes and dummy buffer stay biased while the
@@ -43,11 +43,13 @@ XIF full fullb vdd vss cp_inv
 XIG0 gain0 gain0b vdd vss cp_inv
 XIG1 gain1 gain1b vdd vss cp_inv
 XIG2 gain2 gain2b vdd vss cp_inv
+XIG3 gain3 gain3b vdd vss cp_inv
 
 * NMOS REFERENCE
 * Low-voltage cascode mirror: ibn is the mirror gate, and every mirror unit sits at the drain voltage that vcn sets.
-* The input has 14 fixed units and 1, 2 and 4 switched ones, so it holds 21 - code units and the whole pump
-* scales as 17 / (21 - code), 0.81 to 1.21 of code 4. At code 4 its 17 units stand for 20 leg units of 0.5 uA.
+* The input has 14 fixed units and 1, 2, 4 and 8 switched ones, so it holds 29 - code units and the whole pump
+* scales as 17 / (29 - code), 0.59 to 1.21 of code 12. At code 12 its 17 units stand for 20 leg units of 0.5 uA.
+* The range reaches down to 0.59 for the ring at ss, 1.71 V and -40 C, whose Kvco/f is 1.5 to 1.6 times its design value.
 * They are 1.145 um wide rather than 20/17 um, because a 1.175 um unit carried 2.6% more current per um
 * than the 1 um legs (pump bench, tt).
 XMNC ibn vcn srcn vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 mult=14 m=14 $ cascode unit, 1 uA/um
@@ -58,7 +60,9 @@ XMNC1 ibn vcn1 srcn1 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167
 XMNM1 srcn1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 mult=2 m=2
 XMNC2 ibn vcn2 srcn2 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 mult=4 m=4
 XMNM2 srcn2 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 mult=4 m=4
-CWIBN ibn vss 10f $ wire estimate, 100 um of met1 along the legs
+XMNC3 ibn vcn3 srcn3 vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 mult=8 m=8
+XMNM3 srcn3 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.145 l=2 ad=0.332 as=0.332 pd=2.87 ps=2.87 mult=8 m=8
+CWIBN ibn vss 13f $ wire estimate, 130 um of met1 along the legs and the 29 input units
 
 * GAIN CODE
 * A set bit turns its input units off at the cascode gate, which carries no current.
@@ -71,6 +75,9 @@ XTD1 vcn1 gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XTN2 vcn gain2b vcn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTP2 vcn gain2 vcn2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTD2 vcn2 gain2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTN3 vcn gain3b vcn3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTP3 vcn gain3 vcn3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTD3 vcn3 gain3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CASCODE BIAS
 * Each cascode gate comes from a diode with its source on a rail. vcn is fed through an

@@ -1,5 +1,5 @@
 * oshspur analog top
-.subckt pll vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 band0 band1 band2 band3 n0 n1 n2 n3 n4
+.subckt pll vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 gain3 band0 band1 band2 band3 n0 n1 n2 n3 n4
 + tap0_0 tap0_1 tap0_2 tap0_3 tap1_0 tap1_1 tap1_2 tap1_3 tap2_0 tap2_1 tap2_2 tap2_3 tap3_0 tap3_1 tap3_2 tap3_3
 + sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 trim0 trim1 trim2 trim3 trim4 chop clk_out dutyc vctrl fb
 
@@ -22,7 +22,7 @@ xfire vdd vss ph0 ph2 ph4 ph6 cnt0 cnt1 cnt2 cnt3
 + sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 fire booster_fire
 
 * PUMP AND FILTER
-xcp vdd vss up4 dn4 pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp
+xcp vdd vss up4 dn4 pump_en quarter gain0 gain1 gain2 gain3 vctrl ibn0 cp
 xlpf vdd vss vctrl vpre vlo vhi preset preset_sel0 preset_sel1 lpf
 
 * OSCILLATOR AND DIVIDER

@@ -9,6 +9,7 @@ import numpy as np
 
 from model import fit as blocks
 from oshspur import measure
+from oshspur.top import DESIGN_GAIN_CODE, GAIN_BITS
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = {"ring": ROOT / "model/ring.va", "lpf": ROOT / "model/lpf.va"}
@@ -136,7 +137,7 @@ def pulse_charge(fit, side, width):
 
 
 def chain_charge(fit, error):
-    """B-source expression of one firing's share of the chain's net charge per cycle, in A ns, at code 4.
+    """B-source expression of one firing's share of the chain's net charge per cycle, in A ns, at the design code.
 
     error is an expression in ns. The current between pulses, which the model adds on its own,
     is taken out of the chain's charge. Beyond the widest errors the table goes on along its
@@ -205,12 +206,12 @@ def core(fit, n):
     reset = max(fit["reset_delay_s"] - 2e-12, 1e-12)
     # The detector's measured gain is carried by the pump currents.
     scale = fit["detector_gain"]
-    code = "(v(gain0)>0.5?1:0)+(v(gain1)>0.5?2:0)+(v(gain2)>0.5?4:0)"
+    code = "+".join(f"(v(gain{bit})>0.5?{1 << bit}:0)" for bit in range(GAIN_BITS))
     up_full = _table([scale * i for i in fit["i_up_full"]], "v(code)")
     dn_full = _table([scale * i for i in fit["i_dn_full"]], "v(code)")
     up_quarter = _table([scale * i for i in fit["i_up_quarter"]], "v(code)")
     dn_quarter = _table([scale * i for i in fit["i_dn_quarter"]], "v(code)")
-    code4 = scale * (fit["i_up_quarter"][4] + fit["i_dn_quarter"][4])
+    design = scale * (fit["i_up_quarter"][DESIGN_GAIN_CODE] + fit["i_dn_quarter"][DESIGN_GAIN_CODE])
     pulse = FIRE_PULSE / 1e-9
     up_room = f"(1/(1+exp((v(vctrl)-{vdd - 0.15:.4f})/0.025)))"
     dn_room = "(1/(1+exp((0.15-v(vctrl))/0.025)))"
@@ -281,7 +282,7 @@ def core(fit, n):
         "* Both sides together deliver the chain run's net charge at the held error once both",
         "* have started, because near lock the sides' own tables miss how the narrower pulse",
         "* shrinks and both replays sit on the pump's turn-on.",
-        f"bchain chain_rate 0 v=(1-v(byp_a))*v(firing_a)/{pulse:.4g}*((v(up_source)+v(dn_source))/{code4:.6g}"
+        f"bchain chain_rate 0 v=(1-v(byp_a))*v(firing_a)/{pulse:.4g}*((v(up_source)+v(dn_source))/{design:.6g}"
         f"*{chain_charge(fit, 'v(hd)-v(hu)')}-(v(up_source)*v(up_charge)-v(dn_source)*v(dn_charge)))",
         f"bpump 0 vctrl i=v(en_a)*(v(up_source)*v(up_rate)*v(up_start)*{up_room}"
         f"-v(dn_source)*v(dn_rate)*v(dn_start)*{dn_room}+v(quiet_start)"
@@ -353,7 +354,7 @@ def step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=4, pump_lead=PUMP_
     lines += core(fit, n)
     lines += ["", "* STATIC CONTROLS"]
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    levels |= {f"gain{bit}": (gain_code >> bit) & 1 for bit in range(3)}
+    levels |= {f"gain{bit}": (gain_code >> bit) & 1 for bit in range(GAIN_BITS)}
     levels |= {"preset_sel0": 0, "preset_sel1": 0, "bypass": 0, "quarter": 1}
     for name, level in levels.items():
         lines.append(f"v{name} {name} 0 {vdd if level else 0}")
@@ -398,7 +399,7 @@ def step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4, pum
 # LOCK FROM RESET WITH THE LOGIC
 
 RTL = ROOT / "rtl"
-CTRL_DEFAULT = {"enable": 1, "bypass": 0, "band_override": 0, "band": 8, "gain_override": 0, "gain": 4,
+CTRL_DEFAULT = {"enable": 1, "bypass": 0, "band_override": 0, "band": 8, "gain_override": 0, "gain": DESIGN_GAIN_CODE,
                 "trim_override": 0, "trim": 16}
 WRAPPER = ROOT / "model/pll_ctrl_model.sv"
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
@@ -462,7 +463,7 @@ def ctrl_word(n):
     """CTRL register value after reset with N replaced."""
     fields = CTRL_DEFAULT
     return (fields["enable"] | n << 1 | fields["bypass"] << 6 | fields["band_override"] << 7 | fields["band"] << 8
-            | fields["gain_override"] << 12 | fields["gain"] << 13 | fields["trim_override"] << 16 | fields["trim"] << 17)
+            | fields["gain_override"] << 12 | fields["gain"] << 13 | fields["trim_override"] << 17 | fields["trim"] << 18)
 
 
 def register_clock(vdd):
@@ -500,8 +501,8 @@ def lock_deck(fit, n, t_stop):
         drive |= {f"{field}{bit}": "one" if (word >> (8 * byte + bit)) & 1 else "zero" for bit in range(8)}
     library = logic_library()
     inputs, outputs = wrapper_ports()
-    controls = ["pump_en", "preset", "preset_sel0", "preset_sel1", "bypass", "quarter", "gain0", "gain1", "gain2",
-                "band0", "band1", "band2", "band3"]
+    controls = ["pump_en", "preset", "preset_sel0", "preset_sel1", "bypass", "quarter"]
+    controls += [f"gain{bit}" for bit in range(GAIN_BITS)] + [f"band{bit}" for bit in range(4)]
     missing = [name for name in controls + ["lock", "cal_fail", "lor"] if name not in outputs]
     if missing or set(inputs) - set(drive):
         raise ValueError(f"the logic wrapper lacks {missing} or has undriven inputs {sorted(set(inputs) - set(drive))}")
@@ -517,7 +518,7 @@ def lock_deck(fit, n, t_stop):
               "", ".control"] + osdi_control() + [
               "stop when v(lock_held_a) > 0.5",
               f"tran 10p {t_stop:.6e} 0 {MAX_STEP:.3e}",
-              "eprvcd ref_d fb_d logic_lock logic_cal_fail logic_lor logic_pump_en logic_bypass logic_preset logic_band0 logic_band1 logic_band2 logic_band3 logic_gain0 logic_gain1 logic_gain2 > edges.vcd",
+              "eprvcd ref_d fb_d logic_lock logic_cal_fail logic_lor logic_pump_en logic_bypass logic_preset logic_band0 logic_band1 logic_band2 logic_band3 logic_gain0 logic_gain1 logic_gain2 logic_gain3 > edges.vcd",
               "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -4,13 +4,12 @@ from pathlib import Path
 import numpy as np
 
 from oshspur import measure, sim
-from oshspur.top import booster, codes
+from oshspur.top import DESIGN_GAIN_CODE, GAIN_BITS, GAIN_CODES, booster, codes
 
 BANDS = 16
 SLOPE_BANDS = (0, 7, 15)
 WINDOW_MARGIN = 0.35
 REF_PERIOD = 20e-9
-GAIN_CODES = 8
 CORNER_N = {"tt": 14, "ss": 15, "ff": 13}  # the transistor loop's own N at each corner
 
 
@@ -173,17 +172,17 @@ def pump_deck(header, netlist, vdd):
     lines = _head("oshspur model fit: pump currents", header, netlist)
     lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0",))
     lines += ["* STATIC INPUTS"]
-    for name in ("up", "dn", "quarter", "gain0", "gain1", "gain2"):
+    for name in ("up", "dn", "quarter") + tuple(f"gain{bit}" for bit in range(GAIN_BITS)):
         lines += [f"v{name} {name}_src 0 0", f"r{name} {name}_src {name} 500"]
     lines += ["vpen pen_src 0 {vdd}", "rpen pen_src pump_en 500", "",
               "* OUTPUT HELD AT MID WINDOW", f"vout vctrl 0 {vdd / 2}", "",
-              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
+              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 gain3 vctrl ibn0 cp", "",
               ".control", "echo \"quarter code side current\" > pump.txt"]
     for quarter in (0, 1):
         for code in range(GAIN_CODES):
             for side in ("up", "dn", "off"):
                 lines.append(f"alter vquarter dc = {vdd * quarter}")
-                for bit in range(3):
+                for bit in range(GAIN_BITS):
                     lines.append(f"alter vgain{bit} dc = {vdd if (code >> bit) & 1 else 0}")
                 lines.append(f"alter vup dc = {vdd if side == 'up' else 0}")
                 lines.append(f"alter vdn dc = {vdd if side == 'dn' else 0}")
@@ -223,7 +222,7 @@ START_SLOT = 5e-9  # one firing apart, as in quarter mode
 START_SLOTS = 100
 START_WIDTH = 0.6e-9
 START_UP, START_DN, START_QUIET = (0.5e-9, 2.5e-9, 4.2e-9)  # pulse starts and the quiet window, within a slot
-START_CODE = 4
+START_CODE = DESIGN_GAIN_CODE
 
 # Replays in lock sit at 0.1 to 0.2 ns, on the pump's turn-on, so the widths are 20 ps apart there
 PULSE_WIDTHS = (0.08e-9, 0.1e-9, 0.12e-9, 0.14e-9, 0.16e-9, 0.18e-9, 0.2e-9, 0.25e-9, 0.3e-9, 0.45e-9, 0.7e-9, 1.0e-9)
@@ -247,12 +246,12 @@ def _pulse_sources(slots):
 
 
 def _gain_sources(code):
-    return [line for bit in range(3)
+    return [line for bit in range(GAIN_BITS)
             for line in (f"vgain{bit} gain{bit}_src 0 {'{vdd}' if (code >> bit) & 1 else 0}", f"rgain{bit} gain{bit}_src gain{bit} 500")]
 
 
 def pump_width_deck(header, netlist, vdd):
-    """Bias and running pump in quarter mode at code 4: one up and one dn pulse of each width, the set twice."""
+    """Bias and running pump in quarter mode at the design code: one up and one dn pulse of each width, the set twice."""
     lines = _head("oshspur model fit: pump charge against pulse width", header, netlist)
     lines += ["vsup vdd 0 {vdd}", ""] + _bias_lines(driven=("ibn0",))
     lines += _pulse_sources([(PULSE_START + slot * PULSE_SLOT, width) for slot, width in enumerate(PULSE_WIDTHS * 2)])
@@ -260,7 +259,7 @@ def pump_width_deck(header, netlist, vdd):
               "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"] + _gain_sources(START_CODE)
     t_stop = PULSE_START + 2 * len(PULSE_WIDTHS) * PULSE_SLOT
     lines += ["", "* OUTPUT HELD AT MID WINDOW", f"vout vctrl 0 {vdd / 2}", "",
-              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
+              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 gain3 vctrl ibn0 cp", "",
               f".tran 10p {t_stop:.4e} 0 20p",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata pump_width.txt i(vout) v(up) v(dn)", ".endc", ".end"]
@@ -321,7 +320,7 @@ def pump_start_deck(header, netlist, vdd, level):
               "rpen pen_src pump_en 500", "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"] + _gain_sources(START_CODE)
     t_stop = START_ENABLE + START_SLOTS * START_SLOT
     lines += ["", "* OUTPUT HELD AT THE PRESET LEVEL", f"vout vctrl 0 {level:.5f}", "",
-              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
+              "xcp vdd 0 up dn pump_en quarter gain0 gain1 gain2 gain3 vctrl ibn0 cp", "",
               f".tran 10p {t_stop:.4e} 0 50p",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata pump_start.txt i(vout)", ".endc", ".end"]
@@ -579,12 +578,11 @@ def converter_deck(header, netlist, vdd, n, fire_offset=FIRE_DELAY, errors=None)
     lines += booster("0", "ibp0", "ibn1")
     lines += ["cwup up 0 8f", "cwupb upb 0 8f", "cwdn dn 0 8f", "cwdnb dnb 0 8f",
               "cwfire fire 0 16f", "cwup4 up4 0 10f", "cwdn4 dn4 0 10f", "",
-              "* PUMP INTO A HELD VCTRL, QUARTER MODE AT CODE 4",
+              "* PUMP INTO A HELD VCTRL, QUARTER MODE AT THE DESIGN CODE",
               "* With 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop.",
-              "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500",
-              "vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2_src 0 {vdd}", "rgain2 gain2_src gain2 500",
+              "vquarter quarter_src 0 {vdd}", "rquarter quarter_src quarter 500"] + _gain_sources(START_CODE) + [
               f"vout vctrl 0 {vdd / 2}",
-              "xcp vdd 0 up4 dn4 pump_en quarter gain0 gain1 gain2 vctrl ibn0 cp", "",
+              "xcp vdd 0 up4 dn4 pump_en quarter gain0 gain1 gain2 gain3 vctrl ibn0 cp", "",
               f".tran 5p {t_stop:.4e} 0 15p",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata converters.txt v(ref) v(fb) v(up) v(dn) v(fire) v(up4) v(dn4) i(vout)", ".endc", ".end"]

@@ -3,13 +3,15 @@ import math
 import numpy as np
 
 from model import fit as blocks
+from oshspur.top import DESIGN_GAIN_CODE
 
 REF_HZ = 50e6
 N_RANGE = (12, 13, 14, 15, 16)
 SEARCH_CYCLES = 64
 GAIN_CYCLES = 256
 GAIN_DESIGN_X2000 = 487 * GAIN_CYCLES  # 0.25 per volt over the presets' 0.974 V at tt, times 2000
-GAIN_PERMILLE = (810, 850, 895, 944, 1000, 1063, 1133, 1214)  # 17/(21 - code) of code 4, as in cells/cp.spice
+# 17/(29 - code) of the design code 12, as in cells/cp.spice
+GAIN_PERMILLE = (586, 607, 630, 654, 680, 708, 739, 773, 810, 850, 895, 944, 1000, 1063, 1133, 1214)
 DRIFT = 0.06  # largest drift of a held band over temperature and supply, from the drift bench at tt
 WANDER = 15e-12  # phase wander of the ring in lock
 
@@ -87,7 +89,7 @@ def gain_code(fit, band, n):
     high = counts(fit, band, fit["vhi"], n, GAIN_CYCLES)
     difference = max(high - low, 0)
     code = 0
-    for step in range(7):
+    for step in range(len(GAIN_PERMILLE) - 1):
         pair = GAIN_PERMILLE[step] + GAIN_PERMILLE[step + 1]
         if difference < (GAIN_DESIGN_X2000 + pair - 1) // pair:
             code += 1
@@ -133,11 +135,12 @@ def table_current(fit, code):
 
 
 def chain_current(fit, code):
-    """Charge per second of phase error in lock from the chain run, carried from code 4 to code by the quarter currents."""
+    """Charge per second of phase error in lock from the chain run, carried from the design code to code by the quarter currents."""
     if "chain_slope_a" not in fit:
         raise ValueError("the fit lacks the chain's charge table; fit the blocks again")
     at_code = fit["i_up_quarter"][code] + fit["i_dn_quarter"][code]
-    return fit["chain_slope_a"] * at_code / (fit["i_up_quarter"][4] + fit["i_dn_quarter"][4])
+    design = fit["i_up_quarter"][DESIGN_GAIN_CODE] + fit["i_dn_quarter"][DESIGN_GAIN_CODE]
+    return fit["chain_slope_a"] * at_code / design
 
 
 def pump_current(fit, code, booster=True, incremental=True):

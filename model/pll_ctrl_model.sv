@@ -18,7 +18,7 @@ module pll_ctrl_model (
   output logic [1:0]  preset_sel,
   output logic        bypass,
   output logic        quarter,
-  output logic [2:0]  gain,
+  output logic [3:0]  gain,
   output logic [3:0]  band,
   output logic        lock,
   output logic        lor,

@@ -2,7 +2,7 @@
 
 CELLS = ("bias", "pfd", "booster_conv", "booster_seq", "booster_fire", "cp", "lpf", "vco", "fbdiv", "outbuf")
 
-PORTS = ("vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 "
+PORTS = ("vdd vss ref en pump_en preset preset_sel0 preset_sel1 bypass quarter gain0 gain1 gain2 gain3 "
          + "band0 band1 band2 band3 n0 n1 n2 n3 n4 "
          + " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(4)) + " "
          + " ".join(f"sel{k}_{bit}" for k in range(4) for bit in range(2)) + " "
@@ -24,6 +24,11 @@ def booster(vss="vss", vbp="vbp", vbn="vbn"):
              f"xseq vdd {vss} up dn fire bypass up4 dn4 {links} booster_seq"]
     return lines + [f"{name} {net} {vss} {value} $ {words}" for name, net, value, words in BOOSTER_WIRES]
 
+
+# Pump gain codes, and the one whose current is the design value (cells/cp.spice)
+GAIN_BITS = 4
+GAIN_CODES = 1 << GAIN_BITS
+DESIGN_GAIN_CODE = 12
 
 # Offset of every firing in quarter VCO periods, per N. The first firing must wait for the
 # converters' share after a late reference, and the last must trip before the next hold reset.
@@ -54,9 +59,9 @@ def firing_params(variable="nn"):
     return "\n".join(lines) + "\n"
 
 
-def codes(n, band, trim=16, gain=4, preset_sel=0):
+def codes(n, band, trim=16, gain=DESIGN_GAIN_CODE, preset_sel=0):
     """Level (0 or 1) of every static input of the analog top for N, the band, the duty trim, the pump gain and the preset select."""
-    if not 0 <= band <= 15 or not 0 <= trim <= 31 or not 0 <= gain <= 7 or not 0 <= preset_sel <= 2:
+    if not 0 <= band <= 15 or not 0 <= trim <= 31 or not 0 <= gain < GAIN_CODES or not 0 <= preset_sel <= 2:
         raise ValueError(f"band {band}, trim {trim}, gain {gain} or preset select {preset_sel} out of range")
     taps, selects = firing_codes(n)
     levels = {f"n{bit}": (n >> bit) & 1 for bit in range(5)}
@@ -66,7 +71,7 @@ def codes(n, band, trim=16, gain=4, preset_sel=0):
     for k, select in enumerate(selects):
         levels |= {f"sel{k}_{bit}": (select >> bit) & 1 for bit in range(2)}
     levels |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(5)}
-    levels |= {f"gain{bit}": (gain >> bit) & 1 for bit in range(3)}
+    levels |= {f"gain{bit}": (gain >> bit) & 1 for bit in range(GAIN_BITS)}
     levels |= {f"preset_sel{bit}": (preset_sel >> bit) & 1 for bit in range(2)}
     return levels | {"chop": 0, "bypass": 0, "quarter": 1, "en": 1}
 

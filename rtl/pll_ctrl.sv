@@ -20,7 +20,7 @@ module pll_ctrl (
   output logic [1:0]  preset_sel,
   output logic        bypass,
   output logic        quarter,
-  output logic [2:0]  gain,
+  output logic [3:0]  gain,
   output logic [3:0]  band,
   output logic [4:0]  n,
   output logic [3:0]  tap0, tap1, tap2, tap3,
@@ -104,14 +104,14 @@ module pll_ctrl (
 
 
   // CTRL IN THE REFERENCE DOMAIN
-  logic [21:0] ctrl_reg;
+  logic [22:0] ctrl_reg;
   logic        ctrl_reg_load;
-  logic [21:0] ctrl_ref;
-  logic [21:0] ctrl_previous;
+  logic [22:0] ctrl_ref;
+  logic [22:0] ctrl_previous;
   logic        ctrl_valid;
   logic        restart;
 
-  pll_xfer #(.WIDTH(22), .INIT(CTRL_RESET)) ctrl_crossing (
+  pll_xfer #(.WIDTH(23), .INIT(CTRL_RESET)) ctrl_crossing (
     .src_clk(reg_clk), .src_rst_n(rst_reg_n), .src_load(ctrl_reg_load), .src_data(ctrl_reg),
     .src_busy(), .src_held(),
     .dst_clk(ref_clk), .dst_rst_n(rst_ref_n), .dst_data(ctrl_ref), .dst_valid(ctrl_valid)
@@ -126,7 +126,7 @@ module pll_ctrl (
       restart <= 1'b0;
       if (ctrl_valid) begin
         ctrl_previous <= ctrl_ref;
-        restart       <= (ctrl_ref[15:7] != ctrl_previous[15:7]) || (ctrl_ref[5:0] != ctrl_previous[5:0]);
+        restart       <= (ctrl_ref[16:7] != ctrl_previous[16:7]) || (ctrl_ref[5:0] != ctrl_previous[5:0]);
       end
     end
 
@@ -166,7 +166,7 @@ module pll_ctrl (
   pll_seq sequencer (
     .clk(ref_clk), .rst_n(rst_seq_n), .bias_ready(bias_ready), .restart(restart),
     .enable(ctrl_ref[0]), .band_override(ctrl_ref[7]), .band_value(ctrl_ref[11:8]),
-    .gain_override(ctrl_ref[12]), .gain_value(ctrl_ref[15:13]),
+    .gain_override(ctrl_ref[12]), .gain_value(ctrl_ref[16:13]),
     .snap_request(seq_request), .snap_busy(snap_busy), .snap_valid(snap_valid), .snap_value(snapshot),
     .lock(lock_ref), .fb_stall(fb_stall), .track(track),
     .state(state), .band(band), .gain(gain), .pump_en(pump_en), .preset(preset),
@@ -210,17 +210,17 @@ module pll_ctrl (
   logic       dcc_done;
 
   pll_dcc duty_trim (
-    .clk(ref_clk), .rst_n(rst_seq_n), .clear(restart), .run((state == ST_LOCKED) && !ctrl_ref[16]), .dutyc(dutyc),
+    .clk(ref_clk), .rst_n(rst_seq_n), .clear(restart), .run((state == ST_LOCKED) && !ctrl_ref[17]), .dutyc(dutyc),
     .trim(trim_found), .chop(chop), .done(dcc_done),
     .code_direct(code_direct), .code_chopped(code_chopped)
   );
 
-  assign trim = ctrl_ref[16] ? ctrl_ref[21:17] : trim_found;
+  assign trim = ctrl_ref[17] ? ctrl_ref[22:18] : trim_found;
 
   // STATUS TOWARDS THE REGISTER BLOCK
-  logic [49:0] status_ref;
-  logic [49:0] status_held;
-  logic [49:0] status_reg;
+  logic [50:0] status_ref;
+  logic [50:0] status_held;
+  logic [50:0] status_reg;
   logic        lock_sync;
   logic        lor_sync;
   logic        cal_fail_sync;
@@ -230,7 +230,7 @@ module pll_ctrl (
   assign status_ref = {state, count_hi, count_lo, gain, last_count, band,
                        code_chopped, code_direct, trim_found};
 
-  pll_xfer #(.WIDTH(50)) status_crossing (
+  pll_xfer #(.WIDTH(51)) status_crossing (
     .src_clk(ref_clk), .src_rst_n(rst_ref_n), .src_load(status_ref != status_held), .src_data(status_ref),
     .src_busy(), .src_held(status_held),
     .dst_clk(reg_clk), .dst_rst_n(rst_reg_n), .dst_data(status_reg), .dst_valid()

@@ -16,8 +16,9 @@ package pll_pkg;
   localparam logic [1:0] PRESET_BOTTOM = 2'd1;
   localparam logic [1:0] PRESET_TOP    = 2'd2;
 
-  // CTRL AFTER RESET: enable, N = 14, band 8, gain code 4, trim 16
-  localparam logic [21:0] CTRL_RESET = {5'd16, 1'b0, 3'd4, 1'b0, 4'd8, 1'b0, 1'b0, 5'd14, 1'b1};
+  // CTRL AFTER RESET: enable, N = 14, band 8, gain code 12, trim 16
+  localparam logic [22:0] CTRL_RESET = {5'd16, 1'b0, 4'd12, 1'b0, 4'd8, 1'b0, 1'b0, 5'd14, 1'b1};
+  localparam logic [3:0]  GAIN_DESIGN_CODE = 4'd12;
 
   // TIMING IN REFERENCE CYCLES
   localparam int BIAS_CYCLES    = 100;  // 2 us, after reset and after every rise of enable
@@ -43,17 +44,25 @@ package pll_pkg;
   localparam int SEARCH_TARGET = SEARCH_CYCLES;
   localparam int GAIN_DESIGN_X2000 = 487 * GAIN_CYCLES;
 
-  // Pump current of each gain code in per mille of code 4, 17/(21 - code) as
+  // Pump current of each gain code in per mille of code 12, 17/(29 - code) as
   // in cells/cp.spice. The pump keeps these ratios in booster mode.
-  function automatic logic [10:0] gain_permille(input logic [2:0] code);
+  function automatic logic [10:0] gain_permille(input logic [3:0] code);
     case (code)
-      3'd0:    gain_permille = 11'd810;
-      3'd1:    gain_permille = 11'd850;
-      3'd2:    gain_permille = 11'd895;
-      3'd3:    gain_permille = 11'd944;
-      3'd4:    gain_permille = 11'd1000;
-      3'd5:    gain_permille = 11'd1063;
-      3'd6:    gain_permille = 11'd1133;
+      4'd0:    gain_permille = 11'd586;
+      4'd1:    gain_permille = 11'd607;
+      4'd2:    gain_permille = 11'd630;
+      4'd3:    gain_permille = 11'd654;
+      4'd4:    gain_permille = 11'd680;
+      4'd5:    gain_permille = 11'd708;
+      4'd6:    gain_permille = 11'd739;
+      4'd7:    gain_permille = 11'd773;
+      4'd8:    gain_permille = 11'd810;
+      4'd9:    gain_permille = 11'd850;
+      4'd10:   gain_permille = 11'd895;
+      4'd11:   gain_permille = 11'd944;
+      4'd12:   gain_permille = 11'd1000;
+      4'd13:   gain_permille = 11'd1063;
+      4'd14:   gain_permille = 11'd1133;
       default: gain_permille = 11'd1214;
     endcase
   endfunction

@@ -11,11 +11,11 @@ module pll_regs (
   output logic [31:0] read_data,
 
   // CTRL TOWARDS THE REFERENCE DOMAIN
-  output logic [21:0] ctrl,
+  output logic [22:0] ctrl,
   output logic        ctrl_load,
 
   // STATUS FROM THE OTHER DOMAINS
-  input  logic [49:0] status,        // multi-bit fields, already crossed
+  input  logic [50:0] status,        // multi-bit fields, already crossed
   input  logic        lock,
   input  logic        lor,
   input  logic        cal_fail,
@@ -40,7 +40,7 @@ module pll_regs (
       ctrl_load <= 1'b0;
       if (write && address == 2'd0) begin
         if (n_written >= 5'd12 && n_written <= 5'd16) begin
-          ctrl      <= write_data[21:0];
+          ctrl      <= write_data[22:0];
           ctrl_load <= 1'b1;
           n_refused <= 1'b0;
         end else begin
@@ -51,11 +51,11 @@ module pll_regs (
 
   // The reference domain is held in reset while lor is set, so its last
   // state is stale until the reference returns.
-  assign state = lor ? ST_START : status[49:46];
+  assign state = lor ? ST_START : status[50:47];
 
-  assign read_data = (address == 2'd0) ? {10'd0, ctrl} :
+  assign read_data = (address == 2'd0) ? {9'd0, ctrl} :
                      (address == 2'd1) ? {22'd0, fb_dead, n_refused, dcc_done, cal_fail, lor, lock & ~lor, state} :
-                     (address == 2'd2) ? {1'b0, status[45:15]} :
+                     (address == 2'd2) ? status[46:15] :
                                          {17'd0, status[14:0]};
 
 endmodule

@@ -9,7 +9,7 @@ module pll_seq (
   input  logic       band_override,
   input  logic [3:0] band_value,
   input  logic       gain_override,
-  input  logic [2:0] gain_value,
+  input  logic [3:0] gain_value,
 
   // FB COUNT SNAPSHOTS
   output logic       snap_request,
@@ -25,7 +25,7 @@ module pll_seq (
   // ANALOG CONTROLS AND STATUS
   output logic [3:0] state,
   output logic [3:0] band,
-  output logic [2:0] gain,
+  output logic [3:0] gain,
   output logic       pump_en,
   output logic       preset,
   output logic [1:0] preset_sel,
@@ -84,7 +84,7 @@ module pll_seq (
   logic [3:0]  next_result;
   logic        reachable;
   logic [9:0]  difference;
-  logic [2:0]  gain_code;
+  logic [3:0]  gain_code;
 
   assign distance        = (count >= 10'(SEARCH_TARGET)) ? count - 10'(SEARCH_TARGET) : 10'(SEARCH_TARGET) - count;
   assign nearer          = distance < best_distance;
@@ -106,15 +106,15 @@ module pll_seq (
 
   function automatic logic [9:0] gain_threshold(input int code);
     int pair;
-    pair = int'(gain_permille(3'(code))) + int'(gain_permille(3'(code + 1)));
+    pair = int'(gain_permille(4'(code))) + int'(gain_permille(4'(code + 1)));
     gain_threshold = 10'((GAIN_DESIGN_X2000 + pair - 1) / pair);
   endfunction
 
   always_comb begin
-    gain_code = 3'd0;
-    for (int code = 0; code < 7; code++)
+    gain_code = 4'd0;
+    for (int code = 0; code < 15; code++)
       if (difference < gain_threshold(code))
-        gain_code = gain_code + 3'd1;
+        gain_code = gain_code + 4'd1;
   end
 
   function automatic logic [7:0] saturate(input logic [9:0] value);
@@ -208,7 +208,7 @@ module pll_seq (
       snap_request  <= 1'b0;
       state         <= ST_START;
       band          <= 4'd8;
-      gain          <= 3'd4;
+      gain          <= GAIN_DESIGN_CODE;
       pump_en       <= 1'b0;
       preset        <= 1'b1;
       preset_sel    <= PRESET_MID;

@@ -16,7 +16,7 @@ module pll_ctrl_reset_tb;
   wire  [31:0] reg_read_data;
   wire         en, pump_en, preset, bypass, quarter, chop, lock, lor, cal_fail;
   wire  [1:0]  preset_sel, sel0, sel1, sel2, sel3;
-  wire  [2:0]  gain;
+  wire  [3:0]  gain;
   wire  [3:0]  band, tap0, tap1, tap2, tap3;
   wire  [4:0]  n, trim;
 
@@ -28,9 +28,9 @@ module pll_ctrl_reset_tb;
   always #17   if (running) reg_clk = ~reg_clk;
 
   // UNKNOWN OUTPUT BITS
-  wire [114:0] outputs = {reg_read_data, en, pump_en, preset, preset_sel, bypass, quarter, gain, band, n,
+  wire [115:0] outputs = {reg_read_data, en, pump_en, preset, preset_sel, bypass, quarter, gain, band, n,
                           tap0, tap1, tap2, tap3, sel0, sel1, sel2, sel3, trim, chop, lock, lor, cal_fail};
-  logic [114:0] unknown = '0;
+  logic [115:0] unknown = '0;
 
   task automatic sample(input string label);
     for (int address = 0; address < 4; address++) begin

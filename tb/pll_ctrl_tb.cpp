@@ -25,7 +25,9 @@ static const double BIAS_DEAD = 0.32e-6;
 static const double BIAS_TAU = (1.6e-6 - BIAS_DEAD) / std::log(20.0);
 static const double DUTYC_DELAY = 140e-9;   // comparator decision, below the 150 ns allowed
 static const double SUBSTEP = 50e-12;
-static const int GAIN_PERMILLE[8] = {810, 850, 895, 944, 1000, 1063, 1133, 1214};
+static const int GAIN_CODES = 16;
+static const int GAIN_PERMILLE[GAIN_CODES] = {586, 607, 630, 654, 680, 708, 739, 773,
+                                              810, 850, 895, 944, 1000, 1063, 1133, 1214};
 static const int GAIN_CYCLES = 256;
 static const int GAIN_DESIGN_X2000 = 487 * GAIN_CYCLES;
 static int firing_offset[17];               // s for each N, from the command line
@@ -37,11 +39,11 @@ enum { ST_START = 0, ST_SEARCH = 1, ST_ACQUIRE = 5, ST_LOCKED = 6, ST_FAIL = 7 }
 // CTRL FIELDS
 struct Ctrl {
   int enable = 1, n = 14, bypass = 0, band_override = 0, band = 8;
-  int gain_override = 0, gain = 4, trim_override = 0, trim = 16;
+  int gain_override = 0, gain = 12, trim_override = 0, trim = 16;
   uint32_t word() const {
     return (enable & 1) | ((n & 31) << 1) | ((bypass & 1) << 6) | ((band_override & 1) << 7) |
-           ((band & 15) << 8) | ((gain_override & 1) << 12) | ((gain & 7) << 13) |
-           ((trim_override & 1) << 16) | ((trim & 31) << 17);
+           ((band & 15) << 8) | ((gain_override & 1) << 12) | ((gain & 15) << 13) |
+           ((trim_override & 1) << 17) | ((trim & 31) << 18);
   }
 };
 
@@ -479,8 +481,8 @@ struct Status {
 struct BandReg {
   int band, count, gain, count_lo, count_hi;
   explicit BandReg(uint32_t word)
-      : band(word & 15), count((word >> 4) & 255), gain((word >> 12) & 7), count_lo((word >> 15) & 255),
-        count_hi((word >> 23) & 255) {}
+      : band(word & 15), count((word >> 4) & 255), gain((word >> 12) & 15), count_lo((word >> 16) & 255),
+        count_hi((word >> 24) & 255) {}
 };
 
 static const double LOCK_LIMIT = 40e-6;
@@ -505,7 +507,7 @@ static void expected_band(const BandMap &map, double target, int &nearest, doubl
 // Gain code by the logic's rule for a count difference over a trim window.
 static int gain_rule(int difference) {
   int code = 0;
-  for (int g = 0; g < 7; g++) {
+  for (int g = 0; g < GAIN_CODES - 1; g++) {
     int pair = GAIN_PERMILLE[g] + GAIN_PERMILLE[g + 1];
     int threshold = (GAIN_DESIGN_X2000 + pair - 1) / pair;
     if (difference < threshold) code++;
@@ -516,7 +518,7 @@ static int gain_rule(int difference) {
 static int ideal_gain_code(double kvco_per_f) {
   int code = 0;
   double best = 1e30;
-  for (int g = 0; g < 8; g++) {
+  for (int g = 0; g < GAIN_CODES; g++) {
     double error = std::fabs(GAIN_PERMILLE[g] / 1000.0 * kvco_per_f / 0.25 - 1);
     if (error < best) {
       best = error;

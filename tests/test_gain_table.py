@@ -4,19 +4,20 @@ from pathlib import Path
 import pytest
 
 from model import linear
+from oshspur.top import DESIGN_GAIN_CODE, GAIN_CODES
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def rtl_table(text):
-    entries = re.findall(r"(?m)^\s*(?:3'd(\d)|default)\s*:\s*gain_permille\s*=\s*11'd(\d+);", text)
-    if len(entries) != 8:
-        raise ValueError(f"gain_permille has {len(entries)} entries, not 8")
+    entries = re.findall(r"(?m)^\s*(?:4'd(\d+)|default)\s*:\s*gain_permille\s*=\s*11'd(\d+);", text)
+    if len(entries) != GAIN_CODES:
+        raise ValueError(f"gain_permille has {len(entries)} entries, not {GAIN_CODES}")
     return tuple(int(value) for _, value in entries)
 
 
 def tb_table(text):
-    found = re.search(r"GAIN_PERMILLE\[8\]\s*=\s*\{([^}]*)\}", text)
+    found = re.search(r"GAIN_PERMILLE\[GAIN_CODES\]\s*=\s*\{([^}]*)\}", text)
     if not found:
         raise ValueError("no GAIN_PERMILLE table in the testbench")
     return tuple(int(value) for value in found[1].split(","))
@@ -37,13 +38,14 @@ def test_three_copies_agree():
 
 
 def test_table_follows_pump_law():
-    # 17/(21 - code) of code 4, per mille rounded half up (code 5 is 1062.5)
-    assert linear.GAIN_PERMILLE == tuple(int(1000 * 17 / (21 - code) + 0.5) for code in range(8))
+    # 17/(29 - code) of code 12, per mille rounded half up (code 13 is 1062.5)
+    assert linear.GAIN_PERMILLE == tuple(int(1000 * 17 / (29 - code) + 0.5) for code in range(GAIN_CODES))
+    assert linear.GAIN_PERMILLE[DESIGN_GAIN_CODE] == 1000
 
 
 def test_short_table_fails():
     with pytest.raises(ValueError):
-        rtl_table("3'd0: gain_permille = 11'd810;\ndefault: gain_permille = 11'd1214;")
+        rtl_table("4'd0: gain_permille = 11'd586;\ndefault: gain_permille = 11'd1214;")
 
 
 def test_missing_tb_table_fails():

@@ -70,8 +70,8 @@ def test_band_map_rejects_a_missing_mid_point():
 def pump_table(up=24e-6, dn=23e-6, leak=1e-9):
     rows = {"quarter": [], "code": [], "side": [], "current": []}
     for quarter in (0, 1):
-        for code in range(8):
-            scale = (1 + 0.05 * (code - 4)) / (4 if quarter else 1)
+        for code in range(16):
+            scale = (1 + 0.05 * (code - 12)) / (4 if quarter else 1)
             for side, current in ((0, up * scale + leak), (1, -dn * scale + leak), (2, leak)):
                 rows["quarter"].append(quarter)
                 rows["code"].append(code)
@@ -82,10 +82,10 @@ def pump_table(up=24e-6, dn=23e-6, leak=1e-9):
 
 def test_pump_currents_per_mode_and_code():
     result = blocks.fit_pump(pump_table())
-    assert result["i_up_full"][4] == pytest.approx(24e-6)
-    assert result["i_dn_full"][4] == pytest.approx(23e-6)
-    assert result["i_up_quarter"][0] == pytest.approx(24e-6 * 0.8 / 4)
-    assert result["i_dn_quarter"][7] == pytest.approx(23e-6 * 1.15 / 4)
+    assert result["i_up_full"][12] == pytest.approx(24e-6)
+    assert result["i_dn_full"][12] == pytest.approx(23e-6)
+    assert result["i_up_quarter"][0] == pytest.approx(24e-6 * 0.4 / 4)
+    assert result["i_dn_quarter"][15] == pytest.approx(23e-6 * 1.15 / 4)
 
 
 def test_pump_rejects_a_swapped_side_and_a_missing_point():
@@ -220,8 +220,8 @@ def test_step_deck_enables_the_pump_before_the_step():
                              "start_quiet_a": [0.0, 0.0], "reset_delay_s": 0.18e-9, "detector_gain": 1.0,
                              "pulse_in_up_s": [0.1e-9, 1e-9], "pulse_charge_up_s": [0.05e-9, 0.95e-9],
                              "pulse_in_dn_s": [0.1e-9, 1e-9], "pulse_charge_dn_s": [0.05e-9, 0.95e-9],
-                             "i_up_full": [24e-6] * 8, "i_dn_full": [24e-6] * 8, "i_up_quarter": [6e-6] * 8,
-                             "i_dn_quarter": [6e-6] * 8, "conv_gain_up": 1.0, "conv_gain_dn": 1.0,
+                             "i_up_full": [24e-6] * 16, "i_dn_full": [24e-6] * 16, "i_up_quarter": [6e-6] * 16,
+                             "i_dn_quarter": [6e-6] * 16, "conv_gain_up": 1.0, "conv_gain_dn": 1.0,
                              "conv_offset_up_s": 0.0, "conv_offset_dn_s": 0.0, "r1": 26e3, "c1": 30e-12,
                              "c2": 1.25e-12, "fb_width_s": 1.4e-9, "fire_offset_s": 2.8e-9, "fire_width_s": 2.8e-9,
                              "preset_r_mid": 5e3, "preset_r_bottom": 2e3, "preset_r_top": 6e3, "preset_r_switch": 1.5e3,
@@ -453,8 +453,8 @@ def pump_fit(reset=0.12e-9, gain_up=1.0, gain_dn=1.0, offset_up=0.0, offset_dn=0
     table |= {"pulse_in_dn_s": table["pulse_in_up_s"], "pulse_charge_dn_s": table["pulse_charge_up_s"]}
     return table | {"reset_delay_s": reset, "conv_gain_up": gain_up, "conv_gain_dn": gain_dn,
                     "conv_offset_up_s": offset_up, "conv_offset_dn_s": offset_dn, "detector_gain": 1.0,
-                    "i_up_quarter": [6e-6] * 8, "i_dn_quarter": [5e-6] * 8, "i_up_full": [24e-6] * 8,
-                    "i_dn_full": [20e-6] * 8}
+                    "i_up_quarter": [6e-6] * 16, "i_dn_quarter": [5e-6] * 16, "i_up_full": [24e-6] * 16,
+                    "i_dn_full": [20e-6] * 16}
 
 
 def test_lock_width_is_the_reset_delay_through_the_converter():
@@ -485,21 +485,23 @@ def test_charge_slope_rejects_a_dead_replay_and_a_missing_table():
 def test_table_current_takes_each_side_at_its_lock_width():
     fit = pump_fit(reset=0.12e-9) | {"pulse_charge_dn_s": [0.0, 0.06e-9, 0.12e-9, 0.22e-9]}
     # up: slope 2 at 0.12 ns; dn: 1.2 there
-    assert linear.table_current(fit, 4) == pytest.approx(4 * (6e-6 * 2.0 + 5e-6 * 1.2) / 2)
-    swapped = fit | {"i_up_quarter": [5e-6] * 8, "i_dn_quarter": [6e-6] * 8}
-    assert linear.table_current(swapped, 4) == pytest.approx(4 * (5e-6 * 2.0 + 6e-6 * 1.2) / 2)
+    assert linear.table_current(fit, 12) == pytest.approx(4 * (6e-6 * 2.0 + 5e-6 * 1.2) / 2)
+    swapped = fit | {"i_up_quarter": [5e-6] * 16, "i_dn_quarter": [6e-6] * 16}
+    assert linear.table_current(swapped, 12) == pytest.approx(4 * (5e-6 * 2.0 + 6e-6 * 1.2) / 2)
 
 
 def test_incremental_pump_current_is_the_chain_slope_carried_to_the_code():
-    fit = pump_fit() | {"chain_slope_a": 33e-6, "i_up_quarter": [3e-6, 4e-6, 5e-6, 5.5e-6, 6e-6, 6.5e-6, 7e-6, 8e-6],
-                        "i_dn_quarter": [2e-6, 3e-6, 4e-6, 4.5e-6, 5e-6, 5.5e-6, 6e-6, 7e-6]}
-    assert linear.pump_current(fit, 4) == pytest.approx(33e-6)
-    assert linear.pump_current(fit, 0) == pytest.approx(33e-6 * 5 / 11)
-    assert linear.pump_current(fit, 7) == pytest.approx(33e-6 * 15 / 11)
-    assert linear.pump_current(fit, 4, incremental=False) == pytest.approx(4 * (6e-6 + 5e-6) / 2)
-    assert linear.pump_current(fit, 4, booster=False) == pytest.approx(22e-6)
+    fit = pump_fit() | {"chain_slope_a": 33e-6,
+                        "i_up_quarter": [1e-6] * 8 + [3e-6, 4e-6, 5e-6, 5.5e-6, 6e-6, 6.5e-6, 7e-6, 8e-6],
+                        "i_dn_quarter": [1e-6] * 8 + [2e-6, 3e-6, 4e-6, 4.5e-6, 5e-6, 5.5e-6, 6e-6, 7e-6]}
+    assert linear.pump_current(fit, 12) == pytest.approx(33e-6)
+    assert linear.pump_current(fit, 8) == pytest.approx(33e-6 * 5 / 11)
+    assert linear.pump_current(fit, 15) == pytest.approx(33e-6 * 15 / 11)
+    assert linear.pump_current(fit, 0) == pytest.approx(33e-6 * 2 / 11)
+    assert linear.pump_current(fit, 12, incremental=False) == pytest.approx(4 * (6e-6 + 5e-6) / 2)
+    assert linear.pump_current(fit, 12, booster=False) == pytest.approx(22e-6)
     with pytest.raises(ValueError, match="chain"):
-        linear.pump_current(pump_fit(), 4)
+        linear.pump_current(pump_fit(), 12)
 
 
 def test_step_loop_takes_the_firings_after_the_detector():
@@ -509,7 +511,7 @@ def test_step_loop_takes_the_firings_after_the_detector():
     assert loop["delays"] == pytest.approx([4.15e-9, 9.15e-9, 14.15e-9, 19.15e-9])
     assert np.mean(loop["delays"]) == pytest.approx(2.84e-9 + 1.31e-9 + 3 * 20e-9 / 8)
     assert loop["kvco"] == pytest.approx(680e6 * 0.25)
-    assert loop["icp"] == pytest.approx(linear.pump_current(fit, 4))
+    assert loop["icp"] == pytest.approx(linear.pump_current(fit, 12))
     assert (loop["n"], loop["r1"], loop["period"]) == (14, 26e3, pytest.approx(20e-9))
 
 
@@ -529,9 +531,11 @@ def test_search_lands_on_the_band_nearest_the_target():
 
 def test_gain_code_rises_as_kvco_falls():
     # Band 10 runs at 800 MHz, the target of N = 16, and 0.25 per volt over the presets is the design
-    assert linear.gain_code(synthetic_fit(0.25), 10, 16) == 4
-    assert linear.gain_code(synthetic_fit(0.20), 10, 16) > 4
-    assert linear.gain_code(synthetic_fit(0.30), 10, 16) < 4
+    assert linear.gain_code(synthetic_fit(0.25), 10, 16) == 12
+    assert linear.gain_code(synthetic_fit(0.20), 10, 16) > 12
+    assert linear.gain_code(synthetic_fit(0.30), 10, 16) < 12
+    # 0.4 per volt, as at ss, 1.71 V and -40 C, takes the pump to 0.63 of the design code
+    assert linear.gain_code(synthetic_fit(0.40), 10, 16) == 2
 
 
 def test_landing_span_about_mid_window():
@@ -556,7 +560,7 @@ def test_ring_initial_places_the_first_edge():
 
 
 def test_ctrl_word_places_n():
-    assert behaviour.ctrl_word(14) == 0x20881D
+    assert behaviour.ctrl_word(14) == 0x41881D  # trim 16 at bit 18, gain 12 at bit 13, band 8 at bit 8, N and enable
     assert (behaviour.ctrl_word(12) >> 1) & 31 == 12
     assert (behaviour.ctrl_word(16) >> 1) & 31 == 16
 

@@ -13,7 +13,7 @@ def bench_module():
 
 def write_vcd(path, changes, scale="1 ps"):
     """A VCD of the band and gain bits as eprvcd writes it, changes given as (time, name, level)."""
-    names = [f"logic_band{bit}" for bit in range(4)] + [f"logic_gain{bit}" for bit in range(3)]
+    names = [f"logic_band{bit}" for bit in range(4)] + [f"logic_gain{bit}" for bit in range(4)]
     codes = {name: chr(ord("!") + index) for index, name in enumerate(names)}
     lines = [f"$timescale {scale} $end"] + [f"$var wire 1 {codes[name]} {name} $end" for name in names]
     lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{codes[name]}" for name in names] + ["$end"]
@@ -25,13 +25,13 @@ def write_vcd(path, changes, scale="1 ps"):
 def test_codes_follow_each_bit(tmp_path):
     bench = bench_module()
     vcd = tmp_path / "edges.vcd"
-    # band 8 then 5 at 2 us, gain 4 then 2 at 3 us
+    # band 8 then 5 at 2 us, gain 4 then 10 at 3 us
     write_vcd(vcd, [(1000, "logic_band3", 1), (1000, "logic_gain2", 1),
                     (2000000, "logic_band3", 0), (2000000, "logic_band0", 1), (2000000, "logic_band2", 1),
-                    (3000000, "logic_gain2", 0), (3000000, "logic_gain1", 1)])
+                    (3000000, "logic_gain2", 0), (3000000, "logic_gain1", 1), (3000000, "logic_gain3", 1)])
     assert bench.codes_at(vcd, 1.5e-6) == {"band": 8, "gain": 4}
     assert bench.codes_at(vcd, 2.5e-6) == {"band": 5, "gain": 4}
-    assert bench.codes_at(vcd, 3.5e-6) == {"band": 5, "gain": 2}
+    assert bench.codes_at(vcd, 3.5e-6) == {"band": 5, "gain": 10}
 
 
 def test_codes_read_the_timescale(tmp_path):

@@ -95,9 +95,9 @@ def main():
         "xdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
         "xmirror ibn gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
         "ven en 0 {vdd}", "vquarter quarter 0 {vdd}", "vup up 0 0", "vdn dn 0 0",
-        "vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2 0 {vdd}",
+        "vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2 0 {vdd}", "vgain3 gain3 0 {vdd}",
         "vhold vctrl 0 {vdd/2}",
-        "xcp vdd 0 up dn en quarter gain0 gain1 gain2 vctrl ibn cp",
+        "xcp vdd 0 up dn en quarter gain0 gain1 gain2 gain3 vctrl ibn cp",
         ".control", STEPPING, "op", "print v(ibn) i(vhold)", "print all", ".endc", ".end", ""])
     text = operating_point(folder, "cp_op", pump, "the pump alone", vdd)
     print(re.search(r"(?m)^v\(ibn\) = .*", text)[0])
