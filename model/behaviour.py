@@ -341,7 +341,7 @@ def read_vcd(path):
     return {name: np.array(times) for name, times in edges.items()}
 
 
-def step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=4, pump_lead=PUMP_LEAD):
+def step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=DESIGN_GAIN_CODE, pump_lead=PUMP_LEAD):
     """Behavioural loop held at vctrl0 and released with the reference step_s after an fb edge.
 
     pump_en rises pump_lead before that fb edge, and the run lasts t_stop after it. The first
@@ -382,7 +382,7 @@ def run_model(folder, name, text):
     return log, float(cpu[-1])
 
 
-def step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4, pump_lead=PUMP_LEAD):
+def step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=DESIGN_GAIN_CODE, pump_lead=PUMP_LEAD):
     """Reference edge times and phase errors (fb - ref, s) of the model after a phase step."""
     text = step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=gain_code, pump_lead=pump_lead)
     Path(folder).mkdir(parents=True, exist_ok=True)

@@ -164,7 +164,7 @@ def firing_delays(fit):
     return [first + k / (4 * REF_HZ) for k in range(4)]
 
 
-def step_loop(fit, n, band, vctrl, code=4):
+def step_loop(fit, n, band, vctrl, code=DESIGN_GAIN_CODE):
     """The linear loop at a held band and vctrl, as oshspur.loopgain takes it."""
     return {"icp": pump_current(fit, code), "kvco": float(blocks.kvco(fit, band, vctrl)), "n": n,
             "r1": fit["r1"], "c1": fit["c1"], "c2": fit["c2"], "delays": firing_delays(fit), "period": 1 / REF_HZ}

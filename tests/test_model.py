@@ -227,6 +227,9 @@ def test_step_deck_enables_the_pump_before_the_step():
                              "preset_r_mid": 5e3, "preset_r_bottom": 2e3, "preset_r_top": 6e3, "preset_r_switch": 1.5e3,
                              "chain_error_s": [-1e-9, 0.0, 1e-9], "chain_charge_c": [40e-15, 0.0, -40e-15]}
     text = behaviour.step_deck(fit, 14, 7, 0.9, 0.5e-9, 1e-6, pump_lead=17e-9)
+    # The step runs at the design code 12
+    lines = text.split("\n")
+    assert {"vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2 0 1.8", "vgain3 gain3 0 1.8"} <= set(lines)
     pump = [line for line in text.split("\n") if line.startswith("vpump ")][0]
     assert "2.00000e-09 0 2.10000e-09" in pump
     assert 'd_source(input_file = "reference.txt" )' in text
@@ -507,7 +510,9 @@ def test_incremental_pump_current_is_the_chain_slope_carried_to_the_code():
 def test_step_loop_takes_the_firings_after_the_detector():
     fit = synthetic_fit() | pump_fit() | {"chain_slope_a": 30e-6, "r1": 26e3, "c1": 30e-12, "c2": 1.25e-12, "fire_offset_s": 2.84e-9,
                                           "fire_to_pump_s": 1.31e-9}
+    fit |= {"i_up_quarter": [6e-6 * (1 + 0.05 * (code - 12)) for code in range(16)]}
     loop = linear.step_loop(fit, 14, 7, 0.9)
+    assert loop["icp"] == pytest.approx(30e-6)
     assert loop["delays"] == pytest.approx([4.15e-9, 9.15e-9, 14.15e-9, 19.15e-9])
     assert np.mean(loop["delays"]) == pytest.approx(2.84e-9 + 1.31e-9 + 3 * 20e-9 / 8)
     assert loop["kvco"] == pytest.approx(680e6 * 0.25)
