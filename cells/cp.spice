@@ -49,7 +49,7 @@ XIG3 gain3 gain3b vdd vss cp_inv
 * Low-voltage cascode mirror: ibn is the mirror gate, and every mirror unit sits at the drain voltage that vcn sets.
 * The input has 14 fixed units and 1, 2, 4 and 8 switched ones, so it holds 29 - code units and the whole pump
 * scales as 17 / (29 - code), 0.59 to 1.21 of code 12. At code 12 its 17 units stand for 20 leg units of 0.5 uA.
-* The range reaches down to 0.59 for the ring at ss, 1.71 V and -40 C, whose Kvco/f is 1.5 to 1.6 times its design value.
+* The range reaches down to 0.59 for the ring at ss, 1.71 V and -40 C, whose Kvco/f is 1.4 to 1.6 times its design value.
 * They are 1.145 um wide rather than 20/17 um, because a 1.175 um unit carried 2.6% more current per um
 * than the 1 um legs (pump bench, tt).
 XMNC ibn vcn srcn vss sky130_fd_pr__nfet_01v8 w=0.575 l=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73 mult=14 m=14 $ cascode unit, 1 uA/um

@@ -29,7 +29,7 @@ ref 50M --->| pfd  |-------->| booster_conv     |-------->| cp |----+--->| vco |
 | booster_conv | Time-to-voltage converters with sampling and hold MIM capacitors, voltage-to-time converter with a shared reference ramp and comparator |
 | booster_seq | Logic of the converters: input buffers, hold reset, share and sample reset after each pulse, fire buffers, width gates and bypass mux |
 | booster_fire | Four firings per feedback cycle from the divider count, each retimed on its selected quadrature phase, with a per-N offset of whole quarter periods |
-| cp | Current-steering pump, 24 uA (6 uA per firing in booster mode), three-bit gain code, unity-gain buffer on the idle switch nodes |
+| cp | Current-steering pump, 24 uA (6 uA per firing in booster mode), four-bit gain code, unity-gain buffer on the idle switch nodes |
 | lpf | R1 = 26 kohm, C1 = 30 pF, C2 = 1.25 pF, preset switch to one of three levels |
 | vco | Four-stage pseudo-differential ring, 16 bands, CMOS level restore on eight phases and a separate restore stage for the output |
 | fbdiv | TSPC synchronous counter, terminal count decoded a cycle early |

@@ -57,17 +57,32 @@ count_hi - count_lo = 256 x (Kvco/f) x 0.974 V
 
 with f the target frequency. The design value of Kvco/f is 0.25 per volt, which gives a difference of 62.3 (GAIN_DESIGN_X2000 = 487 x 256). The gain code is the one whose pump current brings (Kvco/f) x Icp nearest the design value, with each code boundary halfway between two neighbouring currents:
 
-| Count difference | 76 or more | 72-75 | 68-71 | 65-67 | 61-64 | 57-60 | 54-56 | 53 or less |
-|---|---|---|---|---|---|---|---|---|
-| gain[2:0] | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+| Count difference | gain[3:0] | Pump current, per mille of code 12 |
+|---|---|---|
+| 105 or more | 0 | 586 |
+| 101-104 | 1 | 607 |
+| 98-100 | 2 | 630 |
+| 94-97 | 3 | 654 |
+| 90-93 | 4 | 680 |
+| 87-89 | 5 | 708 |
+| 83-86 | 6 | 739 |
+| 79-82 | 7 | 773 |
+| 76-78 | 8 | 810 |
+| 72-75 | 9 | 850 |
+| 68-71 | 10 | 895 |
+| 65-67 | 11 | 944 |
+| 61-64 | 12 | 1000 |
+| 57-60 | 13 | 1063 |
+| 54-56 | 14 | 1133 |
+| 53 or less | 15 | 1214 |
 
-The pump scales every current as 17/(21 - code), so the codes give 810, 850, 895, 944, 1000, 1063, 1133 and 1214 per mille of code 4, in steps of 4.9% to 7.1%. The range reaches down to the ff ring, whose Kvco/f between the presets needs 0.81 to 0.85 of code 4 (doc/notes/trim-code-range.md). The pump keeps these ratios in booster mode, because the converters' gain does not depend on the code. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice.
+The pump scales every current as 17/(29 - code), in steps of 3.6% to 7.1%, and code 12 gives the design current. The range reaches down to the ring at ss, 1.71 V and -40 C, whose Kvco/f between the presets is 1.41 to 1.61 times the design value and takes codes 2 to 6, and up to ff at 125 C, which takes codes 13 to 15 (doc/notes/trim-code-range-slow-cold.md). The pump keeps these ratios in booster mode, because the converters' gain does not depend on the code. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice.
 
-A count can be one off, so the difference can be two off, which is 3.2% of 62.3. With half a code step (2.5% to 3.6%) on top, the residue of the trim can reach 7% in the worst case, against 4% in the loop-gain budget. The model's trim_residue row reads 3.56, 2.62 and 3.00% at tt, ss and ff (doc/notes/trim-count-windows.md, trim-code-range.md). The logic co-simulated in the model takes the same or a nearer code in every case but one: at ff, N = 16 it chooses band 3, which counts as near 64 as band 4, and its code leaves -4.55% (doc/notes/logic-preset-settling.md). The BAND register holds both counts per 128 cycles so that they fit 8 bits.
+A count can be one off, so the difference can be two off, which is 3.2% of 62.3. With half a code step (1.8% to 3.6%) on top, the residue of the trim can reach 7% in the worst case, against 4% in the loop-gain budget. The model bench's trim_residue reads 3.15, 2.21 and 5.03% at tt, ss and ff, and 4.21% at the crossing slow_cold (doc/notes/trim-code-range-slow-cold.md). At ff, N = 16 the co-simulated logic keeps band 5, which counts as near 64 as band 4, with code 8, and that trim leaves -5.03% (doc/notes/logic-preset-settling.md). The BAND register holds both counts per 128 cycles so that they fit 8 bits.
 
 The preset reaches each level through the bias ladder and two transmission gates into C1, settling in the end with time constants of about 80 ns at the bottom, 195 ns at mid and 220 ns at the top (benches/preset.sp at tt, schematic). After 64 cycles vctrl is within 3 mV of the top level at tt and 6 mV at ss, where 16 cycles left it 211 and 252 mV short (doc/notes/logic-preset-settling.md).
 
-The presets still follow the bias current times xhigh_po, which spreads by up to 3% over the corners. The span is 0.958 V at ss and 1.003 V at ff (`signoff sim -j 1 signoff/oshspur.toml bias --corner tt,ss,ff`, schematic), so the trim reads Kvco/f 1.7% low at ss and 3.0% high at ff. doc/notes/logic-gain-window-supply.md describes the supply-fed ladder that this replaced.
+The presets still follow the bias current times xhigh_po, which spreads by up to 3% over the corners. The span is 0.958 V at ss and 1.003 V at ff (`signoff sim -j 1 signoff/oshspur.toml bias --corner tt,ss,ff`, schematic), so the trim reads Kvco/f 1.7% low at ss and 3.0% high at ff. At ff that puts N = 12 and 13 on code 7, whose residue against Kvco/f alone is -4.3 and -4.8%. doc/notes/logic-gain-window-supply.md describes the supply-fed ladder that this replaced.
 
 ### End bands
 
@@ -111,8 +126,8 @@ For each firing k = 0 to 3 the quarter count is q = k N + s, the phase select is
 
 | Signal | From | To | Scheme |
 |---|---|---|---|
-| CTRL (22 bits) | reg | ref | pll_xfer: held value, request and acknowledge toggles |
-| state, BAND and DCC fields (50 bits) | ref | reg | pll_xfer, sent whenever the value differs from the last one sent |
+| CTRL (23 bits) | reg | ref | pll_xfer: held value, request and acknowledge toggles |
+| state, BAND and DCC fields (51 bits) | ref | reg | pll_xfer, sent whenever the value differs from the last one sent |
 | mark, ref_toggle | ref | fb | Two-flop synchroniser |
 | snapshot acknowledge | fb | ref | Two-flop synchroniser, snapshot read after it |
 | lock, cal_fail, dcc_done, fb_dead | ref | reg | Two-flop synchroniser |
@@ -141,7 +156,7 @@ A CTRL write that arrives while a transfer is open is kept as pending, and when 
 | preset_sel | out | 2 | 0 mid, 1 window bottom, 2 window top |
 | bypass | out | 1 | Detector straight to the pump |
 | quarter | out | 1 | Pump at a quarter current per firing |
-| gain | out | 3 | Pump gain code, 4 nominal |
+| gain | out | 4 | Pump gain code, 12 nominal |
 | band | out | 4 | Ring band |
 | n | out | 5 | Divide ratio |
 | tap0 .. tap3 | out | 4 each | Firing compare values |
@@ -166,9 +181,9 @@ Writes to addresses 1 to 3 are ignored. The register block leaves reset two conf
 | | | 7 | band_override [0] |
 | | | 11:8 | band [8], used with band_override |
 | | | 12 | gain_override [0] |
-| | | 15:13 | gain [4], used with gain_override |
-| | | 16 | trim_override [0] |
-| | | 21:17 | trim [16], used with trim_override |
+| | | 16:13 | gain [12], used with gain_override |
+| | | 17 | trim_override [0] |
+| | | 22:18 | trim [16], used with trim_override |
 | 1 | STATUS | 3:0 | state (table above) |
 | | | 4 | lock |
 | | | 5 | lor |
@@ -178,9 +193,9 @@ Writes to addresses 1 to 3 are ignored. The register block leaves reset two conf
 | | | 9 | fb_dead, no fb edges in a count window |
 | 2 | BAND | 3:0 | band found |
 | | | 11:4 | count of the last window |
-| | | 14:12 | gain code |
-| | | 22:15 | count_lo, trim count at the bottom preset per 128 cycles |
-| | | 30:23 | count_hi, trim count at the top preset per 128 cycles |
+| | | 15:12 | gain code |
+| | | 23:16 | count_lo, trim count at the bottom preset per 128 cycles |
+| | | 31:24 | count_hi, trim count at the top preset per 128 cycles |
 | 3 | DCC | 4:0 | trim found |
 | | | 9:5 | direct code |
 | | | 14:10 | chopped code |
@@ -229,15 +244,15 @@ Loop-gain figures of the gain cases (N = 14), with Kvco/f between the presets at
 
 | Map | Band | Gain code | Kvco/f, per volt | Icp x Kvco/f against design |
 |---|---|---|---|---|
-| tt | 4 | 2 | 0.272 | -2.5% |
-| ss | 7 | 5 | 0.239 | +1.6% |
-| ff | 2 | 1 | 0.299 | +1.8% |
+| tt | 5 | 10 | 0.276 | -1.2% |
+| ss | 9 | 12 | 0.254 | +1.8% |
+| ff | 3 | 9 | 0.300 | +1.9% |
 
 Every case takes its ideal code. With 128-cycle windows and the pump's earlier table (20/(24 - code)) the tt case took code 3 (+3.7%), because its difference of 33.9 counts lay just under the boundary of 34. These figures come from `python3 benches/logic.py` on the band maps in tests/cases.
 
 The planted fault tests/faults/logic_one_sided_search.patch drops the absolute value from the band distance, so the search never keeps a band above the target. The bench then fails search_ff_n13, endband_ff_n12 and drop_once_tt (failures = 3, `python3 benches/logic.py` on a patched copy of this RTL).
 
-The RTL reads in yosys with read_slang, given the arguments of the stock flow's slang front end (SYNTH_HDL_FRONTEND = slang), and `synth -top pll_ctrl -flatten` followed by `check -assert` gives 2245 generic cells and no latch. Yosys's own read_verilog does not take the package import, so the flow must use the slang front end.
+The RTL reads in yosys with read_slang, as the stock flow's slang front end does (SYNTH_HDL_FRONTEND = slang). read_slang of rtl/pll_pkg.sv and the other files, then `synth -top pll_ctrl -flatten` and `check -assert`, gives 2302 generic cells and no latch (2235 before the fourth gain bit). Yosys's own read_verilog does not take the package import, so the flow must use the slang front end.
 
 ## Physical flow
 

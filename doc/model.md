@@ -23,17 +23,17 @@ The firing offset is measured at the corner's own N (14 at tt, 15 at ss, 13 at f
 
 ## Detector, booster and pump
 
-The detector's reset gate has the fitted reset delay, so the narrower pulse in lock has the transistor detector's width. The booster integrates each detector pulse at 1 V/ns, hands the value to a hold node once both pulses have ended, and clears the integrator. Each firing then replays the width g w + o, where w is the held width and g and o are the converter gain and offset fitted from the up4 and dn4 widths against the detector's pulses. The fit uses firings 1 to 3 of the chain run's cycles (below) with the reference 0.6 and 0.3 ns early and late, so each side sees widths of about 0.18, 0.48 and 0.78 ns. The converters drive the pump itself in that run (quarter mode, code 4, output held at mid window), because with 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop. A firing that sends no pulse (a width inside the converters' dead zone) is left out of the line, and the bench prints the excess width that the converters swallow beyond the detector's own pulse as conv_dead_zone_ps.
+The detector's reset gate has the fitted reset delay, so the narrower pulse in lock has the transistor detector's width. The booster integrates each detector pulse at 1 V/ns, hands the value to a hold node once both pulses have ended, and clears the integrator. Each firing then replays the width g w + o, where w is the held width and g and o are the converter gain and offset fitted from the up4 and dn4 widths against the detector's pulses. The fit uses firings 1 to 3 of the chain run's cycles (below) with the reference 0.6 and 0.3 ns early and late, so each side sees widths of about 0.18, 0.48 and 0.78 ns. The converters drive the pump itself in that run (quarter mode, code 12, output held at mid window), because with 20 fF in its place the replays of short pulses read 20 to 30 ps narrower than in the loop. A firing that sends no pulse (a width inside the converters' dead zone) is left out of the line, and the bench prints the excess width that the converters swallow beyond the detector's own pulse as conv_dead_zone_ps.
 
-The pump does not deliver charge in proportion to width. At tt a 0.1 ns dn pulse at its input carries almost nothing, a 0.14 ns pulse carries about 0.11 ns worth of its DC current, and above 0.3 ns each further nanosecond carries about 0.92 ns worth. A run of bias and pump with up and dn pulses of 0.08 to 1 ns (20 ps apart up to 0.2 ns, where the replays of lock sit) gives each side a table of width in against charge over the DC current at code 4, and every replayed width passes through that table. Near lock the replays are 0.08 to 0.23 ns, depending on the corner, and the table's slope there is 1.1 to 3, so the loop corrects small errors harder than a straight line would say. The charge is carried by a 0.3 ns pulse of the pump source, so it is exact whatever the time step. In bypass the detector's pulses drive the full pump currents directly. The currents fall away within 0.15 V of either rail.
+The pump does not deliver charge in proportion to width. At tt a 0.1 ns dn pulse at its input carries almost nothing, a 0.14 ns pulse carries about 0.11 ns worth of its DC current, and above 0.3 ns each further nanosecond carries about 0.92 ns worth. A run of bias and pump with up and dn pulses of 0.08 to 1 ns (20 ps apart up to 0.2 ns, where the replays of lock sit) gives each side a table of width in against charge over the DC current at code 12, and every replayed width passes through that table. Near lock the replays are 0.08 to 0.23 ns, depending on the corner, and the table's slope there is 1.1 to 3, so the loop corrects small errors harder than a straight line would say. The charge is carried by a 0.3 ns pulse of the pump source, so it is exact whatever the time step. In bypass the detector's pulses drive the full pump currents directly. The currents fall away within 0.15 V of either rail.
 
 ### The chain near lock
 
-The tables above hold each side alone, and near lock they miss what the chain does with both sides firing. As the error grows from zero the detector's narrower pulse shrinks by 10 to 20 ps, and both replays sit on the pump's turn-on, so the narrowing side loses charge while the widening side gains it. We therefore run detector, converters and pump together into a held vctrl (vdd/2, quarter mode, code 4), with fb at 50 MHz, the fire pulses of the corner's N placed at the fitted firing offset, and one reference cycle at each error. The errors are swept once from -1 ns to 1 ns (0, ±20, ±40, ±80, ±150, ±300, ±600 ps and ±1 ns), after a first cycle at -1 ns that only starts the converters. A cycle's charge is the integral of the pump's output current over one reference period from 1 ns before its first firing.
+The tables above hold each side alone, and near lock they miss what the chain does with both sides firing. As the error grows from zero the detector's narrower pulse shrinks by 10 to 20 ps, and both replays sit on the pump's turn-on, so the narrowing side loses charge while the widening side gains it. We therefore run detector, converters and pump together into a held vctrl (vdd/2, quarter mode, code 12), with fb at 50 MHz, the fire pulses of the corner's N placed at the fitted firing offset, and one reference cycle at each error. The errors are swept once from -1 ns to 1 ns (0, ±20, ±40, ±80, ±150, ±300, ±600 ps and ±1 ns), after a first cycle at -1 ns that only starts the converters. A cycle's charge is the integral of the pump's output current over one reference period from 1 ns before its first firing.
 
 A cycle keeps about 4 % of the charge difference of the cycle before it (two cycles at each error read 4 to 8 % apart at tt). The sweep keeps neighbouring errors close, and the equal 20 ps steps about zero shift the small errors alike, so the slope at zero keeps its value.
 
-In the behavioural pump every firing carries a quarter of the chain's charge at the held error (dn less up width, which is the reference less fb), less the current between pulses that the model adds on its own. The sides' own tables still drive the start-up: the correction to the chain's charge is weighted by the smaller of the two start-up scales, so once both sides have started the pump delivers exactly the chain's charge per cycle. Other gain codes and the full mode scale the chain's charge by the sum of the up and dn currents over their sum at code 4 in quarter mode. Beyond ±1 ns the table goes on along its last slope. At ff the table is not monotonic near zero (the charge at 20 ps has the wrong sign), and the model keeps it as measured.
+In the behavioural pump every firing carries a quarter of the chain's charge at the held error (dn less up width, which is the reference less fb), less the current between pulses that the model adds on its own. The sides' own tables still drive the start-up: the correction to the chain's charge is weighted by the smaller of the two start-up scales, so once both sides have started the pump delivers exactly the chain's charge per cycle. Other gain codes and the full mode scale the chain's charge by the sum of the up and dn currents over their sum at code 12 in quarter mode. Beyond ±1 ns the table goes on along its last slope. At ff the table is not monotonic near zero (the charge at 20 ps has the wrong sign), and the model keeps it as measured.
 
 ### Pump start-up
 
@@ -55,9 +55,11 @@ pll_ctrl runs inside the deck through d_cosim. `make model` builds it with Veril
 4. Five runs from reset with the logic, at N = 12 to 16.
 5. 20 ns of the whole transistor top, for the speed ratio, and the CPU time of each step.
 
+The crossing configuration (crossings/crossings.toml) runs the bench with `--skip-noise --skip-top` at its five crossings and judges bandwidth_min, bandwidth_max, phase_margin and trim_residue there. Jitter and the speed ratio stay with the locked corners. A crossing fits its blocks at the N of its transistor corner (15 at ss, 13 at ff).
+
 ### Linear loop
 
-For each N the bench repeats the logic's band search on the fitted map (successive approximation with counts of 64 cycles at the mid preset, then both neighbours, nearest count kept) and its gain rule (counts of 256 cycles at the bottom and top presets, code boundaries halfway between the currents of gain_permille, which are 17/(21 - code) of code 4 as in the pump in both modes, and a design difference for Kvco/f = 0.25 per volt over the presets' 0.974 V span at tt). The loop gain is
+For each N the bench repeats the logic's band search on the fitted map (successive approximation with counts of 64 cycles at the mid preset, then both neighbours, nearest count kept) and its gain rule (counts of 256 cycles at the bottom and top presets, code boundaries halfway between the currents of gain_permille, which are 17/(29 - code) of code 12 as in the pump in both modes, and a design difference for Kvco/f = 0.25 per volt over the presets' 0.974 V span at tt). The loop gain is
 
 L(s) = Icp Kvco Z(s) exp(-s latency) / (N s)
 
@@ -65,7 +67,7 @@ with Z the filter's impedance, Icp the incremental charge rate of the chain at t
 
 The pump's current in L(s) is the chain's incremental charge per second of phase error in lock, not the DC current. It is the slope of a least-squares line through the chain's charge per cycle at the errors within 40 ps of zero (five points), carried to the code by the quarter-mode currents. The chord over ±20 ps alone would do at tt and ss, but at ff the narrower side's replay jumps by 20 to 70 ps between neighbouring small errors. The DC figure takes four firings of the DC currents through the converters. The trim residue takes the ratio of two codes, in which the slope cancels, and the logic's trim rule is unchanged.
 
-The bench also prints the earlier estimate from each side's own table (icp_incremental_code4_ua). Each converter replays the narrower pulse in lock as g t_reset + o, the lock width, and the slope of that side's charge table is taken as the chord from the lock width to the width that 15 ps more of error gives. That estimate holds the narrower pulse fixed, and it reads 0.50 to 0.75 of the chain's slope.
+The bench also prints the earlier estimate from each side's own table (icp_incremental_code12_ua). Each converter replays the narrower pulse in lock as g t_reset + o, the lock width, and the slope of that side's charge table is taken as the chord from the lock width to the width that 15 ps more of error gives. That estimate holds the narrower pulse fixed, and it reads 0.50 to 0.75 of the chain's slope.
 
 A lock can sit anywhere the band search and the later drift leave it. We take the mid preset vpre plus and minus the sum of half the frequency step to the neighbouring band and a drift of 6% of the frequency, both converted to vctrl with the band's Kvco there and clipped to the window. The 6% is the largest drift of a held band in the drift bench's run at tt, +4.6% from cold to hot and -6.0% from hot to cold (doc/vco.md). Kvco is taken at both ends of that span, so each N gives two bandwidths and two margins.
 
@@ -76,8 +78,8 @@ A lock can sit anywhere the band search and the later drift leave it. We take th
 | pm_deg | 34.35 | 43.41 | 44.27 | at least 45 |
 | lock_width_up_ps, lock_width_dn_ps | 139.3, 137.8 | 214.7, 216.2 | 70.1, 72.7 | |
 | charge_slope_up, charge_slope_dn | 1.161, 1.556 | 1.187, 1.282 | 0.874, 1.628 | |
-| icp_booster_code4_ua, icp_incremental_code4_ua, icp_incremental_ratio | DC charge rate in booster mode at code 4, the estimate from each side's own table, and its ratio to DC |
-| chain_slope_code4_ua, chain_ratio | the chain's slope at zero error at code 4, which the linear loop takes, and its ratio to DC |
+| icp_booster_code12_ua, icp_incremental_code12_ua, icp_incremental_ratio | DC charge rate in booster mode at code 12, the estimate from each side's own table, and its ratio to DC |
+| chain_slope_code12_ua, chain_ratio | the chain's slope at zero error at code 12, which the linear loop takes, and its ratio to DC |
 | chain_charge_zero_fc | the chain's charge per cycle at zero error |
 | loop_gain_low_end, loop_gain_high_end | Icp R1 Kvco / N, with the chain's Icp, over its design value (24 uA, 26 kohm, 175 MHz/V, N = 14) at each end of the span, the N farthest from 1 |
 | nN_band, nN_gain_code | band and gain code the logic reaches at N |
@@ -106,9 +108,9 @@ The figures below come from the model fitted to the schematic (hand-written cell
 |---|---|---|---|---|
 | lock_width_up_ps, lock_width_dn_ps | 139.3, 137.8 | 214.7, 216.2 | 70.1, 72.7 | |
 | charge_slope_up, charge_slope_dn | 1.161, 1.556 | 1.187, 1.282 | 0.874, 1.628 | |
-| icp_booster_code4_ua (DC) | 23.77 | 27.52 | 24.62 | |
-| icp_incremental_code4_ua (each side's table) | 32.37 | 33.97 | 30.81 | |
-| chain_slope_code4_ua | 84.97 | 69.44 | 64.39 | |
+| icp_booster_code12_ua (DC) | 23.77 | 27.52 | 24.62 | |
+| icp_incremental_code12_ua (each side's table) | 32.37 | 33.97 | 30.81 | |
+| chain_slope_code12_ua | 84.97 | 69.44 | 64.39 | |
 | chain_ratio | 3.575 | 2.523 | 2.616 | |
 | bw_low_mhz | 5.741 | 4.539 | 4.744 | at least 1.5 |
 | bw_high_mhz | 6.782 | 5.392 | 5.834 | at most 2.5 |
@@ -124,19 +126,19 @@ The figures below come from the model fitted to the schematic (hand-written cell
 
 In that run bandwidth_max was missed at every corner by about a factor of two to three, and phase_margin at every corner, because the chain in lock gave 2.5 to 3.6 times the DC current per second of error (doc/notes/model-chain-near-lock.md). The detector's reset is now held back until both outputs have risen (doc/notes/pfd-reset-delay.md). In the clean-clone run of b313186, with booster_conv extracted, the lock widths are 313 / 332, 442 / 459 and 250 / 251 ps (up / dn at tt, ss and ff), the chain gives 1.089, 1.117 and 1.052 times the DC current, and the loop reads 1.767 to 2.341, 1.910 to 2.448 and 1.692 to 2.252 MHz with 60.5, 59.8 and 61.4 degrees, so both bandwidth rows and phase_margin are met. The jitter estimate reads 29.7, 32.1 and 35.6 ps, because the narrower loop filters less of the ring's noise. With each side's own table the same cells read 2.2 to 5.0 MHz and 48.9 to 58.6 degrees. The jitter estimate falls because the wider loop filters more of the ring's noise.
 
-At ff the logic kept band 3 and gain code 1 at N = 16, where the rule on the fitted map gives band 4, and that trim misses by 4.55 %. A hand run of the same lock deck with the chain's correction set to zero kept the same band and code (build/scratch/ff_n16_nochain), so the chain does not cause that miss. The ff settled error of 20 to 27 ps comes from the chain's table, which is not monotonic within 20 ps of zero there. That part of the table comes from the chain run's 30 ps steps and is gone at 15 ps (doc/notes/model-chain-time-step.md).
+At ff the logic kept band 3 and gain code 1 of the three-bit trim (code 9 now) at N = 16, where the rule on the fitted map gives band 4, and that trim misses by 4.55 %. A hand run of the same lock deck with the chain's correction set to zero kept the same band and code (build/scratch/ff_n16_nochain), so the chain does not cause that miss. The ff settled error of 20 to 27 ps comes from the chain's table, which is not monotonic within 20 ps of zero there. That part of the table comes from the chain run's 30 ps steps and is gone at 15 ps (doc/notes/model-chain-time-step.md).
 
 The chain run costs 47, 54 and 66 s of CPU at tt, ss and ff, against 18, 16 and 23 s for the converter run it replaces, and every fit of the model and the loop bench runs it. The lock runs took 2.1 to 2.6 CPU minutes a corner in the sign-off run of bd5db01, most of it in short steps after the edges of pulse sources and in the windows of 3 ps steps at the ring's edges. Since the ring lands one step after each edge and the reference comes from a d_source, they take 0.33 to 0.43 minutes, with 5.3 to 5.6 times fewer Newton iterations (doc/notes/model-lock-run-steps.md). The settled errors, model_speedup and cpu_minutes in the table come from that change, `signoff sim signoff/oshspur.toml model --corner tt,ss,ff -j 2`, in which every other figure of the table read as before.
 
 | Fitted value | tt | ss | ff |
 |---|---|---|---|
 | Kvco of band 7 at vpre, MHz/V | 213.4 | 165.6 | 258.9 |
-| Pump at code 4 in booster mode (DC) and in bypass, uA | 23.77, 24.49 | 27.52, 27.99 | 24.62, 25.50 |
+| Pump at code 12 in booster mode (DC) and in bypass, uA | 23.77, 24.49 | 27.52, 27.99 | 24.62, 25.50 |
 | R1, kohm / C1, pF / C2, pF | 25.90 / 30.03 / 1.264 | 22.81 / 33.69 / 1.420 | 25.75 / 26.56 / 1.118 |
 | Detector reset delay, ps | 179 | 241 | 142 |
 | Converter gain up / dn | 0.950 / 1.001 | 0.980 / 0.985 | 0.996 / 0.980 |
 | Booster latency, ns | 11.61 | 12.25 | 11.45 |
-| Gain codes at N = 12 to 16 | 1, 2, 2, 3, 4 | 4, 5, 5, 6, 6 | 0, 0, 0, 0, 1 |
+| Gain codes at N = 12 to 16, in the model bench of 8982e02 (four-bit trim) | 9, 10, 10, 11, 11 | 11, 12, 12, 12, 13 | 7, 7, 8, 8, 9 |
 
 The filter's `.ac` sweep starts at 10 kHz, because the off preset switches leak about 1.6 nS at ss and 125 C.
 
@@ -148,7 +150,7 @@ tests/faults/model_r1_type.patch draws R1 of lpf in high_po in place of xhigh_po
 
 The loop bench compares the model's response to the 0.5 ns phase step with the transistor loop's by the loop gain itself. The model is fitted to the same cells at the corner and starts at the vctrl where its fitted ring runs at the target. Its pump_en rises 17 ns before the stepped fb edge, as in both transistor decks, and its step is the transistor run's own first error (printed as model_step_ps), which misses 0.5 ns by about 10 ps because the ref node follows its source through 200 ohm and the pad by about 10 ps.
 
-The linear loop of the bandwidth rows is run in time as the sampled loop it stands for (oshspur/loopgain.py). Each reference cycle's error gives four equal charge packets of Icp e / 4 at the firings' delays after the detector (fire_offset + fire_to_pump + k/4 of a reference cycle), the filter's impulse response turns them into vctrl, and the ring moves fb by Kvco/f times the integral of vctrl. Icp and Kvco are those of the linear loop at code 4 and at the model's start vctrl. One scale factor on the loop gain and the settled error are then fitted by least squares to every reference cycle of each run, with the run's own first error as the start. The settled error is fitted because a charge offset moves the lock point without changing the dynamics. A single zero crossing or undershoot moves by about 10 % of its time with the ring's wander of about 15 ps, while the fitted gain spreads by about 5.5 % rms under a 15 ps random walk, so the test of the fit shows that gains of 0.8 and 1.25 fail 10 % and the right gain passes.
+The linear loop of the bandwidth rows is run in time as the sampled loop it stands for (oshspur/loopgain.py). Each reference cycle's error gives four equal charge packets of Icp e / 4 at the firings' delays after the detector (fire_offset + fire_to_pump + k/4 of a reference cycle), the filter's impulse response turns them into vctrl, and the ring moves fb by Kvco/f times the integral of vctrl. Icp and Kvco are those of the linear loop at code 12 and at the model's start vctrl. One scale factor on the loop gain and the settled error are then fitted by least squares to every reference cycle of each run, with the run's own first error as the start. The settled error is fitted because a charge offset moves the lock point without changing the dynamics. A single zero crossing or undershoot moves by about 10 % of its time with the ring's wander of about 15 ps, while the fitted gain spreads by about 5.5 % rms under a 15 ps random walk, so the test of the fit shows that gains of 0.8 and 1.25 fail 10 % and the right gain passes.
 
 | Figure | Meaning |
 |---|---|
@@ -181,8 +183,8 @@ The loop bench and the model bench share this interface (`import model`).
 | `ring_subcircuit(fit, n, band, name="ring_model")` | subcircuit text with its `.model` card, ports `vdd vss vctrl ibvco fb fire` |
 | `osdi_control()` | `pre_osdi` lines for the deck's `.control` block, which must come before the circuit is read |
 | `ring_initial(instance, fit, n, band, vctrl, t_fb)` | `.ic` line that places the first fb rising edge of that instance at t_fb for a held vctrl (instance such as `"xring."`) |
-| `step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=4, pump_lead=17e-9)` | arrays of reference edge times and phase errors (fb - ref, s) of the model |
-| `linear.step_loop(fit, n, band, vctrl, code=4)` | the linear loop at a held band and vctrl, as `oshspur.loopgain` takes it |
+| `step_response(fit, n, band, vctrl0, step_s, t_stop, folder, gain_code=12, pump_lead=17e-9)` | arrays of reference edge times and phase errors (fb - ref, s) of the model |
+| `linear.step_loop(fit, n, band, vctrl, code=12)` | the linear loop at a held band and vctrl, as `oshspur.loopgain` takes it |
 | `linear.pump_current(fit, code, booster=True, incremental=True)` | charge rate per second of phase error; the incremental rate is the chain's slope at zero error |
 | `linear.table_current(fit, code)` | the incremental rate estimated from each side's own table at its lock width |
 | `oshspur.loopgain.fit_gain(loop, ref_edges, errors, step)` | fitted gain, settled error, rms residual and cycle count of a step run |
@@ -200,14 +202,14 @@ The loop bench and the model bench share this interface (`import model`).
 | f_mid_hz | mid-window frequency of bands 0 to 15 |
 | k1, k2 | coefficients of Kvco/f in band, first and second order in vctrl |
 | vpre, vlo, vhi | the bias cell's preset levels |
-| i_up_full, i_dn_full, i_up_quarter, i_dn_quarter | pump currents at gain codes 0 to 7 (A) |
+| i_up_full, i_dn_full, i_up_quarter, i_dn_quarter | pump currents at gain codes 0 to 15 (A) |
 | r1, c1, c2 | filter values from the `.ac` fit |
 | reset_delay_s, detector_gain | narrower detector pulse in lock, slope of up - dn against the phase error |
 | conv_gain_up, conv_gain_dn, conv_offset_up_s, conv_offset_dn_s | converter width out against width in |
 | fire_to_pump_s | fire rising edge to the pump pulse |
-| chain_error_s, chain_charge_c | phase error (reference less fb) of each cycle of the chain run and its net charge into vctrl (C) at code 4 |
+| chain_error_s, chain_charge_c | phase error (reference less fb) of each cycle of the chain run and its net charge into vctrl (C) at code 12 |
 | chain_slope_a | the chain's charge per second of phase error at zero error, positive (A) |
-| pulse_in_up_s, pulse_charge_up_s, pulse_in_dn_s, pulse_charge_dn_s | pump input width against the width of DC current at code 4 that carries the same charge |
+| pulse_in_up_s, pulse_charge_up_s, pulse_in_dn_s, pulse_charge_dn_s | pump input width against the width of DC current at code 12 that carries the same charge |
 | start_s, start_up, start_dn, start_quiet_a | start of each 5 ns slot after pump_en, charge of its up and dn pulse over the settled value, current between pulses (A) |
 | start_pulse_up_a, start_pulse_dn_a | settled charge of a 0.6 ns pulse over 0.6 ns |
 | fire_offset_s, fire_width_s, fb_width_s | firing instants after fb, less k quarter cycles |

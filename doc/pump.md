@@ -14,26 +14,34 @@ The buffer is two single-stage amplifiers on one output, an NMOS pair for the up
 | up, dn | input | steering pulses from booster_conv (up4, dn4) |
 | en | input | 1 runs the pump, 0 turns every leg off |
 | quarter | input | 1 gives a quarter of the current (booster mode) |
-| gain0 .. gain2 | input | loop-gain code, gain0 the LSB, static |
+| gain0 .. gain3 | input | loop-gain code, gain0 the LSB, static |
 | ibn | input | 10 uA from the bias cell's ibn0, held at the mirror gate (about 0.65 V) |
 | vctrl | output | to the filter |
 
 ### Gain code
 
-The code switches units of the NMOS input mirror. It has 14 fixed units and 1, 2 and 4 switched ones, and a set bit turns its units off at the cascode gate, so the input holds 21 - code units and every current of the pump, both sides and both modes, goes as 17 / (21 - code). Code 4 is nominal. The range is -19 % to +21 %, in steps of 5.0 % to 7.1 %.
+The code switches units of the NMOS input mirror. It has 14 fixed units and 1, 2, 4 and 8 switched ones, and a set bit turns its units off at the cascode gate, so the input holds 29 - code units and every current of the pump, both sides and both modes, goes as 17 / (29 - code). Code 12 is nominal. The range is -41 % to +21 %, in steps of 3.5 % to 7.1 %. Codes 0 to 7 serve the ring at ss, 1.71 V and -40 C, whose Kvco/f is 1.4 to 1.6 times its design value.
 
-| Code | Input units | Design ratio | Full current at tt, uA | Against code 4 |
+| Code | Input units | Design ratio | Full current at tt, uA | Against code 12 |
 |---|---|---|---|---|
-| 0 | 21 | 0.810 | 19.50 | 0.811 |
-| 1 | 20 | 0.850 | 20.46 | 0.851 |
-| 2 | 19 | 0.895 | 21.53 | 0.895 |
-| 3 | 18 | 0.944 | 22.72 | 0.945 |
-| 4 | 17 | 1.000 | 24.05 | 1.000 |
-| 5 | 16 | 1.063 | 25.54 | 1.062 |
-| 6 | 15 | 1.133 | 27.23 | 1.132 |
-| 7 | 14 | 1.214 | 29.16 | 1.213 |
+| 0 | 29 | 0.586 | 14.16 | 0.589 |
+| 1 | 28 | 0.607 | 14.66 | 0.610 |
+| 2 | 27 | 0.630 | 15.20 | 0.632 |
+| 3 | 26 | 0.654 | 15.78 | 0.656 |
+| 4 | 25 | 0.680 | 16.40 | 0.682 |
+| 5 | 24 | 0.708 | 17.08 | 0.710 |
+| 6 | 23 | 0.739 | 17.81 | 0.741 |
+| 7 | 22 | 0.773 | 18.62 | 0.774 |
+| 8 | 21 | 0.810 | 19.50 | 0.811 |
+| 9 | 20 | 0.850 | 20.46 | 0.851 |
+| 10 | 19 | 0.895 | 21.53 | 0.895 |
+| 11 | 18 | 0.944 | 22.72 | 0.945 |
+| 12 | 17 | 1.000 | 24.05 | 1.000 |
+| 13 | 16 | 1.063 | 25.54 | 1.062 |
+| 14 | 15 | 1.133 | 27.23 | 1.132 |
+| 15 | 14 | 1.214 | 29.16 | 1.213 |
 
-The currents are gain_code0_ua to gain_code7_ua of `signoff sim signoff/oshspur.toml pump --corner tt` on the schematic, without mismatch. At ss and ff the codes read 19.61 to 29.38 uA and 19.65 to 29.40 uA, with steps of 5.0 % to 7.1 % at every corner.
+The currents are gain_code0_ua to gain_code15_ua of `signoff sim signoff/oshspur.toml pump --corner tt` on the schematic, without mismatch. At ss and ff the codes read 14.21 to 29.38 uA and 14.28 to 29.40 uA, with steps of 3.5 % to 7.1 % at every corner.
 
 ### Results
 
@@ -47,7 +55,7 @@ The figures come from `signoff sim signoff/oshspur.toml pump --corner C` (benche
 | Up-dn mismatch over the window, quarter, % | 0.32 | 0.35 | 0.40 | |
 | Dummy node against vctrl, idle, largest, mV | 4.4 | 5.5 | 4.0 | |
 | Supply current with en = 0, into vctrl, nA | 0.001 | 0.009 | 0.001 | |
-| CPU minutes | 0.43 | 0.39 | 0.59 | |
+| CPU minutes | 0.79 | 0.89 | 0.92 | |
 
 The pulse-charge figures of the same bench are in doc/notes/cp-pulse-offset.md. With the short runt pulses that the booster replays in lock, the net charge of equal up and dn pulses depends on the output level, because the switch on the far side of the window is weak there (doc/notes/cp-short-pulses.md).
 

@@ -6,6 +6,8 @@ These notes explain how some rows of the results table (README.md, doc/datasheet
 
 Rows bandwidth_min and bandwidth_max are the closed-loop -3 dB bandwidth of the jitter transfer, the frequency where |L/(1 + L)| falls 3 dB below its low-frequency value (doc/model.md), not the open-loop crossover where |L| = 1. With a phase margin near 60 degrees |L/(1 + L)| is still about 1 at the crossover, so the crossover lies below these figures. Both rows read the model bench's figure bw_mhz, which the bench prints twice, for the lowest and the highest bandwidth of the reachable span, so each row holds both ends. The linear loop behind them takes the charge per second of phase error that the detector, converters and pump deliver together in lock. With the detector's reset held back until both outputs have risen, the lock widths (250 to 460 ps) clear the pump's turn-on, and that rate is 1.05 to 1.12 times the pump's DC current (doc/notes/pfd-reset-delay.md). Before that change it was 2.6 to 3.0 times, and both bandwidth rows and the phase margin were missed.
 
+The crossing configuration judges the same rows and trim_residue at its five crossings. With the four-bit gain trim the bandwidth rows and the phase margin are met at slow_cold, bandwidth_max misses at the two fast hot crossings, and trim_residue misses at every crossing (doc/runs/crossings.md).
+
 On the 0.5 ns step the transistors' and the behavioural model's responses differ by 7.57, 10.49 and 9.43 % of the step at tt, ss and ff, so model_agreement (20 %) is met and model_gain_agreement (10 %) is missed at ss. What remains is the converters' unequal gains near lock (doc/notes/booster_conv-slope.md).
 
 ## Drift after calibration
@@ -22,7 +24,7 @@ At ff the whole top's DC operating point fails while booster_fire's output is fr
 
 ## Runs outside sign-off
 
-`make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff with booster_conv's extraction (doc/runs/loop_full.md, commit 726d689): lock 63.3 ps at ss and 6.0 ps at ff, at 17.1 and 29.5 CPU minutes. `make model-n-sweep` runs the model's lock at N = 12 to 16 at every corner (doc/runs/model_n_sweep.md). `make crossings` runs `signoff` on crossings/crossings.toml, whose corners are four crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
+`make loop-full` ran the whole transistor loop for 2 us from the 0.5 ns step at ss and ff with booster_conv's extraction (doc/runs/loop_full.md, commit 726d689): lock 63.3 ps at ss and 6.0 ps at ff, at 17.1 and 29.5 CPU minutes. `make model-n-sweep` runs the model's lock at N = 12 to 16 at every corner (doc/runs/model_n_sweep.md). `make crossings` runs `signoff` on crossings/crossings.toml, whose corners are five crossings of process, supply, temperature and passive end (doc/runs/crossings.md).
 
 ## Jitter
 

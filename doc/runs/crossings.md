@@ -1,6 +1,6 @@
 # Corner crossings
 
-Each block's shortest bench runs once at five crossings of process, supply, temperature and passive end that the locked corners leave out. The crossings are the corners of crossings/crossings.toml, a configuration of kind models that `signoff run` judges like the sign-off itself. It lies outside signoff/, so CI does not run it. `make crossings` runs it with two jobs (CROSSINGS_JOBS sets another count) and writes signoff's output, the run times of tools/bench_times.py and the CPU of the whole run to doc/runs/crossings.txt. booster_conv carries its layout key, as in signoff/oshspur.toml, so the conv bench simulates its extraction (capacitance only). Every other figure is from the schematic (hand-written cells with estimated wire loads).
+Each block's shortest bench runs once at five crossings of process, supply, temperature and passive end that the locked corners leave out. The crossings are the corners of crossings/crossings.toml, a configuration of kind models that `signoff run` judges like the sign-off itself. It lies outside signoff/, so CI does not run it. `make crossings` runs it with two jobs (CROSSINGS_JOBS sets another count) and writes signoff's output, the run times of tools/bench_times.py and the CPU of the whole run to doc/runs/crossings.txt. booster_conv carries its layout key, as in signoff/oshspur.toml, so the conv bench simulates its extraction (capacitance only). Every other block bench's figure is from the schematic (hand-written cells with estimated wire loads), and the model bench's figures come from the model fitted to those cells at the crossing.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors | xhigh_po_temp |
 |---|---|---|---|---|---|
@@ -25,12 +25,13 @@ The length factor xhigh_po_temp is oshspur.sim.xhigh_po_temp at the crossing's o
 | vco | vco | range_low, range_high, band_overlap, vco_kvco_flat |
 | fbdiv | divider | divider_fast |
 | outbuf | outbuf | dcc_reach_up, dcc_reach_down, dcc_decision, dcc_chop, outbuf_power |
+| every block | model (benches/model.py --skip-noise --skip-top) | bandwidth_min, bandwidth_max, phase_margin, trim_residue |
 
 The locked file's corners are tt, ss and ff, so this configuration cannot include it. Its rows are copies of the locked rows and of the project's rows in signoff/oshspur.toml, with the same figures and limits, and tests/test_crossings.py holds them equal. The specification sets outbuf_power at the typical corner alone, so here it is a stretch row, printed and not judged. The detector and the filter have no sign-off rows, so they are held to rows of the project: all 14 widths of the detector bench measured, a slope of up minus dn width against the input offset of 0.9 to 1.1, and the filter within 10 mV of each preset level after 2 us. The bias bench takes ibn0 times R1 at the crossing's temperature and at the other end of the range, with the length factor of the crossing's resistor end at both.
 
-## Run of e3415a2
+## Run of 8982e02
 
-Command `make crossings CROSSINGS_JOBS=5` on commit e3415a2 with a clean tree, the first run with the crossing fast_hot_high_supply and the ring's tuning replica (doc/notes/vco-fast-hot-range.md): SIGNOFF OPEN, with 16 of 23 items met and every miss on signoff/pending, 63.4 CPU minutes for the benches and 13.1 minutes of wall time on a machine shared with other runs. The table was written from the run folder by `python3 tools/results_table.py --config crossings/crossings.toml --run build/signoff/crossings`.
+Command `make crossings CROSSINGS_JOBS=4` on commit 8982e02 with a clean tree, the first run with the model bench and the four-bit gain trim (doc/notes/trim-code-range-slow-cold.md): SIGNOFF OPEN, with 18 of 27 items met and every miss on signoff/pending, 108.4 CPU minutes for the benches (37.2 of them the model bench) and 32.4 minutes of wall time on a machine shared with other runs. Every figure of the blocks' own benches reads as in the run of e3415a2. The table was written from the run folder by `python3 tools/results_table.py --config crossings/crossings.toml --run build/signoff/crossings`.
 
 | Row | Limit | slow_cold | fast_hot_low_supply | fast_hot_high_supply | slow_low_passives | fast_high_passives | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -58,6 +59,10 @@ Command `make crossings CROSSINGS_JOBS=5` on commit e3415a2 with a clean tree, t
 | dcc_decision | at most 150 ns | no figure (missed) | 26.31 | 24.71 | 24.2 | 54.1 | outbuf | schematic |
 | dcc_chop | at least 1 | no figure (missed) | 1 | 1 | 1 | 1 | outbuf | schematic |
 | outbuf_power | at most 1.5 mW (stretch) | no figure (missed) | 0.9953 | 1.24 | 0.9784 | 1.212 | outbuf | schematic |
+| bandwidth_min | at least 1.5 MHz | 1.94, worst of 2 | 1.678, worst of 2 | 1.557, worst of 2 | 2, worst of 2 | 1.557, worst of 2 | model | model |
+| bandwidth_max | at most 2.5 MHz | 2.347, worst of 2 | 2.908 (missed), worst of 2 | 2.894 (missed), worst of 2 | 2.287, worst of 2 | 2.18, worst of 2 | model | model |
+| phase_margin | at least 45 deg | 56.33 | 60.02 | 60.11 | 60.7 | 57.79 | model | model |
+| trim_residue | at most 4 % | 4.21 (missed) | 4.56 (missed) | 5.59 (missed) | 4.08 (missed) | 4.36 (missed) | model | model |
 
 The range rows hold at every crossing. The fastest is fast_hot_high_supply, where band 0 starts at 522.2 MHz, 13 % below 600 MHz, and the slowest is slow_cold, where band 15 reaches 955.7 MHz, 8.6 % above the 880 MHz that 800 MHz plus 10 % asks for. In the run of 9776f7d, before the replica and without the new crossing, range_low read 596.7 MHz at fast_hot_low_supply, and a vco run at fast_hot_high_supply on those cells read 635.4 MHz.
 
@@ -66,6 +71,8 @@ What misses:
 - conv_gain_up and conv_gain_dn miss at every crossing but the dn converter at fast_high_passives (1.025 to 1.108 against 0.97 to 1.03). It is the slope of the drawn core that sign-off misses on the extraction at tt, ss and ff as well (up 1.037 to 1.078, dn 1.026 to 1.082, the dn converter met at ff), and the cause is in doc/notes/booster_conv-slope.md.
 - vco_kvco_flat misses at every crossing (8.0 to 28.2 % against 7 %), timed on the settled ring. It is worst at fast_hot_high_supply, in band 0, where the fixed part is the largest share of the current. The tuning curve's flatness misses at ss and ff as well (doc/notes/vco-tuning-knee.md).
 - The output buffer's trim reach misses at the three hot crossings with low passives (60.5 to 91.3 ps against 100 ps), and at slow_cold the run is voided by failed edge measures, so its four rows and the power have no figure there (doc/notes/crossings-outbuf.md).
+- bandwidth_max misses at the two fast hot crossings (2.908 and 2.894 MHz against 2.5 MHz). The ring's Kvco rises 1.4 to 1.8 times over the span that a lock can reach there, so at fast_hot_high_supply no pump current holds both ends at N = 12 and 13, and at fast_hot_low_supply the trim's top codes give 7 to 14 % more current than the largest that holds the span (doc/notes/trim-code-range-slow-cold.md). At slow_cold, where the trim ran out of range before the four-bit trim, both bandwidth rows and the phase margin are met (1.940 to 2.347 MHz, 56.3 degrees).
+- trim_residue misses at every crossing (4.08 to 5.59 % against 4 %). At the fast hot crossings the trim sits at the top of its range, and elsewhere the count's resolution and half a step add up.
 
 Their rows on signoff/pending carry the configuration's name, crossings (for example crossings:spec:vco_kvco_flat).
 
