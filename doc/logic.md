@@ -308,4 +308,4 @@ From `signoff sim signoff/oshspur.toml flow` on commit c415a78 (run folder build
 | Cell area | 28,911 um2, 41 % of a 265 by 264 um core in a 268 by 268 um die |
 | CPU | 9.3 minutes, 6.4 of them in detailed routing |
 
-These figures are from the run with the lower bound of the mode window at 0.2 ns. The SDC now holds it at 0.5 ns, above the detector's held-back reset, and the flow bench of the clean-clone sign-off run of b313186 gave the same figures (0 violations, 0.0136 ns setup, 0.0898 ns hold, 28,911 um2, 9.4 CPU minutes). The worst setup path is bypass at the slow corner, 2.49 ns after the ref_clk pin against 2.5 ns, so the 0.3 ns kept for the booster's mux and the pump's switch has only 14 ps beside it. The earliest mode change is quarter at 0.68 ns at the fast corner. The worst hold slack is a reset removal check at the fast corner. The power is the flow's report_power with its default activity, with every clock at its SDC rate (fb at 128 MHz), so it is an upper figure for the logic and not its power in lock. The bench prints the larger of the two corners (power_mw).
+These figures are from the run with the lower bound of the mode window at 0.2 ns. The SDC now holds it at 0.5 ns, above the detector's held-back reset, and the flow bench of the clean-clone sign-off run of b313186 gave the same figures (0 violations, 0.0136 ns setup, 0.0898 ns hold, 28,911 um2, 9.4 CPU minutes). With the fourth gain bit, `signoff sim signoff/oshspur.toml flow` at 8982e02 gave 0 violations, 0.012 ns setup, 0.078 ns hold and 29,242 um2. The worst setup path is bypass at the slow corner, 2.49 ns after the ref_clk pin against 2.5 ns, so the 0.3 ns kept for the booster's mux and the pump's switch has only 14 ps beside it. The earliest mode change is quarter at 0.68 ns at the fast corner. The worst hold slack is a reset removal check at the fast corner. The power is the flow's report_power with its default activity, with every clock at its SDC rate (fb at 128 MHz), so it is an upper figure for the logic and not its power in lock. The bench prints the larger of the two corners (power_mw).
