@@ -42,42 +42,42 @@ The analog top `cells/pll.spice` instantiates the cells with estimated wire load
 The table below holds every row of the specification and of the project at every corner it is judged at. It is written by `make datasheet` from the values of the last sign-off run, together with doc/datasheet.md, which adds each figure's margin and run folder, the pins and registers, the band map, the step response, the spurs with the booster engaged and bypassed, the jitter estimate, the area and the power by block. A row with mismatch samples gives the range over its samples and says how many gave no figure. The source column says whether a figure comes from the model, the schematic (with booster_conv's extracted layout where the bench holds it) or the RTL. A row marked missed stands on `signoff/pending` with its reason. doc/results.md explains how some of the rows are read.
 
 <!-- results table: written by tools/results_table.py -->
-From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit c2881b7. doc/datasheet.md gives each figure's margin and run.
+From the sign-off run in /tmp/clean27/build/signoff/oshspur, verdict SIGNOFF OPEN, at commit 5818a2b. doc/datasheet.md gives each figure's margin and run.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 383.8 | 337.6 | 435.4 | vco | schematic |
 | range_high | at least 800 MHz | 1216 | 972.4 | 1469 | vco | schematic |
 | band_overlap | at least 40 % | 70.1 | 77.1 | 72.3 | vco | schematic |
-| spur_50m | at most -35 dBc | -60.86 | -72.1 | -80.34 | inlock | schematic with booster_conv extracted |
+| spur_50m | at most -35 dBc | -60.86 | -72.1 | -80.35 | inlock | schematic with booster_conv extracted |
 | spur_200m | at most -35 dBc | -60.86 | -73.88 | -80.78 | inlock | schematic with booster_conv extracted |
-| spur_50m_stretch | at most -40 dBc (stretch) | -60.86 | -72.1 | -80.34 | inlock | schematic with booster_conv extracted |
+| spur_50m_stretch | at most -40 dBc (stretch) | -60.86 | -72.1 | -80.35 | inlock | schematic with booster_conv extracted |
 | spur_200m_stretch | at most -40 dBc (stretch) | -60.86 | -73.88 | -80.78 | inlock | schematic with booster_conv extracted |
-| power | at most 14 mW | 5.695 |  |  | inlock | schematic with booster_conv extracted |
+| power | at most 14 mW | 5.694 |  |  | inlock | schematic with booster_conv extracted |
 | duty_600m | 48 to 52 % | 49.53 to 50 in 6 of 6 samples | 49.37 to 50.3 in 6 of 6 samples | 49.58 to 50.23 in 6 of 6 samples | duty | schematic |
 | duty_800m | 48 to 52 % | 49.3 to 50.36 in 6 of 6 samples | 49.51 to 50.37 in 6 of 6 samples | 49.42 to 50.01 in 6 of 6 samples | duty | schematic |
-| static_phase | at most 100 ps | 45.75 to 203.3 in 6 of 6 samples (missed) | 83.3 to 219.5 in 6 of 6 samples (missed) | 35.06 to 148.1 in 6 of 6 samples (missed) | offset | schematic with booster_conv extracted |
-| bandwidth_min | at least 1.5 MHz | 1.775, worst of 2 | 1.951, worst of 2 | 1.659, worst of 2 | model | model |
-| bandwidth_max | at most 2.5 MHz | 2.393, worst of 2 | 2.447, worst of 2 | 2.279, worst of 2 | model | model |
-| phase_margin | at least 45 deg | 60.29 | 59.84 | 61.32 | model | model |
+| static_phase | at most 100 ps | 82.27 to 221.3 in 6 of 6 samples (missed) | 123 to 245 in 6 of 6 samples (missed) | 70.15 to 176.4 in 6 of 6 samples (missed) | offset | schematic with booster_conv extracted |
+| bandwidth_min | at least 1.5 MHz | 1.775, worst of 2 | 1.951, worst of 2 | 1.59, worst of 2 | model | model |
+| bandwidth_max | at most 2.5 MHz | 2.393, worst of 2 | 2.447, worst of 2 | 2.196, worst of 2 | model | model |
+| phase_margin | at least 45 deg | 60.29 | 59.84 | 61.57 | model | model |
 | lock_time | at most 30 us | 26.42 | 26.42 | 26.44 | model | model |
-| jitter | at most 12 ps | 29.36 (missed) | 36.64 (missed) | 35.35 (missed) | model | model |
-| lock_typical | at most 150 ps | 63.76 |  |  | loop | schematic with booster_conv extracted |
-| lock | at most 150 ps | 63.76 | 52.49 | 33.17 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
-| model_agreement | at most 20 % | 7.61 | 10.66 | 10.04 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| jitter | at most 12 ps | 29.36 (missed) | 36.64 (missed) | 36.27 (missed) | model | model |
+| lock_typical | at most 150 ps | 60.99 |  |  | loop | schematic with booster_conv extracted |
+| lock | at most 150 ps | 60.99 | 52.49 | 32.19 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| model_agreement | at most 20 % | 7.6 | 10.66 | 8.6 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | logic_cases | at least 10 | 45 |  |  | logic | RTL |
 | logic_failures | at most 0 | 1 (missed) |  |  | logic | RTL |
 | logic_reset | at most 0 | 0 |  |  | logic | RTL |
 | flow_violations | at most 0 | 0 |  |  | flow | routed logic (stock flow) |
-| flow_setup | at least 0 ns | 0.0136 |  |  | flow | routed logic (stock flow) |
-| flow_hold | at least 0 ns | 0.0898 |  |  | flow | routed logic (stock flow) |
+| flow_setup | at least 0 ns | 0.012 |  |  | flow | routed logic (stock flow) |
+| flow_hold | at least 0 ns | 0.078 |  |  | flow | routed logic (stock flow) |
 | crossing_ripple_hot | at most 40 uV | 23.62 |  |  | crossings | schematic |
 | crossing_ripple_slow_low | at most 40 uV | 23.48 |  |  | crossings | schematic |
 | crossing_preset_cold | at most 10 mV | 8.227 |  |  | crossings | schematic |
 | crossing_range_low_fast_hot | at most 600 MHz | 522.2 |  |  | crossing_vco | schematic |
 | crossing_range_high_fast_hot | at least 800 MHz | 1375 |  |  | crossing_vco | schematic |
-| model_speed | at least 200 | 5716 | 5020 | 1.211e+04 | model | model |
-| model_gain_agreement | at most 10 % | 7.61 | 10.66 (missed) | 10.04 (missed) | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
+| model_speed | at least 200 | 6868 | 6084 | 1.111e+04 | model | model |
+| model_gain_agreement | at most 10 % | 7.6 | 10.66 (missed) | 8.6 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
 | model_lock_runs | at most 0 | 0 | 0 | 0 | model | model |
 | trim_residue | at most 4 % | 3.15 | 2.21 | 5.03 (missed) | model | model |
 | fire_spacing | at most 20 ps | 2.678 |  |  | fire | schematic |
@@ -91,7 +91,7 @@ From the sign-off run in /tmp/clean/build/signoff/oshspur, verdict SIGNOFF OPEN,
 | transfer_trip_margin | at least 0.3 ns | 0.6737 | 0.3063 | 0.6137 | transfer | schematic with booster_conv extracted |
 | transfer_width | at most 50 ps | 18.51 | 45.15 | 10.66 | transfer | schematic with booster_conv extracted |
 | loop_step_range | at most 1 ns | 0.5104 | 0.507 | 0.5104 | loop | schematic with booster_conv extracted, fitted ring at ss and ff |
-| band_bias_ripple | at most 40 uV | 0.001436 | 0.00183 | 0.001574 | inlock | schematic with booster_conv extracted |
+| band_bias_ripple | at most 40 uV | 0.001431 | 0.00183 | 0.001574 | inlock | schematic with booster_conv extracted |
 | loop_fire_count_min | at least 4 | 4 | 4 | 4 | inlock | schematic with booster_conv extracted |
 | loop_fire_count_max | at most 4 | 4 | 4 | 4 | inlock | schematic with booster_conv extracted |
 | loop_periods | at least 1 | 1 | 1 | 1 | inlock | schematic with booster_conv extracted |
@@ -141,7 +141,7 @@ bash .ci/run    # the tests: build, netlist check, pytest, then signoff run on e
 | `make flow` | The kit's stock OpenROAD flow on pll_ctrl for sky130hd at the slow and fast corners (flow/), as the sign-off bench flow runs it |
 | `make layout`, `make layout-plot` | booster_conv's GDS from layout/booster_conv.py, and doc/plots/booster_conv_layout.png |
 | `make fire-corners`, `make conv-corners`, `make transfer-corners` | Block benches at the corners that CI leaves out, recorded in doc/runs/ |
-| `make crossings` | `signoff run crossings/crossings.toml`: each block's shortest bench at slow and cold, fast and hot at 1.71 V, and both opposite passive ends, recorded in doc/runs/crossings.txt |
+| `make crossings` | `signoff run crossings/crossings.toml`: each block's shortest bench and the model's loop rows at slow and cold, fast and hot at either supply end, and both opposite passive ends, recorded in doc/runs/crossings.txt |
 | `make datasheet` | doc/datasheet.md, its plots and the results table above, written from the sign-off run in build/signoff/oshspur (`RUN=` names another) |
 | `python3 tools/vco_bandmaps.py` | The band maps of tests/cases, generated from the vco bench at tt, ss and ff |
 | `make noise-budget` | Noise budget at every corner and doc/plots/phase_noise.png |

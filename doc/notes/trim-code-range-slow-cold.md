@@ -30,3 +30,15 @@ Model bench, schematic with booster_conv extracted. Crossings from `make crossin
 - At ff the trim now takes codes 7 at N = 12 and 13, below the earlier range. The presets span 1.003 V there against the 0.974 V of the design, so the counts read Kvco/f 3 % high and the finer steps land on the lower code. bandwidth_min falls from 1.659 to 1.590 MHz and the jitter estimate rises from 35.35 to 36.27 ps. trim_residue stays at 5.03 %, from the co-simulated logic's band 5 at N = 16, and the rule on the fitted map reads 4.79 %.
 - The two fast hot crossings miss bandwidth_max by 16 % before and after. The span that a lock can reach (vpre plus and minus half a band step and 6 % of drift) covers 0.35 to 1.43 V there, over which the ring's Kvco rises 1.4 to 1.8 times. We scaled the linear loop's pump current at each N on the fitted crossings, in a working script that was not kept. At fast_hot_high_supply no current holds both ends within 1.5 to 2.5 MHz at N = 12 and 13, where Kvco rises 1.76 and 1.63 times. At fast_hot_low_supply a current of 0.83 to 0.91 times the trimmed one holds each N, in windows of 1.5 to 12 % of current, while the trim sits on its top codes. The ring's tuning there is the same miss as crossings:spec:vco_kvco_flat (28.2 % at fast_hot_high_supply).
 - trim_residue misses at every crossing. At slow_cold it is 4.21 %, where one count of 256 is 1 % of the larger difference, and at the fast hot crossings the trim runs out at the top.
+
+## Mismatch draws
+
+The clean-clone sign-off run of 5818a2b read the static phase's worst sample at 221.3, 245.0 and 176.4 ps at tt, ss and ff, against 203.3, 219.5 and 148.1 ps before. The fourth group's devices take mismatch draws of their own, so every device after them in the netlist draws other values under the same seeds. Without mismatch the offset bench reads the same (33.9, 66.6 and 41.2 ps against 33.9, 66.6 and 42.0 ps). Over 30 draws at tt (`signoff sim signoff/oshspur.toml offset --corner tt --samples 30`, cells at 34b208f and at 8982e02):
+
+| Cells | Draws with a figure | Mean, ps | Standard deviation, ps | Worst, ps |
+|---|---|---|---|---|
+| three-bit trim | 29 | 136.0 | 72.2 | 344.6 |
+| four-bit trim | 29 | 138.7 | 75.3 | 275.6 |
+
+The two agree within 3 ps in the mean, and the worst of the six sign-off draws moved with the draws. Sample 20 gives no figure in both (`offset measurement failed: 2 cycle bounds found, 3 needed`). The sign-off's six draws do not include it.
+
