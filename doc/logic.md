@@ -76,7 +76,7 @@ with f the target frequency. The design value of Kvco/f is 0.25 per volt, which 
 | 54-56 | 14 | 1133 |
 | 53 or less | 15 | 1214 |
 
-The pump scales every current as 17/(29 - code), in steps of 3.6% to 7.1%, and code 12 gives the design current. The range reaches down to the ring at ss, 1.71 V and -40 C, whose Kvco/f between the presets is 1.41 to 1.61 times the design value and takes codes 2 to 6, and up to ff at 125 C, which takes codes 13 to 15 (doc/notes/trim-code-range-slow-cold.md). The pump keeps these ratios in booster mode, because the converters' gain does not depend on the code. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice.
+The pump scales every current as 17/(29 - code), in steps of 3.6% to 7.1%, and code 12 gives the design current. The range reaches down to the ring at ss, 1.71 V and -40 C, whose Kvco/f between the presets is 1.41 to 1.61 times the design value and takes codes 2 to 6. At ff and 125 C the trim ends on codes 13 to 15, the top of the range (doc/notes/trim-code-range-slow-cold.md). The pump keeps these ratios in booster mode, because the converters' gain does not depend on the code. The table is held in pll_pkg (gain_permille) and must be kept equal to cells/cp.spice.
 
 A count can be one off, so the difference can be two off, which is 3.2% of 62.3. With half a code step (1.8% to 3.6%) on top, the residue of the trim can reach 7% in the worst case, against 4% in the loop-gain budget. The model bench's trim_residue reads 3.15, 2.21 and 5.03% at tt, ss and ff, and 4.21% at the crossing slow_cold (doc/notes/trim-code-range-slow-cold.md). At ff, N = 16 the co-simulated logic keeps band 5, which counts as near 64 as band 4, with code 8, and that trim leaves -5.03% (doc/notes/logic-preset-settling.md). The BAND register holds both counts per 128 cycles so that they fit 8 bits.
 
