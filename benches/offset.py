@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oshspur import measure, offset, sim  # noqa: E402
-from oshspur.top import DESIGN_GAIN_CODE, GAIN_BITS, booster, firing_codes  # noqa: E402
+from oshspur.top import booster, firing_codes, gain_levels  # noqa: E402
 
 CELLS = ("pfd", "booster_conv", "booster_seq", "booster_fire", "fbdiv", "cp")
 POINTS = ("low", "mid", "high")
@@ -62,8 +62,7 @@ def deck(header, netlist, n, levels_v, fb_delay, title, points_per_period=POINTS
     for k in range(4):
         levels |= {f"tap{k}_{bit}": (taps[k] >> bit) & 1 for bit in range(4)}
         levels |= {f"sel{k}_{bit}": (selects[k] >> bit) & 1 for bit in range(2)}
-    levels |= {f"gain{bit}": (DESIGN_GAIN_CODE >> bit) & 1 for bit in range(GAIN_BITS)}
-    levels |= {"quarter": 1, "bypass": 0, "pump_en": 1, "en": 1}
+    levels |= gain_levels() | {"quarter": 1, "bypass": 0, "pump_en": 1, "en": 1}
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += ["* SUPPLY", "vsupply vdd 0 {vdd}", ""]
 

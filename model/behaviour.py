@@ -9,7 +9,7 @@ import numpy as np
 
 from model import fit as blocks
 from oshspur import measure
-from oshspur.top import DESIGN_GAIN_CODE, GAIN_BITS
+from oshspur.top import DESIGN_GAIN_CODE, GAIN_BITS, gain_levels
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = {"ring": ROOT / "model/ring.va", "lpf": ROOT / "model/lpf.va"}
@@ -354,7 +354,7 @@ def step_deck(fit, n, band, vctrl0, step_s, t_stop, gain_code=DESIGN_GAIN_CODE, 
     lines += core(fit, n)
     lines += ["", "* STATIC CONTROLS"]
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    levels |= {f"gain{bit}": (gain_code >> bit) & 1 for bit in range(GAIN_BITS)}
+    levels |= gain_levels(gain_code)
     levels |= {"preset_sel0": 0, "preset_sel1": 0, "bypass": 0, "quarter": 1}
     for name, level in levels.items():
         lines.append(f"v{name} {name} 0 {vdd if level else 0}")

@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from oshspur import measure, sim  # noqa: E402
-from oshspur.top import CELLS  # noqa: E402
+from oshspur.top import CELLS, gain_levels  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OFFSETS = (10e3, 25e6)  # integration band, Hz
@@ -673,11 +673,13 @@ def supply_noise(folder, header, cells, vdd, band, vctrl, stage, rail_level, fre
 def pump_noise(folder, header, cells, vdd, vctrl, frequency):
     """Output current noise of the pump in quarter mode with both switches on, its bias cell included."""
     netlist = Path(cells).read_text()
-    pump = {port: port for port in ("vdd", "vss", "up", "dn", "en", "quarter", "gain0", "gain1", "gain2", "gain3")}
+    gains = gain_levels()
+    pump = {port: port for port in ("vdd", "vss", "up", "dn", "en", "quarter", *gains)}
     pump |= {"vctrl": "pump_out", "ibn": "ibn0"}
     body = ["* SUPPLIES AND CODES", "vsupply vdd 0 {vdd}", "vground vss 0 0", "ven en 0 {vdd}", "vquarter quarter 0 {vdd}",
-            "vup up 0 {vdd}", "vdn dn 0 {vdd}", "vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2 0 {vdd}", "vgain3 gain3 0 {vdd}", "",
-            f'.include "{cells}"', "", "* BIAS"] + _bias(netlist)[:1] + ["vloadn1 ibn1 0 0.65", "vloadp0 ibp0 0 1.1", "vloadv ibvco 0 0.65"]
+            "vup up 0 {vdd}", "vdn dn 0 {vdd}"]
+    body += [f"v{pin} {pin} 0 {'{vdd}' if level else 0}" for pin, level in gains.items()]
+    body += ["", f'.include "{cells}"', "", "* BIAS"] + _bias(netlist)[:1] + ["vloadn1 ibn1 0 0.65", "vloadp0 ibp0 0 1.1", "vloadv ibvco 0 0.65"]
     body += ["", "* PUMP", instance(netlist, "cp", "xcp", pump)]
     return _held_node_noise(folder, "pump_noise", "oshspur noise pump", header, body, "pump_out", vctrl, frequency,
                             lambda key: ".xcp." in key or ".xbias." in key)

@@ -30,6 +30,13 @@ GAIN_BITS = 4
 GAIN_CODES = 1 << GAIN_BITS
 DESIGN_GAIN_CODE = 12
 
+
+def gain_levels(code=DESIGN_GAIN_CODE):
+    """Level (0 or 1) of each pump gain pin for a code."""
+    if not 0 <= code < GAIN_CODES:
+        raise ValueError(f"gain {code} out of range")
+    return {f"gain{bit}": (code >> bit) & 1 for bit in range(GAIN_BITS)}
+
 # Offset of every firing in quarter VCO periods, per N. The first firing must wait for the
 # converters' share after a late reference, and the last must trip before the next hold reset.
 FIRING_OFFSETS = {12: 3, 13: 4, 14: 4, 15: 5, 16: 5}
@@ -71,7 +78,7 @@ def codes(n, band, trim=16, gain=DESIGN_GAIN_CODE, preset_sel=0):
     for k, select in enumerate(selects):
         levels |= {f"sel{k}_{bit}": (select >> bit) & 1 for bit in range(2)}
     levels |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(5)}
-    levels |= {f"gain{bit}": (gain >> bit) & 1 for bit in range(GAIN_BITS)}
+    levels |= gain_levels(gain)
     levels |= {f"preset_sel{bit}": (preset_sel >> bit) & 1 for bit in range(2)}
     return levels | {"chop": 0, "bypass": 0, "quarter": 1, "en": 1}
 

@@ -17,8 +17,8 @@ package pll_pkg;
   localparam logic [1:0] PRESET_TOP    = 2'd2;
 
   // CTRL AFTER RESET: enable, N = 14, band 8, gain code 12, trim 16
-  localparam logic [22:0] CTRL_RESET = {5'd16, 1'b0, 4'd12, 1'b0, 4'd8, 1'b0, 1'b0, 5'd14, 1'b1};
   localparam logic [3:0]  GAIN_DESIGN_CODE = 4'd12;
+  localparam logic [22:0] CTRL_RESET = {5'd16, 1'b0, GAIN_DESIGN_CODE, 1'b0, 4'd8, 1'b0, 1'b0, 5'd14, 1'b1};
 
   // TIMING IN REFERENCE CYCLES
   localparam int BIAS_CYCLES    = 100;  // 2 us, after reset and after every rise of enable

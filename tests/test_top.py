@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from oshspur.top import FIRING_OFFSETS, PORTS, codes, firing_codes, firing_params
+from oshspur.top import FIRING_OFFSETS, PORTS, codes, firing_codes, firing_params, gain_levels
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -70,3 +70,11 @@ def test_false_operating_point_is_found():
     listing = "\n".join(["xpll.xcp.nbias = 2.034e+02", "vctrl = 9.0e-01", "vsupply#branch = -5.0e+01", "xpll.neg = -4.0e-01"])
     assert outside_rails(listing, 1.8) == [("xpll.xcp.nbias", 203.4), ("xpll.neg", -0.4)]
     assert outside_rails("a = 1.9e+00\nb = 0.0e+00\n", 1.8) == []
+
+
+def test_gain_levels_default_to_the_design_code():
+    assert gain_levels() == {"gain0": 0, "gain1": 0, "gain2": 1, "gain3": 1}
+    assert gain_levels(3) == {"gain0": 1, "gain1": 1, "gain2": 0, "gain3": 0}
+    for code in (-1, 16):
+        with pytest.raises(ValueError):
+            gain_levels(code)
