@@ -288,7 +288,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The window is 0.5 to 2.5 ns after ref_clk, as path delays: the first firing rises 2.81 ns after fb at N = 16, less 0.3 ns for the booster's mux and the pump's switch, and the detector's reset lasts up to 441 ps. One reset flop drives quarter and, inverted, bypass; the ports are not buffered; the analog top drives ref_clk from a clkbuf_8 or stronger. The 0.3 ns allowance is not simulated on the transistors.
      - ``flow`` bench, row ``flow_setup`` (0.014 ns at the slow corner, bypass at 2.49 ns, in the run with the lower bound at 0.2 ns; doc/notes/flow-booster-mode-delay.md).
    * - 56
-     - At ss, 1.71 V and -40 C Kvco/f is 1.4 to 1.6 times design, and the lowest gain code (0.81) left 2.90 MHz.
+     - At ss, 1.71 V, -40 C Kvco/f is 1.4 to 1.6 times design; the lowest gain code (0.81) left 2.90 MHz.
      - medium
-     - A fourth gain bit: 17/(29 - code), 0.59 to 1.21.
-     - ``model`` bench at crossing slow_cold: 1.94 to 2.35 MHz.
+     - Fourth gain bit, 17/(29 - code).
+     - ``model`` bench, crossings: 1.94 to 2.35 MHz at slow_cold. Fast hot crossings miss (pending).

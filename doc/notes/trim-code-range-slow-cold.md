@@ -9,6 +9,7 @@ The ring's Kvco/f between the presets is 1.41 to 1.61 times its design value the
 - The pump's input mirror gains a fourth switched group of eight units. It holds 29 - code units, and every current goes as 17 / (29 - code). Codes 8 to 15 are the earlier codes 0 to 7 with the same units on, so code 12 is the design current and the pump's rows at code 12 read as before (24.05, 24.21 and 24.24 uA at tt, ss and ff). Codes 0 to 7 reach down to 0.589 of code 12 (tt) in steps of 3.5 to 4.8 %.
 - gain[3:0] runs from pll_ctrl through the analog top. CTRL carries it in bits 16:13, so trim_override and trim move up one bit, and BAND reads it in bits 15:12 with the trim counts above it.
 - Three bits cannot span 0.59 to 1.21 in steps under 8 %, and steps of 8 % put half a step of 4 % into the residue before the count's error.
+- The model's step deck and the linear step loop defaulted to code 4, which the new law makes 0.68 of the design current, so the loop bench's comparison would have run the model at that current. Both now default to code 12, and tests hold the step deck's gain pins and the step loop's current to it. No run was made with the wrong default.
 - The model's ring fit also failed at slow_cold at first. Its slope runs at the window's bottom were sized for 0.85 of the band's mid-window frequency, band 7 runs at 0.81 there, and its seventh rise came after the run's end. The failed measure kept the last period, and the deck's error stopped the bench. The slope runs now allow for half.
 
 ## Results
